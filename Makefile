@@ -1,0 +1,51 @@
+PYTHON_ENV := .venv
+PY := $(PYTHON_ENV)/bin/python3
+RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
+CORNER ?= tt
+export PDK := ihp-sg13g2
+
+.PHONY: setup loop loop-full test pytest signoff vco model quad pfd mmd dtc pump rtl plots clean
+
+setup: $(PYTHON_ENV)/.done
+
+$(PYTHON_ENV)/.done: requirements.txt
+	python3 -m venv $(PYTHON_ENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# locked loop at one corner, with the lock-transient plot
+loop: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/loop/$(CORNER) python3 -m suisen.loop loop --plot doc/lock_transient.png
+
+# the whole transistor loop for 0.8 us, for its CPU time
+loop-full: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/loop_full/$(CORNER) python3 -m suisen.loop full
+
+test: setup rtl pytest signoff
+
+pytest: setup
+	$(RUN) python3 -m pytest -q tests
+
+signoff: setup
+	$(RUN) signoff run signoff/synth.toml -j 8
+	@echo "signoff/pending:"; cat signoff/pending
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/loop_logic.vvp -s loop_logic rtl/dsm1.sv rtl/dtc_coder.sv benches/cosim/loop_logic.sv
+
+vco model quad loop-sign: setup
+	$(RUN) signoff sim signoff/synth.toml $@ --corner $(CORNER)
+
+pfd:
+	$(RUN) signoff sim signoff/synth.toml pfd --corner $(CORNER)
+
+mmd dtc pump: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/$@/$(CORNER) python3 -m suisen.$@
+
+plots: setup
+	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/plots python3 -m suisen.vco --plot doc/tuning_curves.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases
+through it by hand and with short numpy models. A second review of the plan later added five cases (S1 to S5).
+Each finding below keeps its failing case, its severity, the fix or the reason for none, and the test or run
+that covers it. A covering test that is not built yet is marked so, and the finding stays on the pending list
+in signoff/pending until it is.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 128-cycle windows a band step is 1.6 counts and the gain between the 0.5 V and 0.7 V taps is
+       0.6 count, so the trim lands at either end and the band choice can leave the tuning node at a rail.
+     - serious
+     - Band windows of 2048 cycles and gain windows of 8192 cycles after 2 us of settling, each started on a
+       feedback edge.
+     - Logic bench cases at a band centre, midway between bands and at both ends of the gain range. Not yet
+       built (the band search logic is not built).
+   * - R2
+     - 1.6% of tuning against a 1.25% band step gives 28% overlap at typical and 0 to 15% at the slow corner.
+     - serious
+     - Bands about 1.1% apart, at least 2.0% of tuning at typical and 1.5 band steps over the slow corner's
+       own range, about 105 MHz/V.
+     - vco bench, rows vco_low, vco_high, band_overlap and kvco_ratio at every corner over each corner's own
+       usable range. The crossings are not yet run.
+   * - R3
+     - The loop-gain terms multiply. A 3-bit trim, the landing-point gain against the chord and Icp*R1 give a
+       product of 0.72 (3.4 us relock) or 1.33 (2.7 MHz).
+     - serious
+     - 5-bit pump trim in steps of at most 4%, the band whose landing is nearest the middle tap, gain measured
+       across the bracketing taps, varactor flat to 1.12:1 over the landing window, Icp*R1 within 5%, N in the
+       trim target.
+     - The loop bench sets the trim from the corner's measured landing gain and pump current. The model's
+       bandwidth, phase-margin and relock rows are not yet built.
+   * - R4
+     - At 12.8 at the fast corner the code jumps from tap 0 to tap 26 while the same edge is still in the chain,
+       so clk_fb falls and rises again and the modulator steps twice.
+     - serious
+     - The DTC registers all 12 code bits on one edge about 4 ns after each feedback edge, from a kit delay
+       chain. P0 and P1 stay on the feedback edge.
+     - model bench, row dtc_edges: the DTC on transistors with its code driven by the co-simulated modulator
+       and coder through the loop deck's bridges and kit buffers, over the residue sequences of 12.8, 12.99
+       and 13.44. Then the count rows.
+   * - R5
+     - A flip-flop used as the phase-sign detector decides 40 to 190 ps away from the pump's balance point,
+       so the gain LMS stalls at 12 to 30% gain error.
+     - serious
+     - A symmetric NAND-latch arbiter on the rising edges of UP and DN, with a 7-bit offset trim that a servo
+       drives to equal early and late decisions.
+     - The arbiter and its trim are built in the PFD. The PFD offset sweep at each corner and the model's spur
+       row from a wrong initial gain are not yet built.
+   * - R6
+     - The LMS pairs a sign with the wrong cycle's residue when the sign's clock-to-output and the LMS clock's
+       insertion delay overlap at the slow corner.
+     - serious
+     - The sign is captured in the clk_fb domain on the next edge through two flip-flops and paired with the
+       residue delayed to match, with the input delay constrained in the flow.
+     - Logic bench case with the sign before and after the LMS clock, and the logic fault. Not yet built.
+   * - R7
+     - Relock to 1 ppm is never reached near integer words, because the DTC's residual error leaves a steady
+       3 to 5 ppm ripple.
+     - serious
+     - Relock is judged on the step run less a run settled at the new word with the same modulator state, and
+       the steady ripple is printed beside it.
+     - Model relock at 12.90 to 12.99, 13.10 to 13.01 and 13.00 to 13.005. Not yet built.
+   * - R8
+     - The loop bench at one corner needed 38 minutes on the critical path and the benches over 240
+       core-minutes.
+     - serious
+     - A 0.8 us run from a 50 ps step, only the comparison's figures in the loop bench, faults aimed at short
+       benches, minutes set.
+     - The loop bench's CPU time at typical is recorded in the README. The full transistor loop exceeded 30
+       minutes, so CI uses the two-run form.
+   * - R9
+     - The fine step scales with cap_cmim and the tap with MOS capacitance, which move apart by 18% from slow
+       to fast, so 1.2 taps at slow is 1.0 at fast.
+     - serious
+     - Fine capacitors of MOS gate capacitance matched to the tap loads, at least 1.25 taps at the fast corner.
+     - model bench, row dtc_fine_span at every corner. The crossings are not yet run.
+
+Moderate findings
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A 1% word change stays outside the 80 ps window for about 0.7 us, so loss of lock fires on every retune.
+     - moderate
+     - See S5, which replaces this fix.
+     - Logic bench word-change case. Not yet built.
+   * - M2
+     - clk_fb has no clock until the oscillator runs, so P0, P1 and the DTC code are unknown at start-up.
+     - moderate
+     - Every register has an asynchronous reset, released synchronously in its own domain.
+     - The modulator and coder reset in the RTL tests. The reset row in Icarus is not yet built.
+   * - M3
+     - Near integer words the residue hardly moves, so LMS gets almost no signal and can drift.
+     - moderate
+     - Adaptation pauses while the residue spans less than a quarter of its range over 1024 cycles.
+     - Logic bench case at 13.001. Not yet built.
+   * - M4
+     - The power table understated the divider buffer, dummy and first divider cell.
+     - moderate
+     - The budget is 60 mW.
+     - loop bench, row power.
+   * - M5
+     - The DTC coder's multiply in one cycle is at risk at the slow Liberty corner.
+     - moderate
+     - A pipeline stage is allowed, with the residue delayed to match.
+     - Row setup_slack. Not yet built (no flow run).
+   * - M6
+     - P0 and the second cell's modulus signal had no CMOS-to-CML level shift into the first divider cell.
+     - moderate
+     - Shifters in div23_cml.
+     - mmd bench (own row mmd_count) and the count rows.
+   * - M7
+     - Closed-loop peaking of 2.2 to 3.4 dB cuts the spur allowance near the bandwidth to about 1.35 ps.
+     - moderate
+     - DTC targets of 0.7 ps INL and 0.15% gain error.
+     - Model spur row with words whose spur falls near the bandwidth. Not yet built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The NAND-latch arbiter decides while UP and DN are both high, and the PFD reset returns it to idle about
+       150 ps later, so the LMS, which samples on the next feedback edge about 8 ns later, reads no sign.
+     - serious
+     - A second latch holds each decision, and the window flag likewise, until the next comparison.
+     - pfd bench (own row pfd_sign): the held sign and window flag sampled 7.5 ns after an early and a late
+       feedback edge.
+   * - S2
+     - A cold start at 13.0001 leaves the DTC gain at its default, and at 13.001 the type-II overshoot after each
+       residue wrap makes the sign detector drive the gain the wrong way. The failure flag stays clear.
+     - serious
+     - Calibrate at a fixed word with many residues (such as 13.237) at start-up and between bursts, scale the
+       gain to the wanted period, and pause adaptation while the residue repeats below about 5 MHz.
+     - Logic bench and model cases at 13.0001 and 13.001. Not yet built (LMS not built).
+   * - S3
+     - Starting at 13.25 with 20% gain error and 40 ps of arbiter offset, the offset servo stops 15 ps off
+       balance and the gain LMS then stalls with over 6% error, which leaves -32 dBc at 13.01.
+     - serious
+     - The offset servo keeps running alongside the gain and tap-weight adaptation, all three pause during a
+       relock, and a case starts from a wrong gain and offset at 13.25.
+     - Model and logic bench case at 13.25. Not yet built (LMS not built).
+   * - S4
+     - The routed logic can move P0 and P1 by 1 ns or more after clk_fb, and differently, so the divider can
+       take one old and one new bit and divide by 12 or 15. The count row passes on zero-delay logic.
+     - serious
+     - The window after the divider's output edge in which P0 and P1 may change is stated with the divider,
+       and the divider bench changes them at both ends of it. The flow must constrain both outputs to it, and
+       the deck must run with the routed minimum and maximum delays.
+     - mmd bench (own row mmd_count) at both ends of the window. The flow constraint and the routed-delay deck
+       are not yet built.
+   * - S5
+     - Lock stays high through a commanded retune, so a converter that polls lock starts its burst on the old
+       lock, and the full 256-cycle count lets lock return at once and raise a false loss-of-lock interrupt.
+     - moderate
+     - Lock and its 256-cycle count clear at every word change. Only the interrupt is masked, until lock
+       returns or a time-out raises it.
+     - Logic bench word-change case. Not yet built (lock detector not built).
