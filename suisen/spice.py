@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -20,12 +21,28 @@ CORNERS = {
 
 ERRORS = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open input file|"
-                    r"^Too (few|many) parameters for subcircuit|^Undefined parameter")
+                    r"^Too (few|many) parameters for subcircuit|^Undefined parameter|"
+                    r"Icarus shim failed|mismatched XSPICE/co-simulator|can not be reused")
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+# d_cosim can't roll the Icarus run back when ngspice rejects a time step that followed a digital event, so the
+# logic then takes that step's input a little late. A step back of up to REVERSAL_LIMIT is allowed and counted.
+REVERSAL = re.compile(r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 50e-12
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def reversals(text):
+    """The co-simulation's steps back in time, in seconds, or an error naming one beyond the limit."""
+    steps = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)]
+    if any(step > REVERSAL_LIMIT or step < 0 for step in steps):
+        raise SimulationError(f"the co-simulated logic was stepped back by {max(steps) * 1e12:.1f} ps, "
+                              f"over {REVERSAL_LIMIT * 1e12:.0f} ps")
+    return steps
 
 
 def corner():
@@ -100,7 +117,11 @@ def run(deck, folder, name):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
-    errors = [line for line in text.splitlines() if ERRORS.search(line)]
+    errors = [line for line in text.splitlines() if ERRORS.search(line) and not REVERSAL.search(line)]
+    steps = reversals(text)
+    if steps:
+        print(f"# {name}: {len(steps)} co-simulation steps back, the largest {max(steps) * 1e12:.2f} ps",
+              file=sys.stderr)
     if done.returncode or errors:
         raise SimulationError(f"{path}: ngspice failed: {errors[:2] or done.returncode}")
     return text

@@ -1,0 +1,62 @@
+module dtc_coder (
+  input  logic        clk_fb,
+  input  logic        rst_ni,
+  input  logic [23:0] residue,
+  input  logic [13:0] gain,
+  input  logic [7:0]  tap_weight,
+  output logic [11:0] code
+);
+
+  logic [37:0] product;
+  logic [13:0] delay_d, delay_q;
+  logic [12:0] threshold [32];
+  logic [32:0] reached;
+  logic [4:0]  coarse;
+  logic [13:0] rest;
+  logic [6:0]  fine;
+  logic [11:0] code_d, code_q;
+
+  // delay in fine steps, rounded
+  assign product = residue * gain;
+  assign delay_d = 14'((product + 38'd8388608) >> 24);
+
+  // Every tap threshold is compared at once, because a serial division does not fit
+  // one clk_fb cycle at the slow corner.
+  always_comb begin
+    for (int k = 0; k < 32; k++) begin
+      threshold[k] = 13'(k) * {5'b00000, tap_weight};
+      reached[k]   = delay_q >= {1'b0, threshold[k]};
+    end
+    reached[32] = 1'b0;
+  end
+
+  // thermometer to binary, saturating at tap 31
+  always_comb begin
+    coarse = 5'd0;
+    for (int b = 0; b < 5; b++) begin
+      for (int p = 1 << b; p < 32; p += 2 << b) begin
+        coarse[b] = coarse[b] | (reached[p] & ~reached[p + (1 << b)]);
+      end
+    end
+  end
+
+  // the fine stage spans more than one tap and takes the rest, clipped
+  assign rest   = delay_q - {1'b0, threshold[coarse]};
+  assign fine   = (rest > 14'd127) ? 7'd127 : rest[6:0];
+  assign code_d = {coarse, fine};
+
+  // The multiply and the tap split take one clk_fb cycle each, because together they
+  // do not fit one cycle at the slow corner. dsm1 looks ahead by the same two edges.
+  always_ff @(posedge clk_fb or negedge rst_ni) begin
+    if (!rst_ni) begin
+      delay_q <= 14'd0;
+      code_q  <= 12'd0;
+    end else begin
+      delay_q <= delay_d;
+      code_q  <= code_d;
+    end
+  end
+
+  assign code = code_q;
+
+endmodule

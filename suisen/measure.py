@@ -1,0 +1,211 @@
+"""Edge, phase, count and power figures taken from simulated waveforms."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(name, values, minimum=1):
+    if values is None:
+        raise MeasurementError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, not of shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name} holds {array.size} values, at least {minimum} are needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _increasing(name, values, minimum=1):
+    array = _series(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        index = int(np.argmax(np.diff(array) <= 0))
+        raise MeasurementError(f"{name} does not increase at index {index + 1} ({array[index + 1]:.6g})")
+    return array
+
+
+def _number(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasurementError(f"{name} is not finite")
+    return number
+
+
+def _whole(name, value, least):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)) or value < least:
+        raise MeasurementError(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return int(value)
+
+
+def _waveform(time, volts, name="volts"):
+    time = _increasing("time", time, 2)
+    volts = _series(name, volts, 2)
+    if volts.size != time.size:
+        raise MeasurementError(f"{name} holds {volts.size} values for {time.size} time points")
+    return time, volts
+
+
+def crossings(time, volts, level, edge="rise", minimum=1):
+    """Times (s) at which a waveform crosses a level, linearly interpolated, for edge 'rise' or 'fall'."""
+    time, volts = _waveform(time, volts)
+    level = _number("level", level)
+    minimum = _whole("minimum", minimum, 0)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    # a sample exactly at the level counts as above it, so a touch or a flat top gives one edge
+    above = volts >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    before, after = volts[index], volts[index + 1]
+    fraction = (level - before) / (after - before)
+    found = time[index] + fraction * (time[index + 1] - time[index])
+    if found.size < minimum:
+        raise MeasurementError(f"{found.size} {edge} crossings of {level:g} V found, at least {minimum} are needed")
+    return found
+
+
+def phase_errors(ref_edges, fb_edges, minimum=32):
+    """Reference edge times (s) and the error t_fb - t_ref (s, positive when feedback is late) at each of them."""
+    minimum = _whole("minimum", minimum, 1)
+    ref = _increasing("reference edges", ref_edges, 2)
+    fb = _increasing("feedback edges", fb_edges, 1)
+
+    periods = np.diff(ref)
+    period = float(np.median(periods))
+    if np.any(np.abs(periods - period) > period / 4):
+        index = int(np.argmax(np.abs(periods - period)))
+        raise MeasurementError(f"reference edges are uneven near {ref[index]:.6g} s (a missing or extra edge)")
+    half = period / 2
+
+    # pair each reference edge with the nearest feedback edge in [t_ref - T/2, t_ref + T/2)
+    first = np.searchsorted(fb, ref - half, side="left")
+    last = np.searchsorted(fb, ref + half, side="left")
+    paired = last > first
+    if np.count_nonzero(paired) < minimum:
+        raise MeasurementError(f"{np.count_nonzero(paired)} reference edges have a feedback edge, "
+                               f"at least {minimum} are needed")
+
+    # Unpaired edges may lead the run, and the final reference edge may lose its feedback edge past
+    # the end of the record. Any other unpaired edge is a loss of lock.
+    start = int(np.argmax(paired))
+    missing = np.flatnonzero(~paired[start:-1]) + start
+    if missing.size:
+        raise MeasurementError(f"no feedback edge within half a period of {ref[missing[0]]:.6g} s")
+    crowded = np.flatnonzero(last - first > 1)
+    if crowded.size:
+        raise MeasurementError(f"more than one feedback edge within half a period of {ref[crowded[0]]:.6g} s")
+    inside = (fb >= ref[start] - half) & (fb < ref[-1] + half)
+    if np.count_nonzero(inside) != np.count_nonzero(paired):
+        raise MeasurementError("a feedback edge inside the run is not paired with exactly one reference edge")
+
+    nearest = first[paired]
+    return ref[paired], fb[nearest] - ref[paired]
+
+
+def settled_phase_error(errors, cycles=32):
+    """Peak deviation of the phase error from its mean over the last cycles values (same unit as errors)."""
+    cycles = _whole("cycles", cycles, 2)
+    errors = _series("phase errors", errors, cycles)
+    tail = errors[-cycles:]
+    return float(np.max(np.abs(tail - tail.mean())))
+
+
+def count_errors(osc_edges, div_edges, ratios, minimum=32):
+    """Divider periods whose count of divider input edges in (t_k, t_k+1] differs from ratios[k]."""
+    minimum = _whole("minimum", minimum, 1)
+    osc = _increasing("divider input edges", osc_edges, 2)
+    div = _increasing("divider edges", div_edges, 2)
+    ratios = _series("ratios", ratios, 1)
+    if div.size - 1 < minimum:
+        raise MeasurementError(f"{div.size - 1} divider periods, at least {minimum} are needed")
+    if ratios.size != div.size - 1:
+        raise MeasurementError(f"{ratios.size} ratios for {div.size - 1} divider periods")
+    if np.any(ratios != np.round(ratios)) or np.any(ratios < 1):
+        raise MeasurementError("ratios must be whole numbers of at least 1")
+    if osc[0] >= div[0] or osc[-1] < div[-1]:
+        raise MeasurementError("divider input edges do not span the divider edges")
+
+    counted = np.diff(np.searchsorted(osc, div, side="right"))
+    return int(np.count_nonzero(counted != ratios))
+
+
+def ratios_at(edge_times, time, bits, threshold):
+    """Division ratio 8 + 4*p2 + 2*p1 + p0 read from the control waveforms (p0, p1, p2) at each given time."""
+    times = _series("sample times", edge_times, 1)
+    time = _increasing("time", time, 2)
+    threshold = _number("threshold", threshold)
+    try:
+        bits = list(bits)
+    except TypeError:
+        raise MeasurementError("bits must be the three waveforms p0, p1 and p2") from None
+    if len(bits) != 3:
+        raise MeasurementError(f"bits must be the three waveforms p0, p1 and p2, not {len(bits)}")
+    if np.any(times < time[0]) or np.any(times > time[-1]):
+        raise MeasurementError("a sample time lies outside the record")
+
+    ratio = np.full(times.size, 8)
+    for weight, name, volts in zip((1, 2, 4), ("p0", "p1", "p2"), bits):
+        volts = _waveform(time, volts, name)[1]
+        ratio += weight * (np.interp(times, time, volts) > threshold)
+    return ratio
+
+
+def average_power(time, supplies, start, stop, *, sign):
+    """Average power (W) delivered by the supplies over [start, stop] (s).
+
+    supplies maps a name to (volts, current), each a number or an array on the time points.
+    """
+    # ngspice gives the current into a source's + terminal, so a delivering supply reads negative (sign=-1)
+    if sign not in (1, -1):
+        raise MeasurementError(f"sign must be +1 or -1, not {sign!r}")
+    time = _increasing("time", time, 2)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.6g} to {stop:.6g} s does not lie inside the record")
+    if not isinstance(supplies, dict) or not supplies:
+        raise MeasurementError("supplies must map at least one name to (volts, current)")
+
+    power = np.zeros(time.size)
+    for name, pair in supplies.items():
+        try:
+            volts, current = pair
+        except (TypeError, ValueError):
+            raise MeasurementError(f"supply {name} must be (volts, current)") from None
+        if np.ndim(volts) == 0:
+            volts = np.full(time.size, _number(f"{name} volts", volts))
+        else:
+            volts = _waveform(time, volts, f"{name} volts")[1]
+        current = _waveform(time, current, f"{name} current")[1]
+        power += sign * volts * current
+
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inner], [stop]))
+    samples = np.interp(grid, time, power)
+    energy = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    average = float(energy / (stop - start))
+    if average <= 0:
+        raise MeasurementError(f"the supplies absorb {-average:.6g} W on average, so the sign or a current is wrong")
+    return average
+
+
+def period_stats(edges):
+    """Mean period and the peak deviation of any period from it (s)."""
+    edges = _increasing("edges", edges, 3)
+    periods = np.diff(edges)
+    mean = float(periods.mean())
+    return mean, float(np.max(np.abs(periods - mean)))

@@ -1,0 +1,467 @@
+import numpy as np
+import pytest
+
+from suisen.measure import (MeasurementError, average_power, count_errors, crossings, period_stats,
+                            phase_errors, ratios_at, settled_phase_error)
+
+PS = 1e-12
+NS = 1e-9
+T_OSC = 1 / 1.6e9
+T_REF = 8 * NS
+
+
+def sine_clock(frequency, delay, cycles, points=200, amplitude=0.6):
+    time = np.arange(cycles * points + 1) / (frequency * points)
+    return time, amplitude + amplitude * np.sin(2 * np.pi * frequency * (time - delay))
+
+
+def trapezoid_clock(period, delay, cycles, edge=30 * PS, step=1 * PS, high=1.2):
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return time, high * (rising - falling)
+
+
+# crossings
+
+def test_rising_edges_of_sine():
+    time, volts = sine_clock(1.6e9, 100 * PS, 10)
+    found = crossings(time, volts, 0.6, "rise")
+    expected = 100 * PS + T_OSC * np.arange(10)
+    assert found == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_falling_edges_of_sine():
+    time, volts = sine_clock(1.6e9, 100 * PS, 10)
+    found = crossings(time, volts, 0.6, "fall")
+    expected = 100 * PS + T_OSC * (np.arange(10) + 0.5)
+    expected = expected[expected < time[-1]]
+    assert found == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_trapezoid_edges_at_half_level():
+    time, volts = trapezoid_clock(T_OSC, 40 * PS, 8)
+    rise = crossings(time, volts, 0.6, "rise")
+    fall = crossings(time, volts, 0.6, "fall")
+    assert rise == pytest.approx(40 * PS + 15 * PS + T_OSC * np.arange(8), abs=0.01 * PS)
+    assert fall == pytest.approx(40 * PS + 15 * PS + T_OSC * (np.arange(8) + 0.5), abs=0.01 * PS)
+
+
+def test_sample_exactly_at_level():
+    time = np.arange(6.0)
+    volts = np.array([0, 0.6, 1.2, 0.6, 0, 0.6])
+    assert crossings(time, volts, 0.6, "rise") == pytest.approx([1, 5])
+    assert crossings(time, volts, 0.6, "fall") == pytest.approx([3.0])
+
+
+def test_flat_at_level_is_one_edge():
+    time = np.arange(6.0)
+    volts = np.array([0, 0.6, 0.6, 0.6, 1.2, 1.2])
+    assert crossings(time, volts, 0.6, "rise") == pytest.approx([1.0])
+    assert crossings(time, volts, 0.6, "fall", minimum=0).size == 0
+
+
+@pytest.mark.parametrize("edge", ["both", "Rise", None, 1])
+def test_unknown_edge_fails(edge):
+    time, volts = sine_clock(1.6e9, 0, 2)
+    with pytest.raises(MeasurementError):
+        crossings(time, volts, 0.6, edge)
+
+
+def test_no_crossing_fails():
+    time = np.linspace(0, 1 * NS, 11)
+    with pytest.raises(MeasurementError):
+        crossings(time, np.full(11, 1.2), 0.6)
+
+
+@pytest.mark.parametrize("case", ["empty", "single", "nan time", "nan volts", "lengths", "repeat", "reverse",
+                                  "level", "missing"])
+def test_garbled_waveform_fails(case):
+    time, volts = sine_clock(1.6e9, 0, 4)
+    level = 0.6
+    if case == "empty":
+        time, volts = [], []
+    elif case == "single":
+        time, volts = time[:1], volts[:1]
+    elif case == "nan time":
+        time[7] = np.nan
+    elif case == "nan volts":
+        volts[7] = np.nan
+    elif case == "lengths":
+        volts = volts[:-1]
+    elif case == "repeat":
+        time[8] = time[7]
+    elif case == "reverse":
+        time = time[::-1]
+    elif case == "level":
+        level = np.nan
+    elif case == "missing":
+        volts = None
+    with pytest.raises(MeasurementError):
+        crossings(time, volts, level)
+
+
+# phase errors
+
+def test_feedback_late_is_positive():
+    ref = 3 * NS + T_REF * np.arange(64)
+    times, errors = phase_errors(ref, ref + 20 * PS)
+    assert times == pytest.approx(ref, abs=1e-3 * PS)
+    assert errors == pytest.approx(np.full(64, 20 * PS), abs=1e-3 * PS)
+
+
+def test_feedback_early_is_negative():
+    ref = 3 * NS + T_REF * np.arange(64)
+    times, errors = phase_errors(ref, ref - 35 * PS)
+    assert errors == pytest.approx(np.full(64, -35 * PS), abs=1e-3 * PS)
+
+
+def test_phase_error_of_simulated_clocks():
+    time, ref_volts = trapezoid_clock(T_REF, 1 * NS, 40, step=2 * PS)
+    fb_volts = trapezoid_clock(T_REF, 1 * NS + 30 * PS, 40, step=2 * PS)[1]
+    ref = crossings(time, ref_volts, 0.6)
+    fb = crossings(time, fb_volts, 0.6)
+    times, errors = phase_errors(ref, fb)
+    assert times.size == 40
+    assert errors == pytest.approx(np.full(40, 30 * PS), abs=0.01 * PS)
+
+    # falling feedback edges read half a period early
+    errors = phase_errors(ref, crossings(time, fb_volts, 0.6, "fall"))[1]
+    assert errors == pytest.approx(np.full(39, 30 * PS - T_REF / 2), abs=0.01 * PS)
+
+
+def test_varying_error_is_kept_per_edge():
+    ref = T_REF * np.arange(50)
+    wander = 40 * PS * np.sin(np.arange(50) / 5)
+    errors = phase_errors(ref, ref + wander)[1]
+    assert errors == pytest.approx(wander, abs=1e-3 * PS)
+
+
+def test_unpaired_edges_at_the_ends_are_allowed():
+    ref = T_REF * np.arange(60)
+    fb = ref[3:-1] + 10 * PS
+    times, errors = phase_errors(ref, np.concatenate(([-20 * NS], fb)))
+    assert times == pytest.approx(ref[3:-1], abs=1e-3 * PS)
+    assert errors.size == 56
+
+
+def test_missing_feedback_edge_fails():
+    ref = T_REF * np.arange(60)
+    fb = np.delete(ref + 10 * PS, 30)
+    with pytest.raises(MeasurementError, match="no feedback edge"):
+        phase_errors(ref, fb)
+
+
+def test_feedback_that_stops_fails():
+    ref = T_REF * np.arange(60)
+    with pytest.raises(MeasurementError):
+        phase_errors(ref, ref[:50] + 10 * PS)
+
+
+def test_extra_feedback_edge_fails():
+    ref = T_REF * np.arange(60)
+    fb = np.sort(np.append(ref + 10 * PS, ref[30] + 2 * NS))
+    with pytest.raises(MeasurementError, match="more than one"):
+        phase_errors(ref, fb)
+
+
+def test_shared_feedback_edge_fails():
+    ref = T_REF * np.arange(60)
+    ref[31:] -= 1 * NS
+    fb = ref + 10 * PS
+    fb[30] = ref[30] + 3.5 * NS
+    fb = np.delete(fb, 31)
+    with pytest.raises(MeasurementError, match="exactly one"):
+        phase_errors(ref, fb)
+
+
+def test_missing_reference_edge_fails():
+    ref = np.delete(T_REF * np.arange(60), 30)
+    with pytest.raises(MeasurementError, match="uneven"):
+        phase_errors(ref, T_REF * np.arange(60) + 10 * PS)
+
+
+def test_too_few_pairs_fails():
+    ref = T_REF * np.arange(20)
+    with pytest.raises(MeasurementError):
+        phase_errors(ref, ref + 10 * PS)
+    assert phase_errors(ref, ref + 10 * PS, minimum=20)[1].size == 20
+
+
+@pytest.mark.parametrize("case", ["empty ref", "empty fb", "nan", "reverse", "missing"])
+def test_garbled_edges_fail(case):
+    ref = T_REF * np.arange(40)
+    fb = ref + 10 * PS
+    if case == "empty ref":
+        ref = np.array([])
+    elif case == "empty fb":
+        fb = np.array([])
+    elif case == "nan":
+        fb[5] = np.nan
+    elif case == "reverse":
+        fb = fb[::-1]
+    elif case == "missing":
+        fb = None
+    with pytest.raises(MeasurementError):
+        phase_errors(ref, fb)
+
+
+# settled phase error
+
+def test_peak_deviation_of_sine():
+    errors = 5 * PS + 4 * PS * np.sin(2 * np.pi * np.arange(32) / 8)
+    assert settled_phase_error(errors) == pytest.approx(4 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("first, last", [(6 * PS, -9 * PS), (-9 * PS, 6 * PS)])
+def test_worst_deviation_in_either_order(first, last):
+    errors = np.zeros(40)
+    errors[8], errors[-1] = first, last
+    assert settled_phase_error(errors) == pytest.approx(9 * PS - 3 * PS / 32, abs=1e-6 * PS)
+
+
+def test_only_the_last_cycles_count():
+    errors = np.zeros(40)
+    errors[7] = 500 * PS
+    errors[-1] = 2 * PS
+    assert settled_phase_error(errors) == pytest.approx(2 * PS - 2 * PS / 32, abs=1e-6 * PS)
+    assert settled_phase_error(errors, cycles=33) > 400 * PS
+
+
+@pytest.mark.parametrize("case", ["short", "empty", "nan", "cycles", "missing"])
+def test_garbled_errors_fail(case):
+    errors, cycles = np.zeros(40), 32
+    if case == "short":
+        errors = errors[:31]
+    elif case == "empty":
+        errors = []
+    elif case == "nan":
+        errors[-3] = np.nan
+    elif case == "cycles":
+        cycles = 1
+    elif case == "missing":
+        errors = None
+    with pytest.raises(MeasurementError):
+        settled_phase_error(errors, cycles)
+
+
+# divider counts
+
+def divider(ratios, delay=150 * PS):
+    """Divider input edges and divider edges that lag the counted input edge by delay."""
+    osc = 200 * PS + T_OSC * np.arange(int(np.sum(ratios)) + 40)
+    div = osc[10 + np.concatenate(([0], np.cumsum(ratios)))] + delay
+    return osc, div
+
+
+def ratio_sequence(count=48):
+    return 12 + (np.arange(count) * 5 // 3) % 3
+
+
+def test_counts_match_ratios():
+    ratios = ratio_sequence()
+    osc, div = divider(ratios)
+    assert count_errors(osc, div, ratios) == 0
+
+
+def test_edge_exactly_on_divider_edge():
+    ratios = ratio_sequence()
+    osc, div = divider(ratios, delay=0)
+    assert count_errors(osc, div, ratios) == 0
+
+
+def test_edge_on_divider_edge_counts_in_the_period_it_ends():
+    osc = np.arange(0.0, 12.0)
+    div = np.array([0.5, 3, 5.5, 8])
+    assert count_errors(osc, div, [3, 2, 3], minimum=3) == 0
+    assert count_errors(osc, div, [2, 3, 2], minimum=3) == 3
+
+
+def test_one_wrong_period_is_counted():
+    ratios = ratio_sequence()
+    osc, div = divider(ratios)
+    expected = ratios.copy()
+    expected[20] += 1
+    assert count_errors(osc, div, expected) == 1
+
+
+def test_divider_slip_gives_two_errors():
+    ratios = ratio_sequence()
+    osc, div = divider(ratios)
+    div[21] += T_OSC
+    assert count_errors(osc, div, ratios) == 2
+
+
+def test_doubled_input_rate_fails_every_period():
+    ratios = ratio_sequence()
+    osc, div = divider(ratios)
+    doubled = np.sort(np.concatenate((osc, osc + T_OSC / 2)))
+    assert count_errors(doubled, div, ratios) == ratios.size
+
+
+@pytest.mark.parametrize("case", ["long ratios", "short ratios", "few periods", "fraction", "late input",
+                                  "early end", "nan", "empty", "missing"])
+def test_garbled_counts_fail(case):
+    ratios = ratio_sequence()
+    osc, div = divider(ratios)
+    minimum = 32
+    if case == "long ratios":
+        ratios = np.append(ratios, 13)
+    elif case == "short ratios":
+        ratios = ratios[:-1]
+    elif case == "few periods":
+        ratios, div = ratios[:20], div[:21]
+    elif case == "fraction":
+        ratios = ratios + 0.5
+    elif case == "late input":
+        osc = osc[osc > div[0]]
+    elif case == "early end":
+        osc = osc[osc < div[-1]]
+    elif case == "nan":
+        div[4] = np.nan
+    elif case == "empty":
+        osc = []
+    elif case == "missing":
+        ratios = None
+    with pytest.raises(MeasurementError):
+        count_errors(osc, div, ratios, minimum)
+
+
+# control bits
+
+def control_waveforms():
+    time = np.arange(0, 40 * NS, 5 * PS)
+
+    def bit(pattern):
+        levels = np.repeat(np.array(pattern, dtype=float) * 1.2, round(8 * NS / (5 * PS)))
+        edge = round(30 * PS / (5 * PS))
+        return np.convolve(np.pad(levels, (edge, 0), mode="edge"), np.ones(edge) / edge, mode="valid")[:time.size]
+
+    return time, bit([1, 0, 1, 0, 1]), bit([0, 1, 1, 0, 1]), bit([1, 1, 1, 0, 1])
+
+
+def test_ratios_from_bits():
+    time, p0, p1, p2 = control_waveforms()
+    samples = 4 * NS + 8 * NS * np.arange(5)
+    assert list(ratios_at(samples, time, (p0, p1, p2), 0.6)) == [13, 14, 15, 8, 15]
+
+
+def test_sample_just_before_change_reads_old_value():
+    time, p0, p1, p2 = control_waveforms()
+    assert list(ratios_at([8 * NS - 20 * PS, 8 * NS + 60 * PS], time, (p0, p1, p2), 0.6)) == [13, 14]
+
+
+@pytest.mark.parametrize("case", ["two bits", "outside", "lengths", "nan", "empty", "threshold", "missing"])
+def test_garbled_bits_fail(case):
+    time, p0, p1, p2 = control_waveforms()
+    samples, bits, threshold = [4 * NS, 12 * NS], (p0, p1, p2), 0.6
+    if case == "two bits":
+        bits = (p0, p1)
+    elif case == "outside":
+        samples = [4 * NS, 41 * NS]
+    elif case == "lengths":
+        bits = (p0, p1[:-1], p2)
+    elif case == "nan":
+        p2[100] = np.nan
+    elif case == "empty":
+        samples = []
+    elif case == "threshold":
+        threshold = None
+    elif case == "missing":
+        bits = None
+    with pytest.raises(MeasurementError):
+        ratios_at(samples, time, bits, threshold)
+
+
+# power
+
+def test_power_of_two_supplies():
+    time = np.linspace(0, 100 * NS, 1001)
+    supplies = {"vdd": (1.2, np.full(1001, -10e-3)), "vdd25": (2.5, np.full(1001, -20e-3))}
+    assert average_power(time, supplies, 10 * NS, 90 * NS, sign=-1) == pytest.approx(62e-3, rel=1e-9)
+
+
+def test_power_with_the_wrong_sign_fails():
+    time = np.linspace(0, 100 * NS, 1001)
+    supplies = {"vdd": (1.2, np.full(1001, -10e-3))}
+    with pytest.raises(MeasurementError, match="sign"):
+        average_power(time, supplies, 10 * NS, 90 * NS, sign=1)
+    assert average_power(time, {"vdd": (1.2, np.full(1001, 10e-3))}, 10 * NS, 90 * NS, sign=1) \
+        == pytest.approx(12e-3, rel=1e-9)
+
+
+def test_power_averages_only_the_window():
+    time = np.linspace(0, 10 * NS, 101)
+    current = -(1e-3 + 1e-3 * time / NS)
+    current[time > 9 * NS] = -1.0
+    assert average_power(time, {"vdd": (1.0, current)}, 2.55 * NS, 7.55 * NS, sign=-1) \
+        == pytest.approx(6.05e-3, rel=1e-9)
+
+
+def test_power_with_supply_waveform():
+    time = np.linspace(0, 10 * NS, 101)
+    volts = 1.0 + 0.2 * (time > 5 * NS)
+    current = np.full(101, -5e-3)
+    expected = 5e-3 * (5 * 1.0 + 5 * 1.2) / 10 - 5e-3 * 0.2 * 0.1 * NS / 2 / (10 * NS)
+    assert average_power(time, {"vdd": (volts, current)}, 0, 10 * NS, sign=-1) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["no supply", "sign", "window order", "outside", "lengths", "nan", "pair",
+                                  "repeat", "missing"])
+def test_garbled_power_fails(case):
+    time = np.linspace(0, 10 * NS, 101)
+    supplies, start, stop, sign = {"vdd": (1.2, np.full(101, -1e-3))}, 1 * NS, 9 * NS, -1
+    if case == "no supply":
+        supplies = {}
+    elif case == "sign":
+        sign = 2
+    elif case == "window order":
+        start, stop = stop, start
+    elif case == "outside":
+        stop = 11 * NS
+    elif case == "lengths":
+        supplies = {"vdd": (1.2, np.full(100, -1e-3))}
+    elif case == "nan":
+        supplies["vdd"][1][50] = np.nan
+    elif case == "pair":
+        supplies = {"vdd": np.full(101, -1e-3)}
+    elif case == "repeat":
+        time[40] = time[39]
+    elif case == "missing":
+        supplies = {"vdd": (1.2, None)}
+    with pytest.raises(MeasurementError):
+        average_power(time, supplies, start, stop, sign=sign)
+
+
+def test_power_needs_a_stated_sign():
+    time = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(TypeError):
+        average_power(time, {"vdd": (1.2, np.full(101, -1e-3))}, 1 * NS, 9 * NS)
+
+
+# periods
+
+@pytest.mark.parametrize("order", ["long first", "short first"])
+def test_period_worst_in_either_order(order):
+    periods = np.full(20, T_OSC)
+    long, short = (3, 15) if order == "long first" else (15, 3)
+    periods[long] += 10 * PS
+    periods[short] -= 14 * PS
+    edges = np.concatenate(([0], np.cumsum(periods)))
+    mean, deviation = period_stats(edges)
+    assert mean == pytest.approx(T_OSC - 4 * PS / 20, abs=1e-6 * PS)
+    assert deviation == pytest.approx(14 * PS - 4 * PS / 20, abs=1e-6 * PS)
+
+
+def test_period_of_sine_clock():
+    time, volts = sine_clock(1.6e9, 100 * PS, 12)
+    mean, deviation = period_stats(crossings(time, volts, 0.6))
+    assert mean == pytest.approx(T_OSC, abs=0.01 * PS)
+    assert deviation < 0.1 * PS
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 2e-9, 2e-9], [1e-9, np.nan, 3e-9], None])
+def test_garbled_periods_fail(edges):
+    with pytest.raises(MeasurementError):
+        period_stats(edges)

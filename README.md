@@ -1,0 +1,70 @@
+# suisen-synth
+
+suisen-synth is a fractional-N clock synthesizer IP on IHP SG13G2. It multiplies a 125 MHz reference to an LC
+oscillator at 3.2 to 3.36 GHz and divides it by two into quadrature clocks at 1.6 to 1.68 GHz, the sampling clock
+of a four-way time-interleaved ADC that retunes between bursts. The loop is a type-II charge-pump PLL. A
+first-order delta-sigma modulator dithers a three-cell multi-modulus divider between ratios 12 to 14, and a
+segmented DTC delays each divider edge by the modulator's residue, so the phase detector sees an almost constant
+phase and the loop can keep a wide 2 MHz bandwidth for fast relock. The oscillator's varactor is the
+tuning-curve-compensated array of the GNSS synthesizer paper (Section 3.2), which keeps the gain flat within
+each of sixteen bands. Circuits are hand-written SPICE on the kit's devices, the logic is SystemVerilog, and the
+benches and measurements are Python around ngspice.
+
+## Block diagram
+
+```
+             +-----+   up/dn  +----+        +-----+  vtune  +-----------------+  tank  +------+  I,Q  +----------+
+ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |------->| div2 |------>| outbuf x2|--> out_i, out_q
+  125 MHz    |     |<--+      +----+   ^    +-----+         | coil, capbank,  |        +------+       +----------+    150 fF each
+             +-----+   |        ^      |                    | varactor        |            |  I
+              sign,win |     trim,hold |                    +-----------------+            v
+                       |               |                         ^ band              +----------+   +-----+ 12..14
+                       |            bias (beta multiplier, Vbe/R) ---------------------> | outbuf   |-->| mmd |---+
+                       |                                                                +----------+   +-----+   |
+                       |   clk_fb  +-----+   code[11:0]   +-------------------------+      p0,p1,p2 ^            |
+                       +-----------| DTC |<---------------| dsm1 -> dtc_coder (RTL)  |--------------+            |
+                                   +-----+<---------------+-------------------------+                          |
+                                      ^  clk_fb clocks the logic                                                |
+                                      +-------------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs ngspice 45 with the Icarus back-end of d_cosim, Icarus Verilog, the IHP SG13G2 kit under
+$PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on
+the machine. `signoff run signoff/synth.toml` judges every row of the specification at its corners, and only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+in signoff/pending, which CI prints.
+
+## Commands
+
+On a fresh machine each of these two commands does its own set-up (a Python environment in .venv):
+
+| Command | What it does |
+|---|---|
+| `make loop` | the locked loop at typical: preset from the blocks measured at the corner, then the loop runs, printing the lock figures and writing doc/lock_transient.png |
+| `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/synth.toml`), then prints signoff/pending; .ci/run calls this |
+
+Single benches run at one corner with `make vco`, `make model`, `make quad`, `make pfd` (through
+`signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
+`make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, and `make plots` redraws
+the tuning curves.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | one hand-written subcircuit a block, and synth_top, which joins them |
+| rtl/ | the modulator (dsm1) and the DTC coder (dtc_coder) |
+| benches/ | plain ngspice decks, the co-simulation wrapper, and the behavioural oscillator and divider of the settling run |
+| suisen/ | the command benches, the measurements and the ngspice runner |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, with project-written inputs in tests/cases/ and outside files in tests/fixtures/ |
+| doc/ | design review, failures, datasheet and plots |
