@@ -20,23 +20,23 @@ xnum4 num_drain ib num_src4 vss sg13_lv_nmos w=2u l=4u m=16 ad=0.68p as=0.68p pd
 xsw_num4 num_src4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * trim denominator, 72 - code units; a set bit removes its segment
-xden_base pbias pbias den_src vdd sg13_lv_pmos w=1u l=2u m=41 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 41 units fixed
+xden_base pbias pbias den_src vdd sg13_lv_pmos w=0.5u l=0.5u m=41 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 41 units fixed
 xden_base_dummy den_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=41 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden0 pbias pbias den_src0 vdd sg13_lv_pmos w=1u l=2u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xden0 pbias pbias den_src0 vdd sg13_lv_pmos w=0.5u l=0.5u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_den0 den_src0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden1 pbias pbias den_src1 vdd sg13_lv_pmos w=1u l=2u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xden1 pbias pbias den_src1 vdd sg13_lv_pmos w=0.5u l=0.5u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_den1 den_src1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden2 pbias pbias den_src2 vdd sg13_lv_pmos w=1u l=2u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xden2 pbias pbias den_src2 vdd sg13_lv_pmos w=0.5u l=0.5u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_den2 den_src2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden3 pbias pbias den_src3 vdd sg13_lv_pmos w=1u l=2u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xden3 pbias pbias den_src3 vdd sg13_lv_pmos w=0.5u l=0.5u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_den3 den_src3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden4 pbias pbias den_src4 vdd sg13_lv_pmos w=1u l=2u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xden4 pbias pbias den_src4 vdd sg13_lv_pmos w=0.5u l=0.5u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_den4 den_src4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * copy to the down side
-xcopy nbias pbias copy_src vdd sg13_lv_pmos w=1u l=2u m=37 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a fifth of the up source, one unit over for its lower drain
+xcopy nbias pbias copy_src vdd sg13_lv_pmos w=0.5u l=0.5u m=36 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a fifth of the up source, one unit over for its lower drain
 xcopy_dummy copy_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=37 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdn_ref nbias nbias dn_ref_src vss sg13_hv_nmos w=24u l=2u m=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ one fifth of the down source
+xdn_ref nbias nbias dn_ref_src vss sg13_lv_nmos w=0.5u l=2u m=12 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one fifth of the down source
 xdn_ref_dummy dn_ref_src vdd vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * mirror gates held against switch kickback
@@ -44,10 +44,10 @@ xc_pbias pbias vdd cap_cmim w=30u l=30u $ 1.35 pF
 xc_nbias nbias vss cap_cmim w=30u l=30u $ 1.35 pF
 
 * source-switched output
-xsrc_up out pbias up_src vdd sg13_lv_pmos w=1u l=2u m=177 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 150 uA at code 16, 0.2 V saturation
+xsrc_up out pbias up_src vdd sg13_lv_pmos w=0.5u l=0.5u m=177 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 150 uA at code 16, 0.2 V saturation
 xsw_up up_src upb vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=177 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same drop per unit as the dummies
 xcancel_up up_src up up_src vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ half size, takes back switch charge
-xsrc_dn out nbias dn_src vss sg13_hv_nmos w=24u l=2u m=5 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xsrc_dn out nbias dn_src vss sg13_lv_nmos w=0.5u l=2u m=60 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsw_dn dn_src dn vss vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcancel_dn dn_src dnb dn_src vss sg13_lv_nmos w=5u l=0.13u m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half size
 

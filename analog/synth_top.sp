@@ -23,7 +23,8 @@ xbuf_q q_p q_n out_q_p out_q_n ib_bufq vdd25 vss outbuf
 * feedback path, with the dummy on q matching the divider's load on i
 xbuf_div i_p i_n div_p div_n ib_bufd vdd25 vss outbuf
 xbuf_dummy q_p q_n dummy_p dummy_n ib_bufx vdd25 vss outbuf
-DUMMY_LOAD
+xdummy_p dummy_p vss cap_cmim w=2.6u l=2.6u $ 10 fF, the first divider cell's input on i
+xdummy_n dummy_n vss cap_cmim w=2.6u l=2.6u
 xmmd div_p div_n p0 p1 p2 mmd_out ib_mmd vdd25 vdd vss mmd
 xdtc mmd_out code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 clk_fb vdd vss dtc
 .ends

@@ -1,13 +1,14 @@
 pfd held sign and window flag, reset pulse width
 
-* comparisons at 2, 10, 18 and 26 ns: feedback 20 ps late, 20 ps early, 150 ps late, 150 ps early
+* comparisons at 2, 10, 18 and 26 ns: feedback 150 ps late, 20 ps early, 20 ps late, 150 ps early
+* Each comparison flips the held sign, and the second and fourth flip the window flag.
 vsrc_ref ref_src 0 pwl(0 0 1.985n 0 2.015n {vdd} 5.985n {vdd} 6.015n 0
 + 9.985n 0 10.015n {vdd} 13.985n {vdd} 14.015n 0
 + 17.985n 0 18.015n {vdd} 21.985n {vdd} 22.015n 0
 + 25.985n 0 26.015n {vdd} 29.985n {vdd} 30.015n 0)
-vsrc_fb fb_src 0 pwl(0 0 2.005n 0 2.035n {vdd} 6.005n {vdd} 6.035n 0
+vsrc_fb fb_src 0 pwl(0 0 2.135n 0 2.165n {vdd} 6.135n {vdd} 6.165n 0
 + 9.965n 0 9.995n {vdd} 13.965n {vdd} 13.995n 0
-+ 18.135n 0 18.165n {vdd} 22.135n {vdd} 22.165n 0
++ 18.005n 0 18.035n {vdd} 22.005n {vdd} 22.035n 0
 + 25.835n 0 25.865n {vdd} 29.835n {vdd} 29.865n 0)
 vsrc_en en_src 0 pwl(0 0 0.985n 0 1.015n {vdd})
 vsupply vdd 0 {vdd}
@@ -48,7 +49,7 @@ meas tran dn_rise when v(dn)=$&half rise=1
 meas tran up_fall when v(up)=$&half fall=1
 meas tran dn_fall when v(dn)=$&half fall=1
 let sign_errors = (sign0 lt half) + (sign1 gt half) + (sign2 lt half) + (sign3 gt half)
-let win_errors = (win0 gt half) + (win1 gt half) + (win2 lt half) + (win3 lt half)
+let win_errors = (win0 lt half) + (win1 gt half) + (win2 gt half) + (win3 lt half)
 let both_on = (up_rise gt dn_rise)*up_rise + (up_rise le dn_rise)*dn_rise
 let first_off = (up_fall lt dn_fall)*up_fall + (up_fall ge dn_fall)*dn_fall
 let reset_ps = (first_off - both_on)*1e12

@@ -8,16 +8,17 @@ import numpy as np
 
 from suisen import cosim, spice
 
-PERIOD = 8e-9
+PERIOD = 7.5e-9
 INPUT_PERIOD = 625e-12
-PULSE_WIDTH = 3e-9
+PULSE_WIDTH = 2.5e-9
 EDGE = 30e-12
 COARSE = 32
 FINE = 128
 MID_TAP = 16
 CODE_SETTLE = 1.0e-9
 WORDS = (12.8, 12.99, 13.44)
-EDGES = 32
+EDGES = 24
+# ngspice keeps its step at these limits through every edge here, so they set the timing accuracy
 TIMING_STEP = 10e-12
 COUNT_STEP = 50e-12
 
@@ -64,14 +65,14 @@ def includes(netlist):
 
 
 def code_sources(code_times, codes):
-    """PWL code words through kit buffers, each word held from its time until the next."""
+    """PWL code words through kit resistors, each word held from its time until the next."""
     vdd = spice.corner()["vdd"]
     words = [bits(*code) for code in codes]
     lines = []
     for k in range(12):
         levels = [word[k] for word in words]
         lines.append(f"vcode{k} logic{k} 0 pwl({pwl(code_times, levels, vdd)})")
-        lines.append(f"xcode_buf{k} code{k} logic{k} vdd 0 sg13g2_buf_2")
+        lines.append(f"xcode_res{k} logic{k} code{k} 0 rppd w=0.5u l=2u")
     return lines
 
 
@@ -151,7 +152,7 @@ def ratios(word, count):
     return np.floor(word) + np.diff(phase)
 
 
-def extra_edges(header, netlist, folder, word, gain=1562.0, tap_weight=50.0, width=4e-9):
+def extra_edges(header, netlist, folder, word, gain=1562.0, tap_weight=50.0, width=3e-9):
     """Output edges beyond exactly one per input edge, missing ones counted too, with the code from the
     co-simulated logic at word and the input edges of the divider dithered by the same word."""
     folder = Path(folder)

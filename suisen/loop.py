@@ -83,14 +83,17 @@ def preset(header, cells, folder, word):
 
 # decks
 
-def supplies():
-    return "\n".join(["vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}"])
+def supplies(ramp=False):
+    """Supplies, switched on by a 1 ns ramp in the transistor run, whose operating point is taken unpowered."""
+    if not ramp:
+        return "\n".join(["vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}"])
+    return "\n".join(["vsupply vdd 0 pwl(0 0 0.1n 0 1.1n {vdd})", "vsupply25 vdd25 0 pwl(0 0 0.1n 0 1.1n {vdd25})"])
 
 
 def stimulus():
     """Reset and bias enable, each through a kit buffer with real edges."""
     return "\n".join([
-        "vrst_source rst_source 0 pwl(0 0 1n 0 1.03n {vdd})",
+        "vrst_source rst_source 0 pwl(0 0 3n 0 3.03n {vdd})",
         "xrst_driver rst_n rst_source vdd 0 sg13g2_buf_2",
         "xbias_driver bias_en vdd vdd 0 sg13g2_buf_2",
         "cw_ref ref_in 0 10f",
@@ -168,9 +171,9 @@ xdtc mmd_out {' '.join(f'code{bit}' for bit in range(12))} clk_fb vdd 0 dtc
 """
 
 
-SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en"]
-TRANSISTOR_NODES = ["ref_in", "clk_fb", "vtune", "xtop.mmd_out", "xtop.i_p, xtop.i_n", "p0", "p1", "p2", "pfd_en"]
-NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "idd", "idd25"]
+SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en", "up", "dn"]
+TRANSISTOR_NODES = ["ref_in", "clk_fb", "vtune", "xtop.mmd_out", "xtop.i_p, xtop.i_n", "p0", "p1", "p2", "pfd_en", "xtop.up", "xtop.dn"]
+NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "up", "dn", "idd", "idd25"]
 
 
 def initial(settings, instance):
@@ -189,6 +192,8 @@ def filter_nodes():
             ports = [word.lower() for word in words[2:]]
         elif words[0][0].lower() in "xrc":
             nodes.update(word.lower() for word in words[1:3])
+    if not ports:
+        raise spice.SimulationError("analog/lpf.sp holds no .subckt lpf")
     return sorted(nodes - set(ports) - {"0"})
 
 
@@ -200,9 +205,11 @@ def transistor_deck(folder, settings, word, stop):
     return f"""transistor run
 .include {spice.header(folder)}
 {spice.includes(folder)}
-{supplies()}
+{supplies(ramp=True)}
 {stimulus()}
 {cosim.deck_lines(Path(vvp.name), driven_nodes(), prefix="xlogic", outputs=cosim.OUTPUTS + BENCH_OUTPUTS)}
+* the start-up kick stands in for the noise that starts a real oscillator, once the supplies are up
+ikick 0 xtop.tank_p pwl(0 0 3n 0 3.02n 0.5m 3.05n 0.5m 3.07n 0)
 xtop ref_in {' '.join(DYNAMIC)} {wires(settings, CONTROL[15:31])}
 + pfd_en {wires(settings, ['hold', 'tap_lo', 'tap_hi'])} bias_en clk_fb sign win
 + out_i_p out_i_n out_q_p out_q_n vtune vdd25 vdd 0 synth_top
@@ -210,7 +217,8 @@ cload_ip out_i_p 0 150f
 cload_in out_i_n 0 150f
 cload_qp out_q_p 0 150f
 cload_qn out_q_n 0 150f
-.ic {initial(settings, 'xtop.xlpf')} v(xtop.tank_p)=2.6 v(xtop.tank_n)=2.4
+.option rshunt=1e10
+.ic {initial(settings, 'xtop.xlpf')}
 {spice.control([f"tran 2p {stop:.6e} 0 {step:.3e}", "wrdata transistor.txt " + " ".join(
     f"v({node})" for node in TRANSISTOR_NODES) + " i(vsupply) i(vsupply25)"])}
 .end

@@ -1,0 +1,162 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed, with its cause and its fix. Figures are from the schematic
+unless a note says otherwise.
+
+Oscillator and bank
+-------------------
+
+Varactor device
+   The kit's thick-oxide varactor (sg13_hv_svaricap) stops a transient above 50 C, so it can't serve the
+   125 C corner. The varactor pairs are sg13_hv_nmos with rfmode=1 used in inversion, with source and drain
+   tied to vtune and the bulk on vss. The device ran every transient at the three corners, so the thin-oxide
+   fallback (sg13_lv_nmos with rfmode=1) was not needed. Its fingers are given as m= on the kit device, because
+   ng= on this model lowers the varactor's Q at 3.2 GHz from about 35 to about 8.
+
+First C-V run wrong
+   The gate was wired to the drain pin. The kit's port order is d g s b.
+
+Start-up kick too large
+   The operating point holds an initial condition across the 1.55 Ohm coil halves, so a 0.1 V kick put 64 mA
+   in the coil, and 0.25 V ended in a time step too small. A 20 mV kick starts the tank near its final swing.
+
+Bank Q of 8
+   The 20 kOhm pull-ups shunted the off-state junctions, and the switches were narrow. With 100 kOhm pull-ups and
+   switches three times wider the bank's Q is 99 off and 24 on (13.5 at the slow corner).
+
+Collector-emitter voltage over 1.6 V
+   The base bias of 1.8 V was too low. At 1.95 V the peak collector-emitter voltage is 1.55 V or less at every
+   corner.
+
+Gain ratio up to 1.58 at the fast corner
+   The outer varactor pairs lacked gain at the ends of the range. Larger outer pairs, taps 0.33 V apart and the
+   ladder 20 mV lower bring the worst case to 1.40.
+
+Bank drive
+   The bank's switch gates sit on vdd25 and a one-transistor level shifter switches the drains (0 V on, vdd25
+   off), which keeps 2.5 V of gate drive and the rppd pull-up on the off-state drains with four fewer MOS
+   devices than a gate shifter.
+
+Landing gain of 130 MHz/V
+   The lowest band must still tune 2.0%, which forces about 121 MHz/V or more at 3.2 GHz. The pump trim absorbs
+   the higher gain, so the loop bench sets the trim from the corner's measured gain.
+
+Divide-by-2 and buffers
+-----------------------
+
+Three-level latch does not fit
+   A tail source, clock pair and data pair need about 2.75 V, more than 2.375 V. Each latch's clock pair is
+   now the mirror output, biased from the reference diode, with a 320 Ohm rppd tail, and the tank drives it
+   through a 36 fF and 30 fF capacitive divider.
+
+Saturated hold pairs
+   With a 40 fF coupling capacitor and no shunt the clock reached 0.5 V at the base and the hold pairs were
+   forward-biased by 0.46 V. The capacitive divider and a lower load resistor fixed it.
+
+Slow settling from self-heating
+   A 300 mV start kick heats one side in the operating point, and the transistors' thermal time constant is
+   about 5 ns, so the spacing error read 0.2 to 0.54 ps at 8 ns. A 2 mV kick gives 0.06 ps.
+
+Quadrature with mismatch
+   The kit gives every npn13G2 instance a 10% area mismatch whatever its Nx. Splitting the switching devices
+   into parallel instances and replacing split tails with the clock pair took div2's own share from 1.13 ps to
+   0.49 ps mean. The output buffer pair's offset now dominates, and one sample of ten still gives 1.61 ps. The
+   quadrature row stays pending.
+
+Divider
+-------
+
+Operating point of the TSPC cells
+   Their dynamic nodes float at DC. The benches that hold the divider set rshunt=1e10, and the loop's
+   transistor deck holds the divider's output low with a nodeset, because the DTC's chain is set up for a low
+   input.
+
+Divide by 9 at the fast corner
+   The clocked PMOS sat at the supply end of the first stage, so charge left in the stack raised a storage node
+   when the modulus fell while the clock was high, and the last cell lost its swallow. The clocked PMOS now sits
+   next to the storage node in both flip-flops.
+
+Modulus sampled too early
+   With a modulus output as the feedback edge, p0 would be sampled about 0.35 ns after the edge, inside the
+   logic's change window. The feedback edge is the last cell's output, so p0 is sampled about 3.9 ns and p1
+   about 5 ns after it. p0 and p1 may change from 0 to 3 ns after the rising edge of the divider output.
+
+Phase detector, pump and bias
+-----------------------------
+
+Down current rose 11 to 14% over the compliance range
+   Thin-oxide NMOS have a high output conductance even at 4 um length. The down mirror is sg13_hv_nmos, which
+   gives about 4%.
+
+Pump gain 13% off and moving with the corner
+   Mirror transistors of the reference chain were out of saturation. The chain was resized and a cascode was
+   added in the pump.
+
+Icp*R1 outside 5% at the corners
+   The bias core's current times R1 tracks within 2% over the three corners, but the pump's reference mirror
+   and its PMOS mirror, whose output sits at a fixed voltage while vdd moves, add -4% to +4%. At typical Icp*R1
+   is 2.119 V, at slow 2.005 V (-5.4%) and at fast 2.316 V (+9.3%). Cascoding those mirrors is the fix; the
+   temperature compensation is not skewed to pass the two corners, because that would break the crossings.
+
+Held decision lost
+   The arbiter's decision returned to idle with the PFD reset, about 150 ps after it was made. A set/reset
+   hold that only a risen arbiter output can write keeps the sign until the next comparison, and a clocked
+   sample and hold keeps the window flag.
+
+Arbiter too slow behind the trim
+   The trim capacitors made the arbiter's input a 250 ps ramp, so it decided after the hold had closed. The
+   capacitors load a slope node and a squaring inverter drives the arbiter.
+
+Window flag at the slow corner
+   Its delay was a capacitor on an inverter while the other path was gates, so it opened past 150 ps at slow.
+   It is now built of gate stages and opens near 80 ps at typical, 120 ps at slow and 40 to 60 ps at fast.
+
+Reset overlap of 435 ps
+   The kit flip-flop takes about 270 ps from reset to its output, and the arbiter needs about 250 ps to decide
+   a 20 ps error with the trim on its input, so about 150 ps is not reachable with this flip-flop and trim.
+
+Operating point with the trim switches
+   NMOS trim switches on a node that idles high left the capacitor nodes floating and the operating point gave
+   NaN. The trim node now idles low.
+
+DTC
+---
+
+Taps of 66 ps
+   A minimum inverter loaded by a mux gate takes 36 to 40 ps at typical, so a two-inverter tap is about 66 ps
+   and 20 ps a tap is out of reach. One-inverter taps with a polarity fix glitched on the lowest coarse bit and
+   left odd and even taps about 100 ps apart, so the taps stay two inverters. The chain spans well over one
+   input period, and the coder uses the measured tap weight.
+
+Register load pulse too short
+   With sg13g2_dlygate4sd1_1 the pulse peaked at 0.58 V and the latches never loaded. The delay uses
+   sg13g2_dlygate4sd3_1.
+
+Operating point of the chain
+   A 64-inverter chain defeated gmin and source stepping. Nodesets on every fourth tap, for a low input, fixed
+   it.
+
+Register clock late for wide input pulses
+   Gating the register clock on the end of the chain made it about 7.4 ns late for a 4 ns pulse, against a
+   7.5 ns shortest period. It is gated on tap 19.
+
+Loop benches
+------------
+
+Co-simulated logic never left reset
+   The reset input was tied to the supply, and d_cosim passes an input to the logic only when it changes, so
+   the logic never saw the release. The bench now releases reset through a kit buffer after 1 ns.
+
+Kit buffers on a floating ground
+   The co-simulation glue ties its buffers to a node named vss unless told otherwise, and the loop decks' ground
+   is 0, so every control floated with the supply. The loop decks now name their ground.
+
+Steps back in the co-simulation
+   ngspice can reject a time step after the logic has run to its end, and the Icarus run can't be rolled back,
+   so the logic takes that step's input a few picoseconds late. The runner allows a step back of up to 50 ps,
+   counts them in the log and fails a run with a larger one.
+
+Operating point of the whole deck
+   The self-heating HBT models received NaN during gmin and source stepping, and the operating point failed
+   until the divider's output was held low by a nodeset, which matches the DTC chain's own nodesets.

@@ -1,0 +1,520 @@
+import numpy as np
+import pytest
+
+from suisen import dtc, loop, mmd, pump, spice, vco
+from suisen.measure import MeasurementError
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+EDGE = 30 * PS
+
+
+def pulses(time, rises, width, high=VDD, low=0.0):
+    """Trapezoid pulses with 30 ps edges, so each edge crosses the middle level 15 ps after its start."""
+    corners, levels = [time[0]], [low]
+    for rise in rises:
+        corners += [rise, rise + EDGE, rise + width, rise + width + EDGE]
+        levels += [low, high, high, low]
+    return np.interp(time, corners + [time[-1]], levels + [low])
+
+
+def held(time, first, changes, high=VDD):
+    """A logic level that starts at first and takes each (time, level) change with a 30 ps edge."""
+    corners, levels = [time[0]], [first * high]
+    for at, level in changes:
+        corners += [at, at + EDGE]
+        levels += [levels[-1], level * high]
+    return np.interp(time, corners + [time[-1]], levels + [levels[-1]])
+
+
+def write_wrdata(path, time, *vectors):
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+    return path
+
+
+# ngspice output
+
+# t_bad passed on one alter step and failed on the next, so its earlier value must be dropped
+NGSPICE_LOG = """\
+No. of Data Rows : 332
+t_bad               =  1.000000e-09 targ=  2.000000e-09 trig=  1.000000e-09
+i_ok                =  -3.166227e-04 from=  1.000000e-09 to=  2.005000e-08
+
+Error: measure  t_bad  trig(TRIG) : out of interval
+ meas tran t_bad trig v(a) val=0.5 rise=5 targ v(a) val=0.5 fall=5 failed!
+
+i_up = 1.500000e-04
+I_DN = 2.5e-4
+i_lost = nan
+"""
+
+
+def test_values_of_a_log():
+    found = spice.values(NGSPICE_LOG)
+    assert found == {"i_ok": pytest.approx(-3.166227e-4, rel=1e-12), "i_up": pytest.approx(1.5e-4, rel=1e-12),
+                     "i_dn": pytest.approx(2.5e-4, rel=1e-12)}
+
+
+def test_need_keeps_the_order_asked():
+    found = spice.values(NGSPICE_LOG)
+    assert spice.need(found, "I_DN", "i_up") == [pytest.approx(2.5e-4), pytest.approx(1.5e-4)]
+
+
+@pytest.mark.parametrize("name", ["t_bad", "i_lost", "i_vdd25"])
+def test_need_fails_on_a_failed_garbled_or_missing_figure(name):
+    with pytest.raises(spice.SimulationError, match=name):
+        spice.need(spice.values(NGSPICE_LOG), "i_up", name)
+
+
+def reversal(ahead, back):
+    return f"Error: time reversal ({ahead:.10g}->{back:.10g}) in Icarus Shim VPI!\n"
+
+
+def test_reversals_in_seconds():
+    text = "No. of Data Rows : 100\n" + reversal(10.03 * NS, 10 * NS) + reversal(20.001 * NS, 20 * NS)
+    assert spice.reversals(text) == pytest.approx([30 * PS, 1 * PS], abs=1e-3 * PS)
+    assert spice.reversals("No. of Data Rows : 100\n") == []
+
+
+@pytest.mark.parametrize("steps", [[(10.06, 10), (20.001, 20)], [(20.001, 20), (10.06, 10)], [(10, 10.01)]])
+def test_reversal_beyond_the_limit_or_forward_fails(steps):
+    text = "".join(reversal(ahead * NS, back * NS) for ahead, back in steps)
+    with pytest.raises(spice.SimulationError):
+        spice.reversals(text)
+
+
+def test_garbled_reversal_fails():
+    with pytest.raises(ValueError):
+        spice.reversals("Error: time reversal (1.0.3e-08->1e-08) in Icarus Shim VPI!\n")
+
+
+def test_wrdata_drops_the_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0.0e+00  1.0e+00  0.0e+00 -1.0e+01\n 1.0e-09  2.0e+00  1.0e-09 -2.0e+01\n")
+    assert spice.read_wrdata(path).tolist() == [[0, 1, -10], [1e-9, 2, -20]]
+
+
+@pytest.mark.filterwarnings("ignore::UserWarning")
+@pytest.mark.parametrize("text, error", [("", spice.SimulationError), ("0 1 0 2\n1 2 1\n", ValueError),
+                                         ("0 1 0 2\n1 x 1 3\n", ValueError), (None, OSError)])
+def test_garbled_wrdata_fails(tmp_path, text, error):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(error):
+        spice.read_wrdata(path)
+
+
+# oscillator
+
+def test_usable_range():
+    assert vco.usable_range(1.2).tolist() == pytest.approx([0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    assert vco.usable_range(1.14)[[0, -1]].tolist() == pytest.approx([0.3, 0.84])
+
+
+def test_frequency_of_a_sine():
+    time = np.arange(vco.SETTLE, vco.SETTLE + vco.WINDOW + vco.STEP / 2, vco.STEP)
+    wave = 0.05 + 0.4 * np.sin(2 * np.pi * 3.2e9 * (time - 17.3 * PS))
+    assert vco.frequency(time, wave) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_frequency_of_a_narrow_pulse():
+    time = np.arange(0, 3 * NS, 2 * PS)
+    wave = pulses(time, 0.1 * NS + np.arange(9) * 312.5 * PS, 80 * PS, high=0.3, low=-0.3)
+    assert vco.frequency(time, wave) == pytest.approx(3.2e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["flat", "three crossings", "empty", "nan"])
+def test_frequency_without_a_swing_is_nan(case):
+    time = np.arange(0, 2 * NS, 5 * PS)
+    wave = 0.4 * np.sin(2 * np.pi * 3.2e9 * time)
+    if case == "flat":
+        wave = 0.02 * np.sin(2 * np.pi * 3.2e9 * time)
+    elif case == "three crossings":
+        time = time[:300]
+        wave = 0.4 * np.sin(2 * np.pi * 1.6e9 * (time - 10 * PS))
+    elif case == "empty":
+        time, wave = time[:0], wave[:0]
+    elif case == "nan":
+        wave = np.full(time.size, np.nan)
+    assert np.isnan(vco.frequency(time, wave))
+
+
+def band_table(gaps, gains=None):
+    """Linear bands 60 MHz wide over 0.3 V to 0.9 V, band 0 highest, with the given gaps between band bottoms."""
+    vtunes = vco.usable_range(1.2)
+    bottoms = 3.6e9 - np.concatenate(([0], np.cumsum(gaps)))
+    table = bottoms[:, None] + 100e6 * (vtunes - 0.3)
+    for band, steps in (gains or {}).items():
+        table[band] = table[band, 0] + np.concatenate(([0], np.cumsum(steps)))
+    return vtunes, table
+
+
+@pytest.mark.parametrize("narrow", [0, 14])
+def test_band_figures(narrow):
+    gaps = np.full(15, 30e6)
+    gaps[narrow] = 45e6
+    vtunes, table = band_table(gaps)
+    found = vco.figures(vtunes, table)
+    assert found["f_high_ghz"] == pytest.approx(3.66, abs=1e-9)
+    assert found["f_low_ghz"] == pytest.approx(3.6 - 0.465, abs=1e-9)
+    assert found["overlap_min_pct"] == pytest.approx(100 * 15 / 45, rel=1e-9)
+    assert found["kvco_ratio"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_bands_apart_give_a_negative_overlap():
+    gaps = np.full(15, 30e6)
+    gaps[7] = 70e6
+    assert vco.figures(*band_table(gaps))["overlap_min_pct"] == pytest.approx(-100 * 10 / 70, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(0, 15), (15, 0)])
+def test_worst_gain_ratio_in_either_band(first, last):
+    gains = {first: [10e6, 10e6, 10e6, 13e6, 10e6, 10e6], last: [10e6, 10e6, 10e6, 10e6, 10e6, 16e6]}
+    assert vco.figures(*band_table(np.full(15, 30e6), gains))["kvco_ratio"] == pytest.approx(1.6, rel=1e-9)
+
+
+def test_falling_gain_is_infinite_ratio():
+    gains = {9: [10e6, 10e6, -1e6, 10e6, 10e6, 10e6]}
+    assert vco.figures(*band_table(np.full(15, 30e6), gains))["kvco_ratio"] == np.inf
+
+
+# dtc
+
+def test_code_bits():
+    word = dtc.bits(5, 3)
+    assert [bit for bit, value in enumerate(word) if value] == [0, 1, 7, 9]
+    assert dtc.bits(31, 0) == [0] * 7 + [1] * 5
+    assert dtc.bits(0, 127) == [1] * 7 + [0] * 5
+
+
+def test_rising_crossings_only():
+    time = np.arange(0, 10 * NS, 5 * PS)
+    wave = pulses(time, [1 * NS, 4.002 * NS], 2 * NS)
+    assert dtc.crossings(time, wave, 0.3) == pytest.approx([1 * NS + 7.5 * PS, 4.002 * NS + 7.5 * PS], abs=1e-6 * PS)
+    assert dtc.crossings(time, wave, 0.9) == pytest.approx([1 * NS + 22.5 * PS, 4.002 * NS + 22.5 * PS], abs=1e-6 * PS)
+
+
+def test_modulator_ratios():
+    assert dtc.ratios(12.8, 10).tolist() == [13, 13, 13, 13, 12] * 2
+    assert dtc.ratios(13.0, 6).tolist() == [13] * 6
+    for word in dtc.WORDS:
+        steps = dtc.ratios(word, 100)
+        assert set(steps) <= {np.floor(word), np.floor(word) + 1}
+        assert steps.mean() == pytest.approx(word, abs=1e-9)
+
+
+DTC_RISES = 1 * NS + np.arange(5) * dtc.PERIOD
+DTC_DELAYS = np.array([180, 240, 300, 420, 510]) * PS
+
+
+def dtc_record(path, outputs):
+    time = np.arange(0, DTC_RISES[-1] + dtc.PERIOD, 5 * PS)
+    return write_wrdata(path, time, pulses(time, DTC_RISES, dtc.PULSE_WIDTH), pulses(time, outputs, 1 * NS))
+
+
+def test_edge_pairs(tmp_path):
+    path = dtc_record(tmp_path / "taps.data", DTC_RISES + DTC_DELAYS)
+    inputs, groups = dtc.edge_pairs(path, VDD, list(DTC_RISES))
+    assert inputs == pytest.approx(DTC_RISES + 15 * PS, abs=1e-6 * PS)
+    assert [len(group) for group in groups] == [1] * 5
+    assert np.concatenate(groups) - inputs == pytest.approx(DTC_DELAYS, abs=1e-6 * PS)
+
+
+def test_edge_pairs_keep_missing_and_extra_edges(tmp_path):
+    outputs = np.append(np.delete(DTC_RISES + DTC_DELAYS, 2), [DTC_RISES[3] + 3 * NS, DTC_RISES[4] + 4 * NS])
+    path = dtc_record(tmp_path / "edges.data", np.sort(outputs))
+    _, groups = dtc.edge_pairs(path, VDD, list(DTC_RISES))
+    assert [len(group) for group in groups] == [1, 1, 0, 2, 2]
+
+
+@pytest.mark.parametrize("case", ["extra rise", "vdd", "one vector"])
+def test_garbled_edge_record_fails(tmp_path, case):
+    path = dtc_record(tmp_path / "taps.data", DTC_RISES + DTC_DELAYS)
+    rises, vdd = list(DTC_RISES), VDD
+    if case == "extra rise":
+        rises.append(DTC_RISES[-1] + dtc.PERIOD)
+    elif case == "vdd":
+        vdd = 2.5
+    elif case == "one vector":
+        data = np.loadtxt(path)
+        np.savetxt(path, data[:, :2])
+    with pytest.raises((spice.SimulationError, ValueError)):
+        dtc.edge_pairs(path, vdd, rises)
+
+
+# divider
+
+def test_modulus_bits_follow_the_ratio_law():
+    # p2 is strapped high in the divider bench
+    for ratio in (12, 13, 14, 15):
+        p0, p1 = mmd.bits(ratio)
+        assert 8 + 4 + 2 * p1 + p0 == ratio
+
+
+def test_counts_per_output_period():
+    inputs = 0.2 * NS + mmd.PERIOD * np.arange(400)
+    starts = np.concatenate(([5], 5 + np.cumsum(mmd.SEQUENCE)))
+    assert mmd.counts(inputs, inputs[starts] + 90 * PS).tolist() == mmd.SEQUENCE
+
+    # an input edge exactly on an output edge counts in the period it ends
+    outputs = inputs[starts] + 90 * PS
+    outputs[7] = inputs[starts[7]]
+    assert mmd.counts(inputs, outputs).tolist() == mmd.SEQUENCE
+
+
+def test_divider_edges(tmp_path):
+    time = np.arange(0, 40 * NS, 5 * PS)
+    source = pulses(time, 1 * NS + mmd.PERIOD * np.arange(60), mmd.PERIOD / 2, high=0.4, low=-0.4)
+    out = pulses(time, [3.1 * NS, 11.2 * NS, 19.3 * NS], 3 * NS)
+    p0 = held(time, 1, [(10 * NS, 0), (25 * NS, 1)])
+    p1 = held(time, 0, [(14 * NS, 1)])
+    first_cell = pulses(time, [2.4 * NS, 10.5 * NS], 1 * NS)
+    path = write_wrdata(tmp_path / "sequence.dat", time, source, out, p0, p1, first_cell)
+
+    found = mmd.edges(path, VDD)
+    assert found["input"] == pytest.approx(1 * NS + 15 * PS + mmd.PERIOD * np.arange(60), abs=1e-6 * PS)
+    assert found["out"] == pytest.approx([3.115 * NS, 11.215 * NS, 19.315 * NS], abs=1e-6 * PS)
+    assert found["first_cell"] == pytest.approx([2.415 * NS, 10.515 * NS], abs=1e-6 * PS)
+    assert found["p0"] == pytest.approx([10.015 * NS, 25.015 * NS], abs=1e-6 * PS)
+    assert found["p1"] == pytest.approx([14.015 * NS], abs=1e-6 * PS)
+
+
+def test_divider_record_without_the_first_cell_fails(tmp_path):
+    time = np.arange(0, 4 * NS, 5 * PS)
+    path = write_wrdata(tmp_path / "short.dat", time, *[np.zeros(time.size)] * 4)
+    with pytest.raises(spice.SimulationError):
+        mmd.edges(path, VDD)
+
+
+def test_bit_schedule():
+    reference = 100 * NS
+    p0, p1, end = mmd.schedule(reference, 13)
+    starts = reference + mmd.PERIOD * np.concatenate(([0], np.cumsum(mmd.SEQUENCE)))
+    assert end == pytest.approx(starts[-1], abs=1e-6 * PS)
+
+    # ratio 14 early in the third period, then 12 late in the fourth
+    early = starts[2] - mmd.BUFFER_DELAY
+    late = starts[3] + mmd.WINDOW_LATE - mmd.BUFFER_DELAY
+    assert p0[:2] == [(pytest.approx(early), 1), (pytest.approx(early + mmd.EDGE), 0)]
+    assert p1[:4] == [(pytest.approx(early), 0), (pytest.approx(early + mmd.EDGE), 1),
+                      (pytest.approx(late), 1), (pytest.approx(late + mmd.EDGE), 0)]
+
+
+# pump and filter
+
+def test_trim_law():
+    codes = np.arange(32)
+    law = (41 + codes) / (72 - codes) / (57 / 56)
+    assert pump.trim_scale(codes) == pytest.approx(law, rel=1e-12)
+    assert pump.trim_scale(16) == pytest.approx(1.0, rel=1e-12)
+    assert np.all(np.diff(pump.trim_scale(codes)) > 0)
+
+
+def test_trim_code_inverts_the_law():
+    codes = np.arange(32)
+    assert pump.trim_code(pump.trim_scale(codes)) == pytest.approx(codes, abs=1e-9)
+    assert pump.trim_code(1.25) == pytest.approx(22.2711198, abs=1e-6)
+    assert pump.trim_code(0.8) == pytest.approx(9.7165354, abs=1e-6)
+
+
+def test_trim_code_of_nan_is_nan():
+    assert np.isnan(pump.trim_code(float("nan")))
+
+
+def admittance(frequencies, r1, c1, c2):
+    omega = 2 * np.pi * np.asarray(frequencies)
+    return 1j * omega * c2 + 1 / (r1 + 1 / (1j * omega * c1))
+
+
+def test_filter_fit():
+    found = pump.fit_filter(pump.FREQUENCIES, admittance(pump.FREQUENCIES, 14e3, 22e-12, 2.41e-12))
+    assert found == {"r1": pytest.approx(14e3, rel=1e-6), "c1": pytest.approx(22e-12, rel=1e-6),
+                     "c2": pytest.approx(2.41e-12, rel=1e-6)}
+
+
+@pytest.mark.parametrize("case", ["negated", "conjugate", "negative c2", "no branch", "two points", "nan",
+                                  "lengths"])
+def test_garbled_filter_fit_fails(case):
+    frequencies = list(pump.FREQUENCIES)
+    values = admittance(frequencies, 14e3, 22e-12, 2.41e-12)
+    if case == "negated":
+        values = -values
+    elif case == "conjugate":
+        values = np.conj(values)
+    elif case == "negative c2":
+        values = admittance(frequencies, 14e3, 22e-12, -2.41e-12)
+    elif case == "no branch":
+        values = 2j * np.pi * np.array(frequencies) * 2.41e-12
+    elif case == "two points":
+        frequencies, values = frequencies[:2], values[:2]
+    elif case == "nan":
+        values[1] = complex(np.nan, 0)
+    elif case == "lengths":
+        values = values[:2]
+    with pytest.raises(spice.SimulationError):
+        pump.fit_filter(frequencies, values)
+
+
+LPF = """\
+.SUBCKT lpf vtune vss
+* zero resistor
+xr1_a vtune r1_mid vss rppd w=1u l=27u $ 7 kohm unit
+xr1_b c1_top r1_mid vss rppd w=1u l=27u
+
+xc1_a c1_top vss cap_cmim w=60.5u l=60.5u
+xc2 vtune vss cap_cmim w=40u l=40u
+cw_vtune vtune vss 10f
+.ends lpf
+"""
+
+
+def test_filter_inner_nodes():
+    assert pump.filter_inner_nodes("* cells\n.subckt cp a b\nr1 a n1 1k\n.ends cp\n" + LPF) == ["r1_mid", "c1_top"]
+    with pytest.raises(spice.SimulationError):
+        pump.filter_inner_nodes(LPF.replace("lpf", "loop_filter"))
+
+
+def filter_file(monkeypatch, tmp_path, text):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/lpf.sp").write_text(text)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+
+
+def test_filter_nodes(monkeypatch, tmp_path):
+    filter_file(monkeypatch, tmp_path, LPF)
+    assert loop.filter_nodes() == ["c1_top", "r1_mid"]
+    assert loop.initial(dict(vtune=0.61), "xtop.xlpf") == \
+        "v(vtune)=0.610000 v(xtop.xlpf.c1_top)=0.610000 v(xtop.xlpf.r1_mid)=0.610000"
+
+
+def test_filter_nodes_without_a_file_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(OSError):
+        loop.filter_nodes()
+
+
+def test_filter_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
+    body = "\n".join(line for line in LPF.splitlines() if not line.lower().startswith((".subckt", ".ends")))
+    filter_file(monkeypatch, tmp_path, body)
+    with pytest.raises(spice.SimulationError):
+        loop.filter_nodes()
+
+
+# loop bench
+
+def test_straps_bit_order():
+    settings = dict(band=5, trim=19)
+    assert loop.wires(settings, loop.CONTROL[15:31]).split() == \
+        ["vdd", "0", "vdd", "0"] + ["vdd", "vdd", "0", "0", "vdd"] + ["0"] * 6 + ["vdd"]
+    assert {name: loop.straps(settings)[name] for name in ("hold", "tap_lo", "tap_hi")} == \
+        {"hold": "0", "tap_lo": "0", "tap_hi": "0"}
+    assert loop.wires(settings, ["p0", "code3"]) == "p0 code3"
+
+
+def test_straps_without_a_preset_fail():
+    with pytest.raises(KeyError):
+        loop.straps(dict(band=5))
+
+
+def test_columns_follow_the_probed_nodes():
+    probed = [node.split(".")[-1] for node in loop.TRANSISTOR_NODES]
+    assert loop.TRANSISTOR_NODES[loop.NAMES.index("osc")] == "xtop.i_p, xtop.i_n"
+    assert probed[:4] + probed[5:] + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
+    assert loop.SETTLE_NODES + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
+
+
+def test_columns_by_name(tmp_path):
+    time = np.linspace(0, 1 * NS, 11)
+    names = ["ref_in", "clk_fb", "vtune"]
+    path = write_wrdata(tmp_path / "settle.txt", time, *[np.full(11, value) for value in (1.0, 2.0, 3.0)])
+    wave = loop.columns(path, names)
+    assert [wave[name][5] for name in names] == [1.0, 2.0, 3.0]
+    with pytest.raises(spice.SimulationError):
+        loop.columns(path, names + ["mmd_out"])
+
+
+REF_PERIOD = 1 / loop.REFERENCE_HZ
+
+
+def phase_wave(offset, enable_at):
+    """Reference pulses 4 ns wide and feedback pulses 2 ns wide, the feedback 3 ns late until enable_at."""
+    time = np.arange(0, 150 * NS, 5 * PS)
+    ref = 1 * NS + REF_PERIOD * np.arange(18)
+    fb = ref + np.where(ref < enable_at, 3 * NS, offset)
+    return dict(time=time, ref_in=pulses(time, ref, REF_PERIOD / 2), clk_fb=pulses(time, fb, 2 * NS)), ref + 15 * PS
+
+
+@pytest.mark.parametrize("offset", [20 * PS, -35 * PS])
+def test_phase_figures(offset):
+    wave, ref = phase_wave(offset, 40 * NS)
+    times, errors = loop.phase_figures(wave, VDD, 40 * NS, 8)
+    assert times == pytest.approx(ref[ref > 40 * NS], abs=1e-6 * PS)
+    assert errors == pytest.approx(np.full(times.size, offset), abs=1e-6 * PS)
+
+
+def test_phase_figures_with_too_few_edges_fail():
+    wave, _ = phase_wave(20 * PS, 40 * NS)
+    with pytest.raises(MeasurementError):
+        loop.phase_figures(wave, VDD, 40 * NS, 32)
+
+
+T_OSC = 1 / 1.6e9
+
+
+def count_wave(counted, claimed, first):
+    """Divider input at 1.6 GHz, divider edges 200 ps after every counted-th input edge, and the modulus bits
+    for each period set 2.5 ns after the edge that starts it, late in the divider's window."""
+    time = np.arange(0, 150 * NS, 5 * PS)
+    osc = 0.3 * np.sin(2 * np.pi * (time - 0.1 * NS) / T_OSC)
+    starts = 16 + np.concatenate(([0], np.cumsum(counted)))
+    divider = 0.1 * NS + T_OSC * starts + 200 * PS
+    changes = [(edge + 2.5 * NS, ratio - 8) for edge, ratio in zip(divider, claimed)]
+    bits = [held(time, (claimed[0] - 8) >> bit & 1, [(at, code >> bit & 1) for at, code in changes])
+            for bit in range(3)]
+    wave = dict(time=time, osc=osc, mmd_out=pulses(time, divider - 15 * PS, 3 * NS), p0=bits[0], p1=bits[1],
+                p2=bits[2])
+    return wave, divider[first] + 2 * NS
+
+
+def test_count_figure():
+    counted = mmd.SEQUENCE[:16]
+    wave, enable_at = count_wave(counted, counted, 4)
+    assert loop.count_figure(wave, VDD, enable_at) == (0, 12)
+
+
+def test_count_figure_finds_one_wrong_period():
+    counted = mmd.SEQUENCE[:16]
+    claimed = list(counted)
+    claimed[9] = 12 if counted[9] != 12 else 13
+
+    # a wrong period before the loop closes is not counted
+    claimed[2] = 15
+    wave, enable_at = count_wave(counted, claimed, 4)
+    assert loop.count_figure(wave, VDD, enable_at) == (1, 12)
+
+
+def test_count_figure_with_swapped_bits():
+    counted = mmd.SEQUENCE[:16]
+    wave, enable_at = count_wave(counted, counted, 4)
+    wave["p0"], wave["p1"] = wave["p1"], wave["p0"]
+    assert loop.count_figure(wave, VDD, enable_at) == (sum(ratio in (13, 14) for ratio in counted[4:]), 12)
+
+
+@pytest.mark.parametrize("case", ["late enable", "no input"])
+def test_garbled_count_record_fails(case):
+    counted = mmd.SEQUENCE[:16]
+    wave, enable_at = count_wave(counted, counted, 4)
+    if case == "late enable":
+        enable_at += 50 * NS
+    else:
+        del wave["osc"]
+    with pytest.raises((MeasurementError, KeyError)):
+        loop.count_figure(wave, VDD, enable_at)
+
+
+def test_loop_power():
+    time = np.linspace(0, 100 * NS, 1001)
+    wave = dict(time=time, idd=np.full(1001, -10e-3), idd25=np.full(1001, -20e-3))
+    assert loop.power(wave, 1.2, 2.5, 10 * NS, 90 * NS) == pytest.approx(62e-3, rel=1e-9)
