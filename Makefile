@@ -4,7 +4,7 @@ RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: setup loop loop-full test pytest signoff vco model quad pfd mmd dtc pump rtl plots clean
+.PHONY: setup loop settle loop-full test pytest signoff vco model quad pfd mmd dtc pump rtl plots clean
 
 setup: $(PYTHON_ENV)/.done
 
@@ -17,6 +17,10 @@ $(PYTHON_ENV)/.done: requirements.txt
 # locked loop at one corner, with the lock-transient plot
 loop: setup
 	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/loop/$(CORNER) python3 -m suisen.loop loop --plot doc/lock_transient.png
+
+# the settling run alone, with its preset
+settle: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/settle/$(CORNER) python3 -m suisen.loop settle --plot doc/lock_transient.png
 
 # the whole transistor loop for 0.8 us, for its CPU time
 loop-full: setup
@@ -35,7 +39,7 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/loop_logic.vvp -s loop_logic rtl/dsm1.sv rtl/dtc_coder.sv benches/cosim/loop_logic.sv
 
-vco model quad loop-sign: setup
+vco model quad: setup
 	$(RUN) signoff sim signoff/synth.toml $@ --corner $(CORNER)
 
 pfd:

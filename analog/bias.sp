@@ -32,6 +32,11 @@ xr_vbe8 vbe_r7 vbe_rfoot vss rppd w=1u l=27u
 xen_vbe vbe_rfoot en vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xc_vbe vbe_c vss cap_cmim w=20u l=20u $ loop compensation
 
+* start-up of the vbe loop, released once vbe_c rises
+xsu_vbe_load su_vbe vss vdd25 vdd25 sg13_hv_pmos w=0.5u l=10u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ weak, about 1 uA
+xsu_vbe_sense su_vbe vbe_c vss vss sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsu_vbe_kick mix su_vbe vss vss sg13_hv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ tens of uA, charges xc_vbe within the start-up
+
 * 100 uA outputs to the hbt blocks
 xout_vco ib_vco mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=10 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xout_div2 ib_div2 mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=10 ad=5.44p as=5.44p pd=32.68u ps=32.68u

@@ -99,6 +99,22 @@ Icp*R1 outside 5% at the corners
    is 2.119 V, at slow 2.005 V (-5.4%) and at fast 2.316 V (+9.3%). Cascoding those mirrors is the fix; the
    temperature compensation is not skewed to pass the two corners, because that would break the crossings.
 
+Pump charge on every pulse
+   The up current source was 177 units of 1 um by 2 um, so its switched source node carried about 2 pF and
+   kept driving the tuning node after its switch opened, while the thick-oxide down side had quite different
+   parasitics. The loop saw about 0.6 pC of net up charge every reference cycle whatever the phase, so the
+   tuning voltage ran away. The up mirror units are now 0.5 um by 0.5 um and the down side uses thin-oxide
+   units with a similar tail, which takes the net charge of two equal 440 ps pulses from about 100 fC to about
+   9 fC a cycle in the pump's own bench. The up and down currents now match only within about 9% over 0.3 to
+   0.9 V, against about 5% before, which is still open.
+
+Bias stuck at zero current after power-up
+   The operating point found the right state, but with the supplies ramped up from zero the Vbe/R loop of the
+   bias block stayed in its zero-current state, so nothing on the 2.5 V supply ran. The beta multiplier's
+   injection into that loop was too weak to start it. A start-up branch now pulls the loop's mirror diode down
+   until the Vbe transistor's collector rises, and then turns itself off. The loop still takes over 100 ns to
+   settle from the kick.
+
 Held decision lost
    The arbiter's decision returned to idle with the PFD reset, about 150 ps after it was made. A set/reset
    hold that only a risen arbiter output can write keeps the sign until the next comparison, and a clocked

@@ -1,9 +1,4 @@
-"""The model and loop benches: block figures at the corner, the preset, and the closed loop on transistors.
-
-python3 -m suisen.loop model      DTC figures at the corner
-python3 -m suisen.loop loop       preset, settling run and transistor run (two-run form)
-python3 -m suisen.loop full       the whole transistor loop for 0.8 us, for its CPU time
-"""
+"""The model and loop benches: block figures at the corner, the preset, and the closed loop on transistors."""
 
 import argparse
 import resource
@@ -243,6 +238,8 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log(f"{name}: {stop * 1e9:.0f} ns in {cpu / 60:.1f} CPU minutes")
     wave = columns(data, names)
+    if "osc" in wave and len(measure.crossings(wave["time"], wave["osc"], 0.0, "rise", minimum=0)) < 100:
+        raise spice.SimulationError(f"{name}: the oscillator and divide-by-2 did not start after the supplies came up")
     enable_at = measure.crossings(wave["time"], wave["pfd_en"], vdd / 2, "rise")[0]
     return wave, enable_at, cpu
 
@@ -310,10 +307,11 @@ def loop_bench(folder, full=False, plot_path=None):
         print(f"full_cpu_min = {cpu / 60:.2f}")
         settle, settle_enable = wave, enable_at
     else:
-        settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, WORD, SETTLE_CYCLES, vdd)
-        print(f"settle_cpu_min = {cpu / 60:.2f}")
+        # the short transistor run goes first, since it is the one more likely to fail
         wave, enable_at, cpu = closed_run(transistor_deck, folder, "transistor", settings, WORD, TRANSISTOR_CYCLES, vdd)
         print(f"transistor_cpu_min = {cpu / 60:.2f}")
+        settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, WORD, SETTLE_CYCLES, vdd)
+        print(f"settle_cpu_min = {cpu / 60:.2f}")
 
     times, errors = phase_figures(settle, vdd, settle_enable, 32)
     print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
@@ -333,15 +331,30 @@ def loop_bench(folder, full=False, plot_path=None):
     print(f"power_mw = {power(wave, vdd, vdd25, stop - 4 / REFERENCE_HZ, stop) * 1e3:.3f}")
 
 
+def settle_bench(folder, plot_path=None):
+    """The settling run alone, with its preset, for work on the loop while the transistor run does not start."""
+    vdd = spice.corner()["vdd"]
+    settings = preset(spice.header(folder), spice.netlist(folder), folder, WORD)
+    settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, WORD, SETTLE_CYCLES, vdd)
+    print(f"settle_cpu_min = {cpu / 60:.2f}")
+    times, errors = phase_figures(settle, vdd, settle_enable, 32)
+    print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    if plot_path:
+        plot(times, errors, settle["time"], settle["vtune"], plot_path)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "loop", "full"])
+    parser.add_argument("bench", choices=["model", "loop", "full", "settle"])
     parser.add_argument("--plot", help="PNG of the settling run's phase error and tuning voltage")
     arguments = parser.parse_args()
     folder = spice.workdir()
     started = time.time()
     if arguments.bench == "model":
         model_bench(folder)
+    elif arguments.bench == "settle":
+        settle_bench(folder, plot_path=arguments.plot)
     else:
         loop_bench(folder, full=arguments.bench == "full", plot_path=arguments.plot)
     log(f"{arguments.bench} bench took {(time.time() - started) / 60:.1f} minutes")

@@ -1,0 +1,92 @@
+suisen-synth datasheet
+======================
+
+suisen-synth is a fractional-N clock synthesizer on IHP SG13G2 that gives quadrature clocks at 1.6 to 1.68 GHz
+from a 125 MHz reference. An LC oscillator at 3.2 to 3.36 GHz is divided by two into four phases. A first-order
+delta-sigma modulator dithers the feedback divider between ratios 12 to 14, and a segmented DTC delays each
+divider edge by the modulator's residue. This sheet describes the first cut, in which every analog block is a
+transistor-level schematic and the controller's modulator and DTC coder run in the loop.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - HBT supply (vdd25)
+     - 2.5 V, 5% either way
+   * - CMOS supply (vdd)
+     - 1.2 V, 5% either way
+   * - Temperature
+     - -40 to 125 C
+   * - Reference
+     - 125 MHz CMOS
+   * - Output frequency
+     - 1.6 to 1.68 GHz, four phases into 150 fF each
+   * - Divider ratio
+     - 12.8 to 13.44, 24-bit fractional word
+
+Ports of the analog core
+------------------------
+
+synth_top joins the analog blocks. In the product the controller drives its control inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ref_in
+     - input
+     - 125 MHz reference, 1.2 V CMOS
+   * - p0, p1, p2
+     - input
+     - divider ratio 8 + 4 p2 + 2 p1 + p0, which may change from 0 to 3 ns after the divider's output edge
+   * - code0 to code11
+     - input
+     - DTC code, coarse tap in code11 to code7 and fine step in code6 to code0, registered inside the DTC
+   * - band0 to band3
+     - input
+     - oscillator band, 0 the highest frequency
+   * - cptrim0 to cptrim4
+     - input
+     - pump current, 150 uA x (41 + code)/(72 - code) x 56/57, 1.0 at code 16
+   * - pfdtrim0 to pfdtrim6
+     - input
+     - arbiter offset trim, centred at code 64
+   * - pfd_en, hold, tap_lo, tap_hi, bias_en
+     - input
+     - loop close, tuning-node hold at a ladder tap (0.5, 0.6 or 0.7 V at typical), bias enable
+   * - clk_fb
+     - output
+     - DTC output, the feedback edge and the controller's clk_fb
+   * - sign, win
+     - output
+     - held phase sign (1 for feedback late) and window flag (error wider than about 80 ps)
+   * - out_i_p, out_i_n, out_q_p, out_q_n
+     - output
+     - quadrature clocks, CML
+   * - vtune
+     - analog
+     - tuning node, brought out for test
+   * - vdd25, vdd, vss
+     - supply
+     - 2.5 V, 1.2 V, ground
+
+Performance
+-----------
+
+Every figure below comes from the schematic, with estimated wire loads, in the run named beside it. The
+figures of the specification's rows that are not met, or not built, are listed in signoff/pending.
+
+FIGURES_TABLE
+
+Not yet reported
+----------------
+
+The cold-start time needs the controller's band search and the model, and the area needs the drawn varactor
+array and bank, so neither is reported yet. The loop's bandwidth, phase margin, relock time, jitter and spurs
+need the loop model, which is not built yet.
