@@ -13,7 +13,7 @@ from . import cosim, dtc, measure, pump, spice, vco
 REFERENCE_HZ = 125e6
 WORD = 12.8
 PHASE_STEP = 50e-12
-START_CYCLES = 8
+START_CYCLES = 13
 SETTLE_CYCLES = 100
 TRANSISTOR_CYCLES = 10
 BEHAVIOURAL = spice.ROOT / "benches/behavioural"
@@ -204,7 +204,7 @@ def transistor_deck(folder, settings, word, stop):
 {stimulus()}
 {cosim.deck_lines(Path(vvp.name), driven_nodes(), prefix="xlogic", outputs=cosim.OUTPUTS + BENCH_OUTPUTS)}
 * the start-up kick stands in for the noise that starts a real oscillator, once the supplies are up
-ikick 0 xtop.tank_p pwl(0 0 3n 0 3.02n 0.5m 3.05n 0.5m 3.07n 0)
+ikick 0 xtop.tank_p pwl(0 0 30n 0 30.02n 0.5m 30.05n 0.5m 30.07n 0)
 xtop ref_in {' '.join(DYNAMIC)} {wires(settings, CONTROL[15:31])}
 + pfd_en {wires(settings, ['hold', 'tap_lo', 'tap_hi'])} bias_en clk_fb sign win
 + out_i_p out_i_n out_q_p out_q_n vtune vdd25 vdd 0 synth_top

@@ -33,7 +33,28 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic.
 
-RESULTS_TABLE
+| Figure | Value (tt / slow / fast) | Limit | Run | Source |
+|---|---|---|---|---|
+| vco.f_low_ghz | 2.996 / 2.887 / 3.123 GHz | at most 3.2 | `signoff sim signoff/synth.toml vco --corner tt,slow,fast` | schematic |
+| vco.f_high_ghz | 3.618 / 3.491 / 3.759 GHz | at least 3.36 | same run | schematic |
+| vco.overlap_min_pct | 95.7 / 64.8 / 120.1 % | at least 30 | same run | schematic |
+| vco.kvco_ratio | 1.256 / 1.264 / 1.397 | at most 1.6 | same run | schematic |
+| quad.spacing_error_ps | 0.22 to 1.61 ps over 10 samples at tt, not met; slow and fast not run with mismatch | at most 1.5 | `signoff sim signoff/synth.toml quad --corner tt` | schematic |
+| model.dtc_range_ps | 2192 / 3090 / 1578 ps | at least 625 | `signoff sim signoff/synth.toml model --corner tt,slow,fast` | schematic |
+| model.dtc_fine_span | 1.416 / 0.934 / 1.390, not met at slow | at least 1.1 | same run | schematic |
+| model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
+| pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml pfd --corner tt,slow,fast` | schematic |
+| pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
+| mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml mmd --corner tt,slow,fast` | schematic |
+| loop.phase_error_ps | LOOP_PHASE | at most 15 | LOOP_RUN | schematic with behavioural oscillator and dividers |
+| loop.count_errors | LOOP_COUNT | 0 | transistor run of the loop bench | schematic |
+| loop.power_mw | LOOP_POWER | at most 90 | transistor run of the loop bench | schematic |
+
+The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
+need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
+
+CPU time of the transistor loop. CPU_NOTE
+
 
 ## Tools
 
