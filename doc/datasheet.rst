@@ -82,7 +82,53 @@ Performance
 Every figure below comes from the schematic, with estimated wire loads, in the run named beside it. The
 figures of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt / slow / fast
+     - Limit
+     - Run
+   * - Lowest band at 0.3 V
+     - 2.996 / 2.887 / 3.123 GHz
+     - at most 3.2 GHz
+     - vco bench, signoff sim at the three corners
+   * - Highest band at vdd - 0.3 V
+     - 3.618 / 3.491 / 3.759 GHz
+     - at least 3.36 GHz
+     - vco bench
+   * - Least band overlap
+     - 95.7 / 64.8 / 120.1 % of a band step
+     - at least 30 %
+     - vco bench
+   * - Gain ratio within a band
+     - 1.256 / 1.264 / 1.397
+     - at most 1.6
+     - vco bench
+   * - Quadrature spacing error, 10 mismatch samples
+     - 0.22 to 1.61 ps at tt, not met
+     - at most 1.5 ps
+     - quad bench at tt
+   * - DTC range at full code
+     - 2192 / 3090 / 1578 ps
+     - at least 625 ps
+     - model bench
+   * - DTC fine span over the largest tap
+     - 1.416 / 0.934 / 1.390, not met at slow
+     - at least 1.1
+     - model bench
+   * - DTC extra edges (12.8, 12.99, 13.44)
+     - 0 / 0 / 0
+     - 0
+     - model bench
+   * - Settled phase error, settling run
+     - 51.3 ps at tt, not met
+     - at most 15 ps
+     - settling run by hand (python3 -m suisen.loop settle)
+   * - Divider ratio change window after the output edge
+     - 0 to 3 ns, count errors 0 / 0 / 0 at both ends
+     - no count error
+     - mmd bench
 
 Not yet reported
 ----------------

@@ -80,8 +80,9 @@ Serious findings
      - serious
      - A 0.8 us run from a 50 ps step, only the comparison's figures in the loop bench, faults aimed at short
        benches, minutes set.
-     - The loop bench's CPU time at typical is recorded in the README. The full transistor loop exceeded 30
-       minutes, so CI uses the two-run form.
+     - The loop bench's CPU time at typical is recorded in the README. The loop bench uses the two-run form,
+       and its transistor run and settling run each name their CPU time. The whole transistor loop for 0.8 us
+       (make loop-full) has not been run yet. A whole CI run on 8 cores is timed in the README.
    * - R9
      - The fine step scales with cap_cmim and the tap with MOS capacitance, which move apart by 18% from slow
        to fast, so 1.2 taps at slow is 1.0 at fast.
@@ -130,7 +131,7 @@ Moderate findings
      - P0 and the second cell's modulus signal had no CMOS-to-CML level shift into the first divider cell.
      - moderate
      - Shifters in div23_cml.
-     - mmd bench (own row mmd_count) and the count rows.
+     - mmd bench (own row modulus_window) and the count rows.
    * - M7
      - Closed-loop peaking of 2.2 to 3.4 dB cuts the spur allowance near the bandwidth to about 1.35 ps.
      - moderate
@@ -154,8 +155,8 @@ Second review
        150 ps later, so the LMS, which samples on the next feedback edge about 8 ns later, reads no sign.
      - serious
      - A second latch holds each decision, and the window flag likewise, until the next comparison.
-     - pfd bench (own row pfd_sign): the held sign and window flag sampled 7.5 ns after an early and a late
-       feedback edge.
+     - pfd bench (own rows held_sign and held_window): the held sign and window flag sampled 7.5 ns after
+       early and late feedback edges of 20 and 150 ps.
    * - S2
      - A cold start at 13.0001 leaves the DTC gain at its default, and at 13.001 the type-II overshoot after each
        residue wrap makes the sign detector drive the gain the wrong way. The failure flag stays clear.
@@ -177,8 +178,8 @@ Second review
      - The window after the divider's output edge in which P0 and P1 may change is stated with the divider,
        and the divider bench changes them at both ends of it. The flow must constrain both outputs to it, and
        the deck must run with the routed minimum and maximum delays.
-     - mmd bench (own row mmd_count) at both ends of the window. The flow constraint and the routed-delay deck
-       are not yet built.
+     - mmd bench (own row modulus_window) at both ends of the window. The flow constraint and the routed-delay
+       deck are not yet built.
    * - S5
      - Lock stays high through a commanded retune, so a converter that polls lock starts its burst on the old
        lock, and the full 256-cycle count lets lock return at once and raise a false loss-of-lock interrupt.

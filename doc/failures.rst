@@ -176,3 +176,16 @@ Steps back in the co-simulation
 Operating point of the whole deck
    The self-heating HBT models received NaN during gmin and source stepping, and the operating point failed
    until the divider's output was held low by a nodeset, which matches the DTC chain's own nodesets.
+
+Static phase offset and slow settling
+   In the settling run at typical the loop settles with the feedback about 300 ps late, and the tuning node
+   shows a 25 mV spike every reference cycle, so the pump still delivers a net charge each cycle that the loop
+   cancels with a phase offset. From a first error of -77 ps the phase swings out to about +350 ps, and over the
+   last 32 cycles of 0.8 us it is still drifting back on the filter's 300 ns zero, with a residual pattern of
+   about +-12 ps on top. The settled phase error is 51 ps against 15 ps. The pump's per-cycle charge in the
+   loop and the up and down matching are the next things to fix.
+
+Transistor run aborted at the slow and fast corners
+   With the supplies ramped up and the start-up kick, ngspice stopped on a time step too small in an output
+   buffer's input pair at 27 ns at the slow corner, and in the oscillator's core pair at 37 ns at the fast
+   corner, just after the kick. The transistor run at those corners is not closed yet.

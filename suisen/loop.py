@@ -289,7 +289,7 @@ def plot(times, errors, vtune_time, vtune, path):
     lower.plot(vtune_time * 1e9, vtune * 1e3, linewidth=0.8)
     lower.set_ylabel("vtune (mV)")
     lower.set_xlabel("time (ns)")
-    upper.set_title("settling run at typical, 12.8, 50 ps initial error")
+    upper.set_title(f"settling run, word {WORD}, first error {errors[0] * 1e12:.0f} ps", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
 

@@ -46,15 +46,45 @@ extracted layout. Nothing is drawn yet, so every transistor figure is from the s
 | pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml pfd --corner tt,slow,fast` | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml mmd --corner tt,slow,fast` | schematic |
-| loop.phase_error_ps | LOOP_PHASE | at most 15 | LOOP_RUN | schematic with behavioural oscillator and dividers |
+| loop.phase_error_ps | 51.3 ps at typical, not met (first error -77 ps, settling about 300 ps off balance) | at most 15 | settling run by hand, `SUISEN_CORNER=tt python3 -m suisen.loop settle`, 25.7 CPU minutes | schematic with behavioural oscillator and dividers |
 | loop.count_errors | LOOP_COUNT | 0 | transistor run of the loop bench | schematic |
 | loop.power_mw | LOOP_POWER | at most 90 | transistor run of the loop bench | schematic |
 
 The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
 need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
 
-CPU time of the transistor loop. CPU_NOTE
+CPU time of the transistor loop. The whole transistor loop for 0.8 us (`make loop-full`) has not been run, because the
+transistor deck takes over 20 CPU minutes for its 184 ns at typical on one thread, which puts 0.8 us at well over
+30 minutes a corner. The loop bench therefore uses the two-run form below. The settling run took 25.7 CPU minutes
+at typical. At the slow and fast corners the transistor run stops with a time step too small during start-up
+(see doc/failures.rst).
 
+
+## How the loop is verified
+
+The loop bench (`python3 -m suisen.loop loop`, bench loop in signoff/synth.toml) measures at the corner what the
+preset needs: the tuning curves of the bands near the landing point, the pump current from the transistor bias
+and pump, the filter's R1, C1 and C2, and the DTC's tap delays and fine step. From them it picks the band whose
+landing voltage is nearest the middle tap, the tuning voltage, the pump trim that sets Icp*Kvco/N to 1.03 of
+nominal, and the DTC gain and tap weight. The transistor loop at 50 steps an oscillator cycle is too slow for
+a 0.8 us run in CI, so the bench uses two runs, as the specification allows:
+
+- the settling run, with a behavioural oscillator, divide-by-2 and divider (a phase integrator fitted to the
+  landing band's measured curve, and the divider's threshold count in the co-simulated logic), and every
+  other block on transistors, for about 0.8 us from a 50 ps phase error; it gives loop.phase_error_ps;
+- the transistor run, with every analog block on transistors, for ten reference cycles after the loop closes;
+  it gives loop.count_errors, loop.power_mw and the sign of the first correction (step_start_ps and
+  step_end_ps).
+
+In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their
+outputs reach the blocks through kit buffers (sg13g2_buf_2). The bench's own wrapper around the logic starts
+the 125 MHz reference one period after the seventh feedback edge, 50 ps ahead of the next one, and closes the
+loop 2 ns after that edge, so the phase step is known whatever the start-up took. The preset band and trim
+codes, which are constant in these runs, are strapped to the rails to save the simulation time of their
+drivers. The transistor run brings the supplies up over 1 ns and kicks the oscillator's tank once with a 0.5 mA,
+50 ps current pulse at 30 ns, which stands in for the noise that starts a real oscillator. ngspice can reject a
+time step after the co-simulated logic has run to its end, and the logic then takes that step's input a few
+picoseconds late; the runner counts such steps back and fails a run with one over 50 ps.
 
 ## Tools
 
