@@ -125,6 +125,14 @@ figures of the specification's rows that are not met, or not built, are listed i
      - 51.3 ps at tt, not met
      - at most 15 ps
      - settling run by hand (python3 -m suisen.loop settle)
+   * - Divider count errors, transistor run
+     - 0 over 15 periods at tt
+     - 0
+     - loop bench, transistor run
+   * - Power from both supplies, locked at 1.6 GHz
+     - 59.8 mW at tt
+     - at most 90 mW
+     - loop bench, transistor run
    * - Divider ratio change window after the output edge
      - 0 to 3 ns, count errors 0 / 0 / 0 at both ends
      - no count error

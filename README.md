@@ -47,15 +47,15 @@ extracted layout. Nothing is drawn yet, so every transistor figure is from the s
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml mmd --corner tt,slow,fast` | schematic |
 | loop.phase_error_ps | 51.3 ps at typical, not met (first error -77 ps, settling about 300 ps off balance) | at most 15 | settling run by hand, `SUISEN_CORNER=tt python3 -m suisen.loop settle`, 25.7 CPU minutes | schematic with behavioural oscillator and dividers |
-| loop.count_errors | LOOP_COUNT | 0 | transistor run of the loop bench | schematic |
-| loop.power_mw | LOOP_POWER | at most 90 | transistor run of the loop bench | schematic |
+| loop.count_errors | 0 over 15 divider periods at typical | 0 | transistor run of the loop bench in the whole CI run (`signoff run signoff/synth.toml`), 42.6 CPU minutes | schematic |
+| loop.power_mw | 59.8 mW at typical | at most 90 | same transistor run, last four reference cycles | schematic |
 
 The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
 need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
 
 CPU time of the transistor loop. The whole transistor loop for 0.8 us (`make loop-full`) has not been run, because the
-transistor deck takes over 20 CPU minutes for its 184 ns at typical on one thread, which puts 0.8 us at well over
-30 minutes a corner. The loop bench therefore uses the two-run form below. The settling run took 25.7 CPU minutes
+transistor deck took 42.6 CPU minutes for its 184 ns at typical on one thread (transistor run of the loop bench in
+the whole CI run), which puts 0.8 us near three hours, far over 30 minutes a corner. The loop bench therefore uses the two-run form below. The settling run took 25.7 CPU minutes
 at typical. At the slow and fast corners the transistor run stops with a time step too small during start-up
 (see doc/failures.rst).
 
@@ -97,6 +97,10 @@ in signoff/pending, which CI prints.
 ## Commands
 
 On a fresh machine each of these two commands does its own set-up (a Python environment in .venv):
+
+In that transistor run the loop closed with the feedback 14 ps early and the error grew to 694 ps late over
+the next 14 cycles, because the oscillator ran about 0.75% slow there while the bias was still settling from
+its start-up kick; the first correction was up, the right sign for a late feedback edge.
 
 | Command | What it does |
 |---|---|
