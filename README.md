@@ -98,9 +98,11 @@ in signoff/pending, which CI prints.
 
 On a fresh machine each of these two commands does its own set-up (a Python environment in .venv):
 
-In that transistor run the loop closed with the feedback 14 ps early and the error grew to 694 ps late over
-the next 14 cycles, because the oscillator ran about 0.75% slow there while the bias was still settling from
-its start-up kick; the first correction was up, the right sign for a late feedback edge.
+In that transistor run the tuning node had drifted from its preset 0.50 V to 0.70 V during start-up, before the
+loop closed. The loop closed with the feedback 14 ps early, and the error grew to 694 ps late over the next 14
+cycles. The tuning voltage fell from 0.67 V to 0.57 V over the first seven cycles, against the late feedback,
+and turned upward only after about 130 ns. This is the same net pump charge per cycle that holds the settling
+run off balance, so the correction's sign is not shown yet.
 
 | Command | What it does |
 |---|---|
