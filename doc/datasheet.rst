@@ -122,9 +122,9 @@ figures of the specification's rows that are not met, or not built, are listed i
      - 0
      - model bench
    * - Settled phase error, settling run
-     - 51.3 ps at tt, not met
+     - 41.9 ps at tt, not met
      - at most 15 ps
-     - settling run by hand (python3 -m suisen.loop settle)
+     - loop bench, settling run
    * - Divider count errors, transistor run
      - 0 over 15 periods at tt
      - 0

@@ -46,7 +46,7 @@ extracted layout. Nothing is drawn yet, so every transistor figure is from the s
 | pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml pfd --corner tt,slow,fast` | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml mmd --corner tt,slow,fast` | schematic |
-| loop.phase_error_ps | 51.3 ps at typical, not met (first error -77 ps, settling about 300 ps off balance) | at most 15 | settling run by hand, `SUISEN_CORNER=tt python3 -m suisen.loop settle`, 25.7 CPU minutes | schematic with behavioural oscillator and dividers |
+| loop.phase_error_ps | 41.9 ps at typical, not met (first error -67 ps, settling about 300 ps off balance) | at most 15 | settling run of the loop bench in the whole CI run, 34.2 CPU minutes; 51.3 ps in an earlier settling run by hand (`python3 -m suisen.loop settle`), whose plot is doc/lock_transient.png | schematic with behavioural oscillator and dividers |
 | loop.count_errors | 0 over 15 divider periods at typical | 0 | transistor run of the loop bench in the whole CI run (`signoff run signoff/synth.toml`), 42.6 CPU minutes | schematic |
 | loop.power_mw | 59.8 mW at typical | at most 90 | same transistor run, last four reference cycles | schematic |
 
