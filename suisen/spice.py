@@ -39,7 +39,11 @@ class SimulationError(RuntimeError):
 def reversals(text):
     """The co-simulation's steps back in time, in seconds, or an error naming one beyond the limit."""
     steps = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)]
-    if any(step > REVERSAL_LIMIT or step < 0 for step in steps):
+    forward = [step for step in steps if step < 0]
+    if forward:
+        raise SimulationError(f"the co-simulated logic was stepped forward by {-min(forward) * 1e12:.1f} ps "
+                              "where it should have stepped back")
+    if any(step > REVERSAL_LIMIT for step in steps):
         raise SimulationError(f"the co-simulated logic was stepped back by {max(steps) * 1e12:.1f} ps, "
                               f"over {REVERSAL_LIMIT * 1e12:.0f} ps")
     return steps
@@ -58,7 +62,8 @@ def corner():
 
 
 def workdir():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("SUISEN_DIR") or ROOT / "build/run")
+    """The run folder, made absolute, because ngspice runs inside it and the decks include files by path."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("SUISEN_DIR") or ROOT / "build/run").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
