@@ -1,55 +1,97 @@
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 hold tap_lo tap_hi out ib vdd vss
 
-* reference diode, 10 uA in
-xref ib ib ref_src vss sg13_lv_nmos w=2u l=4u m=12 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 12 units, 0.83 uA each
-xref_dummy ref_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=12 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies the trim switch drop
+* reference diode, 10 uA in, cascoded
+xref_cascode ib ib ref_drain vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xref ref_drain ref_drain ref_src vss sg13_lv_nmos w=2u l=4u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 6 units, 1.67 uA each
+xref_dummy ref_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=6 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies the trim switch drop
 
 * trim numerator, 41 + code units
-xnum_cascode pbias vdd num_drain vss sg13_hv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ holds the leg drains near the reference diode
-xnum_base num_drain ib num_src vss sg13_lv_nmos w=2u l=4u m=41 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 41 units fixed
+xnum_cascode pbias ib num_drain vss sg13_lv_nmos w=2u l=0.5u m=57 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as the reference cascode at code 16
+xnum_base num_drain ref_drain num_src vss sg13_lv_nmos w=2u l=4u m=41 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 41 units fixed
 xnum_base_dummy num_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=41 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnum0 num_drain ib num_src0 vss sg13_lv_nmos w=2u l=4u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnum0 num_drain ref_drain num_src0 vss sg13_lv_nmos w=2u l=4u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsw_num0 num_src0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnum1 num_drain ib num_src1 vss sg13_lv_nmos w=2u l=4u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnum1 num_drain ref_drain num_src1 vss sg13_lv_nmos w=2u l=4u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsw_num1 num_src1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnum2 num_drain ib num_src2 vss sg13_lv_nmos w=2u l=4u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnum2 num_drain ref_drain num_src2 vss sg13_lv_nmos w=2u l=4u m=4 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsw_num2 num_src2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnum3 num_drain ib num_src3 vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnum3 num_drain ref_drain num_src3 vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsw_num3 num_src3 trim3 vss vss sg13_lv_nmos w=1u l=0.13u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnum4 num_drain ib num_src4 vss sg13_lv_nmos w=2u l=4u m=16 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnum4 num_drain ref_drain num_src4 vss sg13_lv_nmos w=2u l=4u m=16 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsw_num4 num_src4 trim4 vss vss sg13_lv_nmos w=1u l=0.13u m=16 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* trim denominator, 72 - code units; a set bit removes its segment
-xden_base pbias pbias den_src vdd sg13_lv_pmos w=0.5u l=0.5u m=41 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 41 units fixed
-xden_base_dummy den_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=41 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden0 pbias pbias den_src0 vdd sg13_lv_pmos w=0.5u l=0.5u m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* trim denominator, 72 - code units of the up source, cascoded like the output
+xden_base_cascode pbias pcas den_drain vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=41
+xden_base den_drain pbias den_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=41 $ 41 units fixed
+xden_base_dummy den_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=41 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same drop per unit as the up switch
+xden0_cascode pbias pcas den_drain0 vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xden0 den_drain0 pbias den_src0 vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
 xsw_den0 den_src0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden1 pbias pbias den_src1 vdd sg13_lv_pmos w=0.5u l=0.5u m=2 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xden1_cascode pbias pcas den_drain1 vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=2
+xden1 den_drain1 pbias den_src1 vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2
 xsw_den1 den_src1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=2 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden2 pbias pbias den_src2 vdd sg13_lv_pmos w=0.5u l=0.5u m=4 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xden2_cascode pbias pcas den_drain2 vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4
+xden2 den_drain2 pbias den_src2 vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=4
 xsw_den2 den_src2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=4 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden3 pbias pbias den_src3 vdd sg13_lv_pmos w=0.5u l=0.5u m=8 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xden3_cascode pbias pcas den_drain3 vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=8
+xden3 den_drain3 pbias den_src3 vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=8
 xsw_den3 den_src3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=8 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xden4 pbias pbias den_src4 vdd sg13_lv_pmos w=0.5u l=0.5u m=16 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xden4_cascode pbias pcas den_drain4 vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16
+xden4 den_drain4 pbias den_src4 vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=16
 xsw_den4 den_src4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=16 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* copy to the down side
-xcopy nbias pbias copy_src vdd sg13_lv_pmos w=0.5u l=0.5u m=36 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a fifth of the up source, one unit over for its lower drain
-xcopy_dummy copy_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=37 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdn_ref nbias nbias dn_ref_src vss sg13_lv_nmos w=0.5u l=2u m=12 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one fifth of the down source
-xdn_ref_dummy dn_ref_src vdd vss vss sg13_lv_nmos w=2u l=0.13u m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* copy to the down side, a quarter of the up source
+xcopy_dummy copy_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=22 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcopy copy_drain pbias copy_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=22
+xcopy_cascode nbias pcas copy_drain vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=22
+xdn_ref_cascode nbias ncas dn_ref_drain vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=4
+xdn_ref dn_ref_drain nbias dn_ref_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=4 $ a quarter of the down source
+xdn_ref_dummy dn_ref_src vdd vss vss sg13_lv_nmos w=3.75u l=0.13u ad=1.275p as=1.275p pd=8.18u ps=8.18u $ a quarter of the down switch
 
-* mirror gates held against switch kickback
-xc_pbias pbias vdd cap_cmim w=30u l=30u $ 1.35 pF
-xc_nbias nbias vss cap_cmim w=30u l=30u $ 1.35 pF
+* cascode gates
+xncas_feed ncas pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6 $ 10 uA
+xncas_diode ncas ncas vss vss sg13_lv_nmos w=0.3556u l=0.3u ad=0.1209p as=0.1209p pd=1.391u ps=1.391u $ six times the cascode current density, about 0.2 V across the source
+xpcas_feed pcas nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 9.4 uA
+xpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=0.9164u l=0.3u ad=0.3116p as=0.3116p pd=2.513u ps=2.513u $ six times the cascode current density, about 0.2 V across the source
 
-* source-switched output
-xsrc_up out pbias up_src vdd sg13_lv_pmos w=0.5u l=0.5u m=177 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 150 uA at code 16, 0.2 V saturation
-xsw_up up_src upb vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=177 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same drop per unit as the dummies
-xcancel_up up_src up up_src vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ half size, takes back switch charge
-xsrc_dn out nbias dn_src vss sg13_lv_nmos w=0.5u l=2u m=60 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xsw_dn dn_src dn vss vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcancel_dn dn_src dnb dn_src vss sg13_lv_nmos w=5u l=0.13u m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half size
+* off-state levels of the switched source nodes
+* Diodes at an eighth of the output current density sit about 0.1 V past the mirror gates. The raised level
+* cuts the backward leak of an off source out of its cascode node after each pulse, which was 0.5 fC at slow.
+xup_off_sink up_off nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=2 $ 19 uA
+xup_off_diode up_off up_off up_off_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=88 $ takes the up source-node charge
+xup_off_dummy up_off_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xdn_off_feed dn_off pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=11 $ 19 uA
+xdn_off_diode dn_off dn_off dn_off_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16 $ gives the down source-node charge
+xdn_off_dummy dn_off_src vdd vss vss sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+xc_up_off up_off vss cap_cmim w=30u l=30u
+xc_dn_off dn_off vss cap_cmim w=30u l=30u
+
+* gate kick cancellation, from the complement of each source-node swing
+xc_kick_up pbias upb cap_cmim w=2.6u l=2.6u
+xc_kick_dn nbias dn cap_cmim w=1.6u l=1.6u
+
+* line loads evened near 48 fF, so that matched drive chains give matched edges
+xbal_up up vss cap_cmim w=3.6u l=3.6u
+xbal_dn dn vss cap_cmim w=3.3u l=3.3u
+xbal_dnb dnb vss cap_cmim w=4.4u l=4.4u
+
+* mirror and cascode gates held against switch kickback
+xc_pbias pbias vdd cap_cmim w=95u l=95u
+xc_nbias nbias vss cap_cmim w=95u l=95u
+xc_pcas pcas vdd cap_cmim w=30u l=30u
+xc_ncas ncas vss cap_cmim w=30u l=30u
+
+* up output, switched at the source; off, the dummy holds the source node at up_off
+xsw_up up_src upb vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same drop per unit as the trim switches
+xdummy_up up_src up up_off vdd sg13_lv_pmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xsrc_up up_drain pbias up_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=88 $ 150 uA, 0.25 V overdrive at code 31 and slow
+xcas_up out pcas up_drain vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=88
+
+* down output, the same with the dummy to dn_off
+xcas_dn out ncas dn_drain vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=16
+xsrc_dn dn_drain nbias dn_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16 $ 150 uA, 0.25 V overdrive at code 31 and slow
+xsw_dn dn_src dn vss vss sg13_lv_nmos w=3.75u l=0.13u m=4 ad=1.275p as=1.275p pd=8.18u ps=8.18u $ four reference switches
+xdummy_dn dn_src dnb dn_off vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * hold ladder, 0.5 / 0.6 / 0.7 V taps from vdd
 xinv_hold_p holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
