@@ -7,11 +7,13 @@ module dtc_coder (
   output logic [11:0] code
 );
 
+  localparam int unsigned Taps = 16;
+
   logic [37:0] product;
   logic [13:0] delay_d, delay_q;
-  logic [12:0] threshold [32];
-  logic [32:0] reached;
-  logic [4:0]  coarse;
+  logic [12:0] threshold [Taps];
+  logic [Taps:0] reached;
+  logic [3:0]  tap;
   logic [13:0] rest;
   logic [6:0]  fine;
   logic [11:0] code_d, code_q;
@@ -23,27 +25,28 @@ module dtc_coder (
   // Every tap threshold is compared at once, because a serial division does not fit
   // one clk_fb cycle at the slow corner.
   always_comb begin
-    for (int k = 0; k < 32; k++) begin
+    for (int k = 0; k < Taps; k++) begin
       threshold[k] = 13'(k) * {5'b00000, tap_weight};
       reached[k]   = delay_q >= {1'b0, threshold[k]};
     end
-    reached[32] = 1'b0;
+    reached[Taps] = 1'b0;
   end
 
-  // thermometer to binary, saturating at tap 31
+  // thermometer to binary, saturating at the last tap
   always_comb begin
-    coarse = 5'd0;
-    for (int b = 0; b < 5; b++) begin
-      for (int p = 1 << b; p < 32; p += 2 << b) begin
-        coarse[b] = coarse[b] | (reached[p] & ~reached[p + (1 << b)]);
+    tap = 4'd0;
+    for (int b = 0; b < 4; b++) begin
+      for (int p = 1 << b; p < Taps; p += 2 << b) begin
+        tap[b] = tap[b] | (reached[p] & ~reached[p + (1 << b)]);
       end
     end
   end
 
-  // the fine stage spans more than one tap and takes the rest, clipped
-  assign rest   = delay_q - {1'b0, threshold[coarse]};
+  // The fine stage spans more than one tap and takes the rest, clipped. The top
+  // coarse bit stays low because the chain has 16 taps.
+  assign rest   = delay_q - {1'b0, threshold[tap]};
   assign fine   = (rest > 14'd127) ? 7'd127 : rest[6:0];
-  assign code_d = {coarse, fine};
+  assign code_d = {1'b0, tap, fine};
 
   // The multiply and the tap split take one clk_fb cycle each, because together they
   // do not fit one cycle at the slow corner. dsm1 looks ahead by the same two edges.

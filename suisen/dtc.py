@@ -1,4 +1,4 @@
-"""Delay, range, fine span and edge count of the DTC at the corner of the run."""
+"""Delay, range, fine span, edge count and delay pattern of the DTC at the corner of the run."""
 
 import resource
 import sys
@@ -10,17 +10,29 @@ from suisen import cosim, spice
 
 PERIOD = 7.5e-9
 INPUT_PERIOD = 625e-12
+# the divider's output is high for four input periods (2.45 to 2.48 ns measured on mmd.sp at slow and fast)
 PULSE_WIDTH = 2.5e-9
 EDGE = 30e-12
-COARSE = 32
+COARSE = 16
 FINE = 128
-MID_TAP = 16
-CODE_SETTLE = 1.0e-9
+MID_TAP = 8
+# Codes change through kit buffers after the slowest output edge (2.4 ns at slow) and before the
+# trailing edge leaves the chain, as the logic changes them in the loop.
+CODE_CHANGE = 2.6e-9
 WORDS = (12.8, 12.99, 13.44)
 EDGES = 24
+PATTERN_WORD = 12.8
+PATTERN_EDGES = 30
+# edges before the logic's codes follow the dithered input (reset synchroniser and coder pipeline)
+PATTERN_SKIP = 5
 # ngspice keeps its step at these limits through every edge here, so they set the timing accuracy
 TIMING_STEP = 10e-12
 COUNT_STEP = 50e-12
+# With the co-simulated logic, ngspice's step can collapse at an input edge at one step limit and not at a
+# nearby one (timestep too small on vsup), so such a run is repeated at these limits in turn.
+PATTERN_STEPS = (10e-12, 9e-12, 11e-12)
+WIRE_LOAD = "5f"
+CLOCK_PIN_LOAD = "5f"
 
 
 def cpu_seconds():
@@ -54,30 +66,32 @@ def pwl(times, levels, vdd):
 
 
 def includes(netlist):
-    """The dtc and the kit's cells where the netlist does not carry them."""
+    """The dtc, the pfd that loads it and the kit's cells where the netlist does not carry them."""
     text = Path(netlist).read_text().lower()
-    lines = []
-    if ".subckt dtc " not in text:
-        lines.append(f".include {spice.ROOT / 'analog/dtc.sp'}")
+    lines = [f".include {spice.ROOT / 'analog' / (cell + '.sp')}" for cell in ("dtc", "pfd")
+             if f".subckt {cell} " not in text]
     if ".subckt sg13g2_buf_2 " not in text:
         lines.append(spice.stdcells())
     return lines
 
 
 def code_sources(code_times, codes):
-    """PWL code words through kit resistors, each word held from its time until the next."""
+    """Code words as the logic drives them, each bit through a kit buffer with its wire, held from its time
+    until the next word."""
     vdd = spice.corner()["vdd"]
     words = [bits(*code) for code in codes]
     lines = []
     for k in range(12):
         levels = [word[k] for word in words]
         lines.append(f"vcode{k} logic{k} 0 pwl({pwl(code_times, levels, vdd)})")
-        lines.append(f"xcode_res{k} logic{k} code{k} 0 rppd w=0.5u l=2u")
+        lines.append(f"xcode_driver{k} code{k} logic{k} vdd 0 sg13g2_buf_2")
+        lines.append(f"cw_code_driver{k} code{k} 0 {WIRE_LOAD}")
     return lines
 
 
-def deck(header, netlist, title, rises, width, drive, stop, data, step):
-    """A DTC deck: input edges at the given times, code pins driven by the lines in drive, waveforms to data."""
+def deck(header, netlist, title, rises, width, drive, stop, data, step, clock_pin=True):
+    """A DTC deck: input edges at the given times, code pins driven by the lines in drive, waveforms to data.
+    The output drives the pfd's fb input, and the logic's clock pin unless the logic in drive brings its own."""
     vdd = spice.corner()["vdd"]
     lines = [title, f".include {header}", f".include {netlist}", *includes(netlist), "",
              "vsup vdd 0 {vdd}", ""]
@@ -91,9 +105,11 @@ def deck(header, netlist, title, rises, width, drive, stop, data, step):
 
     lines += [*drive, ""]
 
-    # pfd input and clock bridge as the load
+    # pfd with its reference idle as the load
     lines += ["xdtc in " + " ".join(f"code{k}" for k in range(12)) + " out vdd 0 dtc",
-              "xload_cap out 0 cap_cmim w=2.6u l=2.6u", "xload_inv fb out vdd 0 sg13g2_inv_1", ""]
+              "xpfd 0 out vdd " + " ".join(["0"] * 7) + " up upb dn dnb sign win vdd 0 pfd"]
+    if clock_pin:
+        lines.append(f"cclock_pin out 0 {CLOCK_PIN_LOAD}")
 
     lines.append(spice.control([f"tran 20p {stop:.4e} 0 {step:.1e}",
                                 f"wrdata {data} v(in) v(out)"]))
@@ -112,6 +128,39 @@ def edge_pairs(path, vdd, rises):
     return inputs, groups
 
 
+def single_delays(path, vdd, rises):
+    """Delay of each input edge to its one output edge."""
+    inputs, groups = edge_pairs(path, vdd, rises)
+    if any(len(group) != 1 for group in groups):
+        raise spice.SimulationError(f"{path}: output edges per input edge {[len(g) for g in groups]}")
+    return np.array([group[0] for group in groups]) - inputs
+
+
+def tap_figures(taps, mid_fine, last_fine):
+    """Range, fine step and span, and the coder's presets, from the delays at fine 0 on every tap and at
+    fine 127 on the middle and the last tap.
+
+    The tap weight is the slope of a straight line through the taps that one input period needs, because
+    those are the ones the coder uses."""
+    taps = np.asarray(taps, dtype=float)
+    if len(taps) != COARSE or not np.all(np.isfinite(taps)) or not np.isfinite(mid_fine + last_fine):
+        raise spice.SimulationError(f"tap delays garbled: {len(taps)} taps, fine {mid_fine}, {last_fine}")
+    steps = np.diff(taps)
+    if np.any(steps <= 0):
+        raise spice.SimulationError(f"tap delays do not rise: {np.round(taps * 1e12, 1)} ps")
+    fine_step = (mid_fine - taps[MID_TAP]) / (FINE - 1)
+    if fine_step <= 0:
+        raise spice.SimulationError(f"fine code 127 does not add delay: step {fine_step * 1e12:.3f} ps")
+    used = min(COARSE, int(np.searchsorted(taps - taps[0], INPUT_PERIOD)) + 1)
+    slope = np.polyfit(np.arange(used), taps[:used], 1)[0]
+    return dict(taps_ps=taps * 1e12, tap_steps_ps=steps * 1e12,
+                range_ps=(last_fine - taps[0]) * 1e12,
+                fine_step_ps=fine_step * 1e12,
+                fine_span=(mid_fine - taps[MID_TAP]) / steps.max(),
+                tap_weight=slope / fine_step,
+                gain=INPUT_PERIOD / fine_step)
+
+
 def characterise(header, netlist, folder):
     """Delays over all coarse taps at fine 0, and at fine 127 on a middle tap and the last one."""
     folder = Path(folder)
@@ -120,27 +169,17 @@ def characterise(header, netlist, folder):
     # the first edge runs on the code the latches start with
     codes = [(0, 0)] + [(tap, 0) for tap in range(COARSE)] + [(MID_TAP, FINE - 1), (COARSE - 1, FINE - 1)]
     rises = [1e-9 + n * PERIOD for n in range(len(codes))]
-    code_times = [rise + CODE_SETTLE for rise in rises[:-1]]
+    code_times = [rise + CODE_CHANGE for rise in rises[:-1]]
     data = folder / "dtc_taps.data"
     text = deck(header, netlist, "suisen dtc tap delays", rises, PULSE_WIDTH, code_sources(code_times, codes),
                 rises[-1] + PERIOD - 2e-9, data.name, TIMING_STEP)
     spice.run(text, folder, "dtc_taps")
 
-    inputs, groups = edge_pairs(data, vdd, rises)
-    if any(len(group) != 1 for group in groups):
-        raise spice.SimulationError(f"{data}: output edges per input edge {[len(g) for g in groups]}")
-    delays = np.array([group[0] for group in groups]) - inputs
-    taps = delays[1:COARSE + 1]
-    mid_fine, last_fine = delays[COARSE + 1:]
-
-    steps = np.diff(taps)
-    fine_step = (mid_fine - taps[MID_TAP]) / (FINE - 1)
-    return dict(taps_ps=taps * 1e12, tap_steps_ps=steps * 1e12,
-                range_ps=(last_fine - taps[0]) * 1e12,
-                fine_step_ps=fine_step * 1e12,
-                fine_span=(mid_fine - taps[MID_TAP]) / steps.max(),
-                tap_weight=steps.mean() / fine_step,
-                gain=INPUT_PERIOD / fine_step)
+    delays = single_delays(data, vdd, rises)
+    if delays.max() > CODE_CHANGE:
+        raise spice.SimulationError(f"{data}: an output edge {delays.max() * 1e9:.2f} ns after its input comes "
+                                    f"after the code change at {CODE_CHANGE * 1e9:.2f} ns")
+    return tap_figures(delays[1:COARSE + 1], *delays[COARSE + 1:])
 
 
 def ratios(word, count):
@@ -152,31 +191,83 @@ def ratios(word, count):
     return np.floor(word) + np.diff(phase)
 
 
-def extra_edges(header, netlist, folder, word, gain=1562.0, tap_weight=50.0, width=3e-9):
-    """Output edges beyond exactly one per input edge, missing ones counted too, with the code from the
-    co-simulated logic at word and the input edges of the divider dithered by the same word."""
-    folder = Path(folder)
-    vdd = spice.corner()["vdd"]
-    steps = ratios(word, EDGES)
-    rises = 1e-9 + np.concatenate([[0.0], np.cumsum(steps[:-1])]) * INPUT_PERIOD
+def residues(word, count):
+    """The delay in input periods that lines each divider edge up with evenly spaced ones at word,
+    the smallest being zero."""
+    steps = ratios(word, count)
+    behind = np.arange(count) * word - np.concatenate([[0.0], np.cumsum(steps[:-1])])
+    return behind - behind.min()
 
-    # logic presets from the measured gain and tap weight
-    logic = folder / "logic"
-    vvp = cosim.build(logic, frac_word=cosim.frac_word(word), int_word=int(word), dtc_gain=int(round(gain)),
-                      tap_weight=int(round(tap_weight)))
+
+def pattern_figures(delays, residue):
+    """Peak deviation of delay - residue * 625 ps from its mean, in ps, and the gain error in percent from
+    a straight line of delay against residue."""
+    delays = np.asarray(delays, dtype=float)
+    residue = np.asarray(residue, dtype=float)
+    if delays.shape != residue.shape or delays.ndim != 1 or len(delays) < 5:
+        raise spice.SimulationError(f"pattern needs matching delays and residues, got {delays.shape} and "
+                                    f"{residue.shape}")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(residue))):
+        raise spice.SimulationError("pattern delays or residues are not finite")
+    if np.ptp(residue) < 0.25:
+        raise spice.SimulationError(f"residues span {np.ptp(residue):.3f} of a period, too little for a gain")
+    error = delays - residue * INPUT_PERIOD
+    slope = np.polyfit(residue * INPUT_PERIOD, delays, 1)[0]
+    return dict(pattern_ps=float(np.max(np.abs(error - error.mean())) * 1e12),
+                gain_error_pct=float((slope - 1) * 100))
+
+
+def logic_drive(folder, word, gain, tap_weight):
+    """The co-simulated logic at word with the measured presets, clocked by the DTC output."""
+    vvp = cosim.build(Path(folder) / "logic", frac_word=cosim.frac_word(word), int_word=int(word),
+                      dtc_gain=int(round(gain)), tap_weight=int(round(tap_weight)))
     nodes = dict(clk_fb="out", rst_n="rst_n", vdd="vdd", vss="0")
     nodes.update({f"code{k}": f"code{k}" for k in range(12)})
-    drive = ["vreset rst_n 0 pwl(0 0 0.5n 0 0.53n {vdd})",
-             cosim.deck_lines(vvp.relative_to(folder), nodes)]
+    return ["vreset rst_n 0 pwl(0 0 0.5n 0 0.53n {vdd})",
+            cosim.deck_lines(vvp.relative_to(folder), nodes)]
 
-    name = f"dtc_edges_{word:.2f}".replace(".", "p")
+
+def dithered(header, netlist, folder, word, count, gain, tap_weight, width, name, limits):
+    """Run the DTC on input edges dithered as the divider's at word, with the codes from the co-simulated
+    logic, at each step limit in turn while ngspice's step collapses; return the data file and the input
+    edges."""
+    folder = Path(folder)
+    steps = ratios(word, count)
+    rises = list(1e-9 + np.concatenate([[0.0], np.cumsum(steps[:-1])]) * INPUT_PERIOD)
     data = folder / f"{name}.data"
-    text = deck(header, netlist, f"suisen dtc edges at word {word:g}", list(rises), width, drive,
-                rises[-1] + PERIOD, data.name, COUNT_STEP)
-    cosim.check_log(spice.run(text, folder, name))
+    drive = logic_drive(folder, word, gain, tap_weight)
+    for number, limit in enumerate(limits):
+        text = deck(header, netlist, f"suisen dtc at word {word:g}", rises, width, drive, rises[-1] + PERIOD,
+                    data.name, limit, clock_pin=False)
+        try:
+            cosim.check_log(spice.run(text, folder, name))
+            return data, rises
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or number == len(limits) - 1:
+                raise
+            print(f"# {name}: timestep too small at a {limit * 1e12:.0f} ps step limit, run again", file=sys.stderr)
 
+
+def extra_edges(header, netlist, folder, word, gain=1562.0, tap_weight=50.0, width=PULSE_WIDTH):
+    """Output edges beyond exactly one per input edge, missing ones counted too, with the code from the
+    co-simulated logic at word and the input edges of the divider dithered by the same word."""
+    name = f"dtc_edges_{word:.2f}".replace(".", "p")
+    data, rises = dithered(header, netlist, folder, word, EDGES, gain, tap_weight, width, name, (COUNT_STEP,))
+    vdd = spice.corner()["vdd"]
     _, groups = edge_pairs(data, vdd, rises)
     return int(sum(abs(len(group) - 1) for group in groups))
+
+
+def pattern(header, netlist, folder, gain, tap_weight, word=PATTERN_WORD, width=PULSE_WIDTH):
+    """Delay pattern as the loop sees it: the logic's codes at word with the given presets, input edges
+    dithered as the divider's, each edge's delay against its residue times one input period."""
+    name = f"dtc_pattern_{word:.2f}".replace(".", "p")
+    data, rises = dithered(header, netlist, folder, word, PATTERN_EDGES, gain, tap_weight, width, name,
+                           PATTERN_STEPS)
+    vdd = spice.corner()["vdd"]
+    delays = single_delays(data, vdd, rises)
+    figures = pattern_figures(delays[PATTERN_SKIP:], residues(word, PATTERN_EDGES)[PATTERN_SKIP:])
+    return dict(figures, delays_ps=delays * 1e12)
 
 
 def main():
@@ -188,6 +279,8 @@ def main():
         middle = cpu_seconds()
         errors = sum(extra_edges(header, netlist, folder, word, figures["gain"], figures["tap_weight"])
                      for word in WORDS)
+        edges_done = cpu_seconds()
+        shape = pattern(header, netlist, folder, figures["gain"], figures["tap_weight"])
         end = cpu_seconds()
     except (spice.SimulationError, cosim.BuildError) as error:
         print(error, file=sys.stderr)
@@ -195,13 +288,17 @@ def main():
 
     print("taps_ps:", " ".join(f"{d:.1f}" for d in figures["taps_ps"]), file=sys.stderr)
     print("tap_steps_ps:", " ".join(f"{d:.1f}" for d in figures["tap_steps_ps"]), file=sys.stderr)
-    print(f"cpu_s: characterise {middle - start:.0f}, extra_edges {end - middle:.0f}", file=sys.stderr)
+    print("pattern_delays_ps:", " ".join(f"{d:.1f}" for d in shape["delays_ps"]), file=sys.stderr)
+    print(f"cpu_s: characterise {middle - start:.0f}, extra_edges {edges_done - middle:.0f}, "
+          f"pattern {end - edges_done:.0f}", file=sys.stderr)
     print(f"dtc_range_ps = {figures['range_ps']:.1f}")
     print(f"dtc_fine_span = {figures['fine_span']:.3f}")
     print(f"dtc_extra_edges = {errors}")
     print(f"dtc_gain = {figures['gain']:.1f}")
     print(f"dtc_tap_weight = {figures['tap_weight']:.2f}")
     print(f"dtc_fine_step_ps = {figures['fine_step_ps']:.3f}")
+    print(f"dtc_pattern_ps = {shape['pattern_ps']:.2f}")
+    print(f"dtc_gain_error_pct = {shape['gain_error_pct']:.2f}")
     return 0
 
 

@@ -244,6 +244,152 @@ def test_garbled_edge_record_fails(tmp_path, case):
         dtc.edge_pairs(path, vdd, rises)
 
 
+
+def test_single_delays(tmp_path):
+    path = dtc_record(tmp_path / "taps.data", DTC_RISES + DTC_DELAYS)
+    assert dtc.single_delays(path, VDD, list(DTC_RISES)) == pytest.approx(DTC_DELAYS, abs=1e-6 * PS)
+
+
+def test_single_delays_fail_on_a_missing_or_extra_edge(tmp_path):
+    missing = dtc_record(tmp_path / "missing.data", np.delete(DTC_RISES + DTC_DELAYS, 2))
+    extra = dtc_record(tmp_path / "extra.data", np.sort(np.append(DTC_RISES + DTC_DELAYS, DTC_RISES[1] + 3 * NS)))
+    for path in (missing, extra):
+        with pytest.raises(spice.SimulationError):
+            dtc.single_delays(path, VDD, list(DTC_RISES))
+
+
+def even_taps(step=66 * PS):
+    return 200 * PS + step * np.arange(dtc.COARSE)
+
+
+def test_tap_figures():
+    taps, fine = even_taps(), 127 * 0.7 * PS
+    figures = dtc.tap_figures(taps, taps[dtc.MID_TAP] + fine, taps[-1] + fine)
+    assert figures["range_ps"] == pytest.approx(15 * 66 + 88.9, abs=1e-6)
+    assert figures["fine_step_ps"] == pytest.approx(0.7, abs=1e-9)
+    assert figures["fine_span"] == pytest.approx(88.9 / 66, abs=1e-9)
+    assert figures["tap_weight"] == pytest.approx(66 / 0.7, abs=1e-6)
+    assert figures["gain"] == pytest.approx(625 / 0.7, abs=1e-6)
+    assert figures["tap_steps_ps"] == pytest.approx([66] * 15, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, used", [(60, 12), (90, 11)])
+def test_tap_weight_follows_the_taps_of_one_period(first, used):
+    # the taps up to the first past 625 ps set the weight, the longest step sets the span
+    steps = np.array([first] + [60] * 10 + [90] * 4) * PS
+    taps = 200 * PS + np.concatenate([[0], np.cumsum(steps)])
+    fine = 127 * 0.7 * PS
+    figures = dtc.tap_figures(taps, taps[dtc.MID_TAP] + fine, taps[-1] + fine)
+    assert figures["fine_span"] == pytest.approx(88.9 / 90, abs=1e-9)
+    expected = np.polyfit(np.arange(used), taps[:used], 1)[0] / (0.7 * PS)
+    assert figures["tap_weight"] == pytest.approx(expected, abs=1e-6)
+    if first == 60:
+        assert figures["tap_weight"] == pytest.approx(60 / 0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["count", "nan", "swapped taps", "no fine delay"])
+def test_garbled_tap_delays_fail(case):
+    taps, fine = even_taps(), 127 * 0.7 * PS
+    mid, last = taps[dtc.MID_TAP] + fine, taps[-1] + fine
+    if case == "count":
+        taps = taps[:-1]
+    elif case == "nan":
+        taps[3] = np.nan
+    elif case == "swapped taps":
+        taps[[4, 5]] = taps[[5, 4]]
+    elif case == "no fine delay":
+        mid = taps[dtc.MID_TAP] - fine
+    with pytest.raises(spice.SimulationError):
+        dtc.tap_figures(taps, mid, last)
+
+
+def test_residues_line_up_the_divider_edges():
+    assert dtc.residues(12.8, 10) == pytest.approx([0.8, 0.6, 0.4, 0.2, 0.0] * 2, abs=1e-9)
+    for word in dtc.WORDS:
+        steps = dtc.ratios(word, 60)
+        rises = np.concatenate([[0.0], np.cumsum(steps[:-1])])
+        lined_up = rises + dtc.residues(word, 60)
+        assert np.diff(lined_up) == pytest.approx(np.full(59, word), abs=1e-9)
+        assert dtc.residues(word, 60).min() == 0 and dtc.residues(word, 60).max() < 1
+
+
+PATTERN_RESIDUES = np.array([0.8, 0.6, 0.4, 0.2, 0.0] * 5)
+
+
+@pytest.mark.parametrize("scale, gain_error, peak", [(1.02, 2.0, 5.0), (2.0, 100.0, 250.0), (-1.0, -200.0, 500.0)])
+def test_pattern_of_a_gain_error(scale, gain_error, peak):
+    delays = 300 * PS + scale * PATTERN_RESIDUES * dtc.INPUT_PERIOD
+    figures = dtc.pattern_figures(delays, PATTERN_RESIDUES)
+    assert figures["gain_error_pct"] == pytest.approx(gain_error, abs=1e-6)
+    assert figures["pattern_ps"] == pytest.approx(peak, abs=1e-6)
+
+
+@pytest.mark.parametrize("late, early", [(3, 7), (7, 3)])
+def test_pattern_takes_the_worst_edge_either_way(late, early):
+    error = np.zeros(len(PATTERN_RESIDUES))
+    error[[2, 13]] = [late, -early]
+    delays = 300 * PS + PATTERN_RESIDUES * dtc.INPUT_PERIOD + error * PS
+    figures = dtc.pattern_figures(delays, PATTERN_RESIDUES)
+    assert figures["pattern_ps"] == pytest.approx(max(late, early) + (late - early) / 25 * np.sign(early - late),
+                                                  abs=1e-9)
+    assert abs(figures["gain_error_pct"]) < 0.2
+
+
+@pytest.mark.parametrize("case", ["nan", "length", "few", "flat"])
+def test_garbled_pattern_fails(case):
+    delays = 300 * PS + PATTERN_RESIDUES * dtc.INPUT_PERIOD
+    residue = PATTERN_RESIDUES.copy()
+    if case == "nan":
+        delays[4] = np.nan
+    elif case == "length":
+        delays = delays[:-1]
+    elif case == "few":
+        delays, residue = delays[:4], residue[:4]
+    elif case == "flat":
+        residue = np.full(len(residue), 0.3) + np.arange(len(residue)) * 1e-3
+    with pytest.raises(spice.SimulationError):
+        dtc.pattern_figures(delays, residue)
+
+
+
+@pytest.mark.parametrize("failures, calls", [(0, 1), (2, 3), (3, 3)])
+def test_dithered_run_tries_each_step_limit_once(monkeypatch, tmp_path, failures, calls):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= failures:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 4.9e-08")
+        return ""
+
+    monkeypatch.setattr(dtc, "logic_drive", lambda *args: [])
+    monkeypatch.setattr(dtc, "deck", lambda *args, **kwargs: f"step {args[8]:.0e}")
+    monkeypatch.setattr(spice, "run", run)
+    limits = (10e-12, 9e-12, 11e-12)
+    if failures >= len(limits):
+        with pytest.raises(spice.SimulationError):
+            dtc.dithered("h", "n", tmp_path, 12.8, 10, 900, 94, dtc.PULSE_WIDTH, "run", limits)
+    else:
+        _, rises = dtc.dithered("h", "n", tmp_path, 12.8, 10, 900, 94, dtc.PULSE_WIDTH, "run", limits)
+        assert len(rises) == 10
+    assert decks == [f"step {limit:.0e}" for limit in limits[:calls]]
+
+
+def test_dithered_run_stops_at_any_other_failure(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        raise spice.SimulationError("ngspice failed: Error: unknown subckt")
+
+    monkeypatch.setattr(dtc, "logic_drive", lambda *args: [])
+    monkeypatch.setattr(dtc, "deck", lambda *args, **kwargs: "deck")
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        dtc.dithered("h", "n", tmp_path, 12.8, 10, 900, 94, dtc.PULSE_WIDTH, "run", (10e-12, 9e-12))
+    assert calls == ["run"]
+
+
 # divider
 
 def test_modulus_bits_follow_the_ratio_law():

@@ -17,8 +17,9 @@ DTC_CODER = ROOT / "rtl/dtc_coder.sv"
 CASES = ROOT / "tests/cases"
 FULL = 1 << 24
 WORDS = [12.8, 12.99, 13.44, 13.0001]
-GAIN = 1562
-TAP_WEIGHT = 50
+GAIN = 900
+TAP_WEIGHT = 94
+TAPS = 16
 LATENCY = 2
 
 
@@ -28,11 +29,8 @@ def split(word):
 
 def code_of(residue, gain, tap_weight):
     delay = (residue * gain + FULL // 2) // FULL
-    if delay >= 32 * tap_weight:
-        coarse, rest = 31, delay - 31 * tap_weight
-    else:
-        coarse, rest = divmod(delay, tap_weight)
-    return coarse, min(rest, 127)
+    coarse = TAPS - 1 if delay >= (TAPS - 1) * tap_weight else delay // tap_weight
+    return coarse, min(delay - coarse * tap_weight, 127)
 
 
 def expected(int_word, frac, cycles, gain=GAIN, tap_weight=TAP_WEIGHT):
@@ -105,9 +103,9 @@ def planted(folder, source, bug, old, new):
 
 def test_model_sign_and_alignment():
     # 12.8: residues 0.8, 0.6, 0.4, 0.2, 0 with the carry on every step but the first of five
-    rows = expected(12, split(12.8)[1], 8, gain=1000, tap_weight=40)
+    rows = expected(12, split(12.8)[1], 8, gain=1000, tap_weight=80)
     assert [ratio for ratio, _, _ in rows][LATENCY:] == [12, 13, 13, 13, 13, 12]
-    assert [code for _, code, _ in rows][LATENCY:LATENCY + 5] == [(20, 0), (15, 0), (10, 0), (5, 0), (0, 0)]
+    assert [code for _, code, _ in rows][LATENCY:LATENCY + 5] == [(10, 0), (7, 40), (5, 0), (2, 40), (0, 0)]
     assert rows[0][2] == split(12.8)[1]
 
 
@@ -132,7 +130,7 @@ def test_planted_residue_sign_bug_is_caught(tmp_path):
 
 def test_coder_split_and_saturation(tmp_path):
     generator = random.Random(5)
-    settings = [(1562, 50), (1562, 49), (16383, 50), (16383, 200), (3000, 255), (1000, 0), (0, 50), (1562, 1)]
+    settings = [(900, 94), (900, 93), (1562, 50), (16383, 50), (16383, 200), (3000, 255), (1000, 0), (0, 50), (900, 1)]
     residues = [0, 1, FULL // 2, FULL - 1] + [generator.randrange(FULL) for _ in range(60)]
     stimulus = [(residue, gain, weight) for gain, weight in settings for residue in residues]
     path = tmp_path / "stimulus.txt"
@@ -150,13 +148,16 @@ def test_coder_split_and_saturation(tmp_path):
         coarse, fine = code >> 7, code & 127
         assert (coarse, fine) == code_of(residue, gain, weight), (residue, gain, weight)
         delay = (residue * gain + FULL // 2) // FULL
-        if weight and coarse < 31 and fine < 127:
+        assert code >> 11 == 0
+        if fine < 127:
             assert coarse * weight + fine == delay
         codes.append((coarse, fine))
 
-    # both ends reached, and the fine stage clipped with the coarse taps still free
-    assert (0, 0) in codes and (31, 127) in codes
-    assert any(fine == 127 and coarse < 31 for coarse, fine in codes)
+    # both ends reached, the fine stage clipped with the coarse taps still free,
+    # and past the last tap the fine part taking the rest
+    assert (0, 0) in codes and (TAPS - 1, 127) in codes
+    assert any(fine == 127 and coarse < TAPS - 1 for coarse, fine in codes)
+    assert any(coarse == TAPS - 1 and 0 < fine < 127 for coarse, fine in codes)
 
 
 def test_build_rejects_bad_presets(tmp_path):
