@@ -54,9 +54,9 @@ def frac_word(ratio):
     return round((ratio - int(ratio)) * (1 << 24)) & 0xFFFFFF
 
 
-def build(folder, top="loop_logic", extra=(), **presets):
+def build(folder, top="loop_logic", extra=(), macros=None, **presets):
     """Compile loop_logic, or a bench's module around it from the files in extra, with its preset codes into
-    folder/TOP.vvp for d_cosim's ivlng back-end."""
+    folder/TOP.vvp for d_cosim's ivlng back-end. macros holds the bench module's own defines (name: integer)."""
     unknown = set(presets) - set(PRESETS)
     if unknown:
         raise BuildError(f"unknown preset {', '.join(sorted(unknown))}; the presets are {', '.join(PRESETS)}")
@@ -70,6 +70,12 @@ def build(folder, top="loop_logic", extra=(), **presets):
         value = presets.get(name, default)
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < (1 << width):
             raise BuildError(f"preset {name} = {value!r} does not fit {width} bits")
+        defines.append(f"-D{macro}={value}")
+    for macro, value in (macros or {}).items():
+        if macro in {entry[0] for entry in PRESETS.values()} or not macro.isidentifier():
+            raise BuildError(f"macro {macro!r} is not a bench define")
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise BuildError(f"macro {macro} = {value!r} is not a whole number")
         defines.append(f"-D{macro}={value}")
 
     target = folder / f"{top}.vvp"

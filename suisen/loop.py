@@ -1,6 +1,8 @@
 """The model and loop benches: block figures at the corner, the preset, and the closed loop on transistors."""
 
 import argparse
+import concurrent.futures
+import multiprocessing
 import resource
 import sys
 import time
@@ -11,9 +13,20 @@ import numpy as np
 from . import cosim, dtc, measure, pump, spice, vco
 
 REFERENCE_HZ = 125e6
-WORD = 12.8
 PHASE_STEP = 50e-12
 START_CYCLES = 13
+KICK = 1.5e-9
+OSCILLATOR_START = 20e-9
+SUPPLY_UP = 2e-9
+START_PASSES = 5
+START_CHECK = 5e-9
+START_TOLERANCE = 2e-3
+WORD_RANGE = (12.8, 13.44)
+FRACTION_RANGE = (0.3, 0.7)
+
+# the pump's hold taps as (tap_lo, tap_hi), the middle one preferred
+TAPS = {"middle": (0, 0), "high": (0, 1), "low": (1, 0)}
+ALIGN_EDGE = 5
 SETTLE_CYCLES = 100
 TRANSISTOR_CYCLES = 10
 BEHAVIOURAL = spice.ROOT / "benches/behavioural"
@@ -38,59 +51,174 @@ def bits(value, width):
 
 # block figures
 
-def landing(header, cells, folder, word):
-    """The band whose landing voltage is nearest the middle tap, its landing voltage and the local curve."""
-    target = 2 * word * REFERENCE_HZ
-    middle = 0.6
-    centres = {band: vco.tuning_curve(header, cells, folder, band, [middle])[0] for band in range(16)}
-    ranked = sorted(centres, key=lambda band: abs(centres[band] - target))
-    best = None
-    for band in ranked[:3]:
-        volts = np.linspace(0.3, spice.corner()["vdd"] - 0.3, 7)
-        freqs = vco.tuning_curve(header, cells, folder, band, volts)
-        if not (freqs.min() <= target <= freqs.max()):
+def inner_nodes(block):
+    """The nodes inside analog/BLOCK.sp's subcircuit other than its ports, in order of appearance."""
+    path = spice.ROOT / "analog" / f"{block}.sp"
+    ports, nodes = None, []
+    for line in path.read_text().lower().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*") or words[0] == "+":
             continue
-        order = np.argsort(freqs)
-        vland = float(np.interp(target, freqs[order], volts[order]))
-        if best is None or abs(vland - middle) < abs(best[1] - middle):
-            best = (band, vland, volts, freqs)
-    if best is None:
-        raise spice.SimulationError(f"no band reaches {target / 1e9:.4f} GHz within the usable range")
-    band, vland, volts, freqs = best
-    fit = np.polyfit(volts - vland, freqs / 2, 2)
-    return dict(band=band, vtune=vland, f0=float(np.polyval(fit, 0)), kv=float(fit[1]), k2=float(fit[0]))
+        if words[0] == ".subckt":
+            ports = set(words[2:]) | {"0"}
+        elif words[0].startswith(".ends"):
+            break
+        elif ports is not None and words[0][0] in "rcl":
+            nodes += [node for node in words[1:3] if node not in ports and node not in nodes]
+        elif ports is not None and words[0][0] == "x":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+            nodes += [node for node in terminals if node not in ports and node not in nodes]
+    if ports is None:
+        raise spice.SimulationError(f"{path} holds no .subckt {block}")
+    return nodes
 
 
-def preset(header, cells, folder, word):
-    """Codes and tuning voltage from the blocks measured at this corner."""
-    land = landing(header, cells, folder, word)
-    log(f"landing band {land['band']} at {land['vtune']:.4f} V, {land['kv'] / 1e6:.2f} MHz/V at the divider input")
-    up, down = pump.pump_current(header, cells, folder, vout=land["vtune"], trim=16)
-    icp16 = 0.5 * (abs(up) + abs(down))
-    wanted = LOOP_GAIN_TARGET * word / (land["kv"] * icp16)
-    trim = int(np.clip(round(pump.trim_code(wanted)), 0, 31))
-    log(f"pump {icp16 * 1e6:.1f} uA at code 16, scale {wanted:.3f} gives code {trim}")
+def held_probes():
+    """Nodes of the hold deck and the same nodes in the transistor run."""
+    probes = {"vtune": "vtune"}
+    probes |= {f"xlpf.{node}": f"xtop.xlpf.{node}" for node in inner_nodes("lpf")}
+    probes |= {f"xvar.{node}": f"xtop.xvco.xvar.{node}" for node in inner_nodes("varactor")}
+    return probes
+
+
+def hold_deck(folder, band, tap, ramp, start=None, stop=0.0):
+    """Bias, pump with the hold on at a tap, filter and tank: op with the supplies up, or the transistor run's
+    supply ramp from the start values."""
+    probes = list(held_probes()) + ["xcp.tap"]
+    band_wires = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+    tap_wires = " ".join("vdd" if bit else "0" for bit in TAPS[tap])
+    analysis = f"tran 10p {stop:.4e} 0 0.5n" if ramp else "op"
+    start_line = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()) if start else ""
+    return f"""hold state
+.include {spice.header(folder)}
+.include {spice.netlist(folder)}
+{spice.stdcells()}
+{supplies(ramp=ramp)}
+vbench vbench 0 {{vdd}}
+xbias_driver bias_en vbench vbench 0 sg13g2_buf_2
+xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
+{consumers()}
+xhold_driver hold vdd vdd 0 sg13g2_buf_2
+xcp 0 vdd 0 vdd 0 0 0 0 vdd hold {tap_wires} vtune ib_cp vdd 0 cp
+xlpf vtune 0 lpf
+xcoil tank_p tank_n vdd25 0 coil
+xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
+xvar vtune tank_p tank_n vdd25 0 varactor
+xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
+{start_line}
+{spice.control([analysis, "wrdata hold.txt " + " ".join(f"v({node})" for node in probes)])}
+.end
+"""
+
+
+def hold_state(folder, tap, band=0):
+    """Settled voltages (V) of the tap and of the held nodes, from the op with the hold on."""
+    spice.run(hold_deck(folder, band, tap, ramp=False), folder, f"hold_op_{tap}")
+    return held_values(Path(folder) / "hold.txt", list(held_probes()) + ["xcp.tap"], row=0)
+
+
+def held_values(path, probes, row):
+    data = spice.read_wrdata(path)
+    if data.shape[1] != len(probes) + 1:
+        raise spice.SimulationError(f"{path} has {data.shape[1] - 1} vectors, not {len(probes)}")
+    values = dict(zip(probes, data[row, 1:]))
+    if not all(np.isfinite(value) for value in values.values()):
+        raise spice.SimulationError(f"{path} holds a value that is not finite")
+    return values
+
+
+def start_values(folder, band, tap, settled, passes=START_PASSES):
+    """Start values of the held nodes for the supply ramp, so that each sits at its settled value once the
+    supplies are up. The ramp couples through the pump into the tuning node, so each pass runs the ramp and
+    takes the miss off the start values."""
+    probes = list(held_probes())
+    start = {node: settled[node] for node in probes}
+    for index in range(passes):
+        spice.run(hold_deck(folder, band, tap, ramp=True, start=start, stop=START_CHECK), folder, f"hold_ramp{index}")
+        reached = held_values(Path(folder) / "hold.txt", probes + ["xcp.tap"], row=-1)
+        miss = {node: reached[node] - settled[node] for node in probes}
+        start = {node: start[node] - miss[node] for node in probes}
+    worst = max(abs(value) for value in miss.values())
+    log(f"start values miss their settled values by {worst * 1e3:.2f} mV at most after the ramp")
+    if worst > START_TOLERANCE:
+        raise spice.SimulationError(f"the start values of the held nodes miss by {worst * 1e3:.1f} mV after the ramp")
+    return start
+
+
+def controller_trim(kv, word):
+    """Pump trim code that the controller sets from the measured oscillator gain kv (Hz/V at the divider input)
+    and the nominal pump current."""
+    kv = float(kv)
+    if not np.isfinite(kv) or kv <= 0:
+        raise spice.SimulationError(f"oscillator gain {kv!r} Hz/V is not a positive number")
+    code = pump.trim_code(LOOP_GAIN_TARGET * word / (kv * ICP_NOMINAL))
+    if not np.isfinite(code):
+        raise spice.SimulationError(f"no trim code gives the loop gain with {kv / 1e6:.2f} MHz/V")
+    return int(np.clip(round(code), 0, 31))
+
+
+def landing(header, cells, folder, taps):
+    """The tap, band and word whose settled frequency at the tap's voltage gives a usable fractional word, and
+    the local curve of that band. taps maps each tap to its voltage, the preferred tap first."""
+    names, volts = list(taps), [taps[name] for name in taps]
+    table = {band: vco.tuning_curve(header, cells, folder, band, volts) for band in range(16)}
+    at_taps = {name: {band: float(table[band][index]) for band in table} for index, name in enumerate(names)}
+    for name in names:
+        log(f"words at the {name} tap ({taps[name]:.4f} V): " + " ".join(
+            f"{band}:{frequency / (2 * REFERENCE_HZ):.3f}" for band, frequency in at_taps[name].items()))
+    tap, band, word = measure.pick_tap_band(at_taps, 2 * REFERENCE_HZ, WORD_RANGE, FRACTION_RANGE)
+    vtap = taps[tap]
+    word = int(word) + cosim.frac_word(word) / (1 << 24)
+    sweep = vco.usable_range(spice.corner()["vdd"])
+    freqs = vco.tuning_curve(header, cells, folder, band, sweep)
+    if not np.all(np.isfinite(freqs)):
+        raise spice.SimulationError(f"band {band} does not oscillate over the whole usable range")
+    fit = np.polyfit(sweep - vtap, freqs / 2, 2)
+    return dict(tap=tap, band=band, word=word, vtune=vtap, f0=at_taps[tap][band] / 2, kv=float(fit[1]),
+                k2=float(fit[0]))
+
+
+def preset(header, cells, folder, ramp=True):
+    """Codes, word and held start values from the blocks measured at this corner."""
+    vdd = spice.corner()["vdd"]
+    settled = {tap: hold_state(folder, tap) for tap in TAPS}
+    taps = {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
+    log("taps " + ", ".join(f"{tap} {volts:.4f} V" for tap, volts in taps.items()))
+    land = landing(header, cells, folder, taps)
+    log(f"{land['tap']} tap, band {land['band']}, word {land['word']:.6f}, {land['kv'] / 1e6:.2f} MHz/V at the "
+        "divider input")
+    trim = controller_trim(land["kv"], land["word"])
+    log(f"pump trim {trim} from the measured gain and the nominal {ICP_NOMINAL * 1e6:.0f} uA")
+    held = settled[land["tap"]]
+    if ramp:
+        start = start_values(folder, land["band"], land["tap"], held)
+    else:
+        start = {node: held[node] for node in held_probes()}
     figures = dtc.characterise(header, cells, folder)
     log(f"dtc gain {figures['gain']:.1f} fine steps a period, tap weight {figures['tap_weight']:.2f}")
-    return dict(land, trim=trim, icp16=icp16, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
-                dtc=figures, filter=pump.filter_values(header, cells, folder))
+    start = {held_probes()[node]: value for node, value in start.items()}
+    return dict(land, trim=trim, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
+                dtc=figures, filter=pump.filter_values(header, cells, folder), start=start)
 
 
 # decks
 
 def supplies(ramp=False):
-    """Supplies, switched on by a 1 ns ramp in the transistor run, whose operating point is taken unpowered."""
+    """Supplies. In the transistor run vdd rises over 1 ns from an operating point taken with vdd at zero and
+    vdd25 up, because the whole deck's operating point fails with both supplies up."""
     if not ramp:
         return "\n".join(["vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}"])
-    return "\n".join(["vsupply vdd 0 pwl(0 0 0.1n 0 1.1n {vdd})", "vsupply25 vdd25 0 pwl(0 0 0.1n 0 1.1n {vdd25})"])
+    return "\n".join(["vsupply vdd 0 pwl(0 0 0.1n 0 1.1n {vdd})", "vsupply25 vdd25 0 {vdd25}"])
 
 
 def stimulus():
-    """Reset and bias enable, each through a kit buffer with real edges."""
+    """Reset and bias enable, each through a kit buffer with real edges. The enable's driver runs from a bench
+    supply of its own, so that the bias is already settled in the transistor run's operating point."""
     return "\n".join([
         "vrst_source rst_source 0 pwl(0 0 3n 0 3.03n {vdd})",
         "xrst_driver rst_n rst_source vdd 0 sg13g2_buf_2",
-        "xbias_driver bias_en vdd vdd 0 sg13g2_buf_2",
+        "vbench vbench 0 {vdd}",
+        "xbias_driver bias_en vbench vbench 0 sg13g2_buf_2",
         "cw_ref ref_in 0 10f",
     ])
 
@@ -100,7 +228,8 @@ def straps(settings):
     codes = {"band": (settings["band"], 4), "cptrim": (settings["trim"], 5), "pfdtrim": (64, 7)}
     nodes = {f"{name}{bit}": "vdd" if (value >> bit) & 1 else "0" for name, (value, width) in codes.items()
              for bit in range(width)}
-    return nodes | {"hold": "0", "tap_lo": "0", "tap_hi": "0"}
+    tap_lo, tap_hi = TAPS[settings.get("tap", "middle")]
+    return nodes | {"hold": "0", "tap_lo": "vdd" if tap_lo else "0", "tap_hi": "vdd" if tap_hi else "0"}
 
 
 def wires(settings, names):
@@ -116,6 +245,7 @@ def presets(settings, word):
 
 DYNAMIC = ["p0", "p1", "p2", *(f"code{bit}" for bit in range(12))]
 BENCH_OUTPUTS = ["ref_clk", "loop_close"]
+TRANSISTOR_OUTPUTS = BENCH_OUTPUTS + ["start_hold"]
 
 
 def driven_nodes():
@@ -192,32 +322,48 @@ def filter_nodes():
     return sorted(nodes - set(ports) - {"0"})
 
 
-def transistor_deck(folder, settings, word, stop):
-    """Every analog block on transistors, started in lock."""
+def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=ALIGN_EDGE):
+    """Every analog block on transistors, the tuning node held at its tap until the loop closes."""
     vvp = cosim.build(folder, top="loop_bench", extra=[COSIM / "reference.sv", COSIM / "loop_bench.sv"],
-                      **presets(settings, word))
+                      macros=dict(ALIGN_EDGE=align), **presets(settings, word))
     step = 1 / (50 * 2 * word * REFERENCE_HZ)
+    nodes = driven_nodes() | {"start_hold": "hold"}
+    saved = " ".join(saved_vectors(TRANSISTOR_NODES))
     return f"""transistor run
 .include {spice.header(folder)}
 {spice.includes(folder)}
-{supplies(ramp=True)}
+{supplies(ramp=ramp)}
 {stimulus()}
-{cosim.deck_lines(Path(vvp.name), driven_nodes(), prefix="xlogic", outputs=cosim.OUTPUTS + BENCH_OUTPUTS)}
+{cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", outputs=cosim.OUTPUTS + TRANSISTOR_OUTPUTS)}
 * the start-up kick stands in for the noise that starts a real oscillator, once the supplies are up
-ikick 0 xtop.tank_p pwl(0 0 30n 0 30.02n 0.5m 30.05n 0.5m 30.07n 0)
+ikick 0 xtop.tank_p pwl(0 0 {kick:.4e} 0 {kick + 20e-12:.4e} 0.5m {kick + 50e-12:.4e} 0.5m {kick + 70e-12:.4e} 0)
 xtop ref_in {' '.join(DYNAMIC)} {wires(settings, CONTROL[15:31])}
-+ pfd_en {wires(settings, ['hold', 'tap_lo', 'tap_hi'])} bias_en clk_fb sign win
++ pfd_en hold {wires(settings, ['tap_lo', 'tap_hi'])} bias_en clk_fb sign win
 + out_i_p out_i_n out_q_p out_q_n vtune vdd25 vdd 0 synth_top
 cload_ip out_i_p 0 150f
 cload_in out_i_n 0 150f
 cload_qp out_q_p 0 150f
 cload_qn out_q_n 0 150f
 .option rshunt=1e10
-.ic {initial(settings, 'xtop.xlpf')}
-{spice.control([f"tran 2p {stop:.6e} 0 {step:.3e}", "wrdata transistor.txt " + " ".join(
+.option klu
+.ic {held_nodes(settings)}
+{spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", "wrdata transistor.txt " + " ".join(
     f"v({node})" for node in TRANSISTOR_NODES) + " i(vsupply) i(vsupply25)"])}
 .end
 """
+
+
+def saved_vectors(probes):
+    """The nodes under the probes (v(a, b) saves a and b) and the supply currents, the only vectors kept."""
+    nodes = []
+    for probe in probes:
+        nodes += [node.strip() for node in probe.split(",") if node.strip() not in nodes]
+    return nodes + ["vsupply#branch", "vsupply25#branch"]
+
+
+def held_nodes(settings):
+    """.ic values of the filter, the tuning node and the varactor's inner nodes at their settled hold state."""
+    return " ".join(f"v({node})={value:.6f}" for node, value in settings["start"].items())
 
 
 def columns(path, names):
@@ -227,21 +373,40 @@ def columns(path, names):
     return {"time": data[:, 0]} | {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
+def run_stop(build, cycles):
+    """End of a run that goes on for cycles reference periods after the loop closes."""
+    if build is transistor_deck:
+        return KICK + OSCILLATOR_START + (ALIGN_EDGE + 1 + cycles) / REFERENCE_HZ + 2e-9
+    return (START_CYCLES + cycles) / REFERENCE_HZ
+
+
 def closed_run(build, folder, name, settings, word, cycles, vdd):
     """One run: the logic starts, the loop closes on an aligning feedback edge, and the run goes on for cycles
-    reference periods after that."""
-    names = NAMES if build is transistor_deck else [n for n in NAMES if n != "osc"]
-    data = Path(folder) / ("transistor.txt" if build is transistor_deck else "settle.txt")
-    stop = (START_CYCLES + cycles) / REFERENCE_HZ
+    reference periods after that. Run in a process of its own, its CPU time is that of its ngspice alone."""
+    transistors = build is transistor_deck
+    names = NAMES if transistors else [n for n in NAMES if n != "osc"]
+    folder = Path(folder)
+    data = folder / ("transistor.txt" if transistors else "settle.txt")
+    stop = run_stop(build, cycles)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(build(folder, settings, word, stop), folder, name)
+    text = spice.run(build(folder, settings, word, stop), folder, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log(f"{name}: {stop * 1e9:.0f} ns in {cpu / 60:.1f} CPU minutes")
+    if transistors and "Using KLU" not in text:
+        raise spice.SimulationError(f"{name}: ngspice did not use KLU")
     wave = columns(data, names)
     if "osc" in wave and len(measure.crossings(wave["time"], wave["osc"], 0.0, "rise", minimum=0)) < 100:
         raise spice.SimulationError(f"{name}: the oscillator and divide-by-2 did not start after the supplies came up")
     enable_at = measure.crossings(wave["time"], wave["pfd_en"], vdd / 2, "rise")[0]
     return wave, enable_at, cpu
+
+
+def side_by_side(runs):
+    """Closed runs at once, each (build, folder, name, settings, word, cycles, vdd) in a process of its own."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(runs), mp_context=context) as pool:
+        futures = [pool.submit(closed_run, *run) for run in runs]
+        return [future.result() for future in futures]
 
 
 # figures
@@ -278,7 +443,7 @@ def model_bench(folder):
     print(f"dtc_extra_edges = {extra}")
 
 
-def plot(times, errors, vtune_time, vtune, path):
+def plot(times, errors, vtune_time, vtune, path, word):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -289,44 +454,70 @@ def plot(times, errors, vtune_time, vtune, path):
     lower.plot(vtune_time * 1e9, vtune * 1e3, linewidth=0.8)
     lower.set_ylabel("vtune (mV)")
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"settling run, word {WORD}, first error {errors[0] * 1e12:.0f} ps", fontsize=10)
+    upper.set_title(f"settling run, word {word:.4f}, first error {errors[0] * 1e12:.0f} ps", fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def hold_error(wave, preset, settled_at, enable_at):
+    """Largest distance (V) of the tuning node from its preset between settled_at and the loop's closing."""
+    inside = (wave["time"] >= settled_at) & (wave["time"] <= enable_at)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("the record holds no tuning voltage before the loop closes")
+    return float(np.max(np.abs(wave["vtune"][inside] - preset)))
+
+
+def correction_figure(wave, vdd, enable_at, cycles=TRANSISTOR_CYCLES):
+    """Wrong corrections over the first cycles reference cycles after the loop closes, the tuning node sampled
+    a quarter period before each reference edge."""
+    times, errors = phase_figures(wave, vdd, enable_at, cycles + 1)
+    count, changes = measure.wrong_corrections(wave["time"], wave["vtune"], times, errors, cycles,
+                                               0.25 / REFERENCE_HZ)
+    return count, times, errors, changes
 
 
 def loop_bench(folder, full=False, plot_path=None):
     corner = spice.corner()
     vdd, vdd25 = corner["vdd"], corner["vdd25"]
-    settings = preset(spice.header(folder), spice.netlist(folder), folder, WORD)
+    folder = Path(folder)
+    settings = preset(spice.header(folder), spice.netlist(folder), folder)
+    word = settings["word"]
+    print(f"word = {word:.6f}")
     print(f"landing_band = {settings['band']}")
     print(f"preset_vtune_v = {settings['vtune']:.4f}")
     print(f"pump_trim = {settings['trim']}")
 
     if full:
-        wave, enable_at, cpu = closed_run(transistor_deck, folder, "transistor_full", settings, WORD, SETTLE_CYCLES, vdd)
+        wave, enable_at, cpu = closed_run(transistor_deck, folder / "transistor_full", "transistor_full", settings, word,
+                                          SETTLE_CYCLES, vdd)
         print(f"full_cpu_min = {cpu / 60:.2f}")
         settle, settle_enable = wave, enable_at
     else:
-        # the short transistor run goes first, since it is the one more likely to fail
-        wave, enable_at, cpu = closed_run(transistor_deck, folder, "transistor", settings, WORD, TRANSISTOR_CYCLES, vdd)
+        (wave, enable_at, cpu), (settle, settle_enable, settle_cpu) = side_by_side([
+            (transistor_deck, folder / "transistor", "transistor", settings, word, TRANSISTOR_CYCLES, vdd),
+            (settling_deck, folder / "settle", "settle", settings, word, SETTLE_CYCLES, vdd)])
         print(f"transistor_cpu_min = {cpu / 60:.2f}")
-        settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, WORD, SETTLE_CYCLES, vdd)
-        print(f"settle_cpu_min = {cpu / 60:.2f}")
+        print(f"settle_cpu_min = {settle_cpu / 60:.2f}")
 
     times, errors = phase_figures(settle, vdd, settle_enable, 32)
     print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    np.savetxt(Path(folder) / "phase_error.txt", np.column_stack([times, errors]))
+    np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]))
     if plot_path:
-        plot(times, errors, settle["time"], settle["vtune"], plot_path)
+        plot(times, errors, settle["time"], settle["vtune"], plot_path, word)
 
+    print(f"hold_error_mv = {hold_error(wave, settings['vtune'], SUPPLY_UP, enable_at) * 1e3:.3f}")
     errors_count, periods = count_figure(wave, vdd, enable_at)
     print(f"count_errors = {errors_count}")
     print(f"count_periods = {periods}")
 
-    _, step_errors = phase_figures(wave, vdd, enable_at, TRANSISTOR_CYCLES - 2)
+    wrong, step_times, step_errors, changes = correction_figure(wave, vdd, enable_at)
+    np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([step_times, step_errors]),
+               header="reference edge (s), feedback less reference (s)")
+    log("tuning changes (mV): " + " ".join(f"{change * 1e3:.2f}" for change in changes))
+    print(f"wrong_corrections = {wrong}")
     print(f"step_start_ps = {step_errors[0] * 1e12:.2f}")
-    print(f"step_end_ps = {step_errors[-1] * 1e12:.2f}")
+    print(f"step_end_ps = {step_errors[TRANSISTOR_CYCLES - 1] * 1e12:.2f}")
     stop = wave["time"][-1]
     print(f"power_mw = {power(wave, vdd, vdd25, stop - 4 / REFERENCE_HZ, stop) * 1e3:.3f}")
 
@@ -334,14 +525,16 @@ def loop_bench(folder, full=False, plot_path=None):
 def settle_bench(folder, plot_path=None):
     """The settling run alone, with its preset, for work on the loop while the transistor run does not start."""
     vdd = spice.corner()["vdd"]
-    settings = preset(spice.header(folder), spice.netlist(folder), folder, WORD)
-    settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, WORD, SETTLE_CYCLES, vdd)
+    settings = preset(spice.header(folder), spice.netlist(folder), folder, ramp=False)
+    print(f"word = {settings['word']:.6f}")
+    settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, settings["word"], SETTLE_CYCLES,
+                                            vdd)
     print(f"settle_cpu_min = {cpu / 60:.2f}")
     times, errors = phase_figures(settle, vdd, settle_enable, 32)
     print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     if plot_path:
-        plot(times, errors, settle["time"], settle["vtune"], plot_path)
+        plot(times, errors, settle["time"], settle["vtune"], plot_path, settings["word"])
 
 
 def main():

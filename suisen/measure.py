@@ -209,3 +209,94 @@ def period_stats(edges):
     periods = np.diff(edges)
     mean = float(periods.mean())
     return mean, float(np.max(np.abs(periods - mean)))
+
+
+def tap_voltage(tap, held, vdd, margin=0.3, tolerance=1e-3):
+    """The hold tap's voltage (V), checked against the held node and the usable range margin to vdd - margin."""
+    tap = _number("tap", tap)
+    held = _number("held node", held)
+    vdd = _number("vdd", vdd)
+    if abs(held - tap) > tolerance:
+        raise MeasurementError(f"the held node sits at {held:.4f} V, {abs(held - tap) * 1e3:.1f} mV from the tap")
+    if not margin <= tap <= vdd - margin:
+        raise MeasurementError(f"the tap at {tap:.4f} V lies outside {margin:g} to {vdd - margin:g} V")
+    return tap
+
+
+def pick_band(frequencies, divisor_hz, word_range=(12.8, 13.44), fraction_range=(0.3, 0.7)):
+    """The band and divider word (frequency / divisor_hz) whose word lies in word_range with its fractional part
+    in fraction_range, nearest the middle of that part. frequencies maps each band to its frequency (Hz), or nan
+    where the band does not oscillate."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise MeasurementError("frequencies must map at least one band to its frequency")
+    divisor = _number("divisor", divisor_hz)
+    if divisor <= 0:
+        raise MeasurementError(f"divisor {divisor:g} Hz is not positive")
+    low, high = (_number("word limit", limit) for limit in word_range)
+    first, last = (_number("fraction limit", limit) for limit in fraction_range)
+    middle = (first + last) / 2
+
+    found = []
+    for band, frequency in frequencies.items():
+        band = _whole("band", band, 0)
+        try:
+            frequency = float(frequency)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"band {band} frequency is not a number: {frequency!r}") from None
+        if np.isnan(frequency):
+            continue
+        if not np.isfinite(frequency) or frequency <= 0:
+            raise MeasurementError(f"band {band} frequency {frequency!r} is not a positive number")
+        word = frequency / divisor
+        fraction = word - np.floor(word)
+        if low <= word <= high and first <= fraction <= last:
+            found.append((abs(fraction - middle), band, word))
+    if not found:
+        raise MeasurementError(f"no band gives a word in {low:g} to {high:g} with a fractional part in "
+                               f"{first:g} to {last:g}")
+    _, band, word = min(found)
+    return band, float(word)
+
+
+def wrong_corrections(time, volts, ref_edges, errors, cycles, lead):
+    """Cycles, of the first given, whose tuning-voltage change from lead (s) before one reference edge to lead
+    before the next does not follow the phase error at the first edge (feedback late, t_fb - t_ref > 0, must
+    raise the voltage). Returns the count and the changes (V)."""
+    time, volts = _waveform(time, volts, "tuning voltage")
+    cycles = _whole("cycles", cycles, 1)
+    ref = _increasing("reference edges", ref_edges, cycles + 1)
+    errors = _series("phase errors", errors, cycles)
+    lead = _number("lead", lead)
+    if errors.size != ref.size and errors.size != ref.size - 1:
+        raise MeasurementError(f"{errors.size} phase errors for {ref.size} reference edges")
+    if lead <= 0 or lead >= float(np.min(np.diff(ref))):
+        raise MeasurementError(f"lead {lead:.6g} s must lie inside one reference period")
+    errors = errors[:cycles]
+    if np.any(np.abs(errors) >= lead):
+        index = int(np.argmax(np.abs(errors) >= lead))
+        raise MeasurementError(f"the phase error {errors[index]:.6g} s at edge {index} reaches the sampling point")
+    samples = ref[:cycles + 1] - lead
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasurementError("a sampling point lies outside the record")
+
+    changes = np.diff(np.interp(samples, time, volts))
+    wrong = ((errors > 0) & (changes <= 0)) | ((errors < 0) & (changes >= 0))
+    return int(np.count_nonzero(wrong)), changes
+
+
+def pick_tap_band(frequencies, divisor_hz, word_range=(12.8, 13.44), fraction_range=(0.3, 0.7)):
+    """The first tap, in the order given, at which pick_band finds a band, as (tap, band, word). frequencies
+    maps each tap to its own map of band to frequency (Hz) at that tap's voltage."""
+    if not isinstance(frequencies, dict) or not frequencies:
+        raise MeasurementError("frequencies must map at least one tap to its bands")
+    for tap, bands in frequencies.items():
+        try:
+            band, word = pick_band(bands, divisor_hz, word_range, fraction_range)
+        except MeasurementError as error:
+            if "no band gives" not in str(error):
+                raise
+            continue
+        return tap, band, word
+    raise MeasurementError(f"no band at any of the taps {', '.join(map(str, frequencies))} gives a word in "
+                           f"{word_range[0]:g} to {word_range[1]:g} with a fractional part in "
+                           f"{fraction_range[0]:g} to {fraction_range[1]:g}")

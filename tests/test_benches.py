@@ -518,3 +518,116 @@ def test_loop_power():
     time = np.linspace(0, 100 * NS, 1001)
     wave = dict(time=time, idd=np.full(1001, -10e-3), idd25=np.full(1001, -20e-3))
     assert loop.power(wave, 1.2, 2.5, 10 * NS, 90 * NS) == pytest.approx(62e-3, rel=1e-9)
+
+
+# held start and the controller's trim
+
+VARACTOR = """\
+.subckt varactor vtune p n vdd25 vss
+xrtop vdd25 vb1 vss rppd w=1u l=126.2u $ ladder
+xcc_p1 p gp1 cap_cmim w=24.7u l=24.7u
+xrg_p1 vb1 gp1 vss rppd w=0.5u l=38u
+xvar_p1 vtune gp1 vtune vss sg13_hv_nmos w=5.7u l=0.45u ng=1 m=16 rfmode=1
++ ad=1.94p as=1.94p
+cw_p p vss 5f
+.ends varactor
+.subckt spare a b
+r1 a inside 1k
+.ends spare
+"""
+
+
+def test_inner_nodes_of_a_block(monkeypatch, tmp_path):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/varactor.sp").write_text(VARACTOR)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert loop.inner_nodes("varactor") == ["vb1", "gp1"]
+
+
+def test_inner_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/varactor.sp").write_text(VARACTOR.replace(".subckt varactor", "* varactor"))
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        loop.inner_nodes("varactor")
+    with pytest.raises(OSError):
+        loop.inner_nodes("capbank")
+
+
+def test_held_nodes_of_the_transistor_run():
+    probes = loop.held_probes()
+    assert probes["vtune"] == "vtune"
+    assert probes["xlpf.c1_top"] == "xtop.xlpf.c1_top"
+    assert probes["xvar.gp1"] == "xtop.xvco.xvar.gp1"
+    assert loop.held_nodes(dict(start={"vtune": 0.6, "xtop.xlpf.c1_top": -0.25})) == \
+        "v(vtune)=0.600000 v(xtop.xlpf.c1_top)=-0.250000"
+
+
+def test_saved_vectors_split_differences():
+    assert loop.saved_vectors(["vtune", "xtop.i_p, xtop.i_n", "vtune"]) == \
+        ["vtune", "xtop.i_p", "xtop.i_n", "vsupply#branch", "vsupply25#branch"]
+
+
+def test_controller_trim():
+    # the nominal gain at 12.8 asks for 1.03 of the nominal current, and 1.25 times the gain for 0.824 of it
+    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(1.03))
+    assert loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.824))
+    assert loop.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(1.03 * 13.4 / 12.8))
+    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) != loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8)
+
+
+@pytest.mark.parametrize("kv", [0.0, -52.5e6, float("nan"), "fast"])
+def test_controller_trim_of_a_garbled_gain_fails(kv):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        loop.controller_trim(kv, 12.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_error_worst_in_either_order(order):
+    time = np.linspace(0, 100 * NS, 1001)
+    vtune = np.full(1001, 0.6)
+    vtune[[300, 600][::order]] = [0.603, 0.596][::order]
+    vtune[50] = 0.7
+    vtune[900] = 0.5
+    wave = dict(time=time, vtune=vtune)
+    assert loop.hold_error(wave, 0.6, 10 * NS, 80 * NS) == pytest.approx(0.004, abs=1e-12)
+
+
+def test_hold_error_without_a_record_fails():
+    wave = dict(time=np.linspace(0, 10 * NS, 11), vtune=np.full(11, 0.6))
+    with pytest.raises(MeasurementError):
+        loop.hold_error(wave, 0.6, 20 * NS, 30 * NS)
+
+
+def correction_wave(offset, rising):
+    """Phase waveforms with the feedback offset from the loop's closing at 40 ns, and a tuning voltage that
+    steps by 1 mV, up or down, 1 ns after each reference edge."""
+    wave, ref = phase_wave(offset, 40 * NS)
+    steps = np.searchsorted(ref + 1 * NS, wave["time"])
+    wave["vtune"] = 0.6 + (1e-3 if rising else -1e-3) * steps
+    return wave
+
+
+@pytest.mark.parametrize("offset, rising, wrong", [(30 * PS, True, 0), (30 * PS, False, 10),
+                                                   (-30 * PS, False, 0), (-30 * PS, True, 10)])
+def test_correction_figure(offset, rising, wrong):
+    count, times, errors, changes = loop.correction_figure(correction_wave(offset, rising), VDD, 40 * NS)
+    assert count == wrong
+    assert errors[:10] == pytest.approx(np.full(10, offset), abs=1e-6 * PS)
+    assert changes == pytest.approx(np.full(10, 1e-3 if rising else -1e-3), abs=1e-9)
+
+
+def test_correction_figure_with_too_few_cycles_fails():
+    wave = correction_wave(30 * PS, True)
+    with pytest.raises(MeasurementError):
+        loop.correction_figure(wave, VDD, 70 * NS)
+
+
+@pytest.mark.parametrize("tap, wired", [("middle", "0 0"), ("high", "0 vdd"), ("low", "vdd 0")])
+def test_straps_of_the_hold_tap(tap, wired):
+    assert loop.wires(dict(band=5, trim=19, tap=tap), ["tap_lo", "tap_hi"]) == wired
+
+
+def test_straps_of_an_unknown_tap_fail():
+    with pytest.raises(KeyError):
+        loop.straps(dict(band=5, trim=19, tap="top"))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from suisen.measure import (MeasurementError, average_power, count_errors, crossings, period_stats,
-                            phase_errors, ratios_at, settled_phase_error)
+                            phase_errors, pick_band, pick_tap_band, ratios_at, settled_phase_error, tap_voltage,
+                            wrong_corrections)
 
 PS = 1e-12
 NS = 1e-9
@@ -465,3 +466,132 @@ def test_period_of_sine_clock():
 def test_garbled_periods_fail(edges):
     with pytest.raises(MeasurementError):
         period_stats(edges)
+
+
+# hold tap
+
+def test_tap_voltage():
+    assert tap_voltage(0.5716, 0.5718, 1.14) == 0.5716
+
+
+@pytest.mark.parametrize("tap, held, vdd", [(0.6, 0.603, 1.2), (0.25, 0.25, 1.2), (1.0, 1.0, 1.2),
+                                            (None, 0.6, 1.2), ("0.6 V", 0.6, 1.2), (float("nan"), 0.6, 1.2)])
+def test_garbled_or_missed_tap_fails(tap, held, vdd):
+    with pytest.raises(MeasurementError):
+        tap_voltage(tap, held, vdd)
+
+
+# band and word at the tap
+
+DIVISOR = 250e6
+
+
+def test_band_with_the_fraction_nearest_the_middle():
+    bands = {3: 13.62 * DIVISOR, 4: 13.38 * DIVISOR, 5: 13.14 * DIVISOR, 6: 12.9 * DIVISOR}
+    band, word = pick_band(bands, DIVISOR)
+    assert band == 4
+    assert word == pytest.approx(13.38, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_choice_in_either_order(order):
+    bands = {4: 13.31 * DIVISOR, 5: 13.43 * DIVISOR, 6: 13.45 * DIVISOR}
+    bands = dict(list(bands.items())[::order])
+    assert pick_band(bands, DIVISOR) == (5, pytest.approx(13.43))
+
+
+def test_band_word_is_the_frequency_over_the_divisor():
+    # twice the divisor would put 6.6 outside the range, half of it 26.4
+    band, word = pick_band({0: 3.35e9}, DIVISOR)
+    assert (band, word) == (0, pytest.approx(13.4))
+    with pytest.raises(MeasurementError):
+        pick_band({0: 3.35e9}, 2 * DIVISOR)
+
+
+def test_band_that_does_not_oscillate_is_passed_over():
+    assert pick_band({1: float("nan"), 2: 13.4 * DIVISOR}, DIVISOR)[0] == 2
+
+
+@pytest.mark.parametrize("bands", [{}, None, {1: float("nan")}, {1: 12.75 * DIVISOR, 2: 13.8 * DIVISOR},
+                                   {1: 13.4 * DIVISOR, 2: "fast"}, {1: -3.3e9}, {1: float("inf")},
+                                   {"band": 3.3e9}, [3.3e9]])
+def test_garbled_bands_or_no_usable_band_fail(bands):
+    with pytest.raises(MeasurementError):
+        pick_band(bands, DIVISOR)
+
+
+def test_tap_with_a_usable_band():
+    # no band fits at the middle tap, 13.286 has too small a fraction and 13.441 is past the range
+    taps = {"middle": {5: 13.441 * DIVISOR, 6: 13.286 * DIVISOR},
+            "high": {5: 13.50 * DIVISOR, 6: 13.342 * DIVISOR},
+            "low": {5: 13.38 * DIVISOR, 6: 13.23 * DIVISOR}}
+    assert pick_tap_band(taps, DIVISOR) == ("high", 6, pytest.approx(13.342))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_usable_tap_in_the_order_given(order):
+    taps = {"middle": {1: 13.35 * DIVISOR}, "high": {1: 13.4 * DIVISOR}}
+    taps = dict(list(taps.items())[::order])
+    assert pick_tap_band(taps, DIVISOR)[0] == list(taps)[0]
+
+
+@pytest.mark.parametrize("taps", [{}, None, {"middle": {1: 13.2 * DIVISOR}, "high": {1: 13.6 * DIVISOR}},
+                                  {"middle": {1: "fast"}, "high": {1: 13.4 * DIVISOR}}, {"middle": None}])
+def test_garbled_taps_or_no_usable_tap_fail(taps):
+    with pytest.raises(MeasurementError):
+        pick_tap_band(taps, DIVISOR)
+
+
+# corrections of the tuning voltage
+
+def tuning_record(errors, rates, lead=2 * NS):
+    """Reference edges every 8 ns from 10 ns, the tuning voltage moving by rates[k] volts within cycle k."""
+    ref = 10 * NS + T_REF * np.arange(len(rates) + 1)
+    time = np.arange(0, ref[-1] + 4 * NS, 10 * PS)
+    corners = [0.0, ref[0]]
+    levels = [0.6, 0.6]
+    for start, rate in zip(ref[:-1], rates):
+        corners += [start + 0.1 * NS, start + 1 * NS]
+        levels += [levels[-1], levels[-1] + rate]
+    return time, np.interp(time, corners, levels), ref, np.asarray(errors, dtype=float), lead
+
+
+def test_corrections_that_follow_the_error():
+    record = tuning_record([50 * PS, 40 * PS, -10 * PS, 5 * PS], [2e-3, 1e-3, -0.5e-3, 0.2e-3])
+    count, changes = wrong_corrections(*record[:4], 4, record[4])
+    assert count == 0
+    assert changes == pytest.approx([2e-3, 1e-3, -0.5e-3, 0.2e-3], abs=1e-9)
+
+
+def test_corrections_against_the_error_are_counted():
+    # late feedback with a falling tuning voltage, early feedback with a rising one, and a cycle with no change
+    record = tuning_record([50 * PS, -40 * PS, 30 * PS, 20 * PS], [-1e-3, 1e-3, 0.0, 1e-3])
+    assert wrong_corrections(*record[:4], 4, record[4])[0] == 3
+
+
+def test_corrections_only_over_the_cycles_asked():
+    record = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, -1e-3])
+    assert wrong_corrections(*record[:4], 2, record[4])[0] == 0
+    assert wrong_corrections(*record[:4], 3, record[4])[0] == 1
+
+
+@pytest.mark.parametrize("case", ["few edges", "error past the sample", "lead too long", "short record",
+                                  "nan", "uneven lengths"])
+def test_garbled_corrections_fail(case):
+    time, volts, ref, errors, lead = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3])
+    cycles = 3
+    if case == "few edges":
+        cycles = 4
+    elif case == "error past the sample":
+        errors[1] = -2.5 * NS
+    elif case == "lead too long":
+        lead = 9 * NS
+    elif case == "short record":
+        keep = time < ref[-1] - 3 * NS
+        time, volts = time[keep], volts[keep]
+    elif case == "nan":
+        volts[100] = float("nan")
+    else:
+        errors = np.append(errors, [0.0, 0.0])
+    with pytest.raises(MeasurementError):
+        wrong_corrections(time, volts, ref, errors, cycles, lead)

@@ -26,7 +26,8 @@ module settle_logic (
     .clk_fb  (in_i[4]),
     .rst_n   (in_i[5]),
     .ref_clk (bench_o[1]),
-    .pfd_en  (bench_o[0])
+    .pfd_en  (bench_o[0]),
+    .hold    ()
   );
 
   bdiv #(

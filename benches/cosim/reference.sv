@@ -1,8 +1,8 @@
 `timescale 1ps / 1ps
 
-// Reference and loop-close drives of the loop benches. The reference starts one period after an aligning
+// Reference, loop-close and hold drives of the loop benches. The reference starts one period after an aligning
 // feedback edge, LeadPs ahead of where the next feedback edge is due, so the loop closes with a known phase
-// error whatever the oscillator's start-up took.
+// error whatever the oscillator's start-up took. The pump holds the tuning node at its tap until the loop closes.
 module reference #(
   parameter int unsigned AlignEdge     = 7,
   parameter int unsigned PeriodPs      = 8000,
@@ -12,7 +12,8 @@ module reference #(
   input  logic clk_fb,
   input  logic rst_n,
   output logic ref_clk,
-  output logic pfd_en
+  output logic pfd_en,
+  output logic hold
 );
 
   int unsigned edges = 0;
@@ -20,6 +21,7 @@ module reference #(
   initial begin
     ref_clk = 1'b0;
     pfd_en  = 1'b0;
+    hold    = 1'b1;
   end
 
   always @(posedge clk_fb) begin
@@ -31,7 +33,11 @@ module reference #(
   initial begin
     wait (edges == AlignEdge);
     fork
-      #(EnableDelayPs) pfd_en = 1'b1;
+      begin
+        #(EnableDelayPs);
+        pfd_en = 1'b1;
+        hold   = 1'b0;
+      end
     join_none
     #(PeriodPs - LeadPs);
     forever begin
