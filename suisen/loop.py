@@ -179,26 +179,31 @@ def landing(header, cells, folder, taps):
 
 
 def preset(header, cells, folder, ramp=True):
-    """Codes, word and held start values from the blocks measured at this corner."""
-    vdd = spice.corner()["vdd"]
-    settled = {tap: hold_state(folder, tap) for tap in TAPS}
-    taps = {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
-    log("taps " + ", ".join(f"{tap} {volts:.4f} V" for tap, volts in taps.items()))
-    land = landing(header, cells, folder, taps)
-    log(f"{land['tap']} tap, band {land['band']}, word {land['word']:.6f}, {land['kv'] / 1e6:.2f} MHz/V at the "
-        "divider input")
-    trim = controller_trim(land["kv"], land["word"])
-    log(f"pump trim {trim} from the measured gain and the nominal {ICP_NOMINAL * 1e6:.0f} uA")
-    held = settled[land["tap"]]
-    if ramp:
-        start = start_values(folder, land["band"], land["tap"], held)
-    else:
-        start = {node: held[node] for node in held_probes()}
-    figures = dtc.characterise(header, cells, folder)
+    """Codes, word and held start values from the blocks measured at this corner. The DTC is measured in a
+    process of its own beside the rest."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        dtc_run = pool.submit(dtc.characterise, header, cells, folder)
+        vdd = spice.corner()["vdd"]
+        settled = {tap: hold_state(folder, tap) for tap in TAPS}
+        taps = {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
+        log("taps " + ", ".join(f"{tap} {volts:.4f} V" for tap, volts in taps.items()))
+        land = landing(header, cells, folder, taps)
+        log(f"{land['tap']} tap, band {land['band']}, word {land['word']:.6f}, {land['kv'] / 1e6:.2f} MHz/V at the "
+            "divider input")
+        trim = controller_trim(land["kv"], land["word"])
+        log(f"pump trim {trim} from the measured gain and the nominal {ICP_NOMINAL * 1e6:.0f} uA")
+        held = settled[land["tap"]]
+        if ramp:
+            start = start_values(folder, land["band"], land["tap"], held)
+        else:
+            start = {node: held[node] for node in held_probes()}
+        filter_values = pump.filter_values(header, cells, folder)
+        figures = dtc_run.result()
     log(f"dtc gain {figures['gain']:.1f} fine steps a period, tap weight {figures['tap_weight']:.2f}")
     start = {held_probes()[node]: value for node, value in start.items()}
     return dict(land, trim=trim, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
-                dtc=figures, filter=pump.filter_values(header, cells, folder), start=start)
+                dtc=figures, filter=filter_values, start=start)
 
 
 # decks
@@ -386,6 +391,7 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     transistors = build is transistor_deck
     names = NAMES if transistors else [n for n in NAMES if n != "osc"]
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     data = folder / ("transistor.txt" if transistors else "settle.txt")
     stop = run_stop(build, cycles)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
