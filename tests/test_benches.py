@@ -631,3 +631,26 @@ def test_straps_of_the_hold_tap(tap, wired):
 def test_straps_of_an_unknown_tap_fail():
     with pytest.raises(KeyError):
         loop.straps(dict(band=5, trim=19, tap="top"))
+
+
+def test_held_values_of_a_record(tmp_path):
+    time = np.linspace(0, 5 * NS, 6)
+    path = write_wrdata(tmp_path / "hold.txt", time, np.linspace(0.5, 0.6, 6), np.full(6, 1.3))
+    assert loop.held_values(path, ["vtune", "xvar.gp1"], row=-1) == {"vtune": pytest.approx(0.6),
+                                                                     "xvar.gp1": pytest.approx(1.3)}
+    assert loop.held_values(path, ["vtune", "xvar.gp1"], row=0)["vtune"] == pytest.approx(0.5)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("case", ["columns", "nan", "empty"])
+def test_held_values_of_a_garbled_record_fail(tmp_path, case):
+    time = np.linspace(0, 5 * NS, 6)
+    vtune = np.linspace(0.5, 0.6, 6)
+    if case == "nan":
+        vtune[-1] = float("nan")
+    path = write_wrdata(tmp_path / "hold.txt", time, vtune, np.full(6, 1.3))
+    if case == "empty":
+        path.write_text("")
+    probes = ["vtune", "xvar.gp1", "xcp.tap"] if case == "columns" else ["vtune", "xvar.gp1"]
+    with pytest.raises(spice.SimulationError):
+        loop.held_values(path, probes, row=-1)
