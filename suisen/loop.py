@@ -15,10 +15,12 @@ from . import cosim, dtc, measure, pump, spice, vco
 REFERENCE_HZ = 125e6
 PHASE_STEP = 50e-12
 START_CYCLES = 13
-KICK = 1.5e-9
+KICK = 4e-9
 OSCILLATOR_START = 20e-9
 SUPPLY_UP = 2e-9
+RIPPLE_WINDOW = 1e-9
 START_PASSES = 5
+FULL_PASSES = 2
 START_CHECK = 5e-9
 START_TOLERANCE = 2e-3
 WORD_RANGE = (12.8, 13.44)
@@ -145,6 +147,23 @@ def start_values(folder, band, tap, settled, passes=START_PASSES):
     return start
 
 
+def full_start_values(folder, settings, held, passes=FULL_PASSES):
+    """The start values corrected on the transistor run's own deck, run to just before the kick, because its
+    pump drive and hold couple into the tuning node differently from the hold deck's. held maps the transistor
+    run's nodes to their settled values."""
+    folder = Path(folder)
+    start = dict(settings["start"])
+    for index in range(passes):
+        deck = transistor_deck(folder, dict(settings, start=start), settings["word"], KICK - 0.5e-9,
+                               probes=list(start))
+        spice.run(deck, folder, f"start{index}")
+        reached = held_values(folder / "start.txt", list(start), row=-1)
+        miss = {node: reached[node] - held[node] for node in start}
+        log(f"start pass {index}: the tuning node misses by {miss['vtune'] * 1e3:.2f} mV")
+        start = {node: start[node] - miss[node] for node in start}
+    return start
+
+
 def controller_trim(kv, word):
     """Pump trim code that the controller sets from the measured oscillator gain kv (Hz/V at the divider input)
     and the nominal pump current."""
@@ -202,8 +221,12 @@ def preset(header, cells, folder, ramp=True):
         figures = dtc_run.result()
     log(f"dtc gain {figures['gain']:.1f} fine steps a period, tap weight {figures['tap_weight']:.2f}")
     start = {held_probes()[node]: value for node, value in start.items()}
-    return dict(land, trim=trim, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
-                dtc=figures, filter=filter_values, start=start)
+    settings = dict(land, trim=trim, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
+                    dtc=figures, filter=filter_values, start=start)
+    if ramp:
+        held = {held_probes()[node]: held[node] for node in held_probes()}
+        settings["start"] = full_start_values(Path(folder) / "start", settings, held)
+    return settings
 
 
 # decks
@@ -327,13 +350,18 @@ def filter_nodes():
     return sorted(nodes - set(ports) - {"0"})
 
 
-def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=ALIGN_EDGE):
-    """Every analog block on transistors, the tuning node held at its tap until the loop closes."""
+def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=ALIGN_EDGE, probes=None):
+    """Every analog block on transistors, the tuning node held at its tap until the loop closes. With probes,
+    the run writes those nodes to start.txt in place of the loop's waveforms."""
     vvp = cosim.build(folder, top="loop_bench", extra=[COSIM / "reference.sv", COSIM / "loop_bench.sv"],
                       macros=dict(ALIGN_EDGE=align), **presets(settings, word))
     step = 1 / (50 * 2 * word * REFERENCE_HZ)
     nodes = driven_nodes() | {"start_hold": "hold"}
     saved = " ".join(saved_vectors(TRANSISTOR_NODES))
+    record = "wrdata transistor.txt " + " ".join(f"v({node})" for node in TRANSISTOR_NODES) + " i(vsupply) i(vsupply25)"
+    if probes:
+        saved = " ".join(probes)
+        record = "wrdata start.txt " + " ".join(f"v({node})" for node in probes)
     return f"""transistor run
 .include {spice.header(folder)}
 {spice.includes(folder)}
@@ -352,8 +380,7 @@ cload_qn out_q_n 0 150f
 .option rshunt=1e10
 .option klu
 .ic {held_nodes(settings)}
-{spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", "wrdata transistor.txt " + " ".join(
-    f"v({node})" for node in TRANSISTOR_NODES) + " i(vsupply) i(vsupply25)"])}
+{spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", record])}
 .end
 """
 
@@ -465,20 +492,21 @@ def plot(times, errors, vtune_time, vtune, path, word):
     figure.savefig(path)
 
 
-def hold_error(wave, preset, settled_at, enable_at):
-    """Largest distance (V) of the tuning node from its preset between settled_at and the loop's closing."""
-    inside = (wave["time"] >= settled_at) & (wave["time"] <= enable_at)
-    if np.count_nonzero(inside) < 2:
+def hold_error(wave, preset, settled_at, enable_at, width=RIPPLE_WINDOW):
+    """Largest distance (V) of the tuning node from its preset between settled_at and the loop's closing, in
+    means over width (s) that take out the ripple at the oscillator's harmonics."""
+    ends = np.arange(settled_at + width, enable_at + width / 4, width / 4)
+    if ends.size < 2:
         raise measure.MeasurementError("the record holds no tuning voltage before the loop closes")
-    return float(np.max(np.abs(wave["vtune"][inside] - preset)))
+    return float(np.max(np.abs(measure.window_means(wave["time"], wave["vtune"], ends, width) - preset)))
 
 
 def correction_figure(wave, vdd, enable_at, cycles=TRANSISTOR_CYCLES):
-    """Wrong corrections over the first cycles reference cycles after the loop closes, the tuning node sampled
-    a quarter period before each reference edge."""
+    """Wrong corrections over the first cycles reference cycles after the loop closes, the tuning node taken in
+    the window that ends 1 ns before each reference edge."""
     times, errors = phase_figures(wave, vdd, enable_at, cycles + 1)
-    count, changes = measure.wrong_corrections(wave["time"], wave["vtune"], times, errors, cycles,
-                                               0.25 / REFERENCE_HZ)
+    count, changes = measure.wrong_corrections(wave["time"], wave["vtune"], times, errors, cycles, 1e-9,
+                                               2 * RIPPLE_WINDOW)
     return count, times, errors, changes
 
 

@@ -258,28 +258,44 @@ def pick_band(frequencies, divisor_hz, word_range=(12.8, 13.44), fraction_range=
     return band, float(word)
 
 
-def wrong_corrections(time, volts, ref_edges, errors, cycles, lead):
-    """Cycles, of the first given, whose tuning-voltage change from lead (s) before one reference edge to lead
-    before the next does not follow the phase error at the first edge (feedback late, t_fb - t_ref > 0, must
-    raise the voltage). Returns the count and the changes (V)."""
+def window_means(time, volts, ends, width):
+    """Mean of a waveform over [end - width, end] for each end (s), by the trapezoid rule on its own points."""
+    time, volts = _waveform(time, volts)
+    ends = _series("window ends", ends, 1)
+    width = _number("width", width)
+    if width <= 0:
+        raise MeasurementError(f"window width {width:.6g} s is not positive")
+    if np.any(ends - width < time[0]) or np.any(ends > time[-1]):
+        raise MeasurementError("a window lies outside the record")
+    means = []
+    for end in ends:
+        inner = (time > end - width) & (time < end)
+        grid = np.concatenate(([end - width], time[inner], [end]))
+        samples = np.interp(grid, time, volts)
+        means.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / width)
+    return np.array(means)
+
+
+def wrong_corrections(time, volts, ref_edges, errors, cycles, lead, width):
+    """Cycles, of the first given, whose tuning-voltage change does not follow the phase error at the edge that
+    starts them (feedback late, t_fb - t_ref > 0, must raise the voltage). The voltage of a cycle is its mean
+    over width (s) ending lead (s) before the reference edge, which takes out the ripple at the oscillator's
+    harmonics. Returns the count and the changes (V)."""
     time, volts = _waveform(time, volts, "tuning voltage")
     cycles = _whole("cycles", cycles, 1)
     ref = _increasing("reference edges", ref_edges, cycles + 1)
     errors = _series("phase errors", errors, cycles)
     lead = _number("lead", lead)
+    width = _number("width", width)
     if errors.size != ref.size and errors.size != ref.size - 1:
         raise MeasurementError(f"{errors.size} phase errors for {ref.size} reference edges")
-    if lead <= 0 or lead >= float(np.min(np.diff(ref))):
-        raise MeasurementError(f"lead {lead:.6g} s must lie inside one reference period")
+    if lead <= 0 or width <= 0 or lead + width >= float(np.min(np.diff(ref))):
+        raise MeasurementError(f"lead {lead:.6g} s and width {width:.6g} s must lie inside one reference period")
     errors = errors[:cycles]
     if np.any(np.abs(errors) >= lead):
         index = int(np.argmax(np.abs(errors) >= lead))
-        raise MeasurementError(f"the phase error {errors[index]:.6g} s at edge {index} reaches the sampling point")
-    samples = ref[:cycles + 1] - lead
-    if samples[0] < time[0] or samples[-1] > time[-1]:
-        raise MeasurementError("a sampling point lies outside the record")
-
-    changes = np.diff(np.interp(samples, time, volts))
+        raise MeasurementError(f"the phase error {errors[index]:.6g} s at edge {index} reaches the sampling window")
+    changes = np.diff(window_means(time, volts, ref[:cycles + 1] - lead, width))
     wrong = ((errors > 0) & (changes <= 0)) | ((errors < 0) & (changes >= 0))
     return int(np.count_nonzero(wrong)), changes
 

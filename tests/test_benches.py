@@ -584,13 +584,18 @@ def test_controller_trim_of_a_garbled_gain_fails(kv):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_hold_error_worst_in_either_order(order):
-    time = np.linspace(0, 100 * NS, 1001)
-    vtune = np.full(1001, 0.6)
-    vtune[[300, 600][::order]] = [0.603, 0.596][::order]
-    vtune[50] = 0.7
-    vtune[900] = 0.5
+    time = np.linspace(0, 100 * NS, 10001)
+    vtune = np.full(time.size, 0.6)
+    plateaus = [(20 * NS, 0.603), (50 * NS, 0.596)][::order]
+    for start, level in plateaus:
+        vtune[(time >= start) & (time < start + 4 * NS)] = level
+
+    # outside the held span, and a spike too short to move a window's mean far
+    vtune[time < 5 * NS] = 0.7
+    vtune[time > 85 * NS] = 0.5
+    vtune[np.searchsorted(time, 30 * NS)] = 0.8
     wave = dict(time=time, vtune=vtune)
-    assert loop.hold_error(wave, 0.6, 10 * NS, 80 * NS) == pytest.approx(0.004, abs=1e-12)
+    assert loop.hold_error(wave, 0.6, 10 * NS, 80 * NS) == pytest.approx(0.004, abs=1e-6)
 
 
 def test_hold_error_without_a_record_fails():

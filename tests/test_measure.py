@@ -3,7 +3,7 @@ import pytest
 
 from suisen.measure import (MeasurementError, average_power, count_errors, crossings, period_stats,
                             phase_errors, pick_band, pick_tap_band, ratios_at, settled_phase_error, tap_voltage,
-                            wrong_corrections)
+                            window_means, wrong_corrections)
 
 PS = 1e-12
 NS = 1e-9
@@ -544,54 +544,79 @@ def test_garbled_taps_or_no_usable_tap_fail(taps):
 
 # corrections of the tuning voltage
 
-def tuning_record(errors, rates, lead=2 * NS):
-    """Reference edges every 8 ns from 10 ns, the tuning voltage moving by rates[k] volts within cycle k."""
+def test_window_means():
+    time = np.linspace(0, 10 * NS, 1001)
+    ramp = 0.1 * time / NS
+    assert window_means(time, ramp, [2 * NS, 10 * NS], 2 * NS) == pytest.approx([0.1, 0.9], abs=1e-12)
+
+
+def test_window_means_take_out_a_ripple():
+    time = np.arange(0, 20 * NS, 2 * PS)
+    ripple = 0.6 + 4e-3 * np.sin(2 * np.pi * 6.7e9 * time)
+    assert np.abs(ripple[np.searchsorted(time, [5 * NS, 7 * NS, 9 * NS])] - 0.6).max() > 1e-3
+    assert window_means(time, ripple, [5 * NS, 7 * NS, 9 * NS], 2 * NS) == pytest.approx(np.full(3, 0.6), abs=1e-4)
+
+
+@pytest.mark.parametrize("ends, width", [([0.5 * NS], 1 * NS), ([11 * NS], 1 * NS), ([5 * NS], 0.0), ([], 1 * NS),
+                                         (["late"], 1 * NS)])
+def test_garbled_windows_fail(ends, width):
+    time = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(MeasurementError):
+        window_means(time, np.full(101, 0.6), ends, width)
+
+
+def tuning_record(errors, rates):
+    """Reference edges every 8 ns from 10 ns, the tuning voltage stepping by rates[k] volts within the first
+    nanosecond of cycle k, with a 2 mV ripple at 6.7 GHz on top."""
     ref = 10 * NS + T_REF * np.arange(len(rates) + 1)
-    time = np.arange(0, ref[-1] + 4 * NS, 10 * PS)
+    time = np.arange(0, ref[-1] + 4 * NS, 5 * PS)
     corners = [0.0, ref[0]]
     levels = [0.6, 0.6]
     for start, rate in zip(ref[:-1], rates):
         corners += [start + 0.1 * NS, start + 1 * NS]
         levels += [levels[-1], levels[-1] + rate]
-    return time, np.interp(time, corners, levels), ref, np.asarray(errors, dtype=float), lead
+    volts = np.interp(time, corners, levels) + 2e-3 * np.sin(2 * np.pi * 6.7e9 * time)
+    return time, volts, ref, np.asarray(errors, dtype=float)
 
 
 def test_corrections_that_follow_the_error():
     record = tuning_record([50 * PS, 40 * PS, -10 * PS, 5 * PS], [2e-3, 1e-3, -0.5e-3, 0.2e-3])
-    count, changes = wrong_corrections(*record[:4], 4, record[4])
+    count, changes = wrong_corrections(*record, 4, 1 * NS, 2 * NS)
     assert count == 0
-    assert changes == pytest.approx([2e-3, 1e-3, -0.5e-3, 0.2e-3], abs=1e-9)
+    assert changes == pytest.approx([2e-3, 1e-3, -0.5e-3, 0.2e-3], abs=0.15e-3)
 
 
 def test_corrections_against_the_error_are_counted():
     # late feedback with a falling tuning voltage, early feedback with a rising one, and a cycle with no change
     record = tuning_record([50 * PS, -40 * PS, 30 * PS, 20 * PS], [-1e-3, 1e-3, 0.0, 1e-3])
-    assert wrong_corrections(*record[:4], 4, record[4])[0] == 3
+    count, changes = wrong_corrections(*record, 4, 1 * NS, 2 * NS)
+    assert changes[2] == pytest.approx(0.0, abs=0.15e-3)
+    assert count == 2 + (changes[2] <= 0)
 
 
 def test_corrections_only_over_the_cycles_asked():
     record = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, -1e-3])
-    assert wrong_corrections(*record[:4], 2, record[4])[0] == 0
-    assert wrong_corrections(*record[:4], 3, record[4])[0] == 1
+    assert wrong_corrections(*record, 2, 1 * NS, 2 * NS)[0] == 0
+    assert wrong_corrections(*record, 3, 1 * NS, 2 * NS)[0] == 1
 
 
-@pytest.mark.parametrize("case", ["few edges", "error past the sample", "lead too long", "short record",
+@pytest.mark.parametrize("case", ["few edges", "error past the window", "window too long", "short record",
                                   "nan", "uneven lengths"])
 def test_garbled_corrections_fail(case):
-    time, volts, ref, errors, lead = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3])
-    cycles = 3
+    time, volts, ref, errors = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3])
+    cycles, lead, width = 3, 1 * NS, 2 * NS
     if case == "few edges":
         cycles = 4
-    elif case == "error past the sample":
-        errors[1] = -2.5 * NS
-    elif case == "lead too long":
-        lead = 9 * NS
+    elif case == "error past the window":
+        errors[1] = -1.5 * NS
+    elif case == "window too long":
+        width = 7.5 * NS
     elif case == "short record":
-        keep = time < ref[-1] - 3 * NS
+        keep = time < ref[0] - 2 * NS
         time, volts = time[keep], volts[keep]
     elif case == "nan":
         volts[100] = float("nan")
     else:
         errors = np.append(errors, [0.0, 0.0])
     with pytest.raises(MeasurementError):
-        wrong_corrections(time, volts, ref, errors, cycles, lead)
+        wrong_corrections(time, volts, ref, errors, cycles, lead, width)
