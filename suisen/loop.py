@@ -129,6 +129,17 @@ def held_values(path, probes, row):
     return values
 
 
+def held_means(path, probes, width):
+    """Means of the probed nodes over the last width (s) of a record, which take out the ripple of an
+    oscillator that starts before its kick."""
+    data = spice.read_wrdata(path)
+    if data.shape[1] != len(probes) + 1:
+        raise spice.SimulationError(f"{path} has {data.shape[1] - 1} vectors, not {len(probes)}")
+    end = data[-1, 0]
+    return {node: float(measure.window_means(data[:, 0], data[:, index + 1], [end], width)[0])
+            for index, node in enumerate(probes)}
+
+
 def start_values(folder, band, tap, settled, passes=START_PASSES):
     """Start values of the held nodes for the supply ramp, so that each sits at its settled value once the
     supplies are up. The ramp couples through the pump into the tuning node, so each pass runs the ramp and
@@ -157,7 +168,7 @@ def full_start_values(folder, settings, held, passes=FULL_PASSES):
         deck = transistor_deck(folder, dict(settings, start=start), settings["word"], KICK - 0.5e-9,
                                probes=list(start))
         spice.run(deck, folder, f"start{index}")
-        reached = held_values(folder / "start.txt", list(start), row=-1)
+        reached = held_means(folder / "start.txt", list(start), RIPPLE_WINDOW)
         miss = {node: reached[node] - held[node] for node in start}
         log(f"start pass {index}: the tuning node misses by {miss['vtune'] * 1e3:.2f} mV")
         start = {node: start[node] - miss[node] for node in start}

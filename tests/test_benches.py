@@ -659,3 +659,15 @@ def test_held_values_of_a_garbled_record_fail(tmp_path, case):
     probes = ["vtune", "xvar.gp1", "xcp.tap"] if case == "columns" else ["vtune", "xvar.gp1"]
     with pytest.raises(spice.SimulationError):
         loop.held_values(path, probes, row=-1)
+
+
+def test_held_means_take_out_a_ripple(tmp_path):
+    time = np.arange(0, 4 * NS, 2 * PS)
+    vtune = 0.6 + 0.03 * np.sin(2 * np.pi * 6.7e9 * time)
+    path = write_wrdata(tmp_path / "start.txt", time, vtune, np.full(time.size, 1.3))
+    means = loop.held_means(path, ["vtune", "xvar.gp1"], 1 * NS)
+    assert means == {"vtune": pytest.approx(0.6, abs=2e-3), "xvar.gp1": pytest.approx(1.3)}
+    with pytest.raises(spice.SimulationError):
+        loop.held_means(path, ["vtune"], 1 * NS)
+    with pytest.raises(MeasurementError):
+        loop.held_means(path, ["vtune", "xvar.gp1"], 5 * NS)
