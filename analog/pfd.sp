@@ -13,11 +13,11 @@ xff_up_clear up_arm rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd
 xff_up_set_clk up_qb ref_buf up_set_a vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xff_up_set_arm up_set_a up_arm up_set_b vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xff_up_set_rst up_set_b rst_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ opens the set path during reset
-xff_up_reset up_qb rst_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xff_up_reset up_qb rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ wider adds more drain load than drive
 xff_up_keep_p up_qb up_q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
 xff_up_keep_n up_qb up_q vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
-xff_up_out_p up_q up_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xff_up_out_n up_q up_qb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u
+xff_up_out_p up_q up_qb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xff_up_out_n up_q up_qb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * dn flip-flop
 xff_dn_arm_clk dn_arm_a fb_buf vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -26,11 +26,11 @@ xff_dn_clear dn_arm rst vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd
 xff_dn_set_clk dn_qb fb_buf dn_set_a vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xff_dn_set_arm dn_set_a dn_arm dn_set_b vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xff_dn_set_rst dn_set_b rst_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ opens the set path during reset
-xff_dn_reset dn_qb rst_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xff_dn_reset dn_qb rst_b vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ wider adds more drain load than drive
 xff_dn_keep_p dn_qb dn_q vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
 xff_dn_keep_n dn_qb dn_q vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak keeper
-xff_dn_out_p dn_q dn_qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xff_dn_out_n dn_q dn_qb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u
+xff_dn_out_p dn_q dn_qb vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xff_dn_out_n dn_q dn_qb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * reset, held while en is low
 xen_inv en_b en vdd vss sg13g2_inv_1
@@ -38,32 +38,32 @@ xrst_both rst_b up_q dn_q en_b vdd vss sg13g2_a21oi_2
 xrst_inv rst rst_b vdd vss sg13g2_inv_2
 
 * up/upb drive
-xdrv_up_pre_p up_pre_t up_q vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xdrv_up_pre_n up_pre_t up_q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdrv_up_pass_n up_q vdd up_pre_c vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the inverter delay
-xdrv_up_pass_p up_q vss up_pre_c vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrv_up_align_tp up_pre_t up_pre_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak pair aligns the crossing
-xdrv_up_align_tn up_pre_t up_pre_c vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_up_align_cp up_pre_c up_pre_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_up_align_cn up_pre_c up_pre_t vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_up_p up up_pre_t vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdrv_up_n up up_pre_t vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdrv_upb_p upb up_pre_c vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdrv_upb_n upb up_pre_c vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdrv_up_pre_p up_pre_t up_q vdd vdd sg13_lv_pmos w=2.6u l=0.13u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xdrv_up_pre_n up_pre_t up_q vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xdrv_up_pass_n up_q vdd up_pre_c vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches the inverter delay
+xdrv_up_pass_p up_q vss up_pre_c vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xdrv_up_align_tp up_pre_t up_pre_c vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ weak pair aligns the crossing
+xdrv_up_align_tn up_pre_t up_pre_c vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_up_align_cp up_pre_c up_pre_t vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_up_align_cn up_pre_c up_pre_t vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_up_p up up_pre_t vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ full swing into 50 fF within the reset pulse
+xdrv_up_n up up_pre_t vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xdrv_upb_p upb up_pre_c vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xdrv_upb_n upb up_pre_c vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * dn/dnb drive
-xdrv_dn_pre_p dn_pre_t dn_q vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-xdrv_dn_pre_n dn_pre_t dn_q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xdrv_dn_pass_n dn_q vdd dn_pre_c vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the inverter delay
-xdrv_dn_pass_p dn_q vss dn_pre_c vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xdrv_dn_align_tp dn_pre_t dn_pre_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak pair aligns the crossing
-xdrv_dn_align_tn dn_pre_t dn_pre_c vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_dn_align_cp dn_pre_c dn_pre_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_dn_align_cn dn_pre_c dn_pre_t vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdrv_dn_p dn dn_pre_t vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdrv_dn_n dn dn_pre_t vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdrv_dnb_p dnb dn_pre_c vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xdrv_dnb_n dnb dn_pre_c vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdrv_dn_pre_p dn_pre_t dn_q vdd vdd sg13_lv_pmos w=2.6u l=0.13u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+xdrv_dn_pre_n dn_pre_t dn_q vss vss sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xdrv_dn_pass_n dn_q vdd dn_pre_c vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches the inverter delay
+xdrv_dn_pass_p dn_q vss dn_pre_c vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xdrv_dn_align_tp dn_pre_t dn_pre_c vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u $ weak pair aligns the crossing
+xdrv_dn_align_tn dn_pre_t dn_pre_c vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_dn_align_cp dn_pre_c dn_pre_t vdd vdd sg13_lv_pmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_dn_align_cn dn_pre_c dn_pre_t vss vss sg13_lv_nmos w=0.4u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xdrv_dn_p dn dn_pre_t vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ full swing into 50 fF within the reset pulse
+xdrv_dn_n dn dn_pre_t vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xdrv_dnb_p dnb dn_pre_c vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xdrv_dnb_n dnb dn_pre_c vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * arbiter inputs, offset trim on the reference side
 * The trim loads a slow edge that a second inverter squares up, so the arbiter itself sees sharp edges.

@@ -187,3 +187,144 @@ Second review
      - Lock and its 256-cycle count clear at every word change. Only the interrupt is masked, until lock
        returns or a time-out raises it.
      - Logic bench word-change case. Not yet built (lock detector not built).
+
+Review of the first loop
+------------------------
+
+The landed first loop was reviewed once by reading its netlists, benches and RTL and by scratch simulations on
+its own blocks at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After the pump's switches open, 90.9 fC (down) and 41.5 fC (up) still reach the output at 0.6 V, some
+       more than 2 ns later, so the PFD and pump deliver -29 to -34 fC a cycle at zero phase error and the loop
+       settles 223 to 278 ps late.
+     - serious
+     - @L1_FIX@
+     - pfdcp bench, row pfdcp_offset at every corner.
+   * - L2
+     - The mirror gates kick by -46 mV (down) and +17.5 mV (up) during each pulse, so the on-currents are 117
+       and 140 uA against 154 uA at DC and the loop gain is 14% below its preset.
+     - serious
+     - @L2_FIX@
+     - pfdcp bench, row pfdcp_icp_r1 at every corner.
+   * - L3
+     - The down switch, driven from Q_N through a pass gate and an inverter, turns off 48 ps after the up switch,
+       about 6 fC or 45 ps of offset.
+     - serious
+     - @L3_FIX@
+     - pfdcp bench, rows pfdcp_offset and pfdcp_overlap.
+   * - L4
+     - The down/up current ratio is 0.96 at 0.3 V, 1.02 at 0.5 V and 1.14 at 0.9 V, so the offset moves 40 ps
+       over the tuning range.
+     - serious
+     - @L4_FIX@
+     - pfdcp bench, row pfdcp_mismatch over 0.43 to 0.77 V.
+   * - L5
+     - The reset overlap is 435 ps because the reset waits for the sign arbiter, which multiplies every mismatch
+       and about doubles the pump's noise share.
+     - serious
+     - @L5_FIX@
+     - pfdcp bench, row pfdcp_overlap (at most 250 ps at every corner), and the pfd bench's held_sign and
+       held_window rows on the new detector. The jitter row is not yet built.
+   * - L6
+     - The DTC gain preset is 3.8% high: delays for residues 0.8 to 0 span 519 ps against 500 ps in the settling
+       run, a +-9.5 ps sawtooth at 12.8.
+     - serious
+     - @L6_FIX@
+     - The settling run's pattern at typical (row lock_tt). LMS is not yet built.
+   * - L7
+     - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
+       and the error grows to 694 ps in 14 cycles, so no correction is shown.
+     - serious
+     - The tuning node is held at the middle ladder tap through the pump's hold gate until the loop closes, with
+       the band and word chosen from the settled frequency at the tap measured at the corner, and the filter and
+       varactor nodes preset to their settled values.
+     - loop bench, row loop_wrong_corrections at every corner, and the tuning node's deviation before the loop
+       closes, which the bench prints.
+   * - L8
+     - The loop bench's trim uses the pump's measured current, which the controller can't know.
+     - moderate
+     - The trim follows the controller's rule, from the oscillator gain measured on the landing band and the
+       nominal 150 uA.
+     - loop bench (pump_trim). The model's bandwidth rows are not yet built.
+   * - L9
+     - The vco bench reads each point 1.5 to 3.5 ns after start, before the varactor bias and the tuning node
+       settle, so the readings are 91 to 342 ppm high at tt and slow and the gain ratio moves under 0.2%.
+     - minor
+     - The bench stands. The error is to be stated beside the vco rows.
+     - Not yet built (the settling check as a make target).
+   * - L10
+     - The varactor is inversion-mode sg13_hv_nmos with the control on source and drain, not thick-oxide MOS on
+       a shared well, and the bank's switches are off at 0 V of Vgs while the tank swings their drains down
+       0.59 V.
+     - serious
+     - sg13_hv_pmos in a shared n-well on the control voltage, and a bank drive with negative off-state Vgs.
+     - Not yet built (the varactor and bank rework comes with their layout).
+   * - L11
+     - One whole CI run takes about 100 of its 120 minutes, with the typical transistor and settling runs one
+       after the other.
+     - serious
+     - @L11_FIX@
+     - The whole CI run's wall time on 8 cores, recorded in the README.
+
+Review of the changed plan
+--------------------------
+
+After L1 to L11 the plan changed (sign detector off the reset path, pump dummies, bank drive, varactor in a
+shared n-well, a 16-tap DTC, the transistor run held at a tap) and was reviewed once more by hand and with
+short numpy models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A switched source node held 50 mV from its on-state voltage still passes 84 uA at Vov 0.2 V, so a small
+       off-state offset does not switch the current off.
+     - serious
+     - @C1_FIX@
+     - pfdcp bench, row pfdcp_offset.
+   * - C2
+     - With cascodes at 1.14 V the down stack at Vov 0.30 to 0.47 V keeps only 65 to 87% of its current at the
+       0.3 V compliance floor, and the loop gain's low end falls to 0.79 to 0.84 against 0.85.
+     - serious
+     - @C2_FIX@
+     - pfdcp bench, slopes at both ends of the trim range (slope_lo_ua, slope_hi_ua) and row pfdcp_mismatch.
+       The model's bandwidth rows are not yet built.
+   * - C3
+     - The pump's zero-charge point moves up to 6 ps across the landing window, so an offset servo that runs
+       only before LMS leaves 6 ps after a retune (1.9% gain error, about -34 dBc) and walks 82 ps through a
+       relock.
+     - serious
+     - The offset servo runs continuously in lock, all three coefficients pause while the window flag is set,
+       and each slot stores its offset.
+     - Logic bench retune case and the model's spur sweep. Not yet built (LMS not built).
+   * - C4
+     - 127 fine steps of 0.4 ps span 51 ps, 0.77 of a 66 ps tap.
+     - serious
+     - A fine range of about 1.3 taps (about 0.7 ps at typical), one or two taps of margin at fast, the coarse
+       code clamped at the last tap.
+     - model bench, row dtc_fine_span at every corner.
+   * - C5
+     - The middle tap is half of vdd (0.571 V at slow, 0.631 V at fast) while the bench assumed 0.6 V, and the
+       hold reaches C1 through about 29 kOhm (0.66 us), so a 30 mV miss is 955 ppm and the 50 ps step grows to
+       92 ps in ten cycles.
+     - serious
+     - The tap is measured at the corner, C1, the tuning node and the varactor gates are preset to their settled
+       values, and the word is chosen from the settled frequency at the tap with a fractional part between 0.3
+       and 0.7.
+     - loop bench, row loop_wrong_corrections, and the tuning node's deviation before the loop closes.

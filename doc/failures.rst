@@ -136,6 +136,65 @@ Operating point with the trim switches
    NMOS trim switches on a node that idles high left the capacitor nodes floating and the operating point gave
    NaN. The trim node now idles low.
 
+Late charge from the switched source nodes
+   In the first pump the switched source nodes kept driving the output after the switches opened (91 fC down
+   and 42 fC up at 0.6 V, some over 2 ns later), so the PFD and pump delivered -29 to -34 fC a cycle at zero
+   phase error and the loop settled 223 to 278 ps late. The dummy switches now take each source node, while its
+   side is off, to a low-impedance level about 0.1 V past its mirror gate, made by a diode at an eighth of the
+   unit current density, so the node's charge comes from that level and not from the output. The sources are
+   short (L=0.15u), both outputs are cascoded, and the four line loads are evened to about 48 fF.
+
+Numerator mirror 4% low
+   After the reference unit current was doubled, the thick-oxide cascode with its gate at vdd held the numerator
+   drains at 0.23 V against 0.35 V on the diode. The input diode is now cascoded and its cascode gate also
+   drives the numerator cascode.
+
+Down current 1.7% high from the switch drop
+   The down reference's copy of the switch was not a unit of the output switch, so its drop differed by 0.7 mV,
+   about 2.5% a millivolt in weak inversion. The output switch is now four units of the reference switch.
+
+Up side 2 fC short at zero offset
+   An 88-unit, L=0.3u up source node was too slow to reach its on-level through a 13 um switch. L=0.15u sources
+   and a 26 um switch fixed it.
+
+Charge lost at the slow corner
+   With the off-level at a copy of the mirror gate, the source leaked backwards out of its cascode node after
+   each pulse (0.5 fC at slow). Both off-levels now sit about 0.1 V past the gates.
+
+Mirror gate kickback
+   The down gate dropped 46 mV and the up gate rose 17.5 mV during each pulse, so the pump gave 0.86 of its DC
+   current. 13.5 pF on each gate and small capacitors from upb and dn that cancel the kick keep both within
+   1 mV.
+
+Flip-flop reset of 242 to 521 ps
+   The kit's sg13g2_dfrbp_1 alone takes 242 to 328 ps from RESET_B to Q at typical and 379 to 521 ps at slow,
+   and the reset also waited for the sign arbiter, so the overlap was 435 ps. The PFD now has flip-flops of its
+   own (a clocked set stack cut by the reset, a strong reset pull-up and weak keepers), one sg13g2_a21oi_2 that
+   folds en into the reset, and the arbiter off the reset path. The overlap at the pump gates is 146 ps at
+   typical and 198 ps at slow in the pfd bench.
+
+Unequal switch drive
+   The down switch was driven from Q_N through a pass gate and an inverter and the up switch from Q through one
+   inverter, so the down switch turned off 48 ps late. Both sides now take Q through the same chain, an inverter
+   for one line and a pass gate for its complement, with a weak cross-coupled pair that aligns the two. A
+   stronger aligning pair made the complement lead by up to 70 ps, so it stays weak.
+
+Operating point with floating trim capacitors
+   Trim capacitors behind open switches floated while the slope node sat high, and the operating point gave
+   NaN. Each cleared bit now grounds its capacitor.
+
+Held sign wrong at the fast corner
+   A NAND arbiter flips when its first input falls while the second is still high, and the inputs fall in the
+   order they rose, so the hold followed the flip in the 150 ps cases. The hold is now written only through
+   NAND3 gates that also take the arbiter's own inputs.
+
+Window flag past 150 ps at slow
+   Four kit inverters gave 191 ps at slow. Two give 84, 114 and 60 ps at typical, slow and fast.
+
+Trim range too wide
+   With the first cut's 0.74 um slope device the trim moved the sign's 50% point by over 100 ps each way. A
+   1.48 um device gives -78 to +67 ps over codes 0 to 127 at typical, 1.14 ps a step, still over 1 ps.
+
 DTC
 ---
 
@@ -156,6 +215,25 @@ Operating point of the chain
 Register clock late for wide input pulses
    Gating the register clock on the end of the chain made it about 7.4 ns late for a 4 ns pulse, against a
    7.5 ns shortest period. It is gated on tap 19.
+
+Pass mux remembered the previous code
+   Nodes passed high through NMOS reach only vdd less a threshold and the weak pull-ups took nanoseconds, so a
+   tap's delay depended on the code before it by up to 7 ps and the slow corner's tap steps zigzagged between 87
+   and 97 ps, which gave the fine span of 0.934 there. The select is now a transmission-gate mux.
+
+Fine capacitors not binary
+   The large fine capacitors' channel charge lifted their control node through an unscaled latch inverter, so
+   code 64 gave 37.7 ps against 49.1 ps for code 63, a +-5.4 ps pattern and a 1.25% gain error at 12.8. The
+   inverters that drive bits 4 to 6 are scaled with their capacitors. With the pass mux above, this is the
+   likely cause of the 3.8% gain error seen in the first loop's settling run.
+
+Codes changed before the slowest edge
+   At slow an output edge came 2.36 ns after its input, after the bench changed the code at 2.1 ns. The bench
+   now changes codes 2.6 ns after each input edge and fails when an output edge comes later.
+
+Time step too small with the co-simulated logic
+   With a 10 ps step limit ngspice stopped at an input edge of the pattern run (57.25 ns at typical), and ran
+   with 9 ps. The DTC benches retry once each at 9 and 11 ps.
 
 Loop benches
 ------------
@@ -189,3 +267,24 @@ Transistor run aborted at the slow and fast corners
    With the supplies ramped up and the start-up kick, ngspice stopped on a time step too small in an output
    buffer's input pair at 27 ns at the slow corner, and in the oscillator's core pair at 37 ns at the fast
    corner, just after the kick. The transistor run at those corners is not closed yet.
+
+Tuning node drifting before the loop closed
+   The transistor run's tuning node drifted from 0.50 to 0.70 V during start-up, so the loop closed far from
+   lock. The pump's hold gate now holds it at a ladder tap until the loop closes, the band and word are chosen
+   to land on that tap, and the filter and varactor nodes start from values that an operating point and two
+   short runs of the transistor deck correct for the supply ramp.
+
+Start-up stopped at slow and fast
+   The bias block started from zero under the supply ramp and overshot (mirror node 0.6 V low at 20 ns, output
+   currents several times nominal for about 100 ns), and the ramp lifted the varactor gates about 2 V, so the
+   run stopped with a time step too small in the divider's first cell at slow. The operating point is now taken
+   with vdd25 up and vdd at 0 and the bias enabled from a bench supply, then vdd ramps over 1 ns. Presetting
+   the bias nodes under the ramp instead stopped at 0.1 ps in the bias block and was dropped.
+
+No band at the middle tap
+   A word of 12.8 to 13.44 with a fractional part of 0.3 to 0.7 is only 13.30 to 13.44, about one band step, so
+   at typical and slow no band lands on the middle tap. The bench tries the middle, high and low taps in turn.
+
+Tuning node read on its ripple
+   The tuning node carries about 4 mV of ripple at the oscillator's harmonics, so single samples gave random
+   signs of change. Each cycle's voltage is the mean over 2 ns ending 1 ns before the reference edge.
