@@ -4,7 +4,7 @@ RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: setup loop settle loop-full test pytest signoff vco model quad pfd mmd dtc pump rtl plots clean
+.PHONY: setup loop settle loop-full test pytest signoff vco model quad pfdcp pfd mmd dtc pump rtl plots clean
 
 setup: $(PYTHON_ENV)/.done
 
@@ -39,7 +39,7 @@ rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/loop_logic.vvp -s loop_logic rtl/dsm1.sv rtl/dtc_coder.sv benches/cosim/loop_logic.sv
 
-vco model quad: setup
+vco model quad pfdcp: setup
 	$(RUN) signoff sim signoff/synth.toml $@ --corner $(CORNER)
 
 pfd:

@@ -4,8 +4,8 @@ suisen-synth datasheet
 suisen-synth is a fractional-N clock synthesizer on IHP SG13G2 that gives quadrature clocks at 1.6 to 1.68 GHz
 from a 125 MHz reference. An LC oscillator at 3.2 to 3.36 GHz is divided by two into four phases. A first-order
 delta-sigma modulator dithers the feedback divider between ratios 12 to 14, and a segmented DTC delays each
-divider edge by the modulator's residue. This sheet describes the first cut, in which every analog block is a
-transistor-level schematic and the controller's modulator and DTC coder run in the loop.
+divider edge by the modulator's residue. This sheet describes the schematic design, in which every analog block is a transistor-level schematic and the
+controller's modulator and DTC coder run in the loop.
 
 Operating conditions
 --------------------
@@ -47,7 +47,8 @@ synth_top joins the analog blocks. In the product the controller drives its cont
      - divider ratio 8 + 4 p2 + 2 p1 + p0, which may change from 0 to 3 ns after the divider's output edge
    * - code0 to code11
      - input
-     - DTC code, coarse tap in code11 to code7 and fine step in code6 to code0, registered inside the DTC
+     - DTC code, coarse tap in code10 to code7 (16 taps, code11 unused, the coder clamps the coarse code at
+       tap 15) and fine step in code6 to code0, loaded inside the DTC once the divider pulse has left its chain
    * - band0 to band3
      - input
      - oscillator band, 0 the highest frequency
@@ -59,7 +60,8 @@ synth_top joins the analog blocks. In the product the controller drives its cont
      - arbiter offset trim, centred at code 64
    * - pfd_en, hold, tap_lo, tap_hi, bias_en
      - input
-     - loop close, tuning-node hold at a ladder tap (0.5, 0.6 or 0.7 V at typical), bias enable
+     - loop close, tuning-node hold at a ladder tap (about 0.5, 0.6 or 0.7 V at typical, the middle tap half
+       of vdd), bias enable
    * - clk_fb
      - output
      - DTC output, the feedback edge and the controller's clk_fb
@@ -79,8 +81,9 @@ synth_top joins the analog blocks. In the product the controller drives its cont
 Performance
 -----------
 
-Every figure below comes from the schematic, with estimated wire loads, in the run named beside it. The
-figures of the specification's rows that are not met, or not built, are listed in signoff/pending.
+Every figure below comes from the schematic, with estimated wire loads, in the whole CI run on a clean clone of
+commit c0568a2 (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
+specification's rows that are not met, or not built, are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -88,55 +91,83 @@ figures of the specification's rows that are not met, or not built, are listed i
    * - Figure
      - tt / slow / fast
      - Limit
-     - Run
+     - Bench
    * - Lowest band at 0.3 V
      - 2.996 / 2.887 / 3.123 GHz
      - at most 3.2 GHz
-     - vco bench, signoff sim at the three corners
+     - vco
    * - Highest band at vdd - 0.3 V
      - 3.618 / 3.491 / 3.759 GHz
      - at least 3.36 GHz
-     - vco bench
+     - vco
    * - Least band overlap
      - 95.7 / 64.8 / 120.1 % of a band step
      - at least 30 %
-     - vco bench
+     - vco
    * - Gain ratio within a band
      - 1.256 / 1.264 / 1.397
      - at most 1.6
-     - vco bench
-   * - Quadrature spacing error, 10 mismatch samples
-     - 0.22 to 1.61 ps at tt, not met
+     - vco
+   * - Quadrature spacing error, worst of 10 mismatch samples
+     - 1.64 / 2.80 / 1.30 ps, not met at tt and slow
      - at most 1.5 ps
-     - quad bench at tt
+     - quad
    * - DTC range at full code
-     - 2192 / 3090 / 1578 ps
+     - 1088 / 1523 / 788 ps
      - at least 625 ps
-     - model bench
+     - model
    * - DTC fine span over the largest tap
-     - 1.416 / 0.934 / 1.390, not met at slow
+     - 1.343 / 1.276 / 1.470
      - at least 1.1
-     - model bench
+     - model
    * - DTC extra edges (12.8, 12.99, 13.44)
      - 0 / 0 / 0
      - 0
-     - model bench
-   * - Settled phase error, settling run
-     - 41.9 ps at tt, not met
-     - at most 15 ps
-     - loop bench, settling run
-   * - Divider count errors, transistor run
-     - 0 over 15 periods at tt
+     - model
+   * - PFD and pump static offset (feedback late at zero charge)
+     - +3.0 / +5.8 / -1.2 ps
+     - -10 to 10 ps
+     - pfdcp
+   * - PFD and pump slope at trim 16 times R1, error against 2.1 V
+     - 18.8 / 18.6 / 19.6 %, not met
+     - at most 5 %
+     - pfdcp
+   * - Up against down current, 0.43 to 0.77 V
+     - 2.04 / 0.95 / 3.76 %, not met at fast
+     - at most 3 %
+     - pfdcp
+   * - Reset overlap at the pump gates
+     - 171 / 237 / 130 ps
+     - at most 250 ps
+     - pfdcp
+   * - Held sign and window errors, pump as load
+     - 0 / 0 / 0
      - 0
-     - loop bench, transistor run
-   * - Power from both supplies, locked at 1.6 GHz
-     - 59.8 mW at tt
-     - at most 90 mW
-     - loop bench, transistor run
+     - pfd
    * - Divider ratio change window after the output edge
      - 0 to 3 ns, count errors 0 / 0 / 0 at both ends
      - no count error
-     - mmd bench
+     - mmd
+   * - Settled phase error, settling run
+     - 26.0 / 34.6 / 19.1 ps, not met
+     - at most 15 ps
+     - loop, settling run
+   * - Tuning node before the loop closes, distance from its preset
+     - 4.47 / 3.00 / 2.89 mV
+     - at most 5 mV
+     - loop, transistor run
+   * - Cycles whose tuning change opposes the phase error
+     - 5 / 4 / 5 of 10, not met
+     - 0
+     - loop, transistor run
+   * - Divider count errors, transistor run
+     - 0 / 0 / 0 over 14 / 14 / 15 periods
+     - 0
+     - loop, transistor run
+   * - Power from both supplies at 1.668 GHz (word 13.34)
+     - 46.7 mW at tt
+     - at most 90 mW
+     - loop, transistor run, last four reference cycles
 
 Not yet reported
 ----------------

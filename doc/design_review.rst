@@ -208,38 +208,45 @@ its own blocks at typical.
        more than 2 ns later, so the PFD and pump deliver -29 to -34 fC a cycle at zero phase error and the loop
        settles 223 to 278 ps late.
      - serious
-     - @L1_FIX@
+     - The off-state dummy switches take each switched source node to a low-impedance level about 0.1 V past
+       its mirror gate, the sources are short and both outputs are cascoded.
      - pfdcp bench, row pfdcp_offset at every corner.
    * - L2
      - The mirror gates kick by -46 mV (down) and +17.5 mV (up) during each pulse, so the on-currents are 117
        and 140 uA against 154 uA at DC and the loop gain is 14% below its preset.
      - serious
-     - @L2_FIX@
+     - 13.5 pF on each mirror gate and small capacitors from upb and dn that cancel the kick, which keep the gates
+       within 1 mV. The PFD's reset still lengthens near balance, so the pair's slope there is about 19% high.
      - pfdcp bench, row pfdcp_icp_r1 at every corner.
    * - L3
      - The down switch, driven from Q_N through a pass gate and an inverter, turns off 48 ps after the up switch,
        about 6 fC or 45 ps of offset.
      - serious
-     - @L3_FIX@
+     - Both sides take Q of the same flip-flop through the same chain, an inverter for one line and a pass gate for
+       its complement, sized to switch the pump's 50 fF lines fully within the reset pulse.
      - pfdcp bench, rows pfdcp_offset and pfdcp_overlap.
    * - L4
      - The down/up current ratio is 0.96 at 0.3 V, 1.02 at 0.5 V and 1.14 at 0.9 V, so the offset moves 40 ps
        over the tuning range.
      - serious
-     - @L4_FIX@
+     - Both outputs cascoded, and the reference legs built as replicas of the output stacks.
      - pfdcp bench, row pfdcp_mismatch over 0.43 to 0.77 V.
    * - L5
      - The reset overlap is 435 ps because the reset waits for the sign arbiter, which multiplies every mismatch
        and about doubles the pump's noise share.
      - serious
-     - @L5_FIX@
+     - Flip-flops of the project's own with a fast reset, one sg13g2_a21oi_2 that folds en into the reset, and the
+       sign and window arbiters on the buffered edges outside the reset path.
      - pfdcp bench, row pfdcp_overlap (at most 250 ps at every corner), and the pfd bench's held_sign and
        held_window rows on the new detector. The jitter row is not yet built.
    * - L6
      - The DTC gain preset is 3.8% high: delays for residues 0.8 to 0 span 519 ps against 500 ps in the settling
        run, a +-9.5 ps sawtooth at 12.8.
      - serious
-     - @L6_FIX@
+     - The DTC's select is a transmission-gate mux and its fine drivers are scaled with their capacitors (the two
+       faults that bent its transfer), and it is characterised with the divider's pulse, the PFD as its load
+       and the codes changed after the slowest output edge. Its pattern at 12.8 is 0.42 ps at typical in its own
+       bench (python3 -m suisen.dtc at typical, by hand).
      - The settling run's pattern at typical (row lock_tt). LMS is not yet built.
    * - L7
      - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
@@ -273,7 +280,8 @@ its own blocks at typical.
      - One whole CI run takes about 100 of its 120 minutes, with the typical transistor and settling runs one
        after the other.
      - serious
-     - @L11_FIX@
+     - A 16-tap DTC, KLU on the transistor run, only the plotted vectors saved, a shorter start-up, and the
+       transistor and settling runs of a corner side by side.
      - The whole CI run's wall time on 8 cores, recorded in the README.
 
 Review of the changed plan
@@ -296,13 +304,16 @@ short numpy models.
      - A switched source node held 50 mV from its on-state voltage still passes 84 uA at Vov 0.2 V, so a small
        off-state offset does not switch the current off.
      - serious
-     - @C1_FIX@
+     - Each dummy takes its source node to a level made by a diode at an eighth of the unit current density,
+       about 0.1 V past the mirror gate.
      - pfdcp bench, row pfdcp_offset.
    * - C2
      - With cascodes at 1.14 V the down stack at Vov 0.30 to 0.47 V keeps only 65 to 87% of its current at the
        0.3 V compliance floor, and the loop gain's low end falls to 0.79 to 0.84 against 0.85.
      - serious
-     - @C2_FIX@
+     - Sources of L=0.15u keep every pump device's Vov near 0.21 V at code 31 at slow. The currents stay within
+       about 4% of their 0.6 V value at 0.3 V and at vdd less 0.3 V, except the down side at code 31 at slow
+       (-5.8% at 0.3 V).
      - pfdcp bench, slopes at both ends of the trim range (slope_lo_ua, slope_hi_ua) and row pfdcp_mismatch.
        The model's bandwidth rows are not yet built.
    * - C3

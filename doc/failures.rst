@@ -195,6 +195,20 @@ Trim range too wide
    With the first cut's 0.74 um slope device the trim moved the sign's 50% point by over 100 ps each way. A
    1.48 um device gives -78 to +67 ps over codes 0 to 127 at typical, 1.14 ps a step, still over 1 ps.
 
+Runt pulses at the pump gates
+   The first drive chains of the new PFD were too weak for the pump's 50 fF lines, so near balance the switch
+   gates swung only to 0.23 V (upb) and 1.02 V (dn of 1.14 V) at slow, and the pulses grew in height as well as
+   width with the offset. The charge slope near balance read 230 to 243 uA, 62 to 72% over 150 uA times 14 kOhm,
+   although it was right beyond 150 ps. Wider pre-drivers and pass gates, 5/2.5 um output inverters and a
+   stronger flip-flop output inverter give full-swing pulses. A wider reset pull-up added more drain load on the
+   flip-flop's storage node than drive and lengthened the overlap to 286 ps at slow, so it stays at 3 um (237 ps).
+
+Slope near balance 19% high
+   With full-swing pulses the slope within 15 ps of balance is still about 19% above the pump's current (178 uA
+   at typical against 150 uA from the pump alone). The pulse of the later flip-flop shortens from 180 to 147 ps as
+   the offset grows from 0 to 300 ps, which points at a reset that comes later when both flip-flops set
+   together. It is not mended yet.
+
 DTC
 ---
 
@@ -288,3 +302,12 @@ No band at the middle tap
 Tuning node read on its ripple
    The tuning node carries about 4 mV of ripple at the oscillator's harmonics, so single samples gave random
    signs of change. Each cycle's voltage is the mean over 2 ns ending 1 ns before the reference edge.
+
+Pump unbiased in the transistor run
+   The transistor run takes its operating point with vdd at 0, and the repaired pump's mirror and cascode gates
+   sit on 13.5 pF and 1.35 pF, which its 10 uA reference needs hundreds of nanoseconds to charge. In the whole CI
+   run the tuning node's mean moved 0.7 mV in the ten cycles after the loop closed, where the up and down pulse
+   widths at the pump's gates call for about 11 mV, so 5 of 10 cycles at typical (4 at slow, 5 at fast) counted
+   as wrong corrections on the ripple alone. The unbiased pump is the likely cause. Presetting those six gates
+   with the held nodes, from an operating point at the loop's trim code, left the held nodes 2.3 to 7.6 mV off
+   their settled values after five start passes, which the bench rejects, so it is not in the design yet.

@@ -31,60 +31,100 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 ## Results
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic.
+extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic. "The whole CI run"
+is .ci/run on a clean clone of commit c0568a2 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after
+it change only documents, the pending list and a make target.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
-| vco.f_low_ghz | 2.996 / 2.887 / 3.123 GHz | at most 3.2 | `signoff sim signoff/synth.toml vco --corner tt,slow,fast` | schematic |
+| vco.f_low_ghz | 2.996 / 2.887 / 3.123 GHz | at most 3.2 | the whole CI run, vco bench | schematic |
 | vco.f_high_ghz | 3.618 / 3.491 / 3.759 GHz | at least 3.36 | same run | schematic |
 | vco.overlap_min_pct | 95.7 / 64.8 / 120.1 % | at least 30 | same run | schematic |
 | vco.kvco_ratio | 1.256 / 1.264 / 1.397 | at most 1.6 | same run | schematic |
-| quad.spacing_error_ps | 0.22 to 1.61 ps over 10 samples at tt, not met; slow and fast not run with mismatch | at most 1.5 | `signoff sim signoff/synth.toml quad --corner tt` | schematic |
-| model.dtc_range_ps | 2192 / 3090 / 1578 ps | at least 625 | `signoff sim signoff/synth.toml model --corner tt,slow,fast` | schematic |
-| model.dtc_fine_span | 1.416 / 0.934 / 1.390, not met at slow | at least 1.1 | same run | schematic |
+| quad.spacing_error_ps | worst of 10 mismatch samples 1.64 / 2.80 / 1.30 ps, not met at tt and slow | at most 1.5 | the whole CI run, quad bench | schematic |
+| model.dtc_range_ps | 1088 / 1523 / 788 ps | at least 625 | the whole CI run, model bench | schematic |
+| model.dtc_fine_span | 1.343 / 1.276 / 1.470 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
-| pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml pfd --corner tt,slow,fast` | schematic |
+| pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | the whole CI run, pfd bench, the pump as load | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
-| mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | `signoff sim signoff/synth.toml mmd --corner tt,slow,fast` | schematic |
-| loop.phase_error_ps | 41.9 ps at typical, not met (first error -67 ps, settling about 300 ps off balance) | at most 15 | settling run of the loop bench in the whole CI run, 34.2 CPU minutes; 51.3 ps in an earlier settling run by hand (`python3 -m suisen.loop settle`), whose plot is doc/lock_transient.png | schematic with behavioural oscillator and dividers |
-| loop.count_errors | 0 over 15 divider periods at typical | 0 | transistor run of the loop bench in the whole CI run (`signoff run signoff/synth.toml`), 42.6 CPU minutes | schematic |
-| loop.power_mw | 59.8 mW at typical | at most 90 | same transistor run, last four reference cycles | schematic |
+| pfdcp.offset_ps (own row pfdcp_offset) | +3.0 / +5.8 / -1.2 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
+| pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 18.8 / 18.6 / 19.6 %, not met (slope 178 / 159 / 201 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
+| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 2.04 / 0.95 / 3.76 %, not met at fast | at most 3 | same run | schematic |
+| pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
+| pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
+| mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench | schematic |
+| loop.phase_error_ps | 26.0 / 34.6 / 19.1 ps, not met (first error -83 / -136 / -53 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.hold_error_mv (own row loop_start_hold) | 4.47 / 3.00 / 2.89 mV | at most 5 | the whole CI run, transistor run of the loop bench | schematic |
+| loop.wrong_corrections (own row loop_wrong_corrections) | 5 / 4 / 5 of 10, not met (see below) | 0 | same run | schematic |
+| loop.count_errors | 0 / 0 / 0 over 14 / 14 / 15 divider periods | 0 | same run | schematic |
+| loop.power_mw | 46.7 mW at typical | at most 90 | same run, last four reference cycles, at word 13.34 (1.668 GHz out) | schematic |
 
 The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
 need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
 
-CPU time of the transistor loop. The whole transistor loop for 0.8 us (`make loop-full`) has not been run, because the
-transistor deck took 42.6 CPU minutes for its 184 ns at typical on one thread (transistor run of the loop bench in
-the whole CI run), which puts 0.8 us near three hours, far over 30 minutes a corner. The loop bench therefore uses the two-run form below. The settling run took 25.7 CPU minutes
-at typical. At the slow and fast corners the transistor run stops with a time step too small during start-up
-(see doc/failures.rst).
+The settling run ends with a pattern of about +-20 ps that repeats with the residue at word 13.34, so the
+settled phase error misses 15 ps at every corner; its cause is not found yet. `make loop` on a fresh clone of
+the same commit, run by hand with the project's own corner header, gave 24.9 ps at typical and drew
+doc/lock_transient.png. In the transistor run the tuning
+node holds within 4.5 mV of its preset until the loop closes, and the divider counts right, but the tuning node's
+mean moves only 0.7 mV in the ten cycles after the close, where the up and down pulse widths at the pump's gates
+call for about 11 mV, so its cycle-to-cycle changes are lost in the ripple and loop.wrong_corrections fails. The
+likely cause is that the run presets the tuning, filter and varactor nodes but not the pump's mirror and cascode
+gates, which sit on 13.5 pF and 1.35 pF and charge from 10 uA after the supply ramp. Presetting them as well was
+tried and left the held nodes 2.3 to 7.6 mV off after the start passes, which the bench rejects, so that change
+is not in this revision. The first phase error at the PFD is not the nominal 50 ps, because the transistor
+oscillator runs about 0.15% above the frequency that the vco bench's curve predicts at the tap and the reference
+reaches the PFD through a bridge and a kit buffer.
 
+CPU time. In the whole CI run the transistor runs took 22.0 / 16.1 / 36.6 CPU minutes (tt / slow / fast) and the
+settling runs 22.3 / 20.5 / 24.0, each pair side by side. The whole CI run took 55 minutes of wall time on 8 cores, against an aim of 30 and a limit of
+45; so it is over the limit, with the fast corner's transistor run on the critical path. A `make loop` on a fresh
+clone and a few short decks ran beside it for part of that time. The whole transistor loop for 0.8 us (`make loop-full`) has not been run.
 
 ## How the loop is verified
 
 The loop bench (`python3 -m suisen.loop loop`, bench loop in signoff/synth.toml) measures at the corner what the
-preset needs: the tuning curves of the bands near the landing point, the pump current from the transistor bias
-and pump, the filter's R1, C1 and C2, and the DTC's tap delays and fine step. From them it picks the band whose
-landing voltage is nearest the middle tap, the tuning voltage, the pump trim that sets Icp*Kvco/N to 1.03 of
-nominal, and the DTC gain and tap weight. The transistor loop at 50 steps an oscillator cycle is too slow for
-a 0.8 us run in CI, so the bench uses two runs, as the specification allows:
+preset needs: the ladder taps of the pump's hold, the tuning curves of the bands near each tap, the filter's R1,
+C1 and C2, and the DTC's tap delays and fine step. The whole transistor loop at 50 steps an oscillator cycle is
+too slow for a 0.8 us run in CI, so the bench uses two runs, as the specification allows, and runs them side by
+side:
 
 - the settling run, with a behavioural oscillator, divide-by-2 and divider (a phase integrator fitted to the
   landing band's measured curve, and the divider's threshold count in the co-simulated logic), and every
-  other block on transistors, for about 0.8 us from a 50 ps phase error; it gives loop.phase_error_ps;
-- the transistor run, with every analog block on transistors, for ten reference cycles after the loop closes;
-  it gives loop.count_errors, loop.power_mw and the sign of the first correction (step_start_ps and
-  step_end_ps).
+  other block on transistors, for 0.8 us from the loop's closing; it gives loop.phase_error_ps, the peak
+  deviation of the phase error from its mean over the last 32 reference cycles;
+- the transistor run, with every analog block on transistors, started in lock and run for ten reference cycles
+  after the loop closes; it gives loop.hold_error_mv, loop.wrong_corrections, loop.count_errors and
+  loop.power_mw, and keeps its phase errors in transistor_phase_error.txt in the run folder.
 
-In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their
-outputs reach the blocks through kit buffers (sg13g2_buf_2). The bench's own wrapper around the logic starts
-the 125 MHz reference one period after the seventh feedback edge, 50 ps ahead of the next one, and closes the
-loop 2 ns after that edge, so the phase step is known whatever the start-up took. The preset band and trim
-codes, which are constant in these runs, are strapped to the rails to save the simulation time of their
-drivers. The transistor run brings the supplies up over 1 ns and kicks the oscillator's tank once with a 0.5 mA,
-50 ps current pulse at 30 ns, which stands in for the noise that starts a real oscillator. ngspice can reject a
-time step after the co-simulated logic has run to its end, and the logic then takes that step's input a few
-picoseconds late; the runner counts such steps back and fails a run with one over 50 ps.
+The preset follows the controller's rules. The pump's hold gate holds the tuning node at a ladder tap (the
+middle tap is half of vdd, the others about 0.1 V either side). The bench takes the first tap, in the order
+middle, high, low, at which a band's settled frequency gives a word of 12.8 to 13.44 whose fractional part lies
+between 0.3 and 0.7, so that the DTC works, and within that tap the band whose fractional part is nearest 0.5.
+Only words of 13.30 to 13.44 qualify, about one band step, so at typical and slow no band lands on the middle
+tap. The pump trim is set from the oscillator gain measured on the landing band and the nominal 150 uA, aimed at
+1.03 of the nominal loop gain, and never from the pump's measured current, which the controller can't know. The
+DTC gain and tap weight come from the DTC's own characterisation at the corner.
+
+The transistor run takes its operating point with vdd25 up, vdd at 0 and the bias enabled from a bench supply,
+because the whole deck's operating point fails with both supplies up, then ramps vdd over 1 ns and kicks the
+tank with a 0.5 mA, 50 ps current pulse at 4 ns, which stands in for the noise that starts a real oscillator.
+The tuning node, the filter's inner node and the varactor's gate nodes start from values that an operating
+point of the bias, pump, filter and tank gives and that short runs of the transistor deck itself correct for the
+supply ramp. The hold is released as the loop closes. The bench's own wrapper around the logic starts the
+125 MHz reference one period after the fifth feedback edge, 50 ps ahead of the next one at the logic's bridge,
+and closes the loop 2 ns after that edge. The reference then reaches the PFD through the bridge and a kit buffer,
+so the first phase error at the PFD is not exactly 50 ps. loop.hold_error_mv is the largest distance of the
+tuning node's 1 ns mean from its preset before the loop closes. loop.wrong_corrections counts the ten cycles after
+the loop closes whose change of the tuning node's mean over 2 ns, 1 ns before each reference edge, opposes the
+phase error, because the tuning node carries about 4 mV of ripple at the oscillator's harmonics.
+
+In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
+reach the blocks through kit buffers (sg13g2_buf_2). The preset band and trim codes, which are constant in these
+runs, are strapped to the rails to save the simulation time of their drivers. The transistor run uses KLU, which
+ran out of memory on the settling deck, and both runs save only the vectors that the figures use. ngspice can
+reject a time step after the co-simulated logic has run to its end, and the logic then takes that step's input a
+few picoseconds late; the runner counts such steps back and fails a run with one over 50 ps.
 
 ## Tools
 
@@ -98,18 +138,12 @@ in signoff/pending, which CI prints.
 
 On a fresh machine each of these two commands does its own set-up (a Python environment in .venv):
 
-In that transistor run the tuning node had drifted from its preset 0.50 V to 0.70 V during start-up, before the
-loop closed. The loop closed with the feedback 14 ps early, and the error grew to 694 ps late over the next 14
-cycles. The tuning voltage fell from 0.67 V to 0.57 V over the first seven cycles, against the late feedback,
-and turned upward only after about 130 ns. This is the same net pump charge per cycle that holds the settling
-run off balance, so the correction's sign is not shown yet.
-
 | Command | What it does |
 |---|---|
 | `make loop` | the locked loop at typical: preset from the blocks measured at the corner, then the loop runs, printing the lock figures and writing doc/lock_transient.png |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/synth.toml`), then prints signoff/pending; .ci/run calls this |
 
-Single benches run at one corner with `make vco`, `make model`, `make quad`, `make pfd` (through
+Single benches run at one corner with `make vco`, `make model`, `make quad`, `make pfdcp`, `make pfd` (through
 `signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
 `make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, and `make plots` redraws
 the tuning curves.
