@@ -62,24 +62,25 @@ it change only documents, the pending list and a make target.
 The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
 need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
 
-The settling run ends with a pattern of about +-20 ps that repeats with the residue at word 13.34, so the
-settled phase error misses 15 ps at every corner; its cause is not found yet. `make loop` on a fresh clone of
-the same commit, run by hand with the project's own corner header, gave 24.9 ps at typical and drew
-doc/lock_transient.png. In the transistor run the tuning
-node holds within 4.5 mV of its preset until the loop closes, and the divider counts right, but the tuning node's
-mean moves only 0.7 mV in the ten cycles after the close, where the up and down pulse widths at the pump's gates
-call for about 11 mV, so its cycle-to-cycle changes are lost in the ripple and loop.wrong_corrections fails. The
-likely cause is that the run presets the tuning, filter and varactor nodes but not the pump's mirror and cascode
-gates, which sit on 13.5 pF and 1.35 pF and charge from 10 uA after the supply ramp. Presetting them as well was
-tried and left the held nodes 2.3 to 7.6 mV off after the start passes, which the bench rejects, so that change
-is not in this revision. The first phase error at the PFD is not the nominal 50 ps, because the transistor
-oscillator runs about 0.15% above the frequency that the vco bench's curve predicts at the tap and the reference
-reaches the PFD through a bridge and a kit buffer.
+The settling run ends with a pattern of about +-20 ps that repeats with the residue at word 13.34, so the settled
+phase error misses 15 ps at every corner; its cause is not found yet. `make loop` on a fresh clone of the same
+commit, run by hand with the project's own corner header, gave 24.9 ps at typical and drew
+doc/lock_transient.png. In the transistor run the tuning node holds within 4.5 mV of its preset until the loop
+closes, and the divider counts right, but the tuning node's mean moves only 0.7 mV in the ten cycles after the
+close, where the up and down pulse widths at the pump's gates call for about 11 mV, so its cycle-to-cycle changes
+are lost in the ripple and loop.wrong_corrections fails. The likely cause is that the run presets the tuning,
+filter and varactor nodes but not the pump's mirror and cascode gates, which sit on 13.5 pF and 1.35 pF and
+charge from 10 uA after the supply ramp. Presetting them as well was tried and left the held nodes 2.3 to 7.6 mV
+off after the start passes, which the bench rejects, so that change is not in this revision. The first phase
+error at the PFD is not the nominal 50 ps, because the transistor oscillator runs about 0.15% above the frequency
+that the vco bench's curve predicts at the tap and the reference reaches the PFD through a bridge and a kit
+buffer.
 
 CPU time. In the whole CI run the transistor runs took 22.0 / 16.1 / 36.6 CPU minutes (tt / slow / fast) and the
-settling runs 22.3 / 20.5 / 24.0, each pair side by side. The whole CI run took 55 minutes of wall time on 8 cores, against an aim of 30 and a limit of
-45; so it is over the limit, with the fast corner's transistor run on the critical path. A `make loop` on a fresh
-clone and a few short decks ran beside it for part of that time. The whole transistor loop for 0.8 us (`make loop-full`) has not been run.
+settling runs 22.3 / 20.5 / 24.0, each pair side by side. The whole CI run took 55 minutes of wall time on 8
+cores, against an aim of 30 and a limit of 45; so it is over the limit, with the fast corner's transistor run on
+the critical path. A `make loop` on a fresh clone and a few short decks ran beside it for part of that time. The
+whole transistor loop for 0.8 us (`make loop-full`) has not been run.
 
 ## How the loop is verified
 
@@ -117,7 +118,7 @@ and closes the loop 2 ns after that edge. The reference then reaches the PFD thr
 so the first phase error at the PFD is not exactly 50 ps. loop.hold_error_mv is the largest distance of the
 tuning node's 1 ns mean from its preset before the loop closes. loop.wrong_corrections counts the ten cycles after
 the loop closes whose change of the tuning node's mean over 2 ns, 1 ns before each reference edge, opposes the
-phase error, because the tuning node carries about 4 mV of ripple at the oscillator's harmonics.
+phase error, because the tuning node carries several millivolts of ripple at the oscillator's harmonics.
 
 In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
 reach the blocks through kit buffers (sg13g2_buf_2). The preset band and trim codes, which are constant in these
