@@ -255,8 +255,8 @@ its own blocks at typical.
      - The tuning node is held at the middle ladder tap through the pump's hold gate until the loop closes, with
        the band and word chosen from the settled frequency at the tap measured at the corner, and the filter and
        varactor nodes preset to their settled values.
-     - loop bench, row loop_wrong_corrections at every corner, and the tuning node's deviation before the loop
-       closes, which the bench prints.
+     - loop bench, rows loop_wrong_corrections and loop_start_hold (the tuning node within 5 mV of its preset
+       until the loop closes) at every corner.
    * - L8
      - The loop bench's trim uses the pump's measured current, which the controller can't know.
      - moderate
@@ -338,4 +338,4 @@ short numpy models.
      - The tap is measured at the corner, C1, the tuning node and the varactor gates are preset to their settled
        values, and the word is chosen from the settled frequency at the tap with a fractional part between 0.3
        and 0.7.
-     - loop bench, row loop_wrong_corrections, and the tuning node's deviation before the loop closes.
+     - loop bench, rows loop_wrong_corrections and loop_start_hold.
