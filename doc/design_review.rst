@@ -252,8 +252,8 @@ its own blocks at typical.
      - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
        and the error grows to 694 ps in 14 cycles, so no correction is shown.
      - serious
-     - The tuning node is held at the middle ladder tap through the pump's hold gate until the loop closes, with
-       the band and word chosen from the settled frequency at the tap measured at the corner, and the filter and
+     - The tuning node is held at a ladder tap through the pump's hold gate until the loop closes, with the tap,
+       band and word chosen from the settled frequencies at the taps measured at the corner, and the filter and
        varactor nodes preset to their settled values.
      - loop bench, rows loop_wrong_corrections and loop_start_hold (the tuning node within 5 mV of its preset
        until the loop closes) at every corner.
