@@ -66,22 +66,11 @@ def _offsets_and_charges(offsets, charges, minimum=2):
 
 def cycle_charges(time, current, starts, period=PERIOD):
     """Charge (C) that the current (A) carries over each window [start, start + period]."""
-    time, current = measure._waveform(time, current, "current")
     starts = measure._series("window starts", starts, 1)
     period = measure._number("period", period)
     if period <= 0:
         raise MeasurementError(f"the period must be positive, not {period:g}")
-    if starts.min() < time[0] or starts.max() + period > time[-1]:
-        raise MeasurementError("a cycle window lies outside the record")
-
-    charges = []
-    for start in starts:
-        stop = start + period
-        inner = (time > start) & (time < stop)
-        grid = np.concatenate(([start], time[inner], [stop]))
-        samples = np.interp(grid, time, current)
-        charges.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
-    return np.array(charges)
+    return measure.window_means(time, current, starts + period, period) * period
 
 
 def settled(charges, tolerance=SETTLED):
