@@ -19,7 +19,7 @@ KICK = 4e-9
 OSCILLATOR_START = 20e-9
 SUPPLY_UP = 2e-9
 RIPPLE_WINDOW = 1e-9
-START_PASSES = 5
+START_PASSES = 6
 FULL_PASSES = 2
 START_CHECK = 5e-9
 START_TOLERANCE = 2e-3
@@ -75,19 +75,31 @@ def inner_nodes(block):
     return nodes
 
 
+# the pump's mirror and cascode gates and off levels, on 1.35 to 13.5 pF that the pump's 10 uA reference would
+# need about 0.6 us to charge after the supply ramp; those decoupled to vdd ride up with it
+PUMP_GATES = {"pbias": "vdd", "pcas": "vdd", "nbias": "0", "ncas": "0", "up_off": "0", "dn_off": "0"}
+PUMP_TOLERANCE = 20e-3
+
+# The off levels end about 10 mV from their settled values after the ramp whatever they start from, and a
+# correction of them moves the tuning node, so they start at their settled values and settle in the run.
+UNCORRECTED = ("xcp.up_off", "xcp.dn_off", "xtop.xcp.up_off", "xtop.xcp.dn_off")
+
+
 def held_probes():
     """Nodes of the hold deck and the same nodes in the transistor run."""
     probes = {"vtune": "vtune"}
+    probes |= {f"xcp.{node}": f"xtop.xcp.{node}" for node in PUMP_GATES}
     probes |= {f"xlpf.{node}": f"xtop.xlpf.{node}" for node in inner_nodes("lpf")}
     probes |= {f"xvar.{node}": f"xtop.xvco.xvar.{node}" for node in inner_nodes("varactor")}
     return probes
 
 
-def hold_deck(folder, band, tap, ramp, start=None, stop=0.0):
+def hold_deck(folder, band, tap, ramp, start=None, stop=0.0, trim=16):
     """Bias, pump with the hold on at a tap, filter and tank: op with the supplies up, or the transistor run's
     supply ramp from the start values."""
     probes = list(held_probes()) + ["xcp.tap"]
     band_wires = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+    trim_wires = " ".join("vdd" if bit else "0" for bit in bits(trim, 5))
     tap_wires = " ".join("vdd" if bit else "0" for bit in TAPS[tap])
     analysis = f"tran 10p {stop:.4e} 0 0.5n" if ramp else "op"
     start_line = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()) if start else ""
@@ -101,7 +113,7 @@ xbias_driver bias_en vbench vbench 0 sg13g2_buf_2
 xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
 {consumers()}
 xhold_driver hold vdd vdd 0 sg13g2_buf_2
-xcp 0 vdd 0 vdd 0 0 0 0 vdd hold {tap_wires} vtune ib_cp vdd 0 cp
+xcp 0 vdd 0 vdd {trim_wires} hold {tap_wires} vtune ib_cp vdd 0 cp
 xlpf vtune 0 lpf
 xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
@@ -113,9 +125,9 @@ xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
 """
 
 
-def hold_state(folder, tap, band=0):
+def hold_state(folder, tap, band=0, trim=16):
     """Settled voltages (V) of the tap and of the held nodes, from the op with the hold on."""
-    spice.run(hold_deck(folder, band, tap, ramp=False), folder, f"hold_op_{tap}")
+    spice.run(hold_deck(folder, band, tap, ramp=False, trim=trim), folder, f"hold_op_{tap}_{trim}")
     return held_values(Path(folder) / "hold.txt", list(held_probes()) + ["xcp.tap"], row=0)
 
 
@@ -140,22 +152,36 @@ def held_means(path, probes, width):
             for index, node in enumerate(probes)}
 
 
-def start_values(folder, band, tap, settled, passes=START_PASSES):
+def start_values(folder, band, tap, trim, settled, passes=START_PASSES):
     """Start values of the held nodes for the supply ramp, so that each sits at its settled value once the
     supplies are up. The ramp couples through the pump into the tuning node, so each pass runs the ramp and
-    takes the miss off the start values."""
+    takes the miss off the start values. The operating point has vdd at zero, so a gate decoupled to vdd
+    starts a supply below its settled value."""
+    vdd = spice.corner()["vdd"]
     probes = list(held_probes())
     start = {node: settled[node] for node in probes}
+    start |= {f"xcp.{node}": settled[f"xcp.{node}"] - vdd for node, rail in PUMP_GATES.items() if rail == "vdd"}
     for index in range(passes):
-        spice.run(hold_deck(folder, band, tap, ramp=True, start=start, stop=START_CHECK), folder, f"hold_ramp{index}")
+        spice.run(hold_deck(folder, band, tap, ramp=True, start=start, stop=START_CHECK, trim=trim), folder,
+                  f"hold_ramp{index}")
         reached = held_values(Path(folder) / "hold.txt", probes + ["xcp.tap"], row=-1)
         miss = {node: reached[node] - settled[node] for node in probes}
-        start = {node: start[node] - miss[node] for node in probes}
-    worst = max(abs(value) for value in miss.values())
-    log(f"start values miss their settled values by {worst * 1e3:.2f} mV at most after the ramp")
-    if worst > START_TOLERANCE:
-        raise spice.SimulationError(f"the start values of the held nodes miss by {worst * 1e3:.1f} mV after the ramp")
+        start = {node: start[node] - (0.0 if node in UNCORRECTED else miss[node]) for node in probes}
+    check_misses(miss)
     return start
+
+
+def check_misses(miss):
+    """The held nodes must end within START_TOLERANCE of their settled values, the pump's gates within
+    PUMP_TOLERANCE."""
+    held = max(abs(value) for node, value in miss.items() if "xcp." not in node)
+    gates = max(abs(value) for node, value in miss.items() if "xcp." in node)
+    log(f"start values miss their settled values by {held * 1e3:.2f} mV at most after the ramp, the pump's gates "
+        f"by {gates * 1e3:.2f} mV")
+    if held > START_TOLERANCE:
+        raise spice.SimulationError(f"the start values of the held nodes miss by {held * 1e3:.1f} mV after the ramp")
+    if gates > PUMP_TOLERANCE:
+        raise spice.SimulationError(f"the start values of the pump's gates miss by {gates * 1e3:.1f} mV after the ramp")
 
 
 def full_start_values(folder, settings, held, passes=FULL_PASSES):
@@ -171,7 +197,7 @@ def full_start_values(folder, settings, held, passes=FULL_PASSES):
         reached = held_means(folder / "start.txt", list(start), RIPPLE_WINDOW)
         miss = {node: reached[node] - held[node] for node in start}
         log(f"start pass {index}: the tuning node misses by {miss['vtune'] * 1e3:.2f} mV")
-        start = {node: start[node] - miss[node] for node in start}
+        start = {node: start[node] - (0.0 if node in UNCORRECTED else miss[node]) for node in start}
     return start
 
 
@@ -185,6 +211,14 @@ def controller_trim(kv, word):
     if not np.isfinite(code):
         raise spice.SimulationError(f"no trim code gives the loop gain with {kv / 1e6:.2f} MHz/V")
     return int(np.clip(round(code), 0, 31))
+
+
+def dtc_gain(fine_step, word):
+    """Fine steps in one divider input period at word, the gain that the LMS settles to. The DTC bench's gain
+    is for its own 625 ps period, 4% too high at 13.34."""
+    if not (np.isfinite(fine_step) and fine_step > 0 and np.isfinite(word) and word > 0):
+        raise spice.SimulationError(f"no DTC gain from a fine step of {fine_step!r} s at word {word!r}")
+    return 1 / (word * REFERENCE_HZ * fine_step)
 
 
 def landing(header, cells, folder, taps):
@@ -223,20 +257,23 @@ def preset(header, cells, folder, ramp=True):
             "divider input")
         trim = controller_trim(land["kv"], land["word"])
         log(f"pump trim {trim} from the measured gain and the nominal {ICP_NOMINAL * 1e6:.0f} uA")
-        held = settled[land["tap"]]
+        held = hold_state(folder, land["tap"], trim=trim)
         if ramp:
-            start = start_values(folder, land["band"], land["tap"], held)
+            start = start_values(folder, land["band"], land["tap"], trim, held)
         else:
             start = {node: held[node] for node in held_probes()}
+        start = {held_probes()[node]: value for node, value in start.items()}
+        settings = dict(land, trim=trim, start=start)
+        if ramp:
+            # the DTC's codes do not move before the kick, so these passes run with its presets at zero
+            held = {held_probes()[node]: held[node] for node in held_probes()}
+            settings["start"] = full_start_values(Path(folder) / "start", dict(settings, gain=0, tap_weight=0), held)
         filter_values = pump.filter_values(header, cells, folder)
         figures = dtc_run.result()
-    log(f"dtc gain {figures['gain']:.1f} fine steps a period, tap weight {figures['tap_weight']:.2f}")
-    start = {held_probes()[node]: value for node, value in start.items()}
-    settings = dict(land, trim=trim, gain=int(round(figures["gain"])), tap_weight=int(round(figures["tap_weight"])),
-                    dtc=figures, filter=filter_values, start=start)
-    if ramp:
-        held = {held_probes()[node]: held[node] for node in held_probes()}
-        settings["start"] = full_start_values(Path(folder) / "start", settings, held)
+    gain = dtc_gain(figures["fine_step_ps"] * 1e-12, land["word"])
+    log(f"dtc gain {gain:.1f} fine steps a period at the word, tap weight {figures['tap_weight']:.2f}")
+    settings |= dict(gain=int(round(gain)), tap_weight=int(round(figures["tap_weight"])), dtc=figures,
+                     filter=filter_values)
     return settings
 
 

@@ -705,8 +705,21 @@ def test_held_nodes_of_the_transistor_run():
     assert probes["vtune"] == "vtune"
     assert probes["xlpf.c1_top"] == "xtop.xlpf.c1_top"
     assert probes["xvar.gp1"] == "xtop.xvco.xvar.gp1"
+    assert probes["xcp.pbias"] == "xtop.xcp.pbias"
+    assert probes["xcp.ncas"] == "xtop.xcp.ncas"
     assert loop.held_nodes(dict(start={"vtune": 0.6, "xtop.xlpf.c1_top": -0.25})) == \
         "v(vtune)=0.600000 v(xtop.xlpf.c1_top)=-0.250000"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_misses_judge_the_held_nodes_and_the_pump_gates_apart(order):
+    # 15 mV is within the pump gates' tolerance and far outside the held nodes'
+    small = [("vtune", 1.5e-3), ("xlpf.c1_top", -0.5e-3)][::order]
+    loop.check_misses(dict(small) | {"xcp.ncas": 15e-3, "xcp.pbias": -1e-3})
+    with pytest.raises(spice.SimulationError, match="held nodes miss by 2.5"):
+        loop.check_misses(dict([("vtune", 1e-3), ("xlpf.c1_top", -2.5e-3)][::order]) | {"xcp.ncas": 1e-3})
+    with pytest.raises(spice.SimulationError, match="pump's gates miss by 25.0"):
+        loop.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.up_off", -25e-3)][::order]) | {"vtune": 0.1e-3})
 
 
 def test_saved_vectors_split_differences():
@@ -726,6 +739,20 @@ def test_controller_trim():
 def test_controller_trim_of_a_garbled_gain_fails(kv):
     with pytest.raises((spice.SimulationError, ValueError)):
         loop.controller_trim(kv, 12.8)
+
+
+def test_dtc_gain_is_the_period_at_the_word_in_fine_steps():
+    # 1.25 ps steps: 500 of them in the 625 ps period at 12.8, 480 in the 600 ps one at 13.3333
+    assert loop.dtc_gain(1.25e-12, 12.8) == pytest.approx(500.0)
+    assert loop.dtc_gain(1.25e-12, 40 / 3) == pytest.approx(480.0)
+    assert loop.dtc_gain(0.625e-12, 12.8) == pytest.approx(1000.0)
+
+
+@pytest.mark.parametrize("step, word", [(0.0, 13.3), (-1e-12, 13.3), (float("nan"), 13.3), (1e-12, 0.0),
+                                        (1e-12, float("nan"))])
+def test_dtc_gain_of_a_garbled_step_or_word_fails(step, word):
+    with pytest.raises(spice.SimulationError):
+        loop.dtc_gain(step, word)
 
 
 @pytest.mark.parametrize("order", [1, -1])
