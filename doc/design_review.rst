@@ -246,8 +246,10 @@ its own blocks at typical.
      - The DTC's select is a transmission-gate mux and its fine drivers are scaled with their capacitors (the two
        faults that bent its transfer), and it is characterised with the divider's pulse, the PFD as its load
        and the codes changed after the slowest output edge. Its pattern at 12.8 is 0.42 ps at typical in its own
-       bench (python3 -m suisen.dtc at typical, by hand).
-     - The settling run's pattern at typical (row lock_tt). LMS is not yet built.
+       bench (python3 -m suisen.dtc at typical, by hand). The loop's preset is the fine steps in one divider
+       input period at the word, as the LMS would set it, not in the DTC bench's 625 ps period, which was 4.2%
+       high at 13.34.
+     - The settling run's pattern at every corner (rows lock_tt and lock). LMS is not yet built.
    * - L7
      - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
        and the error grows to 694 ps in 14 cycles, so no correction is shown.

@@ -249,6 +249,13 @@ Time step too small with the co-simulated logic
    With a 10 ps step limit ngspice stopped at an input edge of the pattern run (57.25 ns at typical), and ran
    with 9 ps. The DTC benches retry once each at 9 and 11 ps.
 
+Gain preset for the wrong period
+   The loop bench took the DTC bench's gain, fine steps in its own 625 ps input period, as the coder's preset.
+   At 13.34 the divider's input period is 600 ps, so the preset was 4.2% high, and in the settling run at
+   typical the DTC's delay rose 6.0% faster than the residue called for, a pattern of about +-12 ps that
+   repeated every third cycle. The preset is now the period at the word over the fine step, as the LMS would
+   set it.
+
 Loop benches
 ------------
 
@@ -308,6 +315,22 @@ Pump unbiased in the transistor run
    sit on 13.5 pF and 1.35 pF, which its 10 uA reference needs hundreds of nanoseconds to charge. In the whole CI
    run the tuning node's mean moved 0.7 mV in the ten cycles after the loop closed, where the up and down pulse
    widths at the pump's gates call for about 11 mV, so 5 of 10 cycles at typical (4 at slow, 5 at fast) counted
-   as wrong corrections on the ripple alone. The unbiased pump is the likely cause. Presetting those six gates
-   with the held nodes, from an operating point at the loop's trim code, left the held nodes 2.3 to 7.6 mV off
-   their settled values after five start passes, which the bench rejects, so it is not in the design yet.
+   as wrong corrections on the ripple alone. Presetting those six gates with the held nodes, from an operating
+   point at the loop's trim code, first left the held nodes 2.3 to 7.6 mV off their settled values after five
+   start passes. Two things stopped the passes from converging. The gates decoupled to vdd (pbias, pcas) started
+   at their settled values and rode up with the supply by 1.2 V, and the off levels (up_off, dn_off) end about
+   10 mV from their settled values after the ramp whatever they start from, so each correction of them moved
+   the tuning node. The gates decoupled to vdd now start one supply below their settled values, the off levels
+   start at theirs and settle in the run, and six passes bring the held nodes within 0.1 to 0.44 mV and the
+   pump's gates within 8 to 16 mV. With the pump biased, the tuning node moved 2.0 to 4.7 mV the right way in
+   every one of the ten cycles at typical and slow (loop bench by hand, signoff sim).
+
+Divider edges placed on the time step
+   The settling run's behavioural divider makes each edge from a tanh of the phase that rises in about 10 ps,
+   and the run's step limit is 100 ps. Nothing in the edge held charge, so ngspice stepped across it and the
+   edge landed wherever the step did: the phase at each output edge varied by +-0.02 cycles, a random +-12 ps on
+   every divider period, which set most of the +-20 ps that was left of the settled phase error once the DTC
+   gain was right. An RC of 20 ps after the tanh gives the step control a charge to follow, and the phase at the
+   edges now holds within 0.002 cycles for 9% more CPU time (240 ns of the typical settling run by hand, with
+   and without it). A 10 ps step limit gave the same result for 86% more.
+

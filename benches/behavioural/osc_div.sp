@@ -15,5 +15,10 @@ bthreshold threshold vss v='v(w0)+2*v(w1)+4*v(w2)+8*v(w3)+16*v(w4)+32*v(w5)+64*v
 + +256*v(w8)+512*v(w9)+1024*v(w10)+2048*v(w11)+4096*v(w12)'
 
 * edge when the phase reaches the threshold, less the divider's own delay
-bedge out vss v='v(vdd, vss)*0.5*(1 + tanh(60*(v(phase, vss) - v(threshold, vss) + f0*tdiv)))'
+bedge edge vss v='v(vdd, vss)*0.5*(1 + tanh(60*(v(phase, vss) - v(threshold, vss) + f0*tdiv)))'
+
+* The 20 ps RC gives the step control a charge to follow through the edge. Without it, steps of up to 100 ps
+* crossed the 10 ps edge and placed it up to 25 ps off the phase, a random error on every divider period.
+redge edge out 1k
+cedge out vss 20f
 .ends
