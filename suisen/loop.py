@@ -16,7 +16,9 @@ REFERENCE_HZ = 125e6
 PHASE_STEP = 50e-12
 START_CYCLES = 13
 KICK = 4e-9
-OSCILLATOR_START = 20e-9
+# The loop closed at 32.3, 38.2 and 41.9 ns at fast, tt and slow, so the run ends 12 or more reference edges
+# after that. 20 ns here gave three edges more than the figures need, about 6% of the transistor run.
+OSCILLATOR_START = 10e-9
 SUPPLY_UP = 2e-9
 RIPPLE_WINDOW = 1e-9
 START_PASSES = 6
