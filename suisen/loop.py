@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import multiprocessing
+import os
 import resource
 import sys
 import time
@@ -21,6 +22,7 @@ KICK = 4e-9
 OSCILLATOR_START = 10e-9
 SUPPLY_UP = 2e-9
 RIPPLE_WINDOW = 1e-9
+BACKGROUND_NICE = 10
 START_PASSES = 6
 FULL_PASSES = 2
 START_CHECK = 5e-9
@@ -467,6 +469,9 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     reference periods after that. Run in a process of its own, its CPU time is that of its ngspice alone."""
     transistors = build is transistor_deck
     names = NAMES if transistors else [n for n in NAMES if n != "osc"]
+    if not transistors:
+        # the transistor runs are the longest path of a whole sign-off run, so the others yield to them
+        os.nice(BACKGROUND_NICE)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / ("transistor.txt" if transistors else "settle.txt")
@@ -517,6 +522,7 @@ def power(wave, vdd, vdd25, start, stop):
 
 
 def model_bench(folder):
+    os.nice(BACKGROUND_NICE)
     header, cells = spice.header(folder), spice.netlist(folder)
     figures = dtc.characterise(header, cells, folder)
     extra = sum(dtc.extra_edges(header, cells, folder, word, gain=figures["gain"], tap_weight=figures["tap_weight"])
