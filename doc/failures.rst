@@ -205,9 +205,23 @@ Runt pulses at the pump gates
 
 Slope near balance 19% high
    With full-swing pulses the slope within 15 ps of balance is still about 19% above the pump's current (178 uA
-   at typical against 150 uA from the pump alone). The pulse of the later flip-flop shortens from 180 to 147 ps as
-   the offset grows from 0 to 300 ps, which points at a reset that comes later when both flip-flops set
-   together. It is not mended yet.
+   at typical against 150 uA from the pump alone). Probes at typical and 0.6 V found the cause. The pump is
+   linear in the width at its switch gates (145.8 uA for every up pulse from 138 to 461 ps) and each switch
+   turns on within 3 ps of the same delay at every offset, but the up switch turns off 30 ps before the down
+   switch at -300 ps offset, 7.7 ps before at 0 and 11.3 ps after at +300 ps. The later flip-flop's chain is
+   still rising when the common reset comes (its edges take 140 to 200 ps), so its switch opens early, and the
+   +-3 fC that does not cancel makes the S shape. It is not mended. Three attempts are recorded:
+
+   1. Drive chains sized for full swing (the note above) took the slope from 230 to 178 uA at typical.
+   2. Wider devices in the same structure: the slope follows the later pulse at zero offset (203, 178, 164 and
+      156 uA for 141, 171, 200 and 213 ps), so 5% needs a reset overlap over 250 ps at slow.
+   3. All four switch-gate drivers gated by one common off edge, with the flip-flops reset two stages later:
+      the turn-off skew moves 3 ps over +-300 ps and the error is 1.9, 2.3 and 6.6% at typical, slow and fast,
+      but the mismatch rises to 4.2, 3.2 and 4.2%, the overlap at slow to 276 ps, the offset at slow to
+      +10.6 ps and the detector's supply current by half. It was not taken.
+
+   Each attempt was run with the pfdcp bench by hand (python3 -m suisen.pfdcp) at the three corners. The
+   pfdcp_icp_r1 and pfdcp_mismatch rows stay pending with the present detector's figures.
 
 DTC
 ---
