@@ -82,7 +82,7 @@ Performance
 -----------
 
 Every figure below comes from the schematic, with estimated wire loads, in the whole CI run on a clean clone of
-commit c0568a2 (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
+commit 9e7fddf (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
 specification's rows that are not met, or not built, are listed in signoff/pending.
 
 .. list-table::
@@ -149,23 +149,23 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
      - no count error
      - mmd
    * - Settled phase error, settling run
-     - 26.0 / 34.6 / 19.1 ps, not met
+     - 11.7 / 10.7 / 9.8 ps
      - at most 15 ps
      - loop, settling run
    * - Tuning node before the loop closes, distance from its preset
-     - 4.47 / 3.00 / 2.89 mV
+     - 4.32 / 2.82 / 2.68 mV
      - at most 5 mV
      - loop, transistor run
    * - Cycles whose tuning change opposes the phase error
-     - 5 / 4 / 5 of 10, not met
+     - 0 / 0 / 0 of 10
      - 0
      - loop, transistor run
    * - Divider count errors, transistor run
-     - 0 / 0 / 0 over 14 / 14 / 15 periods
+     - 0 / 0 / 0 over 13 / 13 / 14 periods
      - 0
      - loop, transistor run
    * - Power from both supplies at 1.668 GHz (word 13.34)
-     - 46.7 mW at tt
+     - 46.9 mW at tt
      - at most 90 mW
      - loop, transistor run, last four reference cycles
 

@@ -216,8 +216,10 @@ its own blocks at typical.
        and 140 uA against 154 uA at DC and the loop gain is 14% below its preset.
      - serious
      - 13.5 pF on each mirror gate and small capacitors from upb and dn that cancel the kick, which keep the gates
-       within 1 mV. The PFD's reset still lengthens near balance, so the pair's slope there is about 19% high.
-     - pfdcp bench, row pfdcp_icp_r1 at every corner.
+       within 1 mV. Near balance the later flip-flop's chain is still rising when the common reset comes, so
+       its switch opens up to 20 ps early and the pair's slope there is about 19% high. Three attempts are in
+       the failure notes.
+     - pfdcp bench, row pfdcp_icp_r1 at every corner, not met (18.8 / 18.6 / 19.6%) and pending.
    * - L3
      - The down switch, driven from Q_N through a pass gate and an inverter, turns off 48 ps after the up switch,
        about 6 fC or 45 ps of offset.
@@ -256,9 +258,9 @@ its own blocks at typical.
      - serious
      - The tuning node is held at a ladder tap through the pump's hold gate until the loop closes, with the tap,
        band and word chosen from the settled frequencies at the taps measured at the corner, and the filter and
-       varactor nodes preset to their settled values.
+       varactor nodes preset to their settled values, and the pump's mirror and cascode gates with them.
      - loop bench, rows loop_wrong_corrections and loop_start_hold (the tuning node within 5 mV of its preset
-       until the loop closes) at every corner.
+       until the loop closes) at every corner, both met in the whole CI run of commit 9e7fddf.
    * - L8
      - The loop bench's trim uses the pump's measured current, which the controller can't know.
      - moderate
@@ -282,9 +284,10 @@ its own blocks at typical.
      - One whole CI run takes about 100 of its 120 minutes, with the typical transistor and settling runs one
        after the other.
      - serious
-     - A 16-tap DTC, KLU on the transistor run, only the plotted vectors saved, a shorter start-up, and the
-       transistor and settling runs of a corner side by side.
-     - The whole CI run's wall time on 8 cores, recorded in the README.
+     - A 16-tap DTC, KLU on the transistor run, only the plotted vectors saved, a shorter start-up, the
+       transistor and settling runs of a corner side by side, the loop bench started first and its settling
+       run at a lower priority than its transistor run.
+     - The whole CI run's wall time on 8 cores, recorded in the README (40.1 minutes for commit 9e7fddf).
 
 Review of the changed plan
 --------------------------

@@ -268,7 +268,11 @@ Gain preset for the wrong period
    At 13.34 the divider's input period is 600 ps, so the preset was 4.2% high, and in the settling run at
    typical the DTC's delay rose 6.0% faster than the residue called for, a pattern of about +-12 ps that
    repeated every third cycle. The preset is now the period at the word over the fine step, as the LMS would
-   set it.
+   set it. In the whole CI run of commit 9e7fddf the DTC's delay in the typical settling run still rises 2.3%
+   faster than the residue calls for, which leaves a pattern of about +-7 ps. The behavioural divider's output
+   stays high for 4.04 ns there, where the transistor divider and the DTC bench give 2.45 to 2.5 ns. A first try
+   at a 2.4 ns pulse (the threshold raised by 8 at 2.4 ns and by the rest at 4 ns) stopped on a co-simulation
+   step back of 89.7 ps, over the runner's 50 ps, so the cause is not confirmed and the bench is unchanged.
 
 Loop benches
 ------------

@@ -32,8 +32,8 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic. "The whole CI run"
-is .ci/run on a clean clone of commit c0568a2 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after
-it change only documents, the pending list and a make target.
+is .ci/run on a clean clone of commit 9e7fddf (`signoff run signoff/synth.toml`), on 8 cores; the revisions after
+it change only documents and the lock-transient plot.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -53,34 +53,41 @@ it change only documents, the pending list and a make target.
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench | schematic |
-| loop.phase_error_ps | 26.0 / 34.6 / 19.1 ps, not met (first error -83 / -136 / -53 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.hold_error_mv (own row loop_start_hold) | 4.47 / 3.00 / 2.89 mV | at most 5 | the whole CI run, transistor run of the loop bench | schematic |
-| loop.wrong_corrections (own row loop_wrong_corrections) | 5 / 4 / 5 of 10, not met (see below) | 0 | same run | schematic |
-| loop.count_errors | 0 / 0 / 0 over 14 / 14 / 15 divider periods | 0 | same run | schematic |
-| loop.power_mw | 46.7 mW at typical | at most 90 | same run, last four reference cycles, at word 13.34 (1.668 GHz out) | schematic |
+| loop.phase_error_ps | 11.7 / 10.7 / 9.8 ps (first error -80 / -99 / -46 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.hold_error_mv (own row loop_start_hold) | 4.32 / 2.82 / 2.68 mV | at most 5 | the whole CI run, transistor run of the loop bench | schematic |
+| loop.wrong_corrections (own row loop_wrong_corrections) | 0 / 0 / 0 of 10 | 0 | same run | schematic |
+| loop.count_errors | 0 / 0 / 0 over 13 / 13 / 14 divider periods | 0 | same run | schematic |
+| loop.power_mw | 46.9 mW at typical | at most 90 | same run, last four reference cycles, at word 13.34 (1.668 GHz out) | schematic |
 
 The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
 need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
 
-The settling run ends with a pattern of about +-20 ps that repeats with the residue at word 13.34, so the settled
-phase error misses 15 ps at every corner; its cause is not found yet. `make loop` on a fresh clone of the same
-commit, run by hand with the project's own corner header, gave 24.9 ps at typical and drew
-doc/lock_transient.png. In the transistor run the tuning node holds within 4.5 mV of its preset until the loop
-closes, and the divider counts right, but the tuning node's mean moves only 0.7 mV in the ten cycles after the
-close, where the up and down pulse widths at the pump's gates call for about 11 mV, so its cycle-to-cycle changes
-are lost in the ripple and loop.wrong_corrections fails. The likely cause is that the run presets the tuning,
-filter and varactor nodes but not the pump's mirror and cascode gates, which sit on 13.5 pF and 1.35 pF and
-charge from 10 uA after the supply ramp. Presetting them as well was tried and left the held nodes 2.3 to 7.6 mV
-off after the start passes, which the bench rejects, so that change is not in this revision. The first phase
-error at the PFD is not the nominal 50 ps, because the transistor oscillator runs about 0.15% above the frequency
-that the vco bench's curve predicts at the tap and the reference reaches the PFD through a bridge and a kit
-buffer.
+The settling run settles within 15 ps at every corner. Two faults of the bench had held it at 26 to 35 ps: the
+DTC gain preset was for a 625 ps period, 4.2% high at 13.34, and the behavioural divider's edges were placed on
+ngspice's time step, a random error of about +-12 ps on every divider period (both in doc/failures.rst). In the
+transistor run the tuning node holds within 4.4 mV of its preset until the loop closes, the divider counts right,
+and the tuning node moves 2 to 4.7 mV the right way in every one of the ten cycles after the close, now that the
+pump's mirror and cascode gates are preset with the held nodes. The phase error still grows over those ten
+cycles (-77 to -148 ps at typical), because the loop's time constant is longer than 80 ns and the first phase
+error at the PFD is not the nominal 50 ps: the transistor oscillator runs about 0.15% above the frequency that
+the vco bench's curve predicts at the tap, and the reference reaches the PFD through a bridge and a kit buffer.
 
-CPU time. In the whole CI run the transistor runs took 22.0 / 16.1 / 36.6 CPU minutes (tt / slow / fast) and the
-settling runs 22.3 / 20.5 / 24.0, each pair side by side. The whole CI run took 55 minutes of wall time on 8
-cores, against an aim of 30 and a limit of 45; so it is over the limit, with the fast corner's transistor run on
-the critical path. A `make loop` on a fresh clone and a few short decks ran beside it for part of that time. The
-whole transistor loop for 0.8 us (`make loop-full`) has not been run.
+doc/lock_transient.png is the settling run of a `make loop` at typical on the development tree at commit 9e7fddf
+(not a fresh clone), with the project's own corner header; it gave 10.7 ps and the same transistor-run figures.
+The phase error overshoots to about +25 ps and returns on the filter's zero, and a pattern of about +-7 ps that
+repeats with the residue stays on it: in the whole CI run's settling run at typical the DTC's delay still rises
+2.3% faster than the residue calls for. Its cause is not settled (see doc/failures.rst).
+
+The PFD and pump miss two of their own rows. Their charge slope within 15 ps of balance is about 19% above the
+pump's current, because the later flip-flop's chain is still rising when the common reset comes and its switch
+opens up to 20 ps early, and the same effect takes the up/down mismatch to 3.76% at fast. Three attempts are in
+doc/failures.rst. The settling run meets its row with this slope.
+
+CPU time. In the whole CI run the transistor runs took 20.8 / 15.1 / 31.2 CPU minutes (tt / slow / fast) and the
+settling runs 19.1 / 18.1 / 20.2, each pair side by side, and the loop bench took 33.7 / 32.9 / 36.5 minutes of
+wall time. The whole CI run (.ci/run on a clean clone of commit 9e7fddf, with an empty HOME) took 40.1 minutes
+of wall time on 8 cores, against an aim of 30 and a limit of 45; its last 4 minutes ran beside a `make loop`.
+The whole transistor loop for 0.8 us (`make loop-full`) has not been run.
 
 ## How the loop is verified
 
@@ -105,14 +112,17 @@ between 0.3 and 0.7, so that the DTC works, and within that tap the band whose f
 Only words of 13.30 to 13.44 qualify, about one band step, so at typical and slow no band lands on the middle
 tap. The pump trim is set from the oscillator gain measured on the landing band and the nominal 150 uA, aimed at
 1.03 of the nominal loop gain, and never from the pump's measured current, which the controller can't know. The
-DTC gain and tap weight come from the DTC's own characterisation at the corner.
+DTC's tap weight comes from its own characterisation at the corner, and its gain is the number of fine steps in
+one divider input period at the word, the value that the LMS settles to.
 
 The transistor run takes its operating point with vdd25 up, vdd at 0 and the bias enabled from a bench supply,
 because the whole deck's operating point fails with both supplies up, then ramps vdd over 1 ns and kicks the
 tank with a 0.5 mA, 50 ps current pulse at 4 ns, which stands in for the noise that starts a real oscillator.
-The tuning node, the filter's inner node and the varactor's gate nodes start from values that an operating
-point of the bias, pump, filter and tank gives and that short runs of the transistor deck itself correct for the
-supply ramp. The hold is released as the loop closes. The bench's own wrapper around the logic starts the
+The tuning node, the filter's inner node, the varactor's gate nodes and the pump's mirror and cascode gates start
+from values that an operating point of the bias, pump, filter and tank at the loop's trim gives and that short
+runs of the hold deck and of the transistor deck itself correct for the supply ramp. The pump's gates sit on
+1.35 to 13.5 pF, which its 10 uA reference would take about 0.6 us to charge, so without them the pump would
+be off for the whole run. Its off levels (up_off, dn_off) start at their settled values and settle in the run. The hold is released as the loop closes. The bench's own wrapper around the logic starts the
 125 MHz reference one period after the fifth feedback edge, 50 ps ahead of the next one at the logic's bridge,
 and closes the loop 2 ns after that edge. The reference then reaches the PFD through the bridge and a kit buffer,
 so the first phase error at the PFD is not exactly 50 ps. loop.hold_error_mv is the largest distance of the
@@ -123,7 +133,9 @@ phase error, because the tuning node carries several millivolts of ripple at the
 In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
 reach the blocks through kit buffers (sg13g2_buf_2). The preset band and trim codes, which are constant in these
 runs, are strapped to the rails to save the simulation time of their drivers. The transistor run uses KLU, which
-ran out of memory on the settling deck, and both runs save only the vectors that the figures use. ngspice can
+ran out of memory on the settling deck, and both runs save only the vectors that the figures use. The settling
+runs and the model bench run at a lower priority, since the transistor runs are the longest path of a whole
+sign-off run. ngspice can
 reject a time step after the co-simulated logic has run to its end, and the logic then takes that step's input a
 few picoseconds late; the runner counts such steps back and fails a run with one over 50 ps.
 
