@@ -86,7 +86,7 @@ PUMP_TOLERANCE = 20e-3
 
 # The off levels end about 10 mV from their settled values after the ramp whatever they start from, and a
 # correction of them moves the tuning node, so they start at their settled values and settle in the run.
-UNCORRECTED = ("xcp.up_off", "xcp.dn_off", "xtop.xcp.up_off", "xtop.xcp.dn_off")
+UNCORRECTED = ("xcp.up_off", "xcp.dn_off")
 
 
 def held_probes():
@@ -170,9 +170,15 @@ def start_values(folder, band, tap, trim, settled, passes=START_PASSES):
                   f"hold_ramp{index}")
         reached = held_values(Path(folder) / "hold.txt", probes + ["xcp.tap"], row=-1)
         miss = {node: reached[node] - settled[node] for node in probes}
-        start = {node: start[node] - (0.0 if node in UNCORRECTED else miss[node]) for node in probes}
+        start = corrected(start, miss)
     check_misses(miss)
     return start
+
+
+def corrected(start, miss):
+    """Start values less their misses, the pump's off levels left as they are, in the hold deck's names or the
+    transistor run's."""
+    return {node: value - (0.0 if node.endswith(UNCORRECTED) else miss[node]) for node, value in start.items()}
 
 
 def check_misses(miss):
@@ -201,7 +207,7 @@ def full_start_values(folder, settings, held, passes=FULL_PASSES):
         reached = held_means(folder / "start.txt", list(start), RIPPLE_WINDOW)
         miss = {node: reached[node] - held[node] for node in start}
         log(f"start pass {index}: the tuning node misses by {miss['vtune'] * 1e3:.2f} mV")
-        start = {node: start[node] - (0.0 if node in UNCORRECTED else miss[node]) for node in start}
+        start = corrected(start, miss)
     return start
 
 

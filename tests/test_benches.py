@@ -711,6 +711,15 @@ def test_held_nodes_of_the_transistor_run():
         "v(vtune)=0.600000 v(xtop.xlpf.c1_top)=-0.250000"
 
 
+def test_corrected_start_leaves_the_off_levels():
+    start = {"vtune": 0.60, "xcp.pbias": -0.50, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42}
+    miss = {"vtune": 0.002, "xcp.pbias": -0.010, "xcp.up_off": -0.008, "xtop.xcp.dn_off": 0.012}
+    assert loop.corrected(start, miss) == pytest.approx(
+        {"vtune": 0.598, "xcp.pbias": -0.490, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42})
+    with pytest.raises(KeyError):
+        loop.corrected(start, {"vtune": 0.002})
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_start_misses_judge_the_held_nodes_and_the_pump_gates_apart(order):
     # 15 mV is within the pump gates' tolerance and far outside the held nodes'
