@@ -4,7 +4,7 @@ RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: setup loop settle loop-full test pytest signoff vco model quad pfdcp pfd mmd dtc pump rtl plots clean
+.PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl plots clean
 
 setup: $(PYTHON_ENV)/.done
 
@@ -44,6 +44,10 @@ vco model quad pfdcp: setup
 
 pfd:
 	$(RUN) signoff sim signoff/synth.toml pfd --corner $(CORNER)
+
+# short reads of the vco bench against 600 ns runs, bands 0 and 15, not in ci
+vco-settled: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/vco_settled/$(CORNER) python3 -m suisen.vco --settled
 
 mmd dtc pump: setup
 	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/$@/$(CORNER) python3 -m suisen.$@

@@ -26,8 +26,13 @@ xdrive_en en en_src vdd 0 sg13g2_buf_2
 
 * trim code 64
 xdut ref fb en code_lo code_lo code_lo code_lo code_lo code_lo code_hi up upb dn dnb sign win vdd_pfd 0 pfd
-cload_sign sign 0 5f
-cload_win win 0 5f
+
+* the logic's first synchroniser stages: sign into the feedback domain, the window flag into both
+xclock_ref clk_ref ref_src vdd 0 sg13g2_buf_2
+xclock_fb clk_fb fb_src vdd 0 sg13g2_buf_2
+xsync_sign sync_sign sync_sign_n clk_fb sign vdd vdd 0 sg13g2_dfrbp_1
+xsync_win_fb sync_win_fb sync_win_fb_n clk_fb win vdd vdd 0 sg13g2_dfrbp_1
+xsync_win_ref sync_win_ref sync_win_ref_n clk_ref win vdd vdd 0 sg13g2_dfrbp_1
 
 * pump at trim 16, hold off, output held near 0.6 V
 xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
@@ -56,28 +61,6 @@ xdegen_mmd load_mmd 0 0 rppd w=1u l=2u
 .control
 set num_threads=1
 run
-let half = v(vdd)[0]/2
-meas tran sign0 find v(sign) at=9.5n
-meas tran sign1 find v(sign) at=17.5n
-meas tran sign2 find v(sign) at=25.5n
-meas tran sign3 find v(sign) at=33.5n
-meas tran win0 find v(win) at=9.5n
-meas tran win1 find v(win) at=17.5n
-meas tran win2 find v(win) at=25.5n
-meas tran win3 find v(win) at=33.5n
-meas tran up_on when v(upb)=$&half fall=1 from=33.9n
-meas tran dn_on when v(dn)=$&half rise=1 from=33.9n
-meas tran up_off when v(upb)=$&half rise=1 from=33.9n
-meas tran dn_off when v(dn)=$&half fall=1 from=33.9n
-meas tran ipfd avg i(vsupply_pfd) from=2n to=34n
-let sign_errors = (sign0 lt half) + (sign1 gt half) + (sign2 lt half) + (sign3 gt half)
-let win_errors = (win0 lt half) + (win1 gt half) + (win2 gt half) + (win3 lt half)
-let both_on = (up_on gt dn_on)*up_on + (up_on le dn_on)*dn_on
-let first_off = (up_off lt dn_off)*up_off + (up_off ge dn_off)*dn_off
-let reset_ps = (first_off - both_on)*1e12
-let on_skew_ps = (up_on - dn_on)*1e12
-let off_skew_ps = (up_off - dn_off)*1e12
-let pfd_supply_ua = -ipfd*1e6
-print sign_errors win_errors reset_ps on_skew_ps off_skew_ps pfd_supply_ua
+wrdata pfd_waves.txt v(vdd) v(ref) v(fb) v(sign) v(win) v(upb) v(dn) i(vsupply_pfd)
 .endc
 .end

@@ -32,7 +32,6 @@ COUNT_STEP = 50e-12
 # nearby one (timestep too small on vsup), so such a run is repeated at these limits in turn.
 PATTERN_STEPS = (10e-12, 9e-12, 11e-12)
 WIRE_LOAD = "5f"
-CLOCK_PIN_LOAD = "5f"
 
 
 def cpu_seconds():
@@ -109,7 +108,7 @@ def deck(header, netlist, title, rises, width, drive, stop, data, step, clock_pi
     lines += ["xdtc in " + " ".join(f"code{k}" for k in range(12)) + " out vdd 0 dtc",
               "xpfd 0 out vdd " + " ".join(["0"] * 7) + " up upb dn dnb sign win vdd 0 pfd"]
     if clock_pin:
-        lines.append(f"cclock_pin out 0 {CLOCK_PIN_LOAD}")
+        lines.append("xclock_pin clock_root out vdd 0 sg13g2_buf_2")
 
     lines.append(spice.control([f"tran 20p {stop:.4e} 0 {step:.1e}",
                                 f"wrdata {data} v(in) v(out)"]))

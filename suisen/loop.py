@@ -32,6 +32,10 @@ FRACTION_RANGE = (0.3, 0.7)
 
 # the pump's hold taps as (tap_lo, tap_hi), the middle one preferred
 TAPS = {"middle": (0, 0), "high": (0, 1), "low": (1, 0)}
+
+# the sixteen bands' curves at the taps run two at a time, since the landing holds up the transistor run
+LANDING_WORKERS = 2
+
 ALIGN_EDGE = 5
 SETTLE_CYCLES = 100
 TRANSISTOR_CYCLES = 10
@@ -235,7 +239,9 @@ def landing(header, cells, folder, taps):
     """The tap, band and word whose settled frequency at the tap's voltage gives a usable fractional word, and
     the local curve of that band. taps maps each tap to its voltage, the preferred tap first."""
     names, volts = list(taps), [taps[name] for name in taps]
-    table = {band: vco.tuning_curve(header, cells, folder, band, volts) for band in range(16)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=LANDING_WORKERS) as pool:
+        curves = pool.map(lambda band: vco.tuning_curve(header, cells, folder, band, volts), range(vco.BANDS))
+        table = dict(enumerate(curves))
     at_taps = {name: {band: float(table[band][index]) for band in table} for index, name in enumerate(names)}
     for name in names:
         log(f"words at the {name} tap ({taps[name]:.4f} V): " + " ".join(

@@ -9,7 +9,7 @@ from suisen import spice
 
 PERIOD = 625e-12
 STEP = PERIOD / 50
-SEQUENCE = [13, 13, 14, 12, 13, 14, 14, 12] * 3
+SEQUENCE = [13, 13, 14, 12, 13, 14, 14, 12] * 2
 
 # p0 and p1 may change anywhere in this window after the rising edge of out
 WINDOW_EARLY = 0.0e-9
@@ -17,6 +17,9 @@ WINDOW_LATE = 3.0e-9
 
 BUFFER_DELAY = 60e-12
 EDGE = 30e-12
+
+# coarse tap 8, fine 64, code0 first
+LOAD_CODE = [(((8 << 7) | 64) >> bit) & 1 for bit in range(12)]
 
 
 def bits(ratio):
@@ -28,6 +31,11 @@ def deck(title, stop, p0_points, p1_points, folder, data):
     def pwl(points):
         return " ".join(f"{t:.4e} {v}" for t, v in points)
 
+    load_code = " ".join("vdd_load" if bit else "0" for bit in LOAD_CODE)
+    pfd_trim = " ".join(["0"] * 7)
+    loads = "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 npn13G2" for name in
+                      ("cp", "vco", "div2", "bufi", "bufq", "bufd", "bufx"))
+
     return f"""{title}
 .include {spice.header(folder)}
 {spice.includes(folder)}
@@ -37,6 +45,7 @@ vsup25 vdd25 0 {{vdd25}}
 vsup vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 vbias25 vbias25 0 {{vdd25}}
+vbias vbias 0 {{vdd}}
 
 * cml source, 400 mV a side below vdd25
 vsrcp srcp 0 pulse({{vdd25-0.5}} {{vdd25-0.1}} 100p {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
@@ -44,8 +53,9 @@ vsrcn srcn 0 pulse({{vdd25-0.1}} {{vdd25-0.5}} 100p {EDGE} {EDGE} {PERIOD / 2 - 
 xrsrcp srcp inp 0 rppd w=1u l=1.7u
 xrsrcn srcn inn 0 rppd w=1u l=1.7u
 
-* 100 uA reference into ib
-xrib vbias25 ib 0 rppd w=0.5u l=30.8u
+* bias block on supplies of its own, its other outputs ending in the diodes of their blocks
+xbias vbias ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib vbias25 vbias 0 bias
+{loads}
 
 * modulus bits through kit buffers
 vp0 p0_drive 0 pwl({pwl(p0_points)})
@@ -55,7 +65,13 @@ xbuf_p1 p1 p1_drive vlogic 0 sg13g2_buf_2
 xbuf_p2 p2 vlogic vlogic 0 sg13g2_buf_2
 
 xdut inp inn p0 p1 p2 out ib vdd25 vdd 0 mmd
-cdtc out 0 5f
+
+* the dtc at a middle code as the load, its output into the pfd and the logic's clock pin
+* The load has a supply of its own, so that the power figure stays the divider's.
+vsup_load vdd_load 0 {{vdd}}
+xdtc out {load_code} dtc_out vdd_load 0 dtc
+xpfd 0 dtc_out vdd_load {pfd_trim} up upb dn dnb sign win vdd_load 0 pfd
+xclock_pin clock_root dtc_out vdd_load 0 sg13g2_buf_2
 
 * The dynamic nodes of the tspc cells float at dc, so the operating point
 * needs a path to ground at every node.
@@ -163,7 +179,7 @@ def main():
     delay = out[first:] - cell + np.array([t - found["input"][found["input"] < t].max() for t in cell])
     power = -(i_vdd25 * corner["vdd25"] + i_vdd * vdd) * 1e3
 
-    print(f"counts = {' '.join(str(n) for n in measured)}", file=sys.stderr)
+    print(f"counts: {' '.join(str(n) for n in measured)}", file=sys.stderr)
     print(f"count_errors = {errors}")
     print(f"delay_ps = {np.mean(delay) * 1e12:.1f}")
     print(f"power_mw = {power:.3f}")

@@ -7,12 +7,22 @@ from pathlib import Path
 import numpy as np
 
 from suisen import spice
+from suisen.measure import MeasurementError, crossings
 
 BANDS = 16
 POINTS = 7
 SETTLE = 1.5e-9
 WINDOW = 2e-9
 STEP = 5e-12
+
+# settled runs, against the bench's short reads
+# The varactor gates and the tuning node settle with time constants of 56 to 121 ns, so the settled reading
+# is taken after 600 ns, and its last two stretches must agree within SETTLED_DRIFT_PPM.
+SETTLED_BANDS = (0, 15)
+SETTLED_RUN = 600e-9
+SETTLED_SAVE = 50e-9
+STRETCH = 20e-9
+SETTLED_DRIFT_PPM = 5.0
 
 
 def usable_range(vdd, points=POINTS):
@@ -34,18 +44,85 @@ def frequency(time, differential):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def _array(name, values):
+    if values is None:
+        raise MeasurementError(f"{name} is missing")
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric: {error}") from None
+
+
+def last_stretches(time, length, count=2):
+    """Start and end times of the last count stretches of a record, each length long, oldest first."""
+    time = _array("time", time)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must be a finite, increasing record of at least two points")
+    if not (np.isfinite(length) and length > 0) or int(count) != count or count < 1:
+        raise MeasurementError(f"no stretches of {length!r} s, {count!r} of them")
+    if time[-1] - time[0] < count * length * (1 - 1e-9):
+        raise MeasurementError(f"the record is {(time[-1] - time[0]) * 1e9:.2f} ns long, "
+                               f"{count} stretches of {length * 1e9:.2f} ns do not fit")
+    ends = time[-1] - length * np.arange(count, -1, -1)
+    return list(zip(ends[:-1], ends[1:]))
+
+
+def stretch_frequency(time, differential, start, stop):
+    """Mean frequency of a differential waveform between start and stop, from its rising zero crossings."""
+    time, differential = _array("time", time), _array("differential", differential)
+    if time.shape != differential.shape:
+        raise MeasurementError(f"{differential.size} values for {time.size} time points")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or np.ptp(differential[inside]) < 0.05:
+        raise MeasurementError(f"no swing between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    rising = crossings(time[inside], differential[inside], 0.0, "rise", minimum=4)
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def settled_frequency(time, differential, length=STRETCH, drift_ppm=SETTLED_DRIFT_PPM):
+    """Frequency over the last stretch of a run, and its change in ppm from the stretch before. A run whose
+    last two stretches differ by more than drift_ppm has not settled and raises."""
+    (first, middle), (_, last) = last_stretches(time, length, 2)
+    earlier = stretch_frequency(time, differential, first, middle)
+    settled = stretch_frequency(time, differential, middle, last)
+    drift = ppm(settled, earlier)
+    if abs(drift) > drift_ppm:
+        raise MeasurementError(f"the frequency still moves {drift:+.1f} ppm between the last two stretches "
+                               f"of {length * 1e9:.0f} ns")
+    return settled, drift
+
+
+def ppm(reading, reference):
+    """Difference of a reading from its reference in parts per million of the reference."""
+    reading, reference = float(reading), float(reference)
+    if not (np.isfinite(reading) and np.isfinite(reference) and reference > 0):
+        raise MeasurementError(f"no ppm difference between {reading!r} and {reference!r}")
+    return (reading - reference) / reference * 1e6
+
+
+def worst(points):
+    """The point whose short read lies furthest from its settled one, either way."""
+    points = list(points)
+    if not points:
+        raise MeasurementError("no points to compare")
+    differences = [point["ppm"] for point in points]
+    if not np.all(np.isfinite(differences)):
+        raise MeasurementError("a difference is not finite")
+    return points[int(np.argmax(np.abs(differences)))]
+
+
 def _includes(netlist):
-    """The vco level and the kit's cells where the netlist does not carry them."""
+    """The vco level, the blocks that load and bias it, and the kit's cells where the netlist does not carry
+    them."""
     text = Path(netlist).read_text().lower()
-    lines = []
-    if ".subckt vco " not in text:
-        lines.append(f".include {spice.ROOT / 'analog/vco.sp'}")
+    lines = [f".include {spice.ROOT / 'analog' / (cell + '.sp')}" for cell in ("vco", "bias", "div2", "outbuf")
+             if f".subckt {cell} " not in text]
     if ".subckt sg13g2_buf_2 " not in text:
         lines.append(spice.stdcells())
     return lines
 
 
-def deck(header, netlist, band, vtunes, stem):
+def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW):
     c = spice.corner()
     bits = [(band >> k) & 1 for k in range(4)]
     lines = [f"suisen vco tuning curve, band {band}",
@@ -62,28 +139,31 @@ def deck(header, netlist, band, vtunes, stem):
               "xrctl ctl vtune 0 rppd w=1u l=38u",
               "xcfilt vtune 0 cap_cmim w=40u l=40u", ""]
 
-    # reference current from vdd25
-    lines += ["xrib vdd25 ib 0 rppd w=1u l=54u", ""]
+    # bias block, its pump and divider outputs ending in the diodes of their blocks
+    lines += ["xbias vdd ib_cp ib ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias",
+              "xload_cp ib_cp ib_cp 0 0 npn13G2",
+              "xload_mmd ib_mmd ib_mmd 0 0 npn13G2", ""]
 
     lines += ["xvco vtune band0 band1 band2 band3 outp outn ib vdd25 vdd 0 vco", ""]
 
-    # div2 clock inputs: two hbt pairs, 2 ma each
-    for latch in ("m", "s"):
-        first, second = ("outp", "outn") if latch == "m" else ("outn", "outp")
-        lines += [f"xclk_{latch}1 vdd25 {first} e{latch} 0 npn13G2 Nx=2",
-                  f"xclk_{latch}2 vdd25 {second} e{latch} 0 npn13G2 Nx=2",
-                  f"xrclk_{latch} e{latch} 0 0 rppd w=2u l=6u"]
-    lines += ["cw_div2p outp 0 10f", "cw_div2n outn 0 10f", ""]
+    # div2 and its four buffers as the loop joins them, the outputs into 150 fF a phase
+    lines += ["xdiv2 outp outn i_p i_n q_p q_n ib_div2 vdd25 0 div2",
+              "xbuf_i i_p i_n out_i_p out_i_n ib_bufi vdd25 0 outbuf",
+              "xbuf_q q_p q_n out_q_p out_q_n ib_bufq vdd25 0 outbuf",
+              "xbuf_div i_p i_n div_p div_n ib_bufd vdd25 0 outbuf",
+              "xbuf_dummy q_p q_n dummy_p dummy_n ib_bufx vdd25 0 outbuf",
+              *(f"cl_{node} {node} 0 150f" for node in ("out_i_p", "out_i_n", "out_q_p", "out_q_n")),
+              *(f"xc_{node} {node} 0 cap_cmim w=2.6u l=2.6u" for node in ("div_p", "div_n", "dummy_p", "dummy_n")),
+              ""]
 
     # start-up kick. The operating point holds 20 mV across each half of the coil (1.55 ohm), which
     # starts the tank near its final swing. A kick of 0.25 V ends in a timestep failure in the pair.
     lines.append(f".ic v(outp)={c['vdd25'] + 0.02:.4f} v(outn)={c['vdd25'] - 0.02:.4f}")
 
-    stop = SETTLE + WINDOW
     body = []
     for index, vtune in enumerate(vtunes):
         body += [f"alter vctl dc = {vtune}",
-                 f"tran {STEP} {stop} {SETTLE} {STEP}",
+                 f"tran {STEP} {stop} {start} {STEP}",
                  f"wrdata {stem}_{index}.txt v(outp) v(outn)",
                  "destroy all"]
     lines += [spice.control(body), ".end", ""]
@@ -105,6 +185,50 @@ def tuning_curve(header, netlist, folder, band, vtunes):
         data = spice.read_wrdata(path)
         result.append(frequency(data[:, 0], data[:, 1] - data[:, 2]))
     return np.array(result)
+
+
+def settled_curve(header, netlist, folder, band, vtunes):
+    """Settled frequency in Hz of one band at each control voltage, and each one's last drift in ppm."""
+    folder = Path(folder)
+    stem = f"vco_settled_band{band}"
+    for old in folder.glob(f"{stem}_*.txt"):
+        old.unlink()
+    text = deck(header, netlist, band, list(vtunes), stem, start=SETTLED_RUN - SETTLED_SAVE, stop=SETTLED_RUN)
+    spice.run(text, folder, stem)
+    result = []
+    for index in range(len(vtunes)):
+        path = folder / f"{stem}_{index}.txt"
+        if not path.exists():
+            raise spice.SimulationError(f"{path} was not written")
+        data = spice.read_wrdata(path)
+        result.append(settled_frequency(data[:, 0], data[:, 1] - data[:, 2]))
+    return result
+
+
+def compare(header, netlist, folder, vtunes, bands=SETTLED_BANDS):
+    """Short and settled frequency of each band at each control voltage."""
+    points = []
+    for band in bands:
+        short = tuning_curve(header, netlist, folder, band, vtunes)
+        settled = settled_curve(header, netlist, folder, band, vtunes)
+        for vtune, short_hz, (settled_hz, drift) in zip(vtunes, short, settled):
+            points.append(dict(band=band, vtune=float(vtune), short=float(short_hz), settled=settled_hz,
+                               ppm=ppm(short_hz, settled_hz), mhz=(short_hz - settled_hz) / 1e6, drift=drift))
+    return points
+
+
+def settled_report(points):
+    """The comparison as a table, worst point last."""
+    rows = [f"vco short reads ({SETTLE * 1e9:.1f} to {(SETTLE + WINDOW) * 1e9:.1f} ns) against settled runs "
+            f"({SETTLED_RUN * 1e9:.0f} ns, last {STRETCH * 1e9:.0f} ns), corner {spice.corner()['name']}",
+            "band  vtune_v   short_ghz  settled_ghz  short-settled_ppm  short-settled_mhz  last_drift_ppm"]
+    for point in points:
+        rows.append(f"{point['band']:4d}  {point['vtune']:7.3f}  {point['short'] / 1e9:10.6f}  "
+                    f"{point['settled'] / 1e9:11.6f}  {point['ppm']:+17.1f}  {point['mhz']:+17.3f}  "
+                    f"{point['drift']:+14.2f}")
+    top = worst(points)
+    rows.append(f"worst: band {top['band']} at {top['vtune']:.3f} V, {top['ppm']:+.1f} ppm, {top['mhz']:+.3f} MHz")
+    return "\n".join(rows) + "\n"
 
 
 def band_table(header, netlist, folder, vtunes, bands=range(BANDS)):
@@ -145,10 +269,14 @@ def plot(path, vtunes, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suisen.vco", description=__doc__)
     parser.add_argument("--plot", metavar="FILE.png", help="write the sixteen tuning curves as a small PNG")
+    parser.add_argument("--settled", action="store_true",
+                        help="compare the short reads of bands 0 and 15 at both ends of the range with settled runs")
     arguments = parser.parse_args(argv)
 
     folder = spice.workdir()
     vtunes = usable_range(spice.corner()["vdd"])
+    if arguments.settled:
+        return settled_main(folder, vtunes[[0, -1]])
     try:
         table = band_table(spice.header(folder), spice.netlist(folder), folder, vtunes)
     except spice.SimulationError as error:
@@ -167,6 +295,18 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     if arguments.plot:
         plot(arguments.plot, vtunes, table)
+    return 0
+
+
+def settled_main(folder, vtunes):
+    try:
+        points = compare(spice.header(folder), spice.netlist(folder), folder, vtunes)
+        report = settled_report(points)
+    except (spice.SimulationError, MeasurementError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    (folder / "vco_settled.txt").write_text(report)
+    print(report, end="")
     return 0
 
 

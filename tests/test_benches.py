@@ -303,6 +303,101 @@ def test_garbled_tap_delays_fail(case):
         dtc.tap_figures(taps, mid, last)
 
 
+@pytest.mark.parametrize("where", [0, -1])
+def test_fine_span_takes_the_largest_step_first_or_last(where):
+    steps = np.full(dtc.COARSE - 1, 60 * PS)
+    steps[where] = 90 * PS
+    taps = 200 * PS + np.concatenate([[0], np.cumsum(steps)])
+    fine = 127 * 0.7 * PS
+    figures = dtc.tap_figures(taps, taps[dtc.MID_TAP] + fine, taps[-1] + fine)
+    assert figures["fine_span"] == pytest.approx(88.9 / 90, abs=1e-9)
+    assert figures["range_ps"] == pytest.approx(14 * 60 + 90 + 88.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["mid fine nan", "last fine nan", "text", "no taps"])
+def test_other_garbled_tap_delays_fail(case):
+    taps, fine = list(even_taps()), 127 * 0.7 * PS
+    mid, last = taps[dtc.MID_TAP] + fine, taps[-1] + fine
+    if case == "mid fine nan":
+        mid = np.nan
+    elif case == "last fine nan":
+        last = np.nan
+    elif case == "text":
+        taps[2] = "late"
+    elif case == "no taps":
+        taps = []
+    with pytest.raises((spice.SimulationError, ValueError)):
+        dtc.tap_figures(taps, mid, last)
+
+
+# tap delays as characterise measures them, one run over every tap at fine 0, then fine 127 on the middle and
+# last taps; the first edge runs on the latches' start code and is dropped
+TAP_DELAYS = np.concatenate([[1.9 * NS], even_taps(), [even_taps()[dtc.MID_TAP] + 88.9 * PS,
+                                                        even_taps()[-1] + 88.9 * PS]])
+
+
+def characterise_with(monkeypatch, tmp_path, delays, write=True):
+    """characterise on a run that writes the input and output edges with the given delays."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dtc in out\n.ends\n.subckt pfd a\n.ends\n.subckt sg13g2_buf_2 x a\n.ends\n")
+    for name in ("SIGNOFF_CORNER", "SUISEN_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    decks = []
+
+    def run(text, folder, name):
+        decks.append((text, name))
+        if write:
+            rises = 1 * NS + np.arange(len(delays)) * dtc.PERIOD
+            time = np.arange(0, rises[-1] + dtc.PERIOD - 2 * NS, 5 * PS)
+            write_wrdata(folder / "dtc_taps.data", time, pulses(time, rises, dtc.PULSE_WIDTH),
+                         pulses(time, rises + np.asarray(delays), 1 * NS))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    return dtc.characterise(tmp_path / "header.spice", netlist, tmp_path), decks
+
+
+def test_characterise_reads_every_tap_in_order(monkeypatch, tmp_path):
+    figures, decks = characterise_with(monkeypatch, tmp_path, TAP_DELAYS)
+    assert [name for _, name in decks] == ["dtc_taps"]
+    assert figures["taps_ps"] == pytest.approx(even_taps() / PS, abs=1e-6)
+    assert figures["fine_step_ps"] == pytest.approx(0.7, abs=1e-6)
+    assert figures["range_ps"] == pytest.approx(15 * 66 + 88.9, abs=1e-6)
+    assert figures["gain"] == pytest.approx(625 / 0.7, rel=1e-6)
+
+    # the code after each edge, read back from the deck's code sources
+    text = decks[0][0]
+    assert "xdtc in code0 code1" in text and "xpfd 0 out vdd" in text
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vcode")}
+    rises = 1 * NS + np.arange(len(TAP_DELAYS)) * dtc.PERIOD
+    after = np.concatenate([[0.0], rises[:-1] + dtc.CODE_CHANGE + 100 * PS])
+    words = np.zeros(len(after), dtype=int)
+    for bit in range(12):
+        points = np.array(sources[f"vcode{bit}"].split("pwl(")[1].rstrip(")").split(), dtype=float)
+        words += (np.interp(after, points[0::2], points[1::2]) > 0.6).astype(int) << bit
+    expected = [0] + [tap << 7 for tap in range(dtc.COARSE)] + [(dtc.MID_TAP << 7) | 127, (15 << 7) | 127]
+    assert words.tolist() == expected
+
+
+def test_characterise_with_the_middle_and_last_fine_swapped(monkeypatch, tmp_path):
+    # fine 127 on tap 15 read as the middle tap's gives a fine step of 66 * 7 / 127 ps more
+    delays = TAP_DELAYS.copy()
+    delays[[-2, -1]] = delays[[-1, -2]]
+    figures, _ = characterise_with(monkeypatch, tmp_path, delays)
+    assert figures["fine_step_ps"] == pytest.approx(0.7 + 7 * 66 / 127, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["missing edge", "past the code change", "no data"])
+def test_characterise_of_a_garbled_run_fails(monkeypatch, tmp_path, case):
+    delays = TAP_DELAYS.copy()
+    if case == "missing edge":
+        delays[5] = 8 * NS
+    elif case == "past the code change":
+        delays[-1] = dtc.CODE_CHANGE + 50 * PS
+    with pytest.raises((spice.SimulationError, OSError)):
+        characterise_with(monkeypatch, tmp_path, delays, write=case != "no data")
+
+
 def test_residues_line_up_the_divider_edges():
     assert dtc.residues(12.8, 10) == pytest.approx([0.8, 0.6, 0.4, 0.2, 0.0] * 2, abs=1e-9)
     for word in dtc.WORDS:
@@ -446,6 +541,20 @@ def test_bit_schedule():
     assert p0[:2] == [(pytest.approx(early), 1), (pytest.approx(early + mmd.EDGE), 0)]
     assert p1[:4] == [(pytest.approx(early), 0), (pytest.approx(early + mmd.EDGE), 1),
                       (pytest.approx(late), 1), (pytest.approx(late + mmd.EDGE), 0)]
+
+
+def test_divider_output_drives_the_dtc_on_a_supply_of_its_own(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SUISEN_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    text = mmd.deck("mmd", 30 * NS, [(0.0, 0)], [(0.0, 0)], tmp_path, tmp_path / "mmd.dat")
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.strip()}
+    assert "cdtc" not in lines
+    assert lines["xdut"][6] == "out" and lines["xdtc"][1] == "out"
+    code = sum(1 << bit for bit, node in enumerate(lines["xdtc"][2:14]) if node == "vdd_load")
+    assert (code >> 7, code & 127) == (8, 64)
+    assert lines["xdtc"][14:] == ["dtc_out", "vdd_load", "0", "dtc"]
+    assert lines["xpfd"][2] == "dtc_out" and lines["xpfd"][-3:] == ["vdd_load", "0", "pfd"]
+    assert "vdd" not in lines["xdtc"] + lines["xpfd"] + lines["xclock_pin"]
 
 
 # pump and filter
