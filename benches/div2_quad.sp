@@ -4,13 +4,16 @@ div2 quadrature spacing into 150 fF a phase
 vdiv2 vdd25_div2 0 {vdd25}
 vbuf_out vdd25_out 0 {vdd25}
 vbuf_aux vdd25_aux 0 {vdd25}
+vbias25 vdd25_bias 0 {vdd25}
+vmmd25 vdd25_mmd 0 {vdd25}
+vsupply vdd 0 {vdd}
 
-* bias block stand-ins, 100 uA into each ib
-iref_div2 vdd25_div2 ib_div2 dc 100u
-iref_bufi vdd25_out ib_bufi dc 100u
-iref_bufq vdd25_out ib_bufq dc 100u
-iref_bufd vdd25_aux ib_bufd dc 100u
-iref_bufx vdd25_aux ib_bufx dc 100u
+* bias, every output loaded as in the core
+xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25_bias vdd 0 bias
+xload_cp ib_cp ib_cp load_cp 0 npn13G2 Nx=1
+xload_vco ib_vco ib_vco load_vco 0 npn13G2 Nx=1
+xdegen_cp load_cp 0 0 rppd w=1u l=2u
+xdegen_vco load_vco 0 0 rppd w=1u l=2u
 
 * tank drive at 3.2 GHz, 0.7 V peak a side about vdd25, through 50 ohm
 vtank_p src_p 0 sin({vdd25} 0.7 3.2g 0 0 0)
@@ -21,7 +24,7 @@ xr_src_n src_n tank_n 0 rppd w=4u l=0.5u $ about 50 ohm
 * device under test
 xdiv2 tank_p tank_n i_p i_n q_p q_n ib_div2 vdd25_div2 0 div2
 
-* output buffers into 150 fF
+* output buffers into the 150 fF a phase of the specification
 xbuf_i i_p i_n out_i_p out_i_n ib_bufi vdd25_out 0 outbuf
 xbuf_q q_p q_n out_q_p out_q_n ib_bufq vdd25_out 0 outbuf
 cl_i_p out_i_p 0 150f
@@ -29,71 +32,34 @@ cl_i_n out_i_n 0 150f
 cl_q_p out_q_p 0 150f
 cl_q_n out_q_n 0 150f
 
-* divider buffer and dummy, each into an estimated cml clock input
-xbuf_d i_p i_n mmd_p mmd_n ib_bufd vdd25_aux 0 outbuf
-xbuf_x q_p q_n dummy_p dummy_n ib_bufx vdd25_aux 0 outbuf
-cl_mmd_p mmd_p 0 40f
-cl_mmd_n mmd_n 0 40f
-cl_dummy_p dummy_p 0 40f
-cl_dummy_n dummy_n 0 40f
+* divider buffer into the divider's first cell, dummy buffer into its 10 fF
+xbuf_div i_p i_n div_p div_n ib_bufd vdd25_aux 0 outbuf
+xbuf_dummy q_p q_n dummy_p dummy_n ib_bufx vdd25_aux 0 outbuf
+xdummy_p dummy_p 0 cap_cmim w=2.6u l=2.6u
+xdummy_n dummy_n 0 cap_cmim w=2.6u l=2.6u
 
-* Kick the divider by 2 mV only. A larger offset heats one side in the operating point, and the 5 ns thermal
-* time constant of the transistors then skews the phases for several cycles.
-.ic v(i_p)=2.257 v(i_n)=2.255
+* first divider cell at a fixed divide by 2
+* p0 is held low, so the modulus input from the second cell has no effect and is held high.
+xr_mi vdd mi 0 rppd w=0.5u l=10u
+xr_p0 p0 0 0 rppd w=0.5u l=10u
+xcell1 div_p div_n mi p0 fo1 ib_mmd vdd25_mmd vdd 0 div23_cml
+xclk_cell2 fo1 0 cap_cmim w=1.8u l=1.8u $ about 5 fF, the second cell's clock input
+
+* start kick
+* The divider starts from its balanced operating point and is kicked by a few mV through a small capacitor.
+* The other three outputs get the same capacitor to ground, so the phases stay equally loaded. An .ic on the
+* outputs would hold them away from their own level in the operating point, which heats one side and can
+* stop the operating point from converging.
+vkick kick 0 pwl(0 0 100p 0 130p 0.1)
+xc_kick_ip kick i_p cap_cmim w=1.5u l=1.5u $ about 3.6 fF, 0.1 V step gives about 3 mV
+xc_kick_in i_n 0 cap_cmim w=1.5u l=1.5u
+xc_kick_qp q_p 0 cap_cmim w=1.5u l=1.5u
+xc_kick_qn q_n 0 cap_cmim w=1.5u l=1.5u
 
 .control
 set num_threads=1
-tran 1.5625p 14n 0 1.5625p
-
-let v_tank = v(tank_p) - v(tank_n)
-let v_i = v(i_p) - v(i_n)
-let out_i = v(out_i_p) - v(out_i_n)
-let out_q = v(out_q_p) - v(out_q_n)
-
-* spacing over four output cycles after 8 ns
-let worst = 0
-let t_start = 8n
-meas tran t_first when out_i=0 rise=1 td=$&t_start
-let t_last = t_first
-repeat 4
-  meas tran t_q when out_q=0 rise=1 td=$&t_last
-  meas tran t_ibar when out_i=0 fall=1 td=$&t_q
-  meas tran t_qbar when out_q=0 fall=1 td=$&t_ibar
-  meas tran t_next when out_i=0 rise=1 td=$&t_qbar
-  let worst = max(worst, abs(t_q - t_last - 156.25p))
-  let worst = max(worst, abs(t_ibar - t_q - 156.25p))
-  let worst = max(worst, abs(t_qbar - t_ibar - 156.25p))
-  let worst = max(worst, abs(t_next - t_qbar - 156.25p))
-  let t_last = t_next
-end
-let spacing_error_ps = worst * 1e12
-let period_ps = (t_last - t_first) * 1e12 / 4
-
-* rising tank edge to I edge
-meas tran t_div2_i when v_i=0 rise=1 td=$&t_first
-let t_search = t_div2_i - 312.5p
-meas tran t_tank when v_tank=0 rise=1 td=$&t_search
-let delay_ps = (t_div2_i - t_tank) * 1e12
-
-* currents and power over the same cycles
-meas tran i_div2 avg i(vdiv2) from=$&t_first to=$&t_last
-meas tran i_out avg i(vbuf_out) from=$&t_first to=$&t_last
-meas tran i_aux avg i(vbuf_aux) from=$&t_first to=$&t_last
-meas tran v_supply avg v(vdd25_div2) from=$&t_first to=$&t_last
-let div2_ma = -i_div2 * 1e3
-let outbuf_ma = -(i_out + i_aux) * 1e3 / 4
-let power_mw = -(i_div2 + i_out + i_aux) * v_supply * 1e3
-
-* swings and common modes
-meas tran div2_max max v(i_p) from=$&t_first to=$&t_last
-meas tran div2_min min v(i_p) from=$&t_first to=$&t_last
-meas tran out_max max v(out_i_p) from=$&t_first to=$&t_last
-meas tran out_min min v(out_i_p) from=$&t_first to=$&t_last
-meas tran mmd_max max v(mmd_p) from=$&t_first to=$&t_last
-meas tran mmd_min min v(mmd_p) from=$&t_first to=$&t_last
-
-print spacing_error_ps period_ps delay_ps power_mw div2_ma outbuf_ma
-print div2_max div2_min out_max out_min mmd_max mmd_min
+tran 1.5625p 12n 0 1.5625p
+wrdata quad_waves.txt v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(tank_p) v(tank_n) v(i_p) v(i_n) i(vdiv2) i(vbuf_out) i(vbuf_aux)
 .endc
 
 .end
