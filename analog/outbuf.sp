@@ -21,13 +21,6 @@ xr_tail etail vss vss rppd w=4u l=0.9u $ about 76 ohm, 0.2 V degeneration
 xr_outp vdd25 outp vss rppd w=12u l=6.4u $ about 145 ohm for 0.4 V swing into 150 fF, large for matching
 xr_outn vdd25 outn vss rppd w=12u l=6.4u $ about 145 ohm for 0.4 V swing into 150 fF, large for matching
 
-* neutralization
-* Each input sees the collector-base capacitance of its side times the gain. A matching capacitor to the
-* output of the same polarity cancels most of it, which steepens the divide-by-2 edge that the pair's offset
-* is read against, and lets less of the divider's load reach the I phase.
-xneut_p inp outp cap_cmim w=2u l=2u $ about 6 fF, the four collector-base capacitances of a side
-xneut_n inn outn cap_cmim w=2u l=2u $ about 6 fF, the four collector-base capacitances of a side
-
 * wire loads
 cw_outp outp vss 10f
 cw_outn outn vss 10f

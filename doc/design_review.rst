@@ -269,10 +269,11 @@ its own blocks at typical.
      - loop bench (pump_trim). The model's bandwidth rows are not yet built.
    * - L9
      - The vco bench reads each point 1.5 to 3.5 ns after start, before the varactor bias and the tuning node
-       settle, so the readings are 91 to 342 ppm high at tt and slow and the gain ratio moves under 0.2%.
+       settle, so its readings are high.
      - minor
-     - The bench stands. The error is to be stated beside the vco rows.
-     - Not yet built (the settling check as a make target).
+     - The bench keeps its short reads. ``make vco-settled`` runs bands 0 and 15 at both ends of the usable
+       range for 600 ns and compares; the short reads are SETTLED_FIGURES high.
+     - The settled runs, stated beside the vco rows in the README.
    * - L10
      - The varactor is inversion-mode sg13_hv_nmos with the control on source and drain, not thick-oxide MOS on
        a shared well, and the bank's switches are off at 0 V of Vgs while the tank swings their drains down
@@ -288,6 +289,36 @@ its own blocks at typical.
        transistor and settling runs of a corner side by side, the loop bench started first and its settling
        run at a lower priority than its transistor run.
      - The whole CI run's wall time on 8 cores, recorded in the README (40.1 minutes for commit 9e7fddf).
+   * - L12
+     - Quadrature misses 1.5 ps with mismatch at every corner (worst of ten 1.64 / 2.80 / 1.30 ps), from the
+       output buffer pair's offset over div2's 7 mV/ps edge.
+     - serious
+     - div2's edge steepened by a raised clock bias, lower tails and loads and three devices a side, for
+       about 13 mW more at typical.
+     - quad bench, row quadrature, ten samples at each corner.
+   * - L13
+     - Benches load blocks with ideal capacitors or stand-ins and feed them from ideal bias: the quad bench's
+       divider buffer into 40 fF, the divider into 5 fF, the PFD's flags into 5 fF, the DTC's clock pin into
+       5 fF, the tank into two HBT pairs, and div2, the buffers, the oscillator and the divider from ideal
+       currents or resistors.
+     - serious
+     - Each block drives its next stage (the divider's first cell, the DTC and the PFD behind it, the logic's
+       kit flip-flops and buffers, div2 with its four buffers) and takes its bias from the bias block.
+     - quad, mmd, pfd, vco, model and loop benches.
+   * - L14
+     - The quad spacing, the PFD's sign and window figures, the DTC characterisation and the loop bench's
+       landing and preset have no tests.
+     - moderate
+     - The quad and PFD figures are computed in Python from the decks' waves, and each of these has tests with
+       a known answer, a worst in both orders and garbled input.
+     - tests/test_quad.py, tests/test_pfd.py, tests/test_benches.py and tests/test_loop.py in CI.
+   * - L15
+     - The datasheet gives power locked at 1.6 GHz from a run that was not in lock.
+     - minor
+     - Power is read over the last four reference cycles of the transistor run, after the loop has closed and
+       pulls in, at every corner. It is at the landing word near 13.3 to 13.4, not 12.8, which the datasheet
+       says.
+     - loop bench, loop.power_mw at every corner, row power at typical.
 
 Review of the changed plan
 --------------------------

@@ -38,6 +38,17 @@ Bank drive
    off), which keeps 2.5 V of gate drive and the rppd pull-up on the off-state drains with four fewer MOS
    devices than a gate shifter.
 
+Oscillator bench loaded by a stand-in
+   The vco bench loaded the tank with two HBT pairs whose bases sat on the tank, in place of div2's capacitive
+   clock coupling, and fed the core from a resistor in place of the bias block. Against the tank loaded by
+   div2 and its four buffers and fed by the bias block it read 0.13 and 0.16% low (band 8 at 0.6 and 0.9 V,
+   typical, by hand), near the 0.15% by which the transistor run's oscillator ran above the bench's curve.
+   The bench now loads the tank and takes its bias as the loop does, for about 2.6 times the simulation time,
+   and the loop bench runs its landing's sixteen bands two at a time. In the fast loop bench on commit 239b26e
+   (signoff sim) the phase error after the close turns back within four cycles (-209 ps to -171 ps over ten
+   cycles) where it grew before, but the first error at the PFD is still about -210 ps, so the stand-in was
+   not the whole cause of that error.
+
 Landing gain of 130 MHz/V
    The lowest band must still tune 2.0%, which forces about 121 MHz/V or more at 3.2 GHz. The pump trim absorbs
    the higher gain, so the loop bench sets the trim from the corner's measured gain.
@@ -61,8 +72,31 @@ Slow settling from self-heating
 Quadrature with mismatch
    The kit gives every npn13G2 instance a 10% area mismatch whatever its Nx. Splitting the switching devices
    into parallel instances and replacing split tails with the clock pair took div2's own share from 1.13 ps to
-   0.49 ps mean. The output buffer pair's offset now dominates, and one sample of ten still gives 1.61 ps. The
-   quadrature row stays pending.
+   0.49 ps mean, but the output buffer pair's offset then dominated: in the whole CI run of commit 9e7fddf the
+   worst of ten samples was 1.64 ps at typical, 2.80 ps at slow and 1.30 ps at fast. That offset is read against
+   div2's edge, 6.9 mV/ps at typical and 4.95 mV/ps at slow, and ten slow samples with mismatch on one group
+   of devices at a time gave 0.35 ps of offset from the buffer pairs alone. Halving the buffer pairs' device
+   count made div2's edge steeper in the same proportion, so more buffer devices do not help. The resistor
+   tails carry the least current where the clock crosses, which is where div2's edge is made, so the clock
+   bias was raised (6.8 kOhm under the reference diode), the tails lowered to 167 Ohm, the loads to 82 Ohm,
+   the coupling set to 50 fF over 20 fF, and each pair split into three devices a side. The worst of ten
+   samples is now 0.73, 1.39 and 0.48 ps at typical, slow and fast (quad bench, signoff sim with ten samples at
+   each corner, commit 5130e05 without the neutralisation below), and div2 draws 7.8 mA against 2.6 mA at
+   typical. Three tries fell short: a lower clock bias (4.25 mA at slow) gave 1.75 ps at slow, four devices a
+   side with halved resistors slowed the edge to 5.8 mV/ps because the added capacitance outweighed the
+   current, and more current through a lower load without the raised bias did not steepen the edge.
+   Neutralising each buffer input with 6 fF to its own output steepened div2's edge to 20.4 mV/ps at typical
+   and 11.2 mV/ps at slow and gave 0.53, 0.89 and 0.40 ps (commit 5130e05), but the loop bench's second start
+   pass at fast then stopped on a time step too small in the divider buffer's pair during the supply ramp.
+   The same deck ran without the neutralising capacitors, so they were taken out.
+
+Start kick held div2's outputs off their level
+   The quad bench started div2 with an .ic on its outputs at the first design's levels, about 0.1 V from the
+   new design's operating point. That heated one side in the operating point, which gave a nominal spacing
+   error of 0.14 ps, and at one slow sample the transient's operating point failed. The bench now kicks i_p
+   by about 3 mV through 3.6 fF, with the same capacitor to ground on the other three outputs, so the phases
+   stay equally loaded (a first try on the I side alone gave 0.26 ps nominal). The nominal error is now 0.007,
+   0.020 and 0.008 ps.
 
 Divider
 -------
@@ -81,6 +115,12 @@ Modulus sampled too early
    With a modulus output as the feedback edge, p0 would be sampled about 0.35 ns after the edge, inside the
    logic's change window. The feedback edge is the last cell's output, so p0 is sampled about 3.9 ns and p1
    about 5 ns after it. p0 and p1 may change from 0 to 3 ns after the rising edge of the divider output.
+
+Divider bench with the DTC as its load
+   With the DTC, the PFD behind it and a kit buffer for the logic's clock pin in place of an ideal 5 fF, the
+   divider bench took 11.6 to 13.5 minutes a corner against about 2. Its ratio sequence of eight ratios,
+   changed alternately at the early and late end of the window, was run three times, and the third pass
+   repeated the second exactly, so it is run twice.
 
 Phase detector, pump and bias
 -----------------------------
@@ -351,4 +391,12 @@ Divider edges placed on the time step
    gain was right. An RC of 20 ps after the tanh gives the step control a charge to follow, and the phase at the
    edges now holds within 0.002 cycles for 9% more CPU time (240 ns of the typical settling run by hand, with
    and without it). A 10 ps step limit gave the same result for 86% more.
+
+Start check on levels it does not correct
+   The start passes' check held the pump's off levels (up_off, dn_off) to the 20 mV tolerance of the corrected
+   gates, though the passes leave them at their settled values and they settle in the run. With the oscillator
+   bench's real loads the slow corner landed on the middle tap at trim 8, where up_off ends 21.5 mV and dn_off
+   13.0 mV from its settled value after the ramp while every corrected node is within 0.7 mV, and the loop
+   bench stopped there. The check now judges the corrected gates and logs the off levels with their misses.
+   Their effect on the loop is what loop_start_hold and loop_wrong_corrections judge in the transistor run.
 

@@ -186,12 +186,14 @@ def corrected(start, miss):
 
 
 def check_misses(miss):
-    """The held nodes must end within START_TOLERANCE of their settled values, the pump's gates within
-    PUMP_TOLERANCE."""
+    """The held nodes must end within START_TOLERANCE of their settled values, the pump's corrected gates within
+    PUMP_TOLERANCE. The off levels are not corrected, so their misses are logged and left to settle in the run,
+    where loop_start_hold judges their effect on the tuning node."""
     held = max(abs(value) for node, value in miss.items() if "xcp." not in node)
-    gates = max(abs(value) for node, value in miss.items() if "xcp." in node)
+    gates = max(abs(value) for node, value in miss.items() if "xcp." in node and not node.endswith(UNCORRECTED))
+    off = ", ".join(f"{node} {value * 1e3:+.2f} mV" for node, value in miss.items() if node.endswith(UNCORRECTED))
     log(f"start values miss their settled values by {held * 1e3:.2f} mV at most after the ramp, the pump's gates "
-        f"by {gates * 1e3:.2f} mV")
+        f"by {gates * 1e3:.2f} mV, the off levels by {off}")
     if held > START_TOLERANCE:
         raise spice.SimulationError(f"the start values of the held nodes miss by {held * 1e3:.1f} mV after the ramp")
     if gates > PUMP_TOLERANCE:

@@ -170,39 +170,31 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
     return "\n".join(lines)
 
 
-def tuning_curve(header, netlist, folder, band, vtunes):
-    """Oscillator frequency in Hz of one band at each control voltage, from one ngspice run."""
+def _points(header, netlist, folder, band, vtunes, stem, read, **window):
+    """One ngspice run of a band over the control voltages, each point's differential waveform read by read."""
     folder = Path(folder)
-    stem = f"vco_band{band}"
     for old in folder.glob(f"{stem}_*.txt"):
         old.unlink()
-    spice.run(deck(header, netlist, band, list(vtunes), stem), folder, stem)
+    spice.run(deck(header, netlist, band, list(vtunes), stem, **window), folder, stem)
     result = []
     for index in range(len(vtunes)):
         path = folder / f"{stem}_{index}.txt"
         if not path.exists():
             raise spice.SimulationError(f"{path} was not written")
         data = spice.read_wrdata(path)
-        result.append(frequency(data[:, 0], data[:, 1] - data[:, 2]))
-    return np.array(result)
+        result.append(read(data[:, 0], data[:, 1] - data[:, 2]))
+    return result
+
+
+def tuning_curve(header, netlist, folder, band, vtunes):
+    """Oscillator frequency in Hz of one band at each control voltage, from one ngspice run."""
+    return np.array(_points(header, netlist, folder, band, vtunes, f"vco_band{band}", frequency))
 
 
 def settled_curve(header, netlist, folder, band, vtunes):
     """Settled frequency in Hz of one band at each control voltage, and each one's last drift in ppm."""
-    folder = Path(folder)
-    stem = f"vco_settled_band{band}"
-    for old in folder.glob(f"{stem}_*.txt"):
-        old.unlink()
-    text = deck(header, netlist, band, list(vtunes), stem, start=SETTLED_RUN - SETTLED_SAVE, stop=SETTLED_RUN)
-    spice.run(text, folder, stem)
-    result = []
-    for index in range(len(vtunes)):
-        path = folder / f"{stem}_{index}.txt"
-        if not path.exists():
-            raise spice.SimulationError(f"{path} was not written")
-        data = spice.read_wrdata(path)
-        result.append(settled_frequency(data[:, 0], data[:, 1] - data[:, 2]))
-    return result
+    return _points(header, netlist, folder, band, vtunes, f"vco_settled_band{band}", settled_frequency,
+                   start=SETTLED_RUN - SETTLED_SAVE, stop=SETTLED_RUN)
 
 
 def compare(header, netlist, folder, vtunes, bands=SETTLED_BANDS):

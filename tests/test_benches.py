@@ -837,7 +837,15 @@ def test_start_misses_judge_the_held_nodes_and_the_pump_gates_apart(order):
     with pytest.raises(spice.SimulationError, match="held nodes miss by 2.5"):
         loop.check_misses(dict([("vtune", 1e-3), ("xlpf.c1_top", -2.5e-3)][::order]) | {"xcp.ncas": 1e-3})
     with pytest.raises(spice.SimulationError, match="pump's gates miss by 25.0"):
-        loop.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.up_off", -25e-3)][::order]) | {"vtune": 0.1e-3})
+        loop.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.pcas", -25e-3)][::order]) | {"vtune": 0.1e-3})
+
+
+def test_start_misses_log_the_off_levels_without_judging_them(capsys):
+    # the off levels are not corrected, so even 25 mV passes, and the log names each with its sign
+    loop.check_misses({"vtune": 0.1e-3, "xcp.ncas": 5e-3, "xcp.up_off": -25e-3, "xcp.dn_off": 13e-3})
+    logged = capsys.readouterr().err
+    assert "xcp.up_off -25.00 mV" in logged and "xcp.dn_off +13.00 mV" in logged
+    assert "pump's gates by 5.00 mV" in logged
 
 
 def test_saved_vectors_split_differences():
