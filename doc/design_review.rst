@@ -272,7 +272,8 @@ its own blocks at typical.
        settle, so its readings are high.
      - minor
      - The bench keeps its short reads. ``make vco-settled`` runs bands 0 and 15 at both ends of the usable
-       range for 600 ns and compares; the short reads are SETTLED_FIGURES high.
+       range for 600 ns and compares. At commit 239b26e the short reads were at most 356, 175 and 698 ppm
+       high at typical, slow and fast (1.29, 0.60 and 2.62 MHz).
      - The settled runs, stated beside the vco rows in the README.
    * - L10
      - The varactor is inversion-mode sg13_hv_nmos with the control on source and drain, not thick-oxide MOS on

@@ -443,7 +443,7 @@ cload_ip out_i_p 0 150f
 cload_in out_i_n 0 150f
 cload_qp out_q_p 0 150f
 cload_qn out_q_n 0 150f
-.option rshunt=1e10
+.option rshunt=1e9
 .option klu
 .ic {held_nodes(settings)}
 {spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", record])}

@@ -158,7 +158,8 @@ On a fresh machine each of these two commands does its own set-up (a Python envi
 
 Single benches run at one corner with `make vco`, `make model`, `make quad`, `make pfdcp`, `make pfd` (through
 `signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
-`make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, and `make plots` redraws
+`make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, `make vco-settled` compares
+the vco bench's short reads with 600 ns runs (about 50 minutes a corner, not in CI), and `make plots` redraws
 the tuning curves.
 
 ## Layout of the repository
