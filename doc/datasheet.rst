@@ -82,7 +82,7 @@ Performance
 -----------
 
 Every figure below comes from the schematic, with estimated wire loads, in the whole CI run on a clean clone of
-commit 9e7fddf (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
+commit f77a933 (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
 specification's rows that are not met, or not built, are listed in signoff/pending.
 
 .. list-table::
@@ -93,31 +93,31 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
      - Limit
      - Bench
    * - Lowest band at 0.3 V
-     - 2.996 / 2.887 / 3.123 GHz
+     - 2.996 / 2.888 / 3.121 GHz
      - at most 3.2 GHz
      - vco
    * - Highest band at vdd - 0.3 V
-     - 3.618 / 3.491 / 3.759 GHz
+     - 3.622 / 3.495 / 3.760 GHz
      - at least 3.36 GHz
      - vco
    * - Least band overlap
-     - 95.7 / 64.8 / 120.1 % of a band step
+     - 99.4 / 65.6 / 129.8 % of a band step
      - at least 30 %
      - vco
    * - Gain ratio within a band
-     - 1.256 / 1.264 / 1.397
+     - 1.227 / 1.227 / 1.359
      - at most 1.6
      - vco
    * - Quadrature spacing error, worst of 10 mismatch samples
-     - 1.64 / 2.80 / 1.30 ps, not met at tt and slow
+     - 0.73 / 1.39 / 0.48 ps
      - at most 1.5 ps
      - quad
    * - DTC range at full code
-     - 1088 / 1523 / 788 ps
+     - 1087 / 1522 / 787 ps
      - at least 625 ps
      - model
    * - DTC fine span over the largest tap
-     - 1.343 / 1.276 / 1.470
+     - 1.331 / 1.268 / 1.447
      - at least 1.1
      - model
    * - DTC extra edges (12.8, 12.99, 13.44)
@@ -140,7 +140,7 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
      - 171 / 237 / 130 ps
      - at most 250 ps
      - pfdcp
-   * - Held sign and window errors, pump as load
+   * - Held sign and window errors, the pump and the logic's flip-flops as loads
      - 0 / 0 / 0
      - 0
      - pfd
@@ -149,11 +149,11 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
      - no count error
      - mmd
    * - Settled phase error, settling run
-     - 11.7 / 10.7 / 9.8 ps
+     - 10.0 / 10.5 / 7.3 ps
      - at most 15 ps
      - loop, settling run
    * - Tuning node before the loop closes, distance from its preset
-     - 4.32 / 2.82 / 2.68 mV
+     - 3.66 / 3.00 / 2.67 mV
      - at most 5 mV
      - loop, transistor run
    * - Cycles whose tuning change opposes the phase error
@@ -161,13 +161,18 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
      - 0
      - loop, transistor run
    * - Divider count errors, transistor run
-     - 0 / 0 / 0 over 13 / 13 / 14 periods
+     - 0 / 0 / 0 over 14 / 13 / 14 periods
      - 0
      - loop, transistor run
-   * - Power from both supplies at 1.668 GHz (word 13.34)
-     - 46.9 mW at tt
-     - at most 90 mW
+   * - Power from both supplies, in the loop after it closes, at 1.668 / 1.663 / 1.672 GHz
+     - 58.5 / 40.9 / 77.4 mW
+     - at most 90 mW at typical
      - loop, transistor run, last four reference cycles
+
+The vco bench's short reads are high against 600 ns runs by at most 356, 175 and 698 ppm at typical, slow and
+fast (`make vco-settled` at commit 239b26e, bands 0 and 15 at both ends of the usable range, before the steeper
+divide-by-2). Power is read at the landing word, not at 12.8 (1.6 GHz), where the divider and DTC would draw a
+little less.
 
 Not yet reported
 ----------------

@@ -289,7 +289,9 @@ its own blocks at typical.
      - A 16-tap DTC, KLU on the transistor run, only the plotted vectors saved, a shorter start-up, the
        transistor and settling runs of a corner side by side, the loop bench started first and its settling
        run at a lower priority than its transistor run.
-     - The whole CI run's wall time on 8 cores, recorded in the README (40.1 minutes for commit 9e7fddf).
+     - The whole CI run's wall time on 8 cores, recorded in the README: 40.1 minutes for commit 9e7fddf, and
+       48.0 minutes for commit f77a933, over the 45-minute aim, since the vco and quad benches with their real
+       loads hold the job slots for the first 9 minutes.
    * - L12
      - Quadrature misses 1.5 ps with mismatch at every corner (worst of ten 1.64 / 2.80 / 1.30 ps), from the
        output buffer pair's offset over div2's 7 mV/ps edge.

@@ -400,3 +400,19 @@ Start check on levels it does not correct
    bench stopped there. The check now judges the corrected gates and logs the off levels with their misses.
    Their effect on the loop is what loop_start_hold and loop_wrong_corrections judge in the transistor run.
 
+Operating point at slow with the new divide-by-2
+   With the steeper divide-by-2 the transistor run's operating point (vdd at 0, vdd25 up) failed at slow: gmin
+   and source stepping stopped on the divider's first cell and the bias block. The same deck converged with the
+   first divide-by-2, and with the new one once the shunts that every node needs for the TSPC cells were
+   1 GOhm in place of 10 GOhm. Nodesets on div2's outputs (balanced or latched), a lower gmin, and more gmin
+   and source steps did not help (op-only decks by hand, commit e7d495a). At the tuning node the shunt passes
+   about 0.6 nA, under 5 aC a reference cycle, which the loop does not see.
+
+Whole CI run over 45 minutes
+   With the benches loaded by their next stages the whole CI run of commit f77a933 took 48.0 minutes against
+   40.1 for commit 9e7fddf. signoff starts the vco and quad benches and the model bench before the loop bench,
+   the vco bench now takes 8 to 10 minutes a corner and each quad sample about a minute, so the fast loop bench
+   started 9 minutes into the run, and its 33-minute transistor run ended the sign-off at 48 minutes. Not fixed
+   yet. A landing that measures only the bands near the word range, and a shorter vco read, would cut the
+   loop bench's preset and the vco bench's time.
+
