@@ -71,6 +71,8 @@ At commit 239b26e (before the steeper divide-by-2, which that run does not inclu
 by at most 356, 175 and 698 ppm at typical, slow and fast (1.29, 0.60 and 2.62 MHz, band 0 at the top of the
 range at typical and fast, at the bottom at slow), and by at least 92 ppm. Band 0's gain between the two points
 reads 1.5% high at fast and 0.35% high at typical. All four vco rows keep their margins against these errors.
+doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on the development tree at
+commit c14effc, whose circuits and benches are those of f77a933; it gave the whole CI run's four typical vco figures.
 
 Every bench loads its block with the next stage and takes its bias from the bias block as the core does. The
 oscillator drives div2 and its four buffers, the divide-by-2's divider buffer drives the divider's first cell,
