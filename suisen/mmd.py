@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from suisen import spice
+from suisen import dtc, spice
 
 PERIOD = 625e-12
 STEP = PERIOD / 50
@@ -18,8 +18,8 @@ WINDOW_LATE = 3.0e-9
 BUFFER_DELAY = 60e-12
 EDGE = 30e-12
 
-# coarse tap 8, fine 64, code0 first
-LOAD_CODE = [(((8 << 7) | 64) >> bit) & 1 for bit in range(12)]
+# the dtc load sits on its middle tap at mid fine code
+LOAD_CODE = dtc.bits(dtc.MID_TAP, 64)
 
 
 def bits(ratio):
@@ -33,8 +33,7 @@ def deck(title, stop, p0_points, p1_points, folder, data):
 
     load_code = " ".join("vdd_load" if bit else "0" for bit in LOAD_CODE)
     pfd_trim = " ".join(["0"] * 7)
-    loads = "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 npn13G2" for name in
-                      ("cp", "vco", "div2", "bufi", "bufq", "bufd", "bufx"))
+    loads = spice.diode_loads(("cp", "vco", "div2", "bufi", "bufq", "bufd", "bufx"))
 
     return f"""{title}
 .include {spice.header(folder)}

@@ -206,8 +206,7 @@ def deck(header, netlist, vout, trim, offsets, data, options=FINE):
     rail = {1: "vdd", 0: "0"}
     cp_trim = " ".join(rail[(trim >> bit) & 1] for bit in range(5))
     pfd_trim = " ".join(rail[(PFD_TRIM >> bit) & 1] for bit in range(7))
-    loads = "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 npn13G2" for name in
-                      ("vco", "div2", "bufi", "bufq", "bufd", "bufx", "mmd"))
+    loads = spice.diode_loads(("vco", "div2", "bufi", "bufq", "bufd", "bufx", "mmd"))
     probes = " ".join(f"v({node})" for node in NODES)
     return f"""pfd and pump, net charge against offset at {vout} V, trim {trim}
 .include {header}

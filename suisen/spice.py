@@ -105,6 +105,11 @@ def includes(folder):
     return "\n".join([*lines, stdcells()])
 
 
+def diode_loads(names):
+    """Bias outputs that a bench does not use, each ending in the reference diode of its block."""
+    return "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 npn13G2" for name in names)
+
+
 def stdcells():
     """The kit's standard cells, which a deck includes itself when signoff's netlist does not carry them."""
     return f".include {STDCELLS}"

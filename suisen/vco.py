@@ -141,8 +141,7 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
 
     # bias block, its pump and divider outputs ending in the diodes of their blocks
     lines += ["xbias vdd ib_cp ib ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias",
-              "xload_cp ib_cp ib_cp 0 0 npn13G2",
-              "xload_mmd ib_mmd ib_mmd 0 0 npn13G2", ""]
+              spice.diode_loads(("cp", "mmd")), ""]
 
     lines += ["xvco vtune band0 band1 band2 band3 outp outn ib vdd25 vdd 0 vco", ""]
 
