@@ -20,7 +20,7 @@ loop: setup
 
 # the settling run alone, with its preset
 settle: setup
-	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/settle/$(CORNER) python3 -m suisen.loop settle --plot doc/lock_transient.png
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/settle/$(CORNER) python3 -m suisen.loop settle
 
 # the whole transistor loop for 0.8 us, for its CPU time
 loop-full: setup

@@ -93,18 +93,31 @@ xsrc_dn dn_drain nbias dn_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd
 xsw_dn dn_src dn vss vss sg13_lv_nmos w=3.75u l=0.13u m=4 ad=1.275p as=1.275p pd=8.18u ps=8.18u $ four reference switches
 xdummy_dn dn_src dnb dn_off vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* hold ladder, 0.5 / 0.6 / 0.7 V taps from vdd
+* hold ladder, taps at 5, 6 and 7 filter units carrying 13/6 x 2/3 of the reference, about 0.5 / 0.6 / 0.7 V
+* The copy stays on and the source gate sits behind a 1.2 us filter, so the tap is up within nanoseconds of
+* hold, and neither the reference's noise nor its settling after power-up reaches the held node.
 xinv_hold_p holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinv_hold_n holdb hold vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinv_hi_p tap_hi_b tap_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinv_hi_n tap_hi_b tap_hi vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xr_top_short vdd ladder_hi vss rppd w=1u l=33u $ 8.6 kohm, shorted for the 0.7 V tap
-xshort_hi ladder_hi tap_hi_b vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xr_top ladder_hi tap vss rppd w=1u l=83u $ 21.4 kohm, about 20 uA in the ladder
-xr_bottom tap ladder_lo vss rppd w=1u l=83u
-xr_bottom_short ladder_lo ladder_foot vss rppd w=1u l=33u $ shorted for the 0.5 V tap
-xshort_lo ladder_lo tap_lo ladder_foot vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xfoot ladder_foot hold vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ladder off while hold is low
+xladder_cascode ladder_gate ib ladder_copy_drain vss sg13_lv_nmos w=2u l=0.5u m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xladder_copy ladder_copy_drain ref_drain ladder_copy_src vss sg13_lv_nmos w=2u l=4u m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 13 reference units
+xladder_copy_dummy ladder_copy_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=13 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xladder_diode ladder_gate ladder_gate vdd vdd sg13_lv_pmos w=8u l=2u m=3 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xr_ladder_filter ladder_gate ladder_bias vss rhigh w=0.5u l=74u $ 240 kohm
+xc_ladder_bias ladder_bias vdd cap_cmim w=58u l=58u $ 5 pF
+xladder_src ladder_top ladder_bias vdd vdd sg13_lv_pmos w=8u l=2u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ about 14 uA
+xsw_ladder tap holdb ladder_top vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ladder off while hold is low
+xr_ladder1 tap ladder1 vss rppd w=1u l=27u $ filter unit
+xr_ladder2 ladder1 ladder2 vss rppd w=1u l=27u
+xr_ladder3 ladder2 ladder3 vss rppd w=1u l=27u
+xr_ladder4 ladder3 ladder4 vss rppd w=1u l=27u
+xr_ladder5 ladder4 ladder_lo vss rppd w=1u l=27u
+xr_step_lo ladder_lo ladder_mid vss rppd w=1u l=27u $ shorted for the low tap
+xshort_lo ladder_lo tap_lo ladder_mid vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xr_step_hi ladder_mid ladder_foot vss rppd w=1u l=27u $ shorted except for the high tap
+xshort_hi ladder_mid tap_hi_b ladder_foot vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xfoot ladder_foot hold vss vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xhold_n out hold tap vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xhold_p out holdb tap vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 

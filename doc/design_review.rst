@@ -378,3 +378,87 @@ short numpy models.
        values, and the word is chosen from the settled frequency at the tap with a fractional part between 0.3
        and 0.7.
      - loop bench, rows loop_wrong_corrections and loop_start_hold.
+
+Review of the block benches
+---------------------------
+
+After the loop settled at every corner and the block benches were loaded by their next stages, the unbuilt
+model, controller and layout were worked through the measured blocks by hand, and the PFD and pump were
+measured once more on an independent transfer bench at typical and slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The PFD's pulse-width difference changes 1.24 ps per ps of offset within about 60 ps of balance, so the
+       loop gain in lock is about 1.2 times the gain at large errors and the trim rule's bandwidth lands near
+       2.7 to 2.9 MHz. The hold ladder hangs on vdd, so the gain measured across its taps moves 5% with the
+       supply.
+     - serious
+     - The ladder carries a copy of the pump's reference through filter units, so its spacing tracks Icp*R1
+       within 0.7% over the corners and a 5% low supply. A detector linear through balance was attempted and
+       not taken (the failure notes, attempt 4). The controller aims its trim at the gain in lock instead, 1.03
+       of nominal over the detector's measured gain near balance of 1.27, and the model takes the PFD and
+       pump's measured charge against offset over +-1 ns.
+     - model bench, rows bandwidth_low, bandwidth_high, phase_margin and relock_within_band at every corner,
+       with the controller's trim at every landing point from 12.8 to 13.44; model.balance_gain_ratio and
+       model.tap_spacing_mv beside them. The pfdcp rows pfdcp_icp_r1 and pfdcp_mismatch stay pending.
+   * - B2
+     - A band change is not a step. Bank bits turn off through about 300 kOhm in about 0.4 us and on in tens
+       of ns, so a 1000 to 0111 change reads 1111 for 0.25 us and the relock is lost.
+     - serious
+     - The model applies each bit's measured on and off steps to a band change, and band search must wait for
+       the bank. The bank's drive is not mended yet.
+     - model bench, relock cases 0.4% either side of every band boundary in both directions
+       (model.relock_across_band_us, row relock). The relock row stays pending until the bank switches on and
+       off within about 10 ns of each other.
+   * - B3
+     - The tap-weight LMS regressed on the residue has no error signal of its own, runs to its rail from the
+       slow presets and accepts weights the fine stage can't reach.
+     - serious
+     - Regress the tap weight on the fine code's distance from its middle, clamp it to the fine span and flag
+       the clamp.
+     - Logic bench cases from the slow and fast presets and the model's spur sweep. Not yet built (LMS not
+       built).
+   * - B4
+     - The transistor run is not started in lock: its first error is -77 / -92 / -214 ps against +50, because
+       the lead never covers the reference path and the band bits sit on vdd, which is 0 V in the operating
+       point.
+     - serious
+     - Band bits on the bench supply, and a lead of 50 ps plus the reference path measured in each run by a
+       short deck of the same bridge, buffers and loads.
+     - loop bench, row loop_first_error at every corner, and row agreement.
+   * - B5
+     - The settling run's 100 ps step limit reads the DTC's tap 2% long, a +-6.5 ps ramp in its settled error.
+     - moderate
+     - A 10 ps step limit in the settling run.
+     - loop bench, loop.dtc_slope_pct beside loop.phase_error_ps, and row agreement.
+   * - B6
+     - The varactor's 1.18 to 1.42 pF on vtune was not counted, which moves the ripple pole from about 5.3 to
+       3.6 MHz and costs about 6 degrees.
+     - serious
+     - C2 resized to 1.1 pF so that with the varactor it stays near 2.4 pF, the model's C2 taken as that sum at
+       the landing point, and a fitted capacitor on vtune in the behavioural oscillator.
+     - model bench, row phase_margin at every corner, with model.c2_total_pf beside it; loop bench,
+       loop.varactor_pf.
+   * - B7
+     - loop.wrong_corrections judged a 2 ns window mean that carried C2 relaxing into C1, and every first
+       error was negative, so the up side was never shown.
+     - moderate
+     - The tuning node's step across each pump pulse is judged, and the run starts with the feedback late.
+     - loop bench, row loop_wrong_corrections at every corner, with loop.first_error_ps positive.
+   * - B8
+     - clk_fb carries an ideal 5 fF in place of the logic's clock pin. The lock flag rises about 2.75 us after
+       a 1% retune, so a converter that polls lock sees a relock near 3 us.
+     - minor
+     - The logic's clock pin is a kit sg13g2_buf_2 on clk_fb in both loop runs. The model prints the time from
+       each word change to lock rising under the planned rule (128 cycles in a row within 80 ps) beside the
+       relock; the count is the controller's to choose.
+     - loop bench, loop.reference_path_ps (the path includes the clock-pin buffer); model bench,
+       model.lock_rise_us.

@@ -260,8 +260,52 @@ Slope near balance 19% high
       but the mismatch rises to 4.2, 3.2 and 4.2%, the overlap at slow to 276 ps, the offset at slow to
       +10.6 ps and the detector's supply current by half. It was not taken.
 
-   Each attempt was run with the pfdcp bench by hand (python3 -m suisen.pfdcp) at the three corners. The
-   pfdcp_icp_r1 and pfdcp_mismatch rows stay pending with the present detector's figures.
+   4. The reset taken from the pump lines through a matched NAND of two swapped stacks, with each drive chain
+      one stage shorter: the reset waits for both lines, but the flip-flop that set more recently still resets
+      about 6 ps sooner, because its storage, pass-gate and pre-driver nodes are still settling (time constants
+      near 40 ps). The error again falls only as the overlap grows (7.9, 6.7, 5.5 and 4.0% at 183, 194, 191 and
+      219 ps). The best try met the slope row at typical (4.7%, time gain near balance 1.12 against 1.27) with
+      an offset of +8.9 ps, but its mismatch was 3.6% at typical and its 220 ps overlap at typical scales to
+      about 300 ps at slow. The switch gates' pulse-width difference was nearly linear (1.04 within 15 ps of
+      balance) while the charge slope was not, so part of the remaining error lies in the pump near balance or
+      in the timing of the dummy lines. It was run with the pfdcp and pfd benches at typical only, and was not
+      taken.
+
+   The first three attempts were run with the pfdcp bench by hand (python3 -m suisen.pfdcp) at the three
+   corners, the fourth with `signoff sim signoff/synth.toml pfdcp --corner tt` on a copy of the project. The
+   pfdcp_icp_r1 and pfdcp_mismatch rows stay pending with the present detector's figures. The loop takes the
+   detector as it is: the controller aims its trim at the gain in lock (see Pump still settling in the transistor run
+   With the step across each pump pulse judged and the feedback 53 ps late at the close, the tuning node stepped
+   down across nine of the ten pulses at typical (make loop). Over whole cycles it rose 1.3 mV at first, but the
+   rise fell to nothing by the eighth cycle with the feedback still 38 ps late, so the pump's balance moved about
+   35 ps within the ten cycles. The pump's reference diode carries about 5 pF of mirror gates on 10 uA and is
+   still settling from the supply ramp. Starting that node at its settled value, as the pump's gates are, sent
+   it 262 mV off after the ramp and the start values failed their check, so it was taken out again. Not mended:
+   loop_wrong_corrections and agreement stay pending.
+
+Model replay 142 ppm fast
+   The loop bench's model first took the landing band's quadratic fit over the usable range, which put band 6 at
+   the tap 142 ppm above the frequency that the bench reads at the tap and gives the behavioural oscillator, so
+   the replay pulled in too fast (32.6% against the settling run at typical). The model's tank now takes the
+   behavioural oscillator's own law about the frequency read at the tap, which gave 10.0% on the same records.
+
+Loop bandwidth 2.7 MHz below).
+
+Hold ladder on vdd
+   The hold ladder hung on vdd, so its taps were fractions of vdd and their spacing, and with it the oscillator
+   gain that the controller measures across them, moved 4.3% with a 5% low supply. The ladder now carries 1.44
+   times the pump's reference through filter units, so the spacing tracks Icp*R1 within 0.7% over the corners
+   and a 5% low supply. A first copy without a cascode ran 7% high and only halved the supply sensitivity,
+   because its drain sat at 0.64 V against the reference's 0.35 V. Fed straight from the pump's reference, the
+   tap sagged 30 to 40 mV during the bench's supply ramp while the reference diode settled, so the source gate
+   sits behind 240 kOhm and 5 pF, and the loop bench starts that gate from its settled value. Initial
+   conditions on the reference's own diode nodes do not hold with vdd at zero, and the start-value correction
+   diverged (388 mV).
+
+Ripple pole at 3.6 MHz
+   The varactor presents 1.2 to 1.4 pF on vtune at 10 MHz, which the filter's 2.4 pF C2 did not count, so the
+   ripple pole fell from about 5.3 to 3.6 MHz. C2 is now 1.1 pF of cap_cmim, 2.42 pF with the varactor at 0.6 V
+   at typical, and the model takes C2 as that sum at the landing point.
 
 DTC
 ---
@@ -407,6 +451,57 @@ Operating point at slow with the new divide-by-2
    1 GOhm in place of 10 GOhm. Nodesets on div2's outputs (balanced or latched), a lower gmin, and more gmin
    and source steps did not help (op-only decks by hand, commit e7d495a). At the tuning node the shunt passes
    about 0.6 nA, under 5 aC a reference cycle, which the loop does not see.
+
+Transistor run not started in lock
+   The band bits were strapped to vdd, which is 0 V in the operating point, so the bank switched 25 to 40 ns
+   into the run and the oscillator still chirped at the close, and the wrapper's lead never covered the
+   reference's 187 ps path through its bridge, kit buffers and the logic's clock-pin buffer. The band bits sit
+   on the bench supply, and the lead is 50 ps plus the path, measured in each run of the bench by a short deck.
+
+Settling run's DTC 2% slow
+   Steps of up to 100 ps crossed the DTC's edges, so its tap read 2.3% long in the settling run. A 10 ps step
+   limit brings the slope to -0.19% against -0.18% from the presets' rounding (tap weight 94.81 set to 95). 15 ps
+   gave +0.40% and a sensor RC on each DTC link -0.27% at more CPU. The settling run costs about 5 CPU minutes
+   more at typical.
+
+Wrong corrections read on relaxation
+   The tuning node's 2 ns means before each reference edge carried C2 relaxing into C1, so counted over 13
+   cycles the same runs gave wrong corrections with the loop working. The step across each pump pulse is now
+   judged, over two divider input periods 0.2 ns clear of each side of the pulse, and the run starts late.
+
+Hold ladder drifting in the transistor run
+   The new ladder's 5 pF bias node was not preset, so the tap drifted about -3.5 mV/ns during the hold and the
+   tuning node was 97 mV low when the loop closed (hold error 98.4 mV). The node is preset with the pump's gates.
+
+Pump still settling in the transistor run
+   With the step across each pump pulse judged and the feedback 53 ps late at the close, the tuning node stepped
+   down across nine of the ten pulses at typical (make loop). Over whole cycles it rose 1.3 mV at first, but the
+   rise fell to nothing by the eighth cycle with the feedback still 38 ps late, so the pump's balance moved about
+   35 ps within the ten cycles. The pump's reference diode carries about 5 pF of mirror gates on 10 uA and is
+   still settling from the supply ramp. Starting that node at its settled value, as the pump's gates are, sent
+   it 262 mV off after the ramp and the start values failed their check, so it was taken out again. Not mended:
+   loop_wrong_corrections and agreement stay pending.
+
+Model replay 142 ppm fast
+   The loop bench's model first took the landing band's quadratic fit over the usable range, which put band 6 at
+   the tap 142 ppm above the frequency that the bench reads at the tap and gives the behavioural oscillator, so
+   the replay pulled in too fast (32.6% against the settling run at typical). The model's tank now takes the
+   behavioural oscillator's own law about the frequency read at the tap, which gave 10.0% on the same records.
+
+Loop bandwidth 2.7 MHz
+   With the trim aimed at 1.03 of the nominal loop gain, the model gave 2.62 to 2.76 MHz over the output range
+   at typical against 2.6 MHz, because the PFD and pump's gain in lock is 1.27 times their gain at large errors
+   (finding B1). The detector was not made linear (attempt 4 above), so the controller aims at 1.03 / 1.27 of
+   nominal at large errors, which puts the gain in lock at 1.03. On the model's blocks from the helper runs at
+   each corner that gave 2.07 to 2.25 MHz, 51.4 to 55.9 degrees and relocks within a band of 1.2 to 1.6 us.
+   The trims then land at 1 to 6, near the bottom of the 5-bit range, because the oscillator gain is about 70
+   MHz/V at the divider input against the planned 52.5.
+
+Bank turns off 10 to 18 times slower than on
+   A released bit's drains charge through 200 kOhm and then 100 kOhm, and the switch stays on until they come
+   within about a threshold of vdd25, so bit 3 holds its capacitance for about 0.43 us and then falls within
+   about 0.17 us, while it turns on in 40 ns (t50 at typical). A band change across bit 3 passes through far
+   codes, and in the model such a relock takes 2.9 to 3.4 us. The bank's drive is not mended yet (finding B2).
 
 Whole CI run over 45 minutes
    With the benches loaded by their next stages the whole CI run of commit f77a933 took 48.0 minutes against

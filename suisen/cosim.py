@@ -104,12 +104,13 @@ def _wrap(words, width=100):
     return "\n".join(lines)
 
 
-def deck_lines(vvp_path, nodes, prefix="xlogic", inputs=INPUTS, outputs=OUTPUTS):
+def deck_lines(vvp_path, nodes, prefix="xlogic", inputs=INPUTS, outputs=OUTPUTS, clock_pin=False):
     """SPICE lines that place the co-simulated logic in a deck.
 
     nodes maps the logic's signals (clk_fb, rst_n, p0, code0, band0, ...) to the deck's nodes. clk_fb and rst_n
-    are sensed at vdd/2. Every output named in nodes is driven through a kit sg13g2_buf_2 whose output is the
-    given node; outputs left out get no bridge or buffer. nodes may also rename the supplies vdd and vss.
+    are sensed at vdd/2. With clock_pin, clk_fb reaches the sensed clock pin through a kit sg13g2_buf_2 and its
+    wire, as in the core, in place of the ideal CLOCK_PIN_LOAD. Every output named in nodes is driven through a
+    kit sg13g2_buf_2 whose output is the given node; outputs left out get no bridge or buffer. nodes may also rename the supplies vdd and vss.
     The deck must define the parameter vdd and include the kit's standard cells.
     Instances and internal nodes are named after prefix less its leading x (xlogic_p0, alogic_cosim).
     A run can hold one co-simulated instance and one analysis, because libvvp can't be loaded twice or
@@ -132,14 +133,21 @@ def deck_lines(vvp_path, nodes, prefix="xlogic", inputs=INPUTS, outputs=OUTPUTS)
     vdd = nodes.get("vdd", "vdd")
     vss = nodes.get("vss", "vss")
     sensed = [f"{stem}_d_{name}" for name in inputs]
+    clock = f"{stem}_clock_pin" if clock_pin else nodes["clk_fb"]
+    pins = [clock if name == "clk_fb" else nodes[name] for name in inputs]
+    if clock_pin:
+        load = [f"x{stem}_clock_pin {clock} {nodes['clk_fb']} {vdd} {vss} sg13g2_buf_2",
+                f"cw_{stem}_clock_pin {clock} {vss} {WIRE_LOAD}"]
+    else:
+        load = [f"c{stem}_clk_fb {nodes['clk_fb']} {vss} {CLOCK_PIN_LOAD}"]
     digital = [f"{stem}_d_{name}" for name in outputs]
     driven = [name for name in outputs if name in nodes]
 
     lines = [
-        _wrap([f"a{stem}_adc", "[", *(nodes[name] for name in inputs), "]", "[", *sensed, "]", f"{stem}_adc"]),
+        _wrap([f"a{stem}_adc", "[", *pins, "]", "[", *sensed, "]", f"{stem}_adc"]),
         f".model {stem}_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={ADC_DELAY} "
         f"fall_delay={ADC_DELAY}",
-        f"c{stem}_clk_fb {nodes['clk_fb']} {vss} {CLOCK_PIN_LOAD}",
+        *load,
         _wrap([f"a{stem}_cosim", "[", *sensed, "]", "[", *digital, "]", f"{stem}_cosim"]),
         f'.model {stem}_cosim d_cosim simulation="ivlng" sim_args=["{path}"] delay={COSIM_DELAY}',
     ]

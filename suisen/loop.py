@@ -1,4 +1,4 @@
-"""The model and loop benches: block figures at the corner, the preset, and the closed loop on transistors."""
+"""The loop bench: block figures at the corner, the preset, and the closed loop on transistors."""
 
 import argparse
 import concurrent.futures
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, dtc, measure, pump, spice, vco
+from . import blocks, cosim, dtc, measure, model, pfdcp, pump, spice, vco
 
 REFERENCE_HZ = 125e6
 PHASE_STEP = 50e-12
@@ -42,10 +42,13 @@ TRANSISTOR_CYCLES = 10
 BEHAVIOURAL = spice.ROOT / "benches/behavioural"
 COSIM = spice.ROOT / "benches/cosim"
 
-# nominal loop gain Icp*Kvco/N at the divider input, with the trim aimed 3% high
-ICP_NOMINAL = 150e-6
-KVCO_NOMINAL = 105e6 / 2
-LOOP_GAIN_TARGET = 1.03 * ICP_NOMINAL * KVCO_NOMINAL / 12.8
+ICP_NOMINAL = model.ICP_NOMINAL
+KVCO_NOMINAL = model.KVCO_NOMINAL
+LOOP_GAIN_TARGET = model.LOOP_GAIN_TARGET
+
+# the model's charge curve at the loop's trim, over the errors that the two runs reach
+AGREEMENT_OFFSETS = np.array([-1000, -300, -150, -60, -30, -15, 0, 15, 30, 60, 150, 300, 1000]) * 1e-12
+RESET_RELEASE = 3.1e-9
 
 CONTROL = ["p0", "p1", "p2", *(f"code{bit}" for bit in range(12)), *(f"band{bit}" for bit in range(4)),
            *(f"cptrim{bit}" for bit in range(5)), *(f"pfdtrim{bit}" for bit in range(7)), "hold", "tap_lo", "tap_hi"]
@@ -85,7 +88,8 @@ def inner_nodes(block):
 
 # the pump's mirror and cascode gates and off levels, on 1.35 to 13.5 pF that the pump's 10 uA reference would
 # need about 0.6 us to charge after the supply ramp; those decoupled to vdd ride up with it
-PUMP_GATES = {"pbias": "vdd", "pcas": "vdd", "nbias": "0", "ncas": "0", "up_off": "0", "dn_off": "0"}
+PUMP_GATES = {"pbias": "vdd", "pcas": "vdd", "nbias": "0", "ncas": "0", "up_off": "0", "dn_off": "0",
+              "ladder_bias": "vdd"}
 PUMP_TOLERANCE = 20e-3
 
 # The off levels end about 10 mV from their settled values after the ramp whatever they start from, and a
@@ -106,7 +110,7 @@ def hold_deck(folder, band, tap, ramp, start=None, stop=0.0, trim=16):
     """Bias, pump with the hold on at a tap, filter and tank: op with the supplies up, or the transistor run's
     supply ramp from the start values."""
     probes = list(held_probes()) + ["xcp.tap"]
-    band_wires = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+    band_wires = " ".join(BAND_HIGH if (band >> bit) & 1 else "0" for bit in range(4))
     trim_wires = " ".join("vdd" if bit else "0" for bit in bits(trim, 5))
     tap_wires = " ".join("vdd" if bit else "0" for bit in TAPS[tap])
     analysis = f"tran 10p {stop:.4e} 0 0.5n" if ramp else "op"
@@ -175,8 +179,19 @@ def start_values(folder, band, tap, trim, settled, passes=START_PASSES):
         reached = held_values(Path(folder) / "hold.txt", probes + ["xcp.tap"], row=-1)
         miss = {node: reached[node] - settled[node] for node in probes}
         start = corrected(start, miss)
+        if converged(miss, PUMP_TOLERANCE):
+            break
     check_misses(miss)
     return start
+
+
+def converged(miss, gates):
+    """Whether the held nodes miss by at most a quarter of START_TOLERANCE and the pump's corrected gates by at
+    most gates (V), so that a further pass would gain little."""
+    held = max((abs(value) for node, value in miss.items() if "xcp." not in node), default=0.0)
+    pump_gates = max((abs(value) for node, value in miss.items() if "xcp." in node and not node.endswith(UNCORRECTED)),
+                     default=0.0)
+    return held <= START_TOLERANCE / 4 and pump_gates <= gates
 
 
 def corrected(start, miss):
@@ -214,19 +229,18 @@ def full_start_values(folder, settings, held, passes=FULL_PASSES):
         miss = {node: reached[node] - held[node] for node in start}
         log(f"start pass {index}: the tuning node misses by {miss['vtune'] * 1e3:.2f} mV")
         start = corrected(start, miss)
+        if converged(miss, PUMP_TOLERANCE / 4):
+            break
     return start
 
 
 def controller_trim(kv, word):
     """Pump trim code that the controller sets from the measured oscillator gain kv (Hz/V at the divider input)
     and the nominal pump current."""
-    kv = float(kv)
-    if not np.isfinite(kv) or kv <= 0:
-        raise spice.SimulationError(f"oscillator gain {kv!r} Hz/V is not a positive number")
-    code = pump.trim_code(LOOP_GAIN_TARGET * word / (kv * ICP_NOMINAL))
-    if not np.isfinite(code):
-        raise spice.SimulationError(f"no trim code gives the loop gain with {kv / 1e6:.2f} MHz/V")
-    return int(np.clip(round(code), 0, 31))
+    try:
+        return model.trim_for(kv, word)
+    except (model.ModelError, TypeError) as error:
+        raise spice.SimulationError(str(error)) from None
 
 
 def dtc_gain(fine_step, word):
@@ -257,7 +271,7 @@ def landing(header, cells, folder, taps):
         raise spice.SimulationError(f"band {band} does not oscillate over the whole usable range")
     fit = np.polyfit(sweep - vtap, freqs / 2, 2)
     return dict(tap=tap, band=band, word=word, vtune=vtap, f0=at_taps[tap][band] / 2, kv=float(fit[1]),
-                k2=float(fit[0]))
+                k2=float(fit[0]), sweep=sweep, freqs=freqs)
 
 
 def preset(header, cells, folder, ramp=True):
@@ -266,6 +280,7 @@ def preset(header, cells, folder, ramp=True):
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
         dtc_run = pool.submit(dtc.characterise, header, cells, folder)
+        path_run = pool.submit(reference_path, Path(folder) / "reference")
         vdd = spice.corner()["vdd"]
         settled = {tap: hold_state(folder, tap) for tap in TAPS}
         taps = {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
@@ -281,18 +296,85 @@ def preset(header, cells, folder, ramp=True):
         else:
             start = {node: held[node] for node in held_probes()}
         start = {held_probes()[node]: value for node, value in start.items()}
-        settings = dict(land, trim=trim, start=start)
+        cvar = float(blocks.control_capacitance(header, cells, folder, land["band"], [land["vtune"]])[0])
+        log(f"varactor control capacitance {cvar * 1e12:.3f} pF at band {land['band']} and {land['vtune']:.4f} V")
+        settings = dict(land, trim=trim, start=start, cvar=cvar, taps=taps)
         if ramp:
-            # the DTC's codes do not move before the kick, so these passes run with its presets at zero
+            # The DTC's codes do not move and the reference does not start before the kick, so these passes
+            # run with the DTC's presets and the lead at zero.
             held = {held_probes()[node]: held[node] for node in held_probes()}
-            settings["start"] = full_start_values(Path(folder) / "start", dict(settings, gain=0, tap_weight=0), held)
+            settings["start"] = full_start_values(Path(folder) / "start",
+                                                  dict(settings, gain=0, tap_weight=0, lead_ps=0), held)
         filter_values = pump.filter_values(header, cells, folder)
         figures = dtc_run.result()
+        path = path_run.result()
     gain = dtc_gain(figures["fine_step_ps"] * 1e-12, land["word"])
     log(f"dtc gain {gain:.1f} fine steps a period at the word, tap weight {figures['tap_weight']:.2f}")
+    lead = lead_ps(path)
+    log(f"reference path {path * 1e12:.1f} ps, lead {lead} ps")
     settings |= dict(gain=int(round(gain)), tap_weight=int(round(figures["tap_weight"])), dtc=figures,
-                     filter=filter_values)
+                     filter=filter_values, reference_path=path, lead_ps=lead)
     return settings
+
+
+def lead_ps(path):
+    """The wrapper's lead (whole ps) that puts the first reference edge at the PFD PHASE_STEP ahead of the
+    feedback edge, from the measured reference path (s)."""
+    path = float(path)
+    if not np.isfinite(path) or not 0 <= path < 1 / (4 * REFERENCE_HZ):
+        raise spice.SimulationError(f"a reference path of {path!r} s is not a delay within a quarter period")
+    return int(round((PHASE_STEP + path) * 1e12))
+
+
+# The reference leaves the logic a period less the lead after the aligning feedback edge that the logic senses,
+# so it reaches the PFD later by the clock pin's buffer and bridge, the logic's output bridge, the reference's
+# kit buffer and its wire. A short deck of those, with the DTC driving clk_fb and the PFD loading both inputs,
+# times that path at the corner. The PFD's outputs are left open, which the input edges do not see.
+PATH_EDGE = 4e-9
+PATH_PULSE = 2.5e-9
+
+
+def path_deck(folder, step):
+    vvp = cosim.build(folder, top="loop_bench", extra=[COSIM / "reference.sv", COSIM / "loop_bench.sv"],
+                      macros=dict(ALIGN_EDGE=1, LEAD_PS=0))
+    nodes = {"ref_clk": "ref_in", "loop_close": "pfd_en", "clk_fb": "clk_fb", "rst_n": "rst_n", "vss": "0"}
+    edge = f"{PATH_EDGE:.4e} 0 {PATH_EDGE + 30e-12:.4e} {{vdd}} {PATH_EDGE + PATH_PULSE:.4e} {{vdd}}"
+    stop = PATH_EDGE + 1 / REFERENCE_HZ + 2e-9
+    return f"""reference path
+.include {spice.header(folder)}
+{spice.includes(folder)}
+{supplies()}
+{stimulus()}
+{cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", outputs=cosim.OUTPUTS + TRANSISTOR_OUTPUTS, clock_pin=True)}
+vdivider divider_source 0 pwl(0 0 {edge} {PATH_EDGE + PATH_PULSE + 30e-12:.4e} 0)
+xdivider_driver mmd_out divider_source vdd 0 sg13g2_buf_2
+xdtc mmd_out {' '.join(['0'] * 12)} clk_fb vdd 0 dtc
+xpfd ref_in clk_fb pfd_en {wires(dict(band=0, trim=0), [f'pfdtrim{bit}' for bit in range(7)])} up upb dn dnb sign win vdd 0 pfd
+{spice.control([f"tran 2p {stop:.4e} 0 {step:.3e}", "wrdata path.txt v(clk_fb) v(ref_in)"])}
+.end
+"""
+
+
+def reference_path(folder):
+    """Time (s) by which the reference reaches the PFD later than the wrapper's lead sets it, at about the
+    transistor run's step limit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    step = 1 / (50 * 2 * np.mean(WORD_RANGE) * REFERENCE_HZ)
+    cosim.check_log(spice.run(path_deck(folder, step), folder, "reference_path"))
+    return path_delay(folder / "path.txt", spice.corner()["vdd"])
+
+
+def path_delay(path, vdd):
+    """The reference edge at the PFD less the aligning feedback edge and one reference period, from a record of
+    clk_fb and ref_in that holds one rising edge of each."""
+    wave = columns(path, ["clk_fb", "ref_in"])
+    feedback = measure.crossings(wave["time"], wave["clk_fb"], vdd / 2, "rise")
+    reference = measure.crossings(wave["time"], wave["ref_in"], vdd / 2, "rise")
+    if feedback.size != 1 or reference.size != 1:
+        raise measure.MeasurementError(f"{path}: {feedback.size} feedback and {reference.size} reference edges, "
+                                       "where one of each is needed")
+    return float(reference[0] - feedback[0] - 1 / REFERENCE_HZ)
 
 
 # decks
@@ -317,10 +399,17 @@ def stimulus():
     ])
 
 
+# The band bits switch the bank on vdd25, which is up in the transistor run's operating point, so a set bit sits
+# on the bench supply. On vdd it would rise with the ramp and the bank would switch 25 to 40 ns into the run.
+# The trims stay on vdd, since the pump and PFD that they feed are off until the ramp.
+BAND_HIGH = "vbench"
+
+
 def straps(settings):
     """Preset codes, strapped to the rails in these runs to save the constant drivers' simulation time."""
     codes = {"band": (settings["band"], 4), "cptrim": (settings["trim"], 5), "pfdtrim": (64, 7)}
-    nodes = {f"{name}{bit}": "vdd" if (value >> bit) & 1 else "0" for name, (value, width) in codes.items()
+    high = {"band": BAND_HIGH, "cptrim": "vdd", "pfdtrim": "vdd"}
+    nodes = {f"{name}{bit}": high[name] if (value >> bit) & 1 else "0" for name, (value, width) in codes.items()
              for bit in range(width)}
     tap_lo, tap_hi = TAPS[settings.get("tap", "middle")]
     return nodes | {"hold": "0", "tap_lo": "vdd" if tap_lo else "0", "tap_hi": "vdd" if tap_hi else "0"}
@@ -351,11 +440,12 @@ def driven_nodes():
 def settling_logic(folder, settings, word):
     """The loop's logic, the reference drive and the behavioural divider's threshold count, co-simulated as one."""
     vvp = cosim.build(folder, top="settle_logic", extra=[COSIM / "reference.sv", BEHAVIOURAL / "bdiv.sv",
-                                                         BEHAVIOURAL / "settle_logic.sv"], **presets(settings, word))
+                                                         BEHAVIOURAL / "settle_logic.sv"],
+                      macros=dict(LEAD_PS=settings["lead_ps"]), **presets(settings, word))
     inputs = ["rst_n", "clk_fb", "p2_sensed", "p1_sensed", "p0_sensed", "fire"]
     outputs = cosim.OUTPUTS + BENCH_OUTPUTS + [f"t{bit}" for bit in reversed(range(13))]
     nodes = driven_nodes() | {"p2_sensed": "p2", "p1_sensed": "p1", "p0_sensed": "p0", "fire": "osc_out"}
-    return cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", inputs=inputs, outputs=outputs)
+    return cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", inputs=inputs, outputs=outputs, clock_pin=True)
 
 
 def consumers():
@@ -364,7 +454,14 @@ def consumers():
                      ("vco", "div2", "bufi", "bufq", "bufd", "bufx", "mmd"))
 
 
-def settling_deck(folder, settings, word, stop):
+# The DTC bench's own step limit. At 100 ps ngspice crossed the DTC's edges in 14 to 22 ps steps, and in 160 ns
+# settling runs at typical the DTC's delay rose 2.3% faster than the residue called for, 0.40% at 15 ps, 0.09% at
+# 12 ps and -0.11% at 10 ps, where the presets' rounding alone gives -0.18%. A tenth of chgtol, or a sensor RC on
+# each link of the chain, read within 0.3% at 100 ps but took more CPU time than 10 ps.
+SETTLE_STEP = 10e-12
+
+
+def settling_deck(folder, settings, word, stop, step=SETTLE_STEP):
     """The settling run: behavioural oscillator and dividers fitted at this corner, every other block on transistors."""
     thresholds = " ".join(f"logic_d_t{bit}" for bit in range(13))
     return f"""settling run
@@ -380,12 +477,12 @@ xpfd ref_in clk_fb pfd_en {wires(settings, [f'pfdtrim{bit}' for bit in range(7)]
 xcp up upb dn dnb {wires(settings, [f'cptrim{bit}' for bit in range(5)] + ['hold', 'tap_lo', 'tap_hi'])} vtune ib_cp vdd 0 cp
 xlpf vtune 0 lpf
 xosc vtune {thresholds} osc_out vdd 0 osc_div f0={settings['f0']:.9e} kv={settings['kv']:.6e} k2={settings['k2']:.6e}
-+ v0={settings['vtune']:.6f} tdiv={settings.get('tdiv', 0):.4e}
++ v0={settings['vtune']:.6f} tdiv={settings.get('tdiv', 0):.4e} cvar={settings['cvar']:.4e}
 xosc_driver mmd_out osc_out vdd 0 sg13g2_buf_2
 xdtc mmd_out {' '.join(f'code{bit}' for bit in range(12))} clk_fb vdd 0 dtc
 .ic {initial(settings, 'xlpf')}
-{spice.control([f"tran 2p {stop:.6e} 0 100p", "wrdata settle.txt " + " ".join(f"v({node})" for node in SETTLE_NODES)
-                + " i(vsupply) i(vsupply25)"])}
+{spice.control([f"save {' '.join(saved_vectors(SETTLE_NODES))}", f"tran 2p {stop:.6e} 0 {step:.3e}",
+                "wrdata settle.txt " + " ".join(f"v({node})" for node in SETTLE_NODES) + " i(vsupply) i(vsupply25)"])}
 .end
 """
 
@@ -420,7 +517,7 @@ def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=AL
     """Every analog block on transistors, the tuning node held at its tap until the loop closes. With probes,
     the run writes those nodes to start.txt in place of the loop's waveforms."""
     vvp = cosim.build(folder, top="loop_bench", extra=[COSIM / "reference.sv", COSIM / "loop_bench.sv"],
-                      macros=dict(ALIGN_EDGE=align), **presets(settings, word))
+                      macros=dict(ALIGN_EDGE=align, LEAD_PS=settings["lead_ps"]), **presets(settings, word))
     step = 1 / (50 * 2 * word * REFERENCE_HZ)
     nodes = driven_nodes() | {"start_hold": "hold"}
     saved = " ".join(saved_vectors(TRANSISTOR_NODES))
@@ -433,7 +530,7 @@ def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=AL
 {spice.includes(folder)}
 {supplies(ramp=ramp)}
 {stimulus()}
-{cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", outputs=cosim.OUTPUTS + TRANSISTOR_OUTPUTS)}
+{cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", outputs=cosim.OUTPUTS + TRANSISTOR_OUTPUTS, clock_pin=True)}
 * the start-up kick stands in for the noise that starts a real oscillator, once the supplies are up
 ikick 0 xtop.tank_p pwl(0 0 {kick:.4e} 0 {kick + 20e-12:.4e} 0.5m {kick + 50e-12:.4e} 0.5m {kick + 70e-12:.4e} 0)
 xtop ref_in {' '.join(DYNAMIC)} {wires(settings, CONTROL[15:31])}
@@ -535,31 +632,44 @@ def power(wave, vdd, vdd25, start, stop):
                                  start, stop, sign=-1)
 
 
-def model_bench(folder):
-    os.nice(BACKGROUND_NICE)
-    header, cells = spice.header(folder), spice.netlist(folder)
-    figures = dtc.characterise(header, cells, folder)
-    extra = sum(dtc.extra_edges(header, cells, folder, word, gain=figures["gain"], tap_weight=figures["tap_weight"])
-                for word in (12.8, 12.99, 13.44))
-    print(f"dtc_range_ps = {figures['range_ps']:.3f}")
-    print(f"dtc_fine_span = {figures['fine_span']:.4f}")
-    print(f"dtc_extra_edges = {extra}")
-
-
-def plot(times, errors, vtune_time, vtune, path, word):
+def plot(runs, vtune_time, vtune, path, word):
+    """Phase error of both runs with the model's replay of each, and the settling run's tuning voltage. runs
+    maps a run's name to its reference edges, its errors and the model's errors (s)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    upper.plot(times * 1e9, errors * 1e12, ".-", markersize=3)
-    upper.axhline(0, color="grey", linewidth=0.5)
-    upper.set_ylabel("phase error (ps)")
-    lower.plot(vtune_time * 1e9, vtune * 1e3, linewidth=0.8)
-    lower.set_ylabel("vtune (mV)")
-    lower.set_xlabel("time (ns)")
-    upper.set_title(f"settling run, word {word:.4f}, first error {errors[0] * 1e12:.0f} ps", fontsize=10)
+    figure, axes = plt.subplots(3, 1, figsize=(6, 6.4), dpi=100)
+    for axis, (name, (times, errors, replayed)) in zip(axes, runs.items()):
+        axis.plot(times * 1e9, errors * 1e12, ".-", markersize=3, label=name)
+        axis.plot(times * 1e9, replayed * 1e12, linewidth=0.9, label="model")
+        axis.axhline(0, color="grey", linewidth=0.5)
+        axis.set_ylabel("phase error (ps)")
+        axis.legend(fontsize=8)
+    axes[0].set_title(f"word {word:.4f}, schematic; model fitted to the loop bench's blocks", fontsize=10)
+    axes[1].set_xlabel("time (ns)")
+    axes[2].plot(vtune_time * 1e9, vtune * 1e3, linewidth=0.8)
+    axes[2].set_ylabel("vtune (mV), settling run")
+    axes[2].set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(path)
+
+
+def plot_folder(folder, path):
+    """The lock-transient plot from a loop bench's run folder: both runs' phase errors with the model's replay,
+    and the settling run's tuning voltage."""
+    folder = Path(folder)
+    runs = {}
+    for name, stem in (("settling run", "phase_error.txt"), ("transistor run", "transistor_phase_error.txt")):
+        lines = (folder / stem).read_text().splitlines()
+        if not lines or not lines[0].startswith("# word "):
+            raise measure.MeasurementError(f"{folder / stem} does not name its word")
+        word = float(lines[0].split()[2])
+        data = np.loadtxt(folder / stem, ndmin=2)
+        if data.shape[1] != 3 or data.shape[0] < 2:
+            raise measure.MeasurementError(f"{folder / stem} holds no three columns of phase errors")
+        runs[name] = (data[:, 0], data[:, 1], data[:, 2])
+    settle = columns(folder / "settle" / "settle.txt", [name for name in NAMES if name != "osc"])
+    plot(runs, settle["time"], settle["vtune"], path, word)
 
 
 def hold_error(wave, preset, settled_at, enable_at, width=RIPPLE_WINDOW):
@@ -571,16 +681,91 @@ def hold_error(wave, preset, settled_at, enable_at, width=RIPPLE_WINDOW):
     return float(np.max(np.abs(measure.window_means(wave["time"], wave["vtune"], ends, width) - preset)))
 
 
-def correction_figure(wave, vdd, enable_at, cycles=TRANSISTOR_CYCLES):
-    """Wrong corrections over the first cycles reference cycles after the loop closes, the tuning node taken in
-    the window that ends 1 ns before each reference edge."""
+# The tuning node is read over two divider input periods, which null its ripple at the divider's input and the
+# oscillator, and 0.2 ns clear of the pulse's switching edges.
+PULSE_WINDOW_PERIODS = 2
+PULSE_GAP = 0.2e-9
+
+
+def correction_figure(wave, vdd, enable_at, word, cycles=TRANSISTOR_CYCLES):
+    """Wrong corrections over the first cycles reference cycles after the loop closes, from the tuning node's step
+    across each cycle's pump pulse."""
     times, errors = phase_figures(wave, vdd, enable_at, cycles + 1)
-    count, changes = measure.wrong_corrections(wave["time"], wave["vtune"], times, errors, cycles, 1e-9,
-                                               2 * RIPPLE_WINDOW)
-    return count, times, errors, changes
+    flags = {f"{name}_{edge}": measure.crossings(wave["time"], wave[name], vdd / 2, edge)
+             for name in ("up", "dn") for edge in ("rise", "fall")}
+    starts, ends = measure.pump_pulses(times[:cycles], flags["up_rise"], flags["up_fall"], flags["dn_rise"],
+                                       flags["dn_fall"])
+    width = PULSE_WINDOW_PERIODS / (word * REFERENCE_HZ)
+    count, steps = measure.wrong_corrections(wave["time"], wave["vtune"], starts, ends, errors[:cycles], width,
+                                             PULSE_GAP)
+    return count, times, errors, steps
+
+
+def dtc_figure(wave, vdd, word, start):
+    """Percent by which the DTC's delay (clk_fb less mmd_out) rises faster than the modulator's residue times the
+    divider input period, over the divider edges from start (s) that have their feedback edge in the record."""
+    divider = measure.crossings(wave["time"], wave["mmd_out"], vdd / 2, "rise")
+    feedback = measure.crossings(wave["time"], wave["clk_fb"], vdd / 2, "rise")
+    limit = 1 / (2 * REFERENCE_HZ)
+    divider = divider[(divider >= start) & (divider < wave["time"][-1] - limit)]
+    if divider.size < 2:
+        raise measure.MeasurementError(f"{divider.size} divider edges after {start:.6g} s")
+    ratios = measure.ratios_at(divider[1:] - 1e-9, wave["time"], [wave["p0"], wave["p1"], wave["p2"]], vdd / 2)
+    delays = measure.following_delays(divider, feedback, limit)
+    period = (divider[-1] - divider[0]) / ratios.sum()
+    return measure.dtc_slope(delays, measure.modulator_residues(ratios, word), period)
+
+
+def model_parts(settings, curve):
+    """The loop model fitted from the loop bench's own block figures at the corner."""
+    values = settings["filter"]
+    # the landing band's law as the behavioural oscillator has it, about the frequency read at the tap
+    offsets = np.asarray(settings["sweep"]) - settings["vtune"]
+    law = settings["f0"] + settings["kv"] * offsets + settings["k2"] * offsets ** 2
+    tank = model.Tank(settings["sweep"], {settings["band"]: 2 * law})
+    parts = model.Parts(model.Pump({settings["trim"]: curve}),
+                        model.Filter(values["r1"], values["c1"], values["c2"] + settings["cvar"]), tank,
+                        model.Dtc(np.asarray(settings["dtc"]["taps_ps"]) * 1e-12, settings["dtc"]["fine_step_ps"] * 1e-12),
+                        settings["taps"], (settings["sweep"][0], settings["sweep"][-1]))
+    parts.tap_weight = settings["tap_weight"]
+    return parts
+
+
+def run_start(wave, vdd, times, errors, word):
+    """The modulator's residue and the tuning voltage at a run's first compared edge: the logic leaves reset
+    with its accumulator at zero and adds the fractional word at every clk_fb edge before that one."""
+    feedback = measure.crossings(wave["time"], wave["clk_fb"], vdd / 2, "rise")
+    first = times[0] + errors[0]
+    edges = int(np.count_nonzero((feedback > RESET_RELEASE) & (feedback < first - 0.5 / (word * REFERENCE_HZ))))
+    if edges < 3:
+        raise measure.MeasurementError(f"{edges} feedback edges before the first compared one")
+    residue = (edges * model.frac_word(word)) & 0xFFFFFF
+    vtune = float(measure.window_means(wave["time"], wave["vtune"], [times[0]], RIPPLE_WINDOW)[0])
+    return residue, vtune
+
+
+def agreement(parts, settings, wave, vdd, times, errors):
+    """The model replayed from a run's measured start over the run's cycles, and its agreement (percent)."""
+    residue, vtune = run_start(wave, vdd, times, errors, settings["word"])
+    codes = dict(word=settings["word"], band=settings["band"], trim=settings["trim"], gain=settings["gain"],
+                 vtune=vtune)
+    replayed = model.replay(parts, codes, errors, residue, vtune)
+    return model.agreement_pct(replayed, errors), replayed
+
+
+def settling_figures(wave, vdd, enable_at, word):
+    """Phase error and DTC slope of a settling run over its last 32 reference cycles, printed with its first
+    error; returns the reference edges and the phase errors."""
+    times, errors = phase_figures(wave, vdd, enable_at, 32)
+    print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
+    print(f"dtc_slope_pct = {dtc_figure(wave, vdd, word, times[-32] - 1 / (2 * REFERENCE_HZ)):.3f}")
+    print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
+    return times, errors
 
 
 def loop_bench(folder, full=False, plot_path=None):
+    """The preset and both closed runs, with their figures printed. Returns each run's reference edges and phase
+    errors (s)."""
     corner = spice.corner()
     vdd, vdd25 = corner["vdd"], corner["vdd25"]
     folder = Path(folder)
@@ -590,6 +775,14 @@ def loop_bench(folder, full=False, plot_path=None):
     print(f"landing_band = {settings['band']}")
     print(f"preset_vtune_v = {settings['vtune']:.4f}")
     print(f"pump_trim = {settings['trim']}")
+    print(f"reference_path_ps = {settings['reference_path'] * 1e12:.2f}")
+    print(f"varactor_pf = {settings['cvar'] * 1e12:.4f}")
+
+    # the model's charge curve at the loop's trim, measured beside the runs
+    charge_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    charge_run = charge_pool.submit(blocks.charge_curve, spice.header(folder), spice.netlist(folder),
+                                    folder / "charge", settings["trim"], offsets=AGREEMENT_OFFSETS,
+                                    options=pfdcp.COARSE)
 
     if full:
         wave, enable_at, cpu = closed_run(transistor_deck, folder / "transistor_full", "transistor_full", settings, word,
@@ -603,30 +796,39 @@ def loop_bench(folder, full=False, plot_path=None):
         print(f"transistor_cpu_min = {cpu / 60:.2f}")
         print(f"settle_cpu_min = {settle_cpu / 60:.2f}")
 
-    times, errors = phase_figures(settle, vdd, settle_enable, 32)
-    print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors]))
-    if plot_path:
-        plot(times, errors, settle["time"], settle["vtune"], plot_path, word)
+    times, errors = settling_figures(settle, vdd, settle_enable, word)
 
     print(f"hold_error_mv = {hold_error(wave, settings['vtune'], SUPPLY_UP, enable_at) * 1e3:.3f}")
     errors_count, periods = count_figure(wave, vdd, enable_at)
     print(f"count_errors = {errors_count}")
     print(f"count_periods = {periods}")
 
-    wrong, step_times, step_errors, changes = correction_figure(wave, vdd, enable_at)
-    np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([step_times, step_errors]),
-               header="reference edge (s), feedback less reference (s)")
-    log("tuning changes (mV): " + " ".join(f"{change * 1e3:.2f}" for change in changes))
+    wrong, step_times, step_errors, steps = correction_figure(wave, vdd, enable_at, word)
+    log("tuning steps across the pump pulses (mV): " + " ".join(f"{step * 1e3:.2f}" for step in steps))
     print(f"wrong_corrections = {wrong}")
-    print(f"step_start_ps = {step_errors[0] * 1e12:.2f}")
+    print(f"first_error_ps = {step_errors[0] * 1e12:.2f}")
     print(f"step_end_ps = {step_errors[TRANSISTOR_CYCLES - 1] * 1e12:.2f}")
     stop = wave["time"][-1]
     print(f"power_mw = {power(wave, vdd, vdd25, stop - 4 / REFERENCE_HZ, stop) * 1e3:.3f}")
 
+    curve = charge_run.result()
+    charge_pool.shutdown()
+    parts = model_parts(settings, model.PumpCurve(curve["offsets"], curve["charges"]))
+    settle_pct, settle_model = agreement(parts, settings, settle, vdd, times, errors)
+    transistor_pct, transistor_model = agreement(parts, settings, wave, vdd, step_times, step_errors)
+    print(f"agreement_settle_pct = {settle_pct:.3f}")
+    print(f"agreement_transistor_pct = {transistor_pct:.3f}")
+    print(f"agreement_pct = {max(settle_pct, transistor_pct):.3f}")
+    header = f"word {word:.6f}\nreference edge (s), feedback less reference (s), model (s)"
+    np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors, settle_model]), header=header)
+    np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([step_times, step_errors, transistor_model]),
+               header=header)
+    if plot_path:
+        plot_folder(folder, plot_path)
+    return dict(settle=(times, errors), transistor=(step_times, step_errors))
 
-def settle_bench(folder, plot_path=None):
+
+def settle_bench(folder):
     """The settling run alone, with its preset, for work on the loop while the transistor run does not start."""
     vdd = spice.corner()["vdd"]
     settings = preset(spice.header(folder), spice.netlist(folder), folder, ramp=False)
@@ -634,24 +836,25 @@ def settle_bench(folder, plot_path=None):
     settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, settings["word"], SETTLE_CYCLES,
                                             vdd)
     print(f"settle_cpu_min = {cpu / 60:.2f}")
-    times, errors = phase_figures(settle, vdd, settle_enable, 32)
-    print(f"phase_error_ps = {measure.settled_phase_error(errors, 32) * 1e12:.3f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    if plot_path:
-        plot(times, errors, settle["time"], settle["vtune"], plot_path, settings["word"])
+    settling_figures(settle, vdd, settle_enable, settings["word"])
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "loop", "full", "settle"])
-    parser.add_argument("--plot", help="PNG of the settling run's phase error and tuning voltage")
+    parser.add_argument("bench", choices=["loop", "full", "settle", "plot"])
+    parser.add_argument("--plot", help="PNG of both runs' phase errors with the model, and the settling run's "
+                                       "tuning voltage")
+    parser.add_argument("--folder", help="with plot: a loop bench's run folder to draw from")
     arguments = parser.parse_args()
+    if arguments.bench == "plot":
+        if not (arguments.folder and arguments.plot):
+            parser.error("plot needs --folder and --plot")
+        plot_folder(arguments.folder, arguments.plot)
+        return 0
     folder = spice.workdir()
     started = time.time()
-    if arguments.bench == "model":
-        model_bench(folder)
-    elif arguments.bench == "settle":
-        settle_bench(folder, plot_path=arguments.plot)
+    if arguments.bench == "settle":
+        settle_bench(folder)
     else:
         loop_bench(folder, full=arguments.bench == "full", plot_path=arguments.plot)
     log(f"{arguments.bench} bench took {(time.time() - started) / 60:.1f} minutes")

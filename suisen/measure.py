@@ -276,28 +276,113 @@ def window_means(time, volts, ends, width):
     return np.array(means)
 
 
-def wrong_corrections(time, volts, ref_edges, errors, cycles, lead, width):
-    """Cycles, of the first given, whose tuning-voltage change does not follow the phase error at the edge that
-    starts them (feedback late, t_fb - t_ref > 0, must raise the voltage). The voltage of a cycle is its mean
-    over width (s) ending lead (s) before the reference edge, which takes out the ripple at the oscillator's
-    harmonics. Returns the count and the changes (V)."""
+def pump_pulses(ref_edges, up_rises, up_falls, dn_rises, dn_falls):
+    """Start and end (s) of the pump's pulse at each reference edge, from the up and dn flags' edges: the earlier
+    rise of the two within half a reference period of the edge, and the later of the falls that end them."""
+    ref = _increasing("reference edges", ref_edges, 2)
+    half = float(np.min(np.diff(ref))) / 2
+    flags = {}
+    for name, rises, falls in (("up", up_rises, up_falls), ("dn", dn_rises, dn_falls)):
+        rises = _increasing(f"{name} rises", rises, 1)
+        falls = _increasing(f"{name} falls", falls, 1)
+        first = np.searchsorted(rises, ref - half, side="left")
+        last = np.searchsorted(rises, ref + half, side="left")
+        if np.any(last - first != 1):
+            index = int(np.argmax(last - first != 1))
+            raise MeasurementError(f"{last[index] - first[index]} {name} pulses within half a period of "
+                                   f"{ref[index]:.6g} s, where one is needed")
+        rise = rises[first]
+        after = np.searchsorted(falls, rise, side="right")
+        if np.any(after >= falls.size):
+            raise MeasurementError(f"an {name} pulse does not end inside the record")
+        fall = falls[after]
+        if np.any(fall - rise >= half):
+            index = int(np.argmax(fall - rise >= half))
+            raise MeasurementError(f"the {name} pulse at {rise[index]:.6g} s lasts half a period or more")
+        flags[name] = (rise, fall)
+    return np.minimum(flags["up"][0], flags["dn"][0]), np.maximum(flags["up"][1], flags["dn"][1])
+
+
+def wrong_corrections(time, volts, starts, ends, errors, width, gap):
+    """Cycles whose step of the tuning voltage across the pump's pulse does not follow the phase error (feedback
+    late, t_fb - t_ref > 0, must raise the voltage). The step is the mean over width (s) that begins gap (s)
+    after the pulse ends less the mean over width that ends gap before it starts. Returns the count and the
+    steps (V)."""
     time, volts = _waveform(time, volts, "tuning voltage")
-    cycles = _whole("cycles", cycles, 1)
-    ref = _increasing("reference edges", ref_edges, cycles + 1)
-    errors = _series("phase errors", errors, cycles)
-    lead = _number("lead", lead)
+    starts = _increasing("pulse starts", starts, 1)
+    ends = _series("pulse ends", ends, starts.size)
+    errors = _series("phase errors", errors, 1)
     width = _number("width", width)
-    if errors.size != ref.size and errors.size != ref.size - 1:
-        raise MeasurementError(f"{errors.size} phase errors for {ref.size} reference edges")
-    if lead <= 0 or width <= 0 or lead + width >= float(np.min(np.diff(ref))):
-        raise MeasurementError(f"lead {lead:.6g} s and width {width:.6g} s must lie inside one reference period")
-    errors = errors[:cycles]
-    if np.any(np.abs(errors) >= lead):
-        index = int(np.argmax(np.abs(errors) >= lead))
-        raise MeasurementError(f"the phase error {errors[index]:.6g} s at edge {index} reaches the sampling window")
-    changes = np.diff(window_means(time, volts, ref[:cycles + 1] - lead, width))
-    wrong = ((errors > 0) & (changes <= 0)) | ((errors < 0) & (changes >= 0))
-    return int(np.count_nonzero(wrong)), changes
+    gap = _number("gap", gap)
+    if ends.size != starts.size or errors.size != starts.size:
+        raise MeasurementError(f"{starts.size} pulse starts, {ends.size} ends and {errors.size} phase errors")
+    if np.any(ends <= starts):
+        index = int(np.argmax(ends <= starts))
+        raise MeasurementError(f"the pulse at {starts[index]:.6g} s ends before it starts")
+    if width <= 0 or gap < 0:
+        raise MeasurementError(f"width {width:.6g} s must be positive and gap {gap:.6g} s not negative")
+    reach = gap + width
+    if np.any(ends[:-1] + reach >= starts[1:] - reach):
+        raise MeasurementError("the windows of one pulse reach into the next")
+    before = window_means(time, volts, starts - gap, width)
+    after = window_means(time, volts, ends + reach, width)
+    steps = after - before
+    wrong = ((errors > 0) & (steps <= 0)) | ((errors < 0) & (steps >= 0))
+    return int(np.count_nonzero(wrong)), steps
+
+
+def following_delays(inputs, outputs, limit):
+    """Delay (s) from each input edge to the first output edge after it, which must come within limit (s) and
+    before the next input edge."""
+    inputs = _increasing("input edges", inputs, 1)
+    outputs = _increasing("output edges", outputs, 1)
+    limit = _number("limit", limit)
+    if limit <= 0:
+        raise MeasurementError(f"limit {limit:.6g} s is not positive")
+    index = np.searchsorted(outputs, inputs, side="right")
+    if np.any(index >= outputs.size):
+        raise MeasurementError("an input edge has no output edge after it")
+    delays = outputs[index] - inputs
+    if np.any(delays > limit):
+        at = int(np.argmax(delays > limit))
+        raise MeasurementError(f"the input edge at {inputs[at]:.6g} s has no output edge within {limit:.6g} s")
+    if np.any(np.diff(index) != 1):
+        raise MeasurementError("an input edge has an extra output edge or shares its output edge")
+    return delays
+
+
+def modulator_residues(ratios, word):
+    """Phase of each divider edge behind evenly spaced edges at word, in divider input periods: k * word less the
+    ratios of the periods before edge k, less the smallest of them. ratios holds one period fewer than the
+    edges. A first-order modulator keeps the result within one period."""
+    ratios = _series("ratios", ratios, 1)
+    word = _number("word", word)
+    if word <= 0:
+        raise MeasurementError(f"word {word!r} is not positive")
+    if np.any(ratios != np.round(ratios)) or np.any(ratios < 1):
+        raise MeasurementError("ratios must be whole numbers of at least 1")
+    behind = np.arange(ratios.size + 1) * word - np.concatenate(([0.0], np.cumsum(ratios)))
+    behind -= behind.min()
+    if behind.max() >= 1 + 1e-9:
+        raise MeasurementError(f"the ratios fall {behind.max():.3f} periods behind word {word:g}, more than a "
+                               "first-order modulator allows")
+    return behind
+
+
+def dtc_slope(delays, residues, period):
+    """Percent by which the DTC's delay (s) rises faster than residues times period (s), from a straight line
+    fitted through them (0 for a DTC and gain preset that match)."""
+    delays = _series("delays", delays, 5)
+    residues = _series("residues", residues, 5)
+    period = _number("period", period)
+    if delays.size != residues.size:
+        raise MeasurementError(f"{delays.size} delays for {residues.size} residues")
+    if period <= 0:
+        raise MeasurementError(f"period {period:.6g} s is not positive")
+    if np.ptp(residues) < 0.25:
+        raise MeasurementError(f"the residues span {np.ptp(residues):.3f} of a period, too little for a slope")
+    slope = np.polyfit(residues * period, delays, 1)[0]
+    return float((slope - 1) * 100)
 
 
 def pick_tap_band(frequencies, divisor_hz, word_range=(12.8, 13.44), fraction_range=(0.3, 0.7)):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from suisen import dtc, loop, mmd, pump, spice, vco
+from suisen import dtc, loop, mmd, model, pump, spice, vco
 from suisen.measure import MeasurementError
 
 PS = 1e-12
@@ -660,9 +660,10 @@ def test_filter_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
 # loop bench
 
 def test_straps_bit_order():
+    # the band bits sit on the bench supply, which is up in the transistor run's operating point
     settings = dict(band=5, trim=19)
     assert loop.wires(settings, loop.CONTROL[15:31]).split() == \
-        ["vdd", "0", "vdd", "0"] + ["vdd", "vdd", "0", "0", "vdd"] + ["0"] * 6 + ["vdd"]
+        ["vbench", "0", "vbench", "0"] + ["vdd", "vdd", "0", "0", "vdd"] + ["0"] * 6 + ["vdd"]
     assert {name: loop.straps(settings)[name] for name in ("hold", "tap_lo", "tap_hi")} == \
         {"hold": "0", "tap_lo": "0", "tap_hi": "0"}
     assert loop.wires(settings, ["p0", "code3"]) == "p0 code3"
@@ -854,10 +855,12 @@ def test_saved_vectors_split_differences():
 
 
 def test_controller_trim():
-    # the nominal gain at 12.8 asks for 1.03 of the nominal current, and 1.25 times the gain for 0.824 of it
-    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(1.03))
-    assert loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.824))
-    assert loop.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(1.03 * 13.4 / 12.8))
+    # the nominal gain at 12.8 asks for 1.03 of the nominal current over the detector's gain near balance, and
+    # 1.25 times the gain for 0.824 of that
+    aim = 1.03 / model.BALANCE_GAIN
+    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(aim))
+    assert loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.8 * aim))
+    assert loop.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(aim * 13.4 / 12.8))
     assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) != loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8)
 
 
@@ -903,28 +906,116 @@ def test_hold_error_without_a_record_fails():
         loop.hold_error(wave, 0.6, 20 * NS, 30 * NS)
 
 
-def correction_wave(offset, rising):
-    """Phase waveforms with the feedback offset from the loop's closing at 40 ns, and a tuning voltage that
-    steps by 1 mV, up or down, 1 ns after each reference edge."""
+def correction_wave(offset, rising, relax=0.0):
+    """Phase waveforms with the feedback offset from the loop's closing at 40 ns, pump flags that rise at the
+    earlier edge and fall together 150 ps after the later one, and a tuning voltage that steps by 1 mV, up or
+    down, across each pulse and drifts back by relax times that over the rest of the cycle."""
     wave, ref = phase_wave(offset, 40 * NS)
-    steps = np.searchsorted(ref + 1 * NS, wave["time"])
-    wave["vtune"] = 0.6 + (1e-3 if rising else -1e-3) * steps
+    fb = ref + offset
+    first, last = np.minimum(ref, fb), np.maximum(ref, fb) + 150 * PS
+    live = ref > 40 * NS
+    wave["up"] = pulses(wave["time"], ref[live] - 15 * PS, (last - ref)[live][0])
+    wave["dn"] = pulses(wave["time"], fb[live] - 15 * PS, (last - fb)[live][0])
+    step = 1e-3 if rising else -1e-3
+    corners, levels = [0.0], [0.6]
+    for start, end in zip(first[live], last[live]):
+        corners += [start, end + 30 * PS, start + REF_PERIOD - 0.5 * NS]
+        levels += [levels[-1], levels[-1] + step, levels[-1] + step * (1 + relax)]
+    wave["vtune"] = np.interp(wave["time"], corners, levels)
     return wave
 
 
 @pytest.mark.parametrize("offset, rising, wrong", [(30 * PS, True, 0), (30 * PS, False, 10),
                                                    (-30 * PS, False, 0), (-30 * PS, True, 10)])
 def test_correction_figure(offset, rising, wrong):
-    count, times, errors, changes = loop.correction_figure(correction_wave(offset, rising), VDD, 40 * NS)
+    count, times, errors, steps = loop.correction_figure(correction_wave(offset, rising), VDD, 40 * NS, 13.34)
     assert count == wrong
     assert errors[:10] == pytest.approx(np.full(10, offset), abs=1e-6 * PS)
-    assert changes == pytest.approx(np.full(10, 1e-3 if rising else -1e-3), abs=1e-9)
+    assert steps == pytest.approx(np.full(10, 1e-3 if rising else -1e-3), abs=1e-9)
 
 
-def test_correction_figure_with_too_few_cycles_fails():
+def test_correction_figure_reads_the_step_not_the_relaxation():
+    wave = correction_wave(30 * PS, True, relax=-1.5)
+    count, _, _, steps = loop.correction_figure(wave, VDD, 40 * NS, 13.34)
+    assert count == 0
+    assert np.all(steps > 0.5e-3)
+
+
+def test_correction_figure_with_too_few_cycles_or_no_flags_fails():
     wave = correction_wave(30 * PS, True)
     with pytest.raises(MeasurementError):
-        loop.correction_figure(wave, VDD, 70 * NS)
+        loop.correction_figure(wave, VDD, 70 * NS, 13.34)
+    wave["dn"] = np.zeros(wave["time"].size)
+    with pytest.raises(MeasurementError):
+        loop.correction_figure(wave, VDD, 40 * NS, 13.34)
+
+
+def dtc_wave(scale, word=13.34, edges=40):
+    """Divider edges of a first-order modulator at word with a 1.6 GHz input, each delayed to clk_fb by 400 ps
+    plus scale times its residue in input periods, and the modulus bits for each period set 1 ns after the
+    feedback edge that starts it."""
+    period = 1 / (word * loop.REFERENCE_HZ)
+    fraction, accumulator, ratios, states = round(word % 1 * (1 << 24)), 0, [], []
+    for _ in range(edges):
+        states.append(accumulator / (1 << 24))
+        accumulator += fraction
+        ratios.append(int(word) + (accumulator >> 24))
+        accumulator &= (1 << 24) - 1
+    word = int(word) + fraction / (1 << 24)
+    divider = 5 * NS + period * np.concatenate(([0], np.cumsum(ratios[:-1])))
+    feedback = divider + 400 * PS + scale * np.array(states) * period
+    time = np.arange(0, divider[-1] + 10 * NS, 5 * PS)
+    changes = [(edge + 1 * NS, ratio - 8) for edge, ratio in zip(feedback[1:], ratios[1:])]
+    bits = [held(time, (ratios[0] - 8) >> bit & 1, [(at, code >> bit & 1) for at, code in changes]) for bit in range(3)]
+    wave = dict(time=time, mmd_out=pulses(time, divider - 15 * PS, 2.5 * NS),
+                clk_fb=pulses(time, feedback - 15 * PS, 2.5 * NS), p0=bits[0], p1=bits[1], p2=bits[2])
+    return wave, word
+
+
+@pytest.mark.parametrize("scale, expected", [(1.021, 2.1), (0.98, -2.0)])
+def test_dtc_figure(scale, expected):
+    wave, word = dtc_wave(scale)
+    assert loop.dtc_figure(wave, VDD, word, 20 * NS) == pytest.approx(expected, abs=0.01)
+
+
+def test_dtc_figure_with_the_bits_swapped_or_too_few_edges_fails():
+    wave, word = dtc_wave(1.0)
+    with pytest.raises(MeasurementError):
+        loop.dtc_figure(wave, VDD, word, wave["time"][-1] - 12 * NS)
+    wave["p0"], wave["p2"] = wave["p2"], wave["p0"]
+    with pytest.raises(MeasurementError):
+        loop.dtc_figure(wave, VDD, word, 20 * NS)
+
+
+def test_path_delay(tmp_path):
+    time = np.arange(0, 14 * NS, 2 * PS)
+    clock = pulses(time, [4.6 * NS], 2.5 * NS)
+    reference = pulses(time, [4.6 * NS + REF_PERIOD + 187 * PS], 4 * NS)
+    path = write_wrdata(tmp_path / "path.txt", time, clock, reference)
+    assert loop.path_delay(path, VDD) == pytest.approx(187 * PS, abs=1e-3 * PS)
+
+    # swapped, the reference comes first and the path is a period early
+    swapped = write_wrdata(tmp_path / "swapped.txt", time, reference, clock)
+    assert loop.path_delay(swapped, VDD) == pytest.approx(-2 * REF_PERIOD - 187 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("case", ["two edges", "no edge", "columns"])
+def test_garbled_path_record_fails(tmp_path, case):
+    time = np.arange(0, 14 * NS, 2 * PS)
+    clock = pulses(time, [4.6 * NS] + ([7.6 * NS] if case == "two edges" else []), 1 * NS)
+    reference = np.zeros(time.size) if case == "no edge" else pulses(time, [12.8 * NS], 1 * NS)
+    vectors = [clock, reference] + ([clock] if case == "columns" else [])
+    path = write_wrdata(tmp_path / "path.txt", time, *vectors)
+    with pytest.raises((MeasurementError, spice.SimulationError)):
+        loop.path_delay(path, VDD)
+
+
+def test_lead_covers_the_reference_path():
+    assert loop.lead_ps(187.3e-12) == 237
+    assert loop.lead_ps(0.0) == 50
+    for path in (-1e-12, 3e-9, float("nan"), "late"):
+        with pytest.raises((spice.SimulationError, ValueError)):
+            loop.lead_ps(path)
 
 
 @pytest.mark.parametrize("tap, wired", [("middle", "0 0"), ("high", "0 vdd"), ("low", "vdd 0")])

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from suisen import cosim, dtc, loop, pump, spice, vco
+from suisen import blocks, cosim, dtc, loop, pump, spice, vco
 from suisen.measure import MeasurementError
 
 REFERENCE = loop.REFERENCE_HZ
@@ -103,7 +103,7 @@ def plant(monkeypatch, lift, name="hold.txt"):
         line = next(line for line in text.splitlines() if line.startswith(".ic "))
         start = {word[2:word.index(")")]: float(word.split("=")[1]) for word in line.split()[1:]}
         starts.append(start)
-        reached = [value + lift + (1.2 if node.split(".")[-1] in ("pbias", "pcas") else 0.0)
+        reached = [value + lift + (1.2 if loop.PUMP_GATES.get(node.split(".")[-1]) == "vdd" else 0.0)
                    for node, value in start.items()]
         if name == "hold.txt":
             reached.append(start["vtune"])
@@ -129,6 +129,22 @@ def test_start_values_take_the_ramp_out(monkeypatch, tmp_path, lift):
     assert len(starts) == 2
 
 
+def test_start_values_stop_once_converged(monkeypatch, tmp_path):
+    # 0.3 mV is within a quarter of the tolerance, so one pass is enough; 0.6 mV is not
+    starts = plant(monkeypatch, 0.3e-3)
+    loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
+    assert len(starts) == 1
+    starts = plant(monkeypatch, 0.6e-3)
+    loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
+    assert len(starts) == 2
+
+
+def test_converged_judges_the_held_nodes_and_the_gates_apart():
+    assert loop.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3, "xcp.up_off": 30e-3}, 20e-3)
+    assert not loop.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3}, 5e-3)
+    assert not loop.converged({"vtune": 0.4e-3, "xlpf.c1_top": -0.6e-3, "xcp.ncas": 1e-3}, 20e-3)
+
+
 def test_start_values_that_do_not_converge_fail(monkeypatch, tmp_path):
     plant(monkeypatch, 3e-3)
     with pytest.raises(spice.SimulationError, match="held nodes miss"):
@@ -141,14 +157,21 @@ def test_full_start_values_take_the_miss_out(monkeypatch, tmp_path):
         ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in settings["start"].items())))
     starts = plant(monkeypatch, -2e-3, name="start.txt")
     (tmp_path / "start").mkdir()
-    start = loop.full_start_values(tmp_path / "start", dict(start=held, word=13.43), held, passes=2)
+    start = loop.full_start_values(tmp_path / "start", dict(start=held, word=13.43), held, passes=3)
     assert start == pytest.approx({"vtune": 0.602, "xtop.xlpf.c1_top": 0.602, "xtop.xcp.up_off": 0.8}, abs=1e-6)
     assert starts[1]["vtune"] == pytest.approx(0.602, abs=1e-6)
+
+    # the second pass finds no miss, so there is no third
+    assert len(starts) == 2
 
 
 # preset
 
 FINE_STEP = 0.7e-12
+
+
+def fixed_path(folder):
+    return 131.6e-12
 
 
 def fake_characterise(header, cells, folder):
@@ -169,8 +192,13 @@ def preset(monkeypatch, tmp_path, kv, ramp):
         return {node: value - 1e-3 for node, value in settled.items() if node != "xcp.tap"}
 
     def full_start_values(folder, settings, held):
-        calls.append(("full", settings["gain"], settings["tap_weight"], held["xtop.xlpf.c1_top"]))
+        calls.append(("full", settings["gain"], settings["tap_weight"], settings["lead_ps"],
+                      held["xtop.xlpf.c1_top"]))
         return {node: value + 2e-3 for node, value in settings["start"].items()}
+
+    def control_capacitance(header, netlist, folder, band, vtunes):
+        calls.append(("cvar", band, list(vtunes)))
+        return np.array([1.25e-12])
 
     tuning_curve, _ = curves(kv=kv)
     monkeypatch.setattr(vco, "tuning_curve", tuning_curve)
@@ -179,6 +207,8 @@ def preset(monkeypatch, tmp_path, kv, ramp):
     monkeypatch.setattr(loop, "start_values", start_values)
     monkeypatch.setattr(loop, "full_start_values", full_start_values)
     monkeypatch.setattr(pump, "filter_values", lambda header, cells, folder: (14e3, 1e-10, 1e-11))
+    monkeypatch.setattr(blocks, "control_capacitance", control_capacitance)
+    monkeypatch.setattr(loop, "reference_path", fixed_path)
     return loop.preset("header", "cells", tmp_path, ramp=ramp), calls
 
 
@@ -189,7 +219,7 @@ def test_preset_trims_the_pump_from_the_measured_gain(monkeypatch, tmp_path, sca
     settings, calls = preset(monkeypatch, tmp_path, kv, ramp=False)
     assert settings["trim"] == expected
     assert calls[:3] == [("hold", tap, 16) for tap in TAPS]
-    assert calls[3:] == [("hold", "middle", expected)]
+    assert calls[3:] == [("hold", "middle", expected), ("cvar", 13, [0.6])]
 
 
 def test_preset_values(monkeypatch, tmp_path):
@@ -200,6 +230,11 @@ def test_preset_values(monkeypatch, tmp_path):
     assert settings["gain"] == 851
     assert settings["tap_weight"] == 95
     assert settings["filter"] == (14e3, 1e-10, 1e-11)
+
+    # the varactor at the landing band and voltage, and the lead of 50 ps past the reference path
+    assert settings["cvar"] == 1.25e-12
+    assert settings["reference_path"] == 131.6e-12
+    assert settings["lead_ps"] == 182
 
     # without the ramp the run starts at the held state of the trim that was set, in the run's names
     assert settings["start"]["vtune"] == 0.6
@@ -212,7 +247,9 @@ def test_preset_with_the_ramp_corrects_twice(monkeypatch, tmp_path):
     kv = loop.LOOP_GAIN_TARGET * 13.43 / loop.ICP_NOMINAL
     settings, calls = preset(monkeypatch, tmp_path, kv, ramp=True)
     assert calls[4] == ("start", 13, "middle", 16, pytest.approx(0.516))
-    assert calls[5] == ("full", 0, 0, pytest.approx(0.516))
+    assert calls[5] == ("cvar", 13, [0.6])
+    assert calls[6] == ("full", 0, 0, 0, pytest.approx(0.516))
+    assert settings["lead_ps"] == 182
     assert settings["start"]["xtop.xlpf.c1_top"] == pytest.approx(0.516 - 1e-3 + 2e-3)
     assert settings["gain"] == 851
 
@@ -220,3 +257,104 @@ def test_preset_with_the_ramp_corrects_twice(monkeypatch, tmp_path):
 def test_preset_with_a_falling_gain_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         preset(monkeypatch, tmp_path, -KV, ramp=False)
+
+
+# decks
+
+def deck_settings():
+    start = {"vtune": 0.6, "xtop.xlpf.c1_top": 0.6}
+    return dict(word=13.34, gain=854, tap_weight=95, band=6, trim=8, tap="high", f0=1.6675e9, kv=7.4e7, k2=-3e6,
+                vtune=0.695, cvar=1.2e-12, lead_ps=237, start=start)
+
+
+def test_settling_deck_carries_the_varactor_lead_and_clock_pin(tmp_path):
+    deck = loop.settling_deck(tmp_path, deck_settings(), 13.34, 100e-9)
+    assert "cvar=1.2000e-12" in deck
+    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in deck
+    assert "clk_fb 0 5f" not in deck
+    assert "save ref_in clk_fb vtune mmd_out" in deck
+    with pytest.raises(KeyError):
+        loop.settling_deck(tmp_path, {key: value for key, value in deck_settings().items() if key != "lead_ps"},
+                           13.34, 100e-9)
+
+
+def test_transistor_deck_straps_the_bands_on_the_bench_supply(tmp_path):
+    deck = loop.transistor_deck(tmp_path, deck_settings(), 13.34, 60e-9)
+    start = deck.index("xtop ref_in")
+    top = deck[start:deck.index("synth_top", start)].split()
+    assert top[17:21] == ["0", "vbench", "vbench", "0"]
+    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in deck
+
+
+def test_lead_reaches_the_reference_module(tmp_path):
+    loop.transistor_deck(tmp_path, dict(deck_settings(), lead_ps=237), 13.34, 60e-9)
+    compiled = (tmp_path / "loop_bench.vvp").read_text()
+    assert "7763" in compiled
+
+
+# the model's replay of a run
+
+def square_wave(edges, stop, vdd=1.2, step=5e-12):
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for edge in edges:
+        level[(time >= edge) & (time < edge + 0.3e-9)] = vdd
+    return time, level
+
+
+def test_run_start_counts_the_feedback_edges_since_reset():
+    word = 13.25
+    edges = 3.5e-9 + np.arange(8) * 8e-9
+    time, clk_fb = square_wave(np.concatenate([[1e-9], edges]), 70e-9)
+    vtune = np.full_like(time, 0.61)
+    wave = dict(time=time, clk_fb=clk_fb, vtune=vtune)
+    # the sixth edge after reset is the first compared one; the edge before reset does not clock the logic
+    first = edges[5]
+    times, errors = np.array([first - 40e-12, first + 8e-9]), np.array([40e-12, 30e-12])
+    residue, held = loop.run_start(wave, 1.2, times, errors, word)
+    assert residue == (5 * cosim.frac_word(word)) & 0xFFFFFF
+    assert held == pytest.approx(0.61)
+
+
+def test_run_start_needs_edges_before_the_first_compared_one():
+    time, clk_fb = square_wave([3.5e-9, 11.5e-9], 30e-9)
+    wave = dict(time=time, clk_fb=clk_fb, vtune=np.full_like(time, 0.6))
+    with pytest.raises(MeasurementError):
+        loop.run_start(wave, 1.2, np.array([11.5e-9]), np.array([0.0]), 13.25)
+
+
+def test_model_parts_take_the_varactor_into_c2():
+    settings = dict(filter=dict(r1=14e3, c1=22e-12, c2=1.1e-12), cvar=1.3e-12, band=6, vtune=0.6,
+                    sweep=np.linspace(0.3, 0.9, 7), f0=1.65e9, kv=70e6, k2=-5e6, trim=3, dtc=dict(taps_ps=np.arange(16) * 66.6 + 500, fine_step_ps=0.7), tap_weight=95, taps=TAPS)
+    offsets = np.array([-1000, -60, -15, 0, 15, 60, 1000]) * 1e-12
+    parts = loop.model_parts(settings, loop.model.PumpCurve(offsets, 150e-6 * offsets))
+    assert parts.filter.c2 == pytest.approx(2.4e-12)
+    assert parts.tank.frequency(6, 0.6) == pytest.approx(1.65e9, rel=1e-9)
+    assert parts.tank.gain(6, 0.6) == pytest.approx(70e6, rel=1e-6)
+    assert parts.tank.gain(6, 0.7) == pytest.approx(70e6 - 2 * 5e6 * 0.1, rel=1e-6)
+    assert parts.pump.curve(3).gain() == pytest.approx(150e-6)
+
+
+def write_run_folder(folder, word_line="# word 13.342947"):
+    edges = np.arange(5) * 8e-9
+    for stem in ("phase_error.txt", "transistor_phase_error.txt"):
+        rows = "\n".join(f"{edge:.6e} {50e-12 - index * 1e-12:.6e} {50e-12 - index * 2e-12:.6e}"
+                         for index, edge in enumerate(edges))
+        (folder / stem).write_text(f"{word_line}\n# reference edge (s), feedback less reference (s), model (s)\n{rows}\n")
+    (folder / "settle").mkdir()
+    names = [name for name in loop.NAMES if name != "osc"]
+    time = np.linspace(0, 40e-9, 50)
+    pairs = np.column_stack([np.column_stack([time, np.full_like(time, 0.6)]) for _ in names])
+    np.savetxt(folder / "settle" / "settle.txt", pairs)
+
+
+def test_plot_folder_draws_both_runs(tmp_path):
+    write_run_folder(tmp_path)
+    loop.plot_folder(tmp_path, tmp_path / "lock.png")
+    assert (tmp_path / "lock.png").stat().st_size > 1000
+
+
+def test_plot_folder_refuses_a_record_without_its_word(tmp_path):
+    write_run_folder(tmp_path, word_line="# reference edge (s)")
+    with pytest.raises(MeasurementError):
+        loop.plot_folder(tmp_path, tmp_path / "lock.png")

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from suisen.measure import (MeasurementError, average_power, count_errors, crossings, period_stats,
-                            phase_errors, pick_band, pick_tap_band, ratios_at, settled_phase_error, tap_voltage,
-                            window_means, wrong_corrections)
+from suisen.measure import (MeasurementError, average_power, count_errors, crossings, dtc_slope,
+                            following_delays, modulator_residues, period_stats, phase_errors, pick_band,
+                            pick_tap_band, pump_pulses, ratios_at, settled_phase_error, tap_voltage, window_means,
+                            wrong_corrections)
 
 PS = 1e-12
 NS = 1e-9
@@ -565,58 +566,218 @@ def test_garbled_windows_fail(ends, width):
         window_means(time, np.full(101, 0.6), ends, width)
 
 
-def tuning_record(errors, rates):
-    """Reference edges every 8 ns from 10 ns, the tuning voltage stepping by rates[k] volts within the first
-    nanosecond of cycle k, with a 2 mV ripple at 6.7 GHz on top."""
-    ref = 10 * NS + T_REF * np.arange(len(rates) + 1)
+# pump pulses and the tuning node's step across them
+
+def flag_edges(ref, up_offsets, dn_offsets, widths):
+    """Rises and falls of the up and dn flags, each rising its offset after the reference edge."""
+    up_rise = ref + np.asarray(up_offsets)
+    dn_rise = ref + np.asarray(dn_offsets)
+    return up_rise, up_rise + np.asarray(widths[0]), dn_rise, dn_rise + np.asarray(widths[1])
+
+
+def test_pump_pulses_span_both_flags():
+    ref = 10 * NS + T_REF * np.arange(3)
+    # up first in the first two cycles and last in the third, with unequal widths either way
+    edges = flag_edges(ref, [0, 0, 60 * PS], [40 * PS, 20 * PS, 0], ([200 * PS, 180 * PS, 150 * PS],
+                                                                     [160 * PS, 200 * PS, 250 * PS]))
+    starts, ends = pump_pulses(ref, *edges)
+    assert starts == pytest.approx(ref, abs=1e-6 * PS)
+    assert ends - ref == pytest.approx([200 * PS, 220 * PS, 250 * PS], abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("case", ["missing dn", "extra up", "endless", "nan"])
+def test_garbled_pump_pulses_fail(case):
+    ref = 10 * NS + T_REF * np.arange(3)
+    up_rise, up_fall, dn_rise, dn_fall = flag_edges(ref, [0, 0, 0], [30 * PS] * 3, ([200 * PS] * 3, [170 * PS] * 3))
+    if case == "missing dn":
+        dn_rise, dn_fall = dn_rise[[0, 2]], dn_fall[[0, 2]]
+    elif case == "extra up":
+        up_rise = np.sort(np.append(up_rise, ref[1] + 1 * NS))
+        up_fall = np.sort(np.append(up_fall, ref[1] + 1.2 * NS))
+    elif case == "endless":
+        up_fall = up_fall[:2]
+    else:
+        dn_rise[1] = float("nan")
+    with pytest.raises(MeasurementError):
+        pump_pulses(ref, up_rise, up_fall, dn_rise, dn_fall)
+
+
+def tuning_record(errors, steps, relax=0.0):
+    """Pump pulses from 0 to 300 ps after reference edges every 8 ns from 10 ns, the tuning voltage stepping by
+    steps[k] volts across pulse k and then drifting by relax times the step over the rest of the cycle, the way C2
+    gives charge to C1, with a 2 mV ripple at 6.7 GHz on top."""
+    ref = 10 * NS + T_REF * np.arange(len(steps))
     time = np.arange(0, ref[-1] + 4 * NS, 5 * PS)
-    corners = [0.0, ref[0]]
-    levels = [0.6, 0.6]
-    for start, rate in zip(ref[:-1], rates):
-        corners += [start + 0.1 * NS, start + 1 * NS]
-        levels += [levels[-1], levels[-1] + rate]
+    corners, levels = [0.0], [0.6]
+    for start, step in zip(ref, steps):
+        corners += [start, start + 300 * PS, start + T_REF - 10 * PS]
+        levels += [levels[-1], levels[-1] + step, levels[-1] + step * (1 + relax)]
     volts = np.interp(time, corners, levels) + 2e-3 * np.sin(2 * np.pi * 6.7e9 * time)
-    return time, volts, ref, np.asarray(errors, dtype=float)
+    return time, volts, ref, ref + 300 * PS, np.asarray(errors, dtype=float)
 
 
-def test_corrections_that_follow_the_error():
+WIDTH = 1.2 * NS
+GAP = 0.2 * NS
+
+
+def test_steps_that_follow_the_error():
     record = tuning_record([50 * PS, 40 * PS, -10 * PS, 5 * PS], [2e-3, 1e-3, -0.5e-3, 0.2e-3])
-    count, changes = wrong_corrections(*record, 4, 1 * NS, 2 * NS)
+    count, steps = wrong_corrections(*record, WIDTH, GAP)
     assert count == 0
-    assert changes == pytest.approx([2e-3, 1e-3, -0.5e-3, 0.2e-3], abs=0.15e-3)
+    assert steps == pytest.approx([2e-3, 1e-3, -0.5e-3, 0.2e-3], abs=0.1e-3)
 
 
-def test_corrections_against_the_error_are_counted():
-    # late feedback with a falling tuning voltage, early feedback with a rising one, and a cycle with no change
-    record = tuning_record([50 * PS, -40 * PS, 30 * PS, 20 * PS], [-1e-3, 1e-3, 0.0, 1e-3])
-    count, changes = wrong_corrections(*record, 4, 1 * NS, 2 * NS)
-    assert changes[2] == pytest.approx(0.0, abs=0.15e-3)
-    assert count == 2 + (changes[2] <= 0)
+def test_steps_are_read_across_the_pulse_not_over_the_cycle():
+    # the tuning node steps up across each pulse and relaxes by more than that over the cycle, so cycle-to-cycle
+    # means would read a fall, and the step across the pulse still reads the rise
+    time, volts, starts, ends, errors = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3], relax=-1.5)
+    assert np.all(np.diff(window_means(time, volts, starts - 1 * NS, 2 * NS)) < 0)
+    count, steps = wrong_corrections(time, volts, starts, ends, errors, WIDTH, GAP)
+    assert count == 0
+    assert steps == pytest.approx([1e-3, 1e-3, 1e-3], abs=0.35e-3)
 
 
-def test_corrections_only_over_the_cycles_asked():
-    record = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, -1e-3])
-    assert wrong_corrections(*record, 2, 1 * NS, 2 * NS)[0] == 0
-    assert wrong_corrections(*record, 3, 1 * NS, 2 * NS)[0] == 1
+@pytest.mark.parametrize("order", [1, -1])
+def test_steps_against_the_error_are_counted_in_either_order(order):
+    # late feedback with a falling step, early feedback with a rising one, and a step of zero
+    errors = [50 * PS, -40 * PS, 30 * PS, 20 * PS, -15 * PS][::order]
+    steps = [-1e-3, 1e-3, 0.0, 1e-3, -0.8e-3][::order]
+    count, found = wrong_corrections(*tuning_record(errors, steps), WIDTH, GAP)
+    assert found == pytest.approx(steps, abs=0.1e-3)
+    zero = found[steps.index(0.0)]
+    assert count == 2 + (zero <= 0)
 
 
-@pytest.mark.parametrize("case", ["few edges", "error past the window", "window too long", "short record",
-                                  "nan", "uneven lengths"])
-def test_garbled_corrections_fail(case):
-    time, volts, ref, errors = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3])
-    cycles, lead, width = 3, 1 * NS, 2 * NS
-    if case == "few edges":
-        cycles = 4
-    elif case == "error past the window":
-        errors[1] = -1.5 * NS
+def test_a_sign_flip_of_the_errors_turns_every_step_wrong():
+    errors = np.array([50 * PS, 40 * PS, -30 * PS])
+    record = list(tuning_record(errors, [2e-3, 1e-3, -1e-3]))
+    assert wrong_corrections(*record, WIDTH, GAP)[0] == 0
+    record[-1] = -errors
+    assert wrong_corrections(*record, WIDTH, GAP)[0] == 3
+
+
+@pytest.mark.parametrize("case", ["uneven lengths", "error missing", "pulse reversed", "window too long",
+                                  "short record", "nan", "garbled"])
+def test_garbled_steps_fail(case):
+    time, volts, starts, ends, errors = tuning_record([50 * PS, 40 * PS, 30 * PS], [1e-3, 1e-3, 1e-3])
+    width, gap = WIDTH, GAP
+    if case == "uneven lengths":
+        ends = np.append(ends, ends[-1] + T_REF)
+    elif case == "error missing":
+        errors = errors[:2]
+    elif case == "pulse reversed":
+        ends[1] = starts[1] - 10 * PS
     elif case == "window too long":
-        width = 7.5 * NS
+        width = 4 * NS
     elif case == "short record":
-        keep = time < ref[0] - 2 * NS
+        keep = time < ends[-1] + 0.5 * NS
         time, volts = time[keep], volts[keep]
     elif case == "nan":
         volts[100] = float("nan")
     else:
-        errors = np.append(errors, [0.0, 0.0])
+        errors = ["late", "late", "early"]
     with pytest.raises(MeasurementError):
-        wrong_corrections(time, volts, ref, errors, cycles, lead, width)
+        wrong_corrections(time, volts, starts, ends, errors, width, gap)
+
+
+# delay of the DTC against the modulator's residue
+
+def test_following_delays():
+    inputs = np.array([1, 9, 17, 25]) * NS
+    outputs = inputs + np.array([0.5, 0.7, 0.6, 0.9]) * NS
+    assert following_delays(inputs, np.append(outputs, 40 * NS), 2 * NS) == \
+        pytest.approx([0.5 * NS, 0.7 * NS, 0.6 * NS, 0.9 * NS], abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("case", ["late", "extra", "shared", "none after", "nan"])
+def test_following_delays_of_garbled_edges_fail(case):
+    inputs = np.array([1, 9, 17, 25]) * NS
+    outputs = inputs + 0.5 * NS
+    if case == "late":
+        outputs[2] += 3 * NS
+    elif case == "extra":
+        outputs = np.sort(np.append(outputs, 9.8 * NS))
+    elif case == "shared":
+        inputs = np.sort(np.append(inputs, 17.2 * NS))
+    elif case == "none after":
+        outputs = outputs[:3]
+    else:
+        outputs[1] = float("nan")
+    with pytest.raises(MeasurementError):
+        following_delays(inputs, outputs, 2 * NS)
+
+
+def modulator(word, count):
+    """Ratios of a 24-bit first-order modulator on word, its accumulator before each edge and the word it
+    makes."""
+    fraction, accumulator, ratios, states = round(word % 1 * (1 << 24)), 0, [], []
+    for _ in range(count):
+        states.append(accumulator)
+        accumulator += fraction
+        ratios.append(int(word) + (accumulator >> 24))
+        accumulator &= (1 << 24) - 1
+    states.append(accumulator)
+    return np.array(ratios), np.array(states) / (1 << 24), int(word) + fraction / (1 << 24)
+
+
+@pytest.mark.parametrize("word", [13.3, 12.8125, 13.6])
+def test_modulator_residues_follow_the_accumulator(word):
+    ratios, states, word = modulator(word, 40)
+    residues = modulator_residues(ratios, word)
+    assert residues.size == 41
+    assert residues - residues.min() == pytest.approx(states - states.min(), abs=1e-9)
+    assert residues.max() < 1
+
+
+@pytest.mark.parametrize("case", ["swapped", "word", "fraction", "empty", "nan"])
+def test_modulator_residues_of_garbled_ratios_fail(case):
+    ratios, _, word = modulator(13.3, 20)
+    if case == "swapped":
+        ratios = np.where(ratios == 14, 13, 14)
+    elif case == "word":
+        word -= 1
+    elif case == "fraction":
+        ratios = ratios + 0.5
+    elif case == "empty":
+        ratios = []
+    else:
+        ratios = ratios.astype(float)
+        ratios[3] = float("nan")
+    with pytest.raises(MeasurementError):
+        modulator_residues(ratios, word)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.02, 2.0), (0.97, -3.0), (1.0, 0.0)])
+def test_dtc_slope_of_a_known_gain(scale, expected):
+    period = 600 * PS
+    ratios, _, word = modulator(13.34, 32)
+    residues = modulator_residues(ratios, word)
+    # an intrinsic delay and 0.5 ps of pattern that does not follow the residue
+    delays = 450 * PS + scale * residues * period + 0.5 * PS * np.cos(np.arange(residues.size))
+    assert dtc_slope(delays, residues, period) == pytest.approx(expected, abs=0.05)
+
+
+def test_dtc_slope_reads_half_the_period_as_double():
+    residues = np.linspace(0, 0.9, 10)
+    delays = 450 * PS + residues * 600 * PS
+    assert dtc_slope(delays, residues, 300 * PS) == pytest.approx(100.0, abs=1e-6)
+    assert dtc_slope(delays[::-1], residues[::-1], 600 * PS) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["lengths", "narrow", "period", "few", "nan"])
+def test_dtc_slope_of_garbled_input_fails(case):
+    residues = np.linspace(0, 0.9, 10)
+    delays = 450 * PS + residues * 600 * PS
+    period = 600 * PS
+    if case == "lengths":
+        delays = delays[:-1]
+    elif case == "narrow":
+        residues = residues / 10
+    elif case == "period":
+        period = -period
+    elif case == "few":
+        delays, residues = delays[:4], residues[:4]
+    else:
+        delays[2] = float("nan")
+    with pytest.raises(MeasurementError):
+        dtc_slope(delays, residues, period)

@@ -1,7 +1,10 @@
 * behavioural oscillator, divide-by-2 and feedback divider for the settling run
 
 .subckt osc_div vtune t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 out vdd vss
-+ f0=1.6e9 kv=52.5e6 k2=0 v0=0.6 tdiv=0
++ f0=1.6e9 kv=52.5e6 k2=0 v0=0.6 tdiv=0 cvar=1.3p
+
+* the varactor's control capacitance on the tuning node, measured at the landing band and voltage
+cvaractor vtune vss {cvar}
 
 * phase of the divider input, in cycles; it integrates from zero at the first time step
 bphase vss phase i='1p*(f0 + kv*(v(vtune, vss) - v0) + k2*(v(vtune, vss) - v0)^2)*(time > 0)'

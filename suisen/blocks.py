@@ -1,0 +1,493 @@
+"""Block figures at the corner for the sampled loop model: varactor load, charge transfer, bands and bank steps."""
+
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from suisen import dtc, loop, pfdcp, pump, spice, vco
+from suisen import measure as waveforms
+from suisen.measure import MeasurementError
+
+CONTROL_HZ = 10e6
+
+
+def log(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _band(band):
+    band = waveforms._whole("band", band, 0)
+    if band >= vco.BANDS:
+        raise MeasurementError(f"band {band} is outside 0 to {vco.BANDS - 1}")
+    return band
+
+
+def _cells(netlist):
+    text = Path(netlist).read_text().lower()
+    return "" if ".subckt sg13g2_buf_2 " in text else spice.stdcells()
+
+
+# varactor load on the tuning node
+
+def capacitance(frequency, admittances):
+    """Capacitance (F) of each admittance (S) at frequency (Hz), Im(Y) / omega. A reading that is not positive
+    is not a capacitor, so it raises."""
+    frequency = waveforms._number("frequency", frequency)
+    if frequency <= 0:
+        raise MeasurementError(f"the frequency must be positive, not {frequency:g} Hz")
+    if admittances is None:
+        raise MeasurementError("admittances are missing")
+    try:
+        admittance = np.asarray(admittances, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"admittances are not numeric: {error}") from None
+    if admittance.ndim != 1 or admittance.size < 1:
+        raise MeasurementError(f"admittances must be a series of at least one value, not shape {admittance.shape}")
+    if not np.all(np.isfinite(admittance)):
+        raise MeasurementError("an admittance is not finite")
+    farads = admittance.imag / (2 * np.pi * frequency)
+    if np.any(farads <= 0):
+        raise MeasurementError(f"the node is not capacitive at {frequency:g} Hz: {farads.min():.4g} F")
+    return farads
+
+
+def varactor_deck(header, netlist, band, vtunes):
+    """The tank as the loop's hold deck has it, its tuning node driven by an AC source at each voltage."""
+    band_wires = " ".join("vdd" if (band >> bit) & 1 else "0" for bit in range(4))
+    lines = []
+    for index, vtune in enumerate(vtunes):
+        lines += [f"alter vdrive dc = {vtune:.6f}", f"ac lin 1 {CONTROL_HZ:g} {CONTROL_HZ:g}",
+                  f"let y{index}_re = -real(i(vdrive))", f"let y{index}_im = -imag(i(vdrive))",
+                  f"print y{index}_re", f"print y{index}_im"]
+    return f"""varactor load on the tuning node, band {band}
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vsupply25 vdd25 0 {{vdd25}}
+vdrive vtune 0 dc {vtunes[0]:.6f} ac 1
+xcoil tank_p tank_n vdd25 0 coil
+xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
+xvar vtune tank_p tank_n vdd25 0 varactor
+xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
+{spice.control(lines)}
+.end
+"""
+
+
+def control_capacitance(header, netlist, folder, band, vtunes):
+    """Capacitance (F) that the varactor presents on the tuning node at 10 MHz at each control voltage, from one
+    AC run of the tank at the band."""
+    band = _band(band)
+    vtunes = waveforms._series("control voltages", vtunes, 1)
+    name = f"varactor_band{band}"
+    text = spice.run(varactor_deck(header, netlist, band, vtunes), Path(folder) / name, name)
+    names = [f"y{index}_{part}" for index in range(vtunes.size) for part in ("re", "im")]
+    parts = spice.need(spice.values(text), *names)
+    return capacitance(CONTROL_HZ, [complex(real, imag) for real, imag in zip(parts[::2], parts[1::2])])
+
+
+# charge a reference cycle against feedback offset
+
+# dense within 60 ps of balance, where the PFD's time gain is not one, coarser out to 1 ns
+CURVE_OFFSETS = np.array([-1000, -300, -150, -90, -60, -40, -25, -15, -5, 0, 5, 15, 25, 40, 60, 90, 150, 300,
+                          1000]) * 1e-12
+
+
+def charge_curve(header, netlist, folder, trim, vout=0.6, offsets=CURVE_OFFSETS, options=pfdcp.FINE):
+    """Settled net charge (C) a reference cycle against the feedback offset at the PFD's pins (s), at a pump trim
+    code with the pump output held at vout."""
+    trim = waveforms._whole("trim", trim, 0)
+    if trim > 31:
+        raise MeasurementError(f"trim code {trim} is outside 0 to 31")
+    offsets = waveforms._increasing("offsets", offsets, 3)
+    result = pfdcp.sweep(header, netlist, folder, waveforms._number("vout", vout), trim, offsets, options)
+    measured = waveforms._increasing("offsets at the pins", result["offsets"], offsets.size)
+    return dict(offsets=measured, charges=waveforms._series("charges", result["charges"], offsets.size))
+
+
+# The controller's trims land between 0 and 8 at every corner, so those two take the fine sweep; 31 gives the
+# top of the range for the model's figures at the trim ends.
+END_OFFSETS = np.array([-1000, -300, -60, -15, -5, 0, 5, 15, 60, 300, 1000]) * 1e-12
+FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 300, 1000]) * 1e-12
+CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.FINE), 8: (FINE_OFFSETS, pfdcp.FINE), 31: (END_OFFSETS, pfdcp.COARSE)}
+
+
+def charge_curves(header, netlist, folder, trims, workers=2):
+    """charge_curve at each trim code, workers decks at a time."""
+    trims = list(trims)
+    if not trims:
+        raise MeasurementError("no trim codes given")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        curves = list(pool.map(lambda trim: charge_curve(header, netlist, folder, trim), trims))
+    return dict(zip(trims, curves))
+
+
+# bands over the usable control range
+
+# five points a band carry the model's quadratic fit
+BAND_POINTS = 5
+WINDOW_LOW = 3.2e9
+WINDOW_HIGH = 3.36e9
+# the first bands measured, either side of the window's middle at tt
+SEED_BANDS = (4, 9)
+
+
+def band_curves(header, netlist, folder, vtunes, bands, workers=2):
+    """Oscillator frequency (Hz) of each band at the control voltages, one deck a band, workers at a time."""
+    vtunes = waveforms._series("control voltages", vtunes, 1)
+    bands = [_band(band) for band in bands]
+    if not bands:
+        raise MeasurementError("no bands given")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        curves = list(pool.map(lambda band: vco.tuning_curve(header, netlist, folder, band, vtunes), bands))
+    for band, curve in zip(bands, curves):
+        if not np.all(np.isfinite(curve)):
+            missing = ", ".join(f"{volts:.3f}" for volts, hz in zip(vtunes, curve) if not np.isfinite(hz))
+            raise MeasurementError(f"band {band} does not oscillate at {missing} V")
+    return dict(zip(bands, curves))
+
+
+def covers(freqs, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """Whether a band's frequencies (Hz) over the control range reach into low to high."""
+    freqs = waveforms._series("frequencies", freqs, 2)
+    if not low < high:
+        raise MeasurementError(f"the window {low:g} to {high:g} Hz is empty")
+    return bool(freqs.min() <= high and freqs.max() >= low)
+
+
+def _band_ends(ends):
+    """Bands in order with the lowest and highest frequency of each, checked to fall as the code rises."""
+    if not isinstance(ends, dict) or not ends:
+        raise MeasurementError("no measured bands")
+    bands = sorted(_band(band) for band in ends)
+    spans = np.array([waveforms._series(f"band {band}", ends[band], 2)[[0, -1]] for band in bands])
+    if np.any(spans[:, 1] <= spans[:, 0]):
+        raise MeasurementError("a band's frequency does not rise with the control voltage")
+    if np.any(np.diff(spans, axis=0) >= 0):
+        raise MeasurementError("the bands' frequencies do not fall as the band code rises")
+    return bands, spans
+
+
+def predicted_bands(ends, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """First and last band expected to reach into low to high, from 1/f^2 linear in the band code (the bank adds
+    equal capacitance steps) through the bands measured at both ends of the control range."""
+    bands, spans = _band_ends(ends)
+    if len(bands) < 2:
+        raise MeasurementError("two bands are needed to predict the others")
+    code = np.arange(vco.BANDS)
+    lowest = np.polyval(np.polyfit(bands, spans[:, 0] ** -2.0, 1), code) ** -0.5
+    highest = np.polyval(np.polyfit(bands, spans[:, 1] ** -2.0, 1), code) ** -0.5
+    inside = np.flatnonzero((lowest <= high) & (highest >= low))
+    if inside.size == 0:
+        nearest = int(np.argmin(np.minimum(np.abs(lowest - high), np.abs(highest - low))))
+        return nearest, nearest
+    return int(inside[0]), int(inside[-1])
+
+
+def next_bands(ends, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """The bands that reach into low to high, once the measured bands bound them, and the bands still to measure.
+
+    ends maps each measured band to its frequencies in the order of the control voltages. Since the frequency
+    falls as the code rises, the covering bands are contiguous, and they are complete when the band above them
+    and the band below them are measured and miss the window (or do not exist).
+    """
+    bands, spans = _band_ends(ends)
+    if not low < high:
+        raise MeasurementError(f"the window {low:g} to {high:g} Hz is empty")
+    reach = {band: bool(span[0] <= high and span[1] >= low) for band, span in zip(bands, spans)}
+    covering = [band for band in bands if reach[band]]
+    if not covering:
+        above = [band for band, span in zip(bands, spans) if span[0] > high]
+        below = [band for band, span in zip(bands, spans) if span[1] < low]
+        first = max(above) + 1 if above else 0
+        last = min(below) - 1 if below else vco.BANDS - 1
+        if first > last:
+            where = (f"band {first} ends below it" if first == 0 else f"band {last} ends above it"
+                     if last == vco.BANDS - 1 else f"band {last} ends above it and band {first} below it")
+            raise MeasurementError(f"no band reaches into {low / 1e9:.4g} to {high / 1e9:.4g} GHz: {where}")
+        return [], [(first + last) // 2]
+    wanted = [band for band in range(covering[0] - 1, covering[-1] + 2) if 0 <= band < vco.BANDS]
+    return covering, [band for band in wanted if band not in reach]
+
+
+def covering_bands(header, netlist, folder, low=WINDOW_LOW, high=WINDOW_HIGH, workers=2):
+    """The control voltages of the usable range and the curve (Hz) of every band that reaches into low to high
+    over it. Bands are measured at the two ends of the range until the covering ones are bounded, and only those
+    get the whole range."""
+    vtunes = vco.usable_range(spice.corner()["vdd"], BAND_POINTS)
+    folder = Path(folder)
+    found = {}
+
+    def fill(wanted):
+        jobs = [(band, [index for index in indices if index not in found.get(band, {})])
+                for band, indices in wanted.items()]
+        jobs = [(band, indices) for band, indices in jobs if indices]
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            curves = list(pool.map(lambda job: vco.tuning_curve(header, netlist, folder, job[0], vtunes[job[1]]),
+                                   jobs))
+        for (band, indices), curve in zip(jobs, curves):
+            if not np.all(np.isfinite(curve)):
+                raise MeasurementError(f"band {band} does not oscillate over the usable range")
+            found.setdefault(band, {}).update(zip(indices, curve))
+
+    def ends():
+        return {band: (points[0], points[vtunes.size - 1]) for band, points in found.items()
+                if 0 in points and vtunes.size - 1 in points}
+
+    every, both = list(range(vtunes.size)), [0, vtunes.size - 1]
+    fill({band: both for band in SEED_BANDS})
+    first, last = predicted_bands(ends(), low, high)
+    guess = {band: every for band in range(first, last + 1)}
+    guess |= {band: both for band in (first - 1, last + 1) if 0 <= band < vco.BANDS}
+    fill(guess)
+    for _ in range(vco.BANDS):
+        covering, missing = next_bands(ends(), low, high)
+        if not missing:
+            break
+        fill({band: both for band in missing})
+    else:
+        raise MeasurementError("the covering bands were not bounded after measuring every band")
+    fill({band: every for band in covering})
+    curves = {band: np.array([found[band][index] for index in every]) for band in covering}
+    stray = [band for band, curve in curves.items() if not covers(curve, low, high)]
+    if stray:
+        raise MeasurementError(f"bands {stray} miss the window over the whole range though their ends reach it")
+    return vtunes, curves
+
+
+# bank switching steps
+
+BANK_BITS = 4
+BANK_HZ = 3.28e9
+# single-ended peak swing of each tank node about vdd25, as the oscillator's (0.30 V at tt, band 6)
+BANK_SWING = 0.31
+BANK_SAMPLES = 16
+BANK_CYCLES = 4
+OFF_AT = 15e-9
+# bit 3 reaches 99% of its off step 0.69 us and of its on step 0.09 us after its edge at tt
+OFF_HOLD = 1.3e-6
+ON_HOLD = 0.25e-6
+# The settled level of each state is its mean over SETTLED_SPAN before the next edge, which must lie within
+# SETTLED_SHARE of the step from the mean over the span before it.
+SETTLED_SPAN = 10e-9
+SETTLED_SHARE = 0.01
+# a step may fall back from its highest share so far by this much
+MONOTONIC = 0.02
+
+
+def phasors(time, wave, frequency, cycles=BANK_CYCLES, samples=BANK_SAMPLES):
+    """Complex amplitude of a waveform at frequency over each sliding window of whole cycles, one window a cycle,
+    and the window centres (s). The waveform is resampled to samples a cycle from the start of its record."""
+    time, wave = waveforms._waveform(time, wave, "waveform")
+    frequency = waveforms._number("frequency", frequency)
+    cycles = waveforms._whole("cycles", cycles, 1)
+    samples = waveforms._whole("samples", samples, 4)
+    if frequency <= 0:
+        raise MeasurementError(f"the frequency must be positive, not {frequency:g} Hz")
+    count = int(np.floor((time[-1] - time[0]) * frequency * (1 + 1e-9)))
+    if count < cycles:
+        raise MeasurementError(f"the record holds {count} cycles, a window needs {cycles}")
+    grid = time[0] + np.arange(count * samples) / (samples * frequency)
+    values = np.interp(grid, time, wave).reshape(count, samples)
+    each = values @ np.exp(-2j * np.pi * np.arange(samples) / samples) * 2 / samples
+    each *= np.exp(-2j * np.pi * frequency * time[0])
+    sums = np.concatenate([[0], np.cumsum(each)])
+    windows = (sums[cycles:] - sums[:-cycles]) / cycles
+    centres = time[0] + (np.arange(windows.size) + cycles / 2) / frequency
+    return centres, windows
+
+
+def sliding_capacitance(time, volts, current, frequency, cycles=BANK_CYCLES):
+    """Capacitance (F) of a node from its voltage and the current into it, Im(I / V) / omega over each sliding
+    window, and the window centres (s)."""
+    centres, voltage = phasors(time, volts, frequency, cycles)
+    _, flow = phasors(time, current, frequency, cycles)
+    if np.any(np.abs(voltage) < 1e-3 * np.abs(voltage).max()) or not np.abs(voltage).max() > 0:
+        raise MeasurementError(f"the node does not swing at {frequency:g} Hz through the whole record")
+    return centres, (flow / voltage).imag / (2 * np.pi * frequency)
+
+
+def step_share(times, farads, edge, end, span=SETTLED_SPAN, monotonic=MONOTONIC):
+    """Share (0 to 1) of a capacitance step reached against time after the edge (s), from the windows between
+    the edge and end, and the step (F). The state before is the mean over span before the edge, the state after
+    the mean over span before end. A step still moving at the end, or one that falls back by more than monotonic
+    from its highest share so far, raises."""
+    times, farads = waveforms._waveform(times, farads, "capacitance")
+    edge, end, span = (waveforms._number(name, value) for name, value in (("edge", edge), ("end", end),
+                                                                        ("span", span)))
+    if not times[0] <= edge - span or not edge + 2 * span <= end <= times[-1]:
+        raise MeasurementError(f"the step from {edge * 1e9:.2f} to {end * 1e9:.2f} ns with {span * 1e9:.1f} ns "
+                               "settled either side does not fit the record")
+    before = farads[(times >= edge - span) & (times < edge)].mean()
+    after = farads[(times > end - span) & (times <= end)].mean()
+    if abs(after - before) < 1e-18:
+        raise MeasurementError(f"the capacitance does not step at {edge * 1e9:.2f} ns")
+    earlier = farads[(times > end - 2 * span) & (times <= end - span)].mean()
+    if abs(after - earlier) > SETTLED_SHARE * abs(after - before):
+        moving = abs(after - earlier) / abs(after - before)
+        raise MeasurementError(f"the step from {edge * 1e9:.2f} ns still moves by {moving:.3f} of itself in the "
+                               f"last {span * 1e9:.0f} ns before {end * 1e9:.2f} ns")
+    inside = (times >= edge) & (times <= end)
+    share = (farads[inside] - before) / (after - before)
+    fallback = np.maximum.accumulate(share) - share
+    if fallback.max() > monotonic:
+        index = int(np.argmax(fallback))
+        raise MeasurementError(f"the step falls back by {fallback[index]:.3f} of itself "
+                               f"{(times[inside][index] - edge) * 1e9:.2f} ns after the edge")
+    return times[inside] - edge, share, after - before
+
+
+def share_time(times, share, level):
+    """First time (s) at which a step's share reaches the level, linearly interpolated."""
+    times, share = waveforms._waveform(times, share, "share")
+    level = waveforms._number("level", level)
+    reached = np.flatnonzero(share >= level)
+    if reached.size == 0:
+        raise MeasurementError(f"the step never reaches {level:g} of itself")
+    index = int(reached[0])
+    if index == 0:
+        return float(times[0])
+    fraction = (level - share[index - 1]) / (share[index] - share[index - 1])
+    return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+
+
+def transition(times, share):
+    """The 10 to 90% time (s) of a step."""
+    return share_time(times, share, 0.9) - share_time(times, share, 0.1)
+
+
+def bank_deck(header, netlist, data, swing=BANK_SWING, frequency=BANK_HZ):
+    """One bank a bit, its tank nodes driven by a differential sine through kit resistors, each bit's code on at
+    the start, off at OFF_AT and on again OFF_HOLD later through a kit buffer. The other bits of each bank are
+    off."""
+    off, on = OFF_AT, OFF_AT + OFF_HOLD
+    stop = on + ON_HOLD
+    vdd = spice.corner()["vdd"]
+    edge = 30e-12
+    code = f"pwl(0 {vdd} {off:.4e} {vdd} {off + edge:.4e} 0 {on:.4e} 0 {on + edge:.4e} {vdd})"
+    lines = [f"bank switching steps at {frequency / 1e9:.2f} GHz", f".include {header}", f".include {netlist}",
+             _cells(netlist), "vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}", "",
+             f"vcode_source code_source 0 {code}"]
+    vectors = []
+    for bit in range(BANK_BITS):
+        wires = " ".join(f"code{bit}" if other == bit else "0" for other in range(BANK_BITS))
+        lines += ["", f"* bit {bit}",
+                  f"xcode_driver{bit} code{bit} code_source vdd 0 sg13g2_buf_2",
+                  f"cw_code{bit} code{bit} 0 5f",
+                  f"vdrive_p{bit} drive_p{bit} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 0)",
+                  f"vdrive_n{bit} drive_n{bit} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 180)",
+                  f"xfeed_p{bit} drive_p{bit} tank_p{bit} 0 rppd w=30u l=1u $ the swing falls 7% with bit 3 on",
+                  f"xfeed_n{bit} drive_n{bit} tank_n{bit} 0 rppd w=30u l=1u",
+                  f"xbank{bit} {wires} tank_p{bit} tank_n{bit} vdd25 vdd 0 capbank"]
+        vectors += [f"vd{bit}", f"id{bit}", f"v(code{bit})"]
+    step = 1 / (BANK_SAMPLES * frequency)
+    control = [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}"]
+    for bit in range(BANK_BITS):
+        control += [f"let vd{bit} = v(tank_p{bit}) - v(tank_n{bit})",
+                    f"let id{bit} = (i(vdrive_n{bit}) - i(vdrive_p{bit})) / 2"]
+    control.append(f"wrdata {data} " + " ".join(vectors))
+    lines += ["", ".option interp", spice.control(control), ".end", ""]
+    return "\n".join(lines)
+
+
+def bank_steps(header, netlist, folder, swing=BANK_SWING, frequency=BANK_HZ):
+    """Each bank bit's share of its capacitance step against time after its code input changes, turning off and
+    turning on, as {bit: {"off": (times, share), "on": (times, share)}}."""
+    folder = Path(folder) / "bank"
+    name = "bank_steps"
+    spice.run(bank_deck(header, netlist, f"{name}.txt", swing, frequency), folder, name)
+    data = spice.read_wrdata(folder / f"{name}.txt")
+    if data.shape[1] != 3 * BANK_BITS + 1:
+        raise spice.SimulationError(f"{folder / name}.txt has {data.shape[1] - 1} vectors, not {3 * BANK_BITS}")
+    time, vdd = data[:, 0], spice.corner()["vdd"]
+    steps = {}
+    for bit in range(BANK_BITS):
+        volts, current, code = data[:, 3 * bit + 1], data[:, 3 * bit + 2], data[:, 3 * bit + 3]
+        off = waveforms.crossings(time, code, vdd / 2, "fall")
+        on = waveforms.crossings(time, code, vdd / 2, "rise")
+        if off.size != 1 or on.size != 1 or not off[0] < on[0]:
+            raise MeasurementError(f"bit {bit}: {off.size} falling and {on.size} rising code edges, not one each")
+        centres, farads = sliding_capacitance(time, volts, current, frequency)
+        # the last windows of the off step end before the on edge
+        before_on = on[0] - BANK_CYCLES / 2 / frequency
+        off_times, off_share, off_change = step_share(centres, farads, off[0], before_on)
+        on_times, on_share, on_change = step_share(centres, farads, on[0], centres[-1])
+        if not (off_change < 0 < on_change):
+            raise MeasurementError(f"bit {bit}: turning off changes the capacitance by {off_change * 1e15:+.1f} fF "
+                                   f"and turning on by {on_change * 1e15:+.1f} fF")
+        log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
+            f"on in {transition(on_times, on_share) * 1e9:.1f} ns (10 to 90%)")
+        steps[bit] = {"off": (off_times, off_share), "on": (on_times, on_share)}
+    return steps
+
+
+# everything the loop model needs, at the corner
+
+TRIMS = tuple(CURVE_PLAN)
+
+
+def hold_taps(folder):
+    """The hold ladder's taps (V) as loop.preset takes them, each checked against its held tuning node."""
+    vdd = spice.corner()["vdd"]
+    taps = {}
+    for tap in ("middle", "high", "low"):
+        place = Path(folder) / f"hold_{tap}"
+        place.mkdir(parents=True, exist_ok=True)
+        settled = loop.hold_state(place, tap)
+        taps[tap] = waveforms.tap_voltage(settled["xcp.tap"], settled["vtune"], vdd)
+    return {tap: taps[tap] for tap in ("low", "middle", "high")}
+
+
+def middle_band(curves):
+    """The covering band in the middle of the covering codes, the lower-frequency one of two."""
+    if not isinstance(curves, dict) or not curves:
+        raise MeasurementError("no covering bands")
+    bands = sorted(_band(band) for band in curves)
+    return bands[len(bands) // 2]
+
+
+def measure(header, netlist, folder, trims=TRIMS, workers=2):
+    """Every block figure of the loop model at the corner, workers decks at a time. Any that fails raises."""
+    folder = Path(folder)
+    trims = list(trims)
+    workers = waveforms._whole("workers", workers, 1)
+
+    def bands_and_varactor():
+        vtunes, freqs = covering_bands(header, netlist, folder / "bands", workers=1)
+        band = middle_band(freqs)
+        farads = control_capacitance(header, netlist, folder / "varactor", band, vtunes)
+        return dict(bands=dict(vtunes=vtunes, freqs=freqs), varactor=dict(band=band, vtunes=vtunes, farads=farads))
+
+    # the short decks first, then the longest, each on one worker
+    tasks = {"filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
+             "taps": lambda: hold_taps(folder)}
+    def curve(trim):
+        offsets, options = CURVE_PLAN.get(trim, (CURVE_OFFSETS, pfdcp.FINE))
+        return charge_curve(header, netlist, folder / "charge", trim, offsets=offsets, options=options)
+    tasks |= {("charge", trim): (lambda trim=trim: curve(trim)) for trim in trims}
+    tasks |= {"bands": bands_and_varactor,
+              "bank": lambda: bank_steps(header, netlist, folder),
+              "dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
+    started = cpu_seconds()
+    results = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(task): key for key, task in tasks.items()}
+        for future in as_completed(futures):
+            try:
+                results[futures[future]] = future.result()
+            except Exception:
+                for other in futures:
+                    other.cancel()
+                raise
+    log(f"blocks measured in {(cpu_seconds() - started) / 60:.2f} CPU minutes")
+    return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
+                bands=results["bands"]["bands"], bank=results["bank"],
+                charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"])

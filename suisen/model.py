@@ -1,0 +1,629 @@
+"""Sampled loop model: one state update a reference cycle, parameters fitted from the block benches."""
+
+import copy
+import math
+
+import numpy as np
+
+from suisen import pump
+
+REFERENCE_HZ = 125e6
+PERIOD = 1 / REFERENCE_HZ
+FRACTION_BITS = 24
+WORD_RANGE = (12.8, 13.44)
+
+# Controller constants. The trim aims at 1.03 of the nominal loop gain in lock. The PFD and pump's charge slope
+# within 15 ps of balance is 1.27 times its slope at 150 to 300 ps (model bench, typical), because the later
+# drive chain is still rising when the reset comes, so the aim at large errors is 1.03 / 1.27 of nominal.
+ICP_NOMINAL = 150e-6
+KVCO_NOMINAL = 105e6 / 2
+BALANCE_GAIN = 1.27
+LOOP_GAIN_TARGET = 1.03 * ICP_NOMINAL * KVCO_NOMINAL / 12.8 / BALANCE_GAIN
+GAIN_WINDOW = 16384
+TAP_SPACING = 0.1
+LOCK_WINDOW = 80e-12
+LOCK_CYCLES = 128
+
+# relock judged on the 32-cycle mean frequency of the step run less a settled run
+RELOCK_WINDOW = 32
+RELOCK_PPM = 1.0
+SETTLE_CYCLES = 1500
+RELOCK_CYCLES = 1000
+
+# phase integration points across a cycle (Simpson)
+SUBSTEPS = 8
+GAIN_SPAN = 15e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _finite(name, values, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum or not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} must hold at least {minimum} finite numbers")
+    return array
+
+
+def _positive(name, value):
+    value = float(value)
+    if not (math.isfinite(value) and value > 0):
+        raise ModelError(f"{name} must be a positive number, not {value!r}")
+    return value
+
+
+def frac_word(word):
+    return round((word - int(word)) * (1 << FRACTION_BITS)) & ((1 << FRACTION_BITS) - 1)
+
+
+# controller arithmetic, as in rtl/dsm1.sv and rtl/dtc_coder.sv
+
+class Modulator:
+    """First-order accumulator whose ratio runs two clk_fb edges behind, to meet the coder's two stages."""
+
+    def __init__(self, word, residue=0):
+        self.load(word)
+        self.preset(residue)
+
+    def load(self, word):
+        self.int_word = int(math.floor(word)) & 0xF
+        self.frac = frac_word(word)
+
+    def _step(self, residue):
+        total = residue + self.frac
+        return total & 0xFFFFFF, (self.int_word & 0x7) + (total >> FRACTION_BITS)
+
+    def preset(self, residue):
+        """Registers as though the accumulator had reached residue with the present word."""
+        history = [residue & 0xFFFFFF]
+        for _ in range(3):
+            history.insert(0, (history[0] - self.frac) & 0xFFFFFF)
+        ratios = [self._step(value)[1] for value in history[:3]]
+        self.acc = history[3]
+        self.ratio_q, self.ratio_next, self.ratio_ahead = ratios
+        self.history = history
+
+    def clock(self):
+        self.acc, ahead = self._step(self.acc)
+        self.ratio_q, self.ratio_next, self.ratio_ahead = self.ratio_next, self.ratio_ahead, ahead
+
+    @property
+    def ratio(self):
+        return 8 + self.ratio_q
+
+    @property
+    def residue(self):
+        return self.acc
+
+
+class Coder:
+    """Residue times gain in fine steps, split into a coarse tap and a clipped fine code, two stages."""
+
+    TAPS = 16
+
+    def __init__(self, gain, tap_weight):
+        self.gain = int(gain) & 0x3FFF
+        self.tap_weight = int(tap_weight) & 0xFF
+        self.delay_q = 0
+        self.code_q = 0
+
+    def delay(self, residue):
+        return ((residue * self.gain + (1 << 23)) >> FRACTION_BITS) & 0x3FFF
+
+    def split(self, delay):
+        thresholds = [(k * self.tap_weight) & 0x1FFF for k in range(self.TAPS)]
+        reached = [delay >= threshold for threshold in thresholds] + [False]
+        tap = 0
+        for bit in range(4):
+            for position in range(1 << bit, self.TAPS, 2 << bit):
+                if reached[position] and not reached[position + (1 << bit)]:
+                    tap |= 1 << bit
+        rest = (delay - thresholds[tap]) & 0x3FFF
+        return (tap << 7) | min(rest, 127)
+
+    def preset(self, residues):
+        """Registers as though the last two residues clocked in were residues[0] then residues[1]."""
+        self.code_q = self.split(self.delay(residues[0]))
+        self.delay_q = self.delay(residues[1])
+
+    def clock(self, residue):
+        self.code_q, self.delay_q = self.split(self.delay_q), self.delay(residue)
+
+
+# blocks
+
+class Dtc:
+    """Delay against code from the DTC bench: every coarse tap at fine 0, and the fine step."""
+
+    def __init__(self, taps, fine_step):
+        self.taps = _finite("DTC tap delays", taps, 16)
+        self.fine_step = _positive("DTC fine step", fine_step)
+        if np.any(np.diff(self.taps) <= 0):
+            raise ModelError("DTC tap delays must rise")
+
+    def delay(self, code):
+        tap, fine = (code >> 7) & 0xF, code & 0x7F
+        return float(self.taps[tap] - self.taps[0]) + fine * self.fine_step
+
+
+class PumpCurve:
+    """Net charge a reference cycle against feedback offset (positive: feedback late), at one trim."""
+
+    def __init__(self, offsets, charges):
+        self.offsets = _finite("offsets", offsets, 5)
+        self.charges = _finite("charges", charges, 5)
+        if self.charges.size != self.offsets.size or np.any(np.diff(self.offsets) <= 0):
+            raise ModelError("the charge curve needs one charge for each rising offset")
+        if not (self.offsets[0] <= -GAIN_SPAN and self.offsets[-1] >= GAIN_SPAN):
+            raise ModelError("the charge curve must reach past the gain span on both sides of zero")
+        self.end_slopes = (np.polyfit(self.offsets[:2], self.charges[:2], 1)[0],
+                           np.polyfit(self.offsets[-2:], self.charges[-2:], 1)[0])
+
+    def charge(self, offset):
+        if offset < self.offsets[0]:
+            return float(self.charges[0] + self.end_slopes[0] * (offset - self.offsets[0]))
+        if offset > self.offsets[-1]:
+            return float(self.charges[-1] + self.end_slopes[1] * (offset - self.offsets[-1]))
+        return float(np.interp(offset, self.offsets, self.charges))
+
+    def zero(self):
+        positive = self.charges > 0
+        changes = np.flatnonzero(positive[:-1] != positive[1:])
+        if changes.size != 1 or positive[changes[0]]:
+            raise ModelError("the charge must rise through zero exactly once")
+        index = changes[0]
+        before, after = self.charges[index], self.charges[index + 1]
+        return float(self.offsets[index] - before * (self.offsets[index + 1] - self.offsets[index]) / (after - before))
+
+    def gain(self, span=GAIN_SPAN):
+        """Charge slope (A) about the zero-charge offset, the gain in lock."""
+        zero = self.zero()
+        return (self.charge(zero + span) - self.charge(zero - span)) / (2 * span)
+
+
+class Pump:
+    """Charge curves at the measured trims; a trim between them is interpolated in the trim law's scale."""
+
+    def __init__(self, curves):
+        if not curves:
+            raise ModelError("no charge curve")
+        self.trims = sorted(int(trim) for trim in curves)
+        self.curves = {int(trim): curve if isinstance(curve, PumpCurve) else PumpCurve(curve["offsets"], curve["charges"])
+                       for trim, curve in curves.items()}
+        self.scales = [float(pump.trim_scale(trim)) for trim in self.trims]
+
+    def curve(self, trim):
+        if not 0 <= trim <= 31:
+            raise ModelError(f"trim {trim} lies outside 0 to 31")
+        if trim in self.curves:
+            return self.curves[trim]
+        if len(self.trims) < 2:
+            raise ModelError(f"trim {trim} needs charge curves at two trims or more")
+        scale = float(pump.trim_scale(trim))
+        upper = int(np.clip(np.searchsorted(self.scales, scale), 1, len(self.trims) - 1))
+        low, high = self.curves[self.trims[upper - 1]], self.curves[self.trims[upper]]
+        share = (scale - self.scales[upper - 1]) / (self.scales[upper] - self.scales[upper - 1])
+        offsets = np.union1d(low.offsets, high.offsets)
+        offsets = offsets[(offsets >= max(low.offsets[0], high.offsets[0])) & (offsets <= min(low.offsets[-1], high.offsets[-1]))]
+        charges = [(1 - share) * low.charge(offset) + share * high.charge(offset) for offset in offsets]
+        self.curves[trim] = PumpCurve(offsets, charges)
+        return self.curves[trim]
+
+
+class Filter:
+    """R1 in series with C1, beside C2, where C2 includes the varactor's control capacitance."""
+
+    def __init__(self, r1, c1, c2):
+        self.r1, self.c1, self.c2 = (_positive(name, value) for name, value in (("R1", r1), ("C1", c1), ("C2", c2)))
+        self.tau = self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+        self.share = self.c1 / (self.c1 + self.c2)
+
+    def at(self, v2, v1, time):
+        """Both capacitor voltages a time after (v2, v1), with no pump current."""
+        mean = (self.c1 * v1 + self.c2 * v2) / (self.c1 + self.c2)
+        difference = (v2 - v1) * math.exp(-time / self.tau)
+        return mean + self.share * difference, mean - (1 - self.share) * difference
+
+    def matrices(self, period):
+        """State transition over period and the integral of vtune over it, for the linear loop."""
+        decay = math.exp(-period / self.tau)
+        mean = np.array([self.c2, self.c1]) / (self.c1 + self.c2)
+        spread = np.array([1.0, -1.0])
+        to_v2 = mean + self.share * spread * decay
+        to_v1 = mean - (1 - self.share) * spread * decay
+        integral = mean * period + self.share * spread * self.tau * (1 - decay)
+        return np.array([to_v2, to_v1]), integral
+
+
+class Tank:
+    """Divider-input frequency of each band against control voltage, and the bank's switching steps.
+
+    A band change moves the tank's 1/f^2, which is linear in capacitance, by each bit's share as it switches."""
+
+    def __init__(self, vtunes, freqs, steps=None, degree=2):
+        self.vtunes = _finite("control voltages", vtunes, degree + 1)
+        if not freqs:
+            raise ModelError("no band curves")
+        self.fits = {}
+        for band, values in freqs.items():
+            values = _finite(f"band {band} frequencies", values, degree + 1)
+            if values.size != self.vtunes.size:
+                raise ModelError(f"band {band} has {values.size} frequencies for {self.vtunes.size} voltages")
+            self.fits[int(band)] = tuple(np.polyfit(self.vtunes, values / 2, degree))
+        self.steps = steps or {}
+        self.bit_weights = self._bit_weights(freqs)
+
+    def _bit_weights(self, freqs):
+        bands = sorted(self.fits)
+        rows, targets = [], []
+        for band in bands:
+            values = np.asarray(freqs[band], dtype=float) / 2
+            for index, frequency in enumerate(values):
+                row = np.zeros(self.vtunes.size + 4)
+                row[index] = 1
+                row[self.vtunes.size:] = [(band >> bit) & 1 for bit in range(4)]
+                rows.append(row)
+                targets.append(frequency ** -2)
+        solution = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
+        return solution[self.vtunes.size:]
+
+    def frequency(self, band, vtune):
+        if band not in self.fits:
+            raise ModelError(f"band {band} was not measured")
+        total = 0.0
+        for coefficient in self.fits[band]:
+            total = total * vtune + coefficient
+        return total
+
+    def gain(self, band, vtune):
+        return float(np.polyval(np.polyder(self.fits[band]), vtune))
+
+    def landing(self, band, frequency, low, high):
+        """Control voltage at which the band gives the divider-input frequency, or None outside low..high."""
+        roots = np.roots(np.array(self.fits[band]) - np.array([0] * (len(self.fits[band]) - 1) + [frequency]))
+        real = [float(root.real) for root in roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
+        if not real:
+            return None
+        return min(real, key=lambda volts: abs(volts - 0.5 * (low + high)))
+
+    def share(self, bit, direction, time):
+        """Share of a bit's capacitance change reached a time after its code changed."""
+        if time <= 0:
+            return 0.0
+        if bit not in self.steps:
+            return 1.0
+        times, shares = self.steps[bit][direction]
+        return float(np.interp(time, times, shares, left=0.0, right=shares[-1]))
+
+    def switching(self, old, new, vtune, time):
+        """Divider-input frequency a time after the band code changed from old to new."""
+        if old == new or time <= 0:
+            return self.frequency(old if time <= 0 else new, vtune)
+        moved, total = 0.0, 0.0
+        for bit in range(4):
+            before, after = (old >> bit) & 1, (new >> bit) & 1
+            if before != after:
+                weight = self.bit_weights[bit] * (after - before)
+                moved += weight * self.share(bit, "on" if after else "off", time)
+                total += weight
+        if total == 0:
+            return self.frequency(new, vtune)
+        u_old, u_new = self.frequency(old, vtune) ** -2, self.frequency(new, vtune) ** -2
+        u = u_old + (u_new - u_old) * moved / total
+        return u ** -0.5
+
+    def settled(self, old, new, time):
+        if old == new:
+            return True
+        for bit in range(4):
+            before, after = (old >> bit) & 1, (new >> bit) & 1
+            if before != after and bit in self.steps:
+                times, shares = self.steps[bit]["on" if after else "off"]
+                if time < times[-1]:
+                    return False
+        return True
+
+
+class Parts:
+    """Every block the loop needs, at one corner."""
+
+    def __init__(self, pump_curves, loop_filter, tank, dtc, taps, usable):
+        self.pump = pump_curves
+        self.filter = loop_filter
+        self.tank = tank
+        self.dtc = dtc
+        self.taps = dict(taps)
+        self.usable = tuple(usable)
+        for name in ("low", "middle", "high"):
+            _positive(f"{name} tap", self.taps.get(name, float("nan")))
+        if not self.taps["low"] < self.taps["middle"] < self.taps["high"]:
+            raise ModelError("the taps must rise from low to high")
+
+
+def fit(measured, vdd):
+    """Parts from the block benches' figures (suisen.blocks.measure), the varactor folded into C2."""
+    try:
+        values = measured["filter"]
+        varactor = measured["varactor"]
+        bands = measured["bands"]
+        taps = measured["taps"]
+        dtc = measured["dtc"]
+        charge = measured["charge"]
+    except (KeyError, TypeError) as error:
+        raise ModelError(f"the block figures lack {error}") from None
+    farads = _finite("varactor control capacitance", varactor["farads"])
+    if np.any(farads <= 0) or np.any(farads > 10e-12):
+        raise ModelError("the varactor's control capacitance lies outside 0 to 10 pF")
+    volts = _finite("varactor control voltages", varactor["vtunes"], farads.size)
+    if volts.size != farads.size:
+        raise ModelError("the varactor's capacitance and voltages differ in length")
+    landing = float(np.interp(taps["middle"], volts, farads))
+    loop_filter = Filter(values["r1"], values["c1"], values["c2"] + landing)
+    tank = Tank(bands["vtunes"], bands["freqs"], steps=_steps(measured.get("bank")))
+    parts = Parts(Pump(charge), loop_filter, tank, Dtc(np.asarray(dtc["taps_ps"]) * 1e-12, dtc["fine_step_ps"] * 1e-12),
+                  taps, (0.3, vdd - 0.3))
+    parts.varactor_farads = landing
+    parts.tap_weight = int(round(_positive("tap weight", dtc["tap_weight"])))
+    return parts
+
+
+def _steps(bank):
+    if bank is None:
+        raise ModelError("the block figures lack the bank's switching steps")
+    steps = {}
+    for bit, directions in bank.items():
+        steps[int(bit)] = {}
+        for direction in ("on", "off"):
+            times, shares = directions[direction]
+            times = _finite(f"bit {bit} {direction} times", times, 2)
+            shares = _finite(f"bit {bit} {direction} shares", shares, 2)
+            if times.size != shares.size or np.any(np.diff(times) <= 0):
+                raise ModelError(f"bit {bit} {direction}: one share for each rising time")
+            steps[int(bit)][direction] = (times, shares)
+    return steps
+
+
+# controller rules
+
+def trim_for(kv_measured, word):
+    """Pump trim that the controller sets from its measured oscillator gain (Hz/V at the divider input)."""
+    kv_measured = _positive("measured oscillator gain", kv_measured)
+    code = pump.trim_code(LOOP_GAIN_TARGET * word / (kv_measured * ICP_NOMINAL))
+    if not math.isfinite(code):
+        raise ModelError(f"no trim gives the loop gain with {kv_measured / 1e6:.2f} MHz/V")
+    return int(np.clip(round(code), 0, 31))
+
+
+def counted(frequency, word, window=GAIN_WINDOW):
+    """Feedback edges the controller counts over window reference cycles."""
+    return math.floor(window * frequency / (word * REFERENCE_HZ))
+
+
+def choose(parts, word):
+    """Band, landing voltage, trim and DTC gain that the controller stores for word."""
+    target = word * REFERENCE_HZ
+    low, high = parts.usable
+    middle = parts.taps["middle"]
+    landings = {band: parts.tank.landing(band, target, low, high) for band in parts.tank.fits}
+    landings = {band: volts for band, volts in landings.items() if volts is not None}
+    if not landings:
+        raise ModelError(f"no measured band reaches word {word:.5f}")
+    band = min(landings, key=lambda band: abs(landings[band] - middle))
+    vtune = landings[band]
+    lower, upper = ("low", "middle") if vtune < middle else ("middle", "high")
+    counts = [counted(parts.tank.frequency(band, parts.taps[tap]), word) for tap in (lower, upper)]
+    spacing = TAP_SPACING
+    kv_measured = (counts[1] - counts[0]) * word * REFERENCE_HZ / (GAIN_WINDOW * spacing)
+    trim = trim_for(kv_measured, word)
+    gain = int(round(1 / (word * REFERENCE_HZ * parts.dtc.fine_step)))
+    return dict(word=word, band=band, vtune=vtune, trim=trim, gain=gain, kv_measured=kv_measured,
+                kv=parts.tank.gain(band, vtune))
+
+
+# loop
+
+class Loop:
+    """The loop one reference cycle at a time, from the reference edge n to n + 1."""
+
+    def __init__(self, parts, codes, residue=0, vtune=None, error=None):
+        self.parts = parts
+        self.codes = dict(codes)
+        self.modulator = Modulator(codes["word"], residue)
+        self.coder = Coder(codes["gain"], parts.tap_weight)
+        self.coder.preset(self.modulator.history[1:3])
+        self.band = codes["band"]
+        self.old_band, self.band_changed = self.band, -1.0
+        self.curve = parts.pump.curve(codes["trim"])
+        self.v2 = self.v1 = codes["vtune"] if vtune is None else vtune
+        self.time = 0.0
+        lock = self.curve.zero() if error is None else error
+        self.psi = self.frequency(self.v2, 0.0) * (self.parts.dtc.delay(self.coder.code_q) - lock)
+
+    def frequency(self, vtune, time):
+        since = time - self.band_changed
+        if self.old_band != self.band and not self.parts.tank.settled(self.old_band, self.band, since):
+            return self.parts.tank.switching(self.old_band, self.band, vtune, since)
+        return self.parts.tank.frequency(self.band, vtune)
+
+    def retune(self, codes):
+        """Word and stored codes loaded at this reference edge."""
+        self.codes = dict(codes)
+        self.modulator.load(codes["word"])
+        self.coder.gain = int(codes["gain"]) & 0x3FFF
+        if codes["band"] != self.band:
+            self.old_band, self.band, self.band_changed = self.band, codes["band"], self.time
+        self.curve = self.parts.pump.curve(codes["trim"])
+
+    def step(self):
+        """Phase error at this reference edge (s, feedback less reference), then the cycle up to the next."""
+        f_now = self.frequency(self.v2, self.time)
+        error = -self.psi / f_now + self.parts.dtc.delay(self.coder.code_q)
+
+        residue = self.modulator.residue
+        self.modulator.clock()
+        self.coder.clock(residue)
+
+        self.v2 += self.curve.charge(error) / self.parts.filter.c2
+        steps = SUBSTEPS
+        h = PERIOD / steps
+        total = 0.0
+        for index in range(steps + 1):
+            v2 = self.parts.filter.at(self.v2, self.v1, index * h)[0]
+            weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
+            total += weight * self.frequency(v2, self.time + index * h)
+        self.psi += total * h / 3 - self.modulator.ratio
+        self.v2, self.v1 = self.parts.filter.at(self.v2, self.v1, PERIOD)
+        self.time += PERIOD
+        return error
+
+    def run(self, cycles):
+        return np.array([self.step() for _ in range(cycles)])
+
+
+# linear loop
+
+def open_loop(parts, codes, frequencies):
+    """Discrete open-loop gain at the frequencies (Hz), linearised about the landing point."""
+    loop_filter = parts.filter
+    transition, integral = loop_filter.matrices(PERIOD)
+    gain = parts.pump.curve(codes["trim"]).gain()
+    kv = parts.tank.gain(codes["band"], codes["vtune"])
+    t_in = 1 / (codes["word"] * REFERENCE_HZ)
+    inject = np.array([gain / loop_filter.c2, 0.0])
+    z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) * PERIOD)
+    response = []
+    for point in z:
+        state = np.linalg.solve(point * np.eye(2) - transition, inject)
+        response.append(t_in * kv * point * (integral @ state) / (point - 1))
+    return np.array(response)
+
+
+def continuous_open_loop(gain, kv, word, r1, c1, c2, frequencies):
+    """G Kv Z(s) / (N s): the continuous-time loop that the sampled one approaches far below the reference."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return gain * kv * impedance / (word * s)
+
+
+def margins(frequencies, loop_gain):
+    """Closed-loop -3 dB bandwidth (Hz), phase margin (deg), crossover (Hz) and peaking (dB)."""
+    frequencies = _finite("frequencies", frequencies, 3)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequencies.shape or not np.all(np.isfinite(loop_gain)):
+        raise ModelError("the loop gain must be finite at every frequency")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ModelError("the frequencies must rise")
+    magnitude = np.abs(loop_gain)
+    below = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if below.size == 0:
+        raise ModelError("the loop gain does not cross unity in the frequency range")
+    index = below[0]
+    share = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
+    crossover = float(np.exp(np.log(frequencies[index]) + share * np.log(frequencies[index + 1] / frequencies[index])))
+    # a type-II loop starts near -180 degrees
+    phase = np.unwrap(np.angle(loop_gain))
+    phase -= 2 * np.pi * np.round((phase[0] + np.pi) / (2 * np.pi))
+    phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+    margin = float(180 + np.degrees(phase_at))
+
+    closed = np.abs(loop_gain / (1 + loop_gain))
+    drop = np.flatnonzero((closed[:-1] >= 2 ** -0.5) & (closed[1:] < 2 ** -0.5))
+    if drop.size == 0:
+        raise ModelError("the closed loop does not fall 3 dB in the frequency range")
+    index = drop[0]
+    low, high = closed[index], closed[index + 1]
+    share = (low - 2 ** -0.5) / (low - high)
+    bandwidth = float(np.exp(np.log(frequencies[index]) + share * np.log(frequencies[index + 1] / frequencies[index])))
+    peaking = float(20 * np.log10(closed.max()))
+    return dict(bandwidth=bandwidth, phase_margin=margin, crossover=crossover, peaking=peaking)
+
+
+def response(parts, codes, points=1500):
+    frequencies = np.logspace(3, np.log10(REFERENCE_HZ / 2) - 0.01, points)
+    return margins(frequencies, open_loop(parts, codes, frequencies))
+
+
+# relock
+
+def relock_time(errors_step, errors_settled, start, window=RELOCK_WINDOW, ppm=RELOCK_PPM, period=PERIOD):
+    """Time (s) from the word change at cycle start until the 32-cycle mean frequency of the step run, less the
+    settled run's, stays within ppm. The frequency over a window is (window cycles) / (its duration), so its
+    relative difference is the difference of the two runs' error drift over the window, over the window."""
+    step = _finite("step run errors", errors_step, window + 2)
+    settled = _finite("settled run errors", errors_settled, window + 2)
+    if step.size != settled.size:
+        raise ModelError(f"{step.size} step-run errors against {settled.size} settled ones")
+    if not 0 <= start < step.size - window:
+        raise ModelError(f"the change at cycle {start} leaves no whole window")
+    difference = step - settled
+    drift = np.abs(difference[window:] - difference[:-window]) / (window * period) * 1e6
+    ends = np.arange(window, step.size)
+    late = np.flatnonzero((drift > ppm) & (ends > start))
+    if late.size and ends[late[-1]] == step.size - 1:
+        raise ModelError(f"still {drift[-1]:.2f} ppm off at the end of the record")
+    last = ends[late[-1]] if late.size else start
+    return (last + 1 - start) * period
+
+
+def ripple_ppm(errors, window=RELOCK_WINDOW, period=PERIOD):
+    """Largest 32-cycle mean frequency deviation of a settled run (ppm)."""
+    errors = _finite("errors", errors, window + 1)
+    return float(np.max(np.abs(errors[window:] - errors[:-window])) / (window * period) * 1e6)
+
+
+def lock_time(errors, start, window=LOCK_WINDOW, cycles=LOCK_CYCLES, period=PERIOD):
+    """Time from the change at cycle start until the lock rule holds: cycles in a row within the window."""
+    errors = _finite("errors", errors, 1)
+    run = 0
+    for index in range(start, errors.size):
+        run = run + 1 if abs(errors[index]) < window else 0
+        if run == cycles:
+            return (index + 1 - start) * period
+    raise ModelError(f"lock does not rise within {(errors.size - start) * period * 1e6:.2f} us")
+
+
+def relock(parts, old, new, settle=SETTLE_CYCLES, cycles=RELOCK_CYCLES):
+    """A word change from the settled loop at old to new, both with their stored codes, against a run settled at
+    new whose modulator reaches the same residue at the change."""
+    first = Loop(parts, old)
+    errors_before = first.run(settle)
+    residue = first.modulator.residue
+    first.retune(new)
+    errors_after = first.run(cycles)
+    step = np.concatenate([errors_before, errors_after])
+
+    start = (residue - settle * frac_word(new["word"])) & 0xFFFFFF
+    second = Loop(parts, new, residue=start)
+    settled = second.run(settle + cycles)
+    return dict(relock=relock_time(step, settled, settle), ripple=ripple_ppm(settled[settle:]),
+                lock=lock_time(step, settle), peak=float(np.max(np.abs(errors_after))), step=step, settled=settled)
+
+
+def copy_parts(parts, **changes):
+    other = copy.copy(parts)
+    for name, value in changes.items():
+        setattr(other, name, value)
+    return other
+
+
+# agreement with a transistor run
+
+def replay(parts, codes, errors_run, residue, vtune):
+    """The model's phase errors over a run's cycles, started from the run's first error, its tuning voltage
+    and its modulator's residue at that edge."""
+    errors_run = _finite("the run's phase errors", errors_run, 2)
+    loop = Loop(parts, codes, residue=residue, vtune=vtune, error=float(errors_run[0]))
+    return loop.run(errors_run.size)
+
+
+def agreement_pct(errors_model, errors_run):
+    """Largest difference of model and run over their common cycles, as a share of the run's peak error."""
+    errors_model = _finite("the model's phase errors", errors_model, 2)
+    errors_run = _finite("the run's phase errors", errors_run, 2)
+    if errors_model.size != errors_run.size:
+        raise ModelError(f"{errors_model.size} model errors against {errors_run.size} from the run")
+    peak = float(np.max(np.abs(errors_run)))
+    if peak <= 0:
+        raise ModelError("the run shows no phase error to compare")
+    return 100 * float(np.max(np.abs(errors_model - errors_run))) / peak

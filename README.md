@@ -114,55 +114,96 @@ free slot until 9 minutes into the run, and ended at 48 minutes after a 5.5-minu
 transistor run. The earlier run of commit 9e7fddf took 40.1 minutes. The whole transistor loop for 0.8 us
 (`make loop-full`) has not been run.
 
+## The loop model
+
+suisen/model.py is a sampled loop with one state update a reference cycle. At each reference edge the feedback
+edge's error is the divider input's phase, counted against the ratios the modulator set, plus the DTC's delay
+for the code the coder set at the previous edge. The pump then puts the charge that the PFD and pump's measured
+curve gives for that error on C2, the filter relaxes exactly over the cycle (R1 in series with C1, beside C2),
+and the divider input's phase integrates the landing band's measured curve along the relaxing tuning voltage.
+C2 is the filter's own plus the varactor's control capacitance at the landing point. A band change moves the
+tank's 1/f^2 by each bank bit's measured switching step, turning on and off. The modulator and the DTC coder
+are the RTL's arithmetic and pipeline, register for register, so the controller's bench can close its loops
+around the same model.
+
+The model bench (`python3 -m suisen.model_bench`, bench model) measures at the corner what the model needs
+(suisen/blocks.py): the bands that cover 3.2 to 3.36 GHz over the corner's usable range, the varactor's control
+capacitance at 10 MHz, each bank bit's switching step with the tank swinging, the PFD and pump's net charge a
+cycle against offset over +-1 ns at trims 0, 8 and 31, the hold ladder's taps, R1, C1 and C2, and the DTC's tap
+delays, fine step and extra edges. It then works out, at every landing point from 12.8 to 13.44 in steps of
+0.01, the band and the trim that the controller chooses (the band whose landing is nearest the middle tap, the
+gain counted over 16384 reference cycles at the two taps that bracket the landing point, the nominal 150 uA and
+the 5-bit trim), and the linearised loop's closed-loop -3 dB bandwidth and phase margin there. The trim aims at
+1.03 of the nominal loop gain in lock, which is 1.03 / 1.27 of nominal at large errors, because the PFD and
+pump's charge slope within 15 ps of balance is 1.27 times their slope at 150 to 300 ps (finding B1; the bench
+prints it as model.balance_gain_ratio). Relock is run in the time domain for the retunes 12.90 to 12.99, 13.10
+to 13.01, 13.00 to 13.005, 12.8 up 1% and 13.44 down 1%, and 0.4% either side of every band boundary in both
+directions, each from the settled loop with the stored codes of the new word. It is judged on the 32-cycle mean
+frequency of the step run less a run settled at the new word whose modulator reaches the same residue at the
+change, and the bench prints the settled run's ripple and the time until lock rises under the planned rule (128
+cycles in a row within 80 ps) beside it. model.relock_within_band_us gathers the retunes that keep their band,
+and model.relock_across_band_us those that the bank's switching time holds up.
+
 ## How the loop is verified
 
 The loop bench (`python3 -m suisen.loop loop`, bench loop in signoff/synth.toml) measures at the corner what the
-preset needs: the ladder taps of the pump's hold, the tuning curves of the bands near each tap, the filter's R1,
-C1 and C2, and the DTC's tap delays and fine step. The whole transistor loop at 50 steps an oscillator cycle is
-too slow for a 0.8 us run in CI, so the bench uses two runs, as the specification allows, and runs them side by
-side:
+preset needs: the ladder taps of the pump's hold, the tuning curves of the bands near each tap, the varactor's
+control capacitance at the landing point, the filter's R1, C1 and C2, the DTC's tap delays and fine step, and
+the reference's path from the logic's bridge to the PFD. The whole transistor loop at 50 steps an oscillator
+cycle is too slow for a 0.8 us run in CI, so the bench uses two runs, as the specification allows, and runs
+them side by side:
 
 - the settling run, with a behavioural oscillator, divide-by-2 and divider (a phase integrator fitted to the
-  landing band's measured curve, and the divider's threshold count in the co-simulated logic), and every
-  other block on transistors, for 0.8 us from the loop's closing; it gives loop.phase_error_ps, the peak
-  deviation of the phase error from its mean over the last 32 reference cycles;
+  landing band's measured curve, with a capacitor of the varactor's measured control capacitance on vtune, and
+  the divider's threshold count in the co-simulated logic), and every other block on transistors, for 0.8 us
+  from the loop's closing at a 10 ps step limit; it gives loop.phase_error_ps, the peak deviation of the phase
+  error from its mean over the last 32 reference cycles, and loop.dtc_slope_pct, how much faster than the
+  residue the DTC's delay rises in that run;
 - the transistor run, with every analog block on transistors, started in lock and run for ten reference cycles
-  after the loop closes; it gives loop.hold_error_mv, loop.wrong_corrections, loop.count_errors and
-  loop.power_mw, and keeps its phase errors in transistor_phase_error.txt in the run folder.
+  after the loop closes; it gives loop.hold_error_mv, loop.first_error_ps, loop.wrong_corrections,
+  loop.count_errors and loop.power_mw, and keeps its phase errors in transistor_phase_error.txt in the run
+  folder.
 
-The preset follows the controller's rules. The pump's hold gate holds the tuning node at a ladder tap (the
-middle tap is half of vdd, the others about 0.1 V either side). The bench takes the first tap, in the order
-middle, high, low, at which a band's settled frequency gives a word of 12.8 to 13.44 whose fractional part lies
-between 0.3 and 0.7, so that the DTC works, and within that tap the band whose fractional part is nearest 0.5.
-Only words of 13.30 to 13.44 qualify, about one band step, so at typical and slow no band lands on the middle
-tap. The pump trim is set from the oscillator gain measured on the landing band and the nominal 150 uA, aimed at
-1.03 of the nominal loop gain, and never from the pump's measured current, which the controller can't know. The
-DTC's tap weight comes from its own characterisation at the corner, and its gain is the number of fine steps in
-one divider input period at the word, the value that the LMS settles to.
+The bench also measures the PFD and pump's charge curve at the loop's trim beside the runs, fits the same model
+to its own block figures, and replays it from each run's first error, tuning voltage and modulator residue
+over that run's cycles. loop.agreement_pct is the worse of the two runs' largest differences as a share of the
+run's peak error (loop.agreement_settle_pct and loop.agreement_transistor_pct).
+
+The preset follows the controller's rules. The pump's hold gate holds the tuning node at a ladder tap (about
+0.5, 0.6 and 0.7 V at typical, five, six and seven filter units carrying a copy of the pump's reference, so the
+spacing tracks Icp*R1). The bench takes the first tap, in the order middle, high, low, at which a band's settled
+frequency gives a word of 12.8 to 13.44 whose fractional part lies between 0.3 and 0.7, so that the DTC works,
+and within that tap the band whose fractional part is nearest 0.5. The pump trim follows the model's controller
+rule from the oscillator gain measured on the landing band and the nominal 150 uA, never from the pump's
+measured current, which the controller can't know. The DTC's tap weight comes from its own characterisation at
+the corner, and its gain is the number of fine steps in one divider input period at the word, the value that
+the LMS settles to.
 
 The transistor run takes its operating point with vdd25 up, vdd at 0 and the bias enabled from a bench supply,
 because the whole deck's operating point fails with both supplies up, then ramps vdd over 1 ns and kicks the
 tank with a 0.5 mA, 50 ps current pulse at 4 ns, which stands in for the noise that starts a real oscillator.
-The tuning node, the filter's inner node, the varactor's gate nodes and the pump's mirror and cascode gates start
-from values that an operating point of the bias, pump, filter and tank at the loop's trim gives and that short
-runs of the hold deck and of the transistor deck itself correct for the supply ramp. The pump's gates sit on
-1.35 to 13.5 pF, which its 10 uA reference would take about 0.6 us to charge, so without them the pump would
-be off for the whole run. Its off levels (up_off, dn_off) start at their settled values and settle in the run. The hold is released as the loop closes. The bench's own wrapper around the logic starts the
-125 MHz reference one period after the fifth feedback edge, 50 ps ahead of the next one at the logic's bridge,
-and closes the loop 2 ns after that edge. The reference then reaches the PFD through the bridge and a kit buffer,
-so the first phase error at the PFD is not exactly 50 ps. loop.hold_error_mv is the largest distance of the
-tuning node's 1 ns mean from its preset before the loop closes. loop.wrong_corrections counts the ten cycles after
-the loop closes whose change of the tuning node's mean over 2 ns, 1 ns before each reference edge, opposes the
-phase error, because the tuning node carries several millivolts of ripple at the oscillator's harmonics.
+The band bits sit on the bench supply, so the bank is in its band from the start. The tuning node, the filter's
+inner node, the varactor's gate nodes and the pump's mirror, cascode and ladder gates start from values that an
+operating point of the bias, pump, filter and tank at the loop's trim gives and that short runs of the hold
+deck and of the transistor deck itself correct for the supply ramp. The pump's gates sit on 1.35 to 13.5 pF,
+which its 10 uA reference would take about 0.6 us to charge, so without them the pump would be off for the
+whole run. Its off levels (up_off, dn_off) and its reference diode start at their settled values and settle in
+the run. The hold is released as the loop closes. The bench's own wrapper around the logic starts the 125 MHz
+reference one period after the fifth feedback edge, ahead of the next one at the logic's bridge by 50 ps plus
+the reference's measured path, so that the feedback reaches the PFD 50 ps late, and closes the loop 2 ns after
+that edge. loop.hold_error_mv is the largest distance of the tuning node's 1 ns mean from its preset before the
+loop closes. loop.wrong_corrections counts the ten cycles after the loop closes whose step of the tuning node
+across the pump pulse (the mean over two divider input periods after the pulse less the mean over two before
+it, each 0.2 ns clear of the pulse) opposes the phase error.
 
 In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
-reach the blocks through kit buffers (sg13g2_buf_2). The preset band and trim codes, which are constant in these
-runs, are strapped to the rails to save the simulation time of their drivers. The transistor run uses KLU, which
-ran out of memory on the settling deck, and both runs save only the vectors that the figures use. The settling
-runs and the model bench run at a lower priority, since the transistor runs are the longest path of a whole
-sign-off run. ngspice can
-reject a time step after the co-simulated logic has run to its end, and the logic then takes that step's input a
-few picoseconds late; the runner counts such steps back and fails a run with one over 50 ps.
+reach the blocks through kit buffers (sg13g2_buf_2). The logic's clock pin is a kit buffer on clk_fb. The preset
+band and trim codes, which are constant in these runs, are strapped to supplies to save the simulation time of
+their drivers. The transistor run uses KLU, which ran out of memory on the settling deck, and both runs save only
+the vectors that the figures use. The settling runs and the model bench run at a lower priority, since the
+transistor runs are the longest path of a whole sign-off run. ngspice can reject a time step after the
+co-simulated logic has run to its end, and the logic then takes that step's input a few picoseconds late; the
+runner counts such steps back and fails a run with one over 50 ps.
 
 ## Tools
 
@@ -181,8 +222,8 @@ On a fresh machine each of these two commands does its own set-up (a Python envi
 | `make loop` | the locked loop at typical: preset from the blocks measured at the corner, then the loop runs, printing the lock figures and writing doc/lock_transient.png |
 | `make test` | builds the logic, runs the unit tests and the whole sign-off (`signoff run signoff/synth.toml`), then prints signoff/pending; .ci/run calls this |
 
-Single benches run at one corner with `make vco`, `make model`, `make quad`, `make pfdcp`, `make pfd` (through
-`signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
+Single benches run at one corner with `make vco`, `make model` (the loop model's bench), `make quad`,
+`make pfdcp`, `make pfd` (through `signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
 `make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, `make vco-settled` compares
 the vco bench's short reads with 600 ns runs (about 50 minutes a corner, not in CI), and `make plots` redraws
 the tuning curves.
@@ -194,7 +235,7 @@ the tuning curves.
 | analog/ | one hand-written subcircuit a block, and synth_top, which joins them |
 | rtl/ | the modulator (dsm1) and the DTC coder (dtc_coder) |
 | benches/ | plain ngspice decks, the co-simulation wrapper, and the behavioural oscillator and divider of the settling run |
-| suisen/ | the command benches, the measurements and the ngspice runner |
+| suisen/ | the loop model (model.py), the command benches, the block measurements, the other measurements and the ngspice runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, with project-written inputs in tests/cases/ and outside files in tests/fixtures/ |
+| tests/ | unit tests, with project-written inputs in tests/cases/, outside files in tests/fixtures/ and the deliberate test bugs of the [[fault]] entries in tests/faults/ |
 | doc/ | design review, failures, datasheet and plots |
