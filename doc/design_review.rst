@@ -433,7 +433,8 @@ measured once more on an independent transfer bench at typical and slow.
      - serious
      - Band bits on the bench supply, and a lead of 50 ps plus the reference path measured in each run by a
        short deck of the same bridge, buffers and loads.
-     - loop bench, row loop_first_error at every corner, and row agreement.
+     - loop bench, row loop_first_error at every corner, and row agreement, which stays pending for the
+       pump's settling (B7).
    * - B5
      - The settling run's 100 ps step limit reads the DTC's tap 2% long, a +-6.5 ps ramp in its settled error.
      - moderate
@@ -452,7 +453,9 @@ measured once more on an independent transfer bench at typical and slow.
        error was negative, so the up side was never shown.
      - moderate
      - The tuning node's step across each pump pulse is judged, and the run starts with the feedback late.
-     - loop bench, row loop_wrong_corrections at every corner, with loop.first_error_ps positive.
+     - loop bench, row loop_wrong_corrections at every corner, with loop.first_error_ps positive. The row
+       stays pending: the transistor run's pump is still settling from the supply ramp during the ten cycles
+       (loop.gate_drift_mv beside it; the failure notes, Pump still settling in the transistor run).
    * - B8
      - clk_fb carries an ideal 5 fF in place of the logic's clock pin. The lock flag rises about 2.75 us after
        a 1% retune, so a converter that polls lock sees a relock near 3 us.

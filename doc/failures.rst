@@ -274,22 +274,7 @@ Slope near balance 19% high
    The first three attempts were run with the pfdcp bench by hand (python3 -m suisen.pfdcp) at the three
    corners, the fourth with `signoff sim signoff/synth.toml pfdcp --corner tt` on a copy of the project. The
    pfdcp_icp_r1 and pfdcp_mismatch rows stay pending with the present detector's figures. The loop takes the
-   detector as it is: the controller aims its trim at the gain in lock (see Pump still settling in the transistor run
-   With the step across each pump pulse judged and the feedback 53 ps late at the close, the tuning node stepped
-   down across nine of the ten pulses at typical (make loop). Over whole cycles it rose 1.3 mV at first, but the
-   rise fell to nothing by the eighth cycle with the feedback still 38 ps late, so the pump's balance moved about
-   35 ps within the ten cycles. The pump's reference diode carries about 5 pF of mirror gates on 10 uA and is
-   still settling from the supply ramp. Starting that node at its settled value, as the pump's gates are, sent
-   it 262 mV off after the ramp and the start values failed their check, so it was taken out again. Not mended:
-   loop_wrong_corrections and agreement stay pending.
-
-Model replay 142 ppm fast
-   The loop bench's model first took the landing band's quadratic fit over the usable range, which put band 6 at
-   the tap 142 ppm above the frequency that the bench reads at the tap and gives the behavioural oscillator, so
-   the replay pulled in too fast (32.6% against the settling run at typical). The model's tank now takes the
-   behavioural oscillator's own law about the frequency read at the tap, which gave 10.0% on the same records.
-
-Loop bandwidth 2.7 MHz below).
+   detector as it is: the controller aims its trim at the gain in lock (see Loop bandwidth 2.7 MHz below).
 
 Hold ladder on vdd
    The hold ladder hung on vdd, so its taps were fractions of vdd and their spacing, and with it the oscillator
@@ -477,10 +462,37 @@ Pump still settling in the transistor run
    With the step across each pump pulse judged and the feedback 53 ps late at the close, the tuning node stepped
    down across nine of the ten pulses at typical (make loop). Over whole cycles it rose 1.3 mV at first, but the
    rise fell to nothing by the eighth cycle with the feedback still 38 ps late, so the pump's balance moved about
-   35 ps within the ten cycles. The pump's reference diode carries about 5 pF of mirror gates on 10 uA and is
-   still settling from the supply ramp. Starting that node at its settled value, as the pump's gates are, sent
-   it 262 mV off after the ramp and the start values failed their check, so it was taken out again. Not mended:
-   loop_wrong_corrections and agreement stay pending.
+   35 ps within the ten cycles. The transistor run starts from an operating point with vdd at zero, where the
+   bias's 10 uA leg to the pump is off and the pump's reference diode (about 5 pF of mirror gates) sits 0.2 to
+   0.5 V below its settled value; after the ramp it charges on 10 uA for 100 to 250 ns, and the pump's mirror
+   gates follow it. On the hold deck (bias, pump, filter and tank, the pump's gates started at their settled
+   values and corrected at 5 ns, run by hand at band 8) the mirror gates were 9 and 5 mV off at 50 ns at typical,
+   35 and 19 mV at slow and 59 and 33 mV at fast, and within 3 mV only after about 250 ns. The loop bench now
+   prints the mirror gates' largest distance from their settled values after the close (loop.gate_drift_mv):
+   17.6 mV at typical in a `signoff sim signoff/synth.toml loop --corner tt` run of the development tree, where
+   the wrong corrections were 9 of 10 and the agreement 24.6% (9.9% with the settling run).
+
+   Attempts, none taken (loop_wrong_corrections and agreement stay pending):
+
+   1. The reference diode's node started at its settled value, as the pump's gates are: it was 262 mV off after
+      the ramp and the start values failed their check.
+   2. The pump's four mirror and cascode gates' start values fitted by least squares to hold them at their
+      settled values from 35 to 140 ns (the closed window), each gate's response measured by a 5 mV step on the
+      hold deck: 1.4 mV at most at typical, but at slow and fast the fit diverged, since the gates follow the
+      reference chain there, not their own start values. The operating point taken with vdd at half its value
+      took the drift down to 10 mV at most before any fit and 0.1 to 1.6 mV after it on the hold deck, but the
+      whole deck's operating point at half the supply failed at typical and slow.
+   3. The transistor run started from the powered operating point, found from a guess of every node (the state
+      of the run from the ramp at 2.5 or 3.5 ns, with the bias's and the pump's nodes from the hold deck's
+      operating point, and the pump's and the varactor's gates set by .ic): where ngspice found it, the mirror
+      gates sat within 0.1 mV of their settled values. But the search failed on about half the decks, at every
+      corner, and flipped with start values a millivolt apart (the second start pass at slow failed after the
+      first passed), whichever of KLU, gmin, rshunt or the iteration limits was changed; with every node set by
+      .ic the run stopped at its first time point in the bias's HBT.
+
+   A later kick would let the reference settle in the run, but the deck costs about 3 s of CPU time a
+   nanosecond before the oscillator starts (30 ns at slow, by hand), 8 to 13 CPU minutes a corner for 150 to
+   250 ns, and the tuning node, held through the ladder, drifted 12 mV over 250 ns at fast on the hold deck.
 
 Model replay 142 ppm fast
    The loop bench's model first took the landing band's quadratic fit over the usable range, which put band 6 at
@@ -492,7 +504,7 @@ Loop bandwidth 2.7 MHz
    With the trim aimed at 1.03 of the nominal loop gain, the model gave 2.62 to 2.76 MHz over the output range
    at typical against 2.6 MHz, because the PFD and pump's gain in lock is 1.27 times their gain at large errors
    (finding B1). The detector was not made linear (attempt 4 above), so the controller aims at 1.03 / 1.27 of
-   nominal at large errors, which puts the gain in lock at 1.03. On the model's blocks from the helper runs at
+   nominal at large errors, which puts the gain in lock at 1.03. On the model bench's blocks at
    each corner that gave 2.07 to 2.25 MHz, 51.4 to 55.9 degrees and relocks within a band of 1.2 to 1.6 us.
    The trims then land at 1 to 6, near the bottom of the 5-bit range, because the oscillator gain is about 70
    MHz/V at the divider input against the planned 52.5.

@@ -466,16 +466,17 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
         farads = control_capacitance(header, netlist, folder / "varactor", band, vtunes)
         return dict(bands=dict(vtunes=vtunes, freqs=freqs), varactor=dict(band=band, vtunes=vtunes, farads=farads))
 
-    # the short decks first, then the longest, each on one worker
-    tasks = {"filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
-             "taps": lambda: hold_taps(folder)}
+    # the longest first, each on one worker, so that the short ones fill in at the end: at typical the DTC took
+    # about 170 s, each charge curve 110 to 200 s, the bands about 120 s and the bank about 110 s
     def curve(trim):
         offsets, options = CURVE_PLAN.get(trim, (CURVE_OFFSETS, pfdcp.FINE))
         return charge_curve(header, netlist, folder / "charge", trim, offsets=offsets, options=options)
+    tasks = {"dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
     tasks |= {("charge", trim): (lambda trim=trim: curve(trim)) for trim in trims}
     tasks |= {"bands": bands_and_varactor,
               "bank": lambda: bank_steps(header, netlist, folder),
-              "dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
+              "filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
+              "taps": lambda: hold_taps(folder)}
     started = cpu_seconds()
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -298,7 +298,8 @@ def preset(header, cells, folder, ramp=True):
         start = {held_probes()[node]: value for node, value in start.items()}
         cvar = float(blocks.control_capacitance(header, cells, folder, land["band"], [land["vtune"]])[0])
         log(f"varactor control capacitance {cvar * 1e12:.3f} pF at band {land['band']} and {land['vtune']:.4f} V")
-        settings = dict(land, trim=trim, start=start, cvar=cvar, taps=taps)
+        gates = {gate: held[f"xcp.{gate}"] for gate in DRIFT_GATES}
+        settings = dict(land, trim=trim, start=start, cvar=cvar, taps=taps, gates=gates)
         if ramp:
             # The DTC's codes do not move and the reference does not start before the kick, so these passes
             # run with the DTC's presets and the lead at zero.
@@ -487,9 +488,13 @@ xdtc mmd_out {' '.join(f'code{bit}' for bit in range(12))} clk_fb vdd 0 dtc
 """
 
 
-SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en", "up", "dn"]
-TRANSISTOR_NODES = ["ref_in", "clk_fb", "vtune", "xtop.mmd_out", "xtop.i_p, xtop.i_n", "p0", "p1", "p2", "pfd_en", "xtop.up", "xtop.dn"]
-NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "up", "dn", "idd", "idd25"]
+SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en", "up", "dn", "xcp.pbias", "xcp.nbias"]
+TRANSISTOR_NODES = ["ref_in", "clk_fb", "vtune", "xtop.mmd_out", "xtop.i_p, xtop.i_n", "p0", "p1", "p2", "pfd_en", "xtop.up",
+                    "xtop.dn", "xtop.xcp.pbias", "xtop.xcp.nbias"]
+NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "up", "dn", "pbias", "nbias", "idd",
+         "idd25"]
+# the pump's mirror gates, whose drift from their settled values after the loop closes is printed
+DRIFT_GATES = ("pbias", "nbias")
 
 
 def initial(settings, instance):
@@ -681,6 +686,16 @@ def hold_error(wave, preset, settled_at, enable_at, width=RIPPLE_WINDOW):
     return float(np.max(np.abs(measure.window_means(wave["time"], wave["vtune"], ends, width) - preset)))
 
 
+def gate_drift(wave, settled, enable_at, width=RIPPLE_WINDOW):
+    """Largest distance (V) of the pump's mirror gates from their settled values (settled maps each of
+    DRIFT_GATES to volts) from the loop's closing to the record's end, in means over width (s)."""
+    ends = np.arange(enable_at + width, wave["time"][-1], width / 4)
+    if ends.size < 2:
+        raise measure.MeasurementError("the record holds no closed loop to read the pump's gates over")
+    return max(float(np.max(np.abs(measure.window_means(wave["time"], wave[gate], ends, width) - settled[gate])))
+               for gate in DRIFT_GATES)
+
+
 # The tuning node is read over two divider input periods, which null its ripple at the divider's input and the
 # oscillator, and 0.2 ns clear of the pulse's switching edges.
 PULSE_WINDOW_PERIODS = 2
@@ -799,6 +814,7 @@ def loop_bench(folder, full=False, plot_path=None):
     times, errors = settling_figures(settle, vdd, settle_enable, word)
 
     print(f"hold_error_mv = {hold_error(wave, settings['vtune'], SUPPLY_UP, enable_at) * 1e3:.3f}")
+    print(f"gate_drift_mv = {gate_drift(wave, settings['gates'], enable_at) * 1e3:.3f}")
     errors_count, periods = count_figure(wave, vdd, enable_at)
     print(f"count_errors = {errors_count}")
     print(f"count_periods = {periods}")

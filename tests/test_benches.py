@@ -678,7 +678,8 @@ def test_columns_follow_the_probed_nodes():
     probed = [node.split(".")[-1] for node in loop.TRANSISTOR_NODES]
     assert loop.TRANSISTOR_NODES[loop.NAMES.index("osc")] == "xtop.i_p, xtop.i_n"
     assert probed[:4] + probed[5:] + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
-    assert loop.SETTLE_NODES + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
+    settled = [node.split(".")[-1] for node in loop.SETTLE_NODES]
+    assert settled + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
 
 
 def test_columns_by_name(tmp_path):
@@ -904,6 +905,28 @@ def test_hold_error_without_a_record_fails():
     wave = dict(time=np.linspace(0, 10 * NS, 11), vtune=np.full(11, 0.6))
     with pytest.raises(MeasurementError):
         loop.hold_error(wave, 0.6, 20 * NS, 30 * NS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_drift_worst_gate_after_the_close(order):
+    time = np.linspace(0, 100 * NS, 10001)
+    settled = {"pbias": 0.62, "nbias": 0.45}
+    wave = {"time": time} | {gate: np.full(time.size, level) for gate, level in settled.items()}
+    # before the close at 40 ns a large drift does not count; after it, 3 mV on one gate and 2 on the other
+    wave["pbias"][time < 40 * NS] = 0.70
+    shifts = [3e-3, -2e-3][::order]
+    for (gate, level), shift, start in zip(settled.items(), shifts, (50 * NS, 70 * NS)):
+        wave[gate][(time >= start) & (time < start + 5 * NS)] = level + shift
+    assert loop.gate_drift(wave, settled, 40 * NS) == pytest.approx(3e-3, abs=1e-6)
+
+
+def test_gate_drift_without_a_closed_record_fails():
+    time = np.linspace(0, 40 * NS, 101)
+    wave = {"time": time, "pbias": np.full(101, 0.62), "nbias": np.full(101, 0.45)}
+    with pytest.raises(MeasurementError):
+        loop.gate_drift(wave, {"pbias": 0.62, "nbias": 0.45}, 40 * NS)
+    with pytest.raises(KeyError):
+        loop.gate_drift(wave, {"pbias": 0.62}, 20 * NS)
 
 
 def correction_wave(offset, rising, relax=0.0):

@@ -31,9 +31,10 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 ## Results
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic. "The whole CI run"
-is .ci/run on a clean clone of commit f77a933 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after
-it change only documents.
+extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
+comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
+clean clone of commit 7477af4 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after it change only
+documents and the pending list.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -45,22 +46,39 @@ it change only documents.
 | model.dtc_range_ps | 1087 / 1522 / 787 ps | at least 625 | the whole CI run, model bench | schematic |
 | model.dtc_fine_span | 1.331 / 1.268 / 1.447 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
+| model.bandwidth_min_mhz | 2.099 / 2.142 / 2.067 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
+| model.bandwidth_max_mhz | 2.215 / 2.259 / 2.211 MHz | at most 2.6 | same run | model |
+| model.phase_margin_deg | 54.3 / 55.9 / 51.4 deg | at least 50 | same run | model |
+| model.peaking_max_db (no row) | 2.42 / 2.06 / 2.89 dB | | same run | model |
+| model.trim_min, trim_max (no row) | 1 to 5 / 2 to 6 / 2 to 4 | | same run | model |
+| model.bandwidth_trim0_mhz, trim31 (no row) | 1.96 and 5.14 / 1.91 and 5.01 / 1.95 and 5.13 MHz | | same run, middle word with the trim at either end | model |
+| model.relock_us | 3.424 / 2.896 / 3.136 us, not met at tt and fast | at most 3 (stretch 1.5) | same run, the worst retune, which crosses a band boundary | model |
+| model.relock_within_band_us (own row relock_within_band) | 1.464 / 1.552 / 1.520 us | at most 3 | same run, the retunes that keep their band | model |
+| model.relock_across_band_us (no row) | 3.424 / 2.896 / 3.136 us | | same run, 0.4% either side of each band boundary, both ways | model |
+| model.lock_rise_us (no row) | 3.200 / 2.384 / 2.552 us | | same run, lock under the planned rule, worst retune | model |
+| model.relock_ripple_ppm (no row) | 8.2 / 13.9 / 10.0 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.balance_gain_ratio (no row) | 1.258 / 1.264 / 1.222 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 8 | schematic |
+| model.c2_total_pf (no row) | 2.423 / 2.503 / 2.366 pF (varactor 1.312 / 1.282 / 1.365 pF) | | same run | schematic |
+| model.tap_spacing_mv (no row) | 96.3 / 92.6 / 101.3 mV (Icp*R1 tracking, see the failure notes) | | same run | schematic |
 | pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | the whole CI run, pfd bench, the pump and the logic's flip-flops as loads | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
 | pfdcp.offset_ps (own row pfdcp_offset) | +3.0 / +5.8 / -1.2 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
 | pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 18.8 / 18.6 / 19.6 %, not met (slope 178 / 159 / 201 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
-| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 2.04 / 0.95 / 3.76 %, not met at fast | at most 3 | same run | schematic |
+| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 1.95 / 0.86 / 3.76 %, not met at fast | at most 3 | same run | schematic |
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC as load | schematic |
-| loop.phase_error_ps | 10.0 / 10.5 / 7.3 ps (first error -83 / -91 / -46 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.hold_error_mv (own row loop_start_hold) | 3.66 / 3.00 / 2.67 mV | at most 5 | the whole CI run, transistor run of the loop bench | schematic |
-| loop.wrong_corrections (own row loop_wrong_corrections) | 0 / 0 / 0 of 10 | 0 | same run | schematic |
-| loop.count_errors | 0 / 0 / 0 over 14 / 13 / 14 divider periods | 0 | same run | schematic |
-| loop.power_mw | 58.5 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.344 / 13.304 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
+| loop.phase_error_ps | 3.86 / 3.09 / 4.38 ps (first error +56.2 / +47.4 / +46.5 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.25 % | | same run | schematic with behavioural oscillator and dividers |
+| loop.first_error_ps (own row loop_first_error) | +53.2 / +55.0 / +51.7 ps | 40 to 60 | the whole CI run, transistor run of the loop bench | schematic |
+| loop.hold_error_mv (own row loop_start_hold) | 4.69 / 3.80 / 2.83 mV | at most 5 | same run | schematic |
+| loop.wrong_corrections (own row loop_wrong_corrections) | 9 / 8 / 3 of 10, not met | 0 | same run | schematic |
+| loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
+| loop.power_mw | 58.5 / 40.9 / 77.5 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.343 / 13.306 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
+| loop.agreement_pct | 24.6 / 58.1 / 15.3 %, not met at tt and slow (settling run 9.9 / 16.7 / 15.3, transistor run 24.6 / 58.1 / 10.2) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
 
 Power is read in the transistor run after the loop has closed and while it pulls in (its phase error falls from
--77 to -57 ps over the ten cycles at typical), at the landing word, not at 12.8. The divider and DTC are the
++53 to +35 ps over the ten cycles at typical), at the landing word, not at 12.8. The divider and DTC are the
 only parts whose current scales with frequency, so 1.6 GHz would read slightly lower. The steeper
 divide-by-2 that brought quadrature within its limit draws 7.8 mA against 2.6 mA at typical, which took the
 synthesizer from 46.9 to 58.5 mW.
@@ -80,30 +98,33 @@ the divider drives the DTC with the PFD behind it, the DTC's output drives the P
 logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
-The model rows (relock, bandwidth, phase margin, jitter, spur) and the model's agreement with the transistors
-need the loop model, which is not built yet. They stand in signoff/pending with the controller's rows.
+On the model, the loop's bandwidth stays within 2.07 to 2.26 MHz and its phase margin at or above 51.4 degrees
+over every landing point at every corner, and a retune of up to 1% that keeps its band relocks within 1.55 us.
+A retune across a band boundary takes up to 3.42 us, because a bank bit turns off through its drain pull-ups in
+0.4 to 0.6 us and on in 10 to 50 ns, so the band change passes through far codes (finding B2), and the relock
+row stays pending until the bank's drive is repaired with its layout. The controller's trims land at 1 to 6,
+near the bottom of the 5-bit range, because the oscillator gain at the landing points is about 65 to 79 MHz/V at
+the divider input against the planned 52.5 and the trim aims at the gain in lock. The jitter and spur rows
+need the noise estimate and the calibration loops in the model, which are not built yet.
 
-The settling run settles within 15 ps at every corner. Two faults of the bench had held it at 26 to 35 ps: the
-DTC gain preset was for a 625 ps period, 4.2% high at 13.34, and the behavioural divider's edges were placed on
-ngspice's time step, a random error of about +-12 ps on every divider period (both in doc/failures.rst). In the
-transistor run the tuning node holds within 3.7 mV of its preset until the loop closes, the divider counts right,
-and the tuning node moves the right way in every one of the ten cycles after the close. The first phase error at
-the PFD is not the nominal 50 ps (-77 / -92 / -214 ps at typical, slow and fast), because the reference reaches
-the PFD through a bridge and a kit buffer and the oscillator starts from a kick. Since the vco bench loads the
-tank as the core does, the phase error turns back within the ten cycles at every corner (to -57 / -40 / -192
-ps), where it grew before: the bench's stand-in load had read the curve 0.13 to 0.16% low (band 8 at typical,
-by hand). The large first error at fast is not explained yet.
+The settling run settles within 5 ps at every corner. In the transistor run the tuning node holds within 4.7 mV
+of its preset until the loop closes, the first phase error at the PFD is +52 to +55 ps, and the divider counts
+right. The tuning node's step across the pump pulses does not follow the phase error in 3 to 9 of the ten
+cycles: over whole cycles it rises at first, but the rise fades with the feedback still about 35 ps late,
+because the pump's reference diode (about 5 pF of mirror gates on 10 uA) is still settling from the supply ramp
+and its balance moves within the ten cycles. The same drift is why the model, which has the settled pump,
+agrees with the transistor run only within 24.6% at typical and 58.1% at slow, against 9.9 to 16.7% with the
+settling run. Both rows stay pending (doc/failures.rst, Pump still settling in the transistor run).
 
-doc/lock_transient.png is the settling run of a `make loop` at typical on the development tree at commit 9e7fddf
-(not a fresh clone), with the project's own corner header; it gave 10.7 ps and the same transistor-run figures.
-The phase error overshoots to about +25 ps and returns on the filter's zero, and a pattern of about +-7 ps that
-repeats with the residue stays on it: in the whole CI run's settling run at typical the DTC's delay still rises
-2.3% faster than the residue calls for. Its cause is not settled (see doc/failures.rst).
+doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
+from the typical loop bench's run folder of the whole CI run; it shows both runs' phase errors with the model's
+replay and the settling run's tuning voltage. `make loop` runs the bench at one corner and draws the same plot.
 
 The PFD and pump miss two of their own rows. Their charge slope within 15 ps of balance is about 19% above the
-pump's current, because the later flip-flop's chain is still rising when the common reset comes and its switch
-opens up to 20 ps early, and the same effect takes the up/down mismatch to 3.76% at fast. Three attempts are in
-doc/failures.rst. The settling run meets its row with this slope.
+pump's current (1.22 to 1.26 times their slope at large errors), because the later flip-flop's chain is still
+rising when the common reset comes and its switch opens up to 20 ps early, and the same effect takes the
+up/down mismatch to 3.76% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
+the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
 
 CPU time. In the whole CI run the transistor runs took 19.8 / 13.4 / 33.0 CPU minutes (tt / slow / fast) and the
 settling runs 19.1 / 17.5 / 20.7, each pair side by side. The whole CI run (.ci/run on a clean clone of commit
