@@ -5,7 +5,7 @@ suisen-synth is a fractional-N clock synthesizer on IHP SG13G2 that gives quadra
 from a 125 MHz reference. An LC oscillator at 3.2 to 3.36 GHz is divided by two into four phases. A first-order
 delta-sigma modulator dithers the feedback divider between ratios 12 to 14, and a segmented DTC delays each
 divider edge by the modulator's residue. This sheet describes the schematic design, in which every analog block is a transistor-level schematic and the
-controller's modulator and DTC coder run in the loop.
+controller's modulator and DTC coder run in the loop, and the loop model fitted to it.
 
 Operating conditions
 --------------------
@@ -60,8 +60,9 @@ synth_top joins the analog blocks. In the product the controller drives its cont
      - arbiter offset trim, centred at code 64
    * - pfd_en, hold, tap_lo, tap_hi, bias_en
      - input
-     - loop close, tuning-node hold at a ladder tap (about 0.5, 0.6 or 0.7 V at typical, the middle tap half
-       of vdd), bias enable
+     - loop close, tuning-node hold at a ladder tap (0.500, 0.597 or 0.693 V at typical; the ladder carries a
+       copy of the pump's reference through filter units, so the taps' spacing tracks the pump current times
+       R1), bias enable
    * - clk_fb
      - output
      - DTC output, the feedback edge and the controller's clk_fb
@@ -81,9 +82,10 @@ synth_top joins the analog blocks. In the product the controller drives its cont
 Performance
 -----------
 
-Every figure below comes from the schematic, with estimated wire loads, in the whole CI run on a clean clone of
-commit f77a933 (`signoff run signoff/synth.toml`), by the bench named beside it. The figures of the
-specification's rows that are not met, or not built, are listed in signoff/pending.
+Every figure below comes from the whole CI run on a clean clone of commit bc6f155 (`signoff run
+signoff/synth.toml`), by the bench named beside it: from the schematic with estimated wire loads, or from the
+loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
+of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -91,92 +93,121 @@ specification's rows that are not met, or not built, are listed in signoff/pendi
    * - Figure
      - tt / slow / fast
      - Limit
-     - Bench
+     - Bench, source
    * - Lowest band at 0.3 V
      - 2.996 / 2.888 / 3.121 GHz
      - at most 3.2 GHz
-     - vco
+     - vco, schematic
    * - Highest band at vdd - 0.3 V
      - 3.622 / 3.495 / 3.760 GHz
      - at least 3.36 GHz
-     - vco
+     - vco, schematic
    * - Least band overlap
      - 99.4 / 65.6 / 129.8 % of a band step
      - at least 30 %
-     - vco
+     - vco, schematic
    * - Gain ratio within a band
      - 1.227 / 1.227 / 1.359
      - at most 1.6
-     - vco
+     - vco, schematic
    * - Quadrature spacing error, worst of 10 mismatch samples
      - 0.73 / 1.39 / 0.48 ps
      - at most 1.5 ps
-     - quad
+     - quad, schematic
    * - DTC range at full code
      - 1087 / 1522 / 787 ps
      - at least 625 ps
-     - model
+     - model bench, schematic
    * - DTC fine span over the largest tap
      - 1.331 / 1.268 / 1.447
      - at least 1.1
-     - model
+     - model bench, schematic
    * - DTC extra edges (12.8, 12.99, 13.44)
      - 0 / 0 / 0
      - 0
-     - model
+     - model bench, schematic
+   * - Closed-loop bandwidth over 12.8 to 13.44, the controller's band and trim at each word
+     - 2.10 to 2.21 / 2.14 to 2.26 / 2.07 to 2.21 MHz
+     - 1.4 to 2.6 MHz
+     - model bench, model
+   * - Phase margin, worst over the output range
+     - 54.3 / 55.9 / 51.4 deg
+     - at least 50 deg
+     - model bench, model
+   * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
+     - 1.46 / 1.55 / 1.52 us
+     - at most 3 us (own row)
+     - model bench, model
+   * - Relock to 1 ppm after a retune across a band boundary, stored codes
+     - 3.42 / 2.90 / 3.14 us, not met at tt and fast
+     - at most 3 us (stretch 1.5 us)
+     - model bench, model
+   * - Time from a word change to lock rising (128 cycles within 80 ps), worst retune
+     - 3.20 / 2.38 / 2.55 us
+     - none
+     - model bench, model
    * - PFD and pump static offset (feedback late at zero charge)
      - +3.0 / +5.8 / -1.2 ps
      - -10 to 10 ps
-     - pfdcp
+     - pfdcp, schematic
    * - PFD and pump slope at trim 16 times R1, error against 2.1 V
      - 18.8 / 18.6 / 19.6 %, not met
      - at most 5 %
-     - pfdcp
+     - pfdcp, schematic
    * - Up against down current, 0.43 to 0.77 V
-     - 2.04 / 0.95 / 3.76 %, not met at fast
+     - 1.95 / 0.86 / 3.76 %, not met at fast
      - at most 3 %
-     - pfdcp
+     - pfdcp, schematic
    * - Reset overlap at the pump gates
      - 171 / 237 / 130 ps
      - at most 250 ps
-     - pfdcp
+     - pfdcp, schematic
    * - Held sign and window errors, the pump and the logic's flip-flops as loads
      - 0 / 0 / 0
      - 0
-     - pfd
+     - pfd, schematic
    * - Divider ratio change window after the output edge
      - 0 to 3 ns, count errors 0 / 0 / 0 at both ends
      - no count error
-     - mmd
+     - mmd, schematic
    * - Settled phase error, settling run
-     - 10.0 / 10.5 / 7.3 ps
+     - 3.86 / 3.09 / 4.38 ps
      - at most 15 ps
-     - loop, settling run
+     - loop, schematic with behavioural oscillator and dividers
    * - Tuning node before the loop closes, distance from its preset
-     - 3.66 / 3.00 / 2.67 mV
+     - 4.69 / 3.80 / 2.83 mV
      - at most 5 mV
-     - loop, transistor run
-   * - Cycles whose tuning change opposes the phase error
-     - 0 / 0 / 0 of 10
+     - loop, transistor run, schematic
+   * - First phase error at the PFD after the loop closes
+     - +53.2 / +55.0 / +51.7 ps
+     - 40 to 60 ps (own row)
+     - loop, transistor run, schematic
+   * - Cycles whose tuning step across the pump pulse opposes the phase error
+     - 9 / 8 / 3 of 10, not met
      - 0
-     - loop, transistor run
+     - loop, transistor run, schematic
    * - Divider count errors, transistor run
-     - 0 / 0 / 0 over 14 / 13 / 14 periods
+     - 0 / 0 / 0 over 13 / 13 / 13 periods
      - 0
-     - loop, transistor run
+     - loop, transistor run, schematic
+   * - Model against transistors on the response to a phase step
+     - 24.6 / 58.1 / 15.3 %, not met at tt and slow
+     - at most 20 %
+     - loop, model against schematic
    * - Power from both supplies, in the loop after it closes, at 1.668 / 1.663 / 1.672 GHz
-     - 58.5 / 40.9 / 77.4 mW
+     - 58.5 / 40.9 / 77.5 mW
      - at most 90 mW at typical
-     - loop, transistor run, last four reference cycles
+     - loop, transistor run, last four reference cycles, schematic
 
 The vco bench's short reads are high against 600 ns runs by at most 356, 175 and 698 ppm at typical, slow and
 fast (`make vco-settled` at commit 239b26e, bands 0 and 15 at both ends of the usable range, before the steeper
 divide-by-2). Power is read at the landing word, not at 12.8 (1.6 GHz), where the divider and DTC would draw a
-little less.
+little less. The transistor run's wrong corrections and its disagreement with the model come from the bench's
+start: the pump's reference is still charging from the supply ramp during the run's ten cycles (the README).
 
 Not yet reported
 ----------------
 
-The cold-start time needs the controller's band search and the model, and the area needs the drawn varactor
-array and bank, so neither is reported yet. The loop's bandwidth, phase margin, relock time, jitter and spurs
-need the loop model, which is not built yet.
+The cold-start time needs the controller's band search, and the area needs the drawn varactor array and bank,
+so neither is reported yet. The jitter and the fractional spur need the noise estimate and the calibration loops
+in the model, which are not built yet.

@@ -463,14 +463,14 @@ Pump still settling in the transistor run
    down across nine of the ten pulses at typical (make loop). Over whole cycles it rose 1.3 mV at first, but the
    rise fell to nothing by the eighth cycle with the feedback still 38 ps late, so the pump's balance moved about
    35 ps within the ten cycles. The transistor run starts from an operating point with vdd at zero, where the
-   bias's 10 uA leg to the pump is off and the pump's reference diode (about 5 pF of mirror gates) sits 0.2 to
-   0.5 V below its settled value; after the ramp it charges on 10 uA for 100 to 250 ns, and the pump's mirror
-   gates follow it. On the hold deck (bias, pump, filter and tank, the pump's gates started at their settled
+   bias's 10 uA leg to the pump is off, so the pump's reference chain (about 5 pF of mirror gates on its diode,
+   fed with 10 uA) starts away from its settled state (its diode 0.5 V low at fast, 1.5 ns after the ramp
+   0.2 V low) and takes 100 to 250 ns to settle, and the pump's mirror gates follow it. On the hold deck (bias, pump, filter and tank, the pump's gates started at their settled
    values and corrected at 5 ns, run by hand at band 8) the mirror gates were 9 and 5 mV off at 50 ns at typical,
    35 and 19 mV at slow and 59 and 33 mV at fast, and within 3 mV only after about 250 ns. The loop bench now
    prints the mirror gates' largest distance from their settled values after the close (loop.gate_drift_mv):
-   17.6 mV at typical in a `signoff sim signoff/synth.toml loop --corner tt` run of the development tree, where
-   the wrong corrections were 9 of 10 and the agreement 24.6% (9.9% with the settling run).
+   17.6, 45.4 and 6.2 mV at typical, slow and fast in the whole CI run of commit bc6f155, where the wrong
+   corrections were 9, 8 and 3 of 10 and the agreement with the transistor run 24.6, 58.1 and 10.2%.
 
    Attempts, none taken (loop_wrong_corrections and agreement stay pending):
 
@@ -522,4 +522,9 @@ Whole CI run over 45 minutes
    started 9 minutes into the run, and its 33-minute transistor run ended the sign-off at 48 minutes. Not fixed
    yet. A landing that measures only the bands near the word range, and a shorter vco read, would cut the
    loop bench's preset and the vco bench's time.
+
+   The transistor run started in lock (finding B4) took 14.7 CPU minutes at fast where it took 33, and the
+   model bench now measures its longest blocks first, the DTC and the charge curves (4.7 minutes at typical by
+   hand beside one other simulation; no run of the old order was timed on the same load). The whole CI run of
+   commit bc6f155 took 36.3 minutes, the longest bench being the loop bench at slow (27.2 minutes).
 

@@ -33,8 +33,8 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit 7477af4 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after it change only
-documents and the pending list.
+clean clone of commit bc6f155 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after it change only
+documents, the pending list and doc/lock_transient.png, which is drawn from that run.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -72,6 +72,7 @@ documents and the pending list.
 | loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.25 % | | same run | schematic with behavioural oscillator and dividers |
 | loop.first_error_ps (own row loop_first_error) | +53.2 / +55.0 / +51.7 ps | 40 to 60 | the whole CI run, transistor run of the loop bench | schematic |
 | loop.hold_error_mv (own row loop_start_hold) | 4.69 / 3.80 / 2.83 mV | at most 5 | same run | schematic |
+| loop.gate_drift_mv (no row) | 17.6 / 45.4 / 6.2 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
 | loop.wrong_corrections (own row loop_wrong_corrections) | 9 / 8 / 3 of 10, not met | 0 | same run | schematic |
 | loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
 | loop.power_mw | 58.5 / 40.9 / 77.5 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.343 / 13.306 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
@@ -109,12 +110,15 @@ need the noise estimate and the calibration loops in the model, which are not bu
 
 The settling run settles within 5 ps at every corner. In the transistor run the tuning node holds within 4.7 mV
 of its preset until the loop closes, the first phase error at the PFD is +52 to +55 ps, and the divider counts
-right. The tuning node's step across the pump pulses does not follow the phase error in 3 to 9 of the ten
-cycles: over whole cycles it rises at first, but the rise fades with the feedback still about 35 ps late,
-because the pump's reference diode (about 5 pF of mirror gates on 10 uA) is still settling from the supply ramp
-and its balance moves within the ten cycles. The same drift is why the model, which has the settled pump,
-agrees with the transistor run only within 24.6% at typical and 58.1% at slow, against 9.9 to 16.7% with the
-settling run. Both rows stay pending (doc/failures.rst, Pump still settling in the transistor run).
+right. The tuning node's step across the pump pulses does not follow the phase error in 9, 8 and 3 of the ten
+cycles at typical, slow and fast: over whole cycles it rises at first, but the rise fades with the feedback still
+about 35 ps late. The run starts from an operating point with vdd at zero, where the bias's 10 uA leg to the
+pump is off, and the pump's reference chain (about 5 pF of mirror gates on its diode) takes 100 to 250 ns to
+settle after the ramp (its diode starts 0.5 V low at fast), so the pump's mirror gates are still 17.6, 45.4 and
+6.2 mV from their settled values after the close and the pump's balance moves within the ten cycles. The same drift is why the model, which has the settled pump, agrees with
+the transistor run only within 24.6% at typical and 58.1% at slow (10.2% at fast, where the gates drift least),
+against 9.9 to 16.7% with the settling run. Three attempts at a settled start did not hold at every corner, and
+both rows stay pending (doc/failures.rst, Pump still settling in the transistor run).
 
 doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
 from the typical loop bench's run folder of the whole CI run; it shows both runs' phase errors with the model's
@@ -126,14 +130,13 @@ rising when the common reset comes and its switch opens up to 20 ps early, and t
 up/down mismatch to 3.76% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
 the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
 
-CPU time. In the whole CI run the transistor runs took 19.8 / 13.4 / 33.0 CPU minutes (tt / slow / fast) and the
-settling runs 19.1 / 17.5 / 20.7, each pair side by side. The whole CI run (.ci/run on a clean clone of commit
-f77a933, with an empty HOME) took 48.0 minutes of wall time on 8 cores, over the aim of 45 and within the
-limit of 120. signoff starts the vco, quad and model benches before the loop bench, and with the real loads the
-vco bench takes 8 to 10 minutes a corner and each quad sample about a minute, so the fast loop bench found no
-free slot until 9 minutes into the run, and ended at 48 minutes after a 5.5-minute preset and its 33-minute
-transistor run. The earlier run of commit 9e7fddf took 40.1 minutes. The whole transistor loop for 0.8 us
-(`make loop-full`) has not been run.
+CPU time. The whole CI run (.ci/run on a clean clone of commit bc6f155, with an empty HOME) took 36.3 minutes of
+wall time on 8 cores, within the aim of 45: the set-up and tests about half a minute, the specification's benches
+29.4 and the two faults 6.5. The longest bench was the loop bench at slow, 27.2 minutes (24.9 and 26.7 at fast and
+typical), whose transistor and settling runs took 5.9 and 15.2 CPU minutes side by side (8.6 and 14.5 at
+typical, 14.7 and 14.6 at fast); the model bench took about 17 minutes a corner beside the others (4.7 minutes
+at typical by hand beside one other simulation). The faults rerun the model bench and the pfdcp bench at
+every corner. The whole transistor loop for 0.8 us (`make loop-full`) has not been run.
 
 ## The loop model
 
@@ -182,8 +185,8 @@ them side by side:
   residue the DTC's delay rises in that run;
 - the transistor run, with every analog block on transistors, started in lock and run for ten reference cycles
   after the loop closes; it gives loop.hold_error_mv, loop.first_error_ps, loop.wrong_corrections,
-  loop.count_errors and loop.power_mw, and keeps its phase errors in transistor_phase_error.txt in the run
-  folder.
+  loop.count_errors, loop.power_mw and loop.gate_drift_mv, and keeps its phase errors in
+  transistor_phase_error.txt in the run folder.
 
 The bench also measures the PFD and pump's charge curve at the loop's trim beside the runs, fits the same model
 to its own block figures, and replays it from each run's first error, tuning voltage and modulator residue
@@ -208,8 +211,9 @@ inner node, the varactor's gate nodes and the pump's mirror, cascode and ladder 
 operating point of the bias, pump, filter and tank at the loop's trim gives and that short runs of the hold
 deck and of the transistor deck itself correct for the supply ramp. The pump's gates sit on 1.35 to 13.5 pF,
 which its 10 uA reference would take about 0.6 us to charge, so without them the pump would be off for the
-whole run. Its off levels (up_off, dn_off) and its reference diode start at their settled values and settle in
-the run. The hold is released as the loop closes. The bench's own wrapper around the logic starts the 125 MHz
+whole run. Its off levels (up_off, dn_off) start at their settled values and settle in the run. Its reference
+diode is not set: it starts from the operating point, as low as 0.5 V below its settled value at fast, and the
+chain takes 100 to 250 ns to settle, so the mirror gates drift after the close, which loop.gate_drift_mv shows. The hold is released as the loop closes. The bench's own wrapper around the logic starts the 125 MHz
 reference one period after the fifth feedback edge, ahead of the next one at the logic's bridge by 50 ps plus
 the reference's measured path, so that the feedback reaches the PFD 50 ps late, and closes the loop 2 ns after
 that edge. loop.hold_error_mv is the largest distance of the tuning node's 1 ns mean from its preset before the
