@@ -1,7 +1,5 @@
 """Block figures at the corner for the sampled loop model: varactor load, charge transfer, bands and bank steps."""
 
-import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -12,15 +10,6 @@ from suisen import measure as waveforms
 from suisen.measure import MeasurementError
 
 CONTROL_HZ = 10e6
-
-
-def log(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def _band(band):
@@ -120,16 +109,6 @@ FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 3
 CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.FINE), 8: (FINE_OFFSETS, pfdcp.FINE), 31: (END_OFFSETS, pfdcp.COARSE)}
 
 
-def charge_curves(header, netlist, folder, trims, workers=2):
-    """charge_curve at each trim code, workers decks at a time."""
-    trims = list(trims)
-    if not trims:
-        raise MeasurementError("no trim codes given")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        curves = list(pool.map(lambda trim: charge_curve(header, netlist, folder, trim), trims))
-    return dict(zip(trims, curves))
-
-
 # bands over the usable control range
 
 # five points a band carry the model's quadratic fit
@@ -138,21 +117,6 @@ WINDOW_LOW = 3.2e9
 WINDOW_HIGH = 3.36e9
 # the first bands measured, either side of the window's middle at tt
 SEED_BANDS = (4, 9)
-
-
-def band_curves(header, netlist, folder, vtunes, bands, workers=2):
-    """Oscillator frequency (Hz) of each band at the control voltages, one deck a band, workers at a time."""
-    vtunes = waveforms._series("control voltages", vtunes, 1)
-    bands = [_band(band) for band in bands]
-    if not bands:
-        raise MeasurementError("no bands given")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        curves = list(pool.map(lambda band: vco.tuning_curve(header, netlist, folder, band, vtunes), bands))
-    for band, curve in zip(bands, curves):
-        if not np.all(np.isfinite(curve)):
-            missing = ", ".join(f"{volts:.3f}" for volts, hz in zip(vtunes, curve) if not np.isfinite(hz))
-            raise MeasurementError(f"band {band} does not oscillate at {missing} V")
-    return dict(zip(bands, curves))
 
 
 def covers(freqs, low=WINDOW_LOW, high=WINDOW_HIGH):
@@ -423,7 +387,7 @@ def bank_steps(header, netlist, folder, swing=BANK_SWING, frequency=BANK_HZ):
         if not (off_change < 0 < on_change):
             raise MeasurementError(f"bit {bit}: turning off changes the capacitance by {off_change * 1e15:+.1f} fF "
                                    f"and turning on by {on_change * 1e15:+.1f} fF")
-        log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
+        loop.log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
             f"on in {transition(on_times, on_share) * 1e9:.1f} ns (10 to 90%)")
         steps[bit] = {"off": (off_times, off_share), "on": (on_times, on_share)}
     return steps
@@ -435,14 +399,10 @@ TRIMS = tuple(CURVE_PLAN)
 
 
 def hold_taps(folder):
-    """The hold ladder's taps (V) as loop.preset takes them, each checked against its held tuning node."""
-    vdd = spice.corner()["vdd"]
-    taps = {}
-    for tap in ("middle", "high", "low"):
-        place = Path(folder) / f"hold_{tap}"
-        place.mkdir(parents=True, exist_ok=True)
-        settled = loop.hold_state(place, tap)
-        taps[tap] = waveforms.tap_voltage(settled["xcp.tap"], settled["vtune"], vdd)
+    """The hold ladder's taps (V) as loop.preset takes them, low to high."""
+    place = Path(folder) / "hold"
+    place.mkdir(parents=True, exist_ok=True)
+    taps = loop.hold_taps(place)
     return {tap: taps[tap] for tap in ("low", "middle", "high")}
 
 
@@ -477,7 +437,7 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
               "bank": lambda: bank_steps(header, netlist, folder),
               "filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
               "taps": lambda: hold_taps(folder)}
-    started = cpu_seconds()
+    started = dtc.cpu_seconds()
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(task): key for key, task in tasks.items()}
@@ -488,7 +448,7 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
                 for other in futures:
                     other.cancel()
                 raise
-    log(f"blocks measured in {(cpu_seconds() - started) / 60:.2f} CPU minutes")
+    loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes")
     return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
                 bands=results["bands"]["bands"], bank=results["bank"],
                 charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suisen import cosim, spice
+from suisen import cosim, measure, spice
 
 PERIOD = 7.5e-9
 INPUT_PERIOD = 625e-12
@@ -211,9 +211,8 @@ def pattern_figures(delays, residue):
     if np.ptp(residue) < 0.25:
         raise spice.SimulationError(f"residues span {np.ptp(residue):.3f} of a period, too little for a gain")
     error = delays - residue * INPUT_PERIOD
-    slope = np.polyfit(residue * INPUT_PERIOD, delays, 1)[0]
     return dict(pattern_ps=float(np.max(np.abs(error - error.mean())) * 1e12),
-                gain_error_pct=float((slope - 1) * 100))
+                gain_error_pct=measure.dtc_slope(delays, residue, INPUT_PERIOD))
 
 
 def logic_drive(folder, word, gain, tap_weight):

@@ -143,6 +143,13 @@ def hold_state(folder, tap, band=0, trim=16):
     return held_values(Path(folder) / "hold.txt", list(held_probes()) + ["xcp.tap"], row=0)
 
 
+def hold_taps(folder):
+    """Voltage (V) of each hold tap, in the order of TAPS, each checked against its held tuning node."""
+    vdd = spice.corner()["vdd"]
+    settled = {tap: hold_state(folder, tap) for tap in TAPS}
+    return {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
+
+
 def held_values(path, probes, row):
     data = spice.read_wrdata(path)
     if data.shape[1] != len(probes) + 1:
@@ -281,9 +288,7 @@ def preset(header, cells, folder, ramp=True):
     with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
         dtc_run = pool.submit(dtc.characterise, header, cells, folder)
         path_run = pool.submit(reference_path, Path(folder) / "reference")
-        vdd = spice.corner()["vdd"]
-        settled = {tap: hold_state(folder, tap) for tap in TAPS}
-        taps = {tap: measure.tap_voltage(settled[tap]["xcp.tap"], settled[tap]["vtune"], vdd) for tap in TAPS}
+        taps = hold_taps(folder)
         log("taps " + ", ".join(f"{tap} {volts:.4f} V" for tap, volts in taps.items()))
         land = landing(header, cells, folder, taps)
         log(f"{land['tap']} tap, band {land['band']}, word {land['word']:.6f}, {land['kv'] / 1e6:.2f} MHz/V at the "
@@ -677,23 +682,27 @@ def plot_folder(folder, path):
     plot(runs, settle["time"], settle["vtune"], path, word)
 
 
+def mean_distance(wave, node, level, start, stop, width, span):
+    """Largest distance (V) of a node's means over width (s) from level (V), the means ending every quarter width
+    from start + width to before stop (s); span names the stretch for the error when it holds too few."""
+    ends = np.arange(start + width, stop, width / 4)
+    if ends.size < 2:
+        raise measure.MeasurementError(f"the record holds no {span}")
+    return float(np.max(np.abs(measure.window_means(wave["time"], wave[node], ends, width) - level)))
+
+
 def hold_error(wave, preset, settled_at, enable_at, width=RIPPLE_WINDOW):
     """Largest distance (V) of the tuning node from its preset between settled_at and the loop's closing, in
     means over width (s) that take out the ripple at the oscillator's harmonics."""
-    ends = np.arange(settled_at + width, enable_at + width / 4, width / 4)
-    if ends.size < 2:
-        raise measure.MeasurementError("the record holds no tuning voltage before the loop closes")
-    return float(np.max(np.abs(measure.window_means(wave["time"], wave["vtune"], ends, width) - preset)))
+    return mean_distance(wave, "vtune", preset, settled_at, enable_at + width / 4, width,
+                         "tuning voltage before the loop closes")
 
 
 def gate_drift(wave, settled, enable_at, width=RIPPLE_WINDOW):
     """Largest distance (V) of the pump's mirror gates from their settled values (settled maps each of
     DRIFT_GATES to volts) from the loop's closing to the record's end, in means over width (s)."""
-    ends = np.arange(enable_at + width, wave["time"][-1], width / 4)
-    if ends.size < 2:
-        raise measure.MeasurementError("the record holds no closed loop to read the pump's gates over")
-    return max(float(np.max(np.abs(measure.window_means(wave["time"], wave[gate], ends, width) - settled[gate])))
-               for gate in DRIFT_GATES)
+    return max(mean_distance(wave, gate, settled[gate], enable_at, wave["time"][-1], width,
+                             "closed loop to read the pump's gates over") for gate in DRIFT_GATES)
 
 
 # The tuning node is read over two divider input periods, which null its ripple at the divider's input and the

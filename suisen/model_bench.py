@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from suisen import blocks, dtc, model, spice
+from suisen.loop import log
 
 BACKGROUND_NICE = 10
 WORKERS = 3
@@ -17,10 +18,6 @@ TRIM_ENDS = (0, 31)
 # word changes of up to 1%: near integer words, at the range ends, and across each band boundary both ways
 NAMED_CASES = [(12.90, 12.99), (13.10, 13.01), (13.00, 13.005), (12.80, 12.928), (13.44, 13.3056)]
 BOUNDARY_STEP = 0.004
-
-
-def log(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
 
 
 def landing_points(parts):

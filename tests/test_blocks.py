@@ -103,16 +103,6 @@ def test_charge_curve_refuses_garbled_offsets(monkeypatch, tmp_path, offsets):
         blocks.charge_curve("h", "n", tmp_path, 16, offsets=offsets)
 
 
-def test_charge_curves_keep_each_trim_apart(monkeypatch, tmp_path):
-    def sweep(header, netlist, folder, vout, trim, offsets, options):
-        return dict(offsets=np.asarray(offsets), charges=(trim + 1) * 1e-6 * np.asarray(offsets))
-    monkeypatch.setattr(blocks.pfdcp, "sweep", sweep)
-    curves = blocks.charge_curves("h", "n", tmp_path, (31, 0))
-    assert list(curves) == [31, 0]
-    assert curves[31]["charges"][-1] == pytest.approx(32e-6 * NS)
-    assert curves[0]["charges"][-1] == pytest.approx(1e-6 * NS)
-
-
 # bands
 
 def band_frequency(band, vtune):
@@ -230,18 +220,6 @@ def test_covering_bands_fails_when_a_band_does_not_oscillate(synthetic_bands, mo
 def test_covering_bands_fails_when_no_band_reaches_the_window(synthetic_bands, tmp_path):
     with pytest.raises(MeasurementError, match="no band"):
         blocks.covering_bands("h", "n", tmp_path, 4.0e9, 4.1e9)
-
-
-def test_band_curves_return_each_band(synthetic_bands, tmp_path):
-    curves = blocks.band_curves("h", "n", tmp_path, VTUNES, [9, 2])
-    assert list(curves) == [9, 2]
-    assert curves[2] == pytest.approx(band_frequency(2, VTUNES)) and curves[9][0] < curves[2][0]
-
-
-def test_band_curves_fail_on_a_band_that_does_not_oscillate(monkeypatch, tmp_path):
-    monkeypatch.setattr(vco, "tuning_curve", lambda h, n, f, band, vtunes: np.array([3.2e9, np.nan]))
-    with pytest.raises(MeasurementError, match="does not oscillate"):
-        blocks.band_curves("h", "n", tmp_path, [0.3, 0.9], [1])
 
 
 # bank steps
