@@ -33,8 +33,9 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit bc6f155 (`signoff run signoff/synth.toml`), on 8 cores; the revisions after it change only
-documents, the pending list and doc/lock_transient.png, which is drawn from that run.
+clean clone of commit bc6f155 (`signoff run signoff/synth.toml`), on 8 cores. The revisions after it change the
+documents, the pending list and doc/lock_transient.png, which is drawn from that run, and commit 91a7577 makes one
+piece of code serve where two copies stood; the whole CI run of 91a7577 (34.5 minutes) gave the same figures.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
