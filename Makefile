@@ -4,7 +4,7 @@ RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
-.PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl plots clean
+.PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl plots phase-noise clean
 
 setup: $(PYTHON_ENV)/.done
 
@@ -54,6 +54,10 @@ mmd dtc pump: setup
 
 plots: setup
 	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/plots python3 -m suisen.vco --plot doc/tuning_curves.png
+
+# the model bench at one corner, drawing doc/phase_noise.png
+phase-noise: setup
+	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/phase_noise/$(CORNER) python3 -m suisen.model_bench --plot doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -58,8 +58,12 @@ Serious findings
      - serious
      - A symmetric NAND-latch arbiter on the rising edges of UP and DN, with a 7-bit offset trim that a servo
        drives to equal early and late decisions.
-     - The arbiter and its trim are built in the PFD. The PFD offset sweep at each corner and the model's spur
-       row from a wrong initial gain are not yet built.
+     - The arbiter and its trim are built in the PFD. The model bench sweeps the feedback offset in 1 ps steps
+       across the arbiter's flip at trims 48, 64 and 80 at each corner, with the pump's zero charge from the same
+       deck (suisen/arbiter.py), and the model takes every LMS sign through that decision point at the servo's
+       trim. The spur row (model.spur_dbc) calibrates from the typical presets, whose gain is 34% high at slow
+       and 22% low at fast, and tests calibrate from 20% high and low and from an arbiter 30 ps off
+       (tests/test_calibration.py).
    * - R6
      - The LMS pairs a sign with the wrong cycle's residue when the sign's clock-to-output and the LMS clock's
        insertion delay overlap at the slow corner.
@@ -136,7 +140,8 @@ Moderate findings
      - Closed-loop peaking of 2.2 to 3.4 dB cuts the spur allowance near the bandwidth to about 1.35 ps.
      - moderate
      - DTC targets of 0.7 ps INL and 0.15% gain error.
-     - Model spur row with words whose spur falls near the bandwidth. Not yet built.
+     - Model spur row (model.spur_dbc) over 25 fractional words, among them 12.984, 13.012, 13.016 and 13.02,
+       whose spur falls at 1.5 to 2.5 MHz, near the bandwidth.
 
 Second review
 -------------
@@ -163,14 +168,17 @@ Second review
      - serious
      - Calibrate at a fixed word with many residues (such as 13.237) at start-up and between bursts, scale the
        gain to the wanted period, and pause adaptation while the residue repeats below about 5 MHz.
-     - Logic bench and model cases at 13.0001 and 13.001. Not yet built (LMS not built).
+     - Model: the calibration runs at 13.237, and a test retunes to 13.0001 and 13.001 and finds the gain held
+       while the carry count says the residue repeats below 5 MHz; the spur row includes 13.0002, 13.001 and
+       12.999. Logic bench cases not yet built (LMS RTL not built).
    * - S3
      - Starting at 13.25 with 20% gain error and 40 ps of arbiter offset, the offset servo stops 15 ps off
        balance and the gain LMS then stalls with over 6% error, which leaves -32 dBc at 13.01.
      - serious
      - The offset servo keeps running alongside the gain and tap-weight adaptation, all three pause during a
        relock, and a case starts from a wrong gain and offset at 13.25.
-     - Model and logic bench case at 13.25. Not yet built (LMS not built).
+     - Model: a test calibrates from a gain 20% high with the arbiter 40 ps off balance and then runs at 13.25
+       (tests/test_calibration.py). Logic bench case not yet built (LMS RTL not built).
    * - S4
      - The routed logic can move P0 and P1 by 1 ns or more after clk_fb, and differently, so the divider can
        take one old and one new bit and divide by 12 or 15. The count row passes on zero-delay logic.
@@ -240,7 +248,8 @@ its own blocks at typical.
      - Flip-flops of the project's own with a fast reset, one sg13g2_a21oi_2 that folds en into the reset, and the
        sign and window arbiters on the buffered edges outside the reset path.
      - pfdcp bench, row pfdcp_overlap (at most 250 ps at every corner), and the pfd bench's held_sign and
-       held_window rows on the new detector. The jitter row is not yet built.
+       held_window rows on the new detector. The jitter row (model.jitter_ps) takes the pump's noise weighted
+       by the measured overlap.
    * - L6
      - The DTC gain preset is 3.8% high: delays for residues 0.8 to 0 span 519 ps against 500 ps in the settling
        run, a +-9.5 ps sawtooth at 12.8.
@@ -251,7 +260,8 @@ its own blocks at typical.
        bench (python3 -m suisen.dtc at typical, by hand). The loop's preset is the fine steps in one divider
        input period at the word, as the LMS would set it, not in the DTC bench's 625 ps period, which was 4.2%
        high at 13.34.
-     - The settling run's pattern at every corner (rows lock_tt and lock). LMS is not yet built.
+     - The settling run's pattern at every corner (rows lock_tt and lock), and the model's calibration, which
+       scales the gain to each word. The LMS RTL is not yet built.
    * - L7
      - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
        and the error grows to 694 ps in 14 cycles, so no correction is shown.
@@ -362,7 +372,11 @@ short numpy models.
      - serious
      - The offset servo runs continuously in lock, all three coefficients pause while the window flag is set,
        and each slot stores its offset.
-     - Logic bench retune case and the model's spur sweep. Not yet built (LMS not built).
+     - Model: the model bench measures the pump's zero-charge offset at 0.43, 0.6 and 0.77 V at each corner and
+       the model moves the pump's balance with the tuning voltage. The spur row retunes from the calibration
+       word to every word of its sweep, which lands across the window, with the servo running, and a test
+       retunes across a 5 ps move of the zero and restores a stored slot's offset. Logic bench retune case not
+       yet built (LMS RTL not built).
    * - C4
      - 127 fine steps of 0.4 ps span 51 ps, 0.77 of a 66 ps tap.
      - serious
@@ -424,8 +438,10 @@ measured once more on an independent transfer bench at typical and slow.
      - serious
      - Regress the tap weight on the fine code's distance from its middle, clamp it to the fine span and flag
        the clamp.
-     - Logic bench cases from the slow and fast presets and the model's spur sweep. Not yet built (LMS not
-       built).
+     - Model: the tap weight is regressed on twice the fine code less the weight, on taps whose whole fine
+       range the period reaches, clamped to 32 to 127 with the clamp counted as a rail, and stored as its mean
+       over 16384 edges. The spur row calibrates from the typical presets at slow and fast, and a test finds a
+       weight of 100 from the preset 95. Logic bench cases not yet built (LMS RTL not built).
    * - B4
      - The transistor run is not started in lock: its first error is -77 / -92 / -214 ps against +50, because
        the lead never covers the reference path and the band bits sit on vdd, which is 0 V in the operating

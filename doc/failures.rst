@@ -343,6 +343,32 @@ Gain preset for the wrong period
    at a 2.4 ns pulse (the threshold raised by 8 at 2.4 ns and by the rest at 4 ns) stopped on a co-simulation
    step back of 89.7 ps, over the runner's 50 ps, so the cause is not confirmed and the bench is unchanged.
 
+Calibration in the model
+------------------------
+
+Tap weight toggling between two codes
+   The coder's tap weight is a whole number of fine steps, and the true weight lies between two codes (95.14
+   with the test loop's 66.6 ps taps on 0.7 ps steps), so the LMS sits on the boundary and the weight toggles
+   between 95 and 96. A calibration started 19% low ended at 96, and the gain had moved to match it, which left
+   a 4.9 ps pattern over the residue and -43.2 dBc at 13.001. The controller now stores the weight's mean over
+   16384 edges, rounded, and holds it, and the gain then adapts to the held weight. Over 16384 edges the mean
+   was 95.18 to 95.27 from starts 19% low, on and 22% high, and 13.001 gave -56.6 dBc.
+
+Tap weight drifting at words with few residues
+   At 13.3, whose residue takes ten values, the weight moved from 96 to 97 and the gain to 851 against 859 after
+   a retune from the calibration word, and the spur reached -47.6 dBc. The tap weight is a property of the DTC
+   alone, so it adapts only while the controller calibrates at the calibration word, and a burst word keeps the
+   stored weight while the gain and the servo adapt.
+
+Tap weight dragged by a biased sign
+   With the gain 20% high and the arbiter 40 ps off balance, a calibration run at 13.25 took the weight from 95
+   to 70 and the gain from 1032 to 744 against 862, because the residue there takes four values, and the
+   servo, which centres on the median of the errors outside the window flag, stopped 10 ps above their mean.
+   The weight's regressor is now twice the fine code less the weight, taken only on taps whose whole fine
+   range the period reaches, so that its mean is zero when the residues are many, and the calibration runs at
+   13.237. From the same start, calibrated at 13.237 and then run at 13.25, the gain came within 3 codes of the
+   true one and the weight to 95 (tests/test_calibration.py).
+
 Loop benches
 ------------
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suisen import dtc, loop, pfdcp, pump, spice, vco
+from suisen import arbiter, dtc, loop, pfdcp, pump, spice, vco
 from suisen import measure as waveforms
 from suisen.measure import MeasurementError
 
@@ -107,6 +107,19 @@ def charge_curve(header, netlist, folder, trim, vout=0.6, offsets=CURVE_OFFSETS,
 END_OFFSETS = np.array([-1000, -300, -60, -15, -5, 0, 5, 15, 60, 300, 1000]) * 1e-12
 FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 300, 1000]) * 1e-12
 CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.FINE), 8: (FINE_OFFSETS, pfdcp.FINE), 31: (END_OFFSETS, pfdcp.COARSE)}
+
+
+# the pump's zero-charge offset across the landing window, at the trim the controller sets most
+
+ZERO_VOLTS = (0.43, 0.6, 0.77)
+ZERO_OFFSETS = np.array([-25, -10, 0, 10, 25]) * 1e-12
+ZERO_TRIM = 8
+
+
+def zero_offset(header, netlist, folder, vout, trim=ZERO_TRIM, offsets=ZERO_OFFSETS):
+    """Feedback offset (s) at zero net charge a cycle, with the pump output held at vout."""
+    result = pfdcp.sweep(header, netlist, folder, waveforms._number("vout", vout), trim, offsets, pfdcp.FINE)
+    return pfdcp.zero_crossing(result["offsets"], result["charges"])
 
 
 # bands over the usable control range
@@ -433,6 +446,10 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
         return charge_curve(header, netlist, folder / "charge", trim, offsets=offsets, options=options)
     tasks = {"dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
     tasks |= {("charge", trim): (lambda trim=trim: curve(trim)) for trim in trims}
+    tasks |= {"fine": lambda: dtc.fine_transfer(header, netlist, folder / "fine"),
+              "arbiter": lambda: arbiter.measure(header, netlist, folder / "arbiter")}
+    tasks |= {("zero", vout): (lambda vout=vout: zero_offset(header, netlist, folder / "zeros", vout))
+              for vout in ZERO_VOLTS}
     tasks |= {"bands": bands_and_varactor,
               "bank": lambda: bank_steps(header, netlist, folder),
               "filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
@@ -451,4 +468,7 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
     loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes")
     return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
                 bands=results["bands"]["bands"], bank=results["bank"],
-                charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"])
+                charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"],
+                fine=results["fine"], arbiter=results["arbiter"],
+                zeros=dict(volts=list(ZERO_VOLTS), offsets=[results[("zero", vout)] for vout in ZERO_VOLTS],
+                           reference=pfdcp.MIDDLE))

@@ -2,6 +2,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +267,103 @@ def pattern(header, netlist, folder, gain, tap_weight, word=PATTERN_WORD, width=
     delays = single_delays(data, vdd, rises)
     figures = pattern_figures(delays[PATTERN_SKIP:], residues(word, PATTERN_EDGES)[PATTERN_SKIP:])
     return dict(figures, delays_ps=delays * 1e12)
+
+
+# Fine codes on the middle tap, two decks that can run side by side, each with its own fine 0. The single bits
+# and 127 fix the weights, the codes either side of the major carries and the rest the curvature.
+FINE_DECKS = ((0, 1, 2, 4, 8, 16, 32, 64, 127),
+              (0, 7, 31, 48, 63, 80, 95, 96, 112))
+FINE_BITS = 7
+
+
+def fine_columns(codes):
+    """Least-squares columns of the fine model at each code: the seven bits, then the code squared."""
+    codes = np.asarray(codes, dtype=int)
+    return np.column_stack([(codes >> bit) & 1 for bit in range(FINE_BITS)] + [codes.astype(float) ** 2])
+
+
+def fine_table(codes, delays):
+    """Delay (ps) above fine 0 at every fine code, from the delays (s) at the measured codes, code 0 among them.
+
+    Each bit has its own weight, and the fall node's nonlinearity is a term in the code squared, since the
+    node's load grows with the code. The table is fitted by least squares, and the largest misfit at a
+    measured code is returned with it."""
+    if codes is None:
+        raise measure.MeasurementError("fine codes are missing")
+    listed = list(codes)
+    for code in listed:
+        measure._whole("fine code", code, 0)
+        if code >= FINE:
+            raise measure.MeasurementError(f"fine code {code} lies outside 0 to {FINE - 1}")
+    measured = np.array(listed, dtype=int)
+    delays = measure._series("fine delays", delays, 1)
+    if delays.size != measured.size:
+        raise measure.MeasurementError(f"{delays.size} delays for {measured.size} fine codes")
+    if np.unique(measured).size != measured.size:
+        raise measure.MeasurementError("a fine code is listed twice")
+    if 0 not in measured:
+        raise measure.MeasurementError("fine 0, the reference of every delay, was not measured")
+
+    order = np.argsort(measured)
+    measured, delays = measured[order], delays[order] - delays[measured == 0][0]
+    columns = fine_columns(measured)
+    if np.linalg.matrix_rank(columns) < columns.shape[1]:
+        raise measure.MeasurementError(f"codes {measured.tolist()} do not fix every bit weight and the curvature")
+    solution = np.linalg.lstsq(columns, delays, rcond=None)[0]
+    weights = solution[:FINE_BITS]
+    if np.any(weights <= 0):
+        bit = int(np.argmax(weights <= 0))
+        raise measure.MeasurementError(f"fine bit {bit} adds {weights[bit] * 1e12:.3f} ps, where every bit must "
+                                       "add delay")
+
+    everything = np.arange(FINE)
+    return dict(codes=everything, delays_ps=fine_columns(everything) @ solution * 1e12, measured=measured,
+                measured_ps=delays * 1e12, residual_ps=float(np.max(np.abs(columns @ solution - delays)) * 1e12),
+                weights_ps=weights * 1e12, curvature_ps=float(solution[FINE_BITS] * 1e12))
+
+
+def fine_delays(header, netlist, folder, fines, name):
+    """Delays (s) of one deck's fine codes on the middle tap, in the order given, from the same deck as
+    characterise() but with these codes."""
+    folder = Path(folder) / name
+    vdd = spice.corner()["vdd"]
+
+    # the first edge runs on the code the latches start with
+    codes = [(MID_TAP, 0)] + [(MID_TAP, fine) for fine in fines]
+    rises = [1e-9 + n * PERIOD for n in range(len(codes))]
+    code_times = [rise + CODE_CHANGE for rise in rises[:-1]]
+    data = folder / f"{name}.data"
+    text = deck(header, netlist, f"suisen dtc fine codes on tap {MID_TAP}", rises, PULSE_WIDTH,
+                code_sources(code_times, codes), rises[-1] + PERIOD - 2e-9, data.name, TIMING_STEP)
+    spice.run(text, folder, name)
+
+    delays = single_delays(data, vdd, rises)
+    if delays.max() > CODE_CHANGE:
+        raise spice.SimulationError(f"{data}: an output edge {delays.max() * 1e9:.2f} ns after its input comes "
+                                    f"after the code change at {CODE_CHANGE * 1e9:.2f} ns")
+    return delays[1:]
+
+
+def fine_transfer(header, netlist, folder, workers=2, decks=FINE_DECKS):
+    """Delay against fine code on the middle tap, relative to fine 0, from the decks' codes, workers decks at a
+    time; see fine_table for what it returns."""
+    workers = measure._whole("workers", workers, 1)
+
+    def run(number):
+        return fine_delays(header, netlist, folder, decks[number], f"dtc_fine{number}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run, range(len(decks))))
+
+    # each deck against its own fine 0, which then counts once
+    codes, delays = [0], [0.0]
+    for fines, found in zip(decks, results):
+        found = measure._series("deck delays", found, len(fines))
+        if len(found) != len(fines) or 0 not in fines:
+            raise measure.MeasurementError(f"a deck of codes {list(fines)} gave {len(found)} delays")
+        reference = found[list(fines).index(0)]
+        codes += [fine for fine in fines if fine != 0]
+        delays += [delay - reference for fine, delay in zip(fines, found) if fine != 0]
+    return fine_table(codes, delays)
 
 
 def main():

@@ -96,6 +96,10 @@ class Modulator:
     def residue(self):
         return self.acc
 
+    @property
+    def mean_ratio(self):
+        return 8 + (self.int_word & 0x7) + self.frac / (1 << FRACTION_BITS)
+
 
 class Coder:
     """Residue times gain in fine steps, split into a coarse tap and a clipped fine code, two stages."""
@@ -107,6 +111,7 @@ class Coder:
         self.tap_weight = int(tap_weight) & 0xFF
         self.delay_q = 0
         self.code_q = 0
+        self.residue_q = self.residue_d = 0
 
     def delay(self, residue):
         return ((residue * self.gain + (1 << 23)) >> FRACTION_BITS) & 0x3FFF
@@ -126,25 +131,166 @@ class Coder:
         """Registers as though the last two residues clocked in were residues[0] then residues[1]."""
         self.code_q = self.split(self.delay(residues[0]))
         self.delay_q = self.delay(residues[1])
+        self.residue_q, self.residue_d = residues[0], residues[1]
 
     def clock(self, residue):
         self.code_q, self.delay_q = self.split(self.delay_q), self.delay(residue)
+        self.residue_q, self.residue_d = self.residue_d, residue
+
+
+class Lms:
+    """Sign-data LMS of the controller on the DTC gain, the coarse tap weight and the arbiter's offset trim.
+
+    Each sign comes from the arbiter at one feedback edge and reaches the update SIGN_DELAY edges later, paired
+    with the residue and the fine code of the edge that made it. The offset servo moves the trim one
+    accumulator step toward equal early and late decisions. The gain is regressed on the residue and the tap
+    weight on the fine code's distance from the middle of its range, because the coarse code follows the residue
+    and gives the tap weight no error of its own. All three pause while the edge's window flag is set and until
+    lock returns after a word change; the gain and the tap weight also pause at words whose residue repeats
+    below about 5 MHz, and until the servo has run SERVO_FIRST edges."""
+
+    GAIN_FRACTION = 12
+    WEIGHT_FRACTION = 12
+    OFFSET_FRACTION = 4
+    DATA_BITS = 8
+    SIGN_DELAY = 2
+    SERVO_FIRST = 2048
+    REPEAT_WINDOW = 1024
+    # carries a window under which the residue repeats below 5 MHz (41 of 1024 cycles is 5.0 MHz)
+    REPEAT_CARRIES = 41
+    RAIL_EDGES = 4096
+    GAIN_RANGE = (0, (1 << 14) - 1)
+    # the fine stage stops at 127, so a weight above it could not be reached
+    WEIGHT_RANGE = (32, 127)
+    OFFSET_RANGE = (0, 127)
+
+    def __init__(self, gain, tap_weight, offset, servo_done=False):
+        self.adapt_gain = self.adapt_weight = True
+        self.gain_acc = int(gain) << self.GAIN_FRACTION
+        self.weight_acc = int(tap_weight) << self.WEIGHT_FRACTION
+        self.offset_acc = int(offset) << self.OFFSET_FRACTION
+        self._check()
+        self.pipeline = []
+        self.servo_edges = self.SERVO_FIRST if servo_done else 0
+        # the gain and tap weight wait for a whole window of the word's carries
+        self.window_edges = self.window_carries = 0
+        self.slow_repeat = True
+        self.locked = True
+        self.lock_run = 0
+        self.rail_edges = dict(gain=0, weight=0, offset=0)
+        self.failed = False
+
+    def _check(self):
+        for name, value, (low, high) in (("gain", self.gain, self.GAIN_RANGE),
+                                         ("tap weight", self.tap_weight, self.WEIGHT_RANGE),
+                                         ("offset", self.offset, self.OFFSET_RANGE)):
+            if not low <= value <= high:
+                raise ModelError(f"LMS {name} {value} lies outside {low} to {high}")
+
+    @property
+    def gain(self):
+        return self.gain_acc >> self.GAIN_FRACTION
+
+    @property
+    def tap_weight(self):
+        return self.weight_acc >> self.WEIGHT_FRACTION
+
+    @property
+    def offset(self):
+        return self.offset_acc >> self.OFFSET_FRACTION
+
+    def word_changed(self):
+        """A new word: lock and its count clear, the signs in flight are dropped, and the carry window starts
+        again."""
+        self.locked = False
+        self.lock_run = 0
+        self.pipeline = []
+        self.window_edges = self.window_carries = 0
+        self.slow_repeat = True
+
+    def carry(self, carried):
+        """One feedback edge of the modulator: count its carries over fixed windows."""
+        self.window_edges += 1
+        self.window_carries += int(carried)
+        if self.window_edges == self.REPEAT_WINDOW:
+            repeats = min(self.window_carries, self.REPEAT_WINDOW - self.window_carries)
+            self.slow_repeat = repeats < self.REPEAT_CARRIES
+            self.window_edges = self.window_carries = 0
+
+    def compare(self, late, wide, residue, code):
+        """The arbiter's sign, the window flag, and the residue and code of the edge that made them."""
+        self.lock_run = 0 if wide else self.lock_run + 1
+        if self.lock_run >= LOCK_CYCLES:
+            self.locked = True
+        self.pipeline.append((late, wide, residue, code))
+        if len(self.pipeline) > self.SIGN_DELAY:
+            self._update(*self.pipeline.pop(0))
+
+    def _update(self, late, wide, residue, code):
+        if wide or not self.locked:
+            return
+        sign = 1 if late else -1
+        self.offset_acc = self._clamp(self.offset_acc + sign, self.OFFSET_FRACTION, self.OFFSET_RANGE, "offset")
+        self.servo_edges += 1
+        if self.servo_edges <= self.SERVO_FIRST or self.slow_repeat:
+            return
+        if self.adapt_gain:
+            data = (residue >> (FRACTION_BITS - self.DATA_BITS)) - (1 << (self.DATA_BITS - 1))
+            self.gain_acc = self._clamp(self.gain_acc - sign * data, self.GAIN_FRACTION, self.GAIN_RANGE, "gain")
+        # Only a tap whose whole fine range the period reaches spreads its fine codes evenly, so only there is
+        # the distance free of a mean that a biased sign would turn into a drift.
+        tap = (code >> 7) & 0xF
+        if self.adapt_weight and (tap + 1) * self.tap_weight <= self.gain:
+            distance = 2 * (code & 0x7F) - self.tap_weight + 1
+            self.weight_acc = self._clamp(self.weight_acc - sign * distance, self.WEIGHT_FRACTION,
+                                          self.WEIGHT_RANGE, "weight")
+
+    def _clamp(self, value, fraction, limits, name):
+        low, high = limits[0] << fraction, (limits[1] << fraction) | ((1 << fraction) - 1)
+        if value <= low or value >= high:
+            self.rail_edges[name] += 1
+            if self.rail_edges[name] >= self.RAIL_EDGES:
+                self.failed = True
+        return min(max(value, low), high)
+
+
+class Arbiter:
+    """The held phase sign: late when the feedback's offset at the PFD's pins lies beyond the arbiter's decision
+    point, measured at the middle trim code and moving a step a code."""
+
+    MIDDLE = 64
+
+    def __init__(self, middle, step):
+        self.middle = float(middle)
+        self.step = _positive("arbiter step a trim code", step)
+        if not math.isfinite(self.middle):
+            raise ModelError("the arbiter's decision point must be finite")
+
+    def threshold(self, trim):
+        return self.middle + (trim - self.MIDDLE) * self.step
 
 
 # blocks
 
 class Dtc:
-    """Delay against code from the DTC bench: every coarse tap at fine 0, and the fine step."""
+    """Delay against code from the DTC bench: every coarse tap at fine 0, and the fine stage's delay at each of
+    its 128 codes (a straight line of the fine step when no table is given)."""
 
-    def __init__(self, taps, fine_step):
+    def __init__(self, taps, fine_step, fine=None):
         self.taps = _finite("DTC tap delays", taps, 16)
         self.fine_step = _positive("DTC fine step", fine_step)
         if np.any(np.diff(self.taps) <= 0):
             raise ModelError("DTC tap delays must rise")
+        if fine is None:
+            self.fine = np.arange(128) * self.fine_step
+        else:
+            self.fine = _finite("DTC fine delays", fine, 128)
+            if self.fine.size != 128 or self.fine[0] != 0 or self.fine[-1] <= 0:
+                raise ModelError("the fine delays need 128 codes from zero at code 0, rising to code 127")
 
     def delay(self, code):
         tap, fine = (code >> 7) & 0xF, code & 0x7F
-        return float(self.taps[tap] - self.taps[0]) + fine * self.fine_step
+        return float(self.taps[tap] - self.taps[0] + self.fine[fine])
 
 
 class PumpCurve:
@@ -328,8 +474,13 @@ class Tank:
 class Parts:
     """Every block the loop needs, at one corner."""
 
-    def __init__(self, pump_curves, loop_filter, tank, dtc, taps, usable):
+    def __init__(self, pump_curves, loop_filter, tank, dtc, taps, usable, zero_shifts=None):
         self.pump = pump_curves
+        self.zero_volts, self.zero_shifts = (None, None) if zero_shifts is None else (
+            _finite("zero-shift voltages", zero_shifts[0], 2), _finite("zero shifts", zero_shifts[1], 2))
+        if self.zero_volts is not None and (self.zero_volts.size != self.zero_shifts.size
+                                            or np.any(np.diff(self.zero_volts) <= 0)):
+            raise ModelError("the pump's zero shifts need one shift for each rising voltage")
         self.filter = loop_filter
         self.tank = tank
         self.dtc = dtc
@@ -339,6 +490,12 @@ class Parts:
             _positive(f"{name} tap", self.taps.get(name, float("nan")))
         if not self.taps["low"] < self.taps["middle"] < self.taps["high"]:
             raise ModelError("the taps must rise from low to high")
+
+    def zero_shift(self, vtune):
+        """Move of the pump's zero-charge offset from its place at the charge curves' voltage."""
+        if self.zero_volts is None:
+            return 0.0
+        return float(np.interp(vtune, self.zero_volts, self.zero_shifts))
 
 
 def fit(measured, vdd):
@@ -361,8 +518,17 @@ def fit(measured, vdd):
     landing = float(np.interp(taps["middle"], volts, farads))
     loop_filter = Filter(values["r1"], values["c1"], values["c2"] + landing)
     tank = Tank(bands["vtunes"], bands["freqs"], steps=_steps(measured.get("bank")))
-    parts = Parts(Pump(charge), loop_filter, tank, Dtc(np.asarray(dtc["taps_ps"]) * 1e-12, dtc["fine_step_ps"] * 1e-12),
-                  taps, (0.3, vdd - 0.3))
+    fine = measured.get("fine")
+    fine = None if fine is None else np.asarray(fine["delays_ps"], dtype=float) * 1e-12
+    zeros = measured.get("zeros")
+    shifts = None
+    if zeros is not None:
+        zero_volts = _finite("zero-charge voltages", zeros["volts"], 2)
+        offsets = _finite("zero-charge offsets", zeros["offsets"], zero_volts.size)
+        shifts = (zero_volts, offsets - float(np.interp(zeros["reference"], zero_volts, offsets)))
+    parts = Parts(Pump(charge), loop_filter, tank,
+                  Dtc(np.asarray(dtc["taps_ps"]) * 1e-12, dtc["fine_step_ps"] * 1e-12, fine),
+                  taps, (0.3, vdd - 0.3), zero_shifts=shifts)
     parts.varactor_farads = landing
     parts.tap_weight = int(round(_positive("tap weight", dtc["tap_weight"])))
     return parts
@@ -424,14 +590,20 @@ def choose(parts, word):
 # loop
 
 class Loop:
-    """The loop one reference cycle at a time, from the reference edge n to n + 1."""
+    """The loop one reference cycle at a time, from the reference edge n to n + 1. With an Lms and an Arbiter,
+    the controller's calibration runs on the arbiter's signs and sets the coder's gain and tap weight."""
 
-    def __init__(self, parts, codes, residue=0, vtune=None, error=None):
+    def __init__(self, parts, codes, residue=0, vtune=None, error=None, lms=None, arbiter=None):
         self.parts = parts
         self.codes = dict(codes)
         self.modulator = Modulator(codes["word"], residue)
-        self.coder = Coder(codes["gain"], parts.tap_weight)
+        self.lms, self.arbiter = lms, arbiter
+        if (lms is None) != (arbiter is None):
+            raise ModelError("the calibration needs both the LMS and the arbiter")
+        self.coder = Coder(codes["gain"] if lms is None else lms.gain,
+                           parts.tap_weight if lms is None else lms.tap_weight)
         self.coder.preset(self.modulator.history[1:3])
+        self.excess = 0.0
         self.band = codes["band"]
         self.old_band, self.band_changed = self.band, -1.0
         self.curve = parts.pump.curve(codes["trim"])
@@ -450,7 +622,10 @@ class Loop:
         """Word and stored codes loaded at this reference edge."""
         self.codes = dict(codes)
         self.modulator.load(codes["word"])
-        self.coder.gain = int(codes["gain"]) & 0x3FFF
+        if self.lms is None:
+            self.coder.gain = int(codes["gain"]) & 0x3FFF
+        else:
+            self.lms.word_changed()
         if codes["band"] != self.band:
             self.old_band, self.band, self.band_changed = self.band, codes["band"], self.time
         self.curve = self.parts.pump.curve(codes["trim"])
@@ -459,12 +634,20 @@ class Loop:
         """Phase error at this reference edge (s, feedback less reference), then the cycle up to the next."""
         f_now = self.frequency(self.v2, self.time)
         error = -self.psi / f_now + self.parts.dtc.delay(self.coder.code_q)
+        shift = self.parts.zero_shift(self.v2)
+
+        if self.lms is not None:
+            late = error > self.arbiter.threshold(self.lms.offset)
+            self.lms.compare(late, abs(error) > LOCK_WINDOW, self.coder.residue_q, self.coder.code_q)
+            self.coder.gain, self.coder.tap_weight = self.lms.gain, self.lms.tap_weight
 
         residue = self.modulator.residue
         self.modulator.clock()
         self.coder.clock(residue)
+        if self.lms is not None:
+            self.lms.carry(residue + self.modulator.frac >= 1 << FRACTION_BITS)
 
-        self.v2 += self.curve.charge(error) / self.parts.filter.c2
+        self.v2 += self.curve.charge(error - shift) / self.parts.filter.c2
         steps = SUBSTEPS
         h = PERIOD / steps
         total = 0.0
@@ -473,12 +656,21 @@ class Loop:
             weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
             total += weight * self.frequency(v2, self.time + index * h)
         self.psi += total * h / 3 - self.modulator.ratio
+        self.excess += total * h / 3 - self.modulator.mean_ratio
         self.v2, self.v1 = self.parts.filter.at(self.v2, self.v1, PERIOD)
         self.time += PERIOD
         return error
 
     def run(self, cycles):
         return np.array([self.step() for _ in range(cycles)])
+
+    def run_phase(self, cycles):
+        """Phase errors, and the output's phase at each reference edge in its cycles less the word's."""
+        errors, phases = np.empty(cycles), np.empty(cycles)
+        for index in range(cycles):
+            errors[index] = self.step()
+            phases[index] = self.excess
+        return errors, phases
 
 
 # linear loop
@@ -627,3 +819,107 @@ def agreement_pct(errors_model, errors_run):
     if peak <= 0:
         raise ModelError("the run shows no phase error to compare")
     return 100 * float(np.max(np.abs(errors_model - errors_run))) / peak
+
+
+# calibration and fractional spur
+
+# the coder's register defaults, from the DTC bench at typical: 0.702 ps fine steps and 94.8 steps a tap
+PRESET_FINE_STEP = 0.702e-12
+PRESET_TAP_WEIGHT = 95
+PRESET_OFFSET = Arbiter.MIDDLE
+# a word with many residues, where the calibration runs at start-up and between bursts
+CALIBRATION_WORD = 13.237
+CALIBRATION_EDGES = 32000
+# The tap weight toggles between the two codes either side of the true weight, so the controller stores the
+# rounded mean of the last WEIGHT_AVERAGE edges and holds it, and the gain then adapts to the held weight.
+WEIGHT_AVERAGE = 16384
+GAIN_SETTLE = 8192
+SPUR_SETTLE = 4096
+SPUR_RECORD = 16384
+# bins next to zero that the window's main lobe and the loop's slow drift fill
+SPUR_LOWEST_BIN = 8
+# five-term flat-top window, whose peak reads a tone's amplitude within 0.02 dB between bins
+FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
+
+
+def preset_gain(word, fine_step=PRESET_FINE_STEP):
+    """The DTC gain that the controller scales to the word: fine steps in one divider input period."""
+    return int(round(1 / (word * REFERENCE_HZ * fine_step)))
+
+
+def calibrate(parts, arbiter, word=CALIBRATION_WORD, edges=CALIBRATION_EDGES, gain=None,
+              tap_weight=PRESET_TAP_WEIGHT, offset=PRESET_OFFSET):
+    """The loop at word from the presets (the typical gain scaled to the word unless gain is given): the servo
+    first and then all three coefficients for edges feedback edges, the tap weight's mean over WEIGHT_AVERAGE
+    edges stored and held, and the gain and servo for GAIN_SETTLE more. Returns the loop, still running."""
+    codes = dict(choose(parts, word))
+    codes["gain"] = preset_gain(word) if gain is None else int(gain)
+    lms = Lms(codes["gain"], tap_weight, offset)
+    loop = Loop(parts, codes, lms=lms, arbiter=arbiter)
+    loop.run(edges)
+    total = 0
+    for _ in range(WEIGHT_AVERAGE):
+        loop.step()
+        total += lms.tap_weight
+    lms.weight_acc = ((total + WEIGHT_AVERAGE // 2) // WEIGHT_AVERAGE) << lms.WEIGHT_FRACTION
+    lms.adapt_weight = False
+    loop.run(GAIN_SETTLE)
+    return loop
+
+
+def store(loop):
+    """A stored slot: the word, its band and trim, and the three coefficients as they stand."""
+    lms = loop.lms
+    return dict(word=loop.codes["word"], band=loop.codes["band"], trim=loop.codes["trim"], gain_acc=lms.gain_acc,
+                weight_acc=lms.weight_acc, offset_acc=lms.offset_acc)
+
+
+def retune(loop, parts, word, slot=None):
+    """A word change. From a stored slot, its codes and coefficients are loaded; otherwise the coefficients are
+    kept, with the gain scaled to the new word's period, and the band and trim are the ones the controller
+    chooses for the word."""
+    lms = loop.lms
+    if slot is None:
+        codes = dict(choose(parts, word))
+        lms.gain_acc = int(round(lms.gain_acc * loop.codes["word"] / word))
+    else:
+        if slot["word"] != word:
+            raise ModelError(f"the slot holds word {slot['word']}, not {word}")
+        codes = dict(choose(parts, word), band=slot["band"], trim=slot["trim"])
+        lms.gain_acc, lms.weight_acc, lms.offset_acc = slot["gain_acc"], slot["weight_acc"], slot["offset_acc"]
+    codes["gain"] = lms.gain
+    loop.retune(codes)
+    return loop
+
+
+def flat_top(size):
+    phase = 2 * np.pi * np.arange(size) / size
+    return sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(FLAT_TOP))
+
+
+def tones(phases, lowest=SPUR_LOWEST_BIN):
+    """Frequencies (Hz, folded into the first Nyquist zone of the reference) and amplitudes (in cycles of the
+    output) of the phase record's lines, after its mean and slope are taken out."""
+    phases = _finite("output phases", phases, 4 * lowest)
+    index = np.arange(phases.size)
+    residual = phases - np.polyval(np.polyfit(index, phases, 1), index)
+    window = flat_top(phases.size)
+    spectrum = np.abs(np.fft.rfft(residual * window)) * 2 / window.sum()
+    frequencies = np.fft.rfftfreq(phases.size, PERIOD)
+    return frequencies[lowest:], spectrum[lowest:]
+
+
+def spur_dbc(amplitude):
+    """Each sideband of a phase tone of amplitude (cycles) against the carrier: 20 log10(pi A), with A in cycles
+    times 2 pi giving the phase deviation in radians."""
+    return 20 * np.log10(np.maximum(np.pi * np.asarray(amplitude, dtype=float), 1e-300))
+
+
+def spur_of(loop, settle=SPUR_SETTLE, record=SPUR_RECORD):
+    """The largest line of the output's phase spectrum after settle edges, over record edges, as dBc, with its
+    frequency in Hz."""
+    loop.run(settle)
+    _, phases = loop.run_phase(record)
+    frequencies, amplitudes = tones(phases)
+    index = int(np.argmax(amplitudes))
+    return float(spur_dbc(amplitudes[index])), float(frequencies[index])

@@ -1,5 +1,7 @@
 """The model bench: the blocks measured at the corner, the loop model fitted to them, and its rows."""
 
+import argparse
+import copy
 import os
 import sys
 import time
@@ -7,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from suisen import blocks, dtc, model, spice
+from suisen import blocks, dtc, jitter, loopnoise, model, oscnoise, spice
 from suisen.loop import log
 
 BACKGROUND_NICE = 10
@@ -69,6 +71,53 @@ def relocks(parts, cases):
     return results
 
 
+# fractional words for the spur: evenly over the range, the calibration word, words next to integers, and words
+# whose spur falls near the loop's bandwidth (M7)
+SPUR_WORDS = sorted(set(word for word in np.round(np.linspace(12.8, 13.44, 17), 4).tolist() if word % 1)
+                    | {model.CALIBRATION_WORD, 13.001, 12.999, 13.0002, 13.016, 12.984, 13.012, 13.02, 13.208, 13.4})
+# the output whose jitter the specification gives
+JITTER_WORD = 12.8
+
+
+def arbiter_of(figures):
+    """The arbiter's decision point at its middle trim code, and its step, from the PFD bench's figures."""
+    thresholds = {int(trim): float(value) for trim, value in figures["thresholds"].items()}
+    codes = sorted(thresholds)
+    middle = float(np.interp(model.Arbiter.MIDDLE, codes, [thresholds[code] for code in codes]))
+    return model.Arbiter(middle * 1e-12, figures["step_ps"] * 1e-12)
+
+
+def spurs(parts, arbiter, words=SPUR_WORDS):
+    """The loop calibrated at the calibration word from the typical presets, then each word by a retune with the
+    coefficients kept: the largest line of the output's phase spectrum at each."""
+    calibrated = model.calibrate(parts, arbiter)
+    lms = calibrated.lms
+    log(f"calibrated at {model.CALIBRATION_WORD}: gain {lms.gain} (the DTC bench's {1 / (model.CALIBRATION_WORD * model.REFERENCE_HZ * parts.dtc.fine_step):.1f}), "
+        f"tap weight {lms.tap_weight} (the DTC bench's {parts.tap_weight}), arbiter trim {lms.offset}, "
+        f"calibration failure {lms.failed}")
+    if lms.failed:
+        raise model.ModelError(f"the calibration reached a rail: {lms.rail_edges}")
+    results = []
+    for word in words:
+        loop = copy.deepcopy(calibrated)
+        model.retune(loop, parts, word)
+        dbc, frequency = model.spur_of(loop)
+        log(f"spur at {word:.4f} (band {loop.codes['band']}, {loop.codes['vtune']:.3f} V): {dbc:.1f} dBc at "
+            f"{frequency / 1e6:.3f} MHz, gain {loop.lms.gain}, arbiter trim {loop.lms.offset}")
+        results.append(dict(word=word, dbc=dbc, frequency=frequency, failed=loop.lms.failed))
+    return results
+
+
+def noise(header, netlist, folder, parts):
+    """Device noise at the 1.6 GHz output's landing point: the oscillator's by its impulse sensitivity and the
+    loop blocks', side by side."""
+    codes = model.choose(parts, JITTER_WORD)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator = pool.submit(oscnoise.measure, header, netlist, folder / "oscnoise", codes["band"], codes["vtune"])
+        loop = pool.submit(loopnoise.measure, header, netlist, folder / "loopnoise", codes["trim"], codes["vtune"])
+        return codes, dict(oscillator=oscillator.result(), loop=loop.result())
+
+
 def extra_edges(header, netlist, folder, figures):
     """Extra DTC output edges over the three words' residue sequences, the words side by side."""
     def one(word):
@@ -78,20 +127,26 @@ def extra_edges(header, netlist, folder, figures):
         return sum(pool.map(one, dtc.WORDS))
 
 
-def main():
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__)
+    arguments.add_argument("--plot", help="draw the phase noise by source into this PNG, not the run folder's")
+    options = arguments.parse_args(argv)
     os.nice(BACKGROUND_NICE)
     started = time.time()
     folder = spice.workdir()
     header, netlist = spice.header(folder).resolve(), spice.netlist(folder).resolve()
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
     try:
         measured = blocks.measure(header, netlist, folder, workers=WORKERS)
-        parts = model.fit(measured, vdd)
-        extra = extra_edges(header, netlist, folder, measured["dtc"])
-    except (spice.SimulationError, model.ModelError, OSError, ValueError) as error:
+        parts = model.fit(measured, corner["vdd"])
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            edges = pool.submit(extra_edges, header, netlist, folder, measured["dtc"])
+            landing, sources = noise(header, netlist, folder, parts)
+            extra = edges.result()
+    except (spice.SimulationError, model.ModelError, jitter.NoiseError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    log(f"blocks measured in {(time.time() - started) / 60:.1f} minutes")
+    log(f"blocks and noise measured in {(time.time() - started) / 60:.1f} minutes")
 
     figures = measured["dtc"]
     print(f"dtc_range_ps = {figures['range_ps']:.3f}")
@@ -131,9 +186,9 @@ def main():
     trims = [point["codes"]["trim"] for point in points]
     print(f"trim_min = {min(trims)}")
     print(f"trim_max = {max(trims)}")
-    for trim, found in ends.items():
-        print(f"bandwidth_trim{trim}_mhz = {found['bandwidth'] / 1e6:.4f}")
-        print(f"phase_margin_trim{trim}_deg = {found['phase_margin']:.3f}")
+    for trim, end in ends.items():
+        print(f"bandwidth_trim{trim}_mhz = {end['bandwidth'] / 1e6:.4f}")
+        print(f"phase_margin_trim{trim}_deg = {end['phase_margin']:.3f}")
 
     within = [result["relock"] for result in results if not result["crossing"]]
     across = [result["relock"] for result in results if result["crossing"]]
@@ -143,6 +198,29 @@ def main():
         print(f"relock_across_band_us = {max(across) * 1e6:.4f}")
     print(f"relock_ripple_ppm = {np.nanmax([result['ripple'] for result in results]):.3f}")
     print(f"lock_rise_us = {max(result['lock'] for result in results) * 1e6:.4f}")
+
+    # estimates from the oscillator's impulse sensitivity and the blocks' .noise, not from a noisy transient
+    try:
+        total, by_source = jitter.budget(parts, landing, sources)
+        arbiter = arbiter_of(measured["arbiter"])
+        swept = spurs(parts, arbiter)
+    except (model.ModelError, jitter.NoiseError, KeyError, TypeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    log(f"jitter estimate at {JITTER_WORD} (band {landing['band']}, {landing['vtune']:.3f} V, trim "
+        f"{landing['trim']}), 10 kHz to 50 MHz, by source:")
+    for name, value in sorted(by_source.items(), key=lambda item: -item[1]):
+        log(f"  {name}: {value * 1e12:.3f} ps")
+        print(f"jitter_{name.split(' (')[0].replace(' ', '_').lower()}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {total * 1e12:.4f}")
+    worst = max(swept, key=lambda result: result["dbc"])
+    log(f"worst spur {worst['dbc']:.1f} dBc at word {worst['word']:.4f}, {worst['frequency'] / 1e6:.3f} MHz")
+    print(f"spur_dbc = {worst['dbc']:.2f}")
+    print(f"spur_words = {len(swept)}")
+    print(f"calibration_failures = {sum(result['failed'] for result in swept)}")
+    jitter.plot(options.plot or folder / "phase_noise.png", parts, landing, sources,
+                f"{corner['name']}, schematic blocks, estimate from .noise and impulse sensitivity: "
+                f"{total * 1e12:.2f} ps rms, 10 kHz to 50 MHz")
     log(f"model bench took {(time.time() - started) / 60:.1f} minutes")
     return 0
 

@@ -177,10 +177,11 @@ def overlap(time, up_gate, dn_gate, level, start, stop):
 
 # decks
 
-def schedule(offsets):
-    """Reference edge times and the feedback offset of each: the first offset also over the start cycles."""
+def schedule(offsets, cycles=STEP_CYCLES):
+    """Reference edge times and the feedback offset of each, cycles an offset: the first offset also over the
+    start cycles."""
     offsets = measure._series("offsets", offsets, 1)
-    held = np.concatenate([np.full(START_CYCLES, offsets[0]), np.repeat(offsets, STEP_CYCLES)])
+    held = np.concatenate([np.full(START_CYCLES, offsets[0]), np.repeat(offsets, cycles)])
     return FIRST_EDGE + PERIOD * np.arange(held.size), held
 
 
@@ -199,16 +200,17 @@ def _cells(netlist):
     return "" if ".subckt sg13g2_buf_2 " in text else spice.stdcells()
 
 
-def deck(header, netlist, vout, trim, offsets, data, options=FINE):
-    """The bias, the PFD and the pump, with the pump output held at vout."""
-    rises, held = schedule(offsets)
+def deck(header, netlist, vout, trim, offsets, data, options=FINE, pfd_trim=PFD_TRIM, cycles=STEP_CYCLES,
+         nodes=NODES):
+    """The bias, the PFD at an arbiter trim and the pump, with the pump output held at vout, cycles an offset."""
+    rises, held = schedule(offsets, cycles)
     stop = rises[-1] + PERIOD
     rail = {1: "vdd", 0: "0"}
     cp_trim = " ".join(rail[(trim >> bit) & 1] for bit in range(5))
-    pfd_trim = " ".join(rail[(PFD_TRIM >> bit) & 1] for bit in range(7))
+    arbiter_trim = " ".join(rail[(pfd_trim >> bit) & 1] for bit in range(7))
     loads = spice.diode_loads(("vco", "div2", "bufi", "bufq", "bufd", "bufx", "mmd"))
-    probes = " ".join(f"v({node})" for node in NODES)
-    return f"""pfd and pump, net charge against offset at {vout} V, trim {trim}
+    probes = " ".join(f"v({node})" for node in nodes)
+    return f"""pfd and pump, net charge against offset at {vout} V, trim {trim}, arbiter trim {pfd_trim}
 .include {header}
 .include {netlist}
 {_cells(netlist)}
@@ -227,8 +229,8 @@ xdrive_en en en_source vdd 0 sg13g2_buf_2
 xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
 {loads}
 
-* codes strapped, pfd trim at mid-code, pump hold off
-xpfd ref fb en {pfd_trim} up upb dn dnb sign win vdd 0 pfd
+* codes strapped, pump hold off
+xpfd ref fb en {arbiter_trim} up upb dn dnb sign win vdd 0 pfd
 xcp up upb dn dnb {cp_trim} 0 0 0 out ib_cp vdd 0 cp
 
 * the logic's inputs on sign and win
@@ -246,12 +248,25 @@ vheld held 0 {vout}
 """
 
 
-def columns(path):
+def columns(path, nodes=NODES):
     data = spice.read_wrdata(path)
-    names = ["current", *NODES]
+    names = ["current", *nodes]
     if data.shape[1] != len(names) + 1:
         raise spice.SimulationError(f"{path} has {data.shape[1] - 1} vectors, not {len(names)}")
     return {"time": data[:, 0]} | {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def pin_edges(wave, rises, held, name):
+    """Reference edges at the PFD's pins and the feedback's offset from each, checked against the schedule."""
+    vdd = spice.corner()["vdd"]
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise", minimum=rises.size)
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise", minimum=rises.size)
+    edges, errors = measure.phase_errors(ref, fb, minimum=rises.size)
+    if edges.size != rises.size or np.any(np.abs(edges - rises) > PERIOD / 4):
+        raise MeasurementError(f"{name}: {edges.size} reference edges at the pins for {rises.size} cycles")
+    if np.any(np.abs(errors - held) > 20e-12):
+        raise MeasurementError(f"{name}: a feedback offset at the pins is over 20 ps from the one applied")
+    return edges, errors
 
 
 def sweep(header, netlist, folder, vout, trim, offsets, options=FINE):
@@ -261,16 +276,7 @@ def sweep(header, netlist, folder, vout, trim, offsets, options=FINE):
     folder = Path(folder) / name
     spice.run(deck(header, netlist, vout, trim, offsets, f"{name}.txt", options), folder, name)
     wave = columns(folder / f"{name}.txt")
-    vdd = spice.corner()["vdd"]
-    rises, held = schedule(offsets)
-
-    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise", minimum=rises.size)
-    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise", minimum=rises.size)
-    edges, errors = measure.phase_errors(ref, fb, minimum=rises.size)
-    if edges.size != rises.size or np.any(np.abs(edges - rises) > PERIOD / 4):
-        raise MeasurementError(f"{name}: {edges.size} reference edges at the pins for {rises.size} cycles")
-    if np.any(np.abs(errors - held) > 20e-12):
-        raise MeasurementError(f"{name}: a feedback offset at the pins is over 20 ps from the one applied")
+    edges, errors = pin_edges(wave, *schedule(offsets), name)
 
     # windows start a quarter period ahead of each reference edge, where the output current is quiet
     charges = cycle_charges(wave["time"], wave["current"], edges - PERIOD / 4)

@@ -410,12 +410,17 @@ def every_block(monkeypatch):
     monkeypatch.setattr(blocks.dtc, "characterise", lambda h, n, f: dict(range_ps=1000.0))
     monkeypatch.setattr(blocks, "hold_taps", lambda f: dict(low=0.5, middle=0.6, high=0.7))
     monkeypatch.setattr(blocks.pump, "filter_values", lambda h, n, f: dict(r1=14e3, c1=30 * PF, c2=2.4 * PF))
+    monkeypatch.setattr(blocks.dtc, "fine_transfer", lambda h, n, f: dict(delays_ps=[0.0, 0.7]))
+    monkeypatch.setattr(blocks.arbiter, "measure", lambda h, n, f: dict(step_ps=0.7))
+    monkeypatch.setattr(blocks, "zero_offset", lambda h, n, f, vout: vout * 1e-11)
 
 
 def test_measure_gathers_every_block(every_block, tmp_path):
     result = blocks.measure("h", "n", tmp_path, trims=(31, 0))
-    assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "charge", "dtc"}
+    assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "charge", "dtc", "fine", "arbiter", "zeros"}
     assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 0]
+    assert result["zeros"]["volts"] == [0.43, 0.6, 0.77] and result["zeros"]["offsets"][2] == pytest.approx(7.7e-12)
+    assert result["fine"]["delays_ps"][1] == 0.7 and result["arbiter"]["step_ps"] == 0.7
     assert result["varactor"]["band"] == 6 and result["varactor"]["farads"][0] == pytest.approx(6 * PF)
     assert result["bands"]["freqs"][7] == "seven" and result["taps"]["high"] == 0.7
 

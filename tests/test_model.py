@@ -215,6 +215,20 @@ def test_fit_folds_the_varactor_into_c2():
     assert parts.usable == (0.3, pytest.approx(0.9))
 
 
+def test_fit_takes_the_fine_table_and_the_zero_shifts():
+    figures = measured()
+    fine = np.arange(128) * 0.7 + 0.05 * np.sin(np.arange(128))
+    figures["fine"] = dict(delays_ps=fine - fine[0])
+    figures["zeros"] = dict(volts=[0.43, 0.6, 0.77], offsets=[1e-12, 2e-12, 4e-12], reference=0.6)
+    parts = model.fit(figures, 1.2)
+    assert parts.dtc.delay(17) == pytest.approx((fine[17] - fine[0]) * 1e-12)
+    assert parts.zero_shift(0.6) == pytest.approx(0.0)
+    assert parts.zero_shift(0.77) == pytest.approx(2e-12) and parts.zero_shift(0.43) == pytest.approx(-1e-12)
+    figures["zeros"]["offsets"] = [1e-12, np.nan, 4e-12]
+    with pytest.raises(model.ModelError):
+        model.fit(figures, 1.2)
+
+
 @pytest.mark.parametrize("damage", ["missing", "nan", "order", "negative"])
 def test_fit_refuses_garbled_input(damage):
     figures = measured()

@@ -44,3 +44,28 @@ def test_trim_ends_bracket_the_controller_trim():
     ends = model_bench.trim_ends(parts, points)
     middle = points[len(points) // 2]
     assert ends[0]["bandwidth"] < middle["bandwidth"] < ends[31]["bandwidth"]
+
+
+def test_arbiter_takes_the_middle_code_between_measured_trims():
+    arbiter = model_bench.arbiter_of(dict(thresholds={48: -10.0, 80: 26.0}, step_ps=1.125))
+    assert arbiter.threshold(64) == pytest.approx(8e-12)
+    assert arbiter.threshold(66) == pytest.approx(8e-12 + 2.25e-12)
+    with pytest.raises(model.ModelError):
+        model_bench.arbiter_of(dict(thresholds={48: -10.0, 80: 26.0}, step_ps=-1.1))
+    with pytest.raises(KeyError):
+        model_bench.arbiter_of(dict(step_ps=1.1))
+
+
+def test_spur_sweep_words_are_fractional_and_reach_the_bandwidth():
+    words = model_bench.SPUR_WORDS
+    assert len(words) >= 24 and all(word % 1 for word in words)
+    assert min(words) == 12.8 and max(words) == 13.44 and 13.001 in words
+    offsets = [min(word % 1, 1 - word % 1) * model.REFERENCE_HZ for word in words]
+    assert any(1.5e6 <= offset <= 2.5e6 for offset in offsets)
+
+
+def test_spur_sweep_calibrates_then_reads_each_word():
+    parts = make_parts()
+    results = model_bench.spurs(parts, model.Arbiter(5e-12, 1.14e-12), words=[12.9, 13.3])
+    assert [result["word"] for result in results] == [12.9, 13.3]
+    assert all(result["dbc"] < -45 and not result["failed"] for result in results)
