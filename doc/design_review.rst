@@ -59,7 +59,7 @@ Serious findings
      - A symmetric NAND-latch arbiter on the rising edges of UP and DN, with a 7-bit offset trim that a servo
        drives to equal early and late decisions.
      - The arbiter and its trim are built in the PFD. The model bench sweeps the feedback offset in 1 ps steps
-       across the arbiter's flip at trims 48, 64 and 80 at each corner, with the pump's zero charge from the same
+       across the arbiter's flip at trims 64 and 80 at each corner, with the pump's zero charge from the same
        deck (suisen/arbiter.py), and the model takes every LMS sign through that decision point at the servo's
        trim. The spur row (model.spur_dbc) calibrates from the typical presets, whose gain is 34% high at slow
        and 22% low at fast, and tests calibrate from 20% high and low and from an arbiter 30 ps off

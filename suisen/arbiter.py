@@ -16,7 +16,7 @@ START_CYCLES = pfdcp.START_CYCLES
 # the pump as the loop has it in lock
 PUMP_TRIM = 4
 VOUT = 0.5
-TRIMS = (48, 64, 80)
+TRIMS = (64, 80)
 TRIM_CODES = 128
 
 # One cycle an offset is enough, because two cycles at one offset differed by under 0.03 fC at typical and the

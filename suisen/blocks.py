@@ -109,10 +109,11 @@ FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 3
 CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.FINE), 8: (FINE_OFFSETS, pfdcp.FINE), 31: (END_OFFSETS, pfdcp.COARSE)}
 
 
-# the pump's zero-charge offset across the landing window, at the trim the controller sets most
+# The pump's zero-charge offset across the landing window, at the trim the controller sets most. The charge
+# curve at that trim gives the middle point, and its offsets either side of zero are these.
 
-ZERO_VOLTS = (0.43, 0.6, 0.77)
-ZERO_OFFSETS = np.array([-25, -10, 0, 10, 25]) * 1e-12
+ZERO_ENDS = (0.43, 0.77)
+ZERO_OFFSETS = np.array([-10, 0, 10]) * 1e-12
 ZERO_TRIM = 8
 
 
@@ -432,6 +433,9 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
     folder = Path(folder)
     trims = list(trims)
     workers = waveforms._whole("workers", workers, 1)
+    if ZERO_TRIM not in trims:
+        raise MeasurementError(f"the charge curves must include trim {ZERO_TRIM}, whose zero is the middle of the "
+                               "landing window's")
 
     def bands_and_varactor():
         vtunes, freqs = covering_bands(header, netlist, folder / "bands", workers=1)
@@ -449,7 +453,7 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
     tasks |= {"fine": lambda: dtc.fine_transfer(header, netlist, folder / "fine"),
               "arbiter": lambda: arbiter.measure(header, netlist, folder / "arbiter")}
     tasks |= {("zero", vout): (lambda vout=vout: zero_offset(header, netlist, folder / "zeros", vout))
-              for vout in ZERO_VOLTS}
+              for vout in ZERO_ENDS}
     tasks |= {"bands": bands_and_varactor,
               "bank": lambda: bank_steps(header, netlist, folder),
               "filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
@@ -466,9 +470,12 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
                     other.cancel()
                 raise
     loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes")
+    curve = results[("charge", ZERO_TRIM)]
+    middle_zero = pfdcp.zero_crossing(curve["offsets"], curve["charges"])
     return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
                 bands=results["bands"]["bands"], bank=results["bank"],
                 charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"],
                 fine=results["fine"], arbiter=results["arbiter"],
-                zeros=dict(volts=list(ZERO_VOLTS), offsets=[results[("zero", vout)] for vout in ZERO_VOLTS],
+                zeros=dict(volts=[ZERO_ENDS[0], pfdcp.MIDDLE, ZERO_ENDS[1]],
+                           offsets=[results[("zero", ZERO_ENDS[0])], middle_zero, results[("zero", ZERO_ENDS[1])]],
                            reference=pfdcp.MIDDLE))

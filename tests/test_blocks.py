@@ -403,7 +403,9 @@ def test_bank_steps_refuse_codes_in_the_wrong_order(monkeypatch, tmp_path, corne
 
 @pytest.fixture
 def every_block(monkeypatch):
-    monkeypatch.setattr(blocks, "charge_curve", lambda h, n, f, trim, **plan: dict(offsets=[trim], charges=[trim * FC]))
+    monkeypatch.setattr(blocks, "charge_curve", lambda h, n, f, trim, **plan: dict(
+        offsets=np.array([-10e-12, 10e-12]) if trim == 8 else [trim],
+        charges=np.array([-13 * FC, 7 * FC]) if trim == 8 else [trim * FC]))
     monkeypatch.setattr(blocks, "bank_steps", lambda h, n, f: {0: "bank"})
     monkeypatch.setattr(blocks, "covering_bands", lambda h, n, f, workers: (VTUNES, {6: "six", 7: "seven", 5: "five"}))
     monkeypatch.setattr(blocks, "control_capacitance", lambda h, n, f, band, vtunes: np.full(len(vtunes), band * PF))
@@ -416,13 +418,19 @@ def every_block(monkeypatch):
 
 
 def test_measure_gathers_every_block(every_block, tmp_path):
-    result = blocks.measure("h", "n", tmp_path, trims=(31, 0))
+    result = blocks.measure("h", "n", tmp_path, trims=(31, 8))
     assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "charge", "dtc", "fine", "arbiter", "zeros"}
-    assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 0]
+    assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 8]
     assert result["zeros"]["volts"] == [0.43, 0.6, 0.77] and result["zeros"]["offsets"][2] == pytest.approx(7.7e-12)
+    assert result["zeros"]["offsets"][1] == pytest.approx(3e-12)
     assert result["fine"]["delays_ps"][1] == 0.7 and result["arbiter"]["step_ps"] == 0.7
     assert result["varactor"]["band"] == 6 and result["varactor"]["farads"][0] == pytest.approx(6 * PF)
     assert result["bands"]["freqs"][7] == "seven" and result["taps"]["high"] == 0.7
+
+
+def test_measure_needs_the_curve_that_gives_the_middle_zero(every_block, tmp_path):
+    with pytest.raises(MeasurementError, match="trim 8"):
+        blocks.measure("h", "n", tmp_path, trims=(31, 0))
 
 
 def test_measure_fails_with_any_block(every_block, monkeypatch, tmp_path):

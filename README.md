@@ -92,7 +92,10 @@ settle. `make vco-settled` runs bands 0 and 15 at 0.3 V and vdd less 0.3 V for 6
 At commit 239b26e (before the steeper divide-by-2, which that run does not include) the short reads were high
 by at most 356, 175 and 698 ppm at typical, slow and fast (1.29, 0.60 and 2.62 MHz, band 0 at the top of the
 range at typical and fast, at the bottom at slow), and by at least 92 ppm. Band 0's gain between the two points
-reads 1.5% high at fast and 0.35% high at typical. All four vco rows keep their margins against these errors.
+reads 1.5% high at fast and 0.35% high at typical. The vco bench's 5 ps step also reads the frequency low from
+the trapezoidal rule's dispersion: band 9 at 0.5 V at typical gives 3.2004 GHz there and 3.2029 GHz at 200 steps a
+cycle in the oscillator noise bench's run, 780 ppm apart. All four vco rows keep their margins against these
+errors.
 doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on the development tree at
 commit c14effc, whose circuits and benches are those of f77a933; it gave the whole CI run's four typical vco figures.
 
@@ -200,7 +203,7 @@ line. model.jitter_ps integrates the sum from 10 kHz to 50 MHz.
 The controller's calibration runs in the model (suisen/model.py, Lms and Arbiter) in the arithmetic that its
 RTL must match: a sign-data LMS on the DTC gain regressed on the residue, the tap weight regressed on twice the
 fine code less the weight on taps whose whole fine range the period reaches, and the arbiter's offset servo,
-each sign taken through the arbiter's measured decision point (1 ps sweeps at arbiter trims 48, 64 and 80,
+each sign taken through the arbiter's measured decision point (1 ps sweeps at arbiter trims 64 and 80,
 suisen/arbiter.py) and reaching the update two edges after the edge that made it. The servo runs first and then
 with the others, all three pause while the window flag is set and until lock returns after a word change, and
 the gain and weight pause while the modulator's carries say the residue repeats below 5 MHz. The weight is
@@ -241,7 +244,7 @@ method's runs by hand (band 9 at 0.5 V), with the varactor ladder the largest gr
 have no decoupling. doc/phase_noise.png is the phase noise by source at typical; `make phase-noise` runs the
 model bench at one corner and redraws it. The bench takes 10.0, 10.6 and 10.5 minutes at typical, slow and fast
 with the three side by side, over the plan's 8 minutes, because the noise and the calibration need their own
-measurements: the arbiter's sweeps, the fine codes and the pump's zero at three voltages in the first pass
+measurements: the arbiter's sweeps, the fine codes and the pump's zero at the ends of the landing window in the first pass
 beside the other blocks, and then the oscillator's kicked transient and bias points and the loop blocks' .noise
 beside the DTC's edge count.
 
