@@ -83,7 +83,8 @@ Performance
 -----------
 
 Every figure below comes from the whole CI run on a clean clone of commit bc6f155 (`signoff run
-signoff/synth.toml`), by the bench named beside it: from the schematic with estimated wire loads, or from the
+signoff/synth.toml`), except jitter and spur, which come from that of commit 8c68764, by the bench named beside
+it: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
@@ -133,6 +134,15 @@ of the specification's rows that are not met, or not built, are listed in signof
    * - Phase margin, worst over the output range
      - 54.3 / 55.9 / 51.4 deg
      - at least 50 deg
+     - model bench, model
+   * - Integrated jitter of the 1.6 GHz clock, 10 kHz to 50 MHz, an estimate from .noise and the oscillator's
+       impulse sensitivity, DTC quantisation and an assumed reference profile included
+     - 0.82 / 1.36 / 0.58 ps, stretch not met at slow
+     - at most 1.5 ps (stretch 1.2 ps)
+     - model bench, model
+   * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
+     - -59.4 / -57.0 / -58.0 dBc
+     - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
      - 1.46 / 1.55 / 1.52 us
@@ -204,10 +214,11 @@ fast (`make vco-settled` at commit 239b26e, bands 0 and 15 at both ends of the u
 divide-by-2). Power is read at the landing word, not at 12.8 (1.6 GHz), where the divider and DTC would draw a
 little less. The transistor run's wrong corrections and its disagreement with the model come from the bench's
 start: the pump's reference is still charging from the supply ramp during the run's ten cycles (the README).
+The largest part of the jitter is the DTC's timing noise (0.76 of 0.82 ps at typical, 1.29 of 1.36 ps at slow),
+an upper estimate that holds each of its stages at the switching threshold; the README gives every source.
 
 Not yet reported
 ----------------
 
 The cold-start time needs the controller's band search, and the area needs the drawn varactor array and bank,
-so neither is reported yet. The jitter and the fractional spur need the noise estimate and the calibration loops
-in the model, which are not built yet.
+so neither is reported yet.

@@ -36,6 +36,8 @@ comes from the model fitted to schematic block benches at the same corner. "The 
 clean clone of commit bc6f155 (`signoff run signoff/synth.toml`), on 8 cores. The revisions after it change the
 documents, the pending list and doc/lock_transient.png, which is drawn from that run, and commit 91a7577 makes one
 piece of code serve where two copies stood; the whole CI run of 91a7577 (34.5 minutes) gave the same figures.
+The jitter and spur rows come from the whole CI run of commit 8c68764, which added them; its worst figure of
+every other row, as signoff reports it, equals that of bc6f155.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -50,8 +52,8 @@ piece of code serve where two copies stood; the whole CI run of 91a7577 (34.5 mi
 | model.bandwidth_min_mhz | 2.099 / 2.142 / 2.067 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
 | model.bandwidth_max_mhz | 2.215 / 2.259 / 2.211 MHz | at most 2.6 | same run | model |
 | model.phase_margin_deg | 54.3 / 55.9 / 51.4 deg | at least 50 | same run | model |
-| model.jitter_ps (rows jitter and jitter_stretch) | 0.819 / 1.356 / 0.579 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the model bench by hand on the tree of this change, three corners side by side, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
-| model.spur_dbc | -58.2 / -55.0 / -58.3 dBc over 25 words | at most -40 | same runs by hand | model, with the DTC, arbiter and pump from their schematic benches |
+| model.jitter_ps (rows jitter and jitter_stretch) | 0.819 / 1.356 / 0.579 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run of 8c68764, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
+| model.spur_dbc | -59.4 / -57.0 / -58.0 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
 | model.peaking_max_db (no row) | 2.42 / 2.06 / 2.89 dB | | same run | model |
 | model.trim_min, trim_max (no row) | 1 to 5 / 2 to 6 / 2 to 4 | | same run | model |
 | model.bandwidth_trim0_mhz, trim31 (no row) | 1.96 and 5.14 / 1.91 and 5.01 / 1.95 and 5.13 MHz | | same run, middle word with the trim at either end | model |
@@ -136,9 +138,11 @@ rising when the common reset comes and its switch opens up to 20 ps early, and t
 up/down mismatch to 3.76% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
 the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
 
-CPU time. The whole CI run (.ci/run on a clean clone of commit bc6f155, with an empty HOME) took 36.3 minutes of
+CPU time. The whole CI run (.ci/run on a clean clone of commit 8c68764, with an empty HOME) took 42.5 minutes of
 wall time on 8 cores, within the aim of 45: the set-up and tests about half a minute, the specification's benches
-29.4 and the two faults 6.5. The longest bench was the loop bench at slow, 27.2 minutes (24.9 and 26.7 at fast and
+30.2 and the two faults 11.6, because the phase margin's fault reruns the model bench at every corner. The loop
+bench took 27.2, 28.1 and 25.7 minutes at typical, slow and fast. The rest of this paragraph is from the whole CI
+run of commit bc6f155, which took 36.3 minutes: the specification's benches 29.4 and the two faults 6.5. The longest bench was the loop bench at slow, 27.2 minutes (24.9 and 26.7 at fast and
 typical), whose transistor and settling runs took 5.9 and 15.2 CPU minutes side by side (8.6 and 14.5 at
 typical, 14.7 and 14.6 at fast); the model bench took about 17 minutes a corner beside the others (4.7 minutes
 at typical by hand beside one other simulation). The faults rerun the model bench and the pfdcp bench at
@@ -182,7 +186,9 @@ at the band, landing voltage and trim that the controller chooses for 12.8 (1.6 
 
 - the oscillator's impulse sensitivity from one transient of the oscillator with its loads, 200 steps a cycle,
   with 24 charge kicks of 5 fC spread over one cycle (suisen/oscnoise.py), and .noise at 16 bias points across
-  the cycle with the tank held at each, grouped into tail, pair, bias, coil, varactor ladder, bank and loads.
+  the cycle with the tank held at each by sources and 23 other nodes held at their points through 1 kH
+  inductors, which leave them free above 1 kHz, grouped into tail, pair, bias, coil, varactor ladder, bank and
+  loads.
   The ladder's noise modulates the varactor's capacitance, so its path is the frequency's measured
   sensitivity to each ladder tap. Each group's free-running phase noise is white / f^2 + flicker / f^3, from
   the effective impulse sensitivity's rms and mean value (Hajimiri and Lee);
@@ -216,14 +222,14 @@ the typical presets at 13.237 and then retunes to each of 25 fractional words fr
 running, and reads the largest line of the output's phase over 16384 cycles after 4096 (flat-top window), as
 20 log10(pi A) with A the line's amplitude in output cycles.
 
-Figures by hand on the tree of this change, the three corners side by side (`python3 -m suisen.model_bench`
-with SUISEN_CORNER), model fitted to the schematic's block benches, estimates:
+Figures from the whole CI run of commit 8c68764 (model bench), model fitted to the schematic's block benches,
+estimates:
 
 | Source, integrated 10 kHz to 50 MHz at 1.6 GHz | tt | slow | fast |
 |---|---|---|---|
 | DTC (upper estimate) | 0.758 | 1.293 | 0.521 ps |
 | pump | 0.154 | 0.207 | 0.118 ps |
-| oscillator, varactor ladder | 0.148 | 0.177 | 0.106 ps |
+| oscillator, varactor ladder | 0.148 | 0.178 | 0.106 ps |
 | R1 | 0.108 | 0.129 | 0.087 ps |
 | reference (assumed profile) | 0.103 | 0.101 | 0.105 ps |
 | oscillator, pair | 0.084 | 0.139 | 0.069 ps |
@@ -237,16 +243,19 @@ with SUISEN_CORNER), model fitted to the schematic's block benches, estimates:
 | total (model.jitter_ps) | 0.819 | 1.356 | 0.579 ps |
 
 The limit is 1.5 ps and the stretch row's 1.2 ps, missed at slow. The DTC's upper estimate is most of the
-total, mainly its mux output and fine-stage nodes, which slew at 2.7 to 6 V/ns. The worst spur was -58.2, -55.0
-and -58.3 dBc (at 12.999, 12.999 and 13.208), against -40, and the calibration reached no rail. The oscillator's
-free-running phase noise at 1 MHz from its 3.2 GHz tank was -113.1, -110.3 and -114.5 dBc/Hz in the same
-method's runs by hand (band 9 at 0.5 V), with the varactor ladder the largest group at every corner: its taps
-have no decoupling. doc/phase_noise.png is the phase noise by source at typical; `make phase-noise` runs the
-model bench at one corner and redraws it. The bench takes 10.0, 10.6 and 10.5 minutes at typical, slow and fast
-with the three side by side, over the plan's 8 minutes, because the noise and the calibration need their own
-measurements: the arbiter's sweeps, the fine codes and the pump's zero at the ends of the landing window in the first pass
-beside the other blocks, and then the oscillator's kicked transient and bias points and the loop blocks' .noise
-beside the DTC's edge count.
+total, mainly its mux output and fine-stage nodes, which slew at 2.7 to 6 V/ns. The worst spur was -59.4, -57.0
+and -58.0 dBc (at 12.999, 13.001 and 13.208), against -40. The calibration from the typical presets found gains
+of 862, 639 and 1098 at 13.237 against the DTC bench's 860.7, 643.3 and 1101.7 and tap weights of 95, 99 and 87
+against 95, 100 and 87, and reached no rail. The oscillator's free-running phase noise at 1 MHz from its 3.2 GHz
+tank was -113.1, -110.3 and -114.5 dBc/Hz in runs of the same method by hand (band 9 at 0.5 V), with the
+varactor ladder the largest group at every corner: its taps have no decoupling. doc/phase_noise.png is the
+phase noise by source at typical, drawn by the model bench of that CI run into its run folder; `make
+phase-noise` runs the model bench at one corner and redraws it. The bench took 20.7, 21.1 and 21.2 minutes at
+typical, slow and fast in that run beside the other benches (10.0 to 10.6 minutes by hand with the three side by
+side, at commit e7b5149), over the plan's 8 minutes, because the noise and the calibration need their own
+measurements: the arbiter's sweeps, the fine codes and the pump's zero at the ends of the landing window in the
+first pass beside the other blocks, and then the oscillator's kicked transient and bias points and the loop
+blocks' .noise beside the DTC's edge count.
 
 ## How the loop is verified
 
