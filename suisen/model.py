@@ -144,10 +144,12 @@ class Lms:
     Each sign comes from the arbiter at one feedback edge and reaches the update SIGN_DELAY edges later, paired
     with the residue and the fine code of the edge that made it. The offset servo moves the trim one
     accumulator step toward equal early and late decisions. The gain is regressed on the residue and the tap
-    weight on the fine code's distance from the middle of its range, because the coarse code follows the residue
-    and gives the tap weight no error of its own. All three pause while the edge's window flag is set and until
-    lock returns after a word change; the gain and the tap weight also pause at words whose residue repeats
-    below about 5 MHz, and until the servo has run SERVO_FIRST edges."""
+    weight on the fine code's distance from the middle of its range (twice the code less the weight, on taps
+    whose whole fine range the period reaches), because the coarse code follows the residue and gives the tap
+    weight no error of its own. All three pause while the edge's window flag is set and until lock returns
+    after a word change; the gain and the tap weight also pause at words whose residue repeats below about
+    5 MHz, and until the servo has run SERVO_FIRST edges. The tap weight adapts only while adapt_weight is set,
+    which calibrate() clears once it has stored the weight."""
 
     GAIN_FRACTION = 12
     WEIGHT_FRACTION = 12
