@@ -38,7 +38,6 @@ its transition time, so these figures are upper estimates.
 """
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -46,6 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from suisen import dtc, pfdcp, spice
+from suisen.loop import log
 from suisen import measure as checks
 from suisen.measure import MeasurementError
 
@@ -77,10 +77,6 @@ FLICKER_FLOOR = 1e-3
 BAND = (10e3, 50e6)
 PUMP_GAIN = 180e-6
 R1_NOMINAL = pfdcp.R1_NOMINAL
-
-
-def log(text):
-    print(f"# {text}", file=sys.stderr, flush=True)
 
 
 # tables
@@ -615,14 +611,13 @@ def main():
     arguments = parser.parse_args()
     folder = spice.workdir()
     header, netlist = spice.header(folder), spice.netlist(folder)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = dtc.cpu_seconds()
     try:
         figures = measure(header, netlist, folder, arguments.trim, arguments.vtune)
     except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
         print(f"loopnoise: {error}", file=sys.stderr)
         return 1
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+    cpu = dtc.cpu_seconds() - started
 
     print(f"overlap_ps = {figures['overlap'] * 1e12:.1f}")
     units = dict(pump="a2", bias="a2", r1="v2", reference="s2", dtc="s2")
