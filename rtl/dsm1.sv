@@ -6,10 +6,10 @@ module dsm1 (
   output logic        p0,
   output logic        p1,
   output logic        p2,
-  output logic [23:0] residue
+  output logic [23:0] residue,
+  output logic        carry
 );
 
-  logic        carry;
   logic [23:0] acc_d, acc_q;
   logic [2:0]  ratio_ahead_d, ratio_ahead_q;
   logic [2:0]  ratio_next_q;

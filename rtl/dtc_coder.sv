@@ -8,6 +8,8 @@ module dtc_coder (
 );
 
   localparam int unsigned Taps = 16;
+  localparam logic [7:0] WeightMin = 8'd32;
+  localparam logic [7:0] WeightMax = 8'd127;
 
   logic [37:0] product;
   logic [13:0] delay_d, delay_q;
@@ -17,6 +19,11 @@ module dtc_coder (
   logic [13:0] rest;
   logic [6:0]  fine;
   logic [11:0] code_d, code_q;
+  logic [7:0]  weight;
+
+  // the fine stage reaches 127 steps, so a longer tap weight is never taken
+  assign weight = (tap_weight < WeightMin) ? WeightMin :
+                  (tap_weight > WeightMax) ? WeightMax : tap_weight;
 
   // delay in fine steps, rounded
   assign product = residue * gain;
@@ -26,7 +33,7 @@ module dtc_coder (
   // one clk_fb cycle at the slow corner.
   always_comb begin
     for (int k = 0; k < Taps; k++) begin
-      threshold[k] = 13'(k) * {5'b00000, tap_weight};
+      threshold[k] = 13'(k) * {5'b00000, weight};
       reached[k]   = delay_q >= {1'b0, threshold[k]};
     end
     reached[Taps] = 1'b0;

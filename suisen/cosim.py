@@ -7,7 +7,8 @@ from pathlib import Path
 from suisen import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "benches/cosim/loop_logic.sv", ROOT / "rtl/dsm1.sv", ROOT / "rtl/dtc_coder.sv"]
+# the controller's own modules that act during a loop run
+SOURCES = [ROOT / "benches/cosim/loop_logic.sv", ROOT / "rtl/reset_sync.sv", ROOT / "rtl/dsm1.sv", ROOT / "rtl/dtc_coder.sv"]
 
 # preset name, macro, width in bits, default
 PRESETS = {

@@ -22,7 +22,9 @@ LOOP_GAIN_TARGET = 1.03 * ICP_NOMINAL * KVCO_NOMINAL / 12.8 / BALANCE_GAIN
 GAIN_WINDOW = 16384
 TAP_SPACING = 0.1
 LOCK_WINDOW = 80e-12
+# the LMS's own lock run, and the lock detector's default count (register LOCK.count)
 LOCK_CYCLES = 128
+LOCK_DETECT_CYCLES = 64
 
 # relock judged on the 32-cycle mean frequency of the step run less a settled run
 RELOCK_WINDOW = 32
@@ -106,6 +108,9 @@ class Coder:
 
     TAPS = 16
 
+    # the fine stage reaches 127 steps, so the coder takes no longer tap weight
+    WEIGHT_RANGE = (32, 127)
+
     def __init__(self, gain, tap_weight):
         self.gain = int(gain) & 0x3FFF
         self.tap_weight = int(tap_weight) & 0xFF
@@ -117,7 +122,8 @@ class Coder:
         return ((residue * self.gain + (1 << 23)) >> FRACTION_BITS) & 0x3FFF
 
     def split(self, delay):
-        thresholds = [(k * self.tap_weight) & 0x1FFF for k in range(self.TAPS)]
+        weight = min(max(self.tap_weight, self.WEIGHT_RANGE[0]), self.WEIGHT_RANGE[1])
+        thresholds = [(k * weight) & 0x1FFF for k in range(self.TAPS)]
         reached = [delay >= threshold for threshold in thresholds] + [False]
         tap = 0
         for bit in range(4):
@@ -139,23 +145,27 @@ class Coder:
 
 
 class Lms:
-    """Sign-data LMS of the controller on the DTC gain, the coarse tap weight and the arbiter's offset trim.
+    """Sign-data LMS of the controller on the DTC gain, the coarse tap weight and the arbiter's offset trim, as
+    rtl/lms.sv computes it.
 
-    Each sign comes from the arbiter at one feedback edge and reaches the update SIGN_DELAY edges later, paired
-    with the residue and the fine code of the edge that made it. The offset servo moves the trim one
-    accumulator step toward equal early and late decisions. The gain is regressed on the residue and the tap
-    weight on the fine code's distance from the middle of its range (twice the code less the weight, on taps
-    whose whole fine range the period reaches), because the coarse code follows the residue and gives the tap
-    weight no error of its own. All three pause while the edge's window flag is set and until lock returns
-    after a word change; the gain and the tap weight also pause at words whose residue repeats below about
-    5 MHz, and until the servo has run SERVO_FIRST edges. The tap weight adapts only while adapt_weight is set,
-    which calibrate() clears once it has stored the weight."""
+    Each sign comes from the arbiter at one feedback edge. The logic takes it on the falling clk_fb edge after
+    the comparison and once more on the next rising edge, and updates on the rising edge after that, so the
+    coder's next stage sees it SIGN_DELAY edges after its own edge. The sign is paired with the residue and
+    the fine code of the edge that made it, and the lock run is judged on the same entry. The offset servo
+    moves the trim one accumulator step toward equal early and late decisions. The gain is regressed on the
+    residue and the tap weight on the fine code's distance from the middle of its range (twice the code less
+    the weight, on taps whose whole fine range the period reaches), because the coarse code follows the
+    residue and gives the tap weight no error of its own. All three pause while the entry's window flag is
+    set and until lock returns after a word change; the gain and the tap weight also pause at words whose
+    residue repeats below about 5 MHz, and until the servo has run SERVO_FIRST edges. The tap weight adapts
+    only while adapt_weight is set; average() stores its mean over WEIGHT_EDGES edges and holds it."""
 
     GAIN_FRACTION = 12
     WEIGHT_FRACTION = 12
     OFFSET_FRACTION = 4
     DATA_BITS = 8
-    SIGN_DELAY = 2
+    SIGN_DELAY = 3
+    WEIGHT_EDGES = 16384
     SERVO_FIRST = 2048
     REPEAT_WINDOW = 1024
     # carries a window under which the residue repeats below 5 MHz (41 of 1024 cycles is 5.0 MHz)
@@ -181,6 +191,7 @@ class Lms:
         self.lock_run = 0
         self.rail_edges = dict(gain=0, weight=0, offset=0)
         self.failed = False
+        self.average_left = self.average_sum = 0
 
     def _check(self):
         for name, value, (low, high) in (("gain", self.gain, self.GAIN_RANGE),
@@ -219,14 +230,26 @@ class Lms:
             self.slow_repeat = repeats < self.REPEAT_CARRIES
             self.window_edges = self.window_carries = 0
 
+    def average(self):
+        """Sum the tap weight over the next WEIGHT_EDGES edges, then store the rounded mean and hold it."""
+        self.average_left, self.average_sum = self.WEIGHT_EDGES, 0
+
     def compare(self, late, wide, residue, code):
         """The arbiter's sign, the window flag, and the residue and code of the edge that made them."""
-        self.lock_run = 0 if wide else self.lock_run + 1
-        if self.lock_run >= LOCK_CYCLES:
-            self.locked = True
         self.pipeline.append((late, wide, residue, code))
         if len(self.pipeline) > self.SIGN_DELAY:
-            self._update(*self.pipeline.pop(0))
+            entry = self.pipeline.pop(0)
+            self.lock_run = 0 if entry[1] else min(self.lock_run + 1, LOCK_CYCLES)
+            if self.lock_run >= LOCK_CYCLES:
+                self.locked = True
+            self._update(*entry)
+        if self.average_left:
+            self.average_sum += self.tap_weight
+            self.average_left -= 1
+            if not self.average_left:
+                mean = (self.average_sum + self.WEIGHT_EDGES // 2) // self.WEIGHT_EDGES
+                self.weight_acc = mean << self.WEIGHT_FRACTION
+                self.adapt_weight = False
 
     def _update(self, late, wide, residue, code):
         if wide or not self.locked:
@@ -563,6 +586,13 @@ def trim_for(kv_measured, word):
     return int(np.clip(round(code), 0, 31))
 
 
+def trim_thresholds(window=GAIN_WINDOW):
+    """Largest count difference between the bracketing taps for which the controller takes trim t + 1 or more,
+    for t from 0 to 30: trim_for's rounding edges in counts, as rtl/band_search.sv holds them."""
+    counts = LOOP_GAIN_TARGET * window * TAP_SPACING / (REFERENCE_HZ * ICP_NOMINAL)
+    return [math.floor(counts / float(pump.trim_scale(trim + 0.5))) for trim in range(31)]
+
+
 def counted(frequency, word, window=GAIN_WINDOW):
     """Feedback edges the controller counts over window reference cycles."""
     return math.floor(window * frequency / (word * REFERENCE_HZ))
@@ -766,7 +796,7 @@ def ripple_ppm(errors, window=RELOCK_WINDOW, period=PERIOD):
     return float(np.max(np.abs(errors[window:] - errors[:-window])) / (window * period) * 1e6)
 
 
-def lock_time(errors, start, window=LOCK_WINDOW, cycles=LOCK_CYCLES, period=PERIOD):
+def lock_time(errors, start, window=LOCK_WINDOW, cycles=LOCK_DETECT_CYCLES, period=PERIOD):
     """Time from the change at cycle start until the lock rule holds: cycles in a row within the window."""
     errors = _finite("errors", errors, 1)
     run = 0
@@ -833,8 +863,7 @@ PRESET_OFFSET = Arbiter.MIDDLE
 CALIBRATION_WORD = 13.237
 CALIBRATION_EDGES = 32000
 # The tap weight toggles between the two codes either side of the true weight, so the controller stores the
-# rounded mean of the last WEIGHT_AVERAGE edges and holds it, and the gain then adapts to the held weight.
-WEIGHT_AVERAGE = 16384
+# rounded mean of Lms.WEIGHT_EDGES edges and holds it, and the gain then adapts to the held weight.
 GAIN_SETTLE = 8192
 SPUR_SETTLE = 4096
 SPUR_RECORD = 16384
@@ -852,19 +881,15 @@ def preset_gain(word, fine_step=PRESET_FINE_STEP):
 def calibrate(parts, arbiter, word=CALIBRATION_WORD, edges=CALIBRATION_EDGES, gain=None,
               tap_weight=PRESET_TAP_WEIGHT, offset=PRESET_OFFSET):
     """The loop at word from the presets (the typical gain scaled to the word unless gain is given): the servo
-    first and then all three coefficients for edges feedback edges, the tap weight's mean over WEIGHT_AVERAGE
+    first and then all three coefficients for edges feedback edges, the tap weight's mean over Lms.WEIGHT_EDGES
     edges stored and held, and the gain and servo for GAIN_SETTLE more. Returns the loop, still running."""
     codes = dict(choose(parts, word))
     codes["gain"] = preset_gain(word) if gain is None else int(gain)
     lms = Lms(codes["gain"], tap_weight, offset)
     loop = Loop(parts, codes, lms=lms, arbiter=arbiter)
     loop.run(edges)
-    total = 0
-    for _ in range(WEIGHT_AVERAGE):
-        loop.step()
-        total += lms.tap_weight
-    lms.weight_acc = ((total + WEIGHT_AVERAGE // 2) // WEIGHT_AVERAGE) << lms.WEIGHT_FRACTION
-    lms.adapt_weight = False
+    lms.average()
+    loop.run(lms.WEIGHT_EDGES)
     loop.run(GAIN_SETTLE)
     return loop
 

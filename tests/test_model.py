@@ -178,7 +178,8 @@ def test_relock_within_a_band_and_lock_rule():
     parts = make_parts()
     found = model.relock(parts, model.choose(parts, 12.90), model.choose(parts, 12.99), settle=600, cycles=700)
     assert 1e-6 < found["relock"] < 3e-6
-    assert found["lock"] > found["relock"] * 0.5
+    # lock needs LOCK_DETECT_CYCLES in a row within the window, after the peak has come back into it
+    assert model.LOCK_DETECT_CYCLES * model.PERIOD < found["lock"] < found["relock"]
     assert found["peak"] > 300e-12
 
 

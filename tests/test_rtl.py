@@ -27,7 +27,13 @@ def split(word):
     return int(word), cosim.frac_word(word)
 
 
+def reachable(tap_weight):
+    """The coder takes no tap weight that the fine stage's 127 steps can't reach, nor one under 32."""
+    return min(max(tap_weight, 32), 127)
+
+
 def code_of(residue, gain, tap_weight):
+    tap_weight = reachable(tap_weight)
     delay = (residue * gain + FULL // 2) // FULL
     coarse = TAPS - 1 if delay >= (TAPS - 1) * tap_weight else delay // tap_weight
     return coarse, min(delay - coarse * tap_weight, 127)
@@ -150,14 +156,15 @@ def test_coder_split_and_saturation(tmp_path):
         delay = (residue * gain + FULL // 2) // FULL
         assert code >> 11 == 0
         if fine < 127:
-            assert coarse * weight + fine == delay
+            assert coarse * reachable(weight) + fine == delay
         codes.append((coarse, fine))
 
-    # both ends reached, the fine stage clipped with the coarse taps still free,
-    # and past the last tap the fine part taking the rest
+    # both ends reached, and past the last tap the fine part taking the rest
     assert (0, 0) in codes and (TAPS - 1, 127) in codes
-    assert any(fine == 127 and coarse < TAPS - 1 for coarse, fine in codes)
     assert any(coarse == TAPS - 1 and 0 < fine < 127 for coarse, fine in codes)
+    # a weight past the fine stage's reach is taken as 127, so below the last tap the fine code never clips
+    assert not any(fine == 127 and coarse < TAPS - 1 for coarse, fine in codes)
+
 
 
 def test_build_rejects_bad_presets(tmp_path):

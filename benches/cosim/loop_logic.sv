@@ -56,36 +56,35 @@ module loop_logic (
 
   logic        clk_fb;
   logic        rst_n;
-  logic [1:0]  reset_q;
+  logic        rst_fb_n;
   logic        p0, p1, p2;
   logic [23:0] residue;
   logic [11:0] code;
 
   assign {rst_n, clk_fb} = in_i;
 
-  // reset release synchronised to clk_fb
-  always_ff @(posedge clk_fb or negedge rst_n) begin
-    if (!rst_n) begin
-      reset_q <= 2'b00;
-    end else begin
-      reset_q <= {reset_q[0], 1'b1};
-    end
-  end
+  // reset release synchronised to clk_fb, as in synth_ctrl
+  reset_sync u_reset_fb (
+    .clk_i  (clk_fb),
+    .rst_ni (rst_n),
+    .rst_no (rst_fb_n)
+  );
 
   dsm1 u_dsm1 (
     .clk_fb,
-    .rst_ni    (reset_q[1]),
+    .rst_ni    (rst_fb_n),
     .int_word  (IntWord),
     .frac_word (FracWord),
     .p0,
     .p1,
     .p2,
-    .residue
+    .residue,
+    .carry     ()
   );
 
   dtc_coder u_dtc_coder (
     .clk_fb,
-    .rst_ni     (reset_q[1]),
+    .rst_ni     (rst_fb_n),
     .residue,
     .gain       (DtcGain),
     .tap_weight (TapWeight),

@@ -1,0 +1,143 @@
+"""The logic bench: synth_ctrl in cocotb on Icarus against the loop model's blocks, and the reset test."""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from suisen import spice
+from suisen.loop import log
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+# the package first, then every module that synth_ctrl holds
+SOURCES = ["regs_pkg", "regs", "reset_sync", "sync_level", "edge_counter", "cmd_link", "lock_detect", "band_search",
+           "sequencer", "dsm1", "dtc_coder", "lms", "synth_ctrl"]
+CASES = ["word_changes", "band_centre", "band_midway", "gain_low", "gain_high", "presets_slow", "presets_fast",
+         "near_integer", "sign_timing", "gain_and_offset", "landing_window", "lms_12p8", "lms_13p44",
+         "calibration_fails", "loss_of_lock", "registers"]
+RESET_CASE = "reset_outputs"
+WORKERS = 6
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def elaborate(folder, rtl=ROOT / "rtl"):
+    """synth_ctrl as plain Verilog. Icarus can't take the register block's unpacked structs, so Yosys reads
+    the SystemVerilog and writes it out after its process pass, each instance a module of its own with its
+    names kept."""
+    target = Path(folder) / "synth_ctrl.v"
+    sources = [str(Path(rtl) / f"{name}.sv") for name in SOURCES]
+    done = subprocess.run(["yosys", "-q", "-p", f"read_slang --keep-hierarchy {' '.join(sources)} --top synth_ctrl; proc; "
+                           f"check -assert; write_verilog -noattr {target}"], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise LogicError(f"yosys could not read the controller: {done.stderr.strip()[-2000:]}")
+    return target
+
+
+def build(folder, rtl=ROOT / "rtl"):
+    from cocotb_tools.runner import get_runner
+    verilog = elaborate(folder, rtl)
+    runner = get_runner("icarus")
+    runner.build(sources=[verilog], hdl_toplevel="synth_ctrl", build_dir=Path(folder) / "sim",
+                 timescale=("1ps", "1ps"), log_file=Path(folder) / "build.log")
+    return runner
+
+
+def run_case(folder, name):
+    """One case in its own simulator, so that the cases run side by side."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, LOGIC_CASE=name, LOGIC_RESULTS=str(Path(folder) / "results"),
+                       SUISEN_ROOT=str(ROOT),
+                       PYTHONPATH=os.pathsep.join([str(BENCH), str(ROOT), os.environ.get("PYTHONPATH", "")]))
+    started = time.time()
+    done = subprocess.run([sys.executable, "-m", "suisen.logic", "--case", name, "--folder", str(folder)],
+                          env=environment, capture_output=True, text=True, cwd=place)
+    (place / "case.log").write_text(done.stdout + done.stderr)
+    return name, done.returncode, time.time() - started
+
+
+def one_case(folder, name):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.test(test_module="cases", hdl_toplevel="synth_ctrl", hdl_toplevel_lang="verilog", testcase=name, build_dir=Path(folder) / "sim",
+                test_dir=Path(folder) / name, timescale=("1ps", "1ps"), log_file=Path(folder) / name / "sim.log",
+                results_xml=str(Path(folder) / name / "results.xml"))
+
+
+def read_results(folder, names):
+    """Each case's checks; a case without a result file, or with no check, counts as failed."""
+    cases, failures, misses = {}, 0, []
+    for name in names:
+        path = Path(folder) / "results" / f"{name}.json"
+        try:
+            data = json.loads(path.read_text())
+            checks = data["checks"]
+            if not checks:
+                raise ValueError("no checks")
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            failures += 1
+            misses.append(f"{name}: no result ({error})")
+            continue
+        cases[name] = data
+        for check in checks:
+            if not check["passed"]:
+                failures += 1
+                misses.append(f"{name}: {check['name']} ({check['detail']})")
+    return cases, failures, misses
+
+
+def main(argv=None):
+    arguments = argparse.ArgumentParser(description=__doc__)
+    arguments.add_argument("--case", help="run this case alone in --folder, which build() has made")
+    arguments.add_argument("--folder")
+    arguments.add_argument("--only", nargs="*", help="run these cases alone")
+    arguments.add_argument("--strict", action="store_true", help="exit non-zero on any failed check")
+    options = arguments.parse_args(argv)
+    if options.case:
+        one_case(options.folder, options.case)
+        return 0
+
+    folder = spice.workdir()
+    (folder / "results").mkdir(exist_ok=True)
+    for stale in (folder / "results").glob("*.json"):
+        stale.unlink()
+    started = time.time()
+    try:
+        build(folder)
+    except (LogicError, OSError, subprocess.CalledProcessError, SystemExit) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+    names = options.only or CASES
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda name: run_case(folder, name), [RESET_CASE] + names))
+    for name, code, seconds in runs:
+        log(f"case {name}: exit {code}, {seconds:.0f} s")
+
+    cases, failures, misses = read_results(folder, names)
+    for name, data in cases.items():
+        for check in data["checks"]:
+            log(f"{name}: {'pass' if check['passed'] else 'FAIL'} {check['name']}: {check['detail']}")
+        log(f"{name}: {json.dumps(data['figures'])}")
+    for miss in misses:
+        log(f"miss: {miss}")
+    reset, reset_failures, reset_misses = read_results(folder, [RESET_CASE])
+    if reset_failures and RESET_CASE not in reset:
+        print(f"logic: the reset test gave no result: {reset_misses}", file=sys.stderr)
+        return 1
+    log(f"logic bench took {(time.time() - started) / 60:.1f} minutes")
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"unknown_outputs = {reset[RESET_CASE]['figures']['unknown_outputs']}")
+    return 1 if options.strict and failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

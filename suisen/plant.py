@@ -1,0 +1,204 @@
+"""The analog side of the loop for the logic bench: the model's blocks, stepped edge by edge against the controller's
+codes, giving the feedback edges and the arbiter's held sign and window flag."""
+
+import json
+import math
+from pathlib import Path
+
+from suisen import model
+
+REFERENCE_PS = 8000
+# the arbiter's held outputs change this long after the later of its two edges
+ARBITER_PS = 200
+
+
+def load_fit(path):
+    """The block figures that the model bench wrote (python3 -m suisen.model_bench --fit), with their run."""
+    try:
+        data = json.loads(Path(path).read_text())
+        measured, corner, run = data["measured"], data["corner"], data["run"]
+        measured["charge"] = {int(trim): curve for trim, curve in measured["charge"].items()}
+        measured["bands"]["freqs"] = {int(band): freqs for band, freqs in measured["bands"]["freqs"].items()}
+        measured["bank"] = {int(bit): steps for bit, steps in measured["bank"].items()}
+        measured["arbiter"]["thresholds"] = {int(trim): value
+                                             for trim, value in measured["arbiter"]["thresholds"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise model.ModelError(f"the fitted block figures in {path} can't be read: {error}") from None
+    return measured, corner, run
+
+
+def arbiter_of(figures):
+    """The arbiter's decision point at its middle trim code, and its step, from the PFD bench's figures."""
+    thresholds = figures["thresholds"]
+    codes = sorted(thresholds)
+    middle = float(model.np.interp(model.Arbiter.MIDDLE, codes, [thresholds[code] for code in codes]))
+    return model.Arbiter(middle * 1e-12, figures["step_ps"] * 1e-12)
+
+
+class Plant:
+    """Bias, oscillator, divider, DTC, PFD, arbiter, pump and filter as the loop model has them.
+
+    With the tuning node held at a tap, each divider edge follows the last by the ratio over the held
+    frequency. With the loop closed, the feedback edge of reference cycle n lies at the reference edge plus
+    the phase error, found as model.Loop finds it, and the pump's charge at that error moves the filter over
+    the cycle. The DTC delays each divider edge by its code's delay times dtc_scale; the arbiter decides
+    against its threshold at the controller's trim, moved by arbiter_shift."""
+
+    def __init__(self, parts, arbiter, dtc_scale=1.0, arbiter_shift=0.0, gain_scale=1.0):
+        self.parts = parts
+        self.arbiter = arbiter
+        self.dtc_scale = dtc_scale
+        self.arbiter_shift = arbiter_shift
+        self.gain_scale = gain_scale
+        self.running = False
+        self.closed = False
+        self.band = self.old_band = 8
+        self.band_changed = -1.0
+        self.trim = 16
+        self.curve = parts.pump.curve(self.trim)
+        self.v2 = self.v1 = parts.taps["middle"]
+        self.psi = 0.0
+        self.divider_edge = 0.0
+        self.reference_shift = 0.0
+
+    # blocks
+
+    def band_frequency(self, band, vtune):
+        """A measured band's curve, or for a band the bench did not measure, the nearest measured band moved by
+        the bank bits' fitted steps in 1/f^2."""
+        tank = self.parts.tank
+        if band in tank.fits:
+            return tank.frequency(band, vtune)
+        nearest = min(tank.fits, key=lambda measured: (abs(measured - band), measured))
+        u = tank.frequency(nearest, vtune) ** -2
+        for bit in range(4):
+            u += tank.bit_weights[bit] * (((band >> bit) & 1) - ((nearest >> bit) & 1))
+        return u ** -0.5
+
+    def frequency(self, vtune, time):
+        """Divider-input frequency; gain_scale stretches the tank's gain about the middle tap. During a band
+        change each bank bit moves 1/f^2 by its share of its step, as model.Tank.switching has it."""
+        middle = self.parts.taps["middle"]
+        vtune = middle + (vtune - middle) * self.gain_scale
+        since = time - self.band_changed
+        tank = self.parts.tank
+        old, new = self.old_band, self.band
+        if old == new or tank.settled(old, new, since) or since <= 0:
+            return self.band_frequency(new if since > 0 or old == new else old, vtune)
+        moved = total = 0.0
+        for bit in range(4):
+            before, after = (old >> bit) & 1, (new >> bit) & 1
+            if before != after:
+                weight = tank.bit_weights[bit] * (after - before)
+                moved += weight * tank.share(bit, "on" if after else "off", since)
+                total += weight
+        u_old, u_new = self.band_frequency(old, vtune) ** -2, self.band_frequency(new, vtune) ** -2
+        return (u_old + (u_new - u_old) * moved / total) ** -0.5
+
+    def delay(self, code):
+        return self.parts.dtc.delay(code) * self.dtc_scale
+
+    def tap_volts(self, tap_lo, tap_hi):
+        taps = self.parts.taps
+        return taps["low"] if tap_lo else taps["high"] if tap_hi else taps["middle"]
+
+    def set_codes(self, band, trim, time):
+        if band != self.band:
+            self.old_band, self.band, self.band_changed = self.band, band, time
+        if trim != self.trim:
+            self.trim = trim
+            self.curve = self.parts.pump.curve(trim)
+
+    def decide(self, error, trim):
+        """The held sign (late) and window flag of a comparison with this phase error."""
+        late = error > self.arbiter.threshold(trim) + self.arbiter_shift
+        return late, abs(error) > model.LOCK_WINDOW
+
+    # edges
+
+    def start(self, time):
+        """The oscillator starts with the tuning node held: the first divider edge is at time."""
+        self.running, self.closed = True, False
+        self.divider_edge = time
+
+    def held_edge(self, ratio, code, vtune):
+        """Next divider and feedback edge times with the tuning node held at vtune."""
+        self.v2 = self.v1 = vtune
+        frequency = self.frequency(vtune, self.divider_edge)
+        self.divider_edge += ratio / frequency
+        return self.divider_edge + self.delay(code)
+
+    def close(self, reference, ratio, code):
+        """The loop closes: the coming divider edge is paired with the reference edge nearest it. Returns the
+        feedback edge and its reference edge."""
+        frequency = self.frequency(self.v2, self.divider_edge)
+        divider = self.divider_edge + ratio / frequency
+        period = REFERENCE_PS * 1e-12
+        edge = reference + round((divider - reference) / period) * period
+        self.psi = (edge - divider) * frequency
+        self.closed = True
+        return edge + self.error(edge, code), edge
+
+    def error(self, reference, code):
+        return -self.psi / self.frequency(self.v2, reference) + self.delay(code)
+
+    def cycle(self, reference, error, ratio, pump_on):
+        """The cycle from reference edge n, whose comparison had this error, to edge n + 1 with the divider's
+        ratio for it, as model.Loop.step does."""
+        if pump_on:
+            shift = self.parts.zero_shift(self.v2)
+            self.v2 += self.curve.charge(error - shift) / self.parts.filter.c2
+        period = REFERENCE_PS * 1e-12
+        steps = model.SUBSTEPS
+        h = period / steps
+        total = 0.0
+        for index in range(steps + 1):
+            v2 = self.parts.filter.at(self.v2, self.v1, index * h)[0]
+            weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
+            total += weight * self.frequency(v2, reference + index * h)
+        self.psi += total * h / 3 - ratio
+        self.v2, self.v1 = self.parts.filter.at(self.v2, self.v1, period)
+
+    def open(self, feedback, code):
+        """The loop opens at a feedback edge: the divider edge behind it starts the held count."""
+        self.closed = False
+        self.divider_edge = feedback - self.delay(code)
+
+    def jump(self, seconds):
+        """The reference's phase steps later by seconds."""
+        self.reference_shift += seconds
+        if self.closed:
+            self.psi += seconds * self.frequency(self.v2, 0.0)
+
+    def landing(self, band, word, low=-1.0, high=2.5, steps=60):
+        """Control voltage where the band gives the word on the plant's curve (gain_scale included), by
+        bisection between low and high, or None if the band does not reach it there."""
+        target = word * model.REFERENCE_HZ
+        middle = self.parts.taps["middle"]
+
+        def excess(volts):
+            return self.band_frequency(band, middle + (volts - middle) * self.gain_scale) - target
+        if excess(low) * excess(high) > 0:
+            return None
+        for _ in range(steps):
+            centre = 0.5 * (low + high)
+            if excess(low) * excess(centre) <= 0:
+                high = centre
+            else:
+                low = centre
+        return 0.5 * (low + high)
+
+    def kv(self, band, vtune, step=1e-3):
+        middle = self.parts.taps["middle"]
+
+        def at(volts):
+            return self.band_frequency(band, middle + (volts - middle) * self.gain_scale)
+        return (at(vtune + step) - at(vtune - step)) / (2 * step)
+
+
+def word_of(int_part, frac):
+    return int_part + frac / (1 << model.FRACTION_BITS)
+
+
+def pack_word(word):
+    return (int(math.floor(word)) << model.FRACTION_BITS) | model.frac_word(word)
