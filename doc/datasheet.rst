@@ -79,6 +79,58 @@ synth_top joins the analog blocks. In the product the controller drives its cont
      - supply
      - 2.5 V, 1.2 V, ground
 
+Controller
+----------
+
+synth_ctrl holds the start-up sequencer, the band search and gain measurement, the modulator, the DTC coder, the
+LMS calibration and the lock detector, with the register block. Its registers are in doc/registers.md and its C
+header in regs/regs.h. The register port is APB, synchronous to clk_ref. Every register resets asynchronously
+and is released synchronously in its own clock's domain, so the outputs are known while clk_fb is stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref, clk_fb
+     - input
+     - buffered reference, and the DTC's output, which clocks the modulator, the coder and the LMS
+   * - rst_ni
+     - input
+     - asynchronous reset, active low
+   * - psel_i, penable_i, pwrite_i, paddr_i[7:0], pwdata_i[31:0]
+     - input
+     - register port (APB)
+   * - pready_o, prdata_o[31:0], pslverr_o
+     - output
+     - register port (APB)
+   * - sign_i, win_i
+     - input
+     - the arbiter's held phase sign (1 when the feedback was late) and window flag
+   * - bias_en_o, pfd_en_o, hold_o, tap_lo_o, tap_hi_o
+     - output
+     - bias enable, loop close, tuning-node hold and the hold's tap (middle when neither tap is set)
+   * - band_o[3:0], cp_trim_o[4:0], pfd_trim_o[6:0]
+     - output
+     - bank code, pump trim and arbiter offset trim
+   * - p0_o, p1_o, p2_o, dtc_code_o[11:0]
+     - output
+     - divider ratio and DTC code, changed just after each clk_fb edge
+   * - lock_o, irq_o
+     - output
+     - lock, and the interrupt (INTR_STATE and INTR_ENABLE)
+
+A write of 1 to CTRL.start runs the cold start: bias, oscillator start, band search and gain measurement at the
+calibration word (13.237), loop close and calibration of the DTC gain, tap weight and arbiter trim, then a
+search of every slot whose WORD.valid is set, and lock on the slot that SELECT names. A write of SELECT is a word
+change: lock falls at once and rises after LOCK.count cycles in a row within the 80 ps window (64 by default),
+and the loss-of-lock interrupt is masked until then or until LOCK.timeout cycles have passed, which raises
+INTR_STATE.timeout. A failed search, a lock wait that times out, or a calibration coefficient held at a clamp
+for 4096 updates sets STATUS.cal_fail and INTR_STATE.cal_fail, and lock is then never claimed. CTRL.recal
+recalibrates at the calibration word between bursts and rescales every slot.
+
 Performance
 -----------
 
@@ -220,5 +272,5 @@ an upper estimate that holds each of its stages at the switching threshold; the 
 Not yet reported
 ----------------
 
-The cold-start time needs the controller's band search, and the area needs the drawn varactor array and bank,
-so neither is reported yet.
+The cold-start time from the model and the controller's windows, and the area, which needs the drawn varactor
+array and bank, are not reported yet.

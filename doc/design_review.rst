@@ -25,8 +25,9 @@ Serious findings
      - serious
      - Band windows of 2048 cycles and gain windows of 8192 cycles after 2 us of settling, each started on a
        feedback edge.
-     - Logic bench cases at a band centre, midway between bands and at both ends of the gain range. Not yet
-       built (the band search logic is not built).
+     - Logic bench cases band_centre, band_midway, gain_low and gain_high: the chosen band's landing between
+       0.35 V and vdd less 0.35 V, and the measured gain within 3% of the model's count of the same windows.
+       The controller counts band windows of 2048 cycles and gain windows of 16384 cycles (finding B1).
    * - R2
      - 1.6% of tuning against a 1.25% band step gives 28% overlap at typical and 0 to 15% at the slow corner.
      - serious
@@ -63,14 +64,18 @@ Serious findings
        deck (suisen/arbiter.py), and the model takes every LMS sign through that decision point at the servo's
        trim. The spur row (model.spur_dbc) calibrates from the typical presets, whose gain is 34% high at slow
        and 22% low at fast, and tests calibrate from 20% high and low and from an arbiter 30 ps off
-       (tests/test_calibration.py).
+       (tests/test_calibration.py). Logic bench case gain_and_offset: the RTL's servo brings the arbiter from
+       40 ps off to within 2 ps of the pump's zero-charge point.
    * - R6
      - The LMS pairs a sign with the wrong cycle's residue when the sign's clock-to-output and the LMS clock's
        insertion delay overlap at the slow corner.
      - serious
      - The sign is captured in the clk_fb domain on the next edge through two flip-flops and paired with the
        residue delayed to match, with the input delay constrained in the flow.
-     - Logic bench case with the sign before and after the LMS clock, and the logic fault. Not yet built.
+     - Logic bench case sign_timing: the sign changing 0.2 ns before and 1 ns after the clk_fb edge gives the
+       same coefficients at every edge; tests/test_lms.py runs both timings against the model. The logic fault
+       (lms_late_residue) pairs each sign with the next edge's residue and fails case lms_13p44. The input
+       delay in the flow is not yet built.
    * - R7
      - Relock to 1 ppm is never reached near integer words, because the DTC's residual error leaves a steady
        3 to 5 ppm ripple.
@@ -110,17 +115,18 @@ Moderate findings
      - A 1% word change stays outside the 80 ps window for about 0.7 us, so loss of lock fires on every retune.
      - moderate
      - See S5, which replaces this fix.
-     - Logic bench word-change case. Not yet built.
+     - Logic bench case word_changes: no loss-of-lock or time-out interrupt after 1% changes.
    * - M2
      - clk_fb has no clock until the oscillator runs, so P0, P1 and the DTC code are unknown at start-up.
      - moderate
      - Every register has an asynchronous reset, released synchronously in its own domain.
-     - The modulator and coder reset in the RTL tests. The reset row in Icarus is not yet built.
+     - The modulator and coder reset in the RTL tests, and the logic bench's reset_outputs case (row reset):
+       every output of synth_ctrl is known after reset with clk_fb stopped.
    * - M3
      - Near integer words the residue hardly moves, so LMS gets almost no signal and can drift.
      - moderate
      - Adaptation pauses while the residue spans less than a quarter of its range over 1024 cycles.
-     - Logic bench case at 13.001. Not yet built.
+     - Logic bench case near_integer: at 13.001 the gain and tap weight do not move over 16384 cycles.
    * - M4
      - The power table understated the divider buffer, dummy and first divider cell.
      - moderate
@@ -170,7 +176,8 @@ Second review
        gain to the wanted period, and pause adaptation while the residue repeats below about 5 MHz.
      - Model: the calibration runs at 13.237, and a test retunes to 13.0001 and 13.001 and finds the gain held
        while the carry count says the residue repeats below 5 MHz; the spur row includes 13.0002, 13.001 and
-       12.999. Logic bench cases not yet built (LMS RTL not built).
+       12.999. Logic bench: every cold start calibrates at 13.237, case near_integer holds the gain at 13.001,
+       and cases lms_12p8 and lms_13p44 bring a stored gain 20% off to within 1% with the tap weight held.
    * - S3
      - Starting at 13.25 with 20% gain error and 40 ps of arbiter offset, the offset servo stops 15 ps off
        balance and the gain LMS then stalls with over 6% error, which leaves -32 dBc at 13.01.
@@ -178,7 +185,8 @@ Second review
      - The offset servo keeps running alongside the gain and tap-weight adaptation, all three pause during a
        relock, and a case starts from a wrong gain and offset at 13.25.
      - Model: a test calibrates from a gain 20% high with the arbiter 40 ps off balance and then runs at 13.25
-       (tests/test_calibration.py). Logic bench case not yet built (LMS RTL not built).
+       (tests/test_calibration.py). Logic bench case gain_and_offset: from a preset gain 20% high and the
+       arbiter 40 ps off, the gain at 13.25 within 1% and the offset within 2 ps of the pump's zero.
    * - S4
      - The routed logic can move P0 and P1 by 1 ns or more after clk_fb, and differently, so the divider can
        take one old and one new bit and divide by 12 or 15. The count row passes on zero-delay logic.
@@ -194,7 +202,8 @@ Second review
      - moderate
      - Lock and its 256-cycle count clear at every word change. Only the interrupt is masked, until lock
        returns or a time-out raises it.
-     - Logic bench word-change case. Not yet built (lock detector not built).
+     - Logic bench case word_changes: lock falls at the write and rises within 3 us, with no loss-of-lock or
+       time-out interrupt, within a band and across a band boundary both ways. The lock count is 64 cycles.
 
 Review of the first loop
 ------------------------
@@ -261,7 +270,8 @@ its own blocks at typical.
        input period at the word, as the LMS would set it, not in the DTC bench's 625 ps period, which was 4.2%
        high at 13.34.
      - The settling run's pattern at every corner (rows lock_tt and lock), and the model's calibration, which
-       scales the gain to each word. The LMS RTL is not yet built.
+       scales the gain to each word. The controller scales the calibration's gain by the calibration word over
+       each slot's word, and logic bench cases lms_12p8 and lms_13p44 bring a stored gain 20% off to within 1%.
    * - L7
      - The transistor run is not started in lock: the tuning node drifts from 0.50 to 0.70 V during start-up
        and the error grows to 694 ps in 14 cycles, so no correction is shown.
@@ -375,8 +385,9 @@ short numpy models.
      - Model: the model bench measures the pump's zero-charge offset at 0.43, 0.6 and 0.77 V at each corner and
        the model moves the pump's balance with the tuning voltage. The spur row retunes from the calibration
        word to every word of its sweep, which lands across the window, with the servo running, and a test
-       retunes across a 5 ps move of the zero and restores a stored slot's offset. Logic bench retune case not
-       yet built (LMS RTL not built).
+       retunes across a 5 ps move of the zero and restores a stored slot's offset. Logic bench case
+       landing_window: after retunes between the two ends of band 8's range the offset lies within 2 ps of the
+       pump's zero at each.
    * - C4
      - 127 fine steps of 0.4 ps span 51 ps, 0.77 of a 66 ps tap.
      - serious
@@ -422,16 +433,20 @@ measured once more on an independent transfer bench at typical and slow.
        pump's measured charge against offset over +-1 ns.
      - model bench, rows bandwidth_low, bandwidth_high, phase_margin and relock_within_band at every corner,
        with the controller's trim at every landing point from 12.8 to 13.44; model.balance_gain_ratio and
-       model.tap_spacing_mv beside them. The pfdcp rows pfdcp_icp_r1 and pfdcp_mismatch stay pending.
+       model.tap_spacing_mv beside them. The pfdcp rows pfdcp_icp_r1 and pfdcp_mismatch stay pending. Logic
+       bench cases band_centre, band_midway, gain_low and gain_high: the RTL's gain count over 16384-cycle
+       windows within 3% of the model's.
    * - B2
      - A band change is not a step. Bank bits turn off through about 300 kOhm in about 0.4 us and on in tens
        of ns, so a 1000 to 0111 change reads 1111 for 0.25 us and the relock is lost.
      - serious
-     - The model applies each bit's measured on and off steps to a band change, and band search must wait for
-       the bank. The bank's drive is not mended yet.
+     - The model applies each bit's measured on and off steps to a band change, and band search waits
+       BAND_WINDOW.settle cycles (1 us) after each band change before it counts. The bank's drive is not
+       mended yet.
      - model bench, relock cases 0.4% either side of every band boundary in both directions
        (model.relock_across_band_us, row relock). The relock row stays pending until the bank switches on and
-       off within about 10 ns of each other.
+       off within about 10 ns of each other. Logic bench case word_changes: relocks across the boundary of
+       bands 8 and 9 both ways, with the bank's measured steps, raise lock within 3 us.
    * - B3
      - The tap-weight LMS regressed on the residue has no error signal of its own, runs to its rail from the
        slow presets and accepts weights the fine stage can't reach.
@@ -441,7 +456,9 @@ measured once more on an independent transfer bench at typical and slow.
      - Model: the tap weight is regressed on twice the fine code less the weight, on taps whose whole fine
        range the period reaches, clamped to 32 to 127 with the clamp counted as a rail, and stored as its mean
        over 16384 edges. The spur row calibrates from the typical presets at slow and fast, and a test finds a
-       weight of 100 from the preset 95. Logic bench cases not yet built (LMS RTL not built).
+       weight of 100 from the preset 95. Logic bench cases presets_slow and presets_fast: the RTL calibrates
+       from the typical presets on the slow and fast fits with no rail and the gain within 1%, and dtc_coder
+       takes no tap weight outside 32 to 127 (tests/test_rtl.py).
    * - B4
      - The transistor run is not started in lock: its first error is -77 / -92 / -214 ps against +50, because
        the lead never covers the reference path and the band bits sit on vdd, which is 0 V in the operating

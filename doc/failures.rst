@@ -369,6 +369,41 @@ Tap weight dragged by a biased sign
    13.237. From the same start, calibrated at 13.237 and then run at 13.25, the gain came within 3 codes of the
    true one and the weight to 95 (tests/test_calibration.py).
 
+Controller
+----------
+
+Calibration held off by the lock wait
+   The first LMS treated a cold start as a word change and waited for 128 entries in a row inside the window
+   before any update. From the typical presets the gain is 34% high on the slow fit and 22% low on the fast
+   one, so the errors at large residues stay past 80 ps, the run never came, and the calibration timed out
+   with the gain still at 861. A fresh calibration now adapts at once, with the window flag alone holding
+   off its large errors, as the model's calibration does; a word change still waits for the run. The logic
+   bench then calibrated to 639 and 1098 against the DTC's 643.3 and 1101.7.
+
+Calibration at a word with few residues
+   Logic bench cases that calibrated at 12.8 or 13.25 from a gain 20% high ended with the gain at 367 to 382
+   and the tap weight at 42 against 890 and 95, and the model itself does the same (model.calibrate at 12.8
+   from 20% high: 369 and 42). With five or four residue values the gain and the tap weight can't be told
+   apart and drift together along a line on which the coarse taps carry the period. The controller calibrates
+   only at the calibration word, as the model does, and the cases now calibrate there and bring a slot's gain
+   20% off to within 1% at 12.8, 13.25 and 13.44 with the tap weight held.
+
+Register block that Icarus can't read
+   PeakRDL-regblock writes its hardware interface as unpacked structs, which Icarus 13 rejects, and a rewrite
+   to packed structs crashed it; regblock has no option for plain output. The logic bench simulates
+   synth_ctrl after Yosys has read it and written it out as Verilog. Yosys's read_slang flattens the design
+   by default, which left the cases nothing to probe inside, so it runs with --keep-hierarchy.
+
+Lock rising after 3.2 us
+   With the planned count of 128 cycles in a row inside the window, lock rose 3.20 us after the worst retune at
+   typical in the model (the whole CI run of 8c68764). The count is now 64 (register LOCK.count), and the
+   model's lock_rise_us uses the same rule.
+
+Block figures of 1.1 MB
+   The model bench's block figures, written for the logic bench, held each bank bit's switching step at every
+   point of its transient (up to 4262), 1.1 MB a corner. The written steps keep 200 evenly spaced points,
+   about 100 kB a corner.
+
 Loop benches
 ------------
 

@@ -42,9 +42,12 @@ module dtc_coder (
   // thermometer to binary, saturating at the last tap
   always_comb begin
     tap = 4'd0;
+    // bit b is set from each position with bit b set and the bits below it clear
     for (int b = 0; b < 4; b++) begin
-      for (int p = 1 << b; p < Taps; p += 2 << b) begin
-        tap[b] = tap[b] | (reached[p] & ~reached[p + (1 << b)]);
+      for (int p = 1; p < Taps; p++) begin
+        if (p % (2 << b) == (1 << b)) begin
+          tap[b] = tap[b] | (reached[p] & ~reached[p + (1 << b)]);
+        end
       end
     end
   end

@@ -257,6 +257,104 @@ measurements: the arbiter's sweeps, the fine codes and the pump's zero at the en
 first pass beside the other blocks, and then the oscillator's kicked transient and bias points and the loop
 blocks' .noise beside the DTC's edge count.
 
+## The controller
+
+synth_ctrl (rtl/) is the controller. It runs on two clocks at the reference rate: clk_ref, the buffered
+reference, and clk_fb, the DTC's output. clk_fb does not run until the oscillator does, so every register has an
+asynchronous reset released synchronously in its own domain (reset_sync). Levels cross between the domains
+through two flip-flops (sync_level), and every multi-bit transfer is held still behind a toggle handshake.
+
+| Module | Clock | Function |
+|---|---|---|
+| sequencer | clk_ref | start-up, calibration, slot searches, word changes and recalibration, each wait a counter with a time-out that raises the calibration failure |
+| band_search | clk_ref | binary search of the bank code at the middle tap, the band whose landing is nearest the middle tap, the gain between the bracketing taps and the pump trim |
+| edge_counter | both | feedback edges over a count window; the window's start and stop cross with the same latency, so the count is within one edge |
+| cmd_link | both | the word and the three LMS accumulators to clk_fb (start, load, average), and a snapshot of the accumulators back |
+| lock_detect | clk_ref | lock after LOCK.count cycles in a row inside the window, loss after 8 cycles outside it in a frame of 64 |
+| regs | clk_ref | the register block that PeakRDL generates from regs/synth.rdl, with an APB port |
+| dsm1, dtc_coder | clk_fb | the modulator and the DTC coder; the coder takes no tap weight outside 32 to 127, which the fine stage can't reach |
+| lms | clk_fb | the sign-data LMS on the DTC gain, the tap weight and the arbiter trim, bit for bit as the loop model's Lms |
+
+A write of CTRL.start enables the bias, waits 2 us for the oscillator and loads the calibration word (CAL_WORD,
+13.237, whose residue takes many values) with the cold-start presets. Band search holds the tuning node at the
+middle tap and tries the four bank bits from the top, keeping each bit while the band still reaches the word,
+which a count of at least BAND_WINDOW.cycles feedback edges in as many reference cycles shows. It then counts
+the band it found and the next lower one and keeps the one whose count is nearer the window, which is the one
+whose landing is nearer the middle tap. Each window starts BAND_WINDOW.settle cycles (1 us) after the last band
+change, since the bank takes up to 0.6 us to turn a bit off (B2). The gain is then counted over 16384 cycles at
+each of the two taps that bracket the landing, after 2 us at each, and the trim is the number of entries of a
+31-entry table (the model's rounding edges of its trim rule, suisen.model.trim_thresholds) that the count
+difference does not exceed. The loop closes, and the LMS runs for CAL_EDGES.adapt cycles: the offset servo
+first, then the gain and the tap weight as well. The tap weight's mean over 16384 edges is stored and held, the
+gain settles for CAL_EDGES.settle more cycles, and the lock wait ends the calibration.
+
+Each slot whose WORD.valid is set is then searched with the loop open, and the controller stores its band and
+trim, the calibration's gain scaled by the calibration word over the slot's word (a 54-step restoring
+division), and the calibration's tap weight and offset. The loop then closes on the slot that SELECT names.
+Every write of SELECT is a word change: the present coefficients go back to their slot, lock and its count
+clear at once, the new slot's band and trim reach the core on the next clk_ref edge and its word and
+coefficients reach clk_fb through the link. Only the loss-of-lock interrupt is masked, until lock returns or
+LOCK.timeout cycles pass, which raises INTR_STATE.timeout (S5). CTRL.recal returns to the calibration word with
+its band and trim, runs the LMS, and rescales every slot's gain and tap weight from the result, each slot
+keeping its own offset (C3).
+
+The LMS's arithmetic is the loop model's. The sign and window flag of each comparison are taken on the falling
+clk_fb edge after it and again on the next rising edge, and the update is made on the rising edge after that,
+paired with the residue and fine code of the edge that made the comparison, so the sign may change anywhere
+from before the clk_fb edge at the flip-flops to well after it (R6). The gain is regressed on the residue, the
+tap weight on the fine code's distance from the middle of its range, on full taps only and clamped to 32 to 127,
+and the servo moves the trim toward equal early and late decisions. All three pause while the entry's window
+flag is set and after a word change until 128 entries in a row are inside the window; a fresh calibration
+adapts at once, with only the window flag holding off its large errors. The gain and the tap weight also pause
+while the carries over 1024 edges say that the residue repeats below 5 MHz (S2, M3), and the tap weight adapts
+only at the calibration. A coefficient at a clamp for 4096 updates sets the calibration failure.
+tests/test_lms.py runs rtl/lms.sv in Icarus against model.Lms over five streams of 16000 to 28500 edges, with
+the sign changing 0.2 ns before and 1 ns after the clock, and compares every output at every edge.
+
+The lock count is 64 cycles, not the 128 of the first plan, so that lock rises within 3 us of a 1% retune in the
+model, whose model.lock_rise_us uses the same count. doc/registers.md is the register table, regs/regs.h the C
+header and rtl/regs.sv with rtl/regs_pkg.sv the register block; `make regs` regenerates all four from
+regs/synth.rdl, and the [[rebuilt]] entries in signoff/synth.toml compare the committed files with fresh ones.
+
+### Logic bench
+
+The logic bench (`python3 -m suisen.logic`, bench logic in signoff/synth.toml) drives synth_ctrl in cocotb on
+Icarus against the analog side of the loop model (suisen/plant.py with benches/logic/bench.py): the reference
+and clk_fb as edges, the divider's count from the controller's p0 to p2 at the held or closed-loop frequency, the
+DTC's delay of the controller's code, the pump's charge into the filter at each comparison, and the arbiter's
+held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
+(tests/test_plant.py checks 300 cycles against it). Its blocks are the model bench's fit, read from
+tests/cases/model_fit_tt.json, model_fit_slow.json and model_fit_fast.json, which `make -j3 logic-fit` writes
+(the model bench with --fit, at commit 517fad5). Bands 4 to 10 are measured; the search's trials of the other
+bands use the nearest measured band moved by the bank bits' fitted steps, which keeps their order but not their
+spacing.
+
+Icarus 13 can't compile the register block that PeakRDL-regblock writes (its hardware interface is an unpacked
+struct), so the bench simulates synth_ctrl after Yosys has read it (`read_slang --keep-hierarchy`, `proc`,
+`write_verilog`), with every instance kept as a module of its own so that the cases can probe the sequencer and
+the LMS. Every case is self-checking and writes its checks; the bench prints logic.failures (failed checks and
+cases that gave no result), logic.cases and logic.unknown_outputs.
+
+| Case | Covers | Checks |
+|---|---|---|
+| band_centre, band_midway | R1, B1 | cold start with slot 0 at band 8's middle and midway between bands 8 and 9: the chosen band lands between 0.35 V and vdd less 0.35 V on the curve, and the measured gain is within 3% of the model's count of the same windows |
+| gain_low, gain_high | R1, B1 | the same with the oscillator's gain scaled by 0.8 and 1.28 (a 1.6:1 range) |
+| presets_slow, presets_fast | B3 | cold start on the slow and fast fits from the typical presets: no calibration failure, the gain within 1% of the DTC's period over its fine step, the tap weight off its clamps |
+| word_changes | S5, M1, B2 | a 1% change within a band and 1% changes across the boundary of bands 8 and 9 both ways, with stored codes: lock falls at the write, rises within 3 us, and neither the loss-of-lock nor the time-out interrupt is raised |
+| near_integer | M3, S2 | a slot at 13.001: the gain and tap weight do not move over 16384 cycles |
+| sign_timing | R6 | two cold starts with the sign changing 0.2 ns before and 1 ns after the clk_fb edge: the same coefficients at every edge |
+| gain_and_offset | S3, R5 | cold start with the preset gain 20% high and the arbiter 40 ps off balance, then 13.25: the gain within 1% and the offset within 2 ps of the pump's zero-charge point |
+| landing_window | C3 | retunes between the two ends of band 8's range (0.51 and 0.73 V at typical): the offset within 2 ps of the pump's zero at each |
+| lms_12p8, lms_13p44 | S2 | a stored slot's gain written 20% high at 12.8 and 20% low at 13.44: the gain within 1% after 30000 cycles |
+| calibration_fails | | a DTC a quarter as long, whose tap weight the fine stage can't reach: the calibration failure and its interrupt rise, and lock is never claimed |
+| loss_of_lock | | a 2 ns step of the reference in lock: lock falls and the loss-of-lock interrupt is raised |
+| registers | | reset values and the slots' stride as the host reads them |
+| reset_outputs | M2 | every output of synth_ctrl after reset, with clk_fb not running, is 0 or 1 (logic.unknown_outputs) |
+
+The logic fault (tests/faults/lms_late_residue.patch) pairs each sign with the residue of the next feedback
+edge. Its [[fault]] runs the logic bench's 13.44 case alone and expects it to fail; by hand at commit ccb0db2 the
+gain went from 674 to 501 against 847.7.
+
 ## How the loop is verified
 
 The loop bench (`python3 -m suisen.loop loop`, bench loop in signoff/synth.toml) measures at the corner what the
@@ -311,7 +409,9 @@ across the pump pulse (the mean over two divider input periods after the pulse l
 it, each 0.2 ns clear of the pulse) opposes the phase error.
 
 In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
-reach the blocks through kit buffers (sg13g2_buf_2). The logic's clock pin is a kit buffer on clk_fb. The preset
+reach the blocks through kit buffers (sg13g2_buf_2). The co-simulated logic is synth_ctrl's own rtl/dsm1.sv,
+rtl/dtc_coder.sv and rtl/reset_sync.sv in a wrapper that holds the presets; the sequencer, band search and
+LMS do not act in these runs, whose codes are preset. The logic's clock pin is a kit buffer on clk_fb. The preset
 band and trim codes, which are constant in these runs, are strapped to supplies to save the simulation time of
 their drivers. The transistor run uses KLU, which ran out of memory on the settling deck, and both runs save only
 the vectors that the figures use. The settling runs and the model bench run at a lower priority, since the
@@ -321,11 +421,13 @@ runner counts such steps back and fails a run with one over 50 ps.
 
 ## Tools
 
-The project needs ngspice 45 with the Icarus back-end of d_cosim, Icarus Verilog, the IHP SG13G2 kit under
-$PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on
-the machine. `signoff run signoff/synth.toml` judges every row of the specification at its corners, and only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-in signoff/pending, which CI prints.
+The project needs ngspice 45 with the Icarus back-end of d_cosim, Icarus Verilog 13, Yosys with read_slang (for
+the logic bench, since Icarus can't read the generated register block), the IHP SG13G2 kit under $PDK_ROOT,
+Python 3.11 with the packages in requirements.txt (among them cocotb, PeakRDL with its regblock, C-header and
+Markdown exporters), and `signoff`, the sign-off command installed on the machine. `signoff run
+signoff/synth.toml` judges every row of the specification at its corners, and only a last line of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI
+prints.
 
 ## Commands
 
@@ -338,7 +440,10 @@ On a fresh machine each of these two commands does its own set-up (a Python envi
 
 Single benches run at one corner with `make vco`, `make model` (the loop model's bench), `make quad`,
 `make pfdcp`, `make pfd` (through `signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
-`make loop-full` runs the whole transistor loop for 0.8 us to measure its CPU time, `make vco-settled` compares
+`make logic` runs the logic bench and the reset test, `make regs` regenerates the register block, its C header and
+doc/registers.md from regs/synth.rdl, and `make -j3 logic-fit` rewrites the logic bench's block figures from the
+model bench at the three corners (about 8 minutes side by side). `make loop-full` runs the whole transistor loop
+for 0.8 us to measure its CPU time, `make vco-settled` compares
 the vco bench's short reads with 600 ns runs (about 50 minutes a corner, not in CI), `make plots` redraws
 the tuning curves, and `make phase-noise` runs the model bench and redraws the phase noise by source.
 
@@ -347,8 +452,9 @@ the tuning curves, and `make phase-noise` runs the model bench and redraws the p
 | Folder | Contents |
 |---|---|
 | analog/ | one hand-written subcircuit a block, and synth_top, which joins them |
-| rtl/ | the modulator (dsm1) and the DTC coder (dtc_coder) |
-| benches/ | plain ngspice decks, the co-simulation wrapper, and the behavioural oscillator and divider of the settling run |
+| rtl/ | the controller, synth_ctrl, one module a file, with the register block that PeakRDL generates |
+| regs/ | the register map's SystemRDL source and the generated C header |
+| benches/ | plain ngspice decks, the co-simulation wrapper, the behavioural oscillator and divider of the settling run, and the logic bench's cocotb cases (benches/logic) |
 | suisen/ | the loop model (model.py), the command benches, the block measurements, the other measurements and the ngspice runner |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, with project-written inputs in tests/cases/, outside files in tests/fixtures/ and the deliberate test bugs of the [[fault]] entries in tests/faults/ |
