@@ -21,7 +21,7 @@ CASES = ["word_changes", "band_centre", "band_midway", "gain_low", "gain_high", 
          "near_integer", "sign_timing", "gain_and_offset", "landing_window", "lms_12p8", "lms_13p44",
          "calibration_fails", "loss_of_lock", "registers"]
 RESET_CASE = "reset_outputs"
-WORKERS = 6
+WORKERS = 4
 
 
 class LogicError(RuntimeError):
