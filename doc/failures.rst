@@ -388,6 +388,13 @@ Calibration at a word with few residues
    only at the calibration word, as the model does, and the cases now calibrate there and bring a slot's gain
    20% off to within 1% at 12.8, 13.25 and 13.44 with the tap weight held.
 
+Recalibration stored half the gain
+   Between bursts the controller rescales each slot's gain as the division's last quotient bit is shifted in,
+   and the first cut stored the quotient from before that shift, half the gain (440 against 877.7 at band 8's
+   middle word), so the loop did not lock again after CTRL.recal. The store now takes the finished quotient. A
+   slot after an invalid one also took its rounding from the wrong slot's word. The logic bench's
+   recalibration case, on slot 1 with slot 0 left invalid, found the first and covers both.
+
 Register block that Icarus can't read
    PeakRDL-regblock writes its hardware interface as unpacked structs, which Icarus 13 rejects, and a rewrite
    to packed structs crashed it; regblock has no option for plain output. The logic bench simulates

@@ -126,7 +126,6 @@ module sequencer (
   logic [53:0] rounded_product;
 
   assign divisor         = slot_word_i[index_q];
-  assign rounded_product = 54'(cal_gain_q) * 54'(cal_word_i) + 54'(divisor >> 1);
   assign trial           = {remainder_q[27:0], dividend_q[53]} - {1'b0, divisor};
 
   // first valid slot at or after the index, in order
@@ -142,6 +141,8 @@ module sequencer (
       end
     end
   end
+
+  assign rounded_product = 54'(cal_gain_q) * 54'(cal_word_i) + 54'(slot_word_i[found_index] >> 1);
 
   always_comb begin
     state_d      = state_q;
@@ -325,8 +326,10 @@ module sequencer (
         if (step_q == 6'(DivideSteps - 1)) begin
           issued_d = 1'b0;
           timer_d  = 16'd0;
+          // the last quotient bit is the one being shifted in now
           if (recal_q) begin
-            slot_we_o = 1'b1;
+            slot_we_o   = 1'b1;
+            slot_gain_o = dividend_d[25:0];
             state_d   = SlotNext;
             index_d   = index_q + 2'd1;
             if (index_q == 2'd3) begin

@@ -19,7 +19,7 @@ SOURCES = ["regs_pkg", "regs", "reset_sync", "sync_level", "edge_counter", "cmd_
            "sequencer", "dsm1", "dtc_coder", "lms", "synth_ctrl"]
 CASES = ["word_changes", "band_centre", "band_midway", "gain_low", "gain_high", "presets_slow", "presets_fast",
          "near_integer", "sign_timing", "gain_and_offset", "landing_window", "lms_12p8", "lms_13p44",
-         "calibration_fails", "loss_of_lock", "registers"]
+         "recalibration", "calibration_fails", "loss_of_lock", "registers"]
 RESET_CASE = "reset_outputs"
 WORKERS = 4
 

@@ -467,10 +467,12 @@ class Tank:
         times, shares = self.steps[bit][direction]
         return float(np.interp(time, times, shares, left=0.0, right=shares[-1]))
 
-    def switching(self, old, new, vtune, time):
-        """Divider-input frequency a time after the band code changed from old to new."""
+    def switching(self, old, new, vtune, time, frequency=None):
+        """Divider-input frequency a time after the band code changed from old to new; frequency(band, vtune)
+        gives the bands' settled curves (the measured ones unless given)."""
+        frequency = frequency or self.frequency
         if old == new or time <= 0:
-            return self.frequency(old if time <= 0 else new, vtune)
+            return frequency(old if time <= 0 else new, vtune)
         moved, total = 0.0, 0.0
         for bit in range(4):
             before, after = (old >> bit) & 1, (new >> bit) & 1
@@ -479,8 +481,8 @@ class Tank:
                 moved += weight * self.share(bit, "on" if after else "off", time)
                 total += weight
         if total == 0:
-            return self.frequency(new, vtune)
-        u_old, u_new = self.frequency(old, vtune) ** -2, self.frequency(new, vtune) ** -2
+            return frequency(new, vtune)
+        u_old, u_new = frequency(old, vtune) ** -2, frequency(new, vtune) ** -2
         u = u_old + (u_new - u_old) * moved / total
         return u ** -0.5
 

@@ -82,18 +82,9 @@ class Plant:
         vtune = middle + (vtune - middle) * self.gain_scale
         since = time - self.band_changed
         tank = self.parts.tank
-        old, new = self.old_band, self.band
-        if old == new or tank.settled(old, new, since) or since <= 0:
-            return self.band_frequency(new if since > 0 or old == new else old, vtune)
-        moved = total = 0.0
-        for bit in range(4):
-            before, after = (old >> bit) & 1, (new >> bit) & 1
-            if before != after:
-                weight = tank.bit_weights[bit] * (after - before)
-                moved += weight * tank.share(bit, "on" if after else "off", since)
-                total += weight
-        u_old, u_new = self.band_frequency(old, vtune) ** -2, self.band_frequency(new, vtune) ** -2
-        return (u_old + (u_new - u_old) * moved / total) ** -0.5
+        if self.old_band != self.band and not tank.settled(self.old_band, self.band, since):
+            return tank.switching(self.old_band, self.band, vtune, since, frequency=self.band_frequency)
+        return self.band_frequency(self.band, vtune)
 
     def delay(self, code):
         return self.parts.dtc.delay(code) * self.dtc_scale

@@ -11,7 +11,7 @@ from suisen import model, plant
 
 # sequencer states
 IDLE, CAL_CLOSE, RUN, FAIL = 0, 5, 15, 17
-START, LMS_EN = 0x1, 0x4
+START, RECAL, LMS_EN = 0x1, 0x2, 0x4
 # cold start with four slots: calibration, four searches and the lock wait
 START_LIMIT = 700000
 RELOCK_US = 3.0
@@ -36,6 +36,16 @@ def true_gain(parts, word, dtc_scale=1.0):
     return 1 / (word * model.REFERENCE_HZ * parts.dtc.fine_step * dtc_scale)
 
 
+def check_gain(checks, name, parts, word, lms, start=None):
+    """The LMS gain against the DTC's period over its fine step, within LMS_TOLERANCE."""
+    wanted = true_gain(parts, word)
+    error = lms["gain"] / wanted - 1
+    since = "" if start is None else f" from {start}"
+    check(checks, name, abs(error) <= LMS_TOLERANCE,
+          f"gain {lms['gain']}{since} against {wanted:.1f} ({error * 100:+.2f}%)")
+    return wanted
+
+
 def balance_error(the_plant, trim):
     """Arbiter decision point at the trim less the pump's zero-charge offset at the present tuning voltage, s."""
     zero = the_plant.curve.zero() + the_plant.parts.zero_shift(the_plant.v2)
@@ -58,8 +68,10 @@ async def start(dut, the_plant, slots=(), select=0, cal_word=None, preset=None, 
         await test.write(bench.PRESET, gain | (weight << 16) | (offset << 24))
     if cal_adapt is not None:
         await test.write(bench.CAL_EDGES, cal_adapt | (8192 << 16))
+    # a slot given as None is left invalid
     for slot, word in enumerate(slots):
-        await test.set_slot(slot, word)
+        if word is not None:
+            await test.set_slot(slot, word)
     await test.write(bench.SELECT, select)
     await test.write(bench.INTR_ENABLE, 0x7)
     await test.write(bench.CTRL, START | LMS_EN)
@@ -156,13 +168,10 @@ async def preset_case(dut, corner):
     test = await start(dut, the_plant)
     checks = []
     lms = test.lms()
-    wanted = true_gain(parts, model.CALIBRATION_WORD)
-    error = lms["gain"] / wanted - 1
     await ended_in_run(test, checks)
     check(checks, "no calibration failure", not int(dut.u_sequencer.cal_fail_q.value) and not lms["failed"],
           f"cal_fail {int(dut.u_sequencer.cal_fail_q.value)}, LMS failed {lms['failed']}")
-    check(checks, "gain converged within 1%", abs(error) <= LMS_TOLERANCE,
-          f"gain {lms['gain']} against {wanted:.1f} ({error * 100:+.2f}%)")
+    wanted = check_gain(checks, "gain converged within 1%", parts, model.CALIBRATION_WORD, lms)
     check(checks, "tap weight off its clamps", 32 < lms["tap_weight"] < 127, f"tap weight {lms['tap_weight']}")
     result(case_name(), checks, dict(corner=corner, fit=run, gain=lms["gain"], wanted=wanted,
                                      tap_weight=lms["tap_weight"], bench_tap_weight=parts.tap_weight))
@@ -298,10 +307,7 @@ async def gain_and_offset(dut):
         await lock_within(test, 20)
         await test.cycles_of(SETTLE_CYCLES)
         lms = test.lms()
-        wanted = true_gain(parts, word)
-        error = lms["gain"] / wanted - 1
-        check(checks, "gain at 13.25 within 1%", abs(error) <= LMS_TOLERANCE,
-              f"gain {lms['gain']} against {wanted:.1f} ({error * 100:+.2f}%)")
+        wanted = check_gain(checks, "gain at 13.25 within 1%", parts, word, lms)
         offset = balance_error(the_plant, lms["offset"]) * 1e12
         check(checks, "offset within 2 ps of the pump's balance", abs(offset) <= OFFSET_TOLERANCE_PS,
               f"trim {lms['offset']}, {offset:+.2f} ps")
@@ -353,10 +359,7 @@ async def convergence_case(dut, word, scale):
         await lock_within(test, 20)
         await test.cycles_of(SETTLE_CYCLES)
         lms = test.lms()
-        wanted = true_gain(parts, word)
-        error = lms["gain"] / wanted - 1
-        check(checks, "gain converged within 1%", abs(error) <= LMS_TOLERANCE,
-              f"gain {lms['gain']} from {(int(stored * scale)) >> 12} against {wanted:.1f} ({error * 100:+.2f}%)")
+        wanted = check_gain(checks, "gain converged within 1%", parts, word, lms, start=int(stored * scale) >> 12)
         figures.update(gain=lms["gain"], wanted=wanted, start=int(stored * scale) >> 12)
     result(case_name(), checks, figures)
 
@@ -369,6 +372,39 @@ async def lms_12p8(dut):
 @cocotb.test()
 async def lms_13p44(dut):
     await convergence_case(dut, 13.44, 0.8)
+
+
+# recalibration between bursts, on a slot after an invalid one
+
+@cocotb.test()
+async def recalibration(dut):
+    parts, arbiter, run = corner_parts()
+    the_plant = plant.Plant(parts, arbiter)
+    word = round(middle_word(parts, 8), 5)
+    test = await start(dut, the_plant, slots=[None, word], select=1)
+    checks = []
+    figures = dict(fit=run, word=word)
+    if await ended_in_run(test, checks):
+        await lock_within(test, 20)
+        sequencer = dut.u_sequencer
+        calibrated = int(sequencer.cal_gain_q.value)
+        cal_word, packed = plant.pack_word(model.CALIBRATION_WORD), plant.pack_word(word)
+        scaled = (calibrated * cal_word + packed // 2) // packed
+        stored = await test.read(bench.SLOT + bench.SLOT_STRIDE + bench.GAIN)
+        check(checks, "slot gain scaled from the calibration", stored == scaled,
+              f"{stored} against {calibrated} x {cal_word} / {packed} = {scaled}")
+        await test.write(bench.CTRL, RECAL | LMS_EN)
+        left = await test.until(lambda: test.state() != RUN, 16)
+        back = await test.until(lambda: test.state() in (RUN, FAIL), START_LIMIT)
+        check(checks, "recalibration ran and returned to the slot", left is not None and back is not None
+              and test.state() == RUN and int(dut.u_sequencer.current_q.value) == 1, f"state {test.state()}")
+        await lock_within(test, 20)
+        await test.cycles_of(SETTLE_CYCLES // 2)
+        check(checks, "no calibration failure", not int(sequencer.cal_fail_q.value), "after the recalibration")
+        check_gain(checks, "gain within 1% after the recalibration", parts, word, test.lms())
+        check(checks, "lock after the recalibration", int(dut.lock_o.value), "")
+        figures.update(calibrated=calibrated, scaled=scaled)
+    result(case_name(), checks, figures)
 
 
 # a calibration that can't succeed

@@ -346,6 +346,7 @@ cases that gave no result), logic.cases and logic.unknown_outputs.
 | gain_and_offset | S3, R5 | cold start with the preset gain 20% high and the arbiter 40 ps off balance, then 13.25: the gain within 1% and the offset within 2 ps of the pump's zero-charge point |
 | landing_window | C3 | retunes between the two ends of band 8's range (0.51 and 0.73 V at typical): the offset within 2 ps of the pump's zero at each |
 | lms_12p8, lms_13p44 | S2 | a stored slot's gain written 20% high at 12.8 and 20% low at 13.44: the gain within 1% after 30000 cycles |
+| recalibration | S2, C3 | slot 1 after an invalid slot 0: the slot's stored gain equals the calibration's scaled by the words, and after CTRL.recal the controller returns to the slot, locks, and its gain lies within 1% |
 | calibration_fails | | a DTC a quarter as long, whose tap weight the fine stage can't reach: the calibration failure and its interrupt rise, and lock is never claimed |
 | loss_of_lock | | a 2 ns step of the reference in lock: lock falls and the loss-of-lock interrupt is raised |
 | registers | | reset values and the slots' stride as the host reads them |
