@@ -395,6 +395,14 @@ Recalibration stored half the gain
    slot after an invalid one also took its rounding from the wrong slot's word. The logic bench's
    recalibration case, on slot 1 with slot 0 left invalid, found the first and covers both.
 
+Second run of a case not a replica
+   The sign_timing case runs two cold starts in one simulation and compares them edge by edge. With clk_ref
+   from the simulator's clock, the two runs differed from the loop's close on, whatever the sign's timing: the
+   second run's oscillator started before its reset, because the bias was still on from the first run, so its
+   feedback edges kept another phase against clk_ref and the crossings took their commands on other edges. The
+   bench now starts the oscillator only on a rise of the bias after the drive begins, and counts the plant's
+   time from the clock's start.
+
 Register block that Icarus can't read
    PeakRDL-regblock writes its hardware interface as unpacked structs, which Icarus 13 rejects, and a rewrite
    to packed structs crashed it; regblock has no option for plain output. The logic bench simulates

@@ -22,6 +22,8 @@ CASES = ["word_changes", "band_centre", "band_midway", "gain_low", "gain_high", 
          "recalibration", "calibration_fails", "loss_of_lock", "registers"]
 RESET_CASE = "reset_outputs"
 WORKERS = 4
+# below the corner benches, whose transistor runs are the longest path of a whole sign-off run
+BACKGROUND_NICE = 10
 
 
 class LogicError(RuntimeError):
@@ -105,6 +107,7 @@ def main(argv=None):
         one_case(options.folder, options.case)
         return 0
 
+    os.nice(BACKGROUND_NICE)
     folder = spice.workdir()
     (folder / "results").mkdir(exist_ok=True)
     for stale in (folder / "results").glob("*.json"):

@@ -59,7 +59,6 @@ class Plant:
         self.v2 = self.v1 = parts.taps["middle"]
         self.psi = 0.0
         self.divider_edge = 0.0
-        self.reference_shift = 0.0
 
     # blocks
 
@@ -156,8 +155,8 @@ class Plant:
         self.divider_edge = feedback - self.delay(code)
 
     def jump(self, seconds):
-        """The reference's phase steps later by seconds."""
-        self.reference_shift += seconds
+        """The reference's phase steps later by seconds. Only its difference from the feedback reaches the PFD,
+        so the divider's phase steps earlier by as much and the reference edges stay where they are."""
         if self.closed:
             self.psi += seconds * self.frequency(self.v2, 0.0)
 

@@ -5,8 +5,9 @@ import heapq
 import json
 import os
 
-import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.clock import Clock
+from cocotb.triggers import Edge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from suisen import model, plant
 
@@ -41,47 +42,56 @@ class Bench:
         self.sign_lag_ps = sign_lag_ps
         self.events = []
         self.order = 0
-        self.cycles = 0
         self.edges = 0
+        self.origin = 0
+        self.started = False
         self.slips = 0
-        self.reference_ps = 0.0
-        self.pending = None
         self.code = 0
         self.on_edge = []
         self.log = []
 
     # scheduling
 
+    # The plant counts time from the clock's start, so that two runs in one simulation see the same numbers.
+    def seconds(self, time_ps):
+        return (time_ps - self.origin) * 1e-12
+
+    def picoseconds(self, seconds):
+        return self.origin + seconds * 1e12
+
     def at(self, time_ps, kind, payload=None):
         self.order += 1
         heapq.heappush(self.events, (int(round(time_ps)), self.order, kind, payload))
 
     async def drive(self):
+        """clk_ref from the simulator's own clock, and clk_fb and the arbiter's outputs from the plant."""
         dut = self.dut
-        for name in ("clk_ref", "clk_fb", "sign_i", "win_i"):
+        for name in ("clk_fb", "sign_i"):
             getattr(dut, name).value = 0
         dut.win_i.value = 1
-        self.at(REFERENCE_PS, "ref")
-        now = 0
+        self.held = (0, 1)
+        # the plant pairs feedback edges with the reference edges of this clock, which rise from origin on
+        self.clock = Clock(dut.clk_ref, REFERENCE_PS, unit="ps")
+        self.origin = get_sim_time("ps")
+        self.clock.start(start_high=True)
         while True:
+            # the oscillator starts with the bias, and its first divider edge comes after 1 us
+            if not self.events:
+                self.plant.running = False
+                # a start needs the bias to rise after the drive began, even in a second run of one simulation
+                while str(dut.bias_en_o.value) == "1" and not self.started:
+                    await Edge(dut.bias_en_o)
+                while str(dut.bias_en_o.value) != "1":
+                    await Edge(dut.bias_en_o)
+                self.started = True
+                now = get_sim_time("ps")
+                self.plant.start(self.seconds(now + OSCILLATOR_START_PS))
+                self.at(now + OSCILLATOR_START_PS, "fb", None)
             time_ps, _, kind, payload = heapq.heappop(self.events)
+            now = get_sim_time("ps")
             if time_ps > now:
                 await Timer(time_ps - now, unit="ps")
-                now = time_ps
-            if kind == "ref":
-                dut.clk_ref.value = 1
-                self.cycles += 1
-                self.reference_ps = time_ps
-                self.at(time_ps + REFERENCE_PS // 2, "ref_fall")
-                self.at(time_ps + REFERENCE_PS + self.plant.reference_shift * 1e12 - self.shifted, "ref")
-                self.shifted = self.plant.reference_shift * 1e12
-                # the oscillator starts with the bias, and its first divider edge comes after 1 us
-                if not self.plant.running and int(dut.bias_en_o.value):
-                    self.plant.start(time_ps * 1e-12 + OSCILLATOR_START_PS * 1e-12)
-                    self.at(time_ps + OSCILLATOR_START_PS, "fb", None)
-            elif kind == "ref_fall":
-                dut.clk_ref.value = 0
-            elif kind == "fb":
+            if kind == "fb":
                 dut.clk_fb.value = 1
                 self.edges += 1
                 self.at(time_ps + FEEDBACK_HIGH_PS, "fb_fall")
@@ -89,25 +99,34 @@ class Bench:
             elif kind == "fb_fall":
                 dut.clk_fb.value = 0
             elif kind == "sign":
-                dut.sign_i.value, dut.win_i.value = payload
+                # unchanged levels are not written again
+                if payload[0] != self.held[0]:
+                    dut.sign_i.value = payload[0]
+                if payload[1] != self.held[1]:
+                    dut.win_i.value = payload[1]
+                self.held = payload
             elif kind == "sample":
                 self.sample(time_ps, payload)
 
-    shifted = 0.0
+    def stop(self):
+        self.clock.stop()
+
+    CONTROLS = ("hold_o", "pfd_en_o", "bias_en_o", "tap_lo_o", "tap_hi_o", "band_o", "cp_trim_o", "pfd_trim_o")
 
     def outputs(self):
-        dut = self.dut
-        ratio = 8 + 4 * int(dut.p2_o.value) + 2 * int(dut.p1_o.value) + int(dut.p0_o.value)
-        return dict(ratio=ratio, code=int(dut.dtc_code_o.value), hold=int(dut.hold_o.value),
-                    pfd_en=int(dut.pfd_en_o.value), bias_en=int(dut.bias_en_o.value),
-                    tap_lo=int(dut.tap_lo_o.value), tap_hi=int(dut.tap_hi_o.value), band=int(dut.band_o.value),
-                    trim=int(dut.cp_trim_o.value), pfd_trim=int(dut.pfd_trim_o.value))
+        if not hasattr(self, "handles"):
+            dut = self.dut
+            self.handles = [getattr(dut, name) for name in ("p2_o", "p1_o", "p0_o", "dtc_code_o") + self.CONTROLS]
+        p2, p1, p0, code, hold, pfd_en, bias_en, tap_lo, tap_hi, band, trim, pfd_trim = (
+            int(handle.value) for handle in self.handles)
+        return dict(ratio=8 + 4 * p2 + 2 * p1 + p0, code=code, hold=hold, pfd_en=pfd_en, bias_en=bias_en,
+                    tap_lo=tap_lo, tap_hi=tap_hi, band=band, trim=trim, pfd_trim=pfd_trim)
 
     def sample(self, time_ps, pair):
         """After feedback edge k: the comparison it made (pair: its reference edge and error) moves the plant
         over the cycle, and the codes now out give edge k + 1."""
         the_plant = self.plant
-        now = time_ps * 1e-12
+        now = self.seconds(time_ps)
         out = self.outputs()
         if not out["bias_en"]:
             the_plant.running = False
@@ -125,25 +144,19 @@ class Bench:
                 self.schedule_held(out)
                 return
             reference += REFERENCE_PS * 1e-12
-            reference += the_plant.reference_shift - getattr(self, "pair_shift", 0.0)
-            self.pair_shift = the_plant.reference_shift
             error = the_plant.error(reference, out["code"])
             # a phase error past half a period pairs the edge with the neighbouring reference edge
             slips = 0
-            while error < -REFERENCE_PS * 0.5e-12 and slips < SLIP_LIMIT:
-                the_plant.psi -= REFERENCE_PS * 1e-12 * the_plant.frequency(the_plant.v2, reference)
-                error = the_plant.error(reference, out["code"])
-                slips += 1
-            while error > REFERENCE_PS * 0.5e-12 and slips < SLIP_LIMIT:
-                the_plant.psi += REFERENCE_PS * 1e-12 * the_plant.frequency(the_plant.v2, reference)
+            while abs(error) > REFERENCE_PS * 0.5e-12 and slips < SLIP_LIMIT:
+                step = REFERENCE_PS * 1e-12 * the_plant.frequency(the_plant.v2, reference)
+                the_plant.psi += step if error > 0 else -step
                 error = the_plant.error(reference, out["code"])
                 slips += 1
             self.slips += slips
             self.schedule_closed(reference, error, out)
         elif out["pfd_en"] and not out["hold"]:
-            reference = self.reference_ps * 1e-12
-            feedback, reference = the_plant.close(reference, out["ratio"], out["code"])
-            self.pair_shift = the_plant.reference_shift
+            last = self.seconds(self.origin + (time_ps - self.origin) // REFERENCE_PS * REFERENCE_PS)
+            feedback, reference = the_plant.close(last, out["ratio"], out["code"])
             self.schedule_closed(reference, feedback - reference, out)
         else:
             self.schedule_held(out)
@@ -151,18 +164,18 @@ class Bench:
     def schedule_held(self, out):
         the_plant = self.plant
         feedback = the_plant.held_edge(out["ratio"], out["code"], the_plant.tap_volts(out["tap_lo"], out["tap_hi"]))
-        self.at(feedback * 1e12, "fb", None)
-        self.at(feedback * 1e12 + 100, "sign", (0, 1))
+        self.at(self.picoseconds(feedback), "fb", None)
+        self.at(self.picoseconds(feedback) + 100, "sign", (0, 1))
 
     def schedule_closed(self, reference, error, out):
         the_plant = self.plant
         feedback = reference + error
         late, wide = the_plant.decide(error, out["pfd_trim"])
         if self.sign_lag_ps is None:
-            decided = max(reference, feedback) * 1e12 + plant.ARBITER_PS
+            decided = self.picoseconds(max(reference, feedback)) + plant.ARBITER_PS
         else:
-            decided = feedback * 1e12 + self.sign_lag_ps
-        self.at(feedback * 1e12, "fb", (reference, error))
+            decided = self.picoseconds(feedback) + self.sign_lag_ps
+        self.at(self.picoseconds(feedback), "fb", (reference, error))
         self.at(decided, "sign", (int(late), int(wide)))
 
     # register port
@@ -206,16 +219,33 @@ class Bench:
             await RisingEdge(dut.clk_ref)
 
     async def cycles_of(self, count):
-        for _ in range(count):
-            await RisingEdge(self.dut.clk_ref)
+        await Timer(count * REFERENCE_PS, unit="ps")
 
-    async def until(self, condition, limit):
-        """Reference cycles until condition() holds, or None after limit cycles."""
-        for cycle in range(limit):
-            if condition():
-                return cycle
-            await RisingEdge(self.dut.clk_ref)
-        return None
+    async def until(self, condition, limit, *signals):
+        """Reference cycles until condition() holds, looked at whenever one of the signals changes (every
+        clk_ref edge if none is given), or None after limit cycles."""
+        started = get_sim_time("ps")
+        end = started + limit * REFERENCE_PS
+        while not condition():
+            now = get_sim_time("ps")
+            if now >= end:
+                return None
+            changes = [Edge(signal) for signal in signals] or [RisingEdge(self.dut.clk_ref)]
+            await First(*changes, Timer(end - now, unit="ps"))
+        return int((get_sim_time("ps") - started) // REFERENCE_PS)
+
+    async def lock_rises(self, limit):
+        return await self.until(lambda: int(self.dut.lock_o.value), limit, self.dut.lock_o)
+
+    async def lock_falls(self, limit):
+        return await self.until(lambda: not int(self.dut.lock_o.value), limit, self.dut.lock_o)
+
+    async def state_in(self, states, limit):
+        return await self.until(lambda: self.state() in states, limit, self.dut.u_sequencer.state_q)
+
+    def cycles(self):
+        """Reference cycles since the clock started."""
+        return int((get_sim_time("ps") - self.origin) // REFERENCE_PS)
 
     # slots and status
 

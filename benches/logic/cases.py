@@ -3,7 +3,7 @@
 import os
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import Edge, First, RisingEdge, Timer
 
 import bench
 from bench import Bench, result
@@ -75,18 +75,31 @@ async def start(dut, the_plant, slots=(), select=0, cal_word=None, preset=None, 
     await test.write(bench.SELECT, select)
     await test.write(bench.INTR_ENABLE, 0x7)
     await test.write(bench.CTRL, START | LMS_EN)
-    test.start_cycle = test.cycles
+    test.start_cycle = test.cycles()
     test.lock_seen = False
     test.lock_watch = cocotb.start_soon(watch_lock(test))
-    await test.until(lambda: test.state() in (RUN, FAIL), START_LIMIT)
+    await test.state_in((RUN, FAIL), START_LIMIT)
     return test
 
 
+STATE_NAMES = ["idle", "bias", "oscillator start", "calibration load", "calibration search", "calibration loop",
+               "tap-weight average", "calibration settle", "calibration snapshot", "next slot", "slot division",
+               "slot load", "slot search", "select snapshot", "select load", "run", "recalibration load", "fail"]
+
+
 async def watch_lock(test):
+    """Whether lock_o ever rises, and the sequencer state that a failure left."""
+    dut = test.dut
+    last = test.state()
+    test.failed_from = None
     while True:
-        await RisingEdge(test.dut.clk_ref)
-        if int(test.dut.lock_o.value):
+        await First(RisingEdge(dut.lock_o), Edge(dut.u_sequencer.state_q))
+        if int(dut.lock_o.value):
             test.lock_seen = True
+        state = test.state()
+        if state == FAIL and last != FAIL:
+            test.failed_from = STATE_NAMES[last]
+        last = state
 
 
 def corner_parts(corner="tt"):
@@ -96,13 +109,13 @@ def corner_parts(corner="tt"):
 
 async def ended_in_run(test, checks):
     check(checks, "sequencer reached run", test.state() == RUN,
-          f"state {test.state()} after {test.cycles - test.start_cycle} reference cycles")
+          f"state {test.state()} after {test.cycles() - test.start_cycle} reference cycles")
     return test.state() == RUN
 
 
 async def lock_within(test, limit_us):
     """Reference cycles until lock_o rises, or None."""
-    return await test.until(lambda: int(test.dut.lock_o.value), int(limit_us * 1e-6 * model.REFERENCE_HZ))
+    return await test.lock_rises(int(limit_us * 1e-6 * model.REFERENCE_HZ))
 
 
 # cold start: band choice and gain measurement (R1)
@@ -225,7 +238,7 @@ async def word_changes(dut):
                 await test.cycles_of(512)
             await test.write(bench.INTR_STATE, 0x7)
             await test.write(bench.SELECT, new)
-            fell = await test.until(lambda: not int(dut.lock_o.value), 4)
+            fell = await test.lock_falls(4)
             cycles = await lock_within(test, RELOCK_US)
             label = f"{words[old]:.5f} to {words[new]:.5f} (band {bands[old]} to {bands[new]})"
             check(checks, f"lock falls at the write, {label}", fell is not None, f"{fell} cycles")
@@ -277,9 +290,10 @@ async def sign_timing(dut):
         await test.reset()
         await test.write(bench.CAL_EDGES, 12000 | (2048 << 16))
         await test.write(bench.CTRL, START | LMS_EN)
-        await test.until(lambda: test.state() in (RUN, FAIL), START_LIMIT)
+        await test.state_in((RUN, FAIL), START_LIMIT)
         trajectories.append(trajectory)
         task.cancel()
+        test.stop()
         await Timer(4 * bench.REFERENCE_PS, unit="ps")
     checks = []
     shorter = min(len(trajectory) for trajectory in trajectories)
@@ -394,8 +408,8 @@ async def recalibration(dut):
         check(checks, "slot gain scaled from the calibration", stored == scaled,
               f"{stored} against {calibrated} x {cal_word} / {packed} = {scaled}")
         await test.write(bench.CTRL, RECAL | LMS_EN)
-        left = await test.until(lambda: test.state() != RUN, 16)
-        back = await test.until(lambda: test.state() in (RUN, FAIL), START_LIMIT)
+        left = await test.until(lambda: test.state() != RUN, 16, dut.u_sequencer.state_q)
+        back = await test.state_in((RUN, FAIL), START_LIMIT)
         check(checks, "recalibration ran and returned to the slot", left is not None and back is not None
               and test.state() == RUN and int(dut.u_sequencer.current_q.value) == 1, f"state {test.state()}")
         await lock_within(test, 20)
@@ -415,12 +429,15 @@ async def calibration_fails(dut):
     # a DTC a quarter as long needs a tap weight past the fine stage's 127 steps
     the_plant = plant.Plant(parts, arbiter, dtc_scale=0.25)
     test = await start(dut, the_plant)
+    await test.cycles_of(2)
     checks = []
-    check(checks, "calibration failure flag", int(dut.u_sequencer.cal_fail_q.value), f"state {test.state()}")
+    check(checks, "calibration failure flag", int(dut.u_sequencer.cal_fail_q.value),
+          f"state {test.state()}, failed in the {test.failed_from} state")
     interrupts = await test.read(bench.INTR_STATE)
     check(checks, "interrupt", interrupts & 0x2 and int(dut.irq_o.value), f"INTR_STATE {interrupts:#x}")
     check(checks, "lock never claimed", not test.lock_seen, f"lock seen {test.lock_seen}")
-    result(case_name(), checks, dict(fit=run, lms=test.lms()))
+    result(case_name(), checks, dict(fit=run, lms=test.lms(), failed_from=test.failed_from,
+                                     wanted_gain=true_gain(parts, model.CALIBRATION_WORD, 0.25)))
 
 
 # a real loss of lock
@@ -436,10 +453,10 @@ async def loss_of_lock(dut):
         await test.cycles_of(256)
         await test.write(bench.INTR_STATE, 0x7)
         the_plant.jump(2e-9)
-        fell = await test.until(lambda: not int(dut.lock_o.value), 512)
+        fell = await test.lock_falls(512)
         await test.cycles_of(64)
         interrupts = await test.read(bench.INTR_STATE)
-        check(checks, "lock falls", fell is not None, f"{fell} cycles after a 2 ns step of the reference")
+        check(checks, "lock falls", fell is not None, f"{fell} cycles after a 2 ns step of the reference's phase")
         check(checks, "loss-of-lock interrupt", interrupts & 0x1 and int(dut.irq_o.value), f"INTR_STATE {interrupts:#x}")
     result(case_name(), checks, dict(fit=run))
 

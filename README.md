@@ -325,15 +325,20 @@ DTC's delay of the controller's code, the pump's charge into the filter at each 
 held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
 (tests/test_plant.py checks 300 cycles against it). Its blocks are the model bench's fit, read from
 tests/cases/model_fit_tt.json, model_fit_slow.json and model_fit_fast.json, which `make -j3 logic-fit` writes
-(the model bench with --fit, at commit 517fad5). Bands 4 to 10 are measured; the search's trials of the other
-bands use the nearest measured band moved by the bank bits' fitted steps, which keeps their order but not their
-spacing.
+(the model bench with --fit, at commit 517fad5). The fits hold the bands that cover the word range at their
+corner (4 to 10 at typical, 2 to 7 at slow, 8 to 15 at fast); the search's trials of the other bands use the
+nearest measured band moved by the bank bits' fitted steps, which keeps their order but not their spacing.
 
 Icarus 13 can't compile the register block that PeakRDL-regblock writes (its hardware interface is an unpacked
 struct), so the bench simulates synth_ctrl after Yosys has read it (`read_slang --keep-hierarchy`, `proc`,
 `write_verilog`), with every instance kept as a module of its own so that the cases can probe the sequencer and
-the LMS. Every case is self-checking and writes its checks; the bench prints logic.failures (failed checks and
-cases that gave no result), logic.cases and logic.unknown_outputs.
+the LMS. clk_ref comes from the simulator's own clock, and the plant counts time from that clock's start, so
+that the two runs of the sign_timing case in one simulation see the same numbers. Every case is self-checking
+and writes its checks; the bench prints logic.failures (failed checks and cases that gave no result),
+logic.cases and logic.unknown_outputs. The cases run four side by side in their own simulators, at a lower
+priority than the corner benches, whose transistor runs are the longest path of a whole sign-off run. A
+planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
+on the tree of commit 0a41493, first difference at edge 46700).
 
 | Case | Covers | Checks |
 |---|---|---|
@@ -347,8 +352,8 @@ cases that gave no result), logic.cases and logic.unknown_outputs.
 | landing_window | C3 | retunes between the two ends of band 8's range (0.51 and 0.73 V at typical): the offset within 2 ps of the pump's zero at each |
 | lms_12p8, lms_13p44 | S2 | a stored slot's gain written 20% high at 12.8 and 20% low at 13.44: the gain within 1% after 30000 cycles |
 | recalibration | S2, C3 | slot 1 after an invalid slot 0: the slot's stored gain equals the calibration's scaled by the words, and after CTRL.recal the controller returns to the slot, locks, and its gain lies within 1% |
-| calibration_fails | | a DTC a quarter as long, whose tap weight the fine stage can't reach: the calibration failure and its interrupt rise, and lock is never claimed |
-| loss_of_lock | | a 2 ns step of the reference in lock: lock falls and the loss-of-lock interrupt is raised |
+| calibration_fails | | a DTC a quarter as long, which needs a gain of 3443 and a tap weight past the fine stage's 127 steps: the calibration failure and its interrupt rise, and lock is never claimed (the lock wait that ends the calibration times out) |
+| loss_of_lock | | a 2 ns step of the reference's phase in lock (the plant steps the divider's phase by as much, since only the difference reaches the PFD): lock falls and the loss-of-lock interrupt is raised |
 | registers | | reset values and the slots' stride as the host reads them |
 | reset_outputs | M2 | every output of synth_ctrl after reset, with clk_fb not running, is 0 or 1 (logic.unknown_outputs) |
 
