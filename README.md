@@ -338,7 +338,7 @@ and writes its checks; the bench prints logic.failures (failed checks and cases 
 logic.cases and logic.unknown_outputs. The cases run four side by side in their own simulators, at a lower
 priority than the corner benches, whose transistor runs are the longest path of a whole sign-off run. A
 planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
-on the tree of commit 0a41493, first difference at edge 46700).
+on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 
 | Case | Covers | Checks |
 |---|---|---|
@@ -358,8 +358,8 @@ on the tree of commit 0a41493, first difference at edge 46700).
 | reset_outputs | M2 | every output of synth_ctrl after reset, with clk_fb not running, is 0 or 1 (logic.unknown_outputs) |
 
 The logic fault (tests/faults/lms_late_residue.patch) pairs each sign with the residue of the next feedback
-edge. Its [[fault]] runs the logic bench's 13.44 case alone and expects it to fail; by hand at commit ccb0db2 the
-gain went from 674 to 501 against 847.7.
+edge. Its [[fault]] runs the logic bench's 13.44 case alone and expects it to fail; by hand on the tree of
+commit 513f4f4 the gain went from 674 to 501 against 847.7.
 
 ## How the loop is verified
 
