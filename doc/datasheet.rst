@@ -135,7 +135,8 @@ Performance
 -----------
 
 Every figure below comes from the whole CI run on a clean clone of commit bc6f155 (`signoff run
-signoff/synth.toml`), except jitter and spur, which come from that of commit 8c68764, by the bench named beside
+signoff/synth.toml`), except jitter, which comes from that of commit 8c68764, and spur and the controller's rows,
+which come from that of commit 6a66a4b, by the bench named beside
 it: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
@@ -193,7 +194,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 1.5 ps (stretch 1.2 ps)
      - model bench, model
    * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
-     - -59.4 / -57.0 / -58.0 dBc
+     - -59.4 / -56.8 / -58.9 dBc
      - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
@@ -204,8 +205,8 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 3.42 / 2.90 / 3.14 us, not met at tt and fast
      - at most 3 us (stretch 1.5 us)
      - model bench, model
-   * - Time from a word change to lock rising (128 cycles within 80 ps), worst retune
-     - 3.20 / 2.38 / 2.55 us
+   * - Time from a word change to lock rising (64 cycles within 80 ps), worst retune
+     - 2.69 / 1.88 / 2.04 us
      - none
      - model bench, model
    * - PFD and pump static offset (feedback late at zero charge)
@@ -260,6 +261,14 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 58.5 / 40.9 / 77.5 mW
      - at most 90 mW at typical
      - loop, transistor run, last four reference cycles, schematic
+   * - Failed checks of the controller's self-checking bench, 17 cases
+     - 0
+     - 0
+     - logic, RTL against the model fitted at typical (slow and fast fits in two cases)
+   * - Controller outputs unknown after reset, clk_fb stopped
+     - 0
+     - 0
+     - logic, RTL
 
 The vco bench's short reads are high against 600 ns runs by at most 356, 175 and 698 ppm at typical, slow and
 fast (`make vco-settled` at commit 239b26e, bands 0 and 15 at both ends of the usable range, before the steeper

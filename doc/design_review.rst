@@ -494,7 +494,8 @@ measured once more on an independent transfer bench at typical and slow.
        a 1% retune, so a converter that polls lock sees a relock near 3 us.
      - minor
      - The logic's clock pin is a kit sg13g2_buf_2 on clk_fb in both loop runs. The model prints the time from
-       each word change to lock rising under the planned rule (128 cycles in a row within 80 ps) beside the
-       relock; the count is the controller's to choose.
+       each word change to lock rising under the controller's rule beside the relock. The controller counts
+       64 cycles in a row within 80 ps (register LOCK.count), so that lock rises within 3 us of every 1%
+       retune at every corner in the model.
      - loop bench, loop.reference_path_ps (the path includes the clock-pin buffer); model bench,
        model.lock_rise_us.

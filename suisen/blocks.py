@@ -1,6 +1,6 @@
 """Block figures at the corner for the sampled loop model: varactor load, charge transfer, bands and bank steps."""
 
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -430,6 +430,13 @@ def middle_band(curves):
 
 def measure(header, netlist, folder, trims=TRIMS, workers=2):
     """Every block figure of the loop model at the corner, workers decks at a time. Any that fails raises."""
+    return measure_then(header, netlist, folder, (), trims=trims, workers=workers)[0]
+
+
+def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=2):
+    """As measure, and each follower (name, the blocks it needs, function of the results so far) started in the
+    same pool as soon as those blocks are measured. Returns the block figures and the followers' results by
+    name."""
     folder = Path(folder)
     trims = list(trims)
     workers = waveforms._whole("workers", workers, 1)
@@ -443,39 +450,64 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
         farads = control_capacitance(header, netlist, folder / "varactor", band, vtunes)
         return dict(bands=dict(vtunes=vtunes, freqs=freqs), varactor=dict(band=band, vtunes=vtunes, farads=farads))
 
-    # the longest first, each on one worker, so that the short ones fill in at the end: at typical the DTC took
-    # about 170 s, each charge curve 110 to 200 s, the bands about 120 s and the bank about 110 s
+    # The bands first, which the model bench's noise runs wait for, then the longest, each on one worker, so that
+    # the short ones fill in at the end: at typical the DTC took about 170 s, each charge curve 110 to 200 s, the
+    # bands about 120 s and the bank about 110 s.
     def curve(trim):
         offsets, options = CURVE_PLAN.get(trim, (CURVE_OFFSETS, pfdcp.FINE))
         return charge_curve(header, netlist, folder / "charge", trim, offsets=offsets, options=options)
-    tasks = {"dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
+    tasks = {"bands": bands_and_varactor,
+             "taps": lambda: hold_taps(folder),
+             "dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
     tasks |= {("charge", trim): (lambda trim=trim: curve(trim)) for trim in trims}
     tasks |= {"fine": lambda: dtc.fine_transfer(header, netlist, folder / "fine"),
               "arbiter": lambda: arbiter.measure(header, netlist, folder / "arbiter")}
     tasks |= {("zero", vout): (lambda vout=vout: zero_offset(header, netlist, folder / "zeros", vout))
               for vout in ZERO_ENDS}
-    tasks |= {"bands": bands_and_varactor,
-              "bank": lambda: bank_steps(header, netlist, folder),
-              "filter": lambda: pump.filter_values(header, netlist, folder / "filter"),
-              "taps": lambda: hold_taps(folder)}
+    tasks |= {"bank": lambda: bank_steps(header, netlist, folder),
+              "filter": lambda: pump.filter_values(header, netlist, folder / "filter")}
     started = dtc.cpu_seconds()
-    results = {}
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    results, followed = {}, {}
+    waiting = list(follow)
+    # followers run on threads of their own, so that none waits behind the blocks still queued
+    with ThreadPoolExecutor(max_workers=workers) as pool, \
+            ThreadPoolExecutor(max_workers=max(len(waiting), 1)) as beside:
         futures = {pool.submit(task): key for key, task in tasks.items()}
-        for future in as_completed(futures):
-            try:
-                results[futures[future]] = future.result()
-            except Exception:
-                for other in futures:
-                    other.cancel()
-                raise
-    loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes")
+        pending = set(futures)
+        while pending:
+            done, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                try:
+                    value = future.result()
+                except Exception:
+                    for other in pending:
+                        other.cancel()
+                    raise
+                key = futures[future]
+                if isinstance(key, tuple) and key[0] == "follow":
+                    followed[key[1]] = value
+                else:
+                    results[key] = value
+            # a follower starts as soon as the blocks that it needs are in
+            for entry in list(waiting):
+                name, needs, function = entry
+                if all(need in results for need in needs):
+                    waiting.remove(entry)
+                    future = beside.submit(function, dict(results))
+                    futures[future] = ("follow", name)
+                    pending.add(future)
+    if waiting:
+        raise MeasurementError(f"followers never started: {', '.join(name for name, _, _ in waiting)}")
+    loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes"
+             + (f", with {', '.join(followed)}" if followed else ""))
     curve = results[("charge", ZERO_TRIM)]
     middle_zero = pfdcp.zero_crossing(curve["offsets"], curve["charges"])
-    return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
-                bands=results["bands"]["bands"], bank=results["bank"],
-                charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"],
-                fine=results["fine"], arbiter=results["arbiter"],
-                zeros=dict(volts=[ZERO_ENDS[0], pfdcp.MIDDLE, ZERO_ENDS[1]],
-                           offsets=[results[("zero", ZERO_ENDS[0])], middle_zero, results[("zero", ZERO_ENDS[1])]],
-                           reference=pfdcp.MIDDLE))
+    figures = dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
+                   bands=results["bands"]["bands"], bank=results["bank"],
+                   charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"],
+                   fine=results["fine"], arbiter=results["arbiter"],
+                   zeros=dict(volts=[ZERO_ENDS[0], pfdcp.MIDDLE, ZERO_ENDS[1]],
+                              offsets=[results[("zero", ZERO_ENDS[0])], middle_zero,
+                                       results[("zero", ZERO_ENDS[1])]],
+                              reference=pfdcp.MIDDLE))
+    return figures, followed

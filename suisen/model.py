@@ -600,25 +600,31 @@ def counted(frequency, word, window=GAIN_WINDOW):
     return math.floor(window * frequency / (word * REFERENCE_HZ))
 
 
-def choose(parts, word):
-    """Band, landing voltage, trim and DTC gain that the controller stores for word."""
+def landing(tank, taps, usable, word):
+    """Band, landing voltage and trim that the controller chooses for word, from the tank's curves and the hold
+    taps alone."""
     target = word * REFERENCE_HZ
-    low, high = parts.usable
-    middle = parts.taps["middle"]
-    landings = {band: parts.tank.landing(band, target, low, high) for band in parts.tank.fits}
+    low, high = usable
+    middle = taps["middle"]
+    landings = {band: tank.landing(band, target, low, high) for band in tank.fits}
     landings = {band: volts for band, volts in landings.items() if volts is not None}
     if not landings:
         raise ModelError(f"no measured band reaches word {word:.5f}")
     band = min(landings, key=lambda band: abs(landings[band] - middle))
     vtune = landings[band]
     lower, upper = ("low", "middle") if vtune < middle else ("middle", "high")
-    counts = [counted(parts.tank.frequency(band, parts.taps[tap]), word) for tap in (lower, upper)]
+    counts = [counted(tank.frequency(band, taps[tap]), word) for tap in (lower, upper)]
     spacing = TAP_SPACING
     kv_measured = (counts[1] - counts[0]) * word * REFERENCE_HZ / (GAIN_WINDOW * spacing)
     trim = trim_for(kv_measured, word)
-    gain = int(round(1 / (word * REFERENCE_HZ * parts.dtc.fine_step)))
-    return dict(word=word, band=band, vtune=vtune, trim=trim, gain=gain, kv_measured=kv_measured,
-                kv=parts.tank.gain(band, vtune))
+    return dict(word=word, band=band, vtune=vtune, trim=trim, kv_measured=kv_measured, kv=tank.gain(band, vtune))
+
+
+def choose(parts, word):
+    """Band, landing voltage, trim and DTC gain that the controller stores for word."""
+    codes = landing(parts.tank, parts.taps, parts.usable, word)
+    codes["gain"] = int(round(1 / (word * REFERENCE_HZ * parts.dtc.fine_step)))
+    return codes
 
 
 # loop

@@ -16,7 +16,7 @@ from suisen import blocks, dtc, jitter, loopnoise, model, oscnoise, spice
 from suisen.loop import log
 
 BACKGROUND_NICE = 10
-WORKERS = 3
+WORKERS = 5
 SWEEP_STEP = 0.01
 TRIM_ENDS = (0, 31)
 
@@ -111,10 +111,12 @@ def spurs(parts, arbiter, words=SPUR_WORDS):
     return results
 
 
-def noise(header, netlist, folder, parts):
-    """Device noise at the 1.6 GHz output's landing point: the oscillator's by its impulse sensitivity and the
-    loop blocks', side by side."""
-    codes = model.choose(parts, JITTER_WORD)
+def noise(header, netlist, folder, results, vdd):
+    """Device noise at the 1.6 GHz output's landing point, which the measured bands and hold taps give: the
+    oscillator's by its impulse sensitivity and the loop blocks', side by side."""
+    bands = results["bands"]["bands"]
+    tank = model.Tank(bands["vtunes"], bands["freqs"])
+    codes = model.landing(tank, results["taps"], (0.3, vdd - 0.3), JITTER_WORD)
     with ThreadPoolExecutor(max_workers=2) as pool:
         oscillator = pool.submit(oscnoise.measure, header, netlist, folder / "oscnoise", codes["band"], codes["vtune"])
         loop = pool.submit(loopnoise.measure, header, netlist, folder / "loopnoise", codes["trim"], codes["vtune"])
@@ -174,17 +176,21 @@ def main(argv=None):
     folder = spice.workdir()
     header, netlist = spice.header(folder).resolve(), spice.netlist(folder).resolve()
     corner = spice.corner()
+    # The noise runs start once the bands and taps are in and the DTC's edge count once the DTC is, beside the
+    # other blocks, to shorten the bench.
+    followers = () if options.fit else (
+        ("noise", ("bands", "taps"), lambda results: noise(header, netlist, folder, results, corner["vdd"])),
+        ("edges", ("dtc",), lambda results: extra_edges(header, netlist, folder, results["dtc"])))
     try:
-        measured = blocks.measure(header, netlist, folder, workers=WORKERS)
+        measured, followed = blocks.measure_then(header, netlist, folder, followers, workers=WORKERS)
         parts = model.fit(measured, corner["vdd"])
         if options.fit:
             write_fit(options.fit, measured, corner)
             log(f"block figures written to {options.fit} in {(time.time() - started) / 60:.1f} minutes")
             return 0
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            edges = pool.submit(extra_edges, header, netlist, folder, measured["dtc"])
-            landing, sources = noise(header, netlist, folder, parts)
-            extra = edges.result()
+        (landing, sources), extra = followed["noise"], followed["edges"]
+        if landing != {key: value for key, value in model.choose(parts, JITTER_WORD).items() if key in landing}:
+            raise model.ModelError("the noise ran at a landing point other than the fitted model's")
     except (spice.SimulationError, model.ModelError, jitter.NoiseError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

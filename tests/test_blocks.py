@@ -450,3 +450,22 @@ def test_middle_band(curves, band):
 def test_middle_band_refuses_garbled_bands(curves):
     with pytest.raises(MeasurementError):
         blocks.middle_band(curves)
+
+
+def test_followers_start_once_their_blocks_are_in(every_block, tmp_path):
+    seen = []
+
+    def follower(results):
+        seen.append(set(results))
+        return results["taps"]["high"]
+    figures, followed = blocks.measure_then("h", "n", tmp_path, [("after", ("taps", "filter"), follower)],
+                                            trims=(31, 8))
+    assert followed == {"after": 0.7} and {"taps", "filter"} <= seen[0]
+    assert set(figures) == set(blocks.measure("h", "n", tmp_path, trims=(31, 8)))
+    with pytest.raises(MeasurementError):
+        blocks.measure_then("h", "n", tmp_path, [("never", ("nothing",), follower)], trims=(31, 8))
+
+    def failing(results):
+        raise MeasurementError("follower failed")
+    with pytest.raises(MeasurementError, match="follower failed"):
+        blocks.measure_then("h", "n", tmp_path, [("bad", ("taps",), failing)], trims=(31, 8))
