@@ -260,8 +260,8 @@ varactor ladder the largest group at every corner: its taps have no decoupling. 
 phase noise by source at typical, drawn by the model bench of the whole CI run of 8c68764 into its run folder;
 `make phase-noise` runs the model bench at one corner and redraws it. The bench measures its blocks five decks
 at a time, and starts the oscillator's kicked transient and bias points and the loop blocks' .noise as soon as
-the bands and hold taps are in, and the DTC's edge count once the DTC is, beside the other blocks. By hand at
-commit 1c2d3e4, two corners side by side took 6.2 and 6.7 minutes (typical and fast). That is over the plan's 8
+the bands and hold taps are in, and the DTC's edge count once the DTC is, beside the other blocks. By hand on the tree of
+commit b7f95b2, two corners side by side took 6.2 and 6.7 minutes (typical and fast). That is over the plan's 8
 minutes a corner beside the other benches, because the noise and the calibration need their own measurements
 (the arbiter's sweeps, the fine codes and the pump's zero at the ends of the landing window).
 
