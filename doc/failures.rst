@@ -421,7 +421,10 @@ Whole CI run at 47 minutes with the controller
    measures with five workers instead of three, and starts its noise runs as soon as the bands and hold taps
    are in and the DTC's edge count once the DTC is, each on threads of its own beside the other blocks. By hand
    two corners side by side took 6.2 and 6.7 minutes, against 6.8 and 7.2 with five workers and the noise after
-   the blocks, with the same figures.
+   the blocks, with the same figures. The whole CI run of commit 296f3b6 then took 45.6 minutes, the faults
+   12.6, but the specification's part grew from 30.9 to 32.0 minutes, since the loop bench at slow, which ends
+   that part, took 30.0 minutes beside the busier model bench. Still 0.6 minutes over the aim; the loop
+   bench's own time is the next to cut.
 
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every

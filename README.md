@@ -40,7 +40,9 @@ The jitter rows come from the whole CI run of commit 8c68764, which added them; 
 every other row, as signoff reports it, equals that of bc6f155. The logic rows, the spur row and
 model.lock_rise_us come from the whole CI run of commit 6a66a4b, which added the controller and moved the
 model's LMS to the RTL's timing (a sign reaches the coder three feedback edges after its comparison, not two) and
-its lock rule to 64 cycles; its worst figure of every other row equals that of bc6f155 and 8c68764.
+its lock rule to 64 cycles; its worst figure of every other row equals that of bc6f155 and 8c68764. The whole
+CI run of commit 296f3b6, whose model bench starts its noise runs beside its other blocks, gave every figure of
+6a66a4b again.
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
@@ -144,7 +146,13 @@ rising when the common reset comes and its switch opens up to 20 ps early, and t
 up/down mismatch to 3.76% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
 the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
 
-CPU time. The whole CI run (.ci/run on a clean clone of commit 8c68764, with an empty HOME) took 42.5 minutes of
+CPU time. The whole CI run of commit 296f3b6 (.ci/run on a clean clone, with an empty HOME) took 45.6 minutes
+of wall time on 8 cores, 0.6 over the aim of 45: the specification's benches 32.0 and the three faults 12.6. The
+loop bench took 27.4, 30.0 and 29.2 minutes at typical, slow and fast and the slow one ended the specification's
+part; the model bench took 20.3 to 21.1 minutes a corner and the logic bench 16.3, both at a lower priority. The
+phase margin's fault reran the model bench two corners at a time, in 5.0, 8.3 and 7.6 minutes. The run of
+6a66a4b, before the model bench started its noise runs beside its other blocks, took 47.4 minutes (faults
+15.6). The whole CI run of commit 8c68764 took 42.5 minutes of
 wall time on 8 cores, within the aim of 45: the set-up and tests about half a minute, the specification's benches
 30.2 and the two faults 11.6, because the phase margin's fault reruns the model bench at every corner. The loop
 bench took 27.2, 28.1 and 25.7 minutes at typical, slow and fast. The rest of this paragraph is from the whole CI
