@@ -333,6 +333,8 @@ slow and fast in the whole CI run of commit 6a66a4b, against 3.20, 2.38 and 2.55
 8c68764. doc/registers.md is the register table, regs/regs.h the C
 header and rtl/regs.sv with rtl/regs_pkg.sv the register block; `make regs` regenerates all four from
 regs/synth.rdl, and the [[rebuilt]] entries in signoff/synth.toml compare the committed files with fresh ones.
+PeakRDL-markdown prints the slot's register file once for each of the four slots, each with the base offset
+0x40; the absolute addresses it gives (0x40, 0x60, 0x80 and 0xA0) are right.
 
 ### Logic bench
 
