@@ -415,9 +415,9 @@ Lock rising after 3.2 us
    model's lock_rise_us uses the same rule.
 
 Whole CI run at 47 minutes with the controller
-   The whole CI run of commit 6a66a4b took 47.4 minutes: the specification's benches 30.9 and the faults 15.6.
-   signoff shares the cores among the faults, and with the logic fault as the third the phase margin's fault
-   reran the model bench two corners at a time, 8.8 and 8.2 minutes and then 7.2 more. The model bench now
+   The whole CI run of commit 6a66a4b took 47.4 minutes: the specification's benches 30.9 and the faults about
+   15.4. signoff shares the cores among the faults, and with the logic fault as the third the phase margin's
+   fault reran the model bench two corners at a time, 8.8 and 8.2 minutes and then 7.2 more. The model bench now
    measures with five workers instead of three, and starts its noise runs as soon as the bands and hold taps
    are in and the DTC's edge count once the DTC is, each on threads of its own beside the other blocks. By hand
    two corners side by side took 6.2 and 6.7 minutes, against 6.8 and 7.2 with five workers and the noise after

@@ -151,8 +151,8 @@ of wall time on 8 cores, 0.6 over the aim of 45: the specification's benches 32.
 loop bench took 27.4, 30.0 and 29.2 minutes at typical, slow and fast and the slow one ended the specification's
 part; the model bench took 20.3 to 21.1 minutes a corner and the logic bench 16.3, both at a lower priority. The
 phase margin's fault reran the model bench two corners at a time, in 5.0, 8.3 and 7.6 minutes. The run of
-6a66a4b, before the model bench started its noise runs beside its other blocks, took 47.4 minutes (faults
-15.6). The whole CI run of commit 8c68764 took 42.5 minutes of
+6a66a4b, before the model bench started its noise runs beside its other blocks, took 47.4 minutes (the faults
+about 15.4, from their run folders' times). The whole CI run of commit 8c68764 took 42.5 minutes of
 wall time on 8 cores, within the aim of 45: the set-up and tests about half a minute, the specification's benches
 30.2 and the two faults 11.6, because the phase margin's fault reruns the model bench at every corner. The loop
 bench took 27.2, 28.1 and 25.7 minutes at typical, slow and fast. The rest of this paragraph is from the whole CI
