@@ -629,6 +629,18 @@ def choose(parts, word):
 
 # loop
 
+def cycle(loop_filter, v2, v1, frequency, start):
+    """Oscillator cycles over one reference period from start, frequency(vtune, time) integrated by Simpson's
+    rule over SUBSTEPS while the filter relaxes from (v2, v1), and the filter's voltages at the period's end."""
+    h = PERIOD / SUBSTEPS
+    total = 0.0
+    for index in range(SUBSTEPS + 1):
+        vtune = loop_filter.at(v2, v1, index * h)[0]
+        weight = 1 if index in (0, SUBSTEPS) else (4 if index % 2 else 2)
+        total += weight * frequency(vtune, start + index * h)
+    return total * h / 3, loop_filter.at(v2, v1, PERIOD)
+
+
 class Loop:
     """The loop one reference cycle at a time, from the reference edge n to n + 1. With an Lms and an Arbiter,
     the controller's calibration runs on the arbiter's signs and sets the coder's gain and tap weight."""
@@ -688,16 +700,9 @@ class Loop:
             self.lms.carry(residue + self.modulator.frac >= 1 << FRACTION_BITS)
 
         self.v2 += self.curve.charge(error - shift) / self.parts.filter.c2
-        steps = SUBSTEPS
-        h = PERIOD / steps
-        total = 0.0
-        for index in range(steps + 1):
-            v2 = self.parts.filter.at(self.v2, self.v1, index * h)[0]
-            weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
-            total += weight * self.frequency(v2, self.time + index * h)
-        self.psi += total * h / 3 - self.modulator.ratio
-        self.excess += total * h / 3 - self.modulator.mean_ratio
-        self.v2, self.v1 = self.parts.filter.at(self.v2, self.v1, PERIOD)
+        cycles, (self.v2, self.v1) = cycle(self.parts.filter, self.v2, self.v1, self.frequency, self.time)
+        self.psi += cycles - self.modulator.ratio
+        self.excess += cycles - self.modulator.mean_ratio
         self.time += PERIOD
         return error
 

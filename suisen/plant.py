@@ -27,14 +27,6 @@ def load_fit(path):
     return measured, corner, run
 
 
-def arbiter_of(figures):
-    """The arbiter's decision point at its middle trim code, and its step, from the PFD bench's figures."""
-    thresholds = figures["thresholds"]
-    codes = sorted(thresholds)
-    middle = float(model.np.interp(model.Arbiter.MIDDLE, codes, [thresholds[code] for code in codes]))
-    return model.Arbiter(middle * 1e-12, figures["step_ps"] * 1e-12)
-
-
 class Plant:
     """Bias, oscillator, divider, DTC, PFD, arbiter, pump and filter as the loop model has them.
 
@@ -50,7 +42,6 @@ class Plant:
         self.dtc_scale = dtc_scale
         self.arbiter_shift = arbiter_shift
         self.gain_scale = gain_scale
-        self.running = False
         self.closed = False
         self.band = self.old_band = 8
         self.band_changed = -1.0
@@ -108,7 +99,7 @@ class Plant:
 
     def start(self, time):
         """The oscillator starts with the tuning node held: the first divider edge is at time."""
-        self.running, self.closed = True, False
+        self.closed = False
         self.divider_edge = time
 
     def held_edge(self, ratio, code, vtune):
@@ -138,16 +129,8 @@ class Plant:
         if pump_on:
             shift = self.parts.zero_shift(self.v2)
             self.v2 += self.curve.charge(error - shift) / self.parts.filter.c2
-        period = REFERENCE_PS * 1e-12
-        steps = model.SUBSTEPS
-        h = period / steps
-        total = 0.0
-        for index in range(steps + 1):
-            v2 = self.parts.filter.at(self.v2, self.v1, index * h)[0]
-            weight = 1 if index in (0, steps) else (4 if index % 2 else 2)
-            total += weight * self.frequency(v2, reference + index * h)
-        self.psi += total * h / 3 - ratio
-        self.v2, self.v1 = self.parts.filter.at(self.v2, self.v1, period)
+        cycles, (self.v2, self.v1) = model.cycle(self.parts.filter, self.v2, self.v1, self.frequency, reference)
+        self.psi += cycles - ratio
 
     def open(self, feedback, code):
         """The loop opens at a feedback edge: the divider edge behind it starts the held count."""

@@ -9,12 +9,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import Edge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from suisen import model, plant
+from suisen import model, model_bench, plant
 
 REFERENCE_PS = plant.REFERENCE_PS
 FEEDBACK_HIGH_PS = 2400
 OSCILLATOR_START_PS = 1000000
-# longest wait for one event, to keep a stopped oscillator from hanging the run
+# most reference periods by which one closed-loop edge is paired anew
 SLIP_LIMIT = 64
 
 # register offsets
@@ -30,7 +30,7 @@ def fit_path(corner):
 
 def parts_of(corner):
     measured, figures, run = plant.load_fit(fit_path(corner))
-    return model.fit(measured, figures["vdd"]), plant.arbiter_of(measured["arbiter"]), run
+    return model.fit(measured, figures["vdd"]), model_bench.arbiter_of(measured["arbiter"]), run
 
 
 class Bench:
@@ -42,13 +42,10 @@ class Bench:
         self.sign_lag_ps = sign_lag_ps
         self.events = []
         self.order = 0
-        self.edges = 0
         self.origin = 0
         self.started = False
-        self.slips = 0
         self.code = 0
         self.on_edge = []
-        self.log = []
 
     # scheduling
 
@@ -77,7 +74,6 @@ class Bench:
         while True:
             # the oscillator starts with the bias, and its first divider edge comes after 1 us
             if not self.events:
-                self.plant.running = False
                 # a start needs the bias to rise after the drive began, even in a second run of one simulation
                 while str(dut.bias_en_o.value) == "1" and not self.started:
                     await Edge(dut.bias_en_o)
@@ -93,7 +89,6 @@ class Bench:
                 await Timer(time_ps - now, unit="ps")
             if kind == "fb":
                 dut.clk_fb.value = 1
-                self.edges += 1
                 self.at(time_ps + FEEDBACK_HIGH_PS, "fb_fall")
                 self.at(time_ps + 1, "sample", payload)
             elif kind == "fb_fall":
@@ -129,7 +124,6 @@ class Bench:
         now = self.seconds(time_ps)
         out = self.outputs()
         if not out["bias_en"]:
-            the_plant.running = False
             return
         the_plant.set_codes(out["band"], out["trim"], now)
         used_code, self.code = self.code, out["code"]
@@ -146,13 +140,12 @@ class Bench:
             reference += REFERENCE_PS * 1e-12
             error = the_plant.error(reference, out["code"])
             # a phase error past half a period pairs the edge with the neighbouring reference edge
-            slips = 0
-            while abs(error) > REFERENCE_PS * 0.5e-12 and slips < SLIP_LIMIT:
+            for _ in range(SLIP_LIMIT):
+                if abs(error) <= REFERENCE_PS * 0.5e-12:
+                    break
                 step = REFERENCE_PS * 1e-12 * the_plant.frequency(the_plant.v2, reference)
                 the_plant.psi += step if error > 0 else -step
                 error = the_plant.error(reference, out["code"])
-                slips += 1
-            self.slips += slips
             self.schedule_closed(reference, error, out)
         elif out["pfd_en"] and not out["hold"]:
             last = self.seconds(self.origin + (time_ps - self.origin) // REFERENCE_PS * REFERENCE_PS)
@@ -180,33 +173,29 @@ class Bench:
 
     # register port
 
-    async def write(self, address, data):
+    async def transfer(self, address, data=None):
+        """One APB transfer, a write when data is given; returns what a read finds."""
         dut = self.dut
         await RisingEdge(dut.clk_ref)
-        dut.psel_i.value, dut.penable_i.value, dut.pwrite_i.value = 1, 0, 1
-        dut.paddr_i.value, dut.pwdata_i.value = address, data & 0xFFFFFFFF
+        dut.psel_i.value, dut.penable_i.value, dut.pwrite_i.value = 1, 0, int(data is not None)
+        dut.paddr_i.value = address
+        if data is not None:
+            dut.pwdata_i.value = data & 0xFFFFFFFF
         await RisingEdge(dut.clk_ref)
         dut.penable_i.value = 1
         while True:
             await RisingEdge(dut.clk_ref)
             if int(dut.pready_o.value):
                 break
+        value = None if data is not None else int(dut.prdata_o.value)
         dut.psel_i.value, dut.penable_i.value, dut.pwrite_i.value = 0, 0, 0
+        return value
+
+    async def write(self, address, data):
+        await self.transfer(address, data)
 
     async def read(self, address):
-        dut = self.dut
-        await RisingEdge(dut.clk_ref)
-        dut.psel_i.value, dut.penable_i.value, dut.pwrite_i.value = 1, 0, 0
-        dut.paddr_i.value = address
-        await RisingEdge(dut.clk_ref)
-        dut.penable_i.value = 1
-        while True:
-            await RisingEdge(dut.clk_ref)
-            if int(dut.pready_o.value):
-                value = int(dut.prdata_o.value)
-                break
-        dut.psel_i.value, dut.penable_i.value = 0, 0
-        return value
+        return await self.transfer(address)
 
     async def reset(self):
         dut = self.dut
