@@ -116,6 +116,7 @@ module sequencer (
   logic [10:0] cal_offset_d, cal_offset_q;
   logic        relocking_d, relocking_q;
   logic        cal_fail_d, cal_fail_q;
+  logic        slots_done;
 
   // scaled gain: the calibration's gain times its word over the slot's word, rounded
   logic [53:0] dividend_d, dividend_q;
@@ -186,6 +187,7 @@ module sequencer (
     intr_lost_o       = 1'b0;
     intr_cal_fail_o   = 1'b0;
     intr_timeout_o    = 1'b0;
+    slots_done        = 1'b0;
 
     unique case (state_q)
       Idle: begin
@@ -305,11 +307,7 @@ module sequencer (
           step_d      = 6'd0;
           state_d     = SlotDivide;
         end else begin
-          issued_d = 1'b0;
-          timer_d  = 16'd0;
-          state_d  = state_e'(slot_valid_i[slot_i] ? SelectLoad : Run);
-          next_slot_d = slot_i;
-          recal_d  = 1'b0;
+          slots_done = 1'b1;
         end
       end
 
@@ -330,15 +328,9 @@ module sequencer (
           if (recal_q) begin
             slot_we_o   = 1'b1;
             slot_gain_o = dividend_d[25:0];
-            state_d   = SlotNext;
-            index_d   = index_q + 2'd1;
-            if (index_q == 2'd3) begin
-              issued_d    = 1'b0;
-              timer_d     = 16'd0;
-              next_slot_d = slot_i;
-              recal_d     = 1'b0;
-              state_d     = state_e'(slot_valid_i[slot_i] ? SelectLoad : Run);
-            end
+            state_d     = SlotNext;
+            index_d     = index_q + 2'd1;
+            slots_done  = index_q == 2'd3;
           end else begin
             state_d = SlotLoad;
           end
@@ -370,12 +362,7 @@ module sequencer (
           slot_offset_we_o = 1'b1;
           index_d          = index_q + 2'd1;
           state_d          = SlotNext;
-          if (index_q == 2'd3) begin
-            issued_d    = 1'b0;
-            timer_d     = 16'd0;
-            next_slot_d = slot_i;
-            state_d     = state_e'(slot_valid_i[slot_i] ? SelectLoad : Run);
-          end
+          slots_done       = index_q == 2'd3;
         end
       end
 
@@ -477,6 +464,15 @@ module sequencer (
 
       default: state_d = Fail;
     endcase
+
+    // after the last slot, the loop closes on the selected one (or runs on as it is if that one is unused)
+    if (slots_done) begin
+      issued_d    = 1'b0;
+      timer_d     = 16'd0;
+      next_slot_d = slot_i;
+      recal_d     = 1'b0;
+      state_d     = state_e'(slot_valid_i[slot_i] ? SelectLoad : Run);
+    end
 
     // a failure is flagged once, and a new start clears it
     if (state_d == Fail && state_q != Fail) begin
