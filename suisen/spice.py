@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -34,6 +35,30 @@ REVERSAL_LIMIT = 50e-12
 
 class SimulationError(RuntimeError):
     pass
+
+
+def log(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def cores():
+    """Workers that one bench may run at once: the machine's cores shared evenly among the benches that signoff
+    starts together (SUISEN_JOBS, which the Makefile sets to its -j), so that their processes never exceed the
+    cores. A bench run alone has them all."""
+    text = os.environ.get("SUISEN_JOBS", "1")
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise SimulationError(f"SUISEN_JOBS={text!r} is not a whole number of benches") from None
+    if jobs < 1:
+        raise SimulationError(f"SUISEN_JOBS={text!r} is not a whole number of benches")
+    return max(1, len(os.sched_getaffinity(0)) // jobs)
+
+
+def cpu_minutes():
+    """CPU time (minutes) of this process and of every child process that it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def reversals(text):
