@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suisen import dtc, loop, pfd, pfdcp, spice
+from suisen import dtc, pfd, pfdcp, spice
 from suisen import measure as waveforms
 from suisen.measure import MeasurementError
 
@@ -177,7 +177,7 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
         futures = {trim: pool.submit(trim_sweep, header, netlist, folder, trim, trim == pfdcp.PFD_TRIM)
                    for trim in order}
         results = {trim: future.result() for trim, future in futures.items()}
-    loop.log(f"arbiter measured, with {dtc.cpu_seconds() - started:.0f} CPU seconds of ngspice runs ended meanwhile "
+    spice.log(f"arbiter measured, with {dtc.cpu_seconds() - started:.0f} CPU seconds of ngspice runs ended meanwhile "
         "(those of other threads too)")
 
     thresholds = {trim: results[trim]["flip"] * 1e12 for trim in sorted(trims)}
@@ -197,7 +197,7 @@ def main():
         return 1
     for trim, threshold in found["thresholds"].items():
         low, high = found["spans_ps"][trim]
-        loop.log(f"trim {trim}: flip at {threshold:+.2f} ps, between {low:+.2f} and {high:+.2f} ps")
+        spice.log(f"trim {trim}: flip at {threshold:+.2f} ps, between {low:+.2f} and {high:+.2f} ps")
     print(f"arbiter_zero_ps = {found['zero_ps']:.2f}")
     print(f"arbiter_offset_ps = {found['offset_ps']:.2f}")
     print(f"arbiter_step_ps = {found['step_ps']:.3f}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suisen import arbiter, dtc, loop, pfdcp, pump, spice, vco
+from suisen import arbiter, dtc, hold, pfdcp, pump, spice, vco
 from suisen import measure as waveforms
 from suisen.measure import MeasurementError
 
@@ -401,7 +401,7 @@ def bank_steps(header, netlist, folder, swing=BANK_SWING, frequency=BANK_HZ):
         if not (off_change < 0 < on_change):
             raise MeasurementError(f"bit {bit}: turning off changes the capacitance by {off_change * 1e15:+.1f} fF "
                                    f"and turning on by {on_change * 1e15:+.1f} fF")
-        loop.log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
+        spice.log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
             f"on in {transition(on_times, on_share) * 1e9:.1f} ns (10 to 90%)")
         steps[bit] = {"off": (off_times, off_share), "on": (on_times, on_share)}
     return steps
@@ -413,10 +413,10 @@ TRIMS = tuple(CURVE_PLAN)
 
 
 def hold_taps(folder):
-    """The hold ladder's taps (V) as loop.preset takes them, low to high."""
+    """The hold ladder's taps (V) as the preset takes them, low to high."""
     place = Path(folder) / "hold"
     place.mkdir(parents=True, exist_ok=True)
-    taps = loop.hold_taps(place)
+    taps = hold.hold_taps(place)
     return {tap: taps[tap] for tap in ("low", "middle", "high")}
 
 
@@ -498,7 +498,7 @@ def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=2):
                     pending.add(future)
     if waiting:
         raise MeasurementError(f"followers never started: {', '.join(name for name, _, _ in waiting)}")
-    loop.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes"
+    spice.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes"
              + (f", with {', '.join(followed)}" if followed else ""))
     curve = results[("charge", ZERO_TRIM)]
     middle_zero = pfdcp.zero_crossing(curve["offsets"], curve["charges"])

@@ -45,7 +45,7 @@ from pathlib import Path
 import numpy as np
 
 from suisen import dtc, pfdcp, spice
-from suisen.loop import log
+from suisen.spice import log
 from suisen import measure as checks
 from suisen.measure import MeasurementError
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from suisen import blocks, dtc, jitter, loopnoise, model, oscnoise, spice
-from suisen.loop import log
+from suisen.spice import log
 
 BACKGROUND_NICE = 10
 WORKERS = 5

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from suisen import dtc, loop, mmd, model, pump, spice, vco
+from suisen import deck, dtc, hold, loop, mmd, model, preset, pump, spice, vco
 from suisen.measure import MeasurementError
 
 PS = 1e-12
@@ -639,22 +639,22 @@ def filter_file(monkeypatch, tmp_path, text):
 
 def test_filter_nodes(monkeypatch, tmp_path):
     filter_file(monkeypatch, tmp_path, LPF)
-    assert loop.filter_nodes() == ["c1_top", "r1_mid"]
-    assert loop.initial(dict(vtune=0.61), "xtop.xlpf") == \
+    assert deck.filter_nodes() == ["c1_top", "r1_mid"]
+    assert deck.initial(dict(vtune=0.61), "xtop.xlpf") == \
         "v(vtune)=0.610000 v(xtop.xlpf.c1_top)=0.610000 v(xtop.xlpf.r1_mid)=0.610000"
 
 
 def test_filter_nodes_without_a_file_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(OSError):
-        loop.filter_nodes()
+        deck.filter_nodes()
 
 
 def test_filter_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
     body = "\n".join(line for line in LPF.splitlines() if not line.lower().startswith((".subckt", ".ends")))
     filter_file(monkeypatch, tmp_path, body)
     with pytest.raises(spice.SimulationError):
-        loop.filter_nodes()
+        deck.filter_nodes()
 
 
 # loop bench
@@ -662,37 +662,37 @@ def test_filter_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
 def test_straps_bit_order():
     # the band bits sit on the bench supply, which is up in the transistor run's operating point
     settings = dict(band=5, trim=19)
-    assert loop.wires(settings, loop.CONTROL[15:31]).split() == \
+    assert deck.wires(settings, deck.CONTROL[15:31]).split() == \
         ["vbench", "0", "vbench", "0"] + ["vdd", "vdd", "0", "0", "vdd"] + ["0"] * 6 + ["vdd"]
-    assert {name: loop.straps(settings)[name] for name in ("hold", "tap_lo", "tap_hi")} == \
+    assert {name: deck.straps(settings)[name] for name in ("hold", "tap_lo", "tap_hi")} == \
         {"hold": "0", "tap_lo": "0", "tap_hi": "0"}
-    assert loop.wires(settings, ["p0", "code3"]) == "p0 code3"
+    assert deck.wires(settings, ["p0", "code3"]) == "p0 code3"
 
 
 def test_straps_without_a_preset_fail():
     with pytest.raises(KeyError):
-        loop.straps(dict(band=5))
+        deck.straps(dict(band=5))
 
 
 def test_columns_follow_the_probed_nodes():
-    probed = [node.split(".")[-1] for node in loop.TRANSISTOR_NODES]
-    assert loop.TRANSISTOR_NODES[loop.NAMES.index("osc")] == "xtop.i_p, xtop.i_n"
-    assert probed[:4] + probed[5:] + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
-    settled = [node.split(".")[-1] for node in loop.SETTLE_NODES]
-    assert settled + ["idd", "idd25"] == [name for name in loop.NAMES if name != "osc"]
+    probed = [node.split(".")[-1] for node in deck.TRANSISTOR_NODES]
+    assert deck.TRANSISTOR_NODES[deck.NAMES.index("osc")] == "xtop.i_p, xtop.i_n"
+    assert probed[:4] + probed[5:] + ["idd", "idd25"] == [name for name in deck.NAMES if name != "osc"]
+    settled = [node.split(".")[-1] for node in deck.SETTLE_NODES]
+    assert settled + ["idd", "idd25"] == [name for name in deck.NAMES if name != "osc"]
 
 
 def test_columns_by_name(tmp_path):
     time = np.linspace(0, 1 * NS, 11)
     names = ["ref_in", "clk_fb", "vtune"]
     path = write_wrdata(tmp_path / "settle.txt", time, *[np.full(11, value) for value in (1.0, 2.0, 3.0)])
-    wave = loop.columns(path, names)
+    wave = deck.columns(path, names)
     assert [wave[name][5] for name in names] == [1.0, 2.0, 3.0]
     with pytest.raises(spice.SimulationError):
-        loop.columns(path, names + ["mmd_out"])
+        deck.columns(path, names + ["mmd_out"])
 
 
-REF_PERIOD = 1 / loop.REFERENCE_HZ
+REF_PERIOD = 1 / deck.REFERENCE_HZ
 
 
 def phase_wave(offset, enable_at):
@@ -798,7 +798,7 @@ def test_inner_nodes_of_a_block(monkeypatch, tmp_path):
     (tmp_path / "analog").mkdir()
     (tmp_path / "analog/varactor.sp").write_text(VARACTOR)
     monkeypatch.setattr(spice, "ROOT", tmp_path)
-    assert loop.inner_nodes("varactor") == ["vb1", "gp1"]
+    assert hold.inner_nodes("varactor") == ["vb1", "gp1"]
 
 
 def test_inner_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
@@ -806,52 +806,52 @@ def test_inner_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
     (tmp_path / "analog/varactor.sp").write_text(VARACTOR.replace(".subckt varactor", "* varactor"))
     monkeypatch.setattr(spice, "ROOT", tmp_path)
     with pytest.raises(spice.SimulationError):
-        loop.inner_nodes("varactor")
+        hold.inner_nodes("varactor")
     with pytest.raises(OSError):
-        loop.inner_nodes("capbank")
+        hold.inner_nodes("capbank")
 
 
 def test_held_nodes_of_the_transistor_run():
-    probes = loop.held_probes()
+    probes = hold.held_probes()
     assert probes["vtune"] == "vtune"
     assert probes["xlpf.c1_top"] == "xtop.xlpf.c1_top"
     assert probes["xvar.gp1"] == "xtop.xvco.xvar.gp1"
     assert probes["xcp.pbias"] == "xtop.xcp.pbias"
     assert probes["xcp.ncas"] == "xtop.xcp.ncas"
-    assert loop.held_nodes(dict(start={"vtune": 0.6, "xtop.xlpf.c1_top": -0.25})) == \
+    assert deck.held_nodes(dict(start={"vtune": 0.6, "xtop.xlpf.c1_top": -0.25})) == \
         "v(vtune)=0.600000 v(xtop.xlpf.c1_top)=-0.250000"
 
 
 def test_corrected_start_leaves_the_off_levels():
     start = {"vtune": 0.60, "xcp.pbias": -0.50, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42}
     miss = {"vtune": 0.002, "xcp.pbias": -0.010, "xcp.up_off": -0.008, "xtop.xcp.dn_off": 0.012}
-    assert loop.corrected(start, miss) == pytest.approx(
+    assert preset.corrected(start, miss) == pytest.approx(
         {"vtune": 0.598, "xcp.pbias": -0.490, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42})
     with pytest.raises(KeyError):
-        loop.corrected(start, {"vtune": 0.002})
+        preset.corrected(start, {"vtune": 0.002})
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_start_misses_judge_the_held_nodes_and_the_pump_gates_apart(order):
     # 15 mV is within the pump gates' tolerance and far outside the held nodes'
     small = [("vtune", 1.5e-3), ("xlpf.c1_top", -0.5e-3)][::order]
-    loop.check_misses(dict(small) | {"xcp.ncas": 15e-3, "xcp.pbias": -1e-3})
+    preset.check_misses(dict(small) | {"xcp.ncas": 15e-3, "xcp.pbias": -1e-3})
     with pytest.raises(spice.SimulationError, match="held nodes miss by 2.5"):
-        loop.check_misses(dict([("vtune", 1e-3), ("xlpf.c1_top", -2.5e-3)][::order]) | {"xcp.ncas": 1e-3})
+        preset.check_misses(dict([("vtune", 1e-3), ("xlpf.c1_top", -2.5e-3)][::order]) | {"xcp.ncas": 1e-3})
     with pytest.raises(spice.SimulationError, match="pump's gates miss by 25.0"):
-        loop.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.pcas", -25e-3)][::order]) | {"vtune": 0.1e-3})
+        preset.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.pcas", -25e-3)][::order]) | {"vtune": 0.1e-3})
 
 
 def test_start_misses_log_the_off_levels_without_judging_them(capsys):
     # the off levels are not corrected, so even 25 mV passes, and the log names each with its sign
-    loop.check_misses({"vtune": 0.1e-3, "xcp.ncas": 5e-3, "xcp.up_off": -25e-3, "xcp.dn_off": 13e-3})
+    preset.check_misses({"vtune": 0.1e-3, "xcp.ncas": 5e-3, "xcp.up_off": -25e-3, "xcp.dn_off": 13e-3})
     logged = capsys.readouterr().err
     assert "xcp.up_off -25.00 mV" in logged and "xcp.dn_off +13.00 mV" in logged
     assert "pump's gates by 5.00 mV" in logged
 
 
 def test_saved_vectors_split_differences():
-    assert loop.saved_vectors(["vtune", "xtop.i_p, xtop.i_n", "vtune"]) == \
+    assert deck.saved_vectors(["vtune", "xtop.i_p, xtop.i_n", "vtune"]) == \
         ["vtune", "xtop.i_p", "xtop.i_n", "vsupply#branch", "vsupply25#branch"]
 
 
@@ -859,30 +859,30 @@ def test_controller_trim():
     # the nominal gain at 12.8 asks for 1.03 of the nominal current over the detector's gain near balance, and
     # 1.25 times the gain for 0.824 of that
     aim = 1.03 / model.BALANCE_GAIN
-    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(aim))
-    assert loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.8 * aim))
-    assert loop.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(aim * 13.4 / 12.8))
-    assert loop.controller_trim(loop.KVCO_NOMINAL, 12.8) != loop.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8)
+    assert preset.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(aim))
+    assert preset.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.8 * aim))
+    assert preset.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(aim * 13.4 / 12.8))
+    assert preset.controller_trim(loop.KVCO_NOMINAL, 12.8) != preset.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8)
 
 
 @pytest.mark.parametrize("kv", [0.0, -52.5e6, float("nan"), "fast"])
 def test_controller_trim_of_a_garbled_gain_fails(kv):
     with pytest.raises((spice.SimulationError, ValueError)):
-        loop.controller_trim(kv, 12.8)
+        preset.controller_trim(kv, 12.8)
 
 
 def test_dtc_gain_is_the_period_at_the_word_in_fine_steps():
     # 1.25 ps steps: 500 of them in the 625 ps period at 12.8, 480 in the 600 ps one at 13.3333
-    assert loop.dtc_gain(1.25e-12, 12.8) == pytest.approx(500.0)
-    assert loop.dtc_gain(1.25e-12, 40 / 3) == pytest.approx(480.0)
-    assert loop.dtc_gain(0.625e-12, 12.8) == pytest.approx(1000.0)
+    assert preset.dtc_gain(1.25e-12, 12.8) == pytest.approx(500.0)
+    assert preset.dtc_gain(1.25e-12, 40 / 3) == pytest.approx(480.0)
+    assert preset.dtc_gain(0.625e-12, 12.8) == pytest.approx(1000.0)
 
 
 @pytest.mark.parametrize("step, word", [(0.0, 13.3), (-1e-12, 13.3), (float("nan"), 13.3), (1e-12, 0.0),
                                         (1e-12, float("nan"))])
 def test_dtc_gain_of_a_garbled_step_or_word_fails(step, word):
     with pytest.raises(spice.SimulationError):
-        loop.dtc_gain(step, word)
+        preset.dtc_gain(step, word)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -977,7 +977,7 @@ def dtc_wave(scale, word=13.34, edges=40):
     """Divider edges of a first-order modulator at word with a 1.6 GHz input, each delayed to clk_fb by 400 ps
     plus scale times its residue in input periods, and the modulus bits for each period set 1 ns after the
     feedback edge that starts it."""
-    period = 1 / (word * loop.REFERENCE_HZ)
+    period = 1 / (word * deck.REFERENCE_HZ)
     fraction, accumulator, ratios, states = round(word % 1 * (1 << 24)), 0, [], []
     for _ in range(edges):
         states.append(accumulator / (1 << 24))
@@ -1015,11 +1015,11 @@ def test_path_delay(tmp_path):
     clock = pulses(time, [4.6 * NS], 2.5 * NS)
     reference = pulses(time, [4.6 * NS + REF_PERIOD + 187 * PS], 4 * NS)
     path = write_wrdata(tmp_path / "path.txt", time, clock, reference)
-    assert loop.path_delay(path, VDD) == pytest.approx(187 * PS, abs=1e-3 * PS)
+    assert preset.path_delay(path, VDD) == pytest.approx(187 * PS, abs=1e-3 * PS)
 
     # swapped, the reference comes first and the path is a period early
     swapped = write_wrdata(tmp_path / "swapped.txt", time, reference, clock)
-    assert loop.path_delay(swapped, VDD) == pytest.approx(-2 * REF_PERIOD - 187 * PS, abs=1e-3 * PS)
+    assert preset.path_delay(swapped, VDD) == pytest.approx(-2 * REF_PERIOD - 187 * PS, abs=1e-3 * PS)
 
 
 @pytest.mark.parametrize("case", ["two edges", "no edge", "columns"])
@@ -1030,33 +1030,33 @@ def test_garbled_path_record_fails(tmp_path, case):
     vectors = [clock, reference] + ([clock] if case == "columns" else [])
     path = write_wrdata(tmp_path / "path.txt", time, *vectors)
     with pytest.raises((MeasurementError, spice.SimulationError)):
-        loop.path_delay(path, VDD)
+        preset.path_delay(path, VDD)
 
 
 def test_lead_covers_the_reference_path():
-    assert loop.lead_ps(187.3e-12) == 237
-    assert loop.lead_ps(0.0) == 50
+    assert preset.lead_ps(187.3e-12) == 237
+    assert preset.lead_ps(0.0) == 50
     for path in (-1e-12, 3e-9, float("nan"), "late"):
         with pytest.raises((spice.SimulationError, ValueError)):
-            loop.lead_ps(path)
+            preset.lead_ps(path)
 
 
 @pytest.mark.parametrize("tap, wired", [("middle", "0 0"), ("high", "0 vdd"), ("low", "vdd 0")])
 def test_straps_of_the_hold_tap(tap, wired):
-    assert loop.wires(dict(band=5, trim=19, tap=tap), ["tap_lo", "tap_hi"]) == wired
+    assert deck.wires(dict(band=5, trim=19, tap=tap), ["tap_lo", "tap_hi"]) == wired
 
 
 def test_straps_of_an_unknown_tap_fail():
     with pytest.raises(KeyError):
-        loop.straps(dict(band=5, trim=19, tap="top"))
+        deck.straps(dict(band=5, trim=19, tap="top"))
 
 
 def test_held_values_of_a_record(tmp_path):
     time = np.linspace(0, 5 * NS, 6)
     path = write_wrdata(tmp_path / "hold.txt", time, np.linspace(0.5, 0.6, 6), np.full(6, 1.3))
-    assert loop.held_values(path, ["vtune", "xvar.gp1"], row=-1) == {"vtune": pytest.approx(0.6),
+    assert hold.held_values(path, ["vtune", "xvar.gp1"], row=-1) == {"vtune": pytest.approx(0.6),
                                                                      "xvar.gp1": pytest.approx(1.3)}
-    assert loop.held_values(path, ["vtune", "xvar.gp1"], row=0)["vtune"] == pytest.approx(0.5)
+    assert hold.held_values(path, ["vtune", "xvar.gp1"], row=0)["vtune"] == pytest.approx(0.5)
 
 
 @pytest.mark.filterwarnings("ignore:loadtxt")
@@ -1071,16 +1071,16 @@ def test_held_values_of_a_garbled_record_fail(tmp_path, case):
         path.write_text("")
     probes = ["vtune", "xvar.gp1", "xcp.tap"] if case == "columns" else ["vtune", "xvar.gp1"]
     with pytest.raises(spice.SimulationError):
-        loop.held_values(path, probes, row=-1)
+        hold.held_values(path, probes, row=-1)
 
 
 def test_held_means_take_out_a_ripple(tmp_path):
     time = np.arange(0, 4 * NS, 2 * PS)
     vtune = 0.6 + 0.03 * np.sin(2 * np.pi * 6.7e9 * time)
     path = write_wrdata(tmp_path / "start.txt", time, vtune, np.full(time.size, 1.3))
-    means = loop.held_means(path, ["vtune", "xvar.gp1"], 1 * NS)
+    means = hold.held_means(path, ["vtune", "xvar.gp1"], 1 * NS)
     assert means == {"vtune": pytest.approx(0.6, abs=2e-3), "xvar.gp1": pytest.approx(1.3)}
     with pytest.raises(spice.SimulationError):
-        loop.held_means(path, ["vtune"], 1 * NS)
+        hold.held_means(path, ["vtune"], 1 * NS)
     with pytest.raises(MeasurementError):
-        loop.held_means(path, ["vtune", "xvar.gp1"], 5 * NS)
+        hold.held_means(path, ["vtune", "xvar.gp1"], 5 * NS)

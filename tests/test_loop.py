@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from suisen import blocks, cosim, dtc, loop, pump, spice, vco
+from suisen import blocks, cosim, deck, dtc, hold, loop, model, preset, pump, spice, vco
 from suisen.measure import MeasurementError
 
-REFERENCE = loop.REFERENCE_HZ
+REFERENCE = deck.REFERENCE_HZ
 TAPS = {"middle": 0.6, "high": 0.7, "low": 0.5}
 KV = 52.5e6
 K2 = 8e6
@@ -35,7 +35,7 @@ def curves(kv=KV, k2=K2, dead=None):
 def landing(monkeypatch, taps=TAPS, **options):
     tuning_curve, calls = curves(**options)
     monkeypatch.setattr(vco, "tuning_curve", tuning_curve)
-    return loop.landing("header", "cells", "folder", taps), calls
+    return preset.landing("header", "cells", "folder", taps), calls
 
 
 def quantised(word):
@@ -90,7 +90,7 @@ def test_landing_without_an_oscillating_band_fails(monkeypatch):
 # start values
 
 def settled_values(vtune=0.6):
-    values = {node: 0.1 + 0.01 * index for index, node in enumerate(loop.held_probes())}
+    values = {node: 0.1 + 0.01 * index for index, node in enumerate(hold.held_probes())}
     return values | {"vtune": vtune, "xcp.pbias": 0.62, "xcp.pcas": 0.35, "xcp.tap": vtune}
 
 
@@ -103,7 +103,7 @@ def plant(monkeypatch, lift, name="hold.txt"):
         line = next(line for line in text.splitlines() if line.startswith(".ic "))
         start = {word[2:word.index(")")]: float(word.split("=")[1]) for word in line.split()[1:]}
         starts.append(start)
-        reached = [value + lift + (1.2 if loop.PUMP_GATES.get(node.split(".")[-1]) == "vdd" else 0.0)
+        reached = [value + lift + (1.2 if hold.PUMP_GATES.get(node.split(".")[-1]) == "vdd" else 0.0)
                    for node, value in start.items()]
         if name == "hold.txt":
             reached.append(start["vtune"])
@@ -119,7 +119,7 @@ def plant(monkeypatch, lift, name="hold.txt"):
 def test_start_values_take_the_ramp_out(monkeypatch, tmp_path, lift):
     settled = settled_values()
     starts = plant(monkeypatch, lift)
-    start = loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled, passes=2)
+    start = preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled, passes=2)
 
     # the gates decoupled to vdd start a supply below, and every node but the off levels less the lift
     assert starts[0]["xcp.pbias"] == pytest.approx(0.62 - 1.2, abs=1e-6)
@@ -132,32 +132,32 @@ def test_start_values_take_the_ramp_out(monkeypatch, tmp_path, lift):
 def test_start_values_stop_once_converged(monkeypatch, tmp_path):
     # 0.3 mV is within a quarter of the tolerance, so one pass is enough; 0.6 mV is not
     starts = plant(monkeypatch, 0.3e-3)
-    loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
+    preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
     assert len(starts) == 1
     starts = plant(monkeypatch, 0.6e-3)
-    loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
+    preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
     assert len(starts) == 2
 
 
 def test_converged_judges_the_held_nodes_and_the_gates_apart():
-    assert loop.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3, "xcp.up_off": 30e-3}, 20e-3)
-    assert not loop.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3}, 5e-3)
-    assert not loop.converged({"vtune": 0.4e-3, "xlpf.c1_top": -0.6e-3, "xcp.ncas": 1e-3}, 20e-3)
+    assert preset.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3, "xcp.up_off": 30e-3}, 20e-3)
+    assert not preset.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3}, 5e-3)
+    assert not preset.converged({"vtune": 0.4e-3, "xlpf.c1_top": -0.6e-3, "xcp.ncas": 1e-3}, 20e-3)
 
 
 def test_start_values_that_do_not_converge_fail(monkeypatch, tmp_path):
     plant(monkeypatch, 3e-3)
     with pytest.raises(spice.SimulationError, match="held nodes miss"):
-        loop.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=1)
+        preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=1)
 
 
 def test_full_start_values_take_the_miss_out(monkeypatch, tmp_path):
     held = {"vtune": 0.6, "xtop.xlpf.c1_top": 0.6, "xtop.xcp.up_off": 0.8}
-    monkeypatch.setattr(loop, "transistor_deck", lambda folder, settings, word, stop, probes: (
+    monkeypatch.setattr(preset, "transistor_deck", lambda folder, settings, word, stop, probes: (
         ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in settings["start"].items())))
     starts = plant(monkeypatch, -2e-3, name="start.txt")
     (tmp_path / "start").mkdir()
-    start = loop.full_start_values(tmp_path / "start", dict(start=held, word=13.43), held, passes=3)
+    start = preset.full_start_values(tmp_path / "start", dict(start=held, word=13.43), held, passes=3)
     assert start == pytest.approx({"vtune": 0.602, "xtop.xlpf.c1_top": 0.602, "xtop.xcp.up_off": 0.8}, abs=1e-6)
     assert starts[1]["vtune"] == pytest.approx(0.602, abs=1e-6)
 
@@ -178,7 +178,7 @@ def fake_characterise(header, cells, folder):
     return dict(fine_step_ps=FINE_STEP * 1e12, tap_weight=94.6, range_ps=1088.0)
 
 
-def preset(monkeypatch, tmp_path, kv, ramp):
+def run_preset(monkeypatch, tmp_path, kv, ramp):
     calls = []
     trims = {}
 
@@ -203,28 +203,29 @@ def preset(monkeypatch, tmp_path, kv, ramp):
     tuning_curve, _ = curves(kv=kv)
     monkeypatch.setattr(vco, "tuning_curve", tuning_curve)
     monkeypatch.setattr(dtc, "characterise", fake_characterise)
-    monkeypatch.setattr(loop, "hold_state", hold_state)
-    monkeypatch.setattr(loop, "start_values", start_values)
-    monkeypatch.setattr(loop, "full_start_values", full_start_values)
+    monkeypatch.setattr(hold, "hold_state", hold_state)
+    monkeypatch.setattr(preset, "hold_state", hold_state)
+    monkeypatch.setattr(preset, "start_values", start_values)
+    monkeypatch.setattr(preset, "full_start_values", full_start_values)
     monkeypatch.setattr(pump, "filter_values", lambda header, cells, folder: (14e3, 1e-10, 1e-11))
     monkeypatch.setattr(blocks, "control_capacitance", control_capacitance)
-    monkeypatch.setattr(loop, "reference_path", fixed_path)
-    return loop.preset("header", "cells", tmp_path, ramp=ramp), calls
+    monkeypatch.setattr(preset, "reference_path", fixed_path)
+    return preset.preset("header", "cells", tmp_path, ramp=ramp), calls
 
 
 @pytest.mark.parametrize("scale, expected", [(1.0, 16), (1.5, 5), (2.0, 0)])
 def test_preset_trims_the_pump_from_the_measured_gain(monkeypatch, tmp_path, scale, expected):
     # 1.5 times the gain asks for two thirds of the current, twice the gain for less than code 0 gives
-    kv = scale * loop.LOOP_GAIN_TARGET * 13.43 / loop.ICP_NOMINAL
-    settings, calls = preset(monkeypatch, tmp_path, kv, ramp=False)
+    kv = scale * loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
+    settings, calls = run_preset(monkeypatch, tmp_path, kv, ramp=False)
     assert settings["trim"] == expected
     assert calls[:3] == [("hold", tap, 16) for tap in TAPS]
     assert calls[3:] == [("hold", "middle", expected), ("cvar", 13, [0.6])]
 
 
 def test_preset_values(monkeypatch, tmp_path):
-    kv = loop.LOOP_GAIN_TARGET * 13.43 / loop.ICP_NOMINAL
-    settings, _ = preset(monkeypatch, tmp_path, kv, ramp=False)
+    kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
+    settings, _ = run_preset(monkeypatch, tmp_path, kv, ramp=False)
     assert (settings["tap"], settings["band"], settings["vtune"]) == ("middle", 13, 0.6)
     assert settings["gain"] == round(1 / (settings["word"] * REFERENCE * FINE_STEP))
     assert settings["gain"] == 851
@@ -240,12 +241,12 @@ def test_preset_values(monkeypatch, tmp_path):
     assert settings["start"]["vtune"] == 0.6
     assert settings["start"]["xtop.xlpf.c1_top"] == pytest.approx(0.516)
     assert settings["start"]["xtop.xcp.pbias"] == 0.62
-    assert set(settings["start"]) == set(loop.held_probes().values())
+    assert set(settings["start"]) == set(hold.held_probes().values())
 
 
 def test_preset_with_the_ramp_corrects_twice(monkeypatch, tmp_path):
-    kv = loop.LOOP_GAIN_TARGET * 13.43 / loop.ICP_NOMINAL
-    settings, calls = preset(monkeypatch, tmp_path, kv, ramp=True)
+    kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
+    settings, calls = run_preset(monkeypatch, tmp_path, kv, ramp=True)
     assert calls[4] == ("start", 13, "middle", 16, pytest.approx(0.516))
     assert calls[5] == ("cvar", 13, [0.6])
     assert calls[6] == ("full", 0, 0, 0, pytest.approx(0.516))
@@ -256,7 +257,7 @@ def test_preset_with_the_ramp_corrects_twice(monkeypatch, tmp_path):
 
 def test_preset_with_a_falling_gain_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
-        preset(monkeypatch, tmp_path, -KV, ramp=False)
+        run_preset(monkeypatch, tmp_path, -KV, ramp=False)
 
 
 # decks
@@ -268,26 +269,26 @@ def deck_settings():
 
 
 def test_settling_deck_carries_the_varactor_lead_and_clock_pin(tmp_path):
-    deck = loop.settling_deck(tmp_path, deck_settings(), 13.34, 100e-9)
-    assert "cvar=1.2000e-12" in deck
-    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in deck
-    assert "clk_fb 0 5f" not in deck
-    assert "save ref_in clk_fb vtune mmd_out" in deck
+    text = deck.settling_deck(tmp_path, deck_settings(), 13.34, 100e-9)
+    assert "cvar=1.2000e-12" in text
+    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in text
+    assert "clk_fb 0 5f" not in text
+    assert "save ref_in clk_fb vtune mmd_out" in text
     with pytest.raises(KeyError):
-        loop.settling_deck(tmp_path, {key: value for key, value in deck_settings().items() if key != "lead_ps"},
+        deck.settling_deck(tmp_path, {key: value for key, value in deck_settings().items() if key != "lead_ps"},
                            13.34, 100e-9)
 
 
 def test_transistor_deck_straps_the_bands_on_the_bench_supply(tmp_path):
-    deck = loop.transistor_deck(tmp_path, deck_settings(), 13.34, 60e-9)
-    start = deck.index("xtop ref_in")
-    top = deck[start:deck.index("synth_top", start)].split()
+    text = deck.transistor_deck(tmp_path, deck_settings(), 13.34, 60e-9)
+    start = text.index("xtop ref_in")
+    top = text[start:text.index("synth_top", start)].split()
     assert top[17:21] == ["0", "vbench", "vbench", "0"]
-    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in deck
+    assert "xlogic_clock_pin logic_clock_pin clk_fb vdd 0 sg13g2_buf_2" in text
 
 
 def test_lead_reaches_the_reference_module(tmp_path):
-    loop.transistor_deck(tmp_path, dict(deck_settings(), lead_ps=237), 13.34, 60e-9)
+    deck.transistor_deck(tmp_path, dict(deck_settings(), lead_ps=237), 13.34, 60e-9)
     compiled = (tmp_path / "loop_bench.vvp").read_text()
     assert "7763" in compiled
 
@@ -327,7 +328,7 @@ def test_model_parts_take_the_varactor_into_c2():
     settings = dict(filter=dict(r1=14e3, c1=22e-12, c2=1.1e-12), cvar=1.3e-12, band=6, vtune=0.6,
                     sweep=np.linspace(0.3, 0.9, 7), f0=1.65e9, kv=70e6, k2=-5e6, trim=3, dtc=dict(taps_ps=np.arange(16) * 66.6 + 500, fine_step_ps=0.7), tap_weight=95, taps=TAPS)
     offsets = np.array([-1000, -60, -15, 0, 15, 60, 1000]) * 1e-12
-    parts = loop.model_parts(settings, loop.model.PumpCurve(offsets, 150e-6 * offsets))
+    parts = loop.model_parts(settings, model.PumpCurve(offsets, 150e-6 * offsets))
     assert parts.filter.c2 == pytest.approx(2.4e-12)
     assert parts.tank.frequency(6, 0.6) == pytest.approx(1.65e9, rel=1e-9)
     assert parts.tank.gain(6, 0.6) == pytest.approx(70e6, rel=1e-6)
@@ -342,7 +343,7 @@ def write_run_folder(folder, word_line="# word 13.342947"):
                          for index, edge in enumerate(edges))
         (folder / stem).write_text(f"{word_line}\n# reference edge (s), feedback less reference (s), model (s)\n{rows}\n")
     (folder / "settle").mkdir()
-    names = [name for name in loop.NAMES if name != "osc"]
+    names = [name for name in deck.NAMES if name != "osc"]
     time = np.linspace(0, 40e-9, 50)
     pairs = np.column_stack([np.column_stack([time, np.full_like(time, 0.6)]) for _ in names])
     np.savetxt(folder / "settle" / "settle.txt", pairs)
