@@ -4,6 +4,11 @@ RUN := PATH=$(CURDIR)/$(PYTHON_ENV)/bin:$$PATH
 CORNER ?= tt
 export PDK := ihp-sg13g2
 
+# signoff starts JOBS benches at once and each takes nproc / JOBS workers (suisen.spice.cores)
+CORES := $(shell nproc)
+JOBS ?= $(shell n=$(CORES); echo $$(( n > 3 ? n / 2 : 1 )))
+export SUISEN_JOBS := $(JOBS)
+
 .PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl regs regs-build logic logic-fit plots phase-noise clean
 
 setup: $(PYTHON_ENV)/.done
@@ -32,7 +37,7 @@ pytest: setup
 	$(RUN) python3 -m pytest -q tests
 
 signoff: setup
-	$(RUN) signoff run signoff/synth.toml -j 8
+	$(RUN) signoff run signoff/synth.toml -j $(JOBS)
 	@echo "signoff/pending:"; cat signoff/pending
 
 rtl:
