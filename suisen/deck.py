@@ -189,22 +189,19 @@ def filter_nodes():
     return sorted(nodes - set(ports) - {"0"})
 
 
-def transistor_deck(folder, settings, word, stop, ramp=True, kick=KICK, align=ALIGN_EDGE, probes=None):
-    """Every analog block on transistors, the tuning node held at its tap until the loop closes. With probes,
-    the run writes those nodes to start.txt in place of the loop's waveforms."""
+def transistor_deck(folder, settings, word, stop, kick=KICK, align=ALIGN_EDGE):
+    """Every analog block on transistors, the tuning node held at its tap until the loop closes, and the pump
+    clamped at its settled state through the supply ramp."""
     vvp = cosim.build(folder, top="loop_bench", extra=[COSIM / "reference.sv", COSIM / "loop_bench.sv"],
                       macros=dict(ALIGN_EDGE=align, LEAD_PS=settings["lead_ps"]), **presets(settings, word))
     step = 1 / (50 * 2 * word * REFERENCE_HZ)
     nodes = driven_nodes() | {"start_hold": "hold"}
     saved = " ".join(saved_vectors(TRANSISTOR_NODES))
     record = "wrdata transistor.txt " + " ".join(f"v({node})" for node in TRANSISTOR_NODES) + " i(vsupply) i(vsupply25)"
-    if probes:
-        saved = " ".join(probes)
-        record = "wrdata start.txt " + " ".join(f"v({node})" for node in probes)
     return f"""transistor run
 .include {spice.header(folder)}
 {spice.includes(folder)}
-{supplies(ramp=ramp)}
+{supplies(ramp=True)}
 {stimulus()}
 {cosim.deck_lines(Path(vvp.name), nodes, prefix="xlogic", outputs=cosim.OUTPUTS + TRANSISTOR_OUTPUTS, clock_pin=True)}
 * the start-up kick stands in for the noise that starts a real oscillator, once the supplies are up
@@ -219,6 +216,7 @@ cload_qn out_q_n 0 150f
 .option rshunt=1e9
 .option klu
 .ic {held_nodes(settings)}
+{clamps(settings)}
 {spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", record])}
 .end
 """
@@ -235,6 +233,34 @@ def saved_vectors(probes):
 def held_nodes(settings):
     """.ic values of the filter, the tuning node and the varactor's inner nodes at their settled hold state."""
     return " ".join(f"v({node})={value:.6f}" for node, value in settings["start"].items())
+
+
+# The supply ramp pulls the pump's 13.5 pF mirror gates and its reference chain (33 ns) tens of mV off, and
+# they then take 100 to 250 ns to settle, so every inner node of the pump and of its bias leg is clamped to its
+# settled share of vdd through the operating point and the ramp. 1 S can supply 13.5 pF during the ramp, where
+# 10 mS can't. The clamps fade from 2 ns and are exactly zero from CLAMP_RELEASE.
+CLAMP_SIEMENS = 1.0
+CLAMP_FADE = 2e-9
+CLAMP_RELEASE = 2.5e-9
+
+# The ramp also couples about 100 fC into the tuning node through the output devices' wells and gates, and the
+# output cascodes and hold switch conduct while their gates are low. So the tuning node and the pump's output
+# side are clamped to their fixed settled values as well. The operating point holds the tuning node by .ic and
+# failed to converge with the output side clamped, so these clamps start 10 ps into the run.
+FIXED_START = 10e-12
+
+
+def clamps(settings):
+    """Behavioural currents that hold each node of settings["clamp"] (node: settled share of vdd) at its share
+    of the ramping vdd, and each of settings["fixed"] (node: volts) at its value, until CLAMP_RELEASE."""
+    fade = f"{CLAMP_FADE:.4e} {CLAMP_SIEMENS:g} {CLAMP_RELEASE:.4e} 0"
+    lines = [f"vclamp clamp_gain 0 pwl(0 {CLAMP_SIEMENS:g} {fade})",
+             f"vclamp_fixed fixed_gain 0 pwl(0 0 {FIXED_START:.4e} {CLAMP_SIEMENS:g} {fade})"]
+    for node, share in settings["clamp"].items():
+        lines.append(f"bclamp_{node.replace('.', '_')} {node} 0 i=v(clamp_gain)*(v({node})-{share:.7f}*v(vdd))")
+    for node, value in settings["fixed"].items():
+        lines.append(f"bfixed_{node.replace('.', '_')} {node} 0 i=v(fixed_gain)*(v({node})-{value:.7f})")
+    return "\n".join(lines)
 
 
 def columns(path, names):

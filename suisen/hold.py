@@ -26,41 +26,53 @@ def inner_nodes(block):
             nodes += [node for node in words[1:3] if node not in ports and node not in nodes]
         elif ports is not None and words[0][0] == "x":
             terminals = [word for word in words[1:] if "=" not in word][:-1]
-            nodes += [node for node in terminals if node not in ports and node not in nodes]
+            nodes += [node for node in dict.fromkeys(terminals) if node not in ports and node not in nodes]
     if ports is None:
         raise spice.SimulationError(f"{path} holds no .subckt {block}")
     return nodes
 
 
-# the pump's mirror and cascode gates and off levels, on 1.35 to 13.5 pF that the pump's 10 uA reference would
-# need about 0.6 us to charge after the supply ramp; those decoupled to vdd ride up with it
-PUMP_GATES = {"pbias": "vdd", "pcas": "vdd", "nbias": "0", "ncas": "0", "up_off": "0", "dn_off": "0",
-              "ladder_bias": "vdd"}
-
-
 def held_probes():
-    """Nodes of the hold deck and the same nodes in the transistor run."""
+    """The nodes that the transistor run holds at their settled values by .ic (the tuning node, the filter and
+    the varactor), each in the hold deck's name and the transistor run's."""
     probes = {"vtune": "vtune"}
-    probes |= {f"xcp.{node}": f"xtop.xcp.{node}" for node in PUMP_GATES}
     probes |= {f"xlpf.{node}": f"xtop.xlpf.{node}" for node in inner_nodes("lpf")}
     probes |= {f"xvar.{node}": f"xtop.xvco.xvar.{node}" for node in inner_nodes("varactor")}
     return probes
 
 
-def hold_deck(folder, band, tap, ramp, start=None, stop=0.0, trim=16):
-    """Bias, pump with the hold on at a tap, filter and tank: op with the supplies up, or the transistor run's
-    supply ramp from the start values."""
-    probes = list(held_probes()) + ["xcp.tap"]
+# the pump's leg in the bias block, on the 1.2 V supply
+BIAS_LEG = ("cp_n", "cp_p")
+
+# the pump's nodes that the hold switch and the output cascodes join to the tuning node
+OUTPUT_SIDE = ("tap", "up_drain", "dn_drain")
+
+
+def clamp_probes():
+    """The pump's inner nodes and the bias leg that feeds it, which the transistor run clamps through its supply
+    ramp, each in the hold deck's name and the transistor run's. The output side is left to output_probes."""
+    probes = {"ib_cp": "xtop.ib_cp"}
+    probes |= {f"xbias.{node}": f"xtop.xbias.{node}" for node in BIAS_LEG}
+    probes |= {f"xcp.{node}": f"xtop.xcp.{node}" for node in inner_nodes("cp") if node not in OUTPUT_SIDE}
+    return probes
+
+
+def output_probes():
+    """The pump's output side, which the transistor run clamps at its fixed settled values through the ramp."""
+    return {f"xcp.{node}": f"xtop.xcp.{node}" for node in OUTPUT_SIDE}
+
+
+def hold_deck(folder, band, tap, trim=16):
+    """Bias, pump with the hold on at a tap, filter and tank, at their operating point with the supplies up."""
+    probes = [*held_probes(), *clamp_probes(), *output_probes()]
     band_wires = " ".join(BAND_HIGH if (band >> bit) & 1 else "0" for bit in range(4))
     trim_wires = " ".join("vdd" if bit else "0" for bit in bits(trim, 5))
     tap_wires = " ".join("vdd" if bit else "0" for bit in TAPS[tap])
-    analysis = f"tran 10p {stop:.4e} 0 0.5n" if ramp else "op"
-    start_line = ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()) if start else ""
     return f"""hold state
 .include {spice.header(folder)}
 .include {spice.netlist(folder)}
 {spice.stdcells()}
-{supplies(ramp=ramp)}
+{supplies()}
 vbench vbench 0 {{vdd}}
 xbias_driver bias_en vbench vbench 0 sg13g2_buf_2
 xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
@@ -72,16 +84,16 @@ xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
 xvar vtune tank_p tank_n vdd25 0 varactor
 xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
-{start_line}
-{spice.control([analysis, "wrdata hold.txt " + " ".join(f"v({node})" for node in probes)])}
+{spice.control(["op", "wrdata hold.txt " + " ".join(f"v({node})" for node in probes)])}
 .end
 """
 
 
 def hold_state(folder, tap, band=0, trim=16):
-    """Settled voltages (V) of the tap and of the held nodes, from the op with the hold on."""
-    spice.run(hold_deck(folder, band, tap, ramp=False, trim=trim), folder, f"hold_op_{tap}_{trim}")
-    return held_values(Path(folder) / "hold.txt", list(held_probes()) + ["xcp.tap"], row=0)
+    """Settled voltages (V) of the held and clamped nodes and the output side, the tap among them, from the op with the
+    hold on."""
+    spice.run(hold_deck(folder, band, tap, trim=trim), folder, f"hold_op_{tap}_{trim}")
+    return held_values(Path(folder) / "hold.txt", [*held_probes(), *clamp_probes(), *output_probes()], row=0)
 
 
 def hold_taps(folder):
@@ -99,17 +111,6 @@ def held_values(path, probes, row):
     if not all(np.isfinite(value) for value in values.values()):
         raise spice.SimulationError(f"{path} holds a value that is not finite")
     return values
-
-
-def held_means(path, probes, width):
-    """Means of the probed nodes over the last width (s) of a record, which take out the ripple of an
-    oscillator that starts before its kick."""
-    data = spice.read_wrdata(path)
-    if data.shape[1] != len(probes) + 1:
-        raise spice.SimulationError(f"{path} has {data.shape[1] - 1} vectors, not {len(probes)}")
-    end = data[-1, 0]
-    return {node: float(measure.window_means(data[:, 0], data[:, index + 1], [end], width)[0])
-            for index, node in enumerate(probes)}
 
 
 # the pump's mirror gates, whose drift from their settled values after the loop closes is printed

@@ -3,8 +3,8 @@ model's replay of each."""
 
 import argparse
 import concurrent.futures
+import json
 import multiprocessing
-import os
 import resource
 import sys
 import time
@@ -44,9 +44,6 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     reference periods after that. Run in a process of its own, its CPU time is that of its ngspice alone."""
     transistors = build is transistor_deck
     names = NAMES if transistors else [n for n in NAMES if n != "osc"]
-    if not transistors:
-        # the transistor runs are the longest path of a whole sign-off run, so the others yield to them
-        os.nice(BACKGROUND_NICE)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / ("transistor.txt" if transistors else "settle.txt")
@@ -64,11 +61,14 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     return wave, enable_at, cpu
 
 
-def side_by_side(runs):
-    """Closed runs at once, each (build, folder, name, settings, word, cycles, vdd) in a process of its own."""
+def side_by_side(jobs, workers):
+    """Each job (function, arguments) in a process of its own, at most workers at once in the order given, or
+    one after the other in this process with one worker. Returns their results in order."""
+    if workers <= 1:
+        return [function(*arguments) for function, arguments in jobs]
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(runs), mp_context=context) as pool:
-        futures = [pool.submit(closed_run, *run) for run in runs]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 
 
@@ -220,13 +220,42 @@ def run_start(wave, vdd, times, errors, word):
     return residue, vtune
 
 
-def agreement(parts, settings, wave, vdd, times, errors):
-    """The model replayed from a run's measured start over the run's cycles, and its agreement (percent)."""
+def agreement(parts, settings, wave, vdd, times, errors, judge=model.agreement_pct):
+    """The model replayed from a run's measured start over the run's cycles, its agreement (percent) by judge,
+    and the replay's inputs."""
     residue, vtune = run_start(wave, vdd, times, errors, settings["word"])
     codes = dict(word=settings["word"], band=settings["band"], trim=settings["trim"], gain=settings["gain"],
                  vtune=vtune)
     replayed = model.replay(parts, codes, errors, residue, vtune)
-    return model.agreement_pct(replayed, errors), replayed
+    return judge(replayed, errors), replayed, dict(codes=codes, residue=residue)
+
+
+def hold_figure(wave, settings, enable_at):
+    """The landing band's frequency (Hz, divider input) at the preset voltage, read from the transistor run's
+    hold between the oscillator's start and the loop's close."""
+    return measure.hold_frequency(wave["time"], wave["osc"], wave["vtune"], KICK + OSCILLATOR_START, enable_at,
+                                  settings["vtune"], settings["kv"])
+
+
+REPLAY_KEYS = ("word", "band", "trim", "gain", "tap_weight", "vtune", "f0", "kv", "k2", "sweep", "cvar", "filter",
+               "taps", "dtc")
+
+
+def replay_record(settings, curve, start, times, errors):
+    """What the model needs to replay the transistor run, with the run's phase errors, as JSON."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple, np.ndarray)):
+            return [plain(item) for item in value]
+        if isinstance(value, np.generic):
+            return value.item()
+        return value
+
+    record = {key: settings[key] for key in REPLAY_KEYS}
+    record |= dict(curve=curve, residue=start["residue"], start_vtune=start["codes"]["vtune"], times=times,
+                   errors=errors)
+    return json.dumps(plain(record), indent=1)
 
 
 def settling_figures(wave, vdd, enable_at, word):
@@ -254,21 +283,21 @@ def loop_bench(folder, full=False, plot_path=None):
     print(f"reference_path_ps = {settings['reference_path'] * 1e12:.2f}")
     print(f"varactor_pf = {settings['cvar'] * 1e12:.4f}")
 
-    # the model's charge curve at the loop's trim, measured beside the runs
-    charge_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    charge_run = charge_pool.submit(blocks.charge_curve, spice.header(folder), spice.netlist(folder),
-                                    folder / "charge", settings["trim"], offsets=AGREEMENT_OFFSETS,
-                                    options=pfdcp.COARSE)
-
+    # the model's charge curve at the loop's trim, measured once a run has left a core
+    charge = (blocks.charge_curve, (spice.header(folder), spice.netlist(folder), folder / "charge", settings["trim"],
+                                    0.6, AGREEMENT_OFFSETS, pfdcp.COARSE))
     if full:
-        wave, enable_at, cpu = closed_run(transistor_deck, folder / "transistor_full", "transistor_full", settings, word,
-                                          SETTLE_CYCLES, vdd)
+        (wave, enable_at, cpu), curve = side_by_side([
+            (closed_run, (transistor_deck, folder / "transistor_full", "transistor_full", settings, word,
+                          SETTLE_CYCLES, vdd)), charge], spice.cores())
         print(f"full_cpu_min = {cpu / 60:.2f}")
         settle, settle_enable = wave, enable_at
     else:
-        (wave, enable_at, cpu), (settle, settle_enable, settle_cpu) = side_by_side([
-            (transistor_deck, folder / "transistor", "transistor", settings, word, TRANSISTOR_CYCLES, vdd),
-            (settling_deck, folder / "settle", "settle", settings, word, SETTLE_CYCLES, vdd)])
+        (wave, enable_at, cpu), (settle, settle_enable, settle_cpu), curve = side_by_side([
+            (closed_run, (transistor_deck, folder / "transistor", "transistor", settings, word, TRANSISTOR_CYCLES,
+                          vdd)),
+            (closed_run, (settling_deck, folder / "settle", "settle", settings, word, SETTLE_CYCLES, vdd)),
+            charge], spice.cores())
         print(f"transistor_cpu_min = {cpu / 60:.2f}")
         print(f"settle_cpu_min = {settle_cpu / 60:.2f}")
 
@@ -288,11 +317,17 @@ def loop_bench(folder, full=False, plot_path=None):
     stop = wave["time"][-1]
     print(f"power_mw = {power(wave, vdd, vdd25, stop - 4 / REFERENCE_HZ, stop) * 1e3:.3f}")
 
-    curve = charge_run.result()
-    charge_pool.shutdown()
-    parts = model_parts(settings, model.PumpCurve(curve["offsets"], curve["charges"]))
-    settle_pct, settle_model = agreement(parts, settings, settle, vdd, times, errors)
-    transistor_pct, transistor_model = agreement(parts, settings, wave, vdd, step_times, step_errors)
+    # the transistor run's replay on the frequency that its own oscillator holds at the preset
+    held, offset = hold_figure(wave, settings, enable_at)
+    log(f"hold: {held / 1e6:.4f} MHz at the preset, the tuning node {offset * 1e3:+.2f} mV off it")
+    print(f"f0_residual_ppm = {(held - settings['f0']) / settings['f0'] * 1e6:.1f}")
+    pump_curve = model.PumpCurve(curve["offsets"], curve["charges"])
+    parts = model_parts(settings, pump_curve)
+    transistor_parts = model_parts(dict(settings, f0=held), pump_curve)
+    settle_pct, settle_model, _ = agreement(transistor_parts if full else parts, settings, settle, vdd, times,
+                                            errors)
+    transistor_pct, transistor_model, start = agreement(transistor_parts, settings, wave, vdd, step_times,
+                                                        step_errors, judge=model.change_agreement_pct)
     print(f"agreement_settle_pct = {settle_pct:.3f}")
     print(f"agreement_transistor_pct = {transistor_pct:.3f}")
     print(f"agreement_pct = {max(settle_pct, transistor_pct):.3f}")
@@ -300,20 +335,24 @@ def loop_bench(folder, full=False, plot_path=None):
     np.savetxt(folder / "phase_error.txt", np.column_stack([times, errors, settle_model]), header=header)
     np.savetxt(folder / "transistor_phase_error.txt", np.column_stack([step_times, step_errors, transistor_model]),
                header=header)
+    (folder / "transistor_replay.json").write_text(
+        replay_record(dict(settings, f0=held), curve, start, step_times, step_errors))
     if plot_path:
         plot_folder(folder, plot_path)
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return dict(settle=(times, errors), transistor=(step_times, step_errors))
 
 
 def settle_bench(folder):
     """The settling run alone, with its preset, for work on the loop while the transistor run does not start."""
     vdd = spice.corner()["vdd"]
-    settings = preset(spice.header(folder), spice.netlist(folder), folder, ramp=False)
+    settings = preset(spice.header(folder), spice.netlist(folder), folder)
     print(f"word = {settings['word']:.6f}")
     settle, settle_enable, cpu = closed_run(settling_deck, folder, "settle", settings, settings["word"], SETTLE_CYCLES,
                                             vdd)
     print(f"settle_cpu_min = {cpu / 60:.2f}")
     settling_figures(settle, vdd, settle_enable, settings["word"])
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 def main():

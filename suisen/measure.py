@@ -401,3 +401,24 @@ def pick_tap_band(frequencies, divisor_hz, word_range=(12.8, 13.44), fraction_ra
     raise MeasurementError(f"no band at any of the taps {', '.join(map(str, frequencies))} gives a word in "
                            f"{word_range[0]:g} to {word_range[1]:g} with a fractional part in "
                            f"{fraction_range[0]:g} to {fraction_range[1]:g}")
+
+
+def hold_frequency(time, differential, vtune, start, stop, preset, kv, minimum=20):
+    """Oscillator frequency (Hz) at the preset control voltage (V), from a run's hold between start and stop (s):
+    the mean frequency of the differential's rising zero crossings less kv (Hz/V) times the control voltage's
+    mean offset from the preset over the same span. Returns the frequency and the offset (V)."""
+    time, differential = _waveform(time, differential, "oscillator")
+    vtune = _series("tuning voltage", vtune, time.size)
+    if vtune.size != time.size:
+        raise MeasurementError(f"tuning voltage holds {vtune.size} values for {time.size} time points")
+    start, stop = _number("start", start), _number("stop", stop)
+    preset, kv = _number("preset voltage", preset), _number("oscillator gain", kv)
+    if not start < stop:
+        raise MeasurementError(f"the hold from {start:.6g} s to {stop:.6g} s is empty")
+    edges = crossings(time, differential, 0.0, "rise", minimum=0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < minimum:
+        raise MeasurementError(f"{edges.size} oscillator cycles in the hold, at least {minimum} are needed")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    offset = float(window_means(time, vtune, [edges[-1]], edges[-1] - edges[0])[0]) - preset
+    return frequency - kv * offset, offset

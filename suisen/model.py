@@ -866,6 +866,21 @@ def agreement_pct(errors_model, errors_run):
     return 100 * float(np.max(np.abs(errors_model - errors_run))) / peak
 
 
+def change_agreement_pct(errors_model, errors_run):
+    """Largest difference of model and run, each taken as its change from its first cycle, as a share of the
+    run's largest change. A short run that starts near lock moves little against its first error, so a model
+    with no loop would pass on the peak error, and reads about 100% here."""
+    errors_model = _finite("the model's phase errors", errors_model, 2)
+    errors_run = _finite("the run's phase errors", errors_run, 2)
+    if errors_model.size != errors_run.size:
+        raise ModelError(f"{errors_model.size} model errors against {errors_run.size} from the run")
+    model_change, run_change = errors_model - errors_model[0], errors_run - errors_run[0]
+    largest = float(np.max(np.abs(run_change)))
+    if largest <= 0:
+        raise ModelError("the run's phase error does not change")
+    return 100 * float(np.max(np.abs(model_change - run_change))) / largest
+
+
 # calibration and fractional spur
 
 # the coder's register defaults, from the DTC bench at typical: 0.702 ps fine steps and 94.8 steps a tap

@@ -816,38 +816,29 @@ def test_held_nodes_of_the_transistor_run():
     assert probes["vtune"] == "vtune"
     assert probes["xlpf.c1_top"] == "xtop.xlpf.c1_top"
     assert probes["xvar.gp1"] == "xtop.xvco.xvar.gp1"
-    assert probes["xcp.pbias"] == "xtop.xcp.pbias"
-    assert probes["xcp.ncas"] == "xtop.xcp.ncas"
+    assert not any(node.startswith("xcp.") for node in probes)
     assert deck.held_nodes(dict(start={"vtune": 0.6, "xtop.xlpf.c1_top": -0.25})) == \
         "v(vtune)=0.600000 v(xtop.xlpf.c1_top)=-0.250000"
 
 
-def test_corrected_start_leaves_the_off_levels():
-    start = {"vtune": 0.60, "xcp.pbias": -0.50, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42}
-    miss = {"vtune": 0.002, "xcp.pbias": -0.010, "xcp.up_off": -0.008, "xtop.xcp.dn_off": 0.012}
-    assert preset.corrected(start, miss) == pytest.approx(
-        {"vtune": 0.598, "xcp.pbias": -0.490, "xcp.up_off": 0.79, "xtop.xcp.dn_off": 0.42})
-    with pytest.raises(KeyError):
-        preset.corrected(start, {"vtune": 0.002})
+def test_clamped_nodes_of_the_transistor_run():
+    probes = hold.clamp_probes()
+    assert probes["ib_cp"] == "xtop.ib_cp"
+    assert probes["xbias.cp_p"] == "xtop.xbias.cp_p"
+    for node in ("pbias", "nbias", "pcas", "ncas", "up_off", "dn_off", "ref_drain", "ladder_bias", "ladder1"):
+        assert probes[f"xcp.{node}"] == f"xtop.xcp.{node}"
+    assert hold.output_probes() == {"xcp.tap": "xtop.xcp.tap", "xcp.up_drain": "xtop.xcp.up_drain",
+                                    "xcp.dn_drain": "xtop.xcp.dn_drain"}
+    assert not set(probes) & (set(hold.held_probes()) | set(hold.output_probes()))
+    assert len(probes) + len(hold.output_probes()) == len(hold.inner_nodes("cp")) + 3
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_start_misses_judge_the_held_nodes_and_the_pump_gates_apart(order):
-    # 15 mV is within the pump gates' tolerance and far outside the held nodes'
-    small = [("vtune", 1.5e-3), ("xlpf.c1_top", -0.5e-3)][::order]
-    preset.check_misses(dict(small) | {"xcp.ncas": 15e-3, "xcp.pbias": -1e-3})
-    with pytest.raises(spice.SimulationError, match="held nodes miss by 2.5"):
-        preset.check_misses(dict([("vtune", 1e-3), ("xlpf.c1_top", -2.5e-3)][::order]) | {"xcp.ncas": 1e-3})
-    with pytest.raises(spice.SimulationError, match="pump's gates miss by 25.0"):
-        preset.check_misses(dict([("xcp.ncas", 5e-3), ("xcp.pcas", -25e-3)][::order]) | {"vtune": 0.1e-3})
-
-
-def test_start_misses_log_the_off_levels_without_judging_them(capsys):
-    # the off levels are not corrected, so even 25 mV passes, and the log names each with its sign
-    preset.check_misses({"vtune": 0.1e-3, "xcp.ncas": 5e-3, "xcp.up_off": -25e-3, "xcp.dn_off": 13e-3})
-    logged = capsys.readouterr().err
-    assert "xcp.up_off -25.00 mV" in logged and "xcp.dn_off +13.00 mV" in logged
-    assert "pump's gates by 5.00 mV" in logged
+def test_inner_nodes_name_a_node_once(monkeypatch, tmp_path):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/mirror.sp").write_text(".subckt mirror a vss\nxdiode gate gate vss vss sg13_lv_nmos w=1u l=1u\n"
+                                               "xout a gate vss vss sg13_lv_nmos w=1u l=1u\n.ends mirror\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert hold.inner_nodes("mirror") == ["gate"]
 
 
 def test_saved_vectors_split_differences():
@@ -1034,11 +1025,23 @@ def test_garbled_path_record_fails(tmp_path, case):
 
 
 def test_lead_covers_the_reference_path():
-    assert preset.lead_ps(187.3e-12) == 237
-    assert preset.lead_ps(0.0) == 50
+    assert preset.lead_ps(187.3e-12, 50e-12) == 237
+    assert preset.lead_ps(0.0, 50e-12) == 50
     for path in (-1e-12, 3e-9, float("nan"), "late"):
         with pytest.raises((spice.SimulationError, ValueError)):
-            preset.lead_ps(path)
+            preset.lead_ps(path, 50e-12)
+
+
+def test_lead_puts_the_reference_behind_for_a_negative_first_error():
+    # the fast corner starts with the feedback early, so the reference leaves the logic 50 ps later
+    assert preset.lead_ps(151.6e-12, -50e-12) == 102
+    assert preset.lead_ps(187.3e-12, -50e-12) == preset.lead_ps(187.3e-12, 50e-12) - 100
+    assert preset.PHASE_STEPS == {"tt": 50e-12, "slow": 50e-12, "fast": -50e-12}
+    with pytest.raises(spice.SimulationError):
+        preset.lead_ps(30e-12, -50e-12)
+    for step in (float("nan"), 2.5e-9):
+        with pytest.raises(spice.SimulationError):
+            preset.lead_ps(187.3e-12, step)
 
 
 @pytest.mark.parametrize("tap, wired", [("middle", "0 0"), ("high", "0 vdd"), ("low", "vdd 0")])
@@ -1072,15 +1075,3 @@ def test_held_values_of_a_garbled_record_fail(tmp_path, case):
     probes = ["vtune", "xvar.gp1", "xcp.tap"] if case == "columns" else ["vtune", "xvar.gp1"]
     with pytest.raises(spice.SimulationError):
         hold.held_values(path, probes, row=-1)
-
-
-def test_held_means_take_out_a_ripple(tmp_path):
-    time = np.arange(0, 4 * NS, 2 * PS)
-    vtune = 0.6 + 0.03 * np.sin(2 * np.pi * 6.7e9 * time)
-    path = write_wrdata(tmp_path / "start.txt", time, vtune, np.full(time.size, 1.3))
-    means = hold.held_means(path, ["vtune", "xvar.gp1"], 1 * NS)
-    assert means == {"vtune": pytest.approx(0.6, abs=2e-3), "xvar.gp1": pytest.approx(1.3)}
-    with pytest.raises(spice.SimulationError):
-        hold.held_means(path, ["vtune"], 1 * NS)
-    with pytest.raises(MeasurementError):
-        hold.held_means(path, ["vtune", "xvar.gp1"], 5 * NS)

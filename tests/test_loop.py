@@ -87,82 +87,10 @@ def test_landing_without_an_oscillating_band_fails(monkeypatch):
         landing(monkeypatch, dead={band: 0.0 for band in range(16)})
 
 
-# start values
-
 def settled_values(vtune=0.6):
-    values = {node: 0.1 + 0.01 * index for index, node in enumerate(hold.held_probes())}
-    return values | {"vtune": vtune, "xcp.pbias": 0.62, "xcp.pcas": 0.35, "xcp.tap": vtune}
-
-
-def plant(monkeypatch, lift, name="hold.txt"):
-    """A run whose probed nodes end at their .ic start values plus lift (V), and plus vdd for the pump gates
-    decoupled to vdd, written as the hold deck or the transistor run writes them."""
-    starts = []
-
-    def run(text, folder, deck_name):
-        line = next(line for line in text.splitlines() if line.startswith(".ic "))
-        start = {word[2:word.index(")")]: float(word.split("=")[1]) for word in line.split()[1:]}
-        starts.append(start)
-        reached = [value + lift + (1.2 if hold.PUMP_GATES.get(node.split(".")[-1]) == "vdd" else 0.0)
-                   for node, value in start.items()]
-        if name == "hold.txt":
-            reached.append(start["vtune"])
-        time = np.linspace(0, 5e-9, 101)
-        np.savetxt(folder / name, np.column_stack([part for value in reached for part in (time, np.full(101, value))]))
-        return ""
-
-    monkeypatch.setattr(spice, "run", run)
-    return starts
-
-
-@pytest.mark.parametrize("lift", [3e-3, -3e-3])
-def test_start_values_take_the_ramp_out(monkeypatch, tmp_path, lift):
-    settled = settled_values()
-    starts = plant(monkeypatch, lift)
-    start = preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled, passes=2)
-
-    # the gates decoupled to vdd start a supply below, and every node but the off levels less the lift
-    assert starts[0]["xcp.pbias"] == pytest.approx(0.62 - 1.2, abs=1e-6)
-    assert start["vtune"] == pytest.approx(0.6 - lift, abs=1e-6)
-    assert start["xcp.pbias"] == pytest.approx(0.62 - 1.2 - lift, abs=1e-6)
-    assert start["xcp.up_off"] == pytest.approx(settled["xcp.up_off"], abs=1e-6)
-    assert len(starts) == 2
-
-
-def test_start_values_stop_once_converged(monkeypatch, tmp_path):
-    # 0.3 mV is within a quarter of the tolerance, so one pass is enough; 0.6 mV is not
-    starts = plant(monkeypatch, 0.3e-3)
-    preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
-    assert len(starts) == 1
-    starts = plant(monkeypatch, 0.6e-3)
-    preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=6)
-    assert len(starts) == 2
-
-
-def test_converged_judges_the_held_nodes_and_the_gates_apart():
-    assert preset.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3, "xcp.up_off": 30e-3}, 20e-3)
-    assert not preset.converged({"vtune": 0.4e-3, "xcp.ncas": 15e-3}, 5e-3)
-    assert not preset.converged({"vtune": 0.4e-3, "xlpf.c1_top": -0.6e-3, "xcp.ncas": 1e-3}, 20e-3)
-
-
-def test_start_values_that_do_not_converge_fail(monkeypatch, tmp_path):
-    plant(monkeypatch, 3e-3)
-    with pytest.raises(spice.SimulationError, match="held nodes miss"):
-        preset.start_values(tmp_path, band=13, tap="middle", trim=16, settled=settled_values(), passes=1)
-
-
-def test_full_start_values_take_the_miss_out(monkeypatch, tmp_path):
-    held = {"vtune": 0.6, "xtop.xlpf.c1_top": 0.6, "xtop.xcp.up_off": 0.8}
-    monkeypatch.setattr(preset, "transistor_deck", lambda folder, settings, word, stop, probes: (
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in settings["start"].items())))
-    starts = plant(monkeypatch, -2e-3, name="start.txt")
-    (tmp_path / "start").mkdir()
-    start = preset.full_start_values(tmp_path / "start", dict(start=held, word=13.43), held, passes=3)
-    assert start == pytest.approx({"vtune": 0.602, "xtop.xlpf.c1_top": 0.602, "xtop.xcp.up_off": 0.8}, abs=1e-6)
-    assert starts[1]["vtune"] == pytest.approx(0.602, abs=1e-6)
-
-    # the second pass finds no miss, so there is no third
-    assert len(starts) == 2
+    probes = [*hold.held_probes(), *hold.clamp_probes(), *hold.output_probes()]
+    values = {node: 0.1 + 0.01 * index for index, node in enumerate(probes)}
+    return values | {"vtune": vtune, "xcp.pbias": 0.62, "xcp.nbias": 0.48, "xcp.tap": vtune}
 
 
 # preset
@@ -178,46 +106,42 @@ def fake_characterise(header, cells, folder):
     return dict(fine_step_ps=FINE_STEP * 1e12, tap_weight=94.6, range_ps=1088.0)
 
 
-def run_preset(monkeypatch, tmp_path, kv, ramp):
+def settled_up_drain():
+    return settled_values()["xcp.up_drain"]
+
+
+def settled_dn_drain():
+    return settled_values()["xcp.dn_drain"]
+
+
+def run_preset(monkeypatch, tmp_path, kv, corner="tt"):
     calls = []
-    trims = {}
 
     def hold_state(folder, tap, band=0, trim=16):
         calls.append(("hold", tap, trim))
-        trims[tap] = trim
         return settled_values(TAPS[tap]) | {"xlpf.c1_top": 0.5 + trim * 1e-3}
-
-    def start_values(folder, band, tap, trim, settled):
-        calls.append(("start", band, tap, trim, settled["xlpf.c1_top"]))
-        return {node: value - 1e-3 for node, value in settled.items() if node != "xcp.tap"}
-
-    def full_start_values(folder, settings, held):
-        calls.append(("full", settings["gain"], settings["tap_weight"], settings["lead_ps"],
-                      held["xtop.xlpf.c1_top"]))
-        return {node: value + 2e-3 for node, value in settings["start"].items()}
 
     def control_capacitance(header, netlist, folder, band, vtunes):
         calls.append(("cvar", band, list(vtunes)))
         return np.array([1.25e-12])
 
     tuning_curve, _ = curves(kv=kv)
+    monkeypatch.setenv("SUISEN_CORNER", corner)
     monkeypatch.setattr(vco, "tuning_curve", tuning_curve)
     monkeypatch.setattr(dtc, "characterise", fake_characterise)
     monkeypatch.setattr(hold, "hold_state", hold_state)
     monkeypatch.setattr(preset, "hold_state", hold_state)
-    monkeypatch.setattr(preset, "start_values", start_values)
-    monkeypatch.setattr(preset, "full_start_values", full_start_values)
     monkeypatch.setattr(pump, "filter_values", lambda header, cells, folder: (14e3, 1e-10, 1e-11))
     monkeypatch.setattr(blocks, "control_capacitance", control_capacitance)
     monkeypatch.setattr(preset, "reference_path", fixed_path)
-    return preset.preset("header", "cells", tmp_path, ramp=ramp), calls
+    return preset.preset("header", "cells", tmp_path), calls
 
 
 @pytest.mark.parametrize("scale, expected", [(1.0, 16), (1.5, 5), (2.0, 0)])
 def test_preset_trims_the_pump_from_the_measured_gain(monkeypatch, tmp_path, scale, expected):
     # 1.5 times the gain asks for two thirds of the current, twice the gain for less than code 0 gives
     kv = scale * loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
-    settings, calls = run_preset(monkeypatch, tmp_path, kv, ramp=False)
+    settings, calls = run_preset(monkeypatch, tmp_path, kv)
     assert settings["trim"] == expected
     assert calls[:3] == [("hold", tap, 16) for tap in TAPS]
     assert calls[3:] == [("hold", "middle", expected), ("cvar", 13, [0.6])]
@@ -225,7 +149,7 @@ def test_preset_trims_the_pump_from_the_measured_gain(monkeypatch, tmp_path, sca
 
 def test_preset_values(monkeypatch, tmp_path):
     kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
-    settings, _ = run_preset(monkeypatch, tmp_path, kv, ramp=False)
+    settings, _ = run_preset(monkeypatch, tmp_path, kv)
     assert (settings["tap"], settings["band"], settings["vtune"]) == ("middle", 13, 0.6)
     assert settings["gain"] == round(1 / (settings["word"] * REFERENCE * FINE_STEP))
     assert settings["gain"] == 851
@@ -237,35 +161,88 @@ def test_preset_values(monkeypatch, tmp_path):
     assert settings["reference_path"] == 131.6e-12
     assert settings["lead_ps"] == 182
 
-    # without the ramp the run starts at the held state of the trim that was set, in the run's names
+    # the run starts at the held state of the trim that was set, in the run's names
     assert settings["start"]["vtune"] == 0.6
     assert settings["start"]["xtop.xlpf.c1_top"] == pytest.approx(0.516)
-    assert settings["start"]["xtop.xcp.pbias"] == 0.62
     assert set(settings["start"]) == set(hold.held_probes().values())
+    assert settings["gates"] == {"pbias": 0.62, "nbias": 0.48}
 
 
-def test_preset_with_the_ramp_corrects_twice(monkeypatch, tmp_path):
+def test_preset_clamps_the_pump_to_its_settled_share_of_vdd(monkeypatch, tmp_path):
     kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
-    settings, calls = run_preset(monkeypatch, tmp_path, kv, ramp=True)
-    assert calls[4] == ("start", 13, "middle", 16, pytest.approx(0.516))
-    assert calls[5] == ("cvar", 13, [0.6])
-    assert calls[6] == ("full", 0, 0, 0, pytest.approx(0.516))
-    assert settings["lead_ps"] == 182
-    assert settings["start"]["xtop.xlpf.c1_top"] == pytest.approx(0.516 - 1e-3 + 2e-3)
-    assert settings["gain"] == 851
+    settings, _ = run_preset(monkeypatch, tmp_path, kv, corner="slow")
+    assert settings["clamp"]["xtop.xcp.pbias"] == pytest.approx(0.62 / 1.14)
+    assert settings["clamp"]["xtop.xcp.nbias"] == pytest.approx(0.48 / 1.14)
+    assert "xtop.ib_cp" in settings["clamp"] and "xtop.xbias.cp_p" in settings["clamp"]
+
+    # the output side and the tuning node are clamped at their values, and nothing is clamped twice
+    assert settings["fixed"] == {"xtop.xcp.tap": 0.6, "xtop.xcp.up_drain": pytest.approx(settled_up_drain()),
+                                 "xtop.xcp.dn_drain": pytest.approx(settled_dn_drain()), "vtune": 0.6}
+    assert not set(settings["fixed"]) & set(settings["clamp"])
+    assert not set(settings["start"]) - {"vtune"} & (set(settings["clamp"]) | set(settings["fixed"]))
+    assert len(settings["clamp"]) == len(hold.clamp_probes())
+
+
+@pytest.mark.parametrize("corner, first", [("tt", 50), ("slow", 50), ("fast", -50)])
+def test_preset_lead_gives_each_corner_its_first_error(monkeypatch, tmp_path, corner, first):
+    kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
+    settings, _ = run_preset(monkeypatch, tmp_path, kv, corner=corner)
+    assert settings["phase_step"] == pytest.approx(first * 1e-12)
+    assert settings["lead_ps"] == round(131.6 + first)
+
+
+@pytest.mark.parametrize("cores", [1, 4])
+def test_preset_is_the_same_with_the_dtc_beside_or_in_line(monkeypatch, tmp_path, cores):
+    monkeypatch.setattr(spice, "cores", lambda: cores)
+    kv = loop.LOOP_GAIN_TARGET * 13.43 / preset.ICP_NOMINAL
+    settings, _ = run_preset(monkeypatch, tmp_path, kv)
+    assert (settings["gain"], settings["tap_weight"], settings["lead_ps"]) == (851, 95, 182)
 
 
 def test_preset_with_a_falling_gain_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
-        run_preset(monkeypatch, tmp_path, -KV, ramp=False)
+        run_preset(monkeypatch, tmp_path, -KV)
 
 
 # decks
 
 def deck_settings():
     start = {"vtune": 0.6, "xtop.xlpf.c1_top": 0.6}
+    clamp = {"xtop.xcp.pbias": 0.59, "xtop.xcp.nbias": 0.43, "xtop.ib_cp": 0.57}
+    fixed = {"xtop.xcp.tap": 0.6, "vtune": 0.6}
     return dict(word=13.34, gain=854, tap_weight=95, band=6, trim=8, tap="high", f0=1.6675e9, kv=7.4e7, k2=-3e6,
-                vtune=0.695, cvar=1.2e-12, lead_ps=237, start=start)
+                vtune=0.695, cvar=1.2e-12, lead_ps=237, start=start, clamp=clamp, fixed=fixed)
+
+
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    values = [float(word) for word in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+    return np.array(values[::2]), np.array(values[1::2])
+
+
+def test_transistor_deck_clamps_are_exactly_zero_from_2p5_ns(tmp_path):
+    text = deck.transistor_deck(tmp_path, deck_settings(), 13.34, 60e-9)
+    for name, at_zero in (("vclamp", 1.0), ("vclamp_fixed", 0.0)):
+        times, gains = pwl_points(text, name)
+        assert gains[0] == at_zero and np.max(gains) == 1.0
+        assert times[-1] == pytest.approx(2.5e-9) and gains[-1] == 0.0
+        assert np.all(np.diff(times) > 0)
+
+        # ngspice holds a pwl's last value, so the gain is zero from the last point to the run's end
+        late = np.linspace(2.5e-9, 60e-9, 50)
+        assert np.all(np.interp(late, times, gains, right=gains[-1]) == 0.0)
+
+    # every clamp is the gain times the node's distance from its target, and nothing else drives these nodes
+    clamps = [line for line in text.splitlines() if line.startswith(("bclamp_", "bfixed_"))]
+    assert "bclamp_xtop_xcp_pbias xtop.xcp.pbias 0 i=v(clamp_gain)*(v(xtop.xcp.pbias)-0.5900000*v(vdd))" in clamps
+    assert "bfixed_vtune vtune 0 i=v(fixed_gain)*(v(vtune)-0.6000000)" in clamps
+    assert len(clamps) == 5
+    assert all(line.split("=", 1)[1].startswith(("v(clamp_gain)*(", "v(fixed_gain)*(")) for line in clamps)
+
+
+def test_settling_deck_has_no_clamp(tmp_path):
+    text = deck.settling_deck(tmp_path, deck_settings(), 13.34, 100e-9)
+    assert "clamp" not in text and "bfixed" not in text
 
 
 def test_settling_deck_carries_the_varactor_lead_and_clock_pin(tmp_path):
@@ -359,3 +336,28 @@ def test_plot_folder_refuses_a_record_without_its_word(tmp_path):
     write_run_folder(tmp_path, word_line="# reference edge (s)")
     with pytest.raises(MeasurementError):
         loop.plot_folder(tmp_path, tmp_path / "lock.png")
+
+
+# the bench's own workers
+
+def process_id(tag):
+    import os
+    return tag, os.getpid()
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_side_by_side_keeps_the_order_and_the_worker_count(workers):
+    import os
+    results = loop.side_by_side([(process_id, ("transistor",)), (process_id, ("settle",)), (process_id, ("charge",))],
+                                workers)
+    assert [tag for tag, _ in results] == ["transistor", "settle", "charge"]
+    pids = {pid for _, pid in results}
+    if workers == 1:
+        assert pids == {os.getpid()}
+    else:
+        assert os.getpid() not in pids and len(pids) <= workers
+
+
+def test_loop_bench_does_not_lower_its_priority():
+    import inspect
+    assert "nice" not in inspect.getsource(loop)

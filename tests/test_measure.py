@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from suisen.measure import (MeasurementError, average_power, count_errors, crossings, dtc_slope,
-                            following_delays, modulator_residues, period_stats, phase_errors, pick_band,
+                            following_delays, hold_frequency, modulator_residues, period_stats, phase_errors, pick_band,
                             pick_tap_band, pump_pulses, ratios_at, settled_phase_error, tap_voltage, window_means,
                             wrong_corrections)
 
@@ -781,3 +781,52 @@ def test_dtc_slope_of_garbled_input_fails(case):
         delays[2] = float("nan")
     with pytest.raises(MeasurementError):
         dtc_slope(delays, residues, period)
+
+
+# the oscillator's frequency at the preset, from a run's hold
+
+def held_oscillator(frequency, offset, stop=40 * NS, step=4 * PS):
+    time = np.arange(0, stop, step)
+    return time, 0.3 * np.sin(2 * np.pi * frequency * time), np.full(time.size, 0.69 + offset)
+
+
+def test_hold_frequency_takes_the_tuning_offset_out():
+    # 1.668 GHz with the tuning node 3 mV above the preset at 74 MHz/V is 222 kHz above the preset's frequency
+    time, osc, vtune = held_oscillator(1.668e9, 3e-3)
+    frequency, offset = hold_frequency(time, osc, vtune, 14 * NS, 36 * NS, 0.69, 74e6)
+    assert offset == pytest.approx(3e-3, abs=1e-9)
+    assert frequency == pytest.approx(1.668e9 - 74e6 * 3e-3, abs=2e3)
+
+    # the tuning node below the preset, or a falling gain, moves the answer the other way
+    time, osc, vtune = held_oscillator(1.668e9, -3e-3)
+    assert hold_frequency(time, osc, vtune, 14 * NS, 36 * NS, 0.69, 74e6)[0] == pytest.approx(1.668222e9, abs=2e3)
+    assert hold_frequency(time, osc, vtune, 14 * NS, 36 * NS, 0.69, -74e6)[0] == pytest.approx(1.667778e9, abs=2e3)
+
+
+def test_hold_frequency_reads_only_the_hold():
+    # the oscillator runs 1% fast before 14 ns and 1% slow after 36 ns, both outside the hold
+    time = np.arange(0, 50 * NS, 4 * PS)
+    frequency = np.where(time < 14 * NS, 1.01, np.where(time > 36 * NS, 0.99, 1.0)) * 1.668e9
+    osc = 0.3 * np.sin(2 * np.pi * np.cumsum(frequency) * 4 * PS)
+    vtune = np.full(time.size, 0.69)
+    assert hold_frequency(time, osc, vtune, 14 * NS, 36 * NS, 0.69, 74e6)[0] == pytest.approx(1.668e9, rel=2e-5)
+
+
+@pytest.mark.parametrize("case", ["short hold", "reversed", "no swing", "nan tuning", "tuning length", "no gain"])
+def test_hold_frequency_refuses_a_garbled_record(case):
+    time, osc, vtune = held_oscillator(1.668e9, 0.0)
+    start, stop, kv = 14 * NS, 36 * NS, 74e6
+    if case == "short hold":
+        stop = 20 * NS
+    elif case == "reversed":
+        start, stop = stop, start
+    elif case == "no swing":
+        osc = np.full(time.size, 0.3)
+    elif case == "nan tuning":
+        vtune[100] = np.nan
+    elif case == "tuning length":
+        vtune = vtune[:-1]
+    else:
+        kv = None
+    with pytest.raises(MeasurementError):
+        hold_frequency(time, osc, vtune, start, stop, 0.69, kv)

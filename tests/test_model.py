@@ -282,3 +282,39 @@ def test_agreement_refuses_garbled_runs():
         model.agreement_pct(np.ones(10), np.ones(9))
     with pytest.raises(model.ModelError):
         model.agreement_pct(np.array([1.0, np.nan]), np.ones(2))
+
+
+def test_change_agreement_is_judged_on_the_change_from_the_first_cycle():
+    # the run falls from 53 to 35 ps over ten cycles, as the transistor run did at typical
+    run = np.linspace(53e-12, 35e-12, 10)
+    assert model.change_agreement_pct(run, run) == 0.0
+    assert model.change_agreement_pct(np.full(10, 53e-12), run) == pytest.approx(100.0)
+    assert model.change_agreement_pct(np.linspace(53e-12, 44e-12, 10), run) == pytest.approx(50.0)
+
+    # on the peak error the same two models would pass
+    assert model.agreement_pct(np.full(10, 53e-12), run) == pytest.approx(100 * 18 / 53)
+    assert model.agreement_pct(np.linspace(53e-12, 44e-12, 10), run) < 20
+
+
+def test_change_agreement_takes_each_side_from_its_own_first_cycle():
+    # an offset of the whole model does not count, a change of sign does
+    run = np.linspace(-50e-12, -40e-12, 6)
+    assert model.change_agreement_pct(run + 7e-12, run) == pytest.approx(0.0, abs=1e-9)
+    assert model.change_agreement_pct(np.linspace(-50e-12, -60e-12, 6), run) == pytest.approx(200.0)
+
+    # the share is of the run's change, so the two orders differ
+    model_errors = np.linspace(50e-12, 30e-12, 6)
+    run_errors = np.linspace(50e-12, 40e-12, 6)
+    assert model.change_agreement_pct(model_errors, run_errors) == pytest.approx(100.0)
+    assert model.change_agreement_pct(run_errors, model_errors) == pytest.approx(50.0)
+
+
+def test_change_agreement_refuses_garbled_runs():
+    with pytest.raises(model.ModelError, match="does not change"):
+        model.change_agreement_pct(np.linspace(1, 2, 5), np.full(5, 40e-12))
+    with pytest.raises(model.ModelError):
+        model.change_agreement_pct(np.ones(10), np.ones(9))
+    with pytest.raises(model.ModelError):
+        model.change_agreement_pct(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(model.ModelError):
+        model.change_agreement_pct(np.ones(1), np.ones(1))
