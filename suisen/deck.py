@@ -161,11 +161,12 @@ xdtc mmd_out {' '.join(f'code{bit}' for bit in range(12))} clk_fb vdd 0 dtc
 """
 
 
-SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en", "up", "dn", "xcp.pbias", "xcp.nbias"]
+SETTLE_NODES = ["ref_in", "clk_fb", "vtune", "mmd_out", "p0", "p1", "p2", "pfd_en", "up", "dn", "xcp.pbias", "xcp.nbias",
+                "xlpf.c1_top"]
 TRANSISTOR_NODES = ["ref_in", "clk_fb", "vtune", "xtop.mmd_out", "xtop.i_p, xtop.i_n", "p0", "p1", "p2", "pfd_en", "xtop.up",
-                    "xtop.dn", "xtop.xcp.pbias", "xtop.xcp.nbias"]
-NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "up", "dn", "pbias", "nbias", "idd",
-         "idd25"]
+                    "xtop.dn", "xtop.xcp.pbias", "xtop.xcp.nbias", "xtop.xlpf.c1_top"]
+NAMES = ["ref_in", "clk_fb", "vtune", "mmd_out", "osc", "p0", "p1", "p2", "pfd_en", "up", "dn", "pbias", "nbias", "c1_top",
+         "idd", "idd25"]
 
 
 def initial(settings, instance):

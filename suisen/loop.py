@@ -167,14 +167,28 @@ def correction_figure(wave, vdd, enable_at, word, cycles=TRANSISTOR_CYCLES):
     """Wrong corrections over the first cycles reference cycles after the loop closes, from the tuning node's step
     across each cycle's pump pulse."""
     times, errors = phase_figures(wave, vdd, enable_at, cycles + 1)
-    flags = {f"{name}_{edge}": measure.crossings(wave["time"], wave[name], vdd / 2, edge)
-             for name in ("up", "dn") for edge in ("rise", "fall")}
-    starts, ends = measure.pump_pulses(times[:cycles], flags["up_rise"], flags["up_fall"], flags["dn_rise"],
-                                       flags["dn_fall"])
+    starts, ends = pulses(wave, vdd, times[:cycles])
     width = PULSE_WINDOW_PERIODS / (word * REFERENCE_HZ)
     count, steps = measure.wrong_corrections(wave["time"], wave["vtune"], starts, ends, errors[:cycles], width,
                                              PULSE_GAP)
     return count, times, errors, steps
+
+
+def pulses(wave, vdd, times):
+    """Start and end (s) of the pump's pulse at each of the reference edges times (s)."""
+    flags = {f"{name}_{edge}": measure.crossings(wave["time"], wave[name], vdd / 2, edge)
+             for name in ("up", "dn") for edge in ("rise", "fall")}
+    return measure.pump_pulses(times, flags["up_rise"], flags["up_fall"], flags["dn_rise"], flags["dn_fall"])
+
+
+def cycle_figure(wave, vdd, times, errors, settings, cycles=TRANSISTOR_CYCLES):
+    """Wrong corrections over the first cycles reference cycles, from the filter's net charge over each cycle,
+    pulse to pulse, and the charges (C)."""
+    starts, _ = pulses(wave, vdd, times[:cycles + 1])
+    width = PULSE_WINDOW_PERIODS / (settings["word"] * REFERENCE_HZ)
+    values = settings["filter"]
+    return measure.cycle_corrections(wave["time"], wave["vtune"], wave["c1_top"], values["c2"] + settings["cvar"],
+                                     values["c1"], starts, errors[:cycles], width, PULSE_GAP)
 
 
 def dtc_figure(wave, vdd, word, start):
@@ -275,6 +289,7 @@ def loop_bench(folder, full=False, plot_path=None):
     vdd, vdd25 = corner["vdd"], corner["vdd25"]
     folder = Path(folder)
     settings = preset(spice.header(folder), spice.netlist(folder), folder)
+    log(f"preset: {spice.cpu_minutes():.1f} CPU minutes")
     word = settings["word"]
     print(f"word = {word:.6f}")
     print(f"landing_band = {settings['band']}")
@@ -283,9 +298,9 @@ def loop_bench(folder, full=False, plot_path=None):
     print(f"reference_path_ps = {settings['reference_path'] * 1e12:.2f}")
     print(f"varactor_pf = {settings['cvar'] * 1e12:.4f}")
 
-    # the model's charge curve at the loop's trim, measured once a run has left a core
+    # the model's charge curve at the loop's trim and preset tuning voltage, measured once a run has left a core
     charge = (blocks.charge_curve, (spice.header(folder), spice.netlist(folder), folder / "charge", settings["trim"],
-                                    0.6, AGREEMENT_OFFSETS, pfdcp.COARSE))
+                                    settings["vtune"], AGREEMENT_OFFSETS, pfdcp.COARSE))
     if full:
         (wave, enable_at, cpu), curve = side_by_side([
             (closed_run, (transistor_deck, folder / "transistor_full", "transistor_full", settings, word,
@@ -312,6 +327,9 @@ def loop_bench(folder, full=False, plot_path=None):
     wrong, step_times, step_errors, steps = correction_figure(wave, vdd, enable_at, word)
     log("tuning steps across the pump pulses (mV): " + " ".join(f"{step * 1e3:.2f}" for step in steps))
     print(f"wrong_corrections = {wrong}")
+    wrong_cycles, charges = cycle_figure(wave, vdd, step_times, step_errors, settings)
+    log("net charge of each cycle (fC): " + " ".join(f"{charge * 1e15:.2f}" for charge in charges))
+    print(f"wrong_cycles = {wrong_cycles}")
     print(f"first_error_ps = {step_errors[0] * 1e12:.2f}")
     print(f"step_end_ps = {step_errors[TRANSISTOR_CYCLES - 1] * 1e12:.2f}")
     stop = wave["time"][-1]

@@ -422,3 +422,28 @@ def hold_frequency(time, differential, vtune, start, stop, preset, kv, minimum=2
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     offset = float(window_means(time, vtune, [edges[-1]], edges[-1] - edges[0])[0]) - preset
     return frequency - kv * offset, offset
+
+
+def cycle_corrections(time, v2, v1, c2, c1, starts, errors, width, gap):
+    """Cycles whose net charge on the loop filter does not follow the phase error (feedback late must add charge).
+    The charge is c2 times v2 plus c1 times v1, each the mean over width (s) that ends gap (s) before a pulse
+    starts, and a cycle's is the change from its pulse's start to the next one's, so that it holds the charge
+    that the pump's switched nodes push out after the pulse and none that C2 and C1 share between them. starts
+    holds one more pulse than errors. Returns the count and the charges (C)."""
+    time, v2 = _waveform(time, v2, "tuning voltage")
+    v1 = _series("C1 voltage", v1, time.size)
+    if v1.size != time.size:
+        raise MeasurementError(f"C1 voltage holds {v1.size} values for {time.size} time points")
+    c2, c1 = _number("C2", c2), _number("C1", c1)
+    starts = _increasing("pulse starts", starts, 2)
+    errors = _series("phase errors", errors, 1)
+    width, gap = _number("width", width), _number("gap", gap)
+    if starts.size != errors.size + 1:
+        raise MeasurementError(f"{starts.size} pulse starts for {errors.size} phase errors, where one more is needed")
+    if c2 <= 0 or c1 <= 0 or width <= 0 or gap < 0:
+        raise MeasurementError("the capacitances and width must be positive and the gap not negative")
+    ends = starts - gap
+    charges = c2 * window_means(time, v2, ends, width) + c1 * window_means(time, v1, ends, width)
+    steps = np.diff(charges)
+    wrong = ((errors > 0) & (steps <= 0)) | ((errors < 0) & (steps >= 0))
+    return int(np.count_nonzero(wrong)), steps

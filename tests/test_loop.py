@@ -361,3 +361,45 @@ def test_side_by_side_keeps_the_order_and_the_worker_count(workers):
 def test_loop_bench_does_not_lower_its_priority():
     import inspect
     assert "nice" not in inspect.getsource(loop)
+
+
+# the model against a recorded transistor run
+
+def recorded_run(path=spice.ROOT / "tests/cases/loop_replay_tt.json"):
+    import json
+    record = json.loads(path.read_text())
+    curve = record["curve"]
+    return record, np.array(curve["offsets"]), np.array(curve["charges"])
+
+
+def replay_recorded(record, offsets, charges):
+    parts = loop.model_parts(record, model.PumpCurve(offsets, charges))
+    codes = dict(word=record["word"], band=record["band"], trim=record["trim"], gain=record["gain"],
+                 vtune=record["start_vtune"])
+    errors = np.array(record["errors"])
+    replayed = model.replay(parts, codes, errors, record["residue"], record["start_vtune"])
+    return model.change_agreement_pct(replayed, errors)
+
+
+def test_recorded_run_fails_a_model_without_its_loop_or_at_half_its_pump_gain(capsys):
+    record, offsets, charges = recorded_run()
+    assert record["run"].startswith("loop bench at tt")
+    fitted = replay_recorded(record, offsets, charges)
+
+    # no loop, and half the pump's gain, each miss the agreement row's 20% on the error's change
+    unlooped = replay_recorded(record, offsets, 1e-6 * charges)
+    halved = replay_recorded(record, offsets, 0.5 * charges)
+    with capsys.disabled():
+        print(f"\nrecorded run: fitted model {fitted:.1f}%, no loop {unlooped:.1f}%, half the pump gain {halved:.1f}%")
+    assert unlooped > 20
+    assert halved > 20
+
+
+def test_recorded_run_with_a_garbled_error_fails():
+    record, offsets, charges = recorded_run()
+    record["errors"][3] = float("nan")
+    with pytest.raises(model.ModelError):
+        replay_recorded(record, offsets, charges)
+    record["errors"] = record["errors"][:1]
+    with pytest.raises(model.ModelError):
+        replay_recorded(record, offsets, charges)
