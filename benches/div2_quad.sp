@@ -56,9 +56,12 @@ xc_kick_in i_n 0 cap_cmim w=1.5u l=1.5u
 xc_kick_qp q_p 0 cap_cmim w=1.5u l=1.5u
 xc_kick_qn q_n 0 cap_cmim w=1.5u l=1.5u
 
+* The phases are read over four output cycles from 6 ns, where the spacing is within 0.005 ps of its value
+* two nanoseconds later.
 .control
 set num_threads=1
-tran 1.5625p 12n 0 1.5625p
+save out_i_p out_i_n out_q_p out_q_n tank_p tank_n i_p i_n vdiv2#branch vbuf_out#branch vbuf_aux#branch
+tran 1.5625p 9.25n 0 1.5625p
 wrdata quad_waves.txt v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(tank_p) v(tank_n) v(i_p) v(i_n) i(vdiv2) i(vbuf_out) i(vbuf_aux)
 .endc
 

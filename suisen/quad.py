@@ -8,7 +8,7 @@ from suisen import spice
 from suisen.measure import MeasurementError, average_power, crossings
 
 QUARTER = 156.25e-12
-START = 8e-9
+START = 6e-9
 CYCLES = 4
 WAVES = "quad_waves.txt"
 COLUMNS = ("out_i_p", "out_i_n", "out_q_p", "out_q_n", "tank_p", "tank_n", "i_p", "i_n",

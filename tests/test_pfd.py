@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -170,3 +172,31 @@ def test_garbled_data_file_fails(tmp_path, case):
         path.write_text("")
     with pytest.raises((MeasurementError, spice.SimulationError, ValueError)):
         pfd.figures(path)
+
+
+# the deck
+
+def deck_lines():
+    return (Path(__file__).resolve().parents[1] / "benches/pfd.sp").read_text().splitlines()
+
+
+def seconds(text):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_deck_runs_past_the_last_sample_and_the_aligned_comparison():
+    step, stop, start, limit = (seconds(value) for value in
+                                next(line.split()[1:] for line in deck_lines() if line.startswith(".tran ")))
+    decisive = RISES[np.abs(OFFSETS) >= pfd.DECISIVE]
+    assert start == 0 and limit == step <= 3 * PS
+    assert stop >= decisive[-1] + pfd.SAMPLE_DELAY and stop >= pfd.SUPPLY_WINDOW[1]
+    assert stop >= RISES[np.abs(OFFSETS) < pfd.DECISIVE][-1] + 0.5 * NS
+
+
+def test_deck_saves_what_it_writes():
+    lines = deck_lines()
+    saved = next(line.split()[1:] for line in lines if line.startswith("save "))
+    written = next(line.split()[2:] for line in lines if line.startswith("wrdata "))
+    assert saved == written
+    assert lines.index(next(line for line in lines if line.startswith("save "))) < lines.index("run")

@@ -133,7 +133,7 @@ def test_too_few_edges_fail():
 def test_stopped_q_fails():
     time, out_i = sine(100 * PS)
     _, out_q = sine(100 * PS + QUARTER)
-    out_q[time > 9 * NS] = 0.3
+    out_q[time > quad.START + 2 * PERIOD] = 0.3
     with pytest.raises(MeasurementError):
         quad.spacing_errors(time, out_i, out_q)
 
@@ -211,6 +211,34 @@ def run_main(folder):
     environment.update(SUISEN_DIR=str(folder), SUISEN_CORNER="tt", PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "suisen.quad"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
+
+
+# the deck
+
+def deck_lines():
+    return (ROOT / "benches/div2_quad.sp").read_text().splitlines()
+
+
+def seconds(text):
+    scale = {"p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_deck_runs_past_the_last_edge_read_at_200_steps_a_tank_cycle():
+    step, stop, start, limit = (seconds(value) for value in
+                                next(line.split()[1:] for line in deck_lines() if line.startswith("tran ")))
+    assert start == 0 and limit == step <= PERIOD / 2 / 200
+    assert stop >= quad.START + (quad.CYCLES + 1) * PERIOD + 50 * PS
+
+
+def test_deck_saves_what_it_writes():
+    lines = deck_lines()
+    saved = next(line.split()[1:] for line in lines if line.startswith("save "))
+    written = next(line for line in lines if line.startswith("wrdata "))
+    assert [f"v({node})" for node in saved[:8]] + [f"i({source.split('#')[0]})" for source in saved[8:]] == \
+        written.split()[2:]
+    commands = [line.split()[0] if line.split() else "" for line in lines]
+    assert commands.index("save") < commands.index("tran")
 
 
 def test_main_prints_figures(tmp_path):
