@@ -151,7 +151,8 @@ def trim_sweep(header, netlist, folder, trim, zero=False):
     except MeasurementError as error:
         raise MeasurementError(f"coarse sweep at trim {trim}: {error}") from None
 
-    fine = sweep(header, netlist, folder, trim, fine_offsets(flip, near), f"arbiter_fine_trim{trim}")
+    # trtol=1 alone moved the flip by under 0.07 ps at typical, against the sweep's 1 ps step, at half the cost
+    fine = sweep(header, netlist, folder, trim, fine_offsets(flip, near), f"arbiter_fine_trim{trim}", pfdcp.COARSE)
     try:
         result = dict(flip=flip_point(fine["offsets"], fine["signs"]), span=flip_span(fine["offsets"], fine["signs"]))
         if zero:
@@ -161,13 +162,13 @@ def trim_sweep(header, netlist, folder, trim, zero=False):
     return result | dict(fine)
 
 
-def measure(header, netlist, folder, trims=TRIMS, workers=2):
+def measure(header, netlist, folder, trims=TRIMS, workers=None):
     """Flip point of the held sign at each arbiter trim, its slope a trim code, and the pump's zero-charge
-    offset from the cycle charges of the deck at the loop's strapped trim, all in ps."""
+    offset from the cycle charges of the deck at the loop's strapped trim, all in ps; see figures."""
     trims = [waveforms._whole("trim", trim, 0) for trim in trims]
     if len(set(trims)) < 2 or pfdcp.PFD_TRIM not in trims:
         raise MeasurementError(f"the trims must include {pfdcp.PFD_TRIM} and one more, not {trims}")
-    workers = waveforms._whole("workers", workers, 1)
+    workers = spice.cores() if workers is None else waveforms._whole("workers", workers, 1)
     folder = Path(folder)
 
     # the loop's trim first, since its fine sweep also reaches the zero charge
@@ -179,12 +180,19 @@ def measure(header, netlist, folder, trims=TRIMS, workers=2):
         results = {trim: future.result() for trim, future in futures.items()}
     spice.log(f"arbiter measured, with {dtc.cpu_seconds() - started:.0f} CPU seconds of ngspice runs ended meanwhile "
         "(those of other threads too)")
+    return figures(results)
 
-    thresholds = {trim: results[trim]["flip"] * 1e12 for trim in sorted(trims)}
+
+def figures(results):
+    """The flip points, their step a trim code and the zero charge (ps) from trim_sweep's result at each trim,
+    the loop's strapped trim among them with its zero charge."""
+    if not isinstance(results, dict) or pfdcp.PFD_TRIM not in results or "zero" not in results[pfdcp.PFD_TRIM]:
+        raise MeasurementError(f"the sweeps need trim {pfdcp.PFD_TRIM} with its zero charge")
+    thresholds = {trim: results[trim]["flip"] * 1e12 for trim in sorted(results)}
     zero = results[pfdcp.PFD_TRIM]["zero"] * 1e12
     return dict(zero_ps=zero, thresholds=thresholds, step_ps=trim_step(thresholds),
                 offset_ps=thresholds[pfdcp.PFD_TRIM] - zero,
-                spans_ps={trim: tuple(np.array(results[trim]["span"]) * 1e12) for trim in sorted(trims)})
+                spans_ps={trim: tuple(np.array(results[trim]["span"]) * 1e12) for trim in sorted(results)})
 
 
 def main():

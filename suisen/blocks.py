@@ -102,15 +102,17 @@ def charge_curve(header, netlist, folder, trim, vout=0.6, offsets=CURVE_OFFSETS,
     return dict(offsets=measured, charges=waveforms._series("charges", result["charges"], offsets.size))
 
 
-# The controller's trims land between 0 and 8 at every corner, so those two take the fine sweep; 31 gives the
-# top of the range for the model's figures at the trim ends.
+# The controller's trims land between 0 and 8 at every corner, so those two take the dense sweep; 31 gives the
+# top of the range for the model's figures at the trim ends. Every curve runs at trtol=1 alone, which read each
+# charge within 0.04 fC of reltol 1e-4 at typical and moved the model's bandwidth by 0.13%, at half the cost.
 END_OFFSETS = np.array([-1000, -300, -60, -15, -5, 0, 5, 15, 60, 300, 1000]) * 1e-12
 FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 300, 1000]) * 1e-12
-CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.FINE), 8: (FINE_OFFSETS, pfdcp.FINE), 31: (END_OFFSETS, pfdcp.COARSE)}
+CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.COARSE), 8: (FINE_OFFSETS, pfdcp.COARSE), 31: (END_OFFSETS, pfdcp.COARSE)}
 
 
 # The pump's zero-charge offset across the landing window, at the trim the controller sets most. The charge
-# curve at that trim gives the middle point, and its offsets either side of zero are these.
+# curve at that trim gives the middle point, and its offsets either side of zero are these. They take the
+# curve's options, since only the shift from its zero is used.
 
 ZERO_ENDS = (0.43, 0.77)
 ZERO_OFFSETS = np.array([-10, 0, 10]) * 1e-12
@@ -119,7 +121,8 @@ ZERO_TRIM = 8
 
 def zero_offset(header, netlist, folder, vout, trim=ZERO_TRIM, offsets=ZERO_OFFSETS):
     """Feedback offset (s) at zero net charge a cycle, with the pump output held at vout."""
-    result = pfdcp.sweep(header, netlist, folder, waveforms._number("vout", vout), trim, offsets, pfdcp.FINE)
+    options = CURVE_PLAN[ZERO_TRIM][1]
+    result = pfdcp.sweep(header, netlist, folder, waveforms._number("vout", vout), trim, offsets, options)
     return pfdcp.zero_crossing(result["offsets"], result["charges"])
 
 
@@ -196,12 +199,13 @@ def next_bands(ends, low=WINDOW_LOW, high=WINDOW_HIGH):
     return covering, [band for band in wanted if band not in reach]
 
 
-def covering_bands(header, netlist, folder, low=WINDOW_LOW, high=WINDOW_HIGH, workers=2):
+def covering_bands(header, netlist, folder, low=WINDOW_LOW, high=WINDOW_HIGH, workers=None):
     """The control voltages of the usable range and the curve (Hz) of every band that reaches into low to high
     over it. Bands are measured at the two ends of the range until the covering ones are bounded, and only those
     get the whole range."""
     vtunes = vco.usable_range(spice.corner()["vdd"], BAND_POINTS)
     folder = Path(folder)
+    workers = spice.cores() if workers is None else waveforms._whole("workers", workers, 1)
     found = {}
 
     def fill(wanted):
@@ -372,7 +376,7 @@ def bank_deck(header, netlist, data, swing=BANK_SWING, frequency=BANK_HZ):
         control += [f"let vd{bit} = v(tank_p{bit}) - v(tank_n{bit})",
                     f"let id{bit} = (i(vdrive_n{bit}) - i(vdrive_p{bit})) / 2"]
     control.append(f"wrdata {data} " + " ".join(vectors))
-    lines += ["", ".option interp", spice.control(control), ".end", ""]
+    lines += ["", ".option interp klu", spice.control(control), ".end", ""]
     return "\n".join(lines)
 
 
@@ -410,6 +414,8 @@ def bank_steps(header, netlist, folder, swing=BANK_SWING, frequency=BANK_HZ):
 # everything the loop model needs, at the corner
 
 TRIMS = tuple(CURVE_PLAN)
+# the trims that the controller lands on, without the top of the range
+LOOP_TRIMS = (0, 8)
 
 
 def hold_taps(folder):
@@ -428,84 +434,109 @@ def middle_band(curves):
     return bands[len(bands) // 2]
 
 
-def measure(header, netlist, folder, trims=TRIMS, workers=2):
-    """Every block figure of the loop model at the corner, workers decks at a time. Any that fails raises."""
-    return measure_then(header, netlist, folder, (), trims=trims, workers=workers)[0]
+def run_tasks(tasks, follow=(), workers=None):
+    """Run the tasks (key: function) and the followers (name, the keys that it needs, function of the results so
+    far), at most workers at once (the bench's core budget unless given). A follower starts ahead of the tasks
+    still waiting as soon as its keys are in, and the tasks start in the order given. Returns the results by key
+    and the followers' results by name; the first failure raises once the runs under way have ended."""
+    workers = spice.cores() if workers is None else waveforms._whole("workers", workers, 1)
+    queue, waiting, ready = list(tasks.items()), list(follow), []
+    results, followed, running = {}, {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while True:
+            for entry in list(waiting):
+                name, needs, function = entry
+                if all(need in results for need in needs):
+                    waiting.remove(entry)
+                    ready.append((("follow", name), lambda function=function, found=dict(results): function(found)))
+            while (ready or queue) and len(running) < workers:
+                key, task = (ready or queue).pop(0)
+                running[pool.submit(task)] = key
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                key = running.pop(future)
+                value = future.result()
+                if isinstance(key, tuple) and key[0] == "follow":
+                    followed[key[1]] = value
+                else:
+                    results[key] = value
+    if waiting:
+        raise MeasurementError(f"followers never started: {', '.join(name for name, _, _ in waiting)}")
+    return results, followed
 
 
-def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=2):
-    """As measure, and each follower (name, the blocks it needs, function of the results so far) started in the
-    same pool as soon as those blocks are measured. Returns the block figures and the followers' results by
-    name."""
-    folder = Path(folder)
-    trims = list(trims)
-    workers = waveforms._whole("workers", workers, 1)
-    if ZERO_TRIM not in trims:
-        raise MeasurementError(f"the charge curves must include trim {ZERO_TRIM}, whose zero is the middle of the "
-                               "landing window's")
-
+def loop_tasks(header, netlist, folder, trims):
+    """The blocks of the linear loop: bands with the varactor's load, hold taps, charge curves and filter."""
     def bands_and_varactor():
         vtunes, freqs = covering_bands(header, netlist, folder / "bands", workers=1)
         band = middle_band(freqs)
         farads = control_capacitance(header, netlist, folder / "varactor", band, vtunes)
         return dict(bands=dict(vtunes=vtunes, freqs=freqs), varactor=dict(band=band, vtunes=vtunes, farads=farads))
 
-    # The bands first, which the model bench's noise runs wait for, then the longest, each on one worker, so that
-    # the short ones fill in at the end: at typical the DTC took about 170 s, each charge curve 110 to 200 s, the
-    # bands about 120 s and the bank about 110 s.
     def curve(trim):
         offsets, options = CURVE_PLAN.get(trim, (CURVE_OFFSETS, pfdcp.FINE))
         return charge_curve(header, netlist, folder / "charge", trim, offsets=offsets, options=options)
-    tasks = {"bands": bands_and_varactor,
-             "taps": lambda: hold_taps(folder),
-             "dtc": lambda: dtc.characterise(header, netlist, folder / "dtc")}
+    tasks = {"bands": bands_and_varactor}
     tasks |= {("charge", trim): (lambda trim=trim: curve(trim)) for trim in trims}
-    tasks |= {"fine": lambda: dtc.fine_transfer(header, netlist, folder / "fine"),
-              "arbiter": lambda: arbiter.measure(header, netlist, folder / "arbiter")}
+    return tasks | {"taps": lambda: hold_taps(folder),
+                    "filter": lambda: pump.filter_values(header, netlist, folder / "filter")}
+
+
+def loop_figures(results, trims):
+    return dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
+                bands=results["bands"]["bands"], charge={trim: results[("charge", trim)] for trim in trims})
+
+
+def measure_loop(header, netlist, folder, trims=LOOP_TRIMS, workers=None):
+    """The block figures of the linear loop alone (filter, taps, varactor, bands and charge curves at the
+    trims), as measure gives them."""
+    folder, trims = Path(folder), list(trims)
+    results, _ = run_tasks(loop_tasks(header, netlist, folder, trims), workers=workers)
+    return loop_figures(results, trims)
+
+
+def measure(header, netlist, folder, trims=TRIMS, workers=None):
+    """Every block figure of the loop model at the corner, workers decks at a time. Any that fails raises."""
+    return measure_then(header, netlist, folder, (), trims=trims, workers=workers)[0]
+
+
+def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=None):
+    """As measure, and each follower (name, the blocks it needs, function of the results so far) started in the
+    same budget of workers as soon as those blocks are measured. Returns the block figures and the followers'
+    results by name."""
+    folder = Path(folder)
+    trims = list(trims)
+    if ZERO_TRIM not in trims:
+        raise MeasurementError(f"the charge curves must include trim {ZERO_TRIM}, whose zero is the middle of the "
+                               "landing window's")
+
+    # The DTC first, which the edge counts wait for, then the bands, which the noise runs wait for, then the
+    # longest. Each task is one chain of decks, so the budget of workers holds.
+    loop = loop_tasks(header, netlist, folder, trims)
+    tasks = {"dtc": lambda: dtc.characterise(header, netlist, folder / "dtc", fines=dtc.FINE_CODES),
+             "bands": loop.pop("bands")}
+    tasks |= {key: loop.pop(key) for key in [("charge", trim) for trim in trims]}
+    tasks |= {("arbiter", trim): (lambda trim=trim: arbiter.trim_sweep(header, netlist, folder / "arbiter", trim,
+                                                                       trim == pfdcp.PFD_TRIM))
+              for trim in arbiter.TRIMS}
+    tasks |= {"bank": lambda: bank_steps(header, netlist, folder)}
     tasks |= {("zero", vout): (lambda vout=vout: zero_offset(header, netlist, folder / "zeros", vout))
               for vout in ZERO_ENDS}
-    tasks |= {"bank": lambda: bank_steps(header, netlist, folder),
-              "filter": lambda: pump.filter_values(header, netlist, folder / "filter")}
+    tasks |= loop
     started = dtc.cpu_seconds()
-    results, followed = {}, {}
-    waiting = list(follow)
-    # followers run on threads of their own, so that none waits behind the blocks still queued
-    with ThreadPoolExecutor(max_workers=workers) as pool, \
-            ThreadPoolExecutor(max_workers=max(len(waiting), 1)) as beside:
-        futures = {pool.submit(task): key for key, task in tasks.items()}
-        pending = set(futures)
-        while pending:
-            done, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for future in done:
-                try:
-                    value = future.result()
-                except Exception:
-                    for other in pending:
-                        other.cancel()
-                    raise
-                key = futures[future]
-                if isinstance(key, tuple) and key[0] == "follow":
-                    followed[key[1]] = value
-                else:
-                    results[key] = value
-            # a follower starts as soon as the blocks that it needs are in
-            for entry in list(waiting):
-                name, needs, function = entry
-                if all(need in results for need in needs):
-                    waiting.remove(entry)
-                    future = beside.submit(function, dict(results))
-                    futures[future] = ("follow", name)
-                    pending.add(future)
-    if waiting:
-        raise MeasurementError(f"followers never started: {', '.join(name for name, _, _ in waiting)}")
+    results, followed = run_tasks(tasks, follow, workers)
     spice.log(f"blocks measured in {(dtc.cpu_seconds() - started) / 60:.2f} CPU minutes"
-             + (f", with {', '.join(followed)}" if followed else ""))
+              + (f", with {', '.join(followed)}" if followed else ""))
     curve = results[("charge", ZERO_TRIM)]
     middle_zero = pfdcp.zero_crossing(curve["offsets"], curve["charges"])
-    figures = dict(filter=results["filter"], taps=results["taps"], varactor=results["bands"]["varactor"],
-                   bands=results["bands"]["bands"], bank=results["bank"],
-                   charge={trim: results[("charge", trim)] for trim in trims}, dtc=results["dtc"],
-                   fine=results["fine"], arbiter=results["arbiter"],
+    loop = loop_figures(results, trims)
+    figures = dict(filter=loop["filter"], taps=loop["taps"], varactor=loop["varactor"], bands=loop["bands"],
+                   bank=results["bank"], charge=loop["charge"],
+                   dtc={key: value for key, value in results["dtc"].items() if key != "fine"},
+                   fine=results["dtc"]["fine"],
+                   arbiter=arbiter.figures({trim: results[("arbiter", trim)] for trim in arbiter.TRIMS}),
                    zeros=dict(volts=[ZERO_ENDS[0], pfdcp.MIDDLE, ZERO_ENDS[1]],
                               offsets=[results[("zero", ZERO_ENDS[0])], middle_zero,
                                        results[("zero", ZERO_ENDS[1])]],

@@ -2,7 +2,6 @@
 
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -111,6 +110,8 @@ def deck(header, netlist, title, rises, width, drive, stop, data, step, clock_pi
     if clock_pin:
         lines.append("xclock_pin clock_root out vdd 0 sg13g2_buf_2")
 
+    # KLU runs these transients about a tenth faster, with the same delays to 0.01 ps
+    lines.append(".option klu")
     lines.append(spice.control([f"tran 20p {stop:.4e} 0 {step:.1e}",
                                 f"wrdata {data} v(in) v(out)"]))
     return "\n".join(lines + [".end", ""])
@@ -161,13 +162,20 @@ def tap_figures(taps, mid_fine, last_fine):
                 gain=INPUT_PERIOD / fine_step)
 
 
-def characterise(header, netlist, folder):
-    """Delays over all coarse taps at fine 0, and at fine 127 on a middle tap and the last one."""
+def characterise(header, netlist, folder, fines=()):
+    """Delays over all coarse taps at fine 0, and at fine 127 on a middle tap and the last one. Fine codes given
+    in fines are run on the middle tap after those, in the same deck, and their table (see fine_table) comes
+    under "fine"."""
     folder = Path(folder)
     vdd = spice.corner()["vdd"]
+    extra = [fine for fine in dict.fromkeys(measure._whole("fine code", fine, 0) for fine in fines)
+             if fine not in (0, FINE - 1)]
+    if any(fine >= FINE for fine in extra):
+        raise measure.MeasurementError(f"a fine code lies outside 0 to {FINE - 1}: {extra}")
 
     # the first edge runs on the code the latches start with
     codes = [(0, 0)] + [(tap, 0) for tap in range(COARSE)] + [(MID_TAP, FINE - 1), (COARSE - 1, FINE - 1)]
+    codes += [(MID_TAP, fine) for fine in extra]
     rises = [1e-9 + n * PERIOD for n in range(len(codes))]
     code_times = [rise + CODE_CHANGE for rise in rises[:-1]]
     data = folder / "dtc_taps.data"
@@ -179,7 +187,11 @@ def characterise(header, netlist, folder):
     if delays.max() > CODE_CHANGE:
         raise spice.SimulationError(f"{data}: an output edge {delays.max() * 1e9:.2f} ns after its input comes "
                                     f"after the code change at {CODE_CHANGE * 1e9:.2f} ns")
-    return tap_figures(delays[1:COARSE + 1], *delays[COARSE + 1:])
+    figures = tap_figures(delays[1:COARSE + 1], *delays[COARSE + 1:COARSE + 3])
+    if extra:
+        middle = [0, FINE - 1, *extra]
+        figures["fine"] = fine_table(middle, [delays[1 + MID_TAP], delays[COARSE + 1], *delays[COARSE + 3:]])
+    return figures
 
 
 def ratios(word, count):
@@ -269,10 +281,9 @@ def pattern(header, netlist, folder, gain, tap_weight, word=PATTERN_WORD, width=
     return dict(figures, delays_ps=delays * 1e12)
 
 
-# Fine codes on the middle tap, two decks that can run side by side, each with its own fine 0. The single bits
-# and 127 fix the weights, the codes either side of the major carries and the rest the curvature.
-FINE_DECKS = ((0, 1, 2, 4, 8, 16, 32, 64, 127),
-              (0, 7, 31, 48, 63, 80, 95, 96, 112))
+# Fine codes on the middle tap for its table. The single bits and 127 fix the weights, the codes either side of
+# the major carries and the rest the curvature.
+FINE_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127, 7, 31, 48, 63, 80, 95, 96, 112)
 FINE_BITS = 7
 
 
@@ -320,50 +331,6 @@ def fine_table(codes, delays):
     return dict(codes=everything, delays_ps=fine_columns(everything) @ solution * 1e12, measured=measured,
                 measured_ps=delays * 1e12, residual_ps=float(np.max(np.abs(columns @ solution - delays)) * 1e12),
                 weights_ps=weights * 1e12, curvature_ps=float(solution[FINE_BITS] * 1e12))
-
-
-def fine_delays(header, netlist, folder, fines, name):
-    """Delays (s) of one deck's fine codes on the middle tap, in the order given, from the same deck as
-    characterise() but with these codes."""
-    folder = Path(folder) / name
-    vdd = spice.corner()["vdd"]
-
-    # the first edge runs on the code the latches start with
-    codes = [(MID_TAP, 0)] + [(MID_TAP, fine) for fine in fines]
-    rises = [1e-9 + n * PERIOD for n in range(len(codes))]
-    code_times = [rise + CODE_CHANGE for rise in rises[:-1]]
-    data = folder / f"{name}.data"
-    text = deck(header, netlist, f"suisen dtc fine codes on tap {MID_TAP}", rises, PULSE_WIDTH,
-                code_sources(code_times, codes), rises[-1] + PERIOD - 2e-9, data.name, TIMING_STEP)
-    spice.run(text, folder, name)
-
-    delays = single_delays(data, vdd, rises)
-    if delays.max() > CODE_CHANGE:
-        raise spice.SimulationError(f"{data}: an output edge {delays.max() * 1e9:.2f} ns after its input comes "
-                                    f"after the code change at {CODE_CHANGE * 1e9:.2f} ns")
-    return delays[1:]
-
-
-def fine_transfer(header, netlist, folder, workers=2, decks=FINE_DECKS):
-    """Delay against fine code on the middle tap, relative to fine 0, from the decks' codes, workers decks at a
-    time; see fine_table for what it returns."""
-    workers = measure._whole("workers", workers, 1)
-
-    def run(number):
-        return fine_delays(header, netlist, folder, decks[number], f"dtc_fine{number}")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(run, range(len(decks))))
-
-    # each deck against its own fine 0, which then counts once
-    codes, delays = [0], [0.0]
-    for fines, found in zip(decks, results):
-        found = measure._series("deck delays", found, len(fines))
-        if len(found) != len(fines) or 0 not in fines:
-            raise measure.MeasurementError(f"a deck of codes {list(fines)} gave {len(found)} delays")
-        reference = found[list(fines).index(0)]
-        codes += [fine for fine in fines if fine != 0]
-        delays += [delay - reference for fine, delay in zip(fines, found) if fine != 0]
-    return fine_table(codes, delays)
 
 
 def main():

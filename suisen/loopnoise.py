@@ -50,7 +50,6 @@ from suisen import measure as checks
 from suisen.measure import MeasurementError
 
 PERIOD = pfdcp.PERIOD
-WORKERS = 2
 
 SWEEP = "dec 5 1k 100meg"
 TIMING_SWEEP = "dec 4 1k 100g"
@@ -535,12 +534,14 @@ def edge_timing(slew_by_stage, noise_by_stage, path, block):
     return dict(white=sampled_white(variance), flicker=flicker)
 
 
-def measure(header, netlist, folder, trim, vtune):
+def measure(header, netlist, folder, trim, vtune, workers=None):
     """Noise of the pump, the bias, R1, the reference input buffer and the DTC at the corner, at a pump trim
-    and a tuning voltage, as densities for the loop model (see the module's description)."""
+    and a tuning voltage, as densities for the loop model (see the module's description), workers decks at a
+    time (the bench's core budget unless given)."""
     if not 0 <= trim <= 31:
         raise ValueError(f"trim code {trim} is outside 0..31")
     header, netlist, folder = Path(header), Path(netlist), Path(folder)
+    workers = spice.cores() if workers is None else checks._whole("workers", workers, 1)
 
     jobs = dict(
         dtc_odd=lambda: threshold_noise(header, netlist, folder, "dtc", dtc_circuit, dtc_path(), 1),
@@ -555,7 +556,7 @@ def measure(header, netlist, folder, trim, vtune):
         reference_slew=lambda: slews(header, netlist, folder, "reference", reference_circuit, reference_path(),
                                      REFERENCE_STOP),
         r1=lambda: r1_noise(header, netlist, folder, vtune))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(job) for key, job in jobs.items()}
         runs = {key: future.result() for key, future in futures.items()}
 

@@ -3,11 +3,10 @@
 import argparse
 import copy
 import json
-import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +14,6 @@ import numpy as np
 from suisen import blocks, dtc, jitter, loopnoise, model, oscnoise, spice
 from suisen.spice import log
 
-BACKGROUND_NICE = 10
-WORKERS = 5
 SWEEP_STEP = 0.01
 TRIM_ENDS = (0, 31)
 
@@ -24,13 +21,17 @@ TRIM_ENDS = (0, 31)
 NAMED_CASES = [(12.90, 12.99), (13.10, 13.01), (13.00, 13.005), (12.80, 12.928), (13.44, 13.3056)]
 BOUNDARY_STEP = 0.004
 
+# the specification's rows on the linear loop, which --strict judges from the locked limits
+LIMITS = spice.ROOT / "signoff/synth.limits.toml"
+LOOP_ROWS = ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg")
+
 
 def landing_points(parts):
     """The controller's codes and the linear loop at each word from 12.8 to 13.44."""
     words = np.round(np.arange(model.WORD_RANGE[0], model.WORD_RANGE[1] + SWEEP_STEP / 2, SWEEP_STEP), 4)
     points = []
     for word in words:
-        codes = model.choose(parts, float(word))
+        codes = model.landing(parts.tank, parts.taps, parts.usable, float(word))
         points.append(dict(codes=codes, **model.response(parts, codes)))
     return points
 
@@ -111,25 +112,133 @@ def spurs(parts, arbiter, words=SPUR_WORDS):
     return results
 
 
-def noise(header, netlist, folder, results, vdd):
-    """Device noise at the 1.6 GHz output's landing point, which the measured bands and hold taps give: the
-    oscillator's by its impulse sensitivity and the loop blocks', side by side."""
-    bands = results["bands"]["bands"]
+def noise_landing(bands, taps, vdd):
+    """The 1.6 GHz output's landing point, which the measured bands and hold taps give."""
     tank = model.Tank(bands["vtunes"], bands["freqs"])
-    codes = model.landing(tank, results["taps"], (0.3, vdd - 0.3), JITTER_WORD)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator = pool.submit(oscnoise.measure, header, netlist, folder / "oscnoise", codes["band"], codes["vtune"])
-        loop = pool.submit(loopnoise.measure, header, netlist, folder / "loopnoise", codes["trim"], codes["vtune"])
-        return codes, dict(oscillator=oscillator.result(), loop=loop.result())
+    return model.landing(tank, taps, (0.3, vdd - 0.3), JITTER_WORD)
 
 
-def extra_edges(header, netlist, folder, figures):
-    """Extra DTC output edges over the three words' residue sequences, the words side by side."""
-    def one(word):
+def followers(header, netlist, folder, vdd):
+    """The runs that start as soon as the blocks that they need are in: device noise at the 1.6 GHz output's
+    landing point (the oscillator's by its impulse sensitivity, the loop blocks' by .noise) and the DTC's extra
+    edges at each word of its residue sequences."""
+    def oscillator(results):
+        codes = noise_landing(results["bands"]["bands"], results["taps"], vdd)
+        return oscnoise.measure(header, netlist, folder / "oscnoise", codes["band"], codes["vtune"])
+
+    def loop(results):
+        codes = noise_landing(results["bands"]["bands"], results["taps"], vdd)
+        return loopnoise.measure(header, netlist, folder / "loopnoise", codes["trim"], codes["vtune"], workers=1)
+
+    def edges(results, word):
         place = folder / f"edges_{word:.2f}".replace(".", "p")
+        figures = results["dtc"]
         return dtc.extra_edges(header, netlist, place, word, gain=figures["gain"], tap_weight=figures["tap_weight"])
-    with ThreadPoolExecutor(max_workers=len(dtc.WORDS)) as pool:
-        return sum(pool.map(one, dtc.WORDS))
+    runs = [("oscnoise", ("bands", "taps"), oscillator), ("loopnoise", ("bands", "taps"), loop)]
+    return runs + [(f"edges {word}", ("dtc",), lambda results, word=word: edges(results, word)) for word in dtc.WORDS]
+
+
+def loop_parts(measured, vdd):
+    """The parts of the linear loop alone (pump curves, filter with the varactor folded into C2, bands and hold
+    taps), as model.fit makes them, from blocks.measure_loop's figures."""
+    try:
+        values, varactor, bands = measured["filter"], measured["varactor"], measured["bands"]
+        taps, charge = measured["taps"], measured["charge"]
+    except (KeyError, TypeError) as error:
+        raise model.ModelError(f"the block figures lack {error}") from None
+    farads = model._finite("varactor control capacitance", varactor["farads"])
+    if np.any(farads <= 0) or np.any(farads > 10e-12):
+        raise model.ModelError("the varactor's control capacitance lies outside 0 to 10 pF")
+    volts = model._finite("varactor control voltages", varactor["vtunes"], farads.size)
+    if volts.size != farads.size:
+        raise model.ModelError("the varactor's capacitance and voltages differ in length")
+    landing = float(np.interp(taps["middle"], volts, farads))
+    parts = model.Parts(model.Pump(charge), model.Filter(values["r1"], values["c1"], values["c2"] + landing),
+                        model.Tank(bands["vtunes"], bands["freqs"]), None, taps, (0.3, vdd - 0.3))
+    parts.varactor_farads = landing
+    return parts
+
+
+def bracketing(trims, used):
+    """The measured trims that a model's curves at the used trims come from: each used trim, or the nearest
+    measured trims either side of it."""
+    trims = sorted(trims)
+    needed = set()
+    for trim in used:
+        if trim in trims:
+            needed.add(trim)
+            continue
+        below, above = [each for each in trims if each < trim], [each for each in trims if each > trim]
+        needed |= ({below[-1]} if below else set()) | ({above[0]} if above else set())
+    return needed
+
+
+def loop_rows(points):
+    bandwidths = [point["bandwidth"] for point in points]
+    return dict(bandwidth_min_mhz=min(bandwidths) / 1e6, bandwidth_max_mhz=max(bandwidths) / 1e6,
+                phase_margin_deg=min(point["phase_margin"] for point in points))
+
+
+def log_points(points):
+    for point in points:
+        codes = point["codes"]
+        log(f"word {codes['word']:.2f}: band {codes['band']} at {codes['vtune']:.3f} V, trim {codes['trim']}, "
+            f"{codes['kv'] / 1e6:.1f} MHz/V (measured {codes['kv_measured'] / 1e6:.1f}), "
+            f"{point['bandwidth'] / 1e6:.3f} MHz, {point['phase_margin']:.1f} deg, {point['peaking']:.2f} dB")
+
+
+def limits(figures, path=LIMITS):
+    """The specification's rows on these model figures from the limits file, as (row, figure, bound, limit, unit);
+    stretch goals left out. A figure with no row raises."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise model.ModelError(f"the limits in {path} can't be read: {error}") from None
+    found = []
+    for figure in figures:
+        matched = [row for row in rows if row.get("figure") == f"model.{figure}" and not row.get("stretch")]
+        bounds = [(row["name"], figure, bound, float(row[bound]), row.get("unit", ""))
+                  for row in matched for bound in ("min", "max") if bound in row]
+        if not bounds:
+            raise model.ModelError(f"no row of the specification bounds model.{figure} in {path}")
+        found += bounds
+    return found
+
+
+def misses(figures, rows):
+    """A line for each row that its figure misses."""
+    lines = []
+    for name, figure, bound, limit, unit in rows:
+        value = figures[figure]
+        if (bound == "min" and value < limit) or (bound == "max" and value > limit):
+            side = "below" if bound == "min" else "above"
+            lines.append(f"miss: {name} {value:.3f}{' ' + unit if unit else ''} {side} {limit:g}")
+    return lines
+
+
+def margin(header, netlist, folder, corner, strict):
+    """The linear loop's rows from the blocks that it needs alone: bands, taps, charge curves at the trims that
+    the landing points use, filter and varactor."""
+    rows = limits(LOOP_ROWS) if strict else []
+    trims = set(blocks.LOOP_TRIMS)
+    measured = blocks.measure_loop(header, netlist, folder, trims=sorted(trims))
+    points = landing_points(loop_parts(measured, corner["vdd"]))
+    wanted = bracketing(blocks.TRIMS, {point["codes"]["trim"] for point in points})
+    if not wanted <= trims:
+        log(f"landing trims beyond the curves at {sorted(trims)}, so trims {sorted(wanted - trims)} are measured too")
+        more = blocks.measure_loop(header, netlist, folder, trims=sorted(wanted - trims))
+        measured["charge"] |= more["charge"]
+        points = landing_points(loop_parts(measured, corner["vdd"]))
+    log_points(points)
+    figures = loop_rows(points)
+    print(f"bandwidth_min_mhz = {figures['bandwidth_min_mhz']:.4f}")
+    print(f"bandwidth_max_mhz = {figures['bandwidth_max_mhz']:.4f}")
+    print(f"phase_margin_deg = {figures['phase_margin_deg']:.3f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    missed = misses(figures, rows)
+    for line in missed:
+        print(line)
+    return 1 if missed else 0
 
 
 def _plain(value):
@@ -170,25 +279,36 @@ def main(argv=None):
     arguments.add_argument("--plot", help="draw the phase noise by source into this PNG, not the run folder's")
     arguments.add_argument("--fit", help="write the block figures that the model is fitted from to this file, and "
                                          "stop")
+    arguments.add_argument("--margin", action="store_true",
+                           help="measure only the blocks of the linear loop and print its bandwidth and phase margin")
+    arguments.add_argument("--strict", action="store_true",
+                           help="with --margin, exit non-zero when a figure misses its row of the specification")
     options = arguments.parse_args(argv)
-    os.nice(BACKGROUND_NICE)
+    if options.strict and not options.margin:
+        arguments.error("--strict judges the rows of --margin alone")
     started = time.time()
     folder = spice.workdir()
     header, netlist = spice.header(folder).resolve(), spice.netlist(folder).resolve()
     corner = spice.corner()
-    # The noise runs start once the bands and taps are in and the DTC's edge count once the DTC is, beside the
-    # other blocks, to shorten the bench.
-    followers = () if options.fit else (
-        ("noise", ("bands", "taps"), lambda results: noise(header, netlist, folder, results, corner["vdd"])),
-        ("edges", ("dtc",), lambda results: extra_edges(header, netlist, folder, results["dtc"])))
+    if options.margin:
+        try:
+            return margin(header, netlist, folder, corner, options.strict)
+        except (spice.SimulationError, model.ModelError, OSError, ValueError) as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+
     try:
-        measured, followed = blocks.measure_then(header, netlist, folder, followers, workers=WORKERS)
+        measured, followed = blocks.measure_then(header, netlist, folder,
+                                                 () if options.fit else followers(header, netlist, folder,
+                                                                                  corner["vdd"]))
         parts = model.fit(measured, corner["vdd"])
         if options.fit:
             write_fit(options.fit, measured, corner)
             log(f"block figures written to {options.fit} in {(time.time() - started) / 60:.1f} minutes")
             return 0
-        (landing, sources), extra = followed["noise"], followed["edges"]
+        landing = noise_landing(measured["bands"], measured["taps"], corner["vdd"])
+        sources = dict(oscillator=followed["oscnoise"], loop=followed["loopnoise"])
+        extra = sum(followed[f"edges {word}"] for word in dtc.WORDS)
         if landing != {key: value for key, value in model.choose(parts, JITTER_WORD).items() if key in landing}:
             raise model.ModelError("the noise ran at a landing point other than the fitted model's")
     except (spice.SimulationError, model.ModelError, jitter.NoiseError, OSError, ValueError) as error:
@@ -220,16 +340,12 @@ def main(argv=None):
     except model.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for point in points:
-        codes = point["codes"]
-        log(f"word {codes['word']:.2f}: band {codes['band']} at {codes['vtune']:.3f} V, trim {codes['trim']}, "
-            f"{codes['kv'] / 1e6:.1f} MHz/V (measured {codes['kv_measured'] / 1e6:.1f}), "
-            f"{point['bandwidth'] / 1e6:.3f} MHz, {point['phase_margin']:.1f} deg, {point['peaking']:.2f} dB")
+    log_points(points)
 
-    bandwidths = [point["bandwidth"] for point in points]
-    print(f"bandwidth_min_mhz = {min(bandwidths) / 1e6:.4f}")
-    print(f"bandwidth_max_mhz = {max(bandwidths) / 1e6:.4f}")
-    print(f"phase_margin_deg = {min(point['phase_margin'] for point in points):.3f}")
+    rows = loop_rows(points)
+    print(f"bandwidth_min_mhz = {rows['bandwidth_min_mhz']:.4f}")
+    print(f"bandwidth_max_mhz = {rows['bandwidth_max_mhz']:.4f}")
+    print(f"phase_margin_deg = {rows['phase_margin_deg']:.3f}")
     print(f"peaking_max_db = {max(point['peaking'] for point in points):.3f}")
     trims = [point["codes"]["trim"] for point in points]
     print(f"trim_min = {min(trims)}")
@@ -269,6 +385,7 @@ def main(argv=None):
     jitter.plot(options.plot or folder / "phase_noise.png", parts, landing, sources,
                 f"{corner['name']}, schematic blocks, estimate from .noise and impulse sensitivity: "
                 f"{total * 1e12:.2f} ps rms, 10 kHz to 50 MHz")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     log(f"model bench took {(time.time() - started) / 60:.1f} minutes")
     return 0
 

@@ -535,7 +535,7 @@ def probe_deck(header, netlist, band, vtune, stem):
         body += [f"alter itap_{tap} dc = {TAP_CURRENT if tap == pushed else 0}" for tap in TAPS]
         body += [f"tran {PROBE_STEP} {PROBE_WINDOW[1]} {PROBE_WINDOW[0]} {PROBE_STEP}",
                  f"wrdata {stem}_{index}.txt v(outp) v(outn) {nodes}", "destroy all"]
-    return "\n".join([*lines, spice.control(body), ".end", ""])
+    return "\n".join([*lines, ".option klu", spice.control(body), ".end", ""])
 
 
 def kick_deck(header, netlist, band, vtune, starts, step, stop, stem):
@@ -548,7 +548,7 @@ def kick_deck(header, netlist, band, vtune, starts, step, stop, stem):
     body = ["set wr_singlescale", "save " + " ".join(saved),
             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
             f"wrdata {stem}.txt " + " ".join(f"v({node})" for node in saved)]
-    return "\n".join([lines[0], ".option method=trap", *lines[1:], spice.control(body), ".end", ""])
+    return "\n".join([lines[0], ".option method=trap klu", *lines[1:], spice.control(body), ".end", ""])
 
 
 def noise_deck(header, netlist, band, vtune, points, sensitivities, stem):

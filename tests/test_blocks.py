@@ -409,11 +409,12 @@ def every_block(monkeypatch):
     monkeypatch.setattr(blocks, "bank_steps", lambda h, n, f: {0: "bank"})
     monkeypatch.setattr(blocks, "covering_bands", lambda h, n, f, workers: (VTUNES, {6: "six", 7: "seven", 5: "five"}))
     monkeypatch.setattr(blocks, "control_capacitance", lambda h, n, f, band, vtunes: np.full(len(vtunes), band * PF))
-    monkeypatch.setattr(blocks.dtc, "characterise", lambda h, n, f: dict(range_ps=1000.0))
+    monkeypatch.setattr(blocks.dtc, "characterise", lambda h, n, f, fines: dict(
+        range_ps=1000.0, fine=dict(delays_ps=[0.0, 0.7], codes=list(fines))))
     monkeypatch.setattr(blocks, "hold_taps", lambda f: dict(low=0.5, middle=0.6, high=0.7))
     monkeypatch.setattr(blocks.pump, "filter_values", lambda h, n, f: dict(r1=14e3, c1=30 * PF, c2=2.4 * PF))
-    monkeypatch.setattr(blocks.dtc, "fine_transfer", lambda h, n, f: dict(delays_ps=[0.0, 0.7]))
-    monkeypatch.setattr(blocks.arbiter, "measure", lambda h, n, f: dict(step_ps=0.7))
+    monkeypatch.setattr(blocks.arbiter, "trim_sweep", lambda h, n, f, trim, zero=False: dict(
+        flip=trim * 0.7 * PS, span=(trim * 0.7 * PS - PS, trim * 0.7 * PS), **({"zero": 2 * PS} if zero else {})))
     monkeypatch.setattr(blocks, "zero_offset", lambda h, n, f, vout: vout * 1e-11)
 
 
@@ -423,7 +424,9 @@ def test_measure_gathers_every_block(every_block, tmp_path):
     assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 8]
     assert result["zeros"]["volts"] == [0.43, 0.6, 0.77] and result["zeros"]["offsets"][2] == pytest.approx(7.7e-12)
     assert result["zeros"]["offsets"][1] == pytest.approx(3e-12)
-    assert result["fine"]["delays_ps"][1] == 0.7 and result["arbiter"]["step_ps"] == 0.7
+    assert result["fine"]["delays_ps"][1] == 0.7 and result["arbiter"]["step_ps"] == pytest.approx(0.7)
+    assert result["fine"]["codes"] == list(blocks.dtc.FINE_CODES) and "fine" not in result["dtc"]
+    assert result["arbiter"]["offset_ps"] == pytest.approx(64 * 0.7 - 2)
     assert result["varactor"]["band"] == 6 and result["varactor"]["farads"][0] == pytest.approx(6 * PF)
     assert result["bands"]["freqs"][7] == "seven" and result["taps"]["high"] == 0.7
 
@@ -434,7 +437,7 @@ def test_measure_needs_the_curve_that_gives_the_middle_zero(every_block, tmp_pat
 
 
 def test_measure_fails_with_any_block(every_block, monkeypatch, tmp_path):
-    def broken(h, n, f):
+    def broken(h, n, f, fines=()):
         raise spice.SimulationError("dtc deck failed")
     monkeypatch.setattr(blocks.dtc, "characterise", broken)
     with pytest.raises(spice.SimulationError, match="dtc deck failed"):
@@ -469,3 +472,55 @@ def test_followers_start_once_their_blocks_are_in(every_block, tmp_path):
         raise MeasurementError("follower failed")
     with pytest.raises(MeasurementError, match="follower failed"):
         blocks.measure_then("h", "n", tmp_path, [("bad", ("taps",), failing)], trims=(31, 8))
+
+
+def test_measure_loop_runs_the_linear_loop_alone(every_block, monkeypatch, tmp_path):
+    def never(*args, **kwargs):
+        raise AssertionError("a block that the linear loop does not need was measured")
+    for module, name in ((blocks.dtc, "characterise"), (blocks.arbiter, "trim_sweep"), (blocks, "bank_steps"),
+                         (blocks, "zero_offset")):
+        monkeypatch.setattr(module, name, never)
+    result = blocks.measure_loop("h", "n", tmp_path, trims=(0, 8))
+    assert set(result) == {"filter", "taps", "varactor", "bands", "charge"}
+    assert sorted(result["charge"]) == [0, 8] and result["varactor"]["band"] == 6
+
+
+def test_tasks_keep_to_the_workers_and_followers_go_first():
+    import threading
+    import time
+    lock, running, most, order = threading.Lock(), [0], [0], []
+
+    def task(name, seconds=0.02):
+        def run(*_):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+                order.append(name)
+            time.sleep(seconds)
+            with lock:
+                running[0] -= 1
+            return name
+        return run
+    tasks = {name: task(name) for name in ("first", "second", "third", "fourth", "fifth", "sixth")}
+    results, followed = blocks.run_tasks(tasks, [("after", ("first",), task("after"))], workers=2)
+    assert most[0] == 2 and results["sixth"] == "sixth" and followed == {"after": "after"}
+    assert order.index("after") < order.index("fourth")
+
+    most[0] = 0
+    blocks.run_tasks(tasks, workers=1)
+    assert most[0] == 1
+    with pytest.raises(MeasurementError):
+        blocks.run_tasks(tasks, workers=0)
+
+
+def test_tasks_take_the_core_budget(monkeypatch):
+    monkeypatch.setattr(spice, "cores", lambda: 3)
+    import threading
+    seen = set()
+    barrier = threading.Barrier(3, timeout=5)
+
+    def task():
+        seen.add(threading.get_ident())
+        barrier.wait()
+    blocks.run_tasks({index: task for index in range(3)})
+    assert len(seen) == 3

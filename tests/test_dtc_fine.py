@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from suisen import dtc
+from suisen import dtc, spice
 from suisen.measure import MeasurementError
+from test_benches import NS, VDD, even_taps, pulses, write_wrdata
 
 PS = 1e-12
 
@@ -18,7 +19,7 @@ def fine_delays(codes, base=0.0):
 
 
 def plan_codes():
-    return sorted({code for deck in dtc.FINE_DECKS for code in deck})
+    return sorted(dtc.FINE_CODES)
 
 
 def test_table_from_weights_and_curvature():
@@ -58,26 +59,82 @@ def test_misfit_at_a_measured_code():
 
 
 def test_plan_covers_bits_and_carries():
-    for deck in dtc.FINE_DECKS:
-        assert deck[0] == 0
-    codes = set(plan_codes())
-    assert {0, 1, 2, 4, 8, 16, 32, 64, 127, 31, 63, 95, 96} <= codes
-    assert sum(len(deck) + 1 for deck in dtc.FINE_DECKS) <= 24
+    codes = plan_codes()
+    assert len(codes) == len(set(codes)) <= 17
+    assert {0, 1, 2, 4, 8, 16, 32, 64, 127, 31, 63, 95, 96} <= set(codes)
 
 
-def test_transfer_takes_each_deck_against_its_own_fine_zero(monkeypatch):
-    def deck_delays(header, netlist, folder, fines, name):
-        base = 600 * PS if name.endswith("0") else 605 * PS
-        return fine_delays(list(fines), base)
-    monkeypatch.setattr(dtc, "fine_delays", deck_delays)
-    table = dtc.fine_transfer("h", "n", "folder", workers=1)
-    assert table["delays_ps"] == pytest.approx(fine_delays(np.arange(128)) / PS, abs=1e-6)
+# the tap scan, then the fine codes of the table on the middle tap in the same run
+EXTRA = [code for code in dtc.FINE_CODES if code not in (0, 127)]
 
 
-def test_transfer_fails_on_a_short_deck(monkeypatch):
-    monkeypatch.setattr(dtc, "fine_delays", lambda header, netlist, folder, fines, name: fine_delays(list(fines))[:-1])
+def scan_delays(extra=EXTRA):
+    taps = even_taps()
+    fine = fine_delays(np.array([127, *extra]), base=taps[dtc.MID_TAP])
+    return np.concatenate([[1.9 * NS], taps, [fine[0], taps[-1] + 88.9 * PS], fine[1:]])
+
+
+def characterise_with(monkeypatch, tmp_path, delays, fines=dtc.FINE_CODES):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dtc in out\n.ends\n.subckt pfd a\n.ends\n.subckt sg13g2_buf_2 x a\n.ends\n")
+    for name in ("SIGNOFF_CORNER", "SUISEN_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        rises = 1 * NS + np.arange(len(delays)) * dtc.PERIOD
+        time = np.arange(0, rises[-1] + dtc.PERIOD - 2 * NS, 5 * PS)
+        write_wrdata(folder / "dtc_taps.data", time, pulses(time, rises, dtc.PULSE_WIDTH),
+                     pulses(time, rises + np.asarray(delays), 1 * NS))
+        return ""
+    monkeypatch.setattr(spice, "run", run)
+    return dtc.characterise(tmp_path / "header.spice", netlist, tmp_path, fines=fines), decks
+
+
+def test_characterise_runs_the_fine_codes_after_the_taps(monkeypatch, tmp_path):
+    figures, decks = characterise_with(monkeypatch, tmp_path, scan_delays())
+    assert len(decks) == 1 and decks[0].count("vcode") == 12
+    assert figures["taps_ps"] == pytest.approx(even_taps() / PS, abs=1e-6)
+    assert figures["fine_step_ps"] == pytest.approx(fine_delays(127) / PS / 127, abs=1e-6)
+    table = figures["fine"]
+    assert table["measured"].tolist() == plan_codes()
+    assert table["delays_ps"] == pytest.approx(fine_delays(np.arange(128)) / PS, abs=0.01)
+
+    # the codes after the tap scan, read back from the deck's code sources
+    sources = {line.split()[0]: line for line in decks[0].splitlines() if line.startswith("vcode")}
+    rises = 1 * NS + np.arange(len(scan_delays())) * dtc.PERIOD
+    after = rises[-len(EXTRA) - 1:-1] + dtc.CODE_CHANGE + 100 * PS
+    words = np.zeros(len(after), dtype=int)
+    for bit in range(12):
+        points = np.array(sources[f"vcode{bit}"].split("pwl(")[1].rstrip(")").split(), dtype=float)
+        words += (np.interp(after, points[0::2], points[1::2]) > VDD / 2).astype(int) << bit
+    assert words.tolist() == [(dtc.MID_TAP << 7) | code for code in EXTRA]
+
+
+def test_characterise_without_fine_codes_keeps_the_tap_scan(monkeypatch, tmp_path):
+    figures, _ = characterise_with(monkeypatch, tmp_path, scan_delays(extra=[]), fines=(0, 127))
+    assert "fine" not in figures
+    assert figures["range_ps"] == pytest.approx(15 * 66 + 88.9, abs=1e-6)
+
+
+def test_characterise_with_two_fine_codes_swapped(monkeypatch, tmp_path):
+    delays = scan_delays()
+    first, second = len(delays) - len(EXTRA) + EXTRA.index(16), len(delays) - len(EXTRA) + EXTRA.index(32)
+    delays[[first, second]] = delays[[second, first]]
+    figures, _ = characterise_with(monkeypatch, tmp_path, delays)
+    assert figures["fine"]["residual_ps"] > 1
+
+
+@pytest.mark.parametrize("fines", [(0, 128), (0, -1), (0, 2.5), (0, "one")])
+def test_characterise_refuses_a_fine_code_that_does_not_exist(monkeypatch, tmp_path, fines):
     with pytest.raises(MeasurementError):
-        dtc.fine_transfer("h", "n", "folder", workers=1)
+        characterise_with(monkeypatch, tmp_path, scan_delays(), fines=fines)
+
+
+def test_characterise_of_a_run_short_of_a_fine_edge_fails(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        characterise_with(monkeypatch, tmp_path, scan_delays()[:-1])
 
 
 @pytest.mark.parametrize("case", ["none", "nan", "short", "text", "no_zero", "bits_only", "twice", "range",

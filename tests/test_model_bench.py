@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from suisen import model, model_bench
-from test_model import make_parts
+from suisen import blocks, model, model_bench, spice
+from test_model import linear_curve, make_parts, measured
 
 
 def test_landing_points_cover_the_output_range():
@@ -69,3 +69,146 @@ def test_spur_sweep_calibrates_then_reads_each_word():
     results = model_bench.spurs(parts, model.Arbiter(5e-12, 1.14e-12), words=[12.9, 13.3])
     assert [result["word"] for result in results] == [12.9, 13.3]
     assert all(result["dbc"] < -45 and not result["failed"] for result in results)
+
+
+# the linear loop alone, for the phase margin's fault
+
+def loop_measured():
+    figures = measured()
+    figures["charge"] = {0: linear_curve(80e-6), 8: linear_curve(150e-6), 31: linear_curve(240e-6)}
+    return {key: figures[key] for key in ("filter", "varactor", "bands", "taps", "charge")}
+
+
+def test_loop_parts_give_the_full_fit_s_margins():
+    whole = model.fit(dict(measured(), charge=loop_measured()["charge"]), 1.2)
+    alone = model_bench.loop_parts(loop_measured(), 1.2)
+    assert alone.filter.c2 == pytest.approx(whole.filter.c2) and alone.usable == whole.usable
+    rows = model_bench.loop_rows(model_bench.landing_points(alone))
+    assert rows == model_bench.loop_rows(model_bench.landing_points(whole))
+    assert 1.4 < rows["bandwidth_min_mhz"] < rows["bandwidth_max_mhz"] < 3.0
+
+
+@pytest.mark.parametrize("damage", ["missing", "negative"])
+def test_loop_parts_refuse_garbled_blocks(damage):
+    figures = loop_measured()
+    if damage == "missing":
+        del figures["varactor"]
+    else:
+        figures["varactor"]["farads"] = -figures["varactor"]["farads"]
+    with pytest.raises(model.ModelError):
+        model_bench.loop_parts(figures, 1.2)
+
+
+def test_bracketing_takes_the_measured_trims_either_side():
+    assert model_bench.bracketing((0, 8, 31), {1, 5}) == {0, 8}
+    assert model_bench.bracketing((0, 8, 31), {8, 12}) == {8, 31}
+    assert model_bench.bracketing((31, 0, 8), {0, 3}) == {0, 8}
+    assert model_bench.bracketing((0, 8, 31), set()) == set()
+
+
+LIMITS = """
+[[spec]]
+name = "bandwidth_low"
+figure = "model.bandwidth_min_mhz"
+min = 1.4
+unit = "MHz"
+
+[[spec]]
+name = "bandwidth_high"
+figure = "model.bandwidth_max_mhz"
+max = 2.6
+unit = "MHz"
+
+[[spec]]
+name = "phase_margin"
+figure = "model.phase_margin_deg"
+min = 50
+unit = "deg"
+
+[[spec]]
+name = "phase_margin_stretch"
+figure = "model.phase_margin_deg"
+min = 60
+stretch = true
+"""
+
+
+def test_rows_and_misses_from_the_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    rows = model_bench.limits(model_bench.LOOP_ROWS, path)
+    assert [row[0] for row in rows] == ["bandwidth_low", "bandwidth_high", "phase_margin"]
+    good = dict(bandwidth_min_mhz=2.1, bandwidth_max_mhz=2.2, phase_margin_deg=54.3)
+    assert model_bench.misses(good, rows) == []
+    assert model_bench.misses(dict(good, phase_margin_deg=49.2), rows) == ["miss: phase_margin 49.200 deg below 50"]
+    assert model_bench.misses(dict(good, bandwidth_max_mhz=2.7, bandwidth_min_mhz=1.3), rows) == [
+        "miss: bandwidth_low 1.300 MHz below 1.4", "miss: bandwidth_high 2.700 MHz above 2.6"]
+
+
+def test_the_project_s_limits_bound_the_loop_rows():
+    rows = model_bench.limits(model_bench.LOOP_ROWS)
+    assert ("phase_margin", "phase_margin_deg", "min", 50.0, "deg") in rows
+
+
+@pytest.mark.parametrize("text", ["", "[[spec]\nname = ", LIMITS.replace("model.phase_margin_deg", "model.other")])
+def test_limits_that_can_t_be_read_or_lack_a_row_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model_bench.limits(model_bench.LOOP_ROWS, path)
+    with pytest.raises(model.ModelError):
+        model_bench.limits(model_bench.LOOP_ROWS, tmp_path / "missing.toml")
+
+
+@pytest.fixture
+def margin_run(monkeypatch, tmp_path):
+    asked = []
+
+    def measure_loop(header, netlist, folder, trims):
+        asked.append(list(trims))
+        figures = loop_measured()
+        figures["charge"] = {trim: figures["charge"][trim] for trim in trims}
+        return figures
+    monkeypatch.setattr(blocks, "measure_loop", measure_loop)
+    monkeypatch.setattr(spice, "workdir", lambda: tmp_path)
+    monkeypatch.setattr(spice, "header", lambda folder: tmp_path / "header.spice")
+    monkeypatch.setattr(spice, "netlist", lambda folder: tmp_path / "cells.spice")
+    monkeypatch.setattr(spice, "corner", lambda: dict(name="fast", vdd=1.2))
+    return asked
+
+
+def test_margin_mode_prints_the_loop_rows_and_judges_them(margin_run, monkeypatch, capsys):
+    landing = model.landing
+    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=4))
+    assert model_bench.main(["--margin", "--strict"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert set(printed) == {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "cpu_min"}
+    assert float(printed["phase_margin_deg"]) > 50 and margin_run == [[0, 8]]
+
+
+def test_margin_mode_misses_a_low_phase_margin(margin_run, monkeypatch, capsys):
+    monkeypatch.setattr(model_bench, "loop_rows", lambda points: dict(
+        bandwidth_min_mhz=2.1, bandwidth_max_mhz=2.2, phase_margin_deg=43.21))
+    assert model_bench.main(["--margin"]) == 0
+    assert "miss:" not in capsys.readouterr().out
+    assert model_bench.main(["--margin", "--strict"]) == 1
+    assert "miss: phase_margin 43.210 deg below 50" in capsys.readouterr().out
+
+
+def test_margin_mode_measures_the_top_trim_when_a_landing_needs_it(margin_run, monkeypatch):
+    landing = model.landing
+    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=12))
+    assert model_bench.main(["--margin"]) == 0
+    assert margin_run == [[0, 8], [31]]
+
+
+def test_strict_belongs_to_the_margin_mode():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--strict"])
+
+
+def test_followers_wait_for_their_blocks():
+    runs = model_bench.followers("h", "n", spice.ROOT, 1.2)
+    needs = {name: set(keys) for name, keys, _ in runs}
+    assert needs.pop("oscnoise") == needs.pop("loopnoise") == {"bands", "taps"}
+    assert needs == {f"edges {word}": {"dtc"} for word in model_bench.dtc.WORDS}
