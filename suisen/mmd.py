@@ -1,6 +1,5 @@
 """Multi-modulus divider bench: count of input cycles per output period under a changing ratio."""
 
-import resource
 import sys
 
 import numpy as np
@@ -21,6 +20,14 @@ EDGE = 30e-12
 # the dtc load sits on its middle tap at mid fine code
 LOAD_CODE = dtc.bits(dtc.MID_TAP, 64)
 
+# vectors that the figures read
+SAVED = ["inp", "inn", "out", "p0", "p1", "xdut.fo1", "vsup25#branch", "vsup#branch"]
+
+# The reference is the first output edge after SETTLED, so the start-up run must hold two periods at 13
+# beyond it.
+SETTLED = 8e-9
+START_STOP = SETTLED + 2 * 13 * PERIOD + 1e-9
+
 
 def bits(ratio):
     code = ratio - 12
@@ -32,7 +39,6 @@ def deck(title, stop, p0_points, p1_points, folder, data):
         return " ".join(f"{t:.4e} {v}" for t, v in points)
 
     load_code = " ".join("vdd_load" if bit else "0" for bit in LOAD_CODE)
-    pfd_trim = " ".join(["0"] * 7)
     loads = spice.diode_loads(("cp", "vco", "div2", "bufi", "bufq", "bufd", "bufx"))
 
     return f"""{title}
@@ -65,18 +71,17 @@ xbuf_p2 p2 vlogic vlogic 0 sg13g2_buf_2
 
 xdut inp inn p0 p1 p2 out ib vdd25 vdd 0 mmd
 
-* the dtc at a middle code as the load, its output into the pfd and the logic's clock pin
-* The load has a supply of its own, so that the power figure stays the divider's.
+* the dtc at a middle code as the load
+* The load has a supply of its own, so that the power figure stays the divider's. Its output is
+* left open, because no figure reads it and the pfd and clock pin behind it were a third of the deck.
 vsup_load vdd_load 0 {{vdd}}
 xdtc out {load_code} dtc_out vdd_load 0 dtc
-xpfd 0 dtc_out vdd_load {pfd_trim} up upb dn dnb sign win vdd_load 0 pfd
-xclock_pin clock_root dtc_out vdd_load 0 sg13g2_buf_2
 
 * The dynamic nodes of the tspc cells float at dc, so the operating point
 * needs a path to ground at every node.
 .option rshunt=1e10
 .tran {STEP} {stop} 0 {STEP}
-{spice.control(["run", f"wrdata {data} v(inp)-v(inn) v(out) v(p0) v(p1) v(xdut.fo1)",
+{spice.control([f"save {' '.join(SAVED)}", "run", f"wrdata {data} v(inp)-v(inn) v(out) v(p0) v(p1) v(xdut.fo1)",
                 "meas tran i_vdd25 avg i(vsup25) from=10n to=" + f"{stop:.4e}",
                 "meas tran i_vdd avg i(vsup) from=10n to=" + f"{stop:.4e}"])}
 .end
@@ -139,11 +144,11 @@ def main():
     start_p0, start_p1 = bits(13)
 
     # start-up run at 13 finds the phase of out
-    text = deck("mmd start-up at ratio 13", 30e-9, [(0.0, start_p0 * vdd)], [(0.0, start_p1 * vdd)],
+    text = deck("mmd start-up at ratio 13", START_STOP, [(0.0, start_p0 * vdd)], [(0.0, start_p1 * vdd)],
                 folder, folder / "mmd_start.dat")
     spice.run(text, folder, "mmd_start")
     found = edges(folder / "mmd_start.dat", vdd)
-    settled = found["out"][found["out"] > 8e-9]
+    settled = found["out"][found["out"] > SETTLED]
     if len(settled) < 2 or np.any(counts(found["input"], settled) != 13):
         raise spice.SimulationError(f"start-up run does not divide by 13: {counts(found['input'], settled)}")
     reference = settled[0]
@@ -186,7 +191,7 @@ def main():
     print(f"window_late_ns = {WINDOW_LATE * 1e9:.2f}")
     print(f"bit_change_min_ns = {offsets.min() * 1e9:.3f}")
     print(f"bit_change_max_ns = {offsets.max() * 1e9:.3f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}", file=sys.stderr)
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

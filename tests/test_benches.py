@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -553,8 +555,26 @@ def test_divider_output_drives_the_dtc_on_a_supply_of_its_own(monkeypatch, tmp_p
     code = sum(1 << bit for bit, node in enumerate(lines["xdtc"][2:14]) if node == "vdd_load")
     assert (code >> 7, code & 127) == (8, 64)
     assert lines["xdtc"][14:] == ["dtc_out", "vdd_load", "0", "dtc"]
-    assert lines["xpfd"][2] == "dtc_out" and lines["xpfd"][-3:] == ["vdd_load", "0", "pfd"]
-    assert "vdd" not in lines["xdtc"] + lines["xpfd"] + lines["xclock_pin"]
+    assert "vdd" not in lines["xdtc"]
+    assert [name for name, words in lines.items() if "dtc_out" in words] == ["xdtc"]
+
+
+def test_divider_runs_save_what_the_figures_read(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SUISEN_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    text = mmd.deck("mmd", 30 * NS, [(0.0, 0)], [(0.0, 0)], tmp_path, tmp_path / "mmd.dat")
+    saved = re.search(r"(?m)^save (.*)$", text).group(1).split()
+    written = re.search(r"(?m)^wrdata \S+ (.*)$", text).group(1)
+    for node in re.findall(r"v\(([^)]+)\)", written):
+        assert node in saved
+    for source in re.findall(r"i\((\w+)\)", text):
+        assert f"{source}#branch" in saved
+    assert text.index("save ") < text.index("\nrun")
+
+
+def test_divider_start_up_run_holds_two_periods_after_the_latest_reference():
+    assert mmd.START_STOP >= mmd.SETTLED + 2 * 13 * mmd.PERIOD + 0.5 * NS
+    assert mmd.START_STOP < 30 * NS
 
 
 # pump and filter
