@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,14 @@ SETTLED_RUN = 600e-9
 SETTLED_SAVE = 50e-9
 STRETCH = 20e-9
 SETTLED_DRIFT_PPM = 5.0
+
+# the bench's own table
+# Its reads run 1.2 to 2.7 ns into each run, which keeps every point within 100 ppm of the 1.5 to 3.5 ns read of
+# tuning_curve at typical and slow for three quarters of the CPU. The step stays at STEP, because trap
+# integration reads a tank slow by about (2 pi f STEP)^2 / 12, 1000 ppm at 3.6 GHz.
+BENCH_START = 1.2e-9
+BENCH_STOP = 2.7e-9
+TANK = ("outp", "outn")
 
 
 def usable_range(vdd, points=POINTS):
@@ -122,7 +131,7 @@ def _includes(netlist):
     return lines
 
 
-def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW):
+def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW, saved=None):
     c = spice.corner()
     bits = [(band >> k) & 1 for k in range(4)]
     lines = [f"suisen vco tuning curve, band {band}",
@@ -159,7 +168,7 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
     # starts the tank near its final swing. A kick of 0.25 V ends in a timestep failure in the pair.
     lines.append(f".ic v(outp)={c['vdd25'] + 0.02:.4f} v(outn)={c['vdd25'] - 0.02:.4f}")
 
-    body = []
+    body = [f"save {' '.join(saved)}"] if saved else []
     for index, vtune in enumerate(vtunes):
         body += [f"alter vctl dc = {vtune}",
                  f"tran {STEP} {stop} {start} {STEP}",
@@ -169,12 +178,12 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
     return "\n".join(lines)
 
 
-def _points(header, netlist, folder, band, vtunes, stem, read, **window):
+def _points(header, netlist, folder, band, vtunes, stem, read, **options):
     """One ngspice run of a band over the control voltages, each point's differential waveform read by read."""
     folder = Path(folder)
     for old in folder.glob(f"{stem}_*.txt"):
         old.unlink()
-    spice.run(deck(header, netlist, band, list(vtunes), stem, **window), folder, stem)
+    spice.run(deck(header, netlist, band, list(vtunes), stem, **options), folder, stem)
     result = []
     for index in range(len(vtunes)):
         path = folder / f"{stem}_{index}.txt"
@@ -222,9 +231,17 @@ def settled_report(points):
     return "\n".join(rows) + "\n"
 
 
+def bench_curve(header, netlist, folder, band, vtunes):
+    """Oscillator frequency in Hz of one band at each control voltage, read as the bench reads it."""
+    return np.array(_points(header, netlist, folder, band, vtunes, f"vco_band{band}", frequency,
+                            start=BENCH_START, stop=BENCH_STOP, saved=TANK))
+
+
 def band_table(header, netlist, folder, vtunes, bands=range(BANDS)):
-    """Frequencies in Hz, one row a band, one column a control voltage."""
-    return np.array([tuning_curve(header, netlist, folder, band, vtunes) for band in bands])
+    """Frequencies in Hz, one row a band, one column a control voltage, from the bench's reads."""
+    with ThreadPoolExecutor(spice.cores()) as pool:
+        rows = pool.map(lambda band: bench_curve(header, netlist, folder, band, vtunes), bands)
+        return np.array(list(rows))
 
 
 def figures(vtunes, table):
@@ -286,6 +303,7 @@ def main(argv=None):
         print(f"{name} = {value:.4f}")
     if arguments.plot:
         plot(arguments.plot, vtunes, table)
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -126,6 +126,7 @@ def cells(tmp_path, monkeypatch):
 def test_bench_deck_keeps_its_short_read(cells):
     text = vco.deck("header.spice", cells, 3, [0.3, 0.9], "curve")
     assert re.findall(r"(?m)^tran .*$", text) == ["tran 5e-12 3.5e-09 1.5e-09 5e-12"] * 2
+    assert "\nsave " not in text
 
 
 def test_settled_deck_runs_long(cells):
@@ -133,6 +134,47 @@ def test_settled_deck_runs_long(cells):
                     stop=vco.SETTLED_RUN)
     assert re.findall(r"(?m)^tran .*$", text) == ["tran 5e-12 6e-07 5.5e-07 5e-12"] * 2
     assert vco.SETTLED_RUN >= 150 * NS and vco.SETTLED_SAVE >= 2 * vco.STRETCH
+
+
+# the bench's own table on made-up runs, 3.6 GHz less 40 MHz a band plus 100 MHz/V
+
+def table_run(decks):
+    def run(text, folder, name):
+        decks.append(text)
+        band = int(re.search(r"band (\d+)", text).group(1))
+        stop, start = (float(v) for v in re.search(r"tran \S+ (\S+) (\S+)", text).groups())
+        for index, vtune in enumerate(re.findall(r"alter vctl dc = (\S+)", text)):
+            time, wave = sine(settled_hz(band, float(vtune)), start, stop)
+            np.savetxt(folder / f"{name}_{index}.txt", np.column_stack([time, 2.5 + wave / 2, time, 2.5 - wave / 2]))
+        return ""
+    return run
+
+
+def test_bench_table_reads_its_own_window(cells, tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(spice, "run", table_run(decks))
+    vtunes = vco.usable_range(1.2)
+    table = vco.band_table("header.spice", cells, tmp_path, vtunes)
+    expected = [[settled_hz(band, vtune) for vtune in vtunes] for band in range(vco.BANDS)]
+    assert table == pytest.approx(np.array(expected), rel=1e-5)
+    assert len(decks) == vco.BANDS
+    for text in decks:
+        assert re.findall(r"(?m)^tran .*$", text) == ["tran 5e-12 2.7e-09 1.2e-09 5e-12"] * len(vtunes)
+        assert text.index("\nsave outp outn\n") < text.index("\ntran ")
+
+
+def test_bench_read_holds_four_cycles_of_the_slowest_band():
+    assert (vco.BENCH_STOP - vco.BENCH_START) * 2.7e9 >= 4
+
+
+def test_bench_prints_its_cpu_last(cells, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", table_run([]))
+    monkeypatch.setenv("SUISEN_DIR", str(tmp_path / "run"))
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert vco.main([]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_ratio", "cpu_min"]
 
 
 # comparison on made-up runs: short reads 100 to 342 ppm high, or 50 ppm low
