@@ -81,10 +81,12 @@ def phase_figures(wave, vdd, enable_at, minimum):
 
 def count_figure(wave, vdd, enable_at):
     """Divider periods, from the first one that starts after the loop closes, whose count of divider input
-    cycles differs from the ratio that the modulator set for them (sampled 1 ns before the period ends)."""
+    cycles differs from the ratio that the modulator set for them (sampled 1 ns before the period ends). A
+    divider edge that comes after the record's last divider input edge ends a period that the record does not
+    hold whole, so it is left out."""
     osc = measure.crossings(wave["time"], wave["osc"], 0.0, "rise")
     divider = measure.crossings(wave["time"], wave["mmd_out"], vdd / 2, "rise")
-    divider = divider[divider > enable_at - 1 / REFERENCE_HZ]
+    divider = divider[(divider > enable_at - 1 / REFERENCE_HZ) & (divider <= osc[-1])]
     ratios = measure.ratios_at(divider[1:] - 1e-9, wave["time"], [wave["p0"], wave["p1"], wave["p2"]], vdd / 2)
     return measure.count_errors(osc, divider, ratios, minimum=TRANSISTOR_CYCLES - 1), len(ratios)
 

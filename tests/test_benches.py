@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from suisen import deck, dtc, hold, loop, mmd, model, preset, pump, spice, vco
+from suisen import deck, dtc, hold, loop, measure, mmd, model, preset, pump, spice, vco
 from suisen.measure import MeasurementError
 
 PS = 1e-12
@@ -759,6 +759,18 @@ def test_count_figure():
     counted = mmd.SEQUENCE[:16]
     wave, enable_at = count_wave(counted, counted, 4)
     assert loop.count_figure(wave, VDD, enable_at) == (0, 12)
+
+
+def test_count_figure_leaves_out_a_period_that_the_record_cuts():
+    # the record ends 100 ps after the last divider edge, before the divider input edge that follows it, so the
+    # last divider edge lags the last whole input cycle by the divider's delay
+    counted = mmd.SEQUENCE[:16]
+    wave, enable_at = count_wave(counted, counted, 4)
+    last = measure.crossings(wave["time"], wave["mmd_out"], VDD / 2, "rise")[-1]
+    keep = wave["time"] < last + 100 * PS
+    cut = {name: values[keep] for name, values in wave.items()}
+    assert measure.crossings(cut["time"], cut["osc"], 0.0, "rise")[-1] < last
+    assert loop.count_figure(cut, VDD, enable_at) == (0, 11)
 
 
 def test_count_figure_finds_one_wrong_period():
