@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -10,20 +11,21 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from suisen import spice
-from suisen.loop import log
+from suisen.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 # the package first, then every module that synth_ctrl holds
 SOURCES = ["regs_pkg", "regs", "reset_sync", "sync_level", "edge_counter", "cmd_link", "lock_detect", "band_search",
            "sequencer", "dsm1", "dtc_coder", "lms", "synth_ctrl"]
-CASES = ["word_changes", "band_centre", "band_midway", "gain_low", "gain_high", "presets_slow", "presets_fast",
-         "near_integer", "sign_timing", "gain_and_offset", "landing_window", "lms_12p8", "lms_13p44",
-         "recalibration", "calibration_fails", "loss_of_lock", "registers"]
+# longest first, by their times in a run of the whole bench, so that the last to start are short
+CASES = ["word_changes", "lms_13p44", "recalibration", "lms_12p8", "landing_window", "gain_and_offset", "sign_timing",
+         "near_integer", "gain_high", "band_centre", "loss_of_lock", "band_midway", "gain_low", "presets_slow",
+         "calibration_fails", "presets_fast", "registers"]
 RESET_CASE = "reset_outputs"
-WORKERS = 4
-# below the corner benches, whose transistor runs are the longest path of a whole sign-off run
-BACKGROUND_NICE = 10
+WRAPPER = "synth_ctrl_bench"
+# each top's build folder
+BUILDS = {"synth_ctrl": "sim", WRAPPER: "bench"}
 
 
 class LogicError(RuntimeError):
@@ -43,13 +45,18 @@ def elaborate(folder, rtl=ROOT / "rtl"):
     return target
 
 
+def toplevel(name):
+    """The reset test runs on synth_ctrl alone, every other case on the bench's wrapper."""
+    return "synth_ctrl" if name == RESET_CASE else WRAPPER
+
+
 def build(folder, rtl=ROOT / "rtl"):
     from cocotb_tools.runner import get_runner
     verilog = elaborate(folder, rtl)
-    runner = get_runner("icarus")
-    runner.build(sources=[verilog], hdl_toplevel="synth_ctrl", build_dir=Path(folder) / "sim",
-                 timescale=("1ps", "1ps"), log_file=Path(folder) / "build.log")
-    return runner
+    for top, sources in (("synth_ctrl", [verilog]), (WRAPPER, [verilog, BENCH / f"{WRAPPER}.sv"])):
+        shutil.rmtree(Path(folder) / BUILDS[top], ignore_errors=True)
+        get_runner("icarus").build(sources=sources, hdl_toplevel=top, build_dir=Path(folder) / BUILDS[top],
+                                   timescale=("1ps", "1ps"), log_file=Path(folder) / f"build_{top}.log")
 
 
 def run_case(folder, name):
@@ -68,8 +75,10 @@ def run_case(folder, name):
 
 def one_case(folder, name):
     from cocotb_tools.runner import get_runner
+    top = toplevel(name)
     runner = get_runner("icarus")
-    runner.test(test_module="cases", hdl_toplevel="synth_ctrl", hdl_toplevel_lang="verilog", testcase=name, build_dir=Path(folder) / "sim",
+    runner.test(test_module="cases", hdl_toplevel=top, hdl_toplevel_lang="verilog", testcase=name,
+                build_dir=Path(folder) / BUILDS[top],
                 test_dir=Path(folder) / name, timescale=("1ps", "1ps"), log_file=Path(folder) / name / "sim.log",
                 results_xml=str(Path(folder) / name / "results.xml"))
 
@@ -107,7 +116,6 @@ def main(argv=None):
         one_case(options.folder, options.case)
         return 0
 
-    os.nice(BACKGROUND_NICE)
     folder = spice.workdir()
     (folder / "results").mkdir(exist_ok=True)
     for stale in (folder / "results").glob("*.json"):
@@ -119,8 +127,8 @@ def main(argv=None):
         print(f"logic: {error}", file=sys.stderr)
         return 1
     names = options.only or CASES
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(lambda name: run_case(folder, name), [RESET_CASE] + names))
+    with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
+        runs = list(pool.map(lambda name: run_case(folder, name), names + [RESET_CASE]))
     for name, code, seconds in runs:
         log(f"case {name}: exit {code}, {seconds:.0f} s")
 
@@ -139,6 +147,7 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {reset[RESET_CASE]['figures']['unknown_outputs']}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 1 if options.strict and failures else 0
 
 

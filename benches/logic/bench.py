@@ -1,18 +1,17 @@
 """The analog side as the controller sees it: clk_ref, clk_fb and the arbiter's held outputs, driven edge by
 edge from suisen.plant against synth_ctrl's codes, with a register port."""
 
-import heapq
 import json
 import os
 
 from cocotb.clock import Clock
-from cocotb.triggers import Edge, First, RisingEdge, Timer
+from cocotb.handle import Immediate
+from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from suisen import model, model_bench, plant
 
 REFERENCE_PS = plant.REFERENCE_PS
-FEEDBACK_HIGH_PS = 2400
 OSCILLATOR_START_PS = 1000000
 # most reference periods by which one closed-loop edge is paired anew
 SLIP_LIMIT = 64
@@ -33,15 +32,55 @@ def parts_of(corner):
     return model.fit(measured, figures["vdd"]), model_bench.arbiter_of(measured["arbiter"]), run
 
 
+class BenchError(RuntimeError):
+    pass
+
+
+# synth_ctrl_bench's plan_i and controls_o
+TIME_BITS = 64
+SIGN_BIT, WINDOW_BIT, FEEDBACK_VALID_BIT, DECISION_VALID_BIT, TOGGLE_BIT = 128, 129, 130, 131, 132
+
+
+def pack_plan(toggle, feedback_ps=None, decision_ps=None, levels=(0, 0)):
+    """The wrapper's plan word: the next feedback edge and the arbiter's next held outputs (sign, window),
+    each at an absolute time in ps, or left out when None."""
+    value = toggle << TOGGLE_BIT
+    edges = ((feedback_ps, FEEDBACK_VALID_BIT, 0), (decision_ps, DECISION_VALID_BIT, TIME_BITS))
+    for time_ps, valid_bit, shift in edges:
+        if time_ps is None:
+            continue
+        if not 0 <= time_ps < 1 << TIME_BITS:
+            raise BenchError(f"an edge at {time_ps} ps can't be planned")
+        value |= time_ps << shift | 1 << valid_bit
+    sign, window = levels
+    return value | int(sign) << SIGN_BIT | int(window) << WINDOW_BIT
+
+
+def unpack_controls(word):
+    """The controller's codes from the wrapper's controls_o, as the plant takes them. Its top three bits are
+    p2, p1 and p0, so the divider's ratio is 8 plus their value."""
+    if word >> 36:
+        raise BenchError("controls_o is wider than its fields")
+    return dict(ratio=8 + (word >> 33), code=word >> 21 & 0xFFF, hold=word >> 20 & 1, pfd_en=word >> 19 & 1,
+                bias_en=word >> 18 & 1, tap_lo=word >> 17 & 1, tap_hi=word >> 16 & 1, band=word >> 12 & 0xF,
+                trim=word >> 7 & 0x1F, pfd_trim=word & 0x7F)
+
+
 class Bench:
-    """One synth_ctrl against one plant. Times are in ps of simulation; the plant works in seconds."""
+    """One synth_ctrl against one plant. Times are in ps of simulation; the plant works in seconds.
+
+    synth_ctrl_bench makes the clk_fb pulses and the arbiter's held outputs from one plan written at each
+    feedback edge, and wakes the bench 1 ps after each edge, so that Python is entered once per edge."""
 
     def __init__(self, dut, the_plant, sign_lag_ps=None):
         self.dut = dut
+        self.ctrl = dut.u_ctrl
         self.plant = the_plant
         self.sign_lag_ps = sign_lag_ps
-        self.events = []
-        self.order = 0
+        self.toggle = 0
+        self.now = 0
+        self.pending = False
+        self.pair = None
         self.origin = 0
         self.started = False
         self.code = 0
@@ -56,66 +95,56 @@ class Bench:
     def picoseconds(self, seconds):
         return self.origin + seconds * 1e12
 
-    def at(self, time_ps, kind, payload=None):
-        self.order += 1
-        heapq.heappush(self.events, (int(round(time_ps)), self.order, kind, payload))
+    def plan(self, feedback_ps=None, pair=None, decision_ps=None, levels=(0, 1)):
+        """The next feedback edge, with the comparison that it makes, and the arbiter's outputs after it, in
+        one write. An edge is never planned at or before the present."""
+        now = self.now
+        feedback = None if feedback_ps is None else int(round(feedback_ps))
+        decision = None if decision_ps is None else int(round(decision_ps))
+        if feedback is not None and feedback <= now:
+            raise BenchError(f"feedback edge planned at {feedback} ps, at or before {now} ps")
+        if decision is not None and decision < now:
+            raise BenchError(f"arbiter decision planned at {decision} ps, before {now} ps")
+        self.toggle ^= 1
+        # An immediate write needs no ReadWrite callback, which would enter Python a second time each edge.
+        self.planned.set(Immediate(pack_plan(self.toggle, feedback, decision, levels)))
+        if feedback is not None:
+            self.pending, self.pair = True, pair
 
     async def drive(self):
         """clk_ref from the simulator's own clock, and clk_fb and the arbiter's outputs from the plant."""
         dut = self.dut
-        for name in ("clk_fb", "sign_i"):
-            getattr(dut, name).value = 0
-        dut.win_i.value = 1
-        self.held = (0, 1)
+        self.planned, self.controls = dut.plan_i, dut.controls_o
+        self.now = get_sim_time("ps")
+        self.plan(decision_ps=self.now, levels=(0, 1))
         # the plant pairs feedback edges with the reference edges of this clock, which rise from origin on
-        self.clock = Clock(dut.clk_ref, REFERENCE_PS, unit="ps")
+        self.clock = Clock(dut.clk_ref, REFERENCE_PS, unit="ps", impl="gpi")
         self.origin = get_sim_time("ps")
         self.clock.start(start_high=True)
+        sampled = dut.sample_o.rising_edge
         while True:
             # the oscillator starts with the bias, and its first divider edge comes after 1 us
-            if not self.events:
+            if not self.pending:
                 # a start needs the bias to rise after the drive began, even in a second run of one simulation
                 while str(dut.bias_en_o.value) == "1" and not self.started:
-                    await Edge(dut.bias_en_o)
+                    await dut.bias_en_o.value_change
                 while str(dut.bias_en_o.value) != "1":
-                    await Edge(dut.bias_en_o)
+                    await dut.bias_en_o.value_change
                 self.started = True
-                now = get_sim_time("ps")
-                self.plant.start(self.seconds(now + OSCILLATOR_START_PS))
-                self.at(now + OSCILLATOR_START_PS, "fb", None)
-            time_ps, _, kind, payload = heapq.heappop(self.events)
-            now = get_sim_time("ps")
-            if time_ps > now:
-                await Timer(time_ps - now, unit="ps")
-            if kind == "fb":
-                dut.clk_fb.value = 1
-                self.at(time_ps + FEEDBACK_HIGH_PS, "fb_fall")
-                self.at(time_ps + 1, "sample", payload)
-            elif kind == "fb_fall":
-                dut.clk_fb.value = 0
-            elif kind == "sign":
-                # unchanged levels are not written again
-                if payload[0] != self.held[0]:
-                    dut.sign_i.value = payload[0]
-                if payload[1] != self.held[1]:
-                    dut.win_i.value = payload[1]
-                self.held = payload
-            elif kind == "sample":
-                self.sample(time_ps, payload)
+                self.now = get_sim_time("ps")
+                self.plant.start(self.seconds(self.now + OSCILLATOR_START_PS))
+                self.plan(self.now + OSCILLATOR_START_PS, None)
+            await sampled
+            self.pending = False
+            self.now = get_sim_time("ps")
+            self.sample(self.now, self.pair)
 
     def stop(self):
+        # the wrapper still makes the edges of the last plan, so a second run resets the controller first
         self.clock.stop()
 
-    CONTROLS = ("hold_o", "pfd_en_o", "bias_en_o", "tap_lo_o", "tap_hi_o", "band_o", "cp_trim_o", "pfd_trim_o")
-
     def outputs(self):
-        if not hasattr(self, "handles"):
-            dut = self.dut
-            self.handles = [getattr(dut, name) for name in ("p2_o", "p1_o", "p0_o", "dtc_code_o") + self.CONTROLS]
-        p2, p1, p0, code, hold, pfd_en, bias_en, tap_lo, tap_hi, band, trim, pfd_trim = (
-            int(handle.value) for handle in self.handles)
-        return dict(ratio=8 + 4 * p2 + 2 * p1 + p0, code=code, hold=hold, pfd_en=pfd_en, bias_en=bias_en,
-                    tap_lo=tap_lo, tap_hi=tap_hi, band=band, trim=trim, pfd_trim=pfd_trim)
+        return unpack_controls(int(self.controls.value))
 
     def sample(self, time_ps, pair):
         """After feedback edge k: the comparison it made (pair: its reference edge and error) moves the plant
@@ -157,8 +186,7 @@ class Bench:
     def schedule_held(self, out):
         the_plant = self.plant
         feedback = the_plant.held_edge(out["ratio"], out["code"], the_plant.tap_volts(out["tap_lo"], out["tap_hi"]))
-        self.at(self.picoseconds(feedback), "fb", None)
-        self.at(self.picoseconds(feedback) + 100, "sign", (0, 1))
+        self.plan(self.picoseconds(feedback), None, self.picoseconds(feedback) + 100, (0, 1))
 
     def schedule_closed(self, reference, error, out):
         the_plant = self.plant
@@ -168,8 +196,7 @@ class Bench:
             decided = self.picoseconds(max(reference, feedback)) + plant.ARBITER_PS
         else:
             decided = self.picoseconds(feedback) + self.sign_lag_ps
-        self.at(self.picoseconds(feedback), "fb", (reference, error))
-        self.at(decided, "sign", (int(late), int(wide)))
+        self.plan(self.picoseconds(feedback), (reference, error), decided, (int(late), int(wide)))
 
     # register port
 
@@ -219,7 +246,7 @@ class Bench:
             now = get_sim_time("ps")
             if now >= end:
                 return None
-            changes = [Edge(signal) for signal in signals] or [RisingEdge(self.dut.clk_ref)]
+            changes = [signal.value_change for signal in signals] or [RisingEdge(self.dut.clk_ref)]
             await First(*changes, Timer(end - now, unit="ps"))
         return int((get_sim_time("ps") - started) // REFERENCE_PS)
 
@@ -230,7 +257,7 @@ class Bench:
         return await self.until(lambda: not int(self.dut.lock_o.value), limit, self.dut.lock_o)
 
     async def state_in(self, states, limit):
-        return await self.until(lambda: self.state() in states, limit, self.dut.u_sequencer.state_q)
+        return await self.until(lambda: self.state() in states, limit, self.ctrl.u_sequencer.state_q)
 
     def cycles(self):
         """Reference cycles since the clock started."""
@@ -246,14 +273,14 @@ class Bench:
         return codes & 0xF, (codes >> 8) & 0x1F
 
     def lms(self):
-        lms = self.dut.u_lms
+        lms = self.ctrl.u_lms
         return dict(gain_acc=int(lms.gain_acc_o.value), weight_acc=int(lms.weight_acc_o.value),
                     offset_acc=int(lms.offset_acc_o.value), gain=int(lms.gain_o.value),
                     tap_weight=int(lms.tap_weight_o.value), offset=int(lms.offset_o.value),
                     failed=int(lms.failed_o.value))
 
     def state(self):
-        return int(self.dut.u_sequencer.state_q.value)
+        return int(self.ctrl.u_sequencer.state_q.value)
 
 
 def result(name, checks, figures=None):

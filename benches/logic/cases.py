@@ -3,7 +3,7 @@
 import os
 
 import cocotb
-from cocotb.triggers import Edge, First, RisingEdge, Timer
+from cocotb.triggers import First, RisingEdge, Timer
 
 import bench
 from bench import Bench, result
@@ -93,7 +93,7 @@ async def watch_lock(test):
     last = test.state()
     test.failed_from = None
     while True:
-        await First(RisingEdge(dut.lock_o), Edge(dut.u_sequencer.state_q))
+        await First(RisingEdge(dut.lock_o), dut.u_ctrl.u_sequencer.state_q.value_change)
         if int(dut.lock_o.value):
             test.lock_seen = True
         state = test.state()
@@ -135,7 +135,7 @@ async def cold_start_case(dut, word_of_parts, gain_scale=1.0):
               f"band {band}, landing {landing} V")
         # The slot search is the last search, so its count difference is still in band_search. The model
         # counts the same windows on the plant's curve at the taps that bracket the landing.
-        delta = int(dut.u_band_search.delta_q.value)
+        delta = int(dut.u_ctrl.u_band_search.delta_q.value)
         measured = delta * word * model.REFERENCE_HZ / (model.GAIN_WINDOW * model.TAP_SPACING)
         taps = ("low", "middle") if landing is not None and landing < parts.taps["middle"] else ("middle", "high")
         counts = [model.counted(the_plant.band_frequency(band, parts.taps["middle"] + (parts.taps[tap]
@@ -182,8 +182,8 @@ async def preset_case(dut, corner):
     checks = []
     lms = test.lms()
     await ended_in_run(test, checks)
-    check(checks, "no calibration failure", not int(dut.u_sequencer.cal_fail_q.value) and not lms["failed"],
-          f"cal_fail {int(dut.u_sequencer.cal_fail_q.value)}, LMS failed {lms['failed']}")
+    check(checks, "no calibration failure", not int(dut.u_ctrl.u_sequencer.cal_fail_q.value) and not lms["failed"],
+          f"cal_fail {int(dut.u_ctrl.u_sequencer.cal_fail_q.value)}, LMS failed {lms['failed']}")
     wanted = check_gain(checks, "gain converged within 1%", parts, model.CALIBRATION_WORD, lms)
     check(checks, "tap weight off its clamps", 32 < lms["tap_weight"] < 127, f"tap weight {lms['tap_weight']}")
     result(case_name(), checks, dict(corner=corner, fit=run, gain=lms["gain"], wanted=wanted,
@@ -284,8 +284,9 @@ async def sign_timing(dut):
         the_plant = plant.Plant(parts, arbiter)
         trajectory = []
         test = Bench(dut, the_plant, sign_lag_ps=lag_ps)
+        lms = dut.u_ctrl.u_lms
         test.on_edge.append(lambda bench_, out, pair, trajectory=trajectory: trajectory.append(
-            (int(dut.u_lms.gain_acc_o.value), int(dut.u_lms.weight_acc_o.value), int(dut.u_lms.offset_acc_o.value))))
+            (int(lms.gain_acc_o.value), int(lms.weight_acc_o.value), int(lms.offset_acc_o.value))))
         task = cocotb.start_soon(test.drive())
         await test.reset()
         await test.write(bench.CAL_EDGES, 12000 | (2048 << 16))
@@ -400,7 +401,7 @@ async def recalibration(dut):
     figures = dict(fit=run, word=word)
     if await ended_in_run(test, checks):
         await lock_within(test, 20)
-        sequencer = dut.u_sequencer
+        sequencer = dut.u_ctrl.u_sequencer
         calibrated = int(sequencer.cal_gain_q.value)
         cal_word, packed = plant.pack_word(model.CALIBRATION_WORD), plant.pack_word(word)
         scaled = (calibrated * cal_word + packed // 2) // packed
@@ -408,10 +409,10 @@ async def recalibration(dut):
         check(checks, "slot gain scaled from the calibration", stored == scaled,
               f"{stored} against {calibrated} x {cal_word} / {packed} = {scaled}")
         await test.write(bench.CTRL, RECAL | LMS_EN)
-        left = await test.until(lambda: test.state() != RUN, 16, dut.u_sequencer.state_q)
+        left = await test.until(lambda: test.state() != RUN, 16, dut.u_ctrl.u_sequencer.state_q)
         back = await test.state_in((RUN, FAIL), START_LIMIT)
         check(checks, "recalibration ran and returned to the slot", left is not None and back is not None
-              and test.state() == RUN and int(dut.u_sequencer.current_q.value) == 1, f"state {test.state()}")
+              and test.state() == RUN and int(dut.u_ctrl.u_sequencer.current_q.value) == 1, f"state {test.state()}")
         await lock_within(test, 20)
         await test.cycles_of(SETTLE_CYCLES // 2)
         check(checks, "no calibration failure", not int(sequencer.cal_fail_q.value), "after the recalibration")
@@ -431,7 +432,7 @@ async def calibration_fails(dut):
     test = await start(dut, the_plant)
     await test.cycles_of(2)
     checks = []
-    check(checks, "calibration failure flag", int(dut.u_sequencer.cal_fail_q.value),
+    check(checks, "calibration failure flag", int(dut.u_ctrl.u_sequencer.cal_fail_q.value),
           f"state {test.state()}, failed in the {test.failed_from} state")
     interrupts = await test.read(bench.INTR_STATE)
     check(checks, "interrupt", interrupts & 0x2 and int(dut.irq_o.value), f"INTR_STATE {interrupts:#x}")
