@@ -163,7 +163,7 @@ def test_bench_table_reads_its_own_window(cells, tmp_path, monkeypatch):
         assert text.index("\nsave outp outn\n") < text.index("\ntran ")
 
 
-def test_bench_read_holds_four_cycles_of_the_slowest_band():
+def test_bench_read_holds_four_cycles_down_to_2_7_ghz():
     assert (vco.BENCH_STOP - vco.BENCH_START) * 2.7e9 >= 4
 
 
