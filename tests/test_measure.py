@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from suisen.measure import (MeasurementError, average_power, count_errors, crossings, dtc_slope,
-                            following_delays, hold_frequency, modulator_residues, period_stats, phase_errors, pick_band,
+                            cycle_corrections, following_delays, hold_frequency, modulator_residues, period_stats, phase_errors, pick_band,
                             pick_tap_band, pump_pulses, ratios_at, settled_phase_error, tap_voltage, window_means,
                             wrong_corrections)
 
@@ -830,3 +830,67 @@ def test_hold_frequency_refuses_a_garbled_record(case):
         kv = None
     with pytest.raises(MeasurementError):
         hold_frequency(time, osc, vtune, start, stop, 0.69, kv)
+
+
+# the filter's net charge over each cycle
+
+def filter_record(charges, c2=2.4e-12, c1=22e-12, relax=0.0, dip=0.0):
+    """C2 and C1 voltages of a filter that takes charges (C) in pulses at 10 + 8k ns, each shared at once by
+    C2 and C1 in proportion, with a dip of C2 alone (V) that recovers 3 ns after the pulse, and a relaxation
+    that moves charge from C2 into C1 at relax (V of C2) a cycle, which leaves the total as it is."""
+    time = np.arange(0, 10 * NS + 8 * NS * (len(charges) + 1), 10 * PS)
+    v2, v1 = np.full(time.size, 0.6), np.full(time.size, 0.6)
+    for index, charge in enumerate(charges):
+        start = 10 * NS + 8 * NS * index
+        after = time >= start + 0.3 * NS
+        v2[after] += charge / (c2 + c1)
+        v1[after] += charge / (c2 + c1)
+        recovering = after & (time < start + 3.3 * NS)
+        v2[recovering] -= dip * (1 - (time[recovering] - start - 0.3 * NS) / (3 * NS))
+    shift = relax * time / (8 * NS)
+    return time, v2 - shift, v1 + shift * c2 / c1, 10 * NS + 8 * NS * np.arange(len(charges) + 1)
+
+
+def test_cycle_corrections_count_the_charge_of_each_cycle():
+    charges = np.array([-2.75, 3.79, 5.03, -0.5]) * 1e-15
+    time, v2, v1, starts = filter_record(charges, dip=0.8e-3)
+    errors = np.array([50, 50, 50, 50]) * PS
+    count, found = cycle_corrections(time, v2, v1, 2.4e-12, 22e-12, starts, errors, 1.2 * NS, 0.2 * NS)
+    assert found == pytest.approx(charges, abs=1e-18)
+    assert count == 2
+
+    # the same charges with the feedback early are right where they are negative
+    assert cycle_corrections(time, v2, v1, 2.4e-12, 22e-12, starts, -errors, 1.2 * NS, 0.2 * NS)[0] == 2
+
+
+def test_cycle_corrections_leave_out_the_share_between_c2_and_c1():
+    charges = np.array([4.0, 4.0, 4.0]) * 1e-15
+    time, v2, v1, starts = filter_record(charges, relax=1e-3)
+    errors = np.full(3, 50 * PS)
+    count, found = cycle_corrections(time, v2, v1, 2.4e-12, 22e-12, starts, errors, 1.2 * NS, 0.2 * NS)
+    assert count == 0
+    assert found == pytest.approx(charges, rel=1e-3)
+
+    # with C1 taken a factor of 2 too small, the relaxation and half of C1's share go missing
+    step2 = charges / 24.4e-12 - 1e-3
+    step1 = charges / 24.4e-12 + 1e-3 * 2.4 / 22
+    assert cycle_corrections(time, v2, v1, 2.4e-12, 11e-12, starts, errors, 1.2 * NS, 0.2 * NS)[1] == \
+        pytest.approx(2.4e-12 * step2 + 11e-12 * step1, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["starts", "nan", "c1 length", "capacitance", "order"])
+def test_cycle_corrections_refuse_a_garbled_record(case):
+    time, v2, v1, starts = filter_record(np.array([4.0, 4.0]) * 1e-15)
+    errors, c1 = np.full(2, 50 * PS), 22e-12
+    if case == "starts":
+        starts = starts[:-1]
+    elif case == "nan":
+        v1[50] = np.nan
+    elif case == "c1 length":
+        v1 = v1[:-1]
+    elif case == "capacitance":
+        c1 = -c1
+    else:
+        starts = starts[::-1]
+    with pytest.raises(MeasurementError):
+        cycle_corrections(time, v2, v1, 2.4e-12, c1, starts, errors, 1.2 * NS, 0.2 * NS)
