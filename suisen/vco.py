@@ -27,8 +27,8 @@ SETTLED_DRIFT_PPM = 5.0
 
 # the bench's own table
 # Its reads run 1.2 to 2.7 ns into each run, which keeps every point within 100 ppm of the 1.5 to 3.5 ns read of
-# tuning_curve at typical and slow for three quarters of the CPU. The step stays at STEP, because trap
-# integration reads a tank slow by about (2 pi f STEP)^2 / 12, 1000 ppm at 3.6 GHz.
+# tuning_curve at typical and slow and saves about a fifth of a band's Newton iterations. The step stays at
+# STEP, because trap integration reads a tank slow by about (2 pi f STEP)^2 / 12, 1000 ppm at 3.6 GHz.
 BENCH_START = 1.2e-9
 BENCH_STOP = 2.7e-9
 TANK = ("outp", "outn")
