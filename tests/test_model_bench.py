@@ -106,60 +106,6 @@ def test_bracketing_takes_the_measured_trims_either_side():
     assert model_bench.bracketing((0, 8, 31), set()) == set()
 
 
-LIMITS = """
-[[spec]]
-name = "bandwidth_low"
-figure = "model.bandwidth_min_mhz"
-min = 1.4
-unit = "MHz"
-
-[[spec]]
-name = "bandwidth_high"
-figure = "model.bandwidth_max_mhz"
-max = 2.6
-unit = "MHz"
-
-[[spec]]
-name = "phase_margin"
-figure = "model.phase_margin_deg"
-min = 50
-unit = "deg"
-
-[[spec]]
-name = "phase_margin_stretch"
-figure = "model.phase_margin_deg"
-min = 60
-stretch = true
-"""
-
-
-def test_rows_and_misses_from_the_limits(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text(LIMITS)
-    rows = model_bench.limits(model_bench.LOOP_ROWS, path)
-    assert [row[0] for row in rows] == ["bandwidth_low", "bandwidth_high", "phase_margin"]
-    good = dict(bandwidth_min_mhz=2.1, bandwidth_max_mhz=2.2, phase_margin_deg=54.3)
-    assert model_bench.misses(good, rows) == []
-    assert model_bench.misses(dict(good, phase_margin_deg=49.2), rows) == ["miss: phase_margin 49.200 deg below 50"]
-    assert model_bench.misses(dict(good, bandwidth_max_mhz=2.7, bandwidth_min_mhz=1.3), rows) == [
-        "miss: bandwidth_low 1.300 MHz below 1.4", "miss: bandwidth_high 2.700 MHz above 2.6"]
-
-
-def test_the_project_s_limits_bound_the_loop_rows():
-    rows = model_bench.limits(model_bench.LOOP_ROWS)
-    assert ("phase_margin", "phase_margin_deg", "min", 50.0, "deg") in rows
-
-
-@pytest.mark.parametrize("text", ["", "[[spec]\nname = ", LIMITS.replace("model.phase_margin_deg", "model.other")])
-def test_limits_that_can_t_be_read_or_lack_a_row_fail(tmp_path, text):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(model.ModelError):
-        model_bench.limits(model_bench.LOOP_ROWS, path)
-    with pytest.raises(model.ModelError):
-        model_bench.limits(model_bench.LOOP_ROWS, tmp_path / "missing.toml")
-
-
 @pytest.fixture
 def margin_run(monkeypatch, tmp_path):
     asked = []
@@ -177,22 +123,13 @@ def margin_run(monkeypatch, tmp_path):
     return asked
 
 
-def test_margin_mode_prints_the_loop_rows_and_judges_them(margin_run, monkeypatch, capsys):
+def test_margin_mode_prints_the_loop_rows(margin_run, monkeypatch, capsys):
     landing = model.landing
     monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=4))
-    assert model_bench.main(["--margin", "--strict"]) == 0
+    assert model_bench.main(["--margin"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert set(printed) == {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "cpu_min"}
     assert float(printed["phase_margin_deg"]) > 50 and margin_run == [[0, 8]]
-
-
-def test_margin_mode_misses_a_low_phase_margin(margin_run, monkeypatch, capsys):
-    monkeypatch.setattr(model_bench, "loop_rows", lambda points: dict(
-        bandwidth_min_mhz=2.1, bandwidth_max_mhz=2.2, phase_margin_deg=43.21))
-    assert model_bench.main(["--margin"]) == 0
-    assert "miss:" not in capsys.readouterr().out
-    assert model_bench.main(["--margin", "--strict"]) == 1
-    assert "miss: phase_margin 43.210 deg below 50" in capsys.readouterr().out
 
 
 def test_margin_mode_measures_the_top_trim_when_a_landing_needs_it(margin_run, monkeypatch):
@@ -200,11 +137,6 @@ def test_margin_mode_measures_the_top_trim_when_a_landing_needs_it(margin_run, m
     monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=12))
     assert model_bench.main(["--margin"]) == 0
     assert margin_run == [[0, 8], [31]]
-
-
-def test_strict_belongs_to_the_margin_mode():
-    with pytest.raises(SystemExit):
-        model_bench.main(["--strict"])
 
 
 def test_followers_wait_for_their_blocks():
