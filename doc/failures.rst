@@ -426,6 +426,23 @@ Whole CI run at 47 minutes with the controller
    that part, took 30.0 minutes beside the busier model bench. Still 0.6 minutes over the aim; the loop
    bench's own time is the next to cut.
 
+Logic bench over its time-out
+   Two whole CI runs of ba98634 on clean clones ended SIGNOFF FAIL after 61.5 minutes, because the logic bench
+   did not finish within its 20 minutes: it ran at a lower priority beside eight benches, each with its own
+   workers, and simulated about 2.75 million reference cycles at about 365 us of CPU each, with clk_ref a
+   Python coroutine and Python entered 10 to 11 times a cycle. clk_ref now comes from the simulator
+   (Clock with impl="gpi"), Python is entered once a feedback edge through a wrapper of the bench's own
+   (benches/logic/synth_ctrl_bench.sv) that makes the clk_fb pulse and applies the sign and window flag at the
+   times Python gives, an unchanged held sign costs nothing, and the longest cases start first. Every check
+   detail and figure of the 17 cases and all 18 result files are the same as before. Run side by side with the
+   old bench on one core each, word_changes took 43.9 s of CPU against 71.8, band_centre 24.3 against 41.2 and
+   lms_13p44 38.3 against 76.6, about 0.56 of before, not the third that was asked. Icarus alone costs 30 to
+   75 us a reference cycle to evaluate the controller, about half of what is left. Yosys's opt and flatten
+   passes on the netlist did not speed Icarus. Verilator took 0.55 to 0.65 of Icarus's time a case, but
+   presets_fast reached run after 103330 reference cycles instead of 103332, because Verilator applies the
+   simulator's clk_ref edge before the wrapper's clk_fb edge when both fall on one picosecond, so it is not
+   used. A clk_ref made inside the wrapper for Verilator is the next step.
+
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every
    point of its transient (up to 4262), 1.1 MB a corner. The written steps keep 200 evenly spaced points,
@@ -581,6 +598,63 @@ Pump still settling in the transistor run
    A later kick would let the reference settle in the run, but the deck costs about 3 s of CPU time a
    nanosecond before the oscillator starts (30 ns at slow, by hand), 8 to 13 CPU minutes a corner for 150 to
    250 ns, and the tuning node, held through the ladder, drifted 12 mV over 250 ns at fast on the hold deck.
+
+   The loop bench now clamps every inner node of the pump and of the bias leg that feeds it (ib_cp, the
+   reference diode, the mirror and cascode gates, the off levels) through the operating point and the supply
+   ramp, each by a behavioural current of 1 S times its distance from its settled value, exactly zero from
+   2.5 ns (attempt 4, taken). The start passes are gone. In single-corner runs of the loop bench at 5e95f34
+   (typical) and 91867ec (slow, fast) the mirror gates stayed within 0.28, 0.25 and 0.23 mV of their settled
+   values after the close, but the wrong corrections stayed at 9 and 10 of 10 at typical and slow (0 at fast,
+   started early), so the pump's settling was not their cause (next note).
+
+   Two departures from a share of vdd were needed. The tuning node and the pump's output side (tap, up_drain,
+   dn_drain) are clamped at fixed settled voltages, because with shares of vdd the hold switch and the output
+   cascodes drained the tuning node by 71 to 128 mV during the ramp, and left free the ramp's coupling pushed it
+   up 48 mV. Those fixed clamps start at 10 ps, since the operating point did not converge with them on.
+
+Tuning node read inside the pump's give-back
+   With the pump settled, a probe of the typical transistor run showed the tuning node dipping about 1 mV after
+   every pump pulse and recovering over 3 to 4 ns, as the pump's switched-source and cascode nodes give their
+   charge back. The step across the pulse is read 0.2 ns after the pulse, inside that dip, and the dip is
+   always downward, so a positive error reads wrong and a negative one right (the 0 at fast comes from this, not
+   from the pump). The filter's net charge over each cycle, (C2 plus the varactor) times the tuning node's step
+   plus C1 times its own node's step from one pulse to the next, is now printed beside the row
+   (loop.wrong_cycles): it goes the wrong way in one cycle of ten at typical and slow, the first after the hold
+   (-2.75 and -2.70 fC against +3.8 to +6.1 fC in the others). In hold the pump's output drains sit at 0.71 and
+   0.53 V, while pumping at 0.85 to 0.90 and 0.34 to 0.38 V, and the first pulse spends about 8 fC moving them;
+   at fast the same effect makes the first charge -10.4 fC against about -5.5. This follows any real hold, so
+   it is a matter for the pump's hold switch and output stage, which are re-centred with the varactor and bank
+   repairs. loop_wrong_corrections stays pending with its step across the pulse as its figure.
+
+Model compared on another oscillator
+   The model's landing frequency came from the vco bench's short reads, 1.5 to 3.5 ns into a run, and the
+   transistor oscillator ran about -407 ppm from it at slow during the hold, so the run stayed near 55 ps while
+   the model fell to 20. The transistor run's replay now takes the landing frequency from the run's own hold
+   window (14 ns to the close, less the gain times the tuning node's mean offset from the preset), printed as
+   loop.f0_residual_ppm: -14.4, -396.2 and +90.8 ppm at typical, slow and fast. The transistor run's agreement
+   is judged on the error's change from its first cycle, as a share of the run's largest change, so that a model
+   with no loop reads 70.4% on the recorded typical run (tests/cases/loop_replay_tt.json). Half the pump's gain
+   reads 17.1% on the same record, within the row, which the test keeps as a listed miss: the recorded run's
+   error changes little over its ten cycles, so its change does not tell half the gain from the whole.
+
+   Attempts (agreement stays pending):
+
+   1. The run's own hold frequency and the change judge: 61.9% at typical and 64.4% at slow, the charge curve
+      at 0.6 V.
+   2. The model's charge curve measured at the preset tuning voltage (0.69 V at typical): 60.1, 65.4 and 39.3%
+      at typical, slow and fast. From the third cycle on the run delivers 4.1 to 6.1 fC a cycle and the model's
+      curve about 5.2 fC at +50 ps, which match. The miss is the first one or two cycles after the hold, which
+      the model does not have (note above).
+   3. The earlier three attempts at a settled pump start (Pump still settling in the transistor run), which the
+      clamp has since made unneeded.
+
+Tuning node pushed by the fast oscillator's start
+   Without the start passes the fast corner's tuning node left its preset by 6.24 mV before the close (row
+   loop_start_hold, 5 mV), against 2.83 mV with them. The fast oscillator starts by itself at about 3 ns,
+   before its kick, and the varactor then pushes the tuning node up 5 to 6 mV between 4 and 8 ns, which the tap
+   pulls back over about 30 ns. The old start pass ran the transistor deck to 3.5 ns, after that start, and
+   lowered the tuning node's start value by the miss it read. A kick at 1.2 ns still peaked at +5.4 mV. The row
+   stays pending at fast (typical 3.88 mV, slow 2.26 mV).
 
 Model replay 142 ppm fast
    The loop bench's model first took the landing band's quadratic fit over the usable range, which put band 6 at
