@@ -39,6 +39,7 @@ def deck(title, stop, p0_points, p1_points, folder, data):
         return " ".join(f"{t:.4e} {v}" for t, v in points)
 
     load_code = " ".join("vdd_load" if bit else "0" for bit in LOAD_CODE)
+    pfd_trim = " ".join(["0"] * 7)
     loads = spice.diode_loads(("cp", "vco", "div2", "bufi", "bufq", "bufd", "bufx"))
 
     return f"""{title}
@@ -71,11 +72,12 @@ xbuf_p2 p2 vlogic vlogic 0 sg13g2_buf_2
 
 xdut inp inn p0 p1 p2 out ib vdd25 vdd 0 mmd
 
-* the dtc at a middle code as the load
-* The load has a supply of its own, so that the power figure stays the divider's. Its output is
-* left open, because no figure reads it and the pfd and clock pin behind it were a third of the deck.
+* the dtc at a middle code as the load, its output into the pfd and the logic's clock pin
+* The load has a supply of its own, so that the power figure stays the divider's.
 vsup_load vdd_load 0 {{vdd}}
 xdtc out {load_code} dtc_out vdd_load 0 dtc
+xpfd 0 dtc_out vdd_load {pfd_trim} up upb dn dnb sign win vdd_load 0 pfd
+xclock_pin clock_root dtc_out vdd_load 0 sg13g2_buf_2
 
 * The dynamic nodes of the tspc cells float at dc, so the operating point
 * needs a path to ground at every node.

@@ -556,7 +556,8 @@ def test_divider_output_drives_the_dtc_on_a_supply_of_its_own(monkeypatch, tmp_p
     assert (code >> 7, code & 127) == (8, 64)
     assert lines["xdtc"][14:] == ["dtc_out", "vdd_load", "0", "dtc"]
     assert "vdd" not in lines["xdtc"]
-    assert [name for name, words in lines.items() if "dtc_out" in words] == ["xdtc"]
+    assert [name for name, words in lines.items() if "dtc_out" in words] == ["xdtc", "xpfd", "xclock_pin"]
+    assert lines["xpfd"][2] == "dtc_out" and lines["xclock_pin"][2] == "dtc_out"
 
 
 def test_divider_runs_save_what_the_figures_read(monkeypatch, tmp_path):
