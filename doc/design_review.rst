@@ -499,3 +499,45 @@ measured once more on an independent transfer bench at typical and slow.
        retune at every corner in the model.
      - loop bench, loop.reference_path_ps (the path includes the clock-pin buffer); model bench,
        model.lock_rise_us.
+
+Review after the model and the controller
+-----------------------------------------
+
+Two whole CI runs on clean clones of the landed project were read, and four reviewers each took one part: the
+jitter estimate, the transistor run's start, the logic bench's time and the kit's Magic generators. The rows
+below are those that the sign-off work answers. D3 to D7 and D9 belong to the jitter, tank and pump work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - .ci/run on a clean clone ended SIGNOFF FAIL after 61.5 minutes, twice: the logic bench, at a lower
+       priority beside eight benches each with its own workers (load 24 to 39 on 8 cores), did not finish within
+       its 20 minutes. The whole run took about 300 to 350 core-minutes against the plan's 200.
+     - serious
+     - The logic bench with clk_ref in the simulator and one Python entry a feedback edge through a wrapper of
+       its own, the longest cases first; no bench lowers its priority; every bench takes nproc over the benches
+       that signoff runs at once as its workers; shorter decks in the model, vco, mmd, quad and pfd benches;
+       the filter's fault aimed at a margin bench at fast and the pump's fault at the offset row at typical.
+     - CI_RUN_D1
+   * - D2
+     - The transistor run's supply ramp pulled the pump's reference chain 14 to 159 mV off, and its mirror gates
+       were still 10 to 103 mV off after the close, so the pump's balance moved within the ten cycles.
+     - serious
+     - Every inner node of the pump and of its bias leg clamped to its settled share of vdd by a 1 S
+       behavioural current, exactly zero from 2.5 ns; the start passes removed.
+     - CI_RUN_D2
+   * - D8
+     - The model was replayed on the vco bench's landing frequency, which the transistor oscillator missed by
+       -407 ppm at slow, and the agreement was a share of the peak error, so a model with no loop read about
+       35% and one with half the pump's gain about 17%.
+     - serious
+     - The transistor run's replay on the run's own hold frequency (loop.f0_residual_ppm printed), its agreement
+       judged on the error's change from the first cycle, and a test on a recorded run.
+     - CI_RUN_D8

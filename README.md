@@ -352,12 +352,14 @@ nearest measured band moved by the bank bits' fitted steps, which keeps their or
 Icarus 13 can't compile the register block that PeakRDL-regblock writes (its hardware interface is an unpacked
 struct), so the bench simulates synth_ctrl after Yosys has read it (`read_slang --keep-hierarchy`, `proc`,
 `write_verilog`), with every instance kept as a module of its own so that the cases can probe the sequencer and
-the LMS. clk_ref comes from the simulator's own clock, and the plant counts time from that clock's start, so
-that the two runs of the sign_timing case in one simulation see the same numbers. Every case is self-checking
-and writes its checks; the bench prints logic.failures (failed checks and cases that gave no result),
-logic.cases and logic.unknown_outputs. The cases run four side by side in their own simulators, at a lower
-priority than the corner benches, whose transistor runs are the longest path of a whole sign-off run. A
-planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
+the LMS. clk_ref comes from the simulator's own clock (cocotb's Clock with impl="gpi"), and the plant counts
+time from that clock's start, so that the two runs of the sign_timing case in one simulation see the same
+numbers. A wrapper used by the bench alone (benches/logic/synth_ctrl_bench.sv) makes each clk_fb pulse and
+applies the arbiter's sign and window flag at the times that Python gives it, so Python is entered once a
+feedback edge, and a held sign that does not change costs nothing. The reset test runs on synth_ctrl alone.
+Every case is self-checking and writes its checks; the bench prints logic.failures (failed checks and cases that
+gave no result), logic.cases and logic.unknown_outputs. The cases run side by side in their own simulators, on
+the bench's share of the cores, the longest first. A planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
 on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 
 | Case | Covers | Checks |
@@ -401,10 +403,17 @@ them side by side:
   loop.count_errors, loop.power_mw and loop.gate_drift_mv, and keeps its phase errors in
   transistor_phase_error.txt in the run folder.
 
-The bench also measures the PFD and pump's charge curve at the loop's trim beside the runs, fits the same model
-to its own block figures, and replays it from each run's first error, tuning voltage and modulator residue
-over that run's cycles. loop.agreement_pct is the worse of the two runs' largest differences as a share of the
-run's peak error (loop.agreement_settle_pct and loop.agreement_transistor_pct).
+The bench also measures the PFD and pump's charge curve at the loop's trim and the preset tuning voltage beside
+the runs, fits the same model to its own block figures, and replays it from each run's first error, tuning
+voltage and modulator residue over that run's cycles. For the settling run the model takes the behavioural
+oscillator's own law, and loop.agreement_settle_pct is the largest difference as a share of the run's peak
+error. For the transistor run the model takes the landing band's frequency from the run's own hold (the
+oscillator's mean frequency from 14 ns to the close, less the gain times the tuning node's mean offset from the
+preset), and loop.f0_residual_ppm gives that frequency's distance from the vco bench's read. Its
+loop.agreement_transistor_pct is judged on the error's change from its first cycle: the largest difference of
+model and run, each taken as its change from the first cycle, as a share of the run's largest change, so that a
+model with no loop reads near 100% (70.4% on the recorded typical run in tests/cases/loop_replay_tt.json).
+loop.agreement_pct is the worse of the two.
 
 The preset follows the controller's rules. The pump's hold gate holds the tuning node at a ladder tap (about
 0.5, 0.6 and 0.7 V at typical, five, six and seven filter units carrying a copy of the pump's reference, so the
@@ -419,20 +428,24 @@ the LMS settles to.
 The transistor run takes its operating point with vdd25 up, vdd at 0 and the bias enabled from a bench supply,
 because the whole deck's operating point fails with both supplies up, then ramps vdd over 1 ns and kicks the
 tank with a 0.5 mA, 50 ps current pulse at 4 ns, which stands in for the noise that starts a real oscillator.
-The band bits sit on the bench supply, so the bank is in its band from the start. The tuning node, the filter's
-inner node, the varactor's gate nodes and the pump's mirror, cascode and ladder gates start from values that an
-operating point of the bias, pump, filter and tank at the loop's trim gives and that short runs of the hold
-deck and of the transistor deck itself correct for the supply ramp. The pump's gates sit on 1.35 to 13.5 pF,
-which its 10 uA reference would take about 0.6 us to charge, so without them the pump would be off for the
-whole run. Its off levels (up_off, dn_off) start at their settled values and settle in the run. Its reference
-diode is not set: it starts from the operating point, as low as 0.5 V below its settled value at fast, and the
-chain takes 100 to 250 ns to settle, so the mirror gates drift after the close, which loop.gate_drift_mv shows. The hold is released as the loop closes. The bench's own wrapper around the logic starts the 125 MHz
-reference one period after the fifth feedback edge, ahead of the next one at the logic's bridge by 50 ps plus
-the reference's measured path, so that the feedback reaches the PFD 50 ps late, and closes the loop 2 ns after
-that edge. loop.hold_error_mv is the largest distance of the tuning node's 1 ns mean from its preset before the
+The band bits sit on the bench supply, so the bank is in its band from the start. The pump's gates sit on 1.35
+to 13.5 pF, which its 10 uA reference would take about 0.6 us to charge (cold start is about 0.25 ms), so the
+bench clamps every inner node of the pump and of the bias leg that feeds it (ib_cp, the reference diode, the
+mirror and cascode gates, the off levels) to its settled share of vdd through the operating point and the
+ramp, by a behavioural current of 1 S times the node's distance from it, scaled to exactly zero from 2.5 ns. The
+settled values come from the powered operating point of the hold deck (bias, pump with the hold on at the
+landing tap and trim, filter and tank). The tuning node and the pump's output side (tap, up_drain, dn_drain) are
+clamped at their fixed settled voltages from 10 ps to 2.5 ns, because shares of vdd there drained the tuning node
+through the hold switch during the ramp. The filter's inner node and the varactor's gate nodes start at their
+settled values by .ic. The hold is released as the loop closes. The bench's own wrapper around the logic starts
+the 125 MHz reference one period after the fifth feedback edge, ahead of the next one at the logic's bridge by
+the reference's measured path plus 50 ps at typical and slow, so that the feedback reaches the PFD 50 ps late,
+or less 50 ps at fast, so that it arrives 50 ps early and a downward correction is judged too (rows
+loop_first_error_down and loop_wrong_corrections_down). The loop closes 2 ns after that edge. loop.hold_error_mv is the largest distance of the tuning node's 1 ns mean from its preset before the
 loop closes. loop.wrong_corrections counts the ten cycles after the loop closes whose step of the tuning node
 across the pump pulse (the mean over two divider input periods after the pulse less the mean over two before
-it, each 0.2 ns clear of the pulse) opposes the phase error.
+it, each 0.2 ns clear of the pulse) opposes the phase error. loop.wrong_cycles, printed beside it, counts the
+cycles whose net charge on the filter from one pulse to the next opposes the error.
 
 In both runs the modulator and the DTC coder run as RTL in ngspice through d_cosim on Icarus, and their outputs
 reach the blocks through kit buffers (sg13g2_buf_2). The co-simulated logic is synth_ctrl's own rtl/dsm1.sv,
@@ -440,10 +453,23 @@ rtl/dtc_coder.sv and rtl/reset_sync.sv in a wrapper that holds the presets; the 
 LMS do not act in these runs, whose codes are preset. The logic's clock pin is a kit buffer on clk_fb. The preset
 band and trim codes, which are constant in these runs, are strapped to supplies to save the simulation time of
 their drivers. The transistor run uses KLU, which ran out of memory on the settling deck, and both runs save only
-the vectors that the figures use. The settling runs and the model bench run at a lower priority, since the
-transistor runs are the longest path of a whole sign-off run. ngspice can reject a time step after the
+the vectors that the figures use. ngspice can reject a time step after the
 co-simulated logic has run to its end, and the logic then takes that step's input a few picoseconds late; the
 runner counts such steps back and fails a run with one over 50 ps.
+
+## Cores and CPU time
+
+signoff starts JOBS benches at once, and each bench runs at most nproc / JOBS simulations of its own at a time
+(`suisen.spice.cores`, from SUISEN_JOBS), so the processes of a whole run never exceed the machine's cores. The
+Makefile sets JOBS to half of nproc on four cores or more and to 1 below that, and passes it to `signoff run -j`
+and to every bench as SUISEN_JOBS. A bench's parts that it can run side by side (the loop bench's transistor
+and settling runs and its charge curve, the model bench's block decks, the logic bench's cases, the vco
+bench's bands) take turns within that share, and none lowers its own priority. A bench run by hand with no
+SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at least twice its wall time in the
+whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
+there too.
+
+CI_TIMES_TABLE
 
 ## Tools
 
