@@ -134,10 +134,8 @@ recalibrates at the calibration word between bursts and rescales every slot.
 Performance
 -----------
 
-Every figure below comes from the whole CI run on a clean clone of commit bc6f155 (`signoff run
-signoff/synth.toml`), except jitter, which comes from that of commit 8c68764, and spur and the controller's rows,
-which come from that of commit 6a66a4b, by the bench named beside
-it: from the schematic with estimated wire loads, or from the
+Every figure below comes from the whole CI run on a clean clone of commit bdc44a0 (`signoff run
+signoff/synth.toml`), by the bench named beside it: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
@@ -149,7 +147,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - Limit
      - Bench, source
    * - Lowest band at 0.3 V
-     - 2.996 / 2.888 / 3.121 GHz
+     - 2.996 / 2.888 / 3.120 GHz
      - at most 3.2 GHz
      - vco, schematic
    * - Highest band at vdd - 0.3 V
@@ -157,11 +155,11 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at least 3.36 GHz
      - vco, schematic
    * - Least band overlap
-     - 99.4 / 65.6 / 129.8 % of a band step
+     - 99.3 / 65.4 / 130.4 % of a band step
      - at least 30 %
      - vco, schematic
    * - Gain ratio within a band
-     - 1.227 / 1.227 / 1.359
+     - 1.222 / 1.219 / 1.355
      - at most 1.6
      - vco, schematic
    * - Quadrature spacing error, worst of 10 mismatch samples
@@ -181,7 +179,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - model bench, schematic
    * - Closed-loop bandwidth over 12.8 to 13.44, the controller's band and trim at each word
-     - 2.10 to 2.21 / 2.14 to 2.26 / 2.07 to 2.21 MHz
+     - 2.10 to 2.22 / 2.16 to 2.28 / 2.05 to 2.20 MHz
      - 1.4 to 2.6 MHz
      - model bench, model
    * - Phase margin, worst over the output range
@@ -194,15 +192,15 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 1.5 ps (stretch 1.2 ps)
      - model bench, model
    * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
-     - -59.4 / -56.8 / -58.9 dBc
+     - -59.4 / -56.9 / -61.0 dBc
      - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
-     - 1.46 / 1.55 / 1.52 us
+     - 1.50 / 1.53 / 1.53 us
      - at most 3 us (own row)
      - model bench, model
    * - Relock to 1 ppm after a retune across a band boundary, stored codes
-     - 3.42 / 2.90 / 3.14 us, not met at tt and fast
+     - 3.43 / 2.88 / 3.14 us, not met at tt and fast
      - at most 3 us (stretch 1.5 us)
      - model bench, model
    * - Time from a word change to lock rising (64 cycles within 80 ps), worst retune
@@ -218,7 +216,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 5 %
      - pfdcp, schematic
    * - Up against down current, 0.43 to 0.77 V
-     - 1.95 / 0.86 / 3.76 %, not met at fast
+     - 1.96 / 0.86 / 3.79 %, not met at fast
      - at most 3 %
      - pfdcp, schematic
    * - Reset overlap at the pump gates
@@ -234,19 +232,19 @@ of the specification's rows that are not met, or not built, are listed in signof
      - no count error
      - mmd, schematic
    * - Settled phase error, settling run
-     - 3.86 / 3.09 / 4.38 ps
+     - 3.86 / 3.09 / 5.09 ps
      - at most 15 ps
      - loop, schematic with behavioural oscillator and dividers
    * - Tuning node before the loop closes, distance from its preset
-     - 4.69 / 3.80 / 2.83 mV
+     - 3.88 / 2.26 / 6.24 mV, not met at fast
      - at most 5 mV
      - loop, transistor run, schematic
-   * - First phase error at the PFD after the loop closes
-     - +53.2 / +55.0 / +51.7 ps
-     - 40 to 60 ps (own row)
+   * - First phase error at the PFD after the loop closes, the feedback started early at fast
+     - +51.6 / +53.4 / -46.6 ps
+     - 40 to 60 ps, fast -60 to -40 ps (own rows)
      - loop, transistor run, schematic
    * - Cycles whose tuning step across the pump pulse opposes the phase error
-     - 9 / 8 / 3 of 10, not met
+     - 9 / 10 / 0 of 10, not met at tt and slow
      - 0
      - loop, transistor run, schematic
    * - Divider count errors, transistor run
@@ -254,11 +252,11 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - loop, transistor run, schematic
    * - Model against transistors on the response to a phase step
-     - 24.6 / 58.1 / 15.3 %, not met at tt and slow
+     - 60.1 / 65.4 / 41.8 %, not met
      - at most 20 %
      - loop, model against schematic
    * - Power from both supplies, in the loop after it closes, at 1.668 / 1.663 / 1.672 GHz
-     - 58.5 / 40.9 / 77.5 mW
+     - 58.5 / 40.9 / 77.4 mW
      - at most 90 mW at typical
      - loop, transistor run, last four reference cycles, schematic
    * - Failed checks of the controller's self-checking bench, 17 cases
@@ -273,8 +271,9 @@ of the specification's rows that are not met, or not built, are listed in signof
 The vco bench's short reads are high against 600 ns runs by at most 356, 175 and 698 ppm at typical, slow and
 fast (`make vco-settled` at commit 239b26e, bands 0 and 15 at both ends of the usable range, before the steeper
 divide-by-2). Power is read at the landing word, not at 12.8 (1.6 GHz), where the divider and DTC would draw a
-little less. The transistor run's wrong corrections and its disagreement with the model come from the bench's
-start: the pump's reference is still charging from the supply ramp during the run's ten cycles (the README).
+little less. The transistor run's wrong corrections are read inside a 1 mV dip that the pump gives back after each pulse,
+and its disagreement with the model comes from the first cycles after the hold, which the model does not have
+(the README).
 The largest part of the jitter is the DTC's timing noise (0.76 of 0.82 ps at typical, 1.29 of 1.36 ps at slow),
 an upper estimate that holds each of its stages at the switching threshold; the README gives every source.
 

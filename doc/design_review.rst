@@ -466,8 +466,9 @@ measured once more on an independent transfer bench at typical and slow.
      - serious
      - Band bits on the bench supply, and a lead of 50 ps plus the reference path measured in each run by a
        short deck of the same bridge, buffers and loads.
-     - loop bench, row loop_first_error at every corner, and row agreement, which stays pending for the
-       pump's settling (B7).
+     - loop bench, rows loop_first_error (+51.6 and +53.4 ps at typical and slow) and loop_first_error_down
+       (-46.6 ps at fast, started early) in the whole CI run of bdc44a0, which close it. Row agreement stays
+       pending for the first cycles after the hold (D8).
    * - B5
      - The settling run's 100 ps step limit reads the DTC's tap 2% long, a +-6.5 ps ramp in its settled error.
      - moderate
@@ -486,9 +487,10 @@ measured once more on an independent transfer bench at typical and slow.
        error was negative, so the up side was never shown.
      - moderate
      - The tuning node's step across each pump pulse is judged, and the run starts with the feedback late.
-     - loop bench, row loop_wrong_corrections at every corner, with loop.first_error_ps positive. The row
-       stays pending: the transistor run's pump is still settling from the supply ramp during the ten cycles
-       (loop.gate_drift_mv beside it; the failure notes, Pump still settling in the transistor run).
+     - loop bench, row loop_wrong_corrections at every corner, started late at typical and slow and early at
+       fast (row loop_wrong_corrections_down), so both signs are judged in the whole CI run of bdc44a0: 9, 10
+       and 0 of 10. The row stays pending, no longer for the pump's settling (loop.gate_drift_mv under 0.3 mV)
+       but because the step is read inside the pump's give-back after each pulse (failure notes).
    * - B8
      - clk_fb carries an ideal 5 fF in place of the logic's clock pin. The lock flag rises about 2.75 us after
        a 1% retune, so a converter that polls lock sees a relock near 3 us.
@@ -525,14 +527,18 @@ below are those that the sign-off work answers. D3 to D7 and D9 belong to the ji
        its own, the longest cases first; no bench lowers its priority; every bench takes nproc over the benches
        that signoff runs at once as its workers; shorter decks in the model, vco, mmd, quad and pfd benches;
        the filter's fault aimed at a margin bench at fast and the pump's fault at the offset row at typical.
-     - CI_RUN_D1
+     - The whole CI run of bdc44a0 on a clean clone, with each bench's wall and CPU time in the README (section
+       Cores and CPU time). Not closed: the run took CI_TOTAL core-minutes, over the 200 of the plan, and the
+       logic bench about half of its old CPU, not a third (failure notes, Logic bench over its time-out).
    * - D2
      - The transistor run's supply ramp pulled the pump's reference chain 14 to 159 mV off, and its mirror gates
        were still 10 to 103 mV off after the close, so the pump's balance moved within the ten cycles.
      - serious
      - Every inner node of the pump and of its bias leg clamped to its settled share of vdd by a 1 S
        behavioural current, exactly zero from 2.5 ns; the start passes removed.
-     - CI_RUN_D2
+     - loop bench, loop.gate_drift_mv of 0.28, 0.25 and 0.23 mV at typical, slow and fast in the whole CI run of
+       bdc44a0. loop_wrong_corrections stays pending, since its cause was not the pump's settling (failure
+       notes, Tuning node read inside the pump's give-back), and loop_start_hold now misses at fast.
    * - D8
      - The model was replayed on the vco bench's landing frequency, which the transistor oscillator missed by
        -407 ppm at slow, and the agreement was a share of the peak error, so a model with no loop read about
@@ -540,4 +546,6 @@ below are those that the sign-off work answers. D3 to D7 and D9 belong to the ji
      - serious
      - The transistor run's replay on the run's own hold frequency (loop.f0_residual_ppm printed), its agreement
        judged on the error's change from the first cycle, and a test on a recorded run.
-     - CI_RUN_D8
+     - loop bench, row agreement with loop.f0_residual_ppm beside it (-14.4, -396.2 and +91.0 ppm in the
+       whole CI run of bdc44a0); tests on the recorded typical run, where the model with no loop reads 70.4%
+       and half the pump's gain 17.1% (a listed miss). The row stays pending at 60.1, 65.4 and 41.8%.

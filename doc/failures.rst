@@ -443,6 +443,21 @@ Logic bench over its time-out
    simulator's clk_ref edge before the wrapper's clk_fb edge when both fall on one picosecond, so it is not
    used. A clk_ref made inside the wrapper for Verilator is the next step.
 
+Divider bench stopped at fast with the DTC's output open
+   To save CPU the divider bench left the DTC load's output open, without the PFD and clock pin behind it, which
+   no figure reads. At typical and slow every figure was unchanged, but in the whole CI run of 060e41b the
+   start-up run's operating point failed at fast (time step too small), so modulus_window gave no value and the
+   run ended SIGNOFF FAIL. The PFD and clock pin are back on the DTC's output; the bench's other cuts (the runs
+   save only what the figures read, and the start-up run ends two periods after the latest reference edge) stay.
+
+Whole CI run over 200 core-minutes
+   The whole CI run of 060e41b took 39.4 minutes of wall time on 8 cores and 227 CPU minutes against the plan's
+   200, from about 300 to 350 before. The loop bench takes 30 to 41 CPU minutes a corner (its settling run 15
+   to 18 and its transistor run 7 to 17), the model bench 18 to 19, and these two are 60% of the run. The
+   shorter decks of the model, vco, mmd, quad and pfd benches and the faults aimed at one corner took about 100
+   CPU minutes off; the settling run's 100 cycles at a 10 ps step and the fast transistor run are the next to
+   cut.
+
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every
    point of its transient (up to 4262), 1.1 MB a corner. The written steps keep 200 evenly spaced points,

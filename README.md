@@ -33,72 +33,69 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit bc6f155 (`signoff run signoff/synth.toml`), on 8 cores. The revisions after it change the
-documents, the pending list and doc/lock_transient.png, which is drawn from that run, and commit 91a7577 makes one
-piece of code serve where two copies stood; the whole CI run of 91a7577 (34.5 minutes) gave the same figures.
-The jitter rows come from the whole CI run of commit 8c68764, which added them; its worst figure of
-every other row, as signoff reports it, equals that of bc6f155. The logic rows, the spur row and
-model.lock_rise_us come from the whole CI run of commit 6a66a4b, which added the controller and moved the
-model's LMS to the RTL's timing (a sign reaches the coder three feedback edges after its comparison, not two) and
-its lock rule to 64 cycles; its worst figure of every other row equals that of bc6f155 and 8c68764. The whole
-CI run of commit 296f3b6, whose model bench starts its noise runs beside its other blocks, gave every figure of
-6a66a4b again.
+clean clone of commit bdc44a0 (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
+cores. It repeats every figure of the whole CI run of commit 060e41b, whose divider bench stopped at fast
+(section Cores and CPU time).
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
-| vco.f_low_ghz | 2.996 / 2.888 / 3.121 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
+| vco.f_low_ghz | 2.996 / 2.888 / 3.120 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
 | vco.f_high_ghz | 3.622 / 3.495 / 3.760 GHz | at least 3.36 | same run | schematic |
-| vco.overlap_min_pct | 99.4 / 65.6 / 129.8 % | at least 30 | same run | schematic |
-| vco.kvco_ratio | 1.227 / 1.227 / 1.359 | at most 1.6 | same run | schematic |
+| vco.overlap_min_pct | 99.3 / 65.4 / 130.4 % | at least 30 | same run | schematic |
+| vco.kvco_ratio | 1.222 / 1.219 / 1.355 | at most 1.6 | same run | schematic |
 | quad.spacing_error_ps | worst of 10 mismatch samples 0.73 / 1.39 / 0.48 ps | at most 1.5 | the whole CI run, quad bench | schematic |
 | model.dtc_range_ps | 1087 / 1522 / 787 ps | at least 625 | the whole CI run, model bench | schematic |
 | model.dtc_fine_span | 1.331 / 1.268 / 1.447 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
-| model.bandwidth_min_mhz | 2.099 / 2.142 / 2.067 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
-| model.bandwidth_max_mhz | 2.215 / 2.259 / 2.211 MHz | at most 2.6 | same run | model |
+| model.bandwidth_min_mhz | 2.104 / 2.158 / 2.052 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
+| model.bandwidth_max_mhz | 2.220 / 2.281 / 2.199 MHz | at most 2.6 | same run | model |
 | model.phase_margin_deg | 54.3 / 55.9 / 51.4 deg | at least 50 | same run | model |
-| model.jitter_ps (rows jitter and jitter_stretch) | 0.819 / 1.356 / 0.579 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run of 8c68764, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
-| model.spur_dbc | -59.4 / -56.8 / -58.9 dBc, worst of 25 words | at most -40 | the whole CI run of 6a66a4b, model bench | model, with the DTC, arbiter and pump from their schematic benches |
-| model.peaking_max_db (no row) | 2.42 / 2.06 / 2.89 dB | | same run | model |
+| margin.phase_margin_deg (own row margin_fast) | 51.4 deg at fast | at least 50 | the whole CI run, margin bench (the linear loop's blocks alone) | model |
+| model.jitter_ps (rows jitter and jitter_stretch) | 0.819 / 1.356 / 0.579 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
+| model.spur_dbc | -59.4 / -56.9 / -61.0 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
+| model.peaking_max_db (no row) | 2.42 / 2.05 / 2.91 dB | | same run | model |
 | model.trim_min, trim_max (no row) | 1 to 5 / 2 to 6 / 2 to 4 | | same run | model |
-| model.bandwidth_trim0_mhz, trim31 (no row) | 1.96 and 5.14 / 1.91 and 5.01 / 1.95 and 5.13 MHz | | same run, middle word with the trim at either end | model |
-| model.relock_us | 3.424 / 2.896 / 3.136 us, not met at tt and fast | at most 3 (stretch 1.5) | same run, the worst retune, which crosses a band boundary | model |
-| model.relock_within_band_us (own row relock_within_band) | 1.464 / 1.552 / 1.520 us | at most 3 | same run, the retunes that keep their band | model |
-| model.relock_across_band_us (no row) | 3.424 / 2.896 / 3.136 us | | same run, 0.4% either side of each band boundary, both ways | model |
-| model.lock_rise_us (no row) | 2.688 / 1.880 / 2.040 us | | the whole CI run of 6a66a4b, model bench, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
-| model.relock_ripple_ppm (no row) | 8.2 / 13.9 / 10.0 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
-| model.balance_gain_ratio (no row) | 1.258 / 1.264 / 1.222 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 8 | schematic |
+| model.bandwidth_trim0_mhz, trim31 (no row) | 1.96 and 5.14 / 1.92 and 5.01 / 1.93 and 5.13 MHz | | same run, middle word with the trim at either end | model |
+| model.relock_us | 3.432 / 2.880 / 3.144 us, not met at tt and fast | at most 3 (stretch 1.5) | same run, the worst retune, which crosses a band boundary | model |
+| model.relock_within_band_us (own row relock_within_band) | 1.496 / 1.528 / 1.528 us | at most 3 | same run, the retunes that keep their band | model |
+| model.relock_across_band_us (no row) | 3.432 / 2.880 / 3.144 us | | same run, 0.4% either side of each band boundary, both ways | model |
+| model.lock_rise_us (no row) | 2.688 / 1.880 / 2.040 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
+| model.relock_ripple_ppm (no row) | 8.4 / 14.1 / 10.2 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.balance_gain_ratio (no row) | 1.264 / 1.281 / 1.219 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 8 | schematic |
 | model.c2_total_pf (no row) | 2.423 / 2.503 / 2.366 pF (varactor 1.312 / 1.282 / 1.365 pF) | | same run | schematic |
 | model.tap_spacing_mv (no row) | 96.3 / 92.6 / 101.3 mV (Icp*R1 tracking, see the failure notes) | | same run | schematic |
 | pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | the whole CI run, pfd bench, the pump and the logic's flip-flops as loads | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
-| pfdcp.offset_ps (own row pfdcp_offset) | +3.0 / +5.8 / -1.2 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
+| pfdcp.offset_ps (own rows pfdcp_offset and, at tt, pfdcp_offset_tt) | +3.0 / +5.8 / -1.2 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
 | pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 18.8 / 18.6 / 19.6 %, not met (slope 178 / 159 / 201 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
-| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 1.95 / 0.86 / 3.76 %, not met at fast | at most 3 | same run | schematic |
+| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 1.96 / 0.86 / 3.79 %, not met at fast | at most 3 | same run | schematic |
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
-| mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC as load | schematic |
-| loop.phase_error_ps | 3.86 / 3.09 / 4.38 ps (first error +56.2 / +47.4 / +46.5 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.25 % | | same run | schematic with behavioural oscillator and dividers |
-| loop.first_error_ps (own row loop_first_error) | +53.2 / +55.0 / +51.7 ps | 40 to 60 | the whole CI run, transistor run of the loop bench | schematic |
-| loop.hold_error_mv (own row loop_start_hold) | 4.69 / 3.80 / 2.83 mV | at most 5 | same run | schematic |
-| loop.gate_drift_mv (no row) | 17.6 / 45.4 / 6.2 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
-| loop.wrong_corrections (own row loop_wrong_corrections) | 9 / 8 / 3 of 10, not met | 0 | same run | schematic |
+| mmd.count_errors (own row modulus_window) | 0 / 0 / MMD_FAST | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
+| loop.phase_error_ps | 3.86 / 3.09 / 5.09 ps (first error +56.2 / +47.4 / -53.4 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.27 % | | same run | schematic with behavioural oscillator and dividers |
+| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +51.6 / +53.4 / -46.6 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
+| loop.hold_error_mv (own row loop_start_hold) | 3.88 / 2.26 / 6.24 mV, not met at fast | at most 5 | same run | schematic |
+| loop.gate_drift_mv (no row) | 0.28 / 0.25 / 0.23 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
+| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 9 / 10 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
+| loop.wrong_cycles (no row) | 1 / 1 / 0 of 10 | | same run, the filter's net charge from one pulse to the next | schematic |
 | loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
-| loop.power_mw | 58.5 / 40.9 / 77.5 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.343 / 13.306 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
-| loop.agreement_pct | 24.6 / 58.1 / 15.3 %, not met at tt and slow (settling run 9.9 / 16.7 / 15.3, transistor run 24.6 / 58.1 / 10.2) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
-| logic.failures (row logic_bench) | 0 of the checks of 17 cases | 0 | the whole CI run of 6a66a4b, logic bench (section The controller) | RTL against the model fitted to schematic block benches |
+| loop.power_mw | 58.5 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.343 / 13.306 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
+| loop.f0_residual_ppm (no row) | -14.4 / -396.2 / +91.0 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
+| loop.agreement_pct | 60.1 / 65.4 / 41.8 %, not met (settling run 9.4 / 17.1 / 11.6, transistor run 60.1 / 65.4 / 41.8) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
+| logic.failures (row logic_bench) | 0 of the checks of 17 cases | 0 | the whole CI run, logic bench (section The controller) | RTL against the model fitted to schematic block benches |
 | logic.cases (row logic_cases) | 17 | at least 7 | same run | RTL against the model |
 | logic.unknown_outputs (row reset) | 0 | 0 | same run, case reset_outputs | RTL |
 
 Power is read in the transistor run after the loop has closed and while it pulls in (its phase error falls from
-+53 to +35 ps over the ten cycles at typical), at the landing word, not at 12.8. The divider and DTC are the
++51.6 to +40.6 ps over the ten cycles at typical), at the landing word, not at 12.8. The divider and DTC are the
 only parts whose current scales with frequency, so 1.6 GHz would read slightly lower. The steeper
 divide-by-2 that brought quadrature within its limit draws 7.8 mA against 2.6 mA at typical, which took the
 synthesizer from 46.9 to 58.5 mW.
 
-The vco bench reads each point 1.5 to 3.5 ns after its run starts, before the varactor bias and the tuning node
-settle. `make vco-settled` runs bands 0 and 15 at 0.3 V and vdd less 0.3 V for 600 ns and reads the last 20 ns.
+The vco bench reads each point 1.2 to 2.7 ns after its run starts, and the loop and model benches' band curves
+1.5 to 3.5 ns after it, before the varactor bias and the tuning node settle; the two reads agreed within 85 ppm
+at typical and 35 ppm at slow (by hand at commit 48af725). `make vco-settled` runs bands 0 and 15 at 0.3 V and vdd less 0.3 V for 600 ns and reads the last 20 ns.
 At commit 239b26e (before the steeper divide-by-2, which that run does not include) the short reads were high
 by at most 356, 175 and 698 ppm at typical, slow and fast (1.29, 0.60 and 2.62 MHz, band 0 at the top of the
 range at typical and fast, at the bottom at slow), and by at least 92 ppm. Band 0's gain between the two points
@@ -115,52 +112,41 @@ the divider drives the DTC with the PFD behind it, the DTC's output drives the P
 logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
-On the model, the loop's bandwidth stays within 2.07 to 2.26 MHz and its phase margin at or above 51.4 degrees
-over every landing point at every corner, and a retune of up to 1% that keeps its band relocks within 1.55 us.
-A retune across a band boundary takes up to 3.42 us, because a bank bit turns off through its drain pull-ups in
+On the model, the loop's bandwidth stays within 2.05 to 2.28 MHz and its phase margin at or above 51.4 degrees
+over every landing point at every corner, and the retunes that keep their band relock within 1.53 us.
+A retune across a band boundary takes up to 3.43 us, because a bank bit turns off through its drain pull-ups in
 0.4 to 0.6 us and on in 10 to 50 ns, so the band change passes through far codes (finding B2), and the relock
 row stays pending until the bank's drive is repaired with its layout. The controller's trims land at 1 to 6,
 near the bottom of the 5-bit range, because the oscillator gain at the landing points is about 65 to 79 MHz/V at
 the divider input against the planned 52.5 and the trim aims at the gain in lock. The jitter and spur rows are
 met at every corner on the model (section Jitter and spur below).
 
-The settling run settles within 5 ps at every corner. In the transistor run the tuning node holds within 4.7 mV
-of its preset until the loop closes, the first phase error at the PFD is +52 to +55 ps, and the divider counts
-right. The tuning node's step across the pump pulses does not follow the phase error in 9, 8 and 3 of the ten
-cycles at typical, slow and fast: over whole cycles it rises at first, but the rise fades with the feedback still
-about 35 ps late. The run starts from an operating point with vdd at zero, where the bias's 10 uA leg to the
-pump is off, and the pump's reference chain (about 5 pF of mirror gates on its diode) takes 100 to 250 ns to
-settle after the ramp (its diode starts 0.5 V low at fast), so the pump's mirror gates are still 17.6, 45.4 and
-6.2 mV from their settled values after the close and the pump's balance moves within the ten cycles. The same drift is why the model, which has the settled pump, agrees with
-the transistor run only within 24.6% at typical and 58.1% at slow (10.2% at fast, where the gates drift least),
-against 9.9 to 16.7% with the settling run. Three attempts at a settled start did not hold at every corner, and
-both rows stay pending (doc/failures.rst, Pump still settling in the transistor run).
+The settling run settles within 5.1 ps at every corner. In the transistor run the pump's mirror gates stay within
+0.28 mV of their settled values after the close at every corner, the first phase error at the PFD is +51.6 and
++53.4 ps at typical and slow and -46.6 ps at fast, and the divider counts right. The tuning node holds within
+3.9 mV of its preset until the loop closes at typical and slow, but 6.24 mV at fast, where the oscillator starts
+before its kick and the varactor pushes the tuning node up as the swing grows (loop_start_hold, pending). The
+tuning node's step across the pump pulses does not follow the phase error in 9 and 10 of the ten cycles at
+typical and slow (0 at fast): after every pulse the tuning node dips about 1 mV for 3 to 4 ns as the pump's
+switched-source and cascode nodes give charge back, and the step is read inside that dip. The filter's net charge
+over each cycle goes the wrong way only in the first cycle after the hold (loop.wrong_cycles), where the pump's
+output drains leave their held levels, and the model, which has no hold, misses those first cycles: the
+transistor run's change from its first cycle agrees with the model's within 60.1, 65.4 and 41.8%, against 9.4 to
+17.1% for the settling run. Both rows stay pending with their attempts in doc/failures.rst (Tuning node read
+inside the pump's give-back, Model compared on another oscillator).
 
 doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
-from the typical loop bench's run folder of the whole CI run; it shows both runs' phase errors with the model's
+from the typical loop bench's run folder of the whole CI run of commit 060e41b, whose loop bench is that of
+bdc44a0; it shows both runs' phase errors with the model's
 replay and the settling run's tuning voltage. `make loop` runs the bench at one corner and draws the same plot.
 
 The PFD and pump miss two of their own rows. Their charge slope within 15 ps of balance is about 19% above the
 pump's current (1.22 to 1.26 times their slope at large errors), because the later flip-flop's chain is still
 rising when the common reset comes and its switch opens up to 20 ps early, and the same effect takes the
-up/down mismatch to 3.76% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
+up/down mismatch to 3.79% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
 the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
 
-CPU time. The whole CI run of commit 296f3b6 (.ci/run on a clean clone, with an empty HOME) took 45.6 minutes
-of wall time on 8 cores, 0.6 over the aim of 45: the specification's benches 32.0 and the three faults 12.6. The
-loop bench took 27.4, 30.0 and 29.2 minutes at typical, slow and fast and the slow one ended the specification's
-part; the model bench took 20.3 to 21.1 minutes a corner and the logic bench 16.3, both at a lower priority. The
-phase margin's fault reran the model bench two corners at a time, in 5.0, 8.3 and 7.6 minutes. The run of
-6a66a4b, before the model bench started its noise runs beside its other blocks, took 47.4 minutes (the faults
-about 15.4, from their run folders' times). The whole CI run of commit 8c68764 took 42.5 minutes of
-wall time on 8 cores, within the aim of 45: the set-up and tests about half a minute, the specification's benches
-30.2 and the two faults 11.6, because the phase margin's fault reruns the model bench at every corner. The loop
-bench took 27.2, 28.1 and 25.7 minutes at typical, slow and fast. The rest of this paragraph is from the whole CI
-run of commit bc6f155, which took 36.3 minutes: the specification's benches 29.4 and the two faults 6.5. The longest bench was the loop bench at slow, 27.2 minutes (24.9 and 26.7 at fast and
-typical), whose transistor and settling runs took 5.9 and 15.2 CPU minutes side by side (8.6 and 14.5 at
-typical, 14.7 and 14.6 at fast); the model bench took about 17 minutes a corner beside the others (4.7 minutes
-at typical by hand beside one other simulation). The faults rerun the model bench and the pfdcp bench at
-every corner. The whole transistor loop for 0.8 us (`make loop-full`) has not been run.
+The CPU time of every bench in the whole CI run is in section Cores and CPU time.
 
 ## The loop model
 
@@ -237,7 +223,8 @@ running, and reads the largest line of the output's phase over 16384 cycles afte
 20 log10(pi A) with A the line's amplitude in output cycles.
 
 Figures from the whole CI run of commit 8c68764 (model bench), model fitted to the schematic's block benches,
-estimates:
+estimates. The whole CI run of bdc44a0, with the model bench's shorter decks, gave every typical source within
+0.001 ps of these and the same totals:
 
 | Source, integrated 10 kHz to 50 MHz at 1.6 GHz | tt | slow | fast |
 |---|---|---|---|
@@ -266,12 +253,10 @@ two edges late, the spur was -59.4, -57.0 and -58.0 dBc.) The oscillator's free-
 tank was -113.1, -110.3 and -114.5 dBc/Hz in runs of the same method by hand (band 9 at 0.5 V), with the
 varactor ladder the largest group at every corner: its taps have no decoupling. doc/phase_noise.png is the
 phase noise by source at typical, drawn by the model bench of the whole CI run of 8c68764 into its run folder;
-`make phase-noise` runs the model bench at one corner and redraws it. The bench measures its blocks five decks
-at a time, and starts the oscillator's kicked transient and bias points and the loop blocks' .noise as soon as
-the bands and hold taps are in, and the DTC's edge count once the DTC is, beside the other blocks. By hand on the tree of
-commit b7f95b2, two corners side by side took 6.2 and 6.7 minutes (typical and fast). That is over the plan's 8
-minutes a corner beside the other benches, because the noise and the calibration need their own measurements
-(the arbiter's sweeps, the fine codes and the pump's zero at the ends of the landing window).
+`make phase-noise` runs the model bench at one corner and redraws it. The bench runs every block deck, the
+oscillator's kicked transient and bias points, the loop blocks' .noise and the DTC's edge count within its share
+of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 9.9 to
+10.7 minutes a corner with two workers in the whole CI run of 060e41b.
 
 ## The controller
 
