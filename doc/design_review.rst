@@ -528,7 +528,7 @@ below are those that the sign-off work answers. D3 to D7 and D9 belong to the ji
        that signoff runs at once as its workers; shorter decks in the model, vco, mmd, quad and pfd benches;
        the filter's fault aimed at a margin bench at fast and the pump's fault at the offset row at typical.
      - The whole CI run of bdc44a0 on a clean clone, with each bench's wall and CPU time in the README (section
-       Cores and CPU time). Not closed: the run took CI_TOTAL core-minutes, over the 200 of the plan, and the
+       Cores and CPU time). Not closed: the run took 225 core-minutes, over the 200 of the plan, and the
        logic bench about half of its old CPU, not a third (failure notes, Logic bench over its time-out).
    * - D2
      - The transistor run's supply ramp pulled the pump's reference chain 14 to 159 mV off, and its mirror gates

@@ -452,8 +452,8 @@ Divider bench stopped at fast with the DTC's output open
 
 Whole CI run over 200 core-minutes
    The whole CI run of 060e41b took 39.4 minutes of wall time on 8 cores and 227 CPU minutes against the plan's
-   200, from about 300 to 350 before. The loop bench takes 30 to 41 CPU minutes a corner (its settling run 15
-   to 18 and its transistor run 7 to 17), the model bench 18 to 19, and these two are 60% of the run. The
+   200, from about 300 to 350 before, and that of bdc44a0 36.9 minutes and 225 CPU minutes. The loop bench takes 28 to 41 CPU minutes a corner (its settling run 15
+   to 18 and its transistor run 7 to 17), the model bench 18 to 20, and these two are 60% of the run. The
    shorter decks of the model, vco, mmd, quad and pfd benches and the faults aimed at one corner took about 100
    CPU minutes off; the settling run's 100 cycles at a 10 ps step and the fast transistor run are the next to
    cut.

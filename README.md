@@ -71,7 +71,7 @@ cores. It repeats every figure of the whole CI run of commit 060e41b, whose divi
 | pfdcp.mismatch_pct (own row pfdcp_mismatch) | 1.96 / 0.86 / 3.79 %, not met at fast | at most 3 | same run | schematic |
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
-| mmd.count_errors (own row modulus_window) | 0 / 0 / MMD_FAST | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
+| mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
 | loop.phase_error_ps | 3.86 / 3.09 / 5.09 ps (first error +56.2 / +47.4 / -53.4 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
 | loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.27 % | | same run | schematic with behavioural oscillator and dividers |
 | loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +51.6 / +53.4 / -46.6 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
@@ -255,8 +255,8 @@ varactor ladder the largest group at every corner: its taps have no decoupling. 
 phase noise by source at typical, drawn by the model bench of the whole CI run of 8c68764 into its run folder;
 `make phase-noise` runs the model bench at one corner and redraws it. The bench runs every block deck, the
 oscillator's kicked transient and bias points, the loop blocks' .noise and the DTC's edge count within its share
-of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 9.9 to
-10.7 minutes a corner with two workers in the whole CI run of 060e41b.
+of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 10.1 to
+11.1 minutes a corner with two workers in the whole CI run of bdc44a0.
 
 ## The controller
 
@@ -454,7 +454,36 @@ SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at l
 whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
 there too.
 
-CI_TIMES_TABLE
+The whole CI run of commit bdc44a0 (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 36.9 minutes of wall time and 225 CPU minutes (224 user, 1.2 system) by bash's times in .ci/run, over the plan's 200 core-minutes. The benches below add up to 213 CPU minutes and the faults to 9; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. The loop bench is the longest path: at slow and fast it starts after the model benches, since signoff fills its four places in its own order.
+
+| Bench | Corner | Wall (min) | CPU (min) | CPU from | Time-out (min) |
+|---|---|---|---|---|---|
+| loop | tt | 18.6 | 31.4 | printed cpu_min | 110 |
+| loop | slow | 19.2 | 28.5 | printed cpu_min | 110 |
+| loop | fast | 19.4 | 37.2 | printed cpu_min | 110 |
+| model | tt | 10.3 | 19.0 | printed cpu_min | 60 |
+| model | slow | 10.1 | 18.4 | printed cpu_min | 60 |
+| model | fast | 11.1 | 20.0 | printed cpu_min | 60 |
+| margin | fast | 2.0 | 3.9 | printed cpu_min | 30 |
+| vco | tt | 1.9 | 3.7 | printed cpu_min | 20 |
+| vco | slow | 2.2 | 4.3 | printed cpu_min | 20 |
+| vco | fast | 2.2 | 4.3 | printed cpu_min | 20 |
+| quad | tt | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | slow | 3.1 | 3.1 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | fast | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| pfd | tt | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
+| pfd | slow | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
+| pfd | fast | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
+| mmd | tt | 3.4 | 3.4 | printed cpu_min | 20 |
+| mmd | slow | 3.6 | 3.6 | printed cpu_min | 20 |
+| mmd | fast | 4.2 | 4.2 | printed cpu_min | 20 |
+| pfdcp | tt | 2.3 | 4.4 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | slow | 1.9 | 3.6 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | fast | 2.3 | 4.2 | sum of its ngspice runs' wall times | 15 |
+| logic | tt | 4.0 | 7.9 | printed cpu_min | 20 |
+| fault cp_down_cascode (pfdcp at tt) | | 2.1 | 4.1 | as the bench | |
+| fault lms_late_residue (logic, case lms_13p44) | | 0.7 | 0.7 | as the bench | |
+| fault lpf_single_unit (margin at fast) | | 2.1 | 4.1 | as the bench | |
 
 ## Tools
 
