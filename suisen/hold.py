@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from suisen import measure, spice
-from suisen.deck import BAND_HIGH, TAPS, bits, consumers, supplies
+from suisen.deck import BAND_HIGH, TAPS, bits, columns, consumers, supplies
 
 RIPPLE_WINDOW = 1e-9
 
@@ -104,10 +104,8 @@ def hold_taps(folder):
 
 
 def held_values(path, probes, row):
-    data = spice.read_wrdata(path)
-    if data.shape[1] != len(probes) + 1:
-        raise spice.SimulationError(f"{path} has {data.shape[1] - 1} vectors, not {len(probes)}")
-    values = dict(zip(probes, data[row, 1:]))
+    record = columns(path, probes)
+    values = {node: record[node][row] for node in probes}
     if not all(np.isfinite(value) for value in values.values()):
         raise spice.SimulationError(f"{path} holds a value that is not finite")
     return values
