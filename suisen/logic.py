@@ -1,4 +1,4 @@
-"""The logic bench: synth_ctrl in cocotb on Icarus against the loop model's blocks, and the reset test."""
+"""The logic bench: synth_ctrl in cocotb on Verilator against the loop model's blocks, and the reset test on Icarus."""
 
 import argparse
 import json
@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from suisen import spice
+from suisen import plant, spice
 from suisen.spice import log
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,10 @@ RESET_CASE = "reset_outputs"
 WRAPPER = "synth_ctrl_bench"
 # each top's build folder
 BUILDS = {"synth_ctrl": "sim", WRAPPER: "bench"}
+# The reset test needs four-state values, so it stays on Icarus.
+SIMULATORS = {"synth_ctrl": "icarus", WRAPPER: "verilator"}
+# lint of the netlist that Yosys writes, and delays that may be zero in the wrapper
+VERILATOR_ARGUMENTS = ["--timing", "-Wno-CASEOVERLAP", "-Wno-WIDTHTRUNC", "-Wno-UNSIGNED", "-Wno-ZERODLY"]
 
 
 class LogicError(RuntimeError):
@@ -50,16 +54,23 @@ def toplevel(name):
     return "synth_ctrl" if name == RESET_CASE else WRAPPER
 
 
-def build(folder, rtl=ROOT / "rtl"):
-    from cocotb_tools.runner import get_runner
+def build(folder, rtl=ROOT / "rtl", simulators=SIMULATORS):
+    import cocotb_tools.runner as runner
+    # make's jobs count against the bench's share of the cores
+    runner.MAX_PARALLEL_BUILD_JOBS = spice.cores()
     verilog = elaborate(folder, rtl)
+    parameters = {"ReferenceHalfPs": plant.REFERENCE_PS // 2}
     for top, sources in (("synth_ctrl", [verilog]), (WRAPPER, [verilog, BENCH / f"{WRAPPER}.sv"])):
         shutil.rmtree(Path(folder) / BUILDS[top], ignore_errors=True)
-        get_runner("icarus").build(sources=sources, hdl_toplevel=top, build_dir=Path(folder) / BUILDS[top],
-                                   timescale=("1ps", "1ps"), log_file=Path(folder) / f"build_{top}.log")
+        simulator = simulators[top]
+        runner.get_runner(simulator).build(
+            sources=sources, hdl_toplevel=top, build_dir=Path(folder) / BUILDS[top], timescale=("1ps", "1ps"),
+            parameters=parameters if top == WRAPPER else {},
+            build_args=VERILATOR_ARGUMENTS if simulator == "verilator" else [],
+            log_file=Path(folder) / f"build_{top}.log")
 
 
-def run_case(folder, name):
+def run_case(folder, name, simulator):
     """One case in its own simulator, so that the cases run side by side."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
@@ -67,16 +78,17 @@ def run_case(folder, name):
                        SUISEN_ROOT=str(ROOT),
                        PYTHONPATH=os.pathsep.join([str(BENCH), str(ROOT), os.environ.get("PYTHONPATH", "")]))
     started = time.time()
-    done = subprocess.run([sys.executable, "-m", "suisen.logic", "--case", name, "--folder", str(folder)],
+    done = subprocess.run([sys.executable, "-m", "suisen.logic", "--case", name, "--simulator", simulator,
+                           "--folder", str(folder)],
                           env=environment, capture_output=True, text=True, cwd=place)
     (place / "case.log").write_text(done.stdout + done.stderr)
     return name, done.returncode, time.time() - started
 
 
-def one_case(folder, name):
+def one_case(folder, name, simulator):
     from cocotb_tools.runner import get_runner
     top = toplevel(name)
-    runner = get_runner("icarus")
+    runner = get_runner(simulator)
     runner.test(test_module="cases", hdl_toplevel=top, hdl_toplevel_lang="verilog", testcase=name,
                 build_dir=Path(folder) / BUILDS[top],
                 test_dir=Path(folder) / name, timescale=("1ps", "1ps"), log_file=Path(folder) / name / "sim.log",
@@ -108,13 +120,16 @@ def read_results(folder, names):
 def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("--case", help="run this case alone in --folder, which build() has made")
+    arguments.add_argument("--simulator", choices=sorted(set(SIMULATORS.values())))
     arguments.add_argument("--folder")
     arguments.add_argument("--only", nargs="*", help="run these cases alone")
     arguments.add_argument("--strict", action="store_true", help="exit non-zero on any failed check")
+    arguments.add_argument("--icarus", action="store_true", help="run every case on Icarus, to compare")
     options = arguments.parse_args(argv)
     if options.case:
-        one_case(options.folder, options.case)
+        one_case(options.folder, options.case, options.simulator)
         return 0
+    simulators = dict(SIMULATORS, **{WRAPPER: "icarus"}) if options.icarus else SIMULATORS
 
     folder = spice.workdir()
     (folder / "results").mkdir(exist_ok=True)
@@ -122,13 +137,13 @@ def main(argv=None):
         stale.unlink()
     started = time.time()
     try:
-        build(folder)
-    except (LogicError, OSError, subprocess.CalledProcessError, SystemExit) as error:
+        build(folder, simulators=simulators)
+    except (LogicError, OSError, RuntimeError, subprocess.CalledProcessError, SystemExit) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     names = options.only or CASES
     with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
-        runs = list(pool.map(lambda name: run_case(folder, name), names + [RESET_CASE]))
+        runs = list(pool.map(lambda name: run_case(folder, name, simulators[toplevel(name)]), names + [RESET_CASE]))
     for name, code, seconds in runs:
         log(f"case {name}: exit {code}, {seconds:.0f} s")
 

@@ -4,7 +4,6 @@ edge from suisen.plant against synth_ctrl's codes, with a register port."""
 import json
 import os
 
-from cocotb.clock import Clock
 from cocotb.handle import Immediate
 from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -85,6 +84,7 @@ class Bench:
         self.started = False
         self.code = 0
         self.on_edge = []
+        self.edge_taken = None
 
     # scheduling
 
@@ -112,15 +112,14 @@ class Bench:
             self.pending, self.pair = True, pair
 
     async def drive(self):
-        """clk_ref from the simulator's own clock, and clk_fb and the arbiter's outputs from the plant."""
+        """clk_ref from the wrapper's own clock, and clk_fb and the arbiter's outputs from the plant."""
         dut = self.dut
         self.planned, self.controls = dut.plan_i, dut.controls_o
         self.now = get_sim_time("ps")
         self.plan(decision_ps=self.now, levels=(0, 1))
         # the plant pairs feedback edges with the reference edges of this clock, which rise from origin on
-        self.clock = Clock(dut.clk_ref, REFERENCE_PS, unit="ps", impl="gpi")
         self.origin = get_sim_time("ps")
-        self.clock.start(start_high=True)
+        dut.clk_ref_en_i.set(Immediate(1))
         sampled = dut.sample_o.rising_edge
         while True:
             # the oscillator starts with the bias, and its first divider edge comes after 1 us
@@ -141,7 +140,7 @@ class Bench:
 
     def stop(self):
         # the wrapper still makes the edges of the last plan, so a second run resets the controller first
-        self.clock.stop()
+        self.dut.clk_ref_en_i.set(Immediate(0))
 
     def outputs(self):
         return unpack_controls(int(self.controls.value))
@@ -200,18 +199,28 @@ class Bench:
 
     # register port
 
+    async def edge(self):
+        """Wakes at the next rising edge of clk_ref, before that edge's flops update, or at once if the edge at
+        the present time is still to come. A value change wakes the bench after the flops on Verilator and a
+        Timer before them on both simulators, so the edges are waited for by time."""
+        now = get_sim_time("ps")
+        phase = (now - self.origin) % REFERENCE_PS
+        if phase or self.edge_taken == now or str(self.dut.clk_ref_o.value) == "1":
+            await Timer(REFERENCE_PS - phase, unit="ps")
+        self.edge_taken = get_sim_time("ps")
+
     async def transfer(self, address, data=None):
         """One APB transfer, a write when data is given; returns what a read finds."""
         dut = self.dut
-        await RisingEdge(dut.clk_ref)
+        await self.edge()
         dut.psel_i.value, dut.penable_i.value, dut.pwrite_i.value = 1, 0, int(data is not None)
         dut.paddr_i.value = address
         if data is not None:
             dut.pwdata_i.value = data & 0xFFFFFFFF
-        await RisingEdge(dut.clk_ref)
+        await self.edge()
         dut.penable_i.value = 1
         while True:
-            await RisingEdge(dut.clk_ref)
+            await self.edge()
             if int(dut.pready_o.value):
                 break
         value = None if data is not None else int(dut.prdata_o.value)
@@ -232,7 +241,7 @@ class Bench:
         await Timer(5 * REFERENCE_PS, unit="ps")
         dut.rst_ni.value = 1
         for _ in range(4):
-            await RisingEdge(dut.clk_ref)
+            await self.edge()
 
     async def cycles_of(self, count):
         await Timer(count * REFERENCE_PS, unit="ps")
@@ -246,7 +255,7 @@ class Bench:
             now = get_sim_time("ps")
             if now >= end:
                 return None
-            changes = [signal.value_change for signal in signals] or [RisingEdge(self.dut.clk_ref)]
+            changes = [signal.value_change for signal in signals] or [RisingEdge(self.dut.clk_ref_o)]
             await First(*changes, Timer(end - now, unit="ps"))
         return int((get_sim_time("ps") - started) // REFERENCE_PS)
 

@@ -1,9 +1,11 @@
 `timescale 1ps / 1ps
 
 module synth_ctrl_bench #(
-  parameter int unsigned FeedbackHighPs = 2400
+  parameter int unsigned FeedbackHighPs = 2400,
+  parameter int unsigned ReferenceHalfPs = 4000
 ) (
-  input  logic         clk_ref,
+  input  logic         clk_ref_en_i,
+  output logic         clk_ref_o,
   input  logic         rst_ni,
 
   input  logic         psel_i,
@@ -18,6 +20,7 @@ module synth_ctrl_bench #(
   // {toggle, decision valid, feedback valid, window, sign, decision time, feedback time}, times in ps
   input  logic [132:0] plan_i,
   output logic         sample_o,
+  // the codes as sampled when sample_o rises
   output logic [35:0]  controls_o,
 
   output logic         bias_en_o,
@@ -39,6 +42,7 @@ module synth_ctrl_bench #(
 
   logic clk_fb;
   logic sign, win;
+  logic [35:0] controls;
 
   initial begin
     clk_fb   = 1'b0;
@@ -47,12 +51,27 @@ module synth_ctrl_bench #(
     sample_o = 1'b0;
   end
 
+  // reference clock
+  // clk_ref starts high once clk_ref_en_i is set and keeps its level after it clears. Its edges and those of
+  // clk_fb are blocking assignments in the active region, so at a tie the flops of both clocks sample the
+  // values from before both edges.
+  always begin
+    wait (clk_ref_en_i);
+    clk_ref_o = 1'b1;
+    while (clk_ref_en_i) begin
+      #(ReferenceHalfPs);
+      if (clk_ref_en_i) clk_ref_o = ~clk_ref_o;
+    end
+  end
+
   // edges from the plan
-  // Each edge is a blocking assignment in a thread of its own, so that it lands in the active region beside
-  // clk_ref, as the bench's own writes did, and a decision still pending from the last plan is kept.
+  // Each edge runs in a thread of its own, so that a decision still pending from the last plan is kept.
+  // At a tie with clk_ref, the bench wakes on sample_o before the clk_ref flops update on Icarus but after
+  // them on Verilator, so the codes are sampled here as sample_o rises.
   task automatic feedback_pulse(input logic [63:0] wait_ps);
     #(wait_ps) clk_fb = 1'b1;
-    #1 sample_o = 1'b1;
+    #1 controls_o = controls;
+    sample_o = 1'b1;
     #1 sample_o = 1'b0;
     #(FeedbackHighPs - 2) clk_fb = 1'b0;
   endtask
@@ -74,11 +93,11 @@ module synth_ctrl_bench #(
     end
   end
 
-  assign controls_o = {p2_o, p1_o, p0_o, dtc_code_o, hold_o, pfd_en_o, bias_en_o, tap_lo_o, tap_hi_o, band_o,
-                       cp_trim_o, pfd_trim_o};
+  assign controls = {p2_o, p1_o, p0_o, dtc_code_o, hold_o, pfd_en_o, bias_en_o, tap_lo_o, tap_hi_o, band_o,
+                     cp_trim_o, pfd_trim_o};
 
   synth_ctrl u_ctrl (
-    .clk_ref,
+    .clk_ref (clk_ref_o),
     .clk_fb,
     .rst_ni,
     .psel_i,
