@@ -338,7 +338,7 @@ TAP_DELAYS = np.concatenate([[1.9 * NS], even_taps(), [even_taps()[dtc.MID_TAP] 
                                                         even_taps()[-1] + 88.9 * PS]])
 
 
-def characterise_with(monkeypatch, tmp_path, delays, write=True):
+def characterise_with(monkeypatch, tmp_path, delays, write=True, fines=()):
     """characterise on a run that writes the input and output edges with the given delays."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dtc in out\n.ends\n.subckt pfd a\n.ends\n.subckt sg13g2_buf_2 x a\n.ends\n")
@@ -356,7 +356,7 @@ def characterise_with(monkeypatch, tmp_path, delays, write=True):
         return ""
 
     monkeypatch.setattr(spice, "run", run)
-    return dtc.characterise(tmp_path / "header.spice", netlist, tmp_path), decks
+    return dtc.characterise(tmp_path / "header.spice", netlist, tmp_path, fines=fines), decks
 
 
 def test_characterise_reads_every_tap_in_order(monkeypatch, tmp_path):

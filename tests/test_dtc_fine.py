@@ -3,7 +3,7 @@ import pytest
 
 from suisen import dtc, spice
 from suisen.measure import MeasurementError
-from test_benches import NS, VDD, even_taps, pulses, write_wrdata
+from test_benches import NS, VDD, characterise_with, even_taps, pulses, write_wrdata
 
 PS = 1e-12
 
@@ -74,26 +74,9 @@ def scan_delays(extra=EXTRA):
     return np.concatenate([[1.9 * NS], taps, [fine[0], taps[-1] + 88.9 * PS], fine[1:]])
 
 
-def characterise_with(monkeypatch, tmp_path, delays, fines=dtc.FINE_CODES):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dtc in out\n.ends\n.subckt pfd a\n.ends\n.subckt sg13g2_buf_2 x a\n.ends\n")
-    for name in ("SIGNOFF_CORNER", "SUISEN_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    decks = []
-
-    def run(text, folder, name):
-        decks.append(text)
-        rises = 1 * NS + np.arange(len(delays)) * dtc.PERIOD
-        time = np.arange(0, rises[-1] + dtc.PERIOD - 2 * NS, 5 * PS)
-        write_wrdata(folder / "dtc_taps.data", time, pulses(time, rises, dtc.PULSE_WIDTH),
-                     pulses(time, rises + np.asarray(delays), 1 * NS))
-        return ""
-    monkeypatch.setattr(spice, "run", run)
-    return dtc.characterise(tmp_path / "header.spice", netlist, tmp_path, fines=fines), decks
-
-
 def test_characterise_runs_the_fine_codes_after_the_taps(monkeypatch, tmp_path):
-    figures, decks = characterise_with(monkeypatch, tmp_path, scan_delays())
+    figures, runs = characterise_with(monkeypatch, tmp_path, scan_delays(), fines=dtc.FINE_CODES)
+    decks = [text for text, _ in runs]
     assert len(decks) == 1 and decks[0].count("vcode") == 12
     assert figures["taps_ps"] == pytest.approx(even_taps() / PS, abs=1e-6)
     assert figures["fine_step_ps"] == pytest.approx(fine_delays(127) / PS / 127, abs=1e-6)
@@ -122,7 +105,7 @@ def test_characterise_with_two_fine_codes_swapped(monkeypatch, tmp_path):
     delays = scan_delays()
     first, second = len(delays) - len(EXTRA) + EXTRA.index(16), len(delays) - len(EXTRA) + EXTRA.index(32)
     delays[[first, second]] = delays[[second, first]]
-    figures, _ = characterise_with(monkeypatch, tmp_path, delays)
+    figures, _ = characterise_with(monkeypatch, tmp_path, delays, fines=dtc.FINE_CODES)
     assert figures["fine"]["residual_ps"] > 1
 
 
@@ -134,7 +117,7 @@ def test_characterise_refuses_a_fine_code_that_does_not_exist(monkeypatch, tmp_p
 
 def test_characterise_of_a_run_short_of_a_fine_edge_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
-        characterise_with(monkeypatch, tmp_path, scan_delays()[:-1])
+        characterise_with(monkeypatch, tmp_path, scan_delays()[:-1], fines=dtc.FINE_CODES)
 
 
 @pytest.mark.parametrize("case", ["none", "nan", "short", "text", "no_zero", "bits_only", "twice", "range",
