@@ -28,8 +28,11 @@ WRAPPER = "synth_ctrl_bench"
 BUILDS = {"synth_ctrl": "sim", WRAPPER: "bench"}
 # The reset test needs four-state values, so it stays on Icarus.
 SIMULATORS = {"synth_ctrl": "icarus", WRAPPER: "verilator"}
-# lint of the netlist that Yosys writes, and delays that may be zero in the wrapper
-VERILATOR_ARGUMENTS = ["--timing", "-Wno-CASEOVERLAP", "-Wno-WIDTHTRUNC", "-Wno-UNSIGNED", "-Wno-ZERODLY"]
+# The runner makes every signal public, which keeps Verilator from optimising the controller, so only what the
+# cases read is made public, in the wrapper's control file. The rest quiets the lint of the netlist that Yosys
+# writes and the wrapper's delays that may be zero.
+VERILATOR_ARGUMENTS = ["--timing", "--no-public-flat-rw", "-Wno-CASEOVERLAP", "-Wno-WIDTHTRUNC", "-Wno-UNSIGNED",
+                       "-Wno-ZERODLY"]
 
 
 class LogicError(RuntimeError):
@@ -63,6 +66,8 @@ def build(folder, rtl=ROOT / "rtl", simulators=SIMULATORS):
     for top, sources in (("synth_ctrl", [verilog]), (WRAPPER, [verilog, BENCH / f"{WRAPPER}.sv"])):
         shutil.rmtree(Path(folder) / BUILDS[top], ignore_errors=True)
         simulator = simulators[top]
+        if simulator == "verilator":
+            sources = sources + [BENCH / f"{WRAPPER}.vlt"]
         runner.get_runner(simulator).build(
             sources=sources, hdl_toplevel=top, build_dir=Path(folder) / BUILDS[top], timescale=("1ps", "1ps"),
             parameters=parameters if top == WRAPPER else {},
@@ -74,8 +79,9 @@ def run_case(folder, name, simulator):
     """One case in its own simulator, so that the cases run side by side."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
+    # OpenBLAS's idle threads spin for a while after each call, so the case keeps to one
     environment = dict(os.environ, LOGIC_CASE=name, LOGIC_RESULTS=str(Path(folder) / "results"),
-                       SUISEN_ROOT=str(ROOT),
+                       SUISEN_ROOT=str(ROOT), OPENBLAS_NUM_THREADS="1",
                        PYTHONPATH=os.pathsep.join([str(BENCH), str(ROOT), os.environ.get("PYTHONPATH", "")]))
     started = time.time()
     done = subprocess.run([sys.executable, "-m", "suisen.logic", "--case", name, "--simulator", simulator,
