@@ -9,6 +9,9 @@ CORES := $(shell nproc)
 JOBS ?= $(shell n=$(CORES); echo $$(( n > 3 ? n / 2 : 1 )))
 export SUISEN_JOBS := $(JOBS)
 
+# numpy's OpenBLAS threads spin between calls, so every Python process keeps one
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl regs regs-build logic logic-fit plots phase-noise clean
 
 setup: $(PYTHON_ENV)/.done
