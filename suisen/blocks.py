@@ -254,9 +254,9 @@ BANK_SWING = 0.31
 BANK_SAMPLES = 16
 BANK_CYCLES = 4
 OFF_AT = 15e-9
-# bit 3 reaches 99% of its off step 0.69 us and of its on step 0.09 us after its edge at tt
-OFF_HOLD = 1.3e-6
-ON_HOLD = 0.25e-6
+# every bit reaches 99% of its step within 30 ns of its edge at every corner
+OFF_HOLD = 0.2e-6
+ON_HOLD = 0.2e-6
 # The settled level of each state is its mean over SETTLED_SPAN before the next edge, which must lie within
 # SETTLED_SHARE of the step from the mean over the span before it.
 SETTLED_SPAN = 10e-9
@@ -406,9 +406,112 @@ def bank_steps(header, netlist, folder, swing=BANK_SWING, frequency=BANK_HZ):
             raise MeasurementError(f"bit {bit}: turning off changes the capacitance by {off_change * 1e15:+.1f} fF "
                                    f"and turning on by {on_change * 1e15:+.1f} fF")
         spice.log(f"bank bit {bit}: {on_change * 1e15:.1f} fF, off in {transition(off_times, off_share) * 1e9:.1f} ns, "
-            f"on in {transition(on_times, on_share) * 1e9:.1f} ns (10 to 90%)")
+            f"on in {transition(on_times, on_share) * 1e9:.1f} ns (10 to 90%), 90% of its step "
+            f"{share_time(off_times, off_share, SWITCHED) * 1e9:.1f} ns after turning off and "
+            f"{share_time(on_times, on_share, SWITCHED) * 1e9:.1f} ns after turning on")
         steps[bit] = {"off": (off_times, off_share), "on": (on_times, on_share)}
     return steps
+
+
+# a bit counts as switched at this share of its step
+SWITCHED = 0.9
+
+
+def switching_times(steps, level=SWITCHED):
+    """Time (s) from each bit's code edge to level of its step, as {bit: {"on": time, "off": time}}, from
+    bank_steps' steps."""
+    if not steps:
+        raise MeasurementError("the bank's steps are missing")
+    times = {}
+    for bit, directions in steps.items():
+        try:
+            times[bit] = {direction: share_time(*directions[direction], level) for direction in ("on", "off")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"bit {bit}: its steps are not a pair of times and shares each way: {error}") \
+                from None
+    return times
+
+
+def switch_time(steps, level=SWITCHED):
+    """The slowest bit's on or off time (s) to level of its step."""
+    return max(max(each.values()) for each in switching_times(steps, level).values())
+
+
+def switch_skew(steps, level=SWITCHED):
+    """The largest difference (s) between one bit's on time and the same or another bit's off time, which is how
+    far apart the bits of a band change can settle."""
+    times = switching_times(steps, level).values()
+    on, off = [each["on"] for each in times], [each["off"] for each in times]
+    return max(max(on) - min(off), max(off) - min(on))
+
+
+# off-state quality at full swing
+
+# single-ended peak, above the oscillator's largest (0.37 V at tt, band 0)
+QUALITY_SWING = 0.4
+QUALITY_SAMPLES = 64
+QUALITY_CYCLES = 40
+# cycles read at the end of the run
+QUALITY_READ = 20
+
+
+def quality(time, volts, current, frequency, start):
+    """Quality factor Im(Y) / Re(Y) of a node's admittance at frequency, from its voltage and the current into it
+    over the whole cycles from start. A node that is not a lossy capacitor raises."""
+    time, volts = waveforms._waveform(time, volts, "voltage")
+    _, current = waveforms._waveform(time, current, "current")
+    start = waveforms._number("start", start)
+    inside = time >= start
+    if inside.sum() < 2:
+        raise MeasurementError(f"the record ends before {start * 1e9:.2f} ns")
+    time, volts, current = time[inside], volts[inside], current[inside]
+    cycles = int(np.floor((time[-1] - time[0]) * frequency * (1 + 1e-9)))
+    _, voltage = phasors(time, volts, frequency, cycles, QUALITY_SAMPLES)
+    _, flow = phasors(time, current, frequency, cycles, QUALITY_SAMPLES)
+    if not abs(voltage[0]) > 0:
+        raise MeasurementError(f"the node does not swing at {frequency:g} Hz")
+    admittance = flow[0] / voltage[0]
+    if not admittance.imag > 0 or not admittance.real > 0:
+        raise MeasurementError(f"the node is not a lossy capacitor at {frequency:g} Hz: {admittance:.4g} S")
+    return float(admittance.imag / admittance.real)
+
+
+def bank_quality_deck(header, netlist, data, swing=QUALITY_SWING, frequency=BANK_HZ):
+    """Two banks, every bit off in one and on in the other, each driven by a differential sine of swing through
+    kit resistors."""
+    step = 1 / (QUALITY_SAMPLES * frequency)
+    lines = [f"bank quality at {frequency / 1e9:.2f} GHz", f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}"]
+    control, vectors = [f"tran {step:.6e} {QUALITY_CYCLES / frequency:.6e} 0 {step:.6e}"], []
+    for state, code in (("off", "0"), ("on", "vdd")):
+        lines += ["", f"* every bit {state}",
+                  f"vdrive_p_{state} drive_p_{state} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 0)",
+                  f"vdrive_n_{state} drive_n_{state} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 180)",
+                  f"xfeed_p_{state} drive_p_{state} tank_p_{state} 0 rppd w=30u l=1u",
+                  f"xfeed_n_{state} drive_n_{state} tank_n_{state} 0 rppd w=30u l=1u",
+                  f"xbank_{state} {' '.join([code] * BANK_BITS)} tank_p_{state} tank_n_{state} vdd25 vdd 0 capbank"]
+        control += [f"let vd_{state} = v(tank_p_{state}) - v(tank_n_{state})",
+                    f"let id_{state} = (i(vdrive_n_{state}) - i(vdrive_p_{state})) / 2"]
+        vectors += [f"vd_{state}", f"id_{state}"]
+    control.append(f"wrdata {data} " + " ".join(vectors))
+    lines += ["", spice.control(control), ".end", ""]
+    return "\n".join(lines)
+
+
+def bank_quality(header, netlist, folder, swing=QUALITY_SWING, frequency=BANK_HZ):
+    """Quality factor of the whole bank with every bit off and with every bit on, at swing, as {"off": q, "on": q}."""
+    folder = Path(folder) / "bank"
+    name = "bank_quality"
+    spice.run(bank_quality_deck(header, netlist, f"{name}.txt", swing, frequency), folder, name)
+    data = spice.read_wrdata(folder / f"{name}.txt")
+    if data.shape[1] != 5:
+        raise spice.SimulationError(f"{folder / name}.txt has {data.shape[1] - 1} vectors, not 4")
+    start = (QUALITY_CYCLES - QUALITY_READ) / frequency
+    found = {state: quality(data[:, 0], data[:, 1 + 2 * index], data[:, 2 + 2 * index], frequency, start)
+             for index, state in enumerate(("off", "on"))}
+    spice.log(f"bank quality at {swing:.2f} V of peak swing a side: {found['off']:.1f} with every bit off, "
+              f"{found['on']:.1f} with every bit on")
+    return found
 
 
 # everything the loop model needs, at the corner
@@ -521,7 +624,8 @@ def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=None):
     tasks |= {("arbiter", trim): (lambda trim=trim: arbiter.trim_sweep(header, netlist, folder / "arbiter", trim,
                                                                        trim == pfdcp.PFD_TRIM))
               for trim in arbiter.TRIMS}
-    tasks |= {"bank": lambda: bank_steps(header, netlist, folder)}
+    tasks |= {"bank": lambda: bank_steps(header, netlist, folder),
+              "bank_quality": lambda: bank_quality(header, netlist, folder)}
     tasks |= {("zero", vout): (lambda vout=vout: zero_offset(header, netlist, folder / "zeros", vout))
               for vout in ZERO_ENDS}
     tasks |= loop
@@ -533,7 +637,7 @@ def measure_then(header, netlist, folder, follow, trims=TRIMS, workers=None):
     middle_zero = pfdcp.zero_crossing(curve["offsets"], curve["charges"])
     loop = loop_figures(results, trims)
     figures = dict(filter=loop["filter"], taps=loop["taps"], varactor=loop["varactor"], bands=loop["bands"],
-                   bank=results["bank"], charge=loop["charge"],
+                   bank=results["bank"], bank_quality=results["bank_quality"], charge=loop["charge"],
                    dtc={key: value for key, value in results["dtc"].items() if key != "fine"},
                    fine=results["dtc"]["fine"],
                    arbiter=arbiter.figures({trim: results[("arbiter", trim)] for trim in arbiter.TRIMS}),

@@ -19,7 +19,9 @@ TRIM_ENDS = (0, 31)
 # word changes of up to 1%: near integer words, at the range ends, and across each band boundary both ways
 NAMED_CASES = [(12.90, 12.99), (13.10, 13.01), (13.00, 13.005), (12.80, 12.928), (13.44, 13.3056)]
 BOUNDARY_STEP = 0.004
-
+# the largest retune within a band, and the least span of landing points that a band needs to be used for one
+WITHIN_STEP = 0.01
+WITHIN_LEAST = 0.005
 
 
 def landing_points(parts):
@@ -38,9 +40,37 @@ def trim_ends(parts, points):
     return {trim: model.response(parts, dict(middle, trim=trim)) for trim in TRIM_ENDS}
 
 
+def band_runs(points):
+    """(band, words) of each run of landing points in one band, lowest words first."""
+    runs = []
+    for point in points:
+        band, word = point["codes"]["band"], point["codes"]["word"]
+        if runs and runs[-1][0] == band:
+            runs[-1][1].append(word)
+        else:
+            runs.append((band, [word]))
+    return runs
+
+
+def within_cases(points, step=WITHIN_STEP, least=WITHIN_LEAST):
+    """(old, new) word pairs between landing points of one band, both ways, in the lowest and the highest band whose
+    landing points span at least least of the word: from the run's first point to its furthest within step, and
+    from its last point down by as much."""
+    runs = [words for _, words in band_runs(points) if words[-1] >= words[0] * (1 + least)]
+    if not runs:
+        raise model.ModelError(f"no band's landing points span {least:.1%} of the word")
+    cases = []
+    for words in (runs[0], runs[-1]) if len(runs) > 1 else runs:
+        up = max(word for word in words if word <= words[0] * (1 + step))
+        down = min(word for word in words if word >= words[-1] * (1 - step))
+        cases += [(words[0], up), (up, words[0]), (words[-1], down), (down, words[-1])]
+    return cases
+
+
 def relock_cases(points):
-    """(old, new) word pairs: the named cases and a step of 0.4% either side of every band boundary."""
-    cases = list(NAMED_CASES)
+    """(old, new) word pairs: the named cases, retunes of up to 1% within the bands at both ends of the range both
+    ways, and a step of 0.4% either side of every band boundary."""
+    cases = list(NAMED_CASES) + within_cases(points)
     for before, after in zip(points, points[1:]):
         if before["codes"]["band"] != after["codes"]["band"]:
             middle = 0.5 * (before["codes"]["word"] + after["codes"]["word"])
@@ -274,6 +304,17 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
     log(f"blocks and noise measured in {(time.time() - started) / 60:.1f} minutes")
+
+    try:
+        switch, skew = blocks.switch_time(measured["bank"]), blocks.switch_skew(measured["bank"])
+        quality = measured["bank_quality"]
+    except (ValueError, KeyError) as error:
+        print(f"model: the bank's figures: {error}", file=sys.stderr)
+        return 1
+    print(f"bank_switch_ns = {switch * 1e9:.3f}")
+    print(f"bank_skew_ns = {skew * 1e9:.3f}")
+    print(f"bank_off_q = {quality['off']:.2f}")
+    print(f"bank_on_q = {quality['on']:.2f}")
 
     figures = measured["dtc"]
     print(f"dtc_range_ps = {figures['range_ps']:.3f}")

@@ -399,6 +399,124 @@ def test_bank_steps_refuse_codes_in_the_wrong_order(monkeypatch, tmp_path, corne
         blocks.bank_steps("h", cells, tmp_path)
 
 
+# switching figures
+
+def ramp(end):
+    """A step reached linearly from the edge to end (s)."""
+    times = np.linspace(0, 40 * NS, 401)
+    return times, np.clip(times / end, 0, 1)
+
+
+def ramps(ends):
+    return {bit: {"off": ramp(off), "on": ramp(on)} for bit, (off, on) in enumerate(ends)}
+
+
+def test_switching_times_of_ramps():
+    times = blocks.switching_times(ramps([(10 * NS, 20 * NS), (4 * NS, 2 * NS)]))
+    assert times[0]["off"] == pytest.approx(9 * NS) and times[0]["on"] == pytest.approx(18 * NS)
+    assert times[1]["off"] == pytest.approx(3.6 * NS) and times[1]["on"] == pytest.approx(1.8 * NS)
+
+
+@pytest.mark.parametrize("ends", [[(10 * NS, 20 * NS), (4 * NS, 2 * NS)], [(4 * NS, 2 * NS), (20 * NS, 10 * NS)]])
+def test_switch_time_is_the_slowest_bit_either_way(ends):
+    assert blocks.switch_time(ramps(ends)) == pytest.approx(18 * NS)
+
+
+def test_switch_skew_pairs_a_bit_turning_on_with_any_bit_turning_off():
+    # bit 0 on at 18 ns against bit 1 off at 3.6 ns, in both orders of the bits
+    assert blocks.switch_skew(ramps([(10 * NS, 20 * NS), (4 * NS, 2 * NS)])) == pytest.approx(14.4 * NS)
+    assert blocks.switch_skew(ramps([(4 * NS, 2 * NS), (10 * NS, 20 * NS)])) == pytest.approx(14.4 * NS)
+    # off slower than on: bit 1 off at 18 ns against bit 0 on at 1.8 ns
+    assert blocks.switch_skew(ramps([(4 * NS, 2 * NS), (20 * NS, 10 * NS)])) == pytest.approx(16.2 * NS)
+    assert blocks.switch_skew(ramps([(5 * NS, 5 * NS)] * 4)) == pytest.approx(0, abs=1e-15)
+
+
+@pytest.mark.parametrize("garble", ["empty", "no_on", "nan", "short", "never"])
+def test_switching_figures_refuse_garbled_steps(garble):
+    steps = ramps([(10 * NS, 20 * NS), (4 * NS, 2 * NS)])
+    if garble == "empty":
+        steps = {}
+    elif garble == "no_on":
+        del steps[1]["on"]
+    elif garble == "nan":
+        steps[0]["on"][1][5] = np.nan
+    elif garble == "short":
+        steps[0]["off"] = (steps[0]["off"][0][:-1], steps[0]["off"][1])
+    else:
+        steps[1]["off"] = (steps[1]["off"][0], steps[1]["off"][1] * 0.5)
+    for figure in (blocks.switch_time, blocks.switch_skew):
+        with pytest.raises(MeasurementError):
+            figure(steps)
+
+
+# quality at full swing
+
+def lossy_node(farads, conductance, stop=12 * NS, samples=64):
+    time = np.arange(0, stop, 1 / (samples * FREQUENCY))
+    omega = 2 * np.pi * FREQUENCY
+    volts = 0.8 * np.sin(omega * time + 0.4)
+    return time, volts, farads * 0.8 * omega * np.cos(omega * time + 0.4) + conductance * volts
+
+
+@pytest.mark.parametrize("conductance, expected", [(0.25e-3, 82.4), (0.5e-3, 41.2)])
+def test_quality_of_a_lossy_capacitor(conductance, expected):
+    time, volts, current = lossy_node(PF, conductance)
+    assert blocks.quality(time, volts, current, FREQUENCY, 6 * NS) == pytest.approx(expected, rel=2e-3)
+
+
+def test_quality_reads_only_after_its_start():
+    time, volts, current = lossy_node(PF, 0.25e-3)
+    current = np.where(time < 6 * NS, 3 * current, current)
+    assert blocks.quality(time, volts, current, FREQUENCY, 6 * NS) == pytest.approx(82.4, rel=2e-3)
+
+
+@pytest.mark.parametrize("garble", ["gain", "inductor", "late", "nan", "missing", "flat"])
+def test_quality_refuses_garbled_records(garble):
+    time, volts, current = lossy_node(PF, 0.25e-3)
+    start = 6 * NS
+    if garble == "gain":
+        current = lossy_node(PF, -0.25e-3)[2]
+    elif garble == "inductor":
+        current = -current
+    elif garble == "late":
+        start = 20 * NS
+    elif garble == "nan":
+        current[700] = np.nan
+    elif garble == "missing":
+        current = None
+    else:
+        volts = np.zeros_like(volts)
+    with pytest.raises(MeasurementError):
+        blocks.quality(time, volts, current, FREQUENCY, start)
+
+
+def fake_quality_run(off, on, columns=4):
+    def run(deck, folder, name):
+        assert "set num_threads=1" in deck and deck.count("capbank") == 2
+        assert "xbank_off 0 0 0 0 " in deck and "xbank_on vdd vdd vdd vdd " in deck
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = blocks.QUALITY_CYCLES / blocks.BANK_HZ
+        records = [lossy_node(0.2 * PF, off, stop), lossy_node(0.6 * PF, on, stop)]
+        values = [value for time, volts, current in records for value in (time, volts, time, current)]
+        np.savetxt(folder / f"{name}.txt", np.column_stack(values[:2 * columns]))
+        return ""
+    return run
+
+
+def test_bank_quality_reads_each_bank(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_quality_run(0.05e-3, 1e-3))
+    found = blocks.bank_quality("h", "n", tmp_path)
+    omega = 2 * np.pi * blocks.BANK_HZ
+    assert found["off"] == pytest.approx(omega * 0.2 * PF / 0.05e-3, rel=2e-3)
+    assert found["on"] == pytest.approx(omega * 0.6 * PF / 1e-3, rel=2e-3)
+
+
+def test_bank_quality_refuses_a_missing_vector(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", fake_quality_run(0.05e-3, 1e-3, columns=3))
+    with pytest.raises(spice.SimulationError, match="vectors"):
+        blocks.bank_quality("h", "n", tmp_path)
+
+
 # all of it
 
 @pytest.fixture
@@ -407,6 +525,7 @@ def every_block(monkeypatch):
         offsets=np.array([-10e-12, 10e-12]) if trim == 8 else [trim],
         charges=np.array([-13 * FC, 7 * FC]) if trim == 8 else [trim * FC]))
     monkeypatch.setattr(blocks, "bank_steps", lambda h, n, f: {0: "bank"})
+    monkeypatch.setattr(blocks, "bank_quality", lambda h, n, f: dict(off=80.0, on=20.0))
     monkeypatch.setattr(blocks, "covering_bands", lambda h, n, f, workers: (VTUNES, {6: "six", 7: "seven", 5: "five"}))
     monkeypatch.setattr(blocks, "control_capacitance", lambda h, n, f, band, vtunes: np.full(len(vtunes), band * PF))
     monkeypatch.setattr(blocks.dtc, "characterise", lambda h, n, f, fines: dict(
@@ -420,7 +539,9 @@ def every_block(monkeypatch):
 
 def test_measure_gathers_every_block(every_block, tmp_path):
     result = blocks.measure("h", "n", tmp_path, trims=(31, 8))
-    assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "charge", "dtc", "fine", "arbiter", "zeros"}
+    assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "bank_quality", "charge", "dtc", "fine",
+                           "arbiter", "zeros"}
+    assert result["bank_quality"] == dict(off=80.0, on=20.0)
     assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 8]
     assert result["zeros"]["volts"] == [0.43, 0.6, 0.77] and result["zeros"]["offsets"][2] == pytest.approx(7.7e-12)
     assert result["zeros"]["offsets"][1] == pytest.approx(3e-12)
@@ -478,7 +599,7 @@ def test_measure_loop_runs_the_linear_loop_alone(every_block, monkeypatch, tmp_p
     def never(*args, **kwargs):
         raise AssertionError("a block that the linear loop does not need was measured")
     for module, name in ((blocks.dtc, "characterise"), (blocks.arbiter, "trim_sweep"), (blocks, "bank_steps"),
-                         (blocks, "zero_offset")):
+                         (blocks, "bank_quality"), (blocks, "zero_offset")):
         monkeypatch.setattr(module, name, never)
     result = blocks.measure_loop("h", "n", tmp_path, trims=(0, 8))
     assert set(result) == {"filter", "taps", "varactor", "bands", "charge"}

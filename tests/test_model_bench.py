@@ -17,7 +17,9 @@ def test_relock_cases_take_each_band_boundary_both_ways():
     points = model_bench.landing_points(make_parts())
     cases = model_bench.relock_cases(points)
     assert cases[:len(model_bench.NAMED_CASES)] == model_bench.NAMED_CASES
-    crossings = cases[len(model_bench.NAMED_CASES):]
+    within = model_bench.within_cases(points)
+    assert cases[len(model_bench.NAMED_CASES):len(model_bench.NAMED_CASES) + len(within)] == within
+    crossings = cases[len(model_bench.NAMED_CASES) + len(within):]
     boundaries = sum(1 for before, after in zip(points, points[1:]) if before["codes"]["band"] != after["codes"]["band"])
     assert boundaries >= 3 and len(crossings) == 2 * boundaries
     parts = make_parts()
@@ -26,6 +28,49 @@ def test_relock_cases_take_each_band_boundary_both_ways():
         assert crossings[index + 1] == (high, low)
         assert high / low - 1 == pytest.approx(2 * model_bench.BOUNDARY_STEP, rel=0.01)
         assert model.choose(parts, low)["band"] != model.choose(parts, high)["band"]
+
+
+def banded(runs):
+    """Landing points of (band, first word, last word) runs in steps of 0.01."""
+    points = []
+    for band, first, last in runs:
+        points += [dict(codes=dict(band=band, word=float(word)))
+                   for word in np.round(np.arange(first, last + 0.005, 0.01), 4)]
+    return points
+
+
+def test_within_cases_take_the_end_bands_both_ways():
+    points = banded([(9, 12.80, 12.83), (8, 12.84, 12.99), (7, 13.00, 13.30), (6, 13.31, 13.44)])
+    assert model_bench.within_cases(points) == [(12.84, 12.96), (12.96, 12.84), (12.99, 12.87), (12.87, 12.99),
+                                                (13.31, 13.44), (13.44, 13.31), (13.44, 13.31), (13.31, 13.44)]
+    # twice the step reaches further, and a shorter one less
+    assert model_bench.within_cases(points, step=0.02)[0] == (12.84, 12.99)
+    assert model_bench.within_cases(points, step=0.005)[0] == (12.84, 12.9)
+
+
+def test_within_cases_skip_a_short_end_band_at_either_end():
+    low = banded([(9, 12.80, 12.82), (8, 12.83, 12.99), (7, 13.00, 13.44)])
+    assert model_bench.within_cases(low)[0] == (12.83, 12.95)
+    high = banded([(9, 12.80, 13.40), (8, 13.41, 13.44)])
+    cases = model_bench.within_cases(high)
+    assert len(cases) == 4 and cases[0] == (12.80, 12.92) and cases[2] == (13.40, 13.27)
+
+
+def test_within_cases_keep_their_band_on_the_model():
+    parts = make_parts()
+    cases = model_bench.within_cases(model_bench.landing_points(parts))
+    assert len(cases) == 8 and cases[0][0] < 12.9 and cases[-4][0] > 13.3
+    for old, new in cases:
+        assert model.choose(parts, old)["band"] == model.choose(parts, new)["band"]
+        assert 0.005 <= abs(new / old - 1) <= 0.01
+    assert [result["crossing"] for result in model_bench.relocks(parts, cases[:2])] == [False, False]
+
+
+def test_within_cases_refuse_bands_too_short_or_no_points():
+    with pytest.raises(model.ModelError, match="span"):
+        model_bench.within_cases(banded([(9, 12.80, 12.83), (8, 12.84, 12.87)]))
+    with pytest.raises(model.ModelError):
+        model_bench.within_cases([])
 
 
 def test_relocks_mark_band_crossings_and_count_a_run_that_never_relocks():
