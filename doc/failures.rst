@@ -440,8 +440,26 @@ Logic bench over its time-out
    75 us a reference cycle to evaluate the controller, about half of what is left. Yosys's opt and flatten
    passes on the netlist did not speed Icarus. Verilator took 0.55 to 0.65 of Icarus's time a case, but
    presets_fast reached run after 103330 reference cycles instead of 103332, because Verilator applies the
-   simulator's clk_ref edge before the wrapper's clk_fb edge when both fall on one picosecond, so it is not
-   used. A clk_ref made inside the wrapper for Verilator is the next step.
+   simulator's clk_ref edge before the wrapper's clk_fb edge when both fall on one picosecond, so it was not
+   used then.
+
+   The wrapper now makes clk_ref itself, started and stopped by a port that the bench sets where it started the
+   simulator's clock, and its edges and those of clk_fb are blocking assignments in the active region, so at a
+   tie the flops of both clocks sample the values from before both edges on either simulator. Two more
+   differences had to go before Verilator matched. Icarus wakes the bench on an edge before that edge's flops
+   update and Verilator after them, so Verilator took one more cycle for each register transfer (presets_fast
+   reached run one cycle earlier) and saw lock fall at once after a SELECT write, where Icarus saw it still
+   high (landing_window, lms_13p44 and word_changes moved). The register transfers now wait for each clk_ref
+   edge by time, which wakes the bench before the edge's flops on both simulators, and the wrapper samples the
+   codes as sample_o rises. The cases run on Verilator, built once with only the wrapper and the probed
+   controller state public, since with the runner's default of every signal public presets_fast took 1.4 times
+   the CPU and the build 1.6 times, and the reset test stays on Icarus. OpenBLAS's idle threads had spun for about a tenth of each case's CPU, so
+   each case keeps it to one thread. Every check detail and figure of all 18 result files, cycle counts
+   included, equals that of the bench before these changes, on Verilator and with every case on Icarus
+   (--icarus). Run alone with SUISEN_JOBS=4 through signoff sim at typical, the bench took 3.32 CPU minutes and
+   1.7 minutes of wall time against 8.79 and 4.4 before, of which the Verilator build is about 0.4 CPU
+   minutes. Python now takes about four fifths of a case. The logic fault, run by hand on a patched copy,
+   still fails (gain 501 from 674 against 847.7).
 
 Divider bench stopped at fast with the DTC's output open
    To save CPU the divider bench left the DTC load's output open, without the PFD and clock pin behind it, which

@@ -324,7 +324,7 @@ PeakRDL-markdown prints the slot's register file once for each of the four slots
 ### Logic bench
 
 The logic bench (`python3 -m suisen.logic`, bench logic in signoff/synth.toml) drives synth_ctrl in cocotb on
-Icarus against the analog side of the loop model (suisen/plant.py with benches/logic/bench.py): the reference
+Verilator against the analog side of the loop model (suisen/plant.py with benches/logic/bench.py): the reference
 and clk_fb as edges, the divider's count from the controller's p0 to p2 at the held or closed-loop frequency, the
 DTC's delay of the controller's code, the pump's charge into the filter at each comparison, and the arbiter's
 held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
@@ -337,11 +337,13 @@ nearest measured band moved by the bank bits' fitted steps, which keeps their or
 Icarus 13 can't compile the register block that PeakRDL-regblock writes (its hardware interface is an unpacked
 struct), so the bench simulates synth_ctrl after Yosys has read it (`read_slang --keep-hierarchy`, `proc`,
 `write_verilog`), with every instance kept as a module of its own so that the cases can probe the sequencer and
-the LMS. clk_ref comes from the simulator's own clock (cocotb's Clock with impl="gpi"), and the plant counts
-time from that clock's start, so that the two runs of the sign_timing case in one simulation see the same
-numbers. A wrapper used by the bench alone (benches/logic/synth_ctrl_bench.sv) makes each clk_fb pulse and
-applies the arbiter's sign and window flag at the times that Python gives it, so Python is entered once a
-feedback edge, and a held sign that does not change costs nothing. The reset test runs on synth_ctrl alone.
+the LMS. A wrapper used by the bench alone (benches/logic/synth_ctrl_bench.sv) makes clk_ref, each clk_fb pulse
+and the arbiter's sign and window flag at the times that Python gives it, so Python is entered once a feedback
+edge, and a held sign that does not change costs nothing. The plant counts time from the clock's start, so
+that the two runs of the sign_timing case in one simulation see the same numbers. The cases run on one
+Verilator build of the wrapper, in which only the wrapper's ports and the probed state are public
+(benches/logic/synth_ctrl_bench.vlt), and give the same checks and figures on Icarus (`python3 -m suisen.logic
+--icarus`). The reset test runs on synth_ctrl alone on Icarus, since Verilator has no unknown values.
 Every case is self-checking and writes its checks; the bench prints logic.failures (failed checks and cases that
 gave no result), logic.cases and logic.unknown_outputs. The cases run side by side in their own simulators, on
 the bench's share of the cores, the longest first. A planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
@@ -487,10 +489,11 @@ The whole CI run of commit bdc44a0 (.ci/run on a clean clone, with an empty HOME
 
 ## Tools
 
-The project needs ngspice 45 with the Icarus back-end of d_cosim, Icarus Verilog 13, Yosys with read_slang (for
-the logic bench, since Icarus can't read the generated register block), the IHP SG13G2 kit under $PDK_ROOT,
-Python 3.11 with the packages in requirements.txt (among them cocotb, PeakRDL with its regblock, C-header and
-Markdown exporters), and `signoff`, the sign-off command installed on the machine. `signoff run
+The project needs ngspice 45 with the Icarus back-end of d_cosim, Icarus Verilog 13, Verilator 5.046 (for the
+logic bench's cases), Yosys with read_slang (for the logic bench, since Icarus can't read the generated register
+block), the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt (among them cocotb,
+PeakRDL with its regblock, C-header and Markdown exporters), and `signoff`, the sign-off command installed on
+the machine. `signoff run
 signoff/synth.toml` judges every row of the specification at its corners, and only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which CI
 prints.
