@@ -421,7 +421,7 @@ class Tank:
             values = _finite(f"band {band} frequencies", values, degree + 1)
             if values.size != self.vtunes.size:
                 raise ModelError(f"band {band} has {values.size} frequencies for {self.vtunes.size} voltages")
-            self.fits[int(band)] = tuple(np.polyfit(self.vtunes, values / 2, degree))
+            self.fits[int(band)] = tuple(float(value) for value in np.polyfit(self.vtunes, values / 2, degree))
         self.steps = steps or {}
         self.bit_weights = self._bit_weights(freqs)
 
