@@ -38,6 +38,16 @@ Bank drive
    off), which keeps 2.5 V of gate drive and the rppd pull-up on the off-state drains with four fewer MOS
    devices than a gate shifter.
 
+Bank drains pulled down through resistors alone
+   With the gate shifted and the drains pulled to the opposite phase through rppd, a bit turns on only once its
+   drains have fallen a threshold below the gate, so its turn-on time is the drains' RC. Pulls of 6 kOhm on bit
+   3 (scaled up for the smaller bits) turned every bit on within 8.5 ns at the slow corner, but they shunt the
+   drains' junction capacitance and the bank's off-state Q at full swing fell to 11 to 14, against 117 with the
+   first cut's pull-ups (Q is about the drains' time constant times omega times their junction capacitance
+   over the cmim's). A small thick-oxide nmos on each drain, gated with the switch, now clears the drains in ns
+   as the bit turns on, so the pull-ups only hold the off state and stay at 50 to 100 kOhm. Every bit reaches
+   90% of its step within 4.1 ns either way at every corner, and the off-state Q is 70 to 86.
+
 Oscillator bench loaded by a stand-in
    The vco bench loaded the tank with two HBT pairs whose bases sat on the tank, in place of div2's capacitive
    clock coupling, and fed the core from a resistor in place of the bias block. Against the tank loaded by
