@@ -64,7 +64,8 @@ def within_cases(points, step=WITHIN_STEP, least=WITHIN_LEAST):
         up = max(word for word in words if word <= words[0] * (1 + step))
         down = min(word for word in words if word >= words[-1] * (1 - step))
         cases += [(words[0], up), (up, words[0]), (words[-1], down), (down, words[-1])]
-    return cases
+    # a band of at most step gives the same pair from either end
+    return list(dict.fromkeys(cases))
 
 
 def relock_cases(points):

@@ -42,7 +42,7 @@ def banded(runs):
 def test_within_cases_take_the_end_bands_both_ways():
     points = banded([(9, 12.80, 12.83), (8, 12.84, 12.99), (7, 13.00, 13.30), (6, 13.31, 13.44)])
     assert model_bench.within_cases(points) == [(12.84, 12.96), (12.96, 12.84), (12.99, 12.87), (12.87, 12.99),
-                                                (13.31, 13.44), (13.44, 13.31), (13.44, 13.31), (13.31, 13.44)]
+                                                (13.31, 13.44), (13.44, 13.31)]
     # twice the step reaches further, and a shorter one less
     assert model_bench.within_cases(points, step=0.02)[0] == (12.84, 12.99)
     assert model_bench.within_cases(points, step=0.005)[0] == (12.84, 12.9)
@@ -59,7 +59,7 @@ def test_within_cases_skip_a_short_end_band_at_either_end():
 def test_within_cases_keep_their_band_on_the_model():
     parts = make_parts()
     cases = model_bench.within_cases(model_bench.landing_points(parts))
-    assert len(cases) == 8 and cases[0][0] < 12.9 and cases[-4][0] > 13.3
+    assert len(cases) == 4 and cases[0][0] < 12.9 and max(max(case) for case in cases) > 13.3
     for old, new in cases:
         assert model.choose(parts, old)["band"] == model.choose(parts, new)["band"]
         assert 0.005 <= abs(new / old - 1) <= 0.01
