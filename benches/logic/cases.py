@@ -210,7 +210,9 @@ def change_words(parts):
 
     def width(band):
         return 0.5 * (middle_word(parts, band - 1) - middle_word(parts, band + 1)) / middle_word(parts, band)
-    band = max(range(5, 10), key=width)
+    # the fit holds only the bands that the landing points use, so both neighbours must be among them
+    measured = parts.tank.fits
+    band = max((band for band in range(5, 10) if band - 1 in measured and band + 1 in measured), key=width)
     inside = centre(band)
     boundary = 0.5 * (middle_word(parts, 8) + middle_word(parts, 9))
     return [inside / 1.005, inside * 1.005, boundary * 0.995, boundary * 1.005]
