@@ -486,6 +486,21 @@ Whole CI run over 200 core-minutes
    CPU minutes off; the settling run's 100 cycles at a 10 ps step and the fast transistor run are the next to
    cut.
 
+   Both were measured with ngspice's own counts (rusage all) on the decks of the bdc44a0 run. The settling run
+   at typical put all 20,851 of its time points in 200 ns at the 10 ps limit, with 2.8 Newton iterations each,
+   and spent 190 of its 215 s loading its about 650 MOS devices, so its cost is the step limit times the
+   devices. Three ways round it were tried on the first 200 ns at typical and none was taken. A 20 ps limit
+   took 35% less CPU, but the DTC's slope read +0.99% against -0.16% and the first error 48.1 ps against 56.2;
+   30 and 100 ps limits with trtol=1 took 36 and 42% less, but the slope read 1.78 and 1.69% and the errors
+   scattered by about 5 ps from cycle to cycle. KLU needs a shunt on every node for the deck's .ic, and with
+   rshunt=1e9 it took 187 and 214 s against 215 and moved the first error to 48.5 ps, with the behavioural
+   oscillator's phase integrator moved onto 1 F as well. The fast transistor run puts 51,588 time points in
+   its 144 ns (3.2 ps each, set by the truncation error at the trtol of 1 that d_cosim forces) with 7,111
+   rejected and 4.1 iterations each, against 34,822, 2,655 and 3.5 at typical, so it costs what its faster
+   edges ask. The cuts taken instead: the logic bench's cases on Verilator (3.3 CPU minutes against 8.8 run
+   alone), OpenBLAS kept to one thread in every process, whose idle threads spun between numpy calls (pytest
+   64 CPU seconds against 71), and the tank's fits as plain floats in the plant.
+
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every
    point of its transient (up to 4262), 1.1 MB a corner. The written steps keep 200 evenly spaced points,
