@@ -1,6 +1,7 @@
 """The loop bench's decks: the settling run, the transistor run and the reference path, with the strapped codes
 and the bench's supplies and stimulus."""
 
+import numbers
 from pathlib import Path
 
 import numpy as np
@@ -217,6 +218,7 @@ cload_qn out_q_n 0 150f
 .option rshunt=1e9
 .option klu
 .ic {held_nodes(settings)}
+{bank_nodeset(settings)}
 {clamps(settings)}
 {spice.control([f"save {saved}", f"tran 2p {stop:.6e} 0 {step:.3e}", record])}
 .end
@@ -229,6 +231,27 @@ def saved_vectors(probes):
     for probe in probes:
         nodes += [node.strip() for node in probe.split(",") if node.strip() not in nodes]
     return nodes + ["vsupply#branch", "vsupply25#branch"]
+
+
+# With vdd at zero in the operating point the bank's input inverters are unpowered, so the level shifter of a
+# clear bit has no pull on one side of its latch and the operating point failed. Each latch is given its state as
+# a starting guess.
+BANK_LATCH = "xtop.xvco.xbank"
+
+
+def bank_nodeset(settings):
+    """.nodeset of each bank bit's shifter, buffer and switch gate at the state its strapped band bit sets."""
+    band = settings["band"]
+    if not isinstance(band, numbers.Integral) or not 0 <= band < 16:
+        raise spice.SimulationError(f"band {band!r} is not a 4-bit code")
+    high = spice.corner()["vdd25"]
+    guesses = []
+    for bit in range(4):
+        on = (band >> bit) & 1
+        levels = dict(shift=0.0, shiftb=high, on=high, pull=0.0, gate=high) if on else \
+            dict(shift=high, shiftb=0.0, on=0.0, pull=high, gate=0.0)
+        guesses += [f"v({BANK_LATCH}.{node}{bit})={volts:g}" for node, volts in levels.items()]
+    return ".nodeset " + " ".join(guesses)
 
 
 def held_nodes(settings):

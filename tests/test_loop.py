@@ -408,3 +408,20 @@ def test_recorded_run_with_a_garbled_error_fails():
     record["errors"] = record["errors"][:1]
     with pytest.raises(model.ModelError):
         replay_recorded(record, offsets, charges)
+
+
+def test_bank_nodeset_follows_the_band_bits(monkeypatch):
+    monkeypatch.setenv("SUISEN_CORNER", "slow")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    text = deck.bank_nodeset(dict(band=0b1001))
+    guesses = dict(item.split("=") for item in text.split()[1:])
+    assert guesses["v(xtop.xvco.xbank.gate0)"] == "2.375" and guesses["v(xtop.xvco.xbank.shift0)"] == "0"
+    assert guesses["v(xtop.xvco.xbank.gate1)"] == "0" and guesses["v(xtop.xvco.xbank.pull1)"] == "2.375"
+    assert guesses["v(xtop.xvco.xbank.gate3)"] == "2.375" and guesses["v(xtop.xvco.xbank.shiftb2)"] == "0"
+    assert len(guesses) == 20
+
+
+@pytest.mark.parametrize("band", [16, -1, 2.0, None])
+def test_bank_nodeset_refuses_a_band_that_is_not_a_code(band):
+    with pytest.raises(spice.SimulationError):
+        deck.bank_nodeset(dict(band=band))
