@@ -440,13 +440,16 @@ measured once more on an independent transfer bench at typical and slow.
      - A band change is not a step. Bank bits turn off through about 300 kOhm in about 0.4 us and on in tens
        of ns, so a 1000 to 0111 change reads 1111 for 0.25 us and the relock is lost.
      - serious
-     - The model applies each bit's measured on and off steps to a band change, and band search waits
-       BAND_WINDOW.settle cycles (1 us) after each band change before it counts. The bank's drive is not
-       mended yet.
-     - model bench, relock cases 0.4% either side of every band boundary in both directions
-       (model.relock_across_band_us, row relock). The relock row stays pending until the bank switches on and
-       off within about 10 ns of each other. Logic bench case word_changes: relocks across the boundary of
-       bands 8 and 9 both ways, with the bank's measured steps, raise lock within 3 us.
+     - Each bit has a thick-oxide level shifter from vdd to vdd25 that drives the switch gate and, in the
+       other phase, the drains' rppd pull-ups: gate low and drains pulled up when off, gate high and drains
+       emptied by a small clearing device when on. Every bit now reaches 90% of its step within 2.2 to 4.0 ns
+       both ways. The model applies each bit's measured steps, and band search still waits
+       BAND_WINDOW.settle cycles after each band change.
+     - model bench, rows bank_switch (at most 20 ns) and bank_skew (at most 10 ns) of the project's own, and
+       row relock with the cases 0.4% either side of every band boundary in both directions
+       (model.relock_across_band_us), in the whole CI run named in the README. The off-state Q at 0.4 V a side
+       is printed as model.bank_off_q. Logic bench case word_changes: relocks across the boundary of bands 8
+       and 9 both ways, with the bank's measured steps, raise lock within 3 us.
    * - B3
      - The tap-weight LMS regressed on the residue has no error signal of its own, runs to its rail from the
        slow presets and accepts weights the fine stage can't reach.
@@ -507,7 +510,7 @@ Review after the model and the controller
 
 Two whole CI runs on clean clones of the landed project were read, and four reviewers each took one part: the
 jitter estimate, the transistor run's start, the logic bench's time and the kit's Magic generators. The rows
-below are those that the sign-off work answers. D3 to D7 and D9 belong to the jitter, tank and pump work.
+below are those that the sign-off and bank work answer. D3 to D7 belong to the jitter, varactor and pump work.
 
 .. list-table::
    :header-rows: 1
@@ -549,3 +552,11 @@ below are those that the sign-off work answers. D3 to D7 and D9 belong to the ji
      - loop bench, row agreement with loop.f0_residual_ppm beside it (-14.4, -396.2 and +91.0 ppm in the
        whole CI run of bdc44a0); tests on the recorded typical run, where the model with no loop reads 70.4%
        and half the pump's gain 17.1% (a listed miss). The row stays pending at 60.1, 65.4 and 41.8%.
+   * - D9
+     - The only retune that kept its band was 13.00 to 13.005, a 0.04% step, so relock_within_band and the
+       statement about retunes of up to 1% within a band rested on it alone.
+     - moderate
+     - The model bench takes retunes of up to 1% from the landing points of the lowest and the highest band that
+       span at least 0.5%, up and down from both ends of each band, so that they keep their band at the corner
+       it runs, beside the named cases and those across every band boundary.
+     - model bench, row relock_within_band and row relock, in the whole CI run named in the README.

@@ -162,7 +162,10 @@ around the same model.
 
 The model bench (`python3 -m suisen.model_bench`, bench model) measures at the corner what the model needs
 (suisen/blocks.py): the bands that cover 3.2 to 3.36 GHz over the corner's usable range, the varactor's control
-capacitance at 10 MHz, each bank bit's switching step with the tank swinging, the PFD and pump's net charge a
+capacitance at 10 MHz, each bank bit's switching step with the tank swinging (printed as model.bank_switch_ns,
+the slowest bit's time to 90% of its step either way, and model.bank_skew_ns, the largest difference between one
+bit's on time and any bit's off time), the bank's quality with every bit off and on at 0.4 V a side (model.bank_off_q
+and bank_on_q), the PFD and pump's net charge a
 cycle against offset over +-1 ns at trims 0, 8 and 31, the hold ladder's taps, R1, C1 and C2, and the DTC's tap
 delays, fine step and extra edges. It then works out, at every landing point from 12.8 to 13.44 in steps of
 0.01, the band and the trim that the controller chooses (the band whose landing is nearest the middle tap, the
@@ -171,8 +174,9 @@ the 5-bit trim), and the linearised loop's closed-loop -3 dB bandwidth and phase
 1.03 of the nominal loop gain in lock, which is 1.03 / 1.27 of nominal at large errors, because the PFD and
 pump's charge slope within 15 ps of balance is 1.27 times their slope at 150 to 300 ps (finding B1; the bench
 prints it as model.balance_gain_ratio). Relock is run in the time domain for the retunes 12.90 to 12.99, 13.10
-to 13.01, 13.00 to 13.005, 12.8 up 1% and 13.44 down 1%, and 0.4% either side of every band boundary in both
-directions, each from the settled loop with the stored codes of the new word. It is judged on the 32-cycle mean
+to 13.01, 13.00 to 13.005, 12.8 up 1% and 13.44 down 1%, retunes of up to 1% that keep their band (up and down
+from both ends of the lowest and the highest band that span at least 0.5% at the corner), and 0.4% either side of
+every band boundary in both directions, each from the settled loop with the stored codes of the new word. It is judged on the 32-cycle mean
 frequency of the step run less a run settled at the new word whose modulator reaches the same residue at the
 change, and the bench prints the settled run's ripple and the time until lock rises under the controller's rule (64
 cycles in a row within 80 ps) beside it. model.relock_within_band_us gathers the retunes that keep their band,
@@ -282,7 +286,7 @@ middle tap and tries the four bank bits from the top, keeping each bit while the
 which a count of at least BAND_WINDOW.cycles feedback edges in as many reference cycles shows. It then counts
 the band it found and the next lower one and keeps the one whose count is nearer the window, which is the one
 whose landing is nearer the middle tap. Each window starts BAND_WINDOW.settle cycles (1 us) after the last band
-change, since the bank takes up to 0.6 us to turn a bit off (B2). The gain is then counted over 16384 cycles at
+change, which leaves the bank (whose bits switch within a few ns) and the tuning node time to settle. The gain is then counted over 16384 cycles at
 each of the two taps that bracket the landing, after 2 us at each, and the trim is the number of entries of a
 31-entry table (the model's rounding edges of its trim rule, suisen.model.trim_thresholds) that the count
 difference does not exceed. The loop closes, and the LMS runs for CAL_EDGES.adapt cycles: the offset servo
