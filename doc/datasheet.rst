@@ -134,7 +134,7 @@ recalibrates at the calibration word between bursts and rescales every slot.
 Performance
 -----------
 
-Every figure below comes from the whole CI run on a clean clone of commit bdc44a0 (`signoff run
+Every figure below comes from the whole CI run on a clean clone of commit 7e440ec (`signoff run
 signoff/synth.toml`), by the bench named beside it: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
@@ -151,15 +151,15 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 3.2 GHz
      - vco, schematic
    * - Highest band at vdd - 0.3 V
-     - 3.622 / 3.495 / 3.760 GHz
+     - 3.639 / 3.508 / 3.780 GHz
      - at least 3.36 GHz
      - vco, schematic
    * - Least band overlap
-     - 99.3 / 65.4 / 130.4 % of a band step
+     - 86.5 / 55.7 / 114.9 % of a band step
      - at least 30 %
      - vco, schematic
    * - Gain ratio within a band
-     - 1.222 / 1.219 / 1.355
+     - 1.203 / 1.234 / 1.375
      - at most 1.6
      - vco, schematic
    * - Quadrature spacing error, worst of 10 mismatch samples
@@ -179,7 +179,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - model bench, schematic
    * - Closed-loop bandwidth over 12.8 to 13.44, the controller's band and trim at each word
-     - 2.10 to 2.22 / 2.16 to 2.28 / 2.05 to 2.20 MHz
+     - 2.10 to 2.22 / 2.14 to 2.29 / 2.06 to 2.21 MHz
      - 1.4 to 2.6 MHz
      - model bench, model
    * - Phase margin, worst over the output range
@@ -192,19 +192,31 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 1.5 ps (stretch 1.2 ps)
      - model bench, model
    * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
-     - -59.4 / -56.9 / -61.0 dBc
+     - -59.3 / -56.9 / -59.5 dBc
      - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
-     - 1.50 / 1.53 / 1.53 us
+     - 2.41 / 2.34 / 2.32 us
      - at most 3 us (own row)
      - model bench, model
    * - Relock to 1 ppm after a retune across a band boundary, stored codes
-     - 3.43 / 2.88 / 3.14 us, not met at tt and fast
+     - 2.32 / 2.15 / 2.16 us
      - at most 3 us (stretch 1.5 us)
      - model bench, model
+   * - Bank switching, the slowest bit from its code to 90% of its step, on or off
+     - 3.06 / 4.05 / 3.44 ns
+     - at most 20 ns (own row)
+     - model bench, schematic
+   * - Bank skew, the largest difference between one bit's on time and any bit's off time
+     - 0.66 / 1.20 / 1.76 ns
+     - at most 10 ns (own row)
+     - model bench, schematic
+   * - Bank quality at 0.4 V a side and 3.3 GHz, every bit off (every bit on)
+     - 77.3 (22.5) / 85.5 (12.9) / 70.0 (35.7)
+     - none
+     - model bench, schematic
    * - Time from a word change to lock rising (64 cycles within 80 ps), worst retune
-     - 2.69 / 1.88 / 2.04 us
+     - 1.29 / 1.41 / 1.17 us
      - none
      - model bench, model
    * - PFD and pump static offset (feedback late at zero charge)
@@ -232,19 +244,19 @@ of the specification's rows that are not met, or not built, are listed in signof
      - no count error
      - mmd, schematic
    * - Settled phase error, settling run
-     - 3.86 / 3.09 / 5.09 ps
+     - 3.34 / 2.88 / 4.71 ps
      - at most 15 ps
      - loop, schematic with behavioural oscillator and dividers
    * - Tuning node before the loop closes, distance from its preset
-     - 3.88 / 2.26 / 6.24 mV, not met at fast
+     - 4.48 / 2.15 / 6.28 mV, not met at fast
      - at most 5 mV
      - loop, transistor run, schematic
    * - First phase error at the PFD after the loop closes, the feedback started early at fast
-     - +51.6 / +53.4 / -46.6 ps
+     - +53.9 / +53.0 / -47.0 ps
      - 40 to 60 ps, fast -60 to -40 ps (own rows)
      - loop, transistor run, schematic
    * - Cycles whose tuning step across the pump pulse opposes the phase error
-     - 9 / 10 / 0 of 10, not met at tt and slow
+     - 10 / 10 / 0 of 10, not met at tt and slow
      - 0
      - loop, transistor run, schematic
    * - Divider count errors, transistor run
@@ -252,11 +264,11 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - loop, transistor run, schematic
    * - Model against transistors on the response to a phase step
-     - 60.1 / 65.4 / 41.8 %, not met
+     - 55.5 / 77.4 / 92.2 %, not met
      - at most 20 %
      - loop, model against schematic
    * - Power from both supplies, in the loop after it closes, at 1.668 / 1.663 / 1.672 GHz
-     - 58.5 / 40.9 / 77.4 mW
+     - 58.4 / 40.9 / 77.4 mW
      - at most 90 mW at typical
      - loop, transistor run, last four reference cycles, schematic
    * - Failed checks of the controller's self-checking bench, 17 cases

@@ -530,9 +530,12 @@ below are those that the sign-off and bank work answer. D3 to D7 belong to the j
        its own, the longest cases first; no bench lowers its priority; every bench takes nproc over the benches
        that signoff runs at once as its workers; shorter decks in the model, vco, mmd, quad and pfd benches;
        the filter's fault aimed at a margin bench at fast and the pump's fault at the offset row at typical.
-     - The whole CI run of bdc44a0 on a clean clone, with each bench's wall and CPU time in the README (section
-       Cores and CPU time). Not closed: the run took 225 core-minutes, over the 200 of the plan, and the
-       logic bench about half of its old CPU, not a third (failure notes, Logic bench over its time-out).
+     - The whole CI runs of bdc44a0 and 7e440ec on clean clones, with each bench's wall and CPU time in the
+       README (section Cores and CPU time). The logic bench's cases now run on Verilator with clk_ref made in
+       the wrapper, in 3.5 CPU minutes against 7.9 and about 14 before this work, every result file equal to
+       Icarus's. Not closed: the runs took 225 and 255.5 core-minutes, over the 200 of the plan, since the
+       settling run costs 16 to 19 CPU minutes a corner at its 10 ps step (failure notes, Whole CI run over
+       200 core-minutes).
    * - D2
      - The transistor run's supply ramp pulled the pump's reference chain 14 to 159 mV off, and its mirror gates
        were still 10 to 103 mV off after the close, so the pump's balance moved within the ten cycles.

@@ -500,6 +500,12 @@ Whole CI run over 200 core-minutes
    edges ask. The cuts taken instead: the logic bench's cases on Verilator (3.3 CPU minutes against 8.8 run
    alone), OpenBLAS kept to one thread in every process, whose idle threads spun between numpy calls (pytest
    64 CPU seconds against 71), and the tank's fits as plain floats in the plant.
+   The whole CI run of 7e440ec, the first with the bank's level shifters, then took 45.2 minutes of wall time and
+   255.5 CPU minutes. Its benches that had not changed (quad, pfd, mmd, pfdcp and the settling runs) took up to a
+   third more CPU than in the run of bdc44a0, most of them 10 to 20% more, so the same work reads differently from
+   one run to the next on this machine; the fast transistor run, which now holds the shifters, took 20.4 CPU
+   minutes against 15.7. The budget stays missed, and the settling run (16.3 to 19.4 CPU minutes a corner there)
+   is still the largest single cost.
 
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every

@@ -33,34 +33,36 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit bdc44a0 (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
-cores. It repeats every figure of the whole CI run of commit 060e41b, whose divider bench stopped at fast
-(section Cores and CPU time).
+clean clone of commit 7e440ec (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
+cores, the first with the bank's level-shifted drive (section Cores and CPU time).
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
 | vco.f_low_ghz | 2.996 / 2.888 / 3.120 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
-| vco.f_high_ghz | 3.622 / 3.495 / 3.760 GHz | at least 3.36 | same run | schematic |
-| vco.overlap_min_pct | 99.3 / 65.4 / 130.4 % | at least 30 | same run | schematic |
-| vco.kvco_ratio | 1.222 / 1.219 / 1.355 | at most 1.6 | same run | schematic |
+| vco.f_high_ghz | 3.639 / 3.508 / 3.780 GHz | at least 3.36 | same run | schematic |
+| vco.overlap_min_pct | 86.5 / 55.7 / 114.9 % | at least 30 | same run | schematic |
+| vco.kvco_ratio | 1.203 / 1.234 / 1.375 | at most 1.6 | same run | schematic |
 | quad.spacing_error_ps | worst of 10 mismatch samples 0.73 / 1.39 / 0.48 ps | at most 1.5 | the whole CI run, quad bench | schematic |
 | model.dtc_range_ps | 1087 / 1522 / 787 ps | at least 625 | the whole CI run, model bench | schematic |
 | model.dtc_fine_span | 1.331 / 1.268 / 1.447 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
-| model.bandwidth_min_mhz | 2.104 / 2.158 / 2.052 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
-| model.bandwidth_max_mhz | 2.220 / 2.281 / 2.199 MHz | at most 2.6 | same run | model |
+| model.bandwidth_min_mhz | 2.104 / 2.135 / 2.060 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
+| model.bandwidth_max_mhz | 2.222 / 2.286 / 2.209 MHz | at most 2.6 | same run | model |
 | model.phase_margin_deg | 54.3 / 55.9 / 51.4 deg | at least 50 | same run | model |
 | margin.phase_margin_deg (own row margin_fast) | 51.4 deg at fast | at least 50 | the whole CI run, margin bench (the linear loop's blocks alone) | model |
-| model.jitter_ps (rows jitter and jitter_stretch) | 0.819 / 1.356 / 0.579 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
-| model.spur_dbc | -59.4 / -56.9 / -61.0 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
-| model.peaking_max_db (no row) | 2.42 / 2.05 / 2.91 dB | | same run | model |
+| model.jitter_ps (rows jitter and jitter_stretch) | 0.820 / 1.357 / 0.580 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
+| model.spur_dbc | -59.3 / -56.9 / -59.5 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
+| model.peaking_max_db (no row) | 2.42 / 2.06 / 2.90 dB | | same run | model |
 | model.trim_min, trim_max (no row) | 1 to 5 / 2 to 6 / 2 to 4 | | same run | model |
-| model.bandwidth_trim0_mhz, trim31 (no row) | 1.96 and 5.14 / 1.92 and 5.01 / 1.93 and 5.13 MHz | | same run, middle word with the trim at either end | model |
-| model.relock_us | 3.432 / 2.880 / 3.144 us, not met at tt and fast | at most 3 (stretch 1.5) | same run, the worst retune, which crosses a band boundary | model |
-| model.relock_within_band_us (own row relock_within_band) | 1.496 / 1.528 / 1.528 us | at most 3 | same run, the retunes that keep their band | model |
-| model.relock_across_band_us (no row) | 3.432 / 2.880 / 3.144 us | | same run, 0.4% either side of each band boundary, both ways | model |
-| model.lock_rise_us (no row) | 2.688 / 1.880 / 2.040 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
-| model.relock_ripple_ppm (no row) | 8.4 / 14.1 / 10.2 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.bandwidth_trim0_mhz, trim31 (no row) | 1.98 and 5.20 / 1.96 and 5.09 / 1.93 and 5.13 MHz | | same run, middle word with the trim at either end | model |
+| model.relock_us | 2.408 / 2.336 / 2.320 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
+| model.relock_within_band_us (own row relock_within_band) | 2.408 / 2.336 / 2.320 us | at most 3 | same run, the retunes that keep their band | model |
+| model.relock_across_band_us (no row) | 2.320 / 2.152 / 2.160 us | | same run, 0.4% either side of each band boundary, both ways | model |
+| model.lock_rise_us (no row) | 1.288 / 1.408 / 1.168 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
+| model.relock_ripple_ppm (no row) | 10.1 / 13.4 / 11.9 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.bank_switch_ns (own row bank_switch) | 3.06 / 4.05 / 3.44 ns | at most 20 | same run, the slowest bank bit's time from its code to 90% of its step, on or off | schematic |
+| model.bank_skew_ns (own row bank_skew) | 0.66 / 1.20 / 1.76 ns | at most 10 | same run, the largest difference between one bit's on time and any bit's off time | schematic |
+| model.bank_off_q, bank_on_q (no row) | 77.3 and 22.5 / 85.5 and 12.9 / 70.0 and 35.7 | | same run, the whole bank with every bit off and every bit on at 0.4 V a side, 3.3 GHz | schematic |
 | model.balance_gain_ratio (no row) | 1.264 / 1.281 / 1.219 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 8 | schematic |
 | model.c2_total_pf (no row) | 2.423 / 2.503 / 2.366 pF (varactor 1.312 / 1.282 / 1.365 pF) | | same run | schematic |
 | model.tap_spacing_mv (no row) | 96.3 / 92.6 / 101.3 mV (Icp*R1 tracking, see the failure notes) | | same run | schematic |
@@ -72,17 +74,17 @@ cores. It repeats every figure of the whole CI run of commit 060e41b, whose divi
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
-| loop.phase_error_ps | 3.86 / 3.09 / 5.09 ps (first error +56.2 / +47.4 / -53.4 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.dtc_slope_pct (no row) | -0.19 / -0.36 / +0.27 % | | same run | schematic with behavioural oscillator and dividers |
-| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +51.6 / +53.4 / -46.6 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
-| loop.hold_error_mv (own row loop_start_hold) | 3.88 / 2.26 / 6.24 mV, not met at fast | at most 5 | same run | schematic |
+| loop.phase_error_ps | 3.34 / 2.88 / 4.71 ps (first error +45.9 / +44.3 / -49.3 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.dtc_slope_pct (no row) | -0.19 / -0.37 / +0.28 % | | same run | schematic with behavioural oscillator and dividers |
+| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +53.9 / +53.0 / -47.0 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
+| loop.hold_error_mv (own row loop_start_hold) | 4.48 / 2.15 / 6.28 mV, not met at fast | at most 5 | same run | schematic |
 | loop.gate_drift_mv (no row) | 0.28 / 0.25 / 0.23 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
-| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 9 / 10 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
+| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 10 / 10 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
 | loop.wrong_cycles (no row) | 1 / 1 / 0 of 10 | | same run, the filter's net charge from one pulse to the next | schematic |
 | loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
-| loop.power_mw | 58.5 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.343 / 13.306 / 13.379 (1.668 / 1.663 / 1.672 GHz out) | schematic |
-| loop.f0_residual_ppm (no row) | -14.4 / -396.2 / +91.0 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
-| loop.agreement_pct | 60.1 / 65.4 / 41.8 %, not met (settling run 9.4 / 17.1 / 11.6, transistor run 60.1 / 65.4 / 41.8) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
+| loop.power_mw | 58.4 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.325 / 13.345 / 13.399 (1.668 / 1.663 / 1.672 GHz out) | schematic |
+| loop.f0_residual_ppm (no row) | +118.1 / -402.2 / +226.8 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
+| loop.agreement_pct | 55.5 / 77.4 / 92.2 %, not met (settling run 17.0 / 16.4 / 11.4, transistor run 55.5 / 77.4 / 92.2) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
 | logic.failures (row logic_bench) | 0 of the checks of 17 cases | 0 | the whole CI run, logic bench (section The controller) | RTL against the model fitted to schematic block benches |
 | logic.cases (row logic_cases) | 17 | at least 7 | same run | RTL against the model |
 | logic.unknown_outputs (row reset) | 0 | 0 | same run, case reset_outputs | RTL |
@@ -112,28 +114,36 @@ the divider drives the DTC with the PFD behind it, the DTC's output drives the P
 logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
-On the model, the loop's bandwidth stays within 2.05 to 2.28 MHz and its phase margin at or above 51.4 degrees
-over every landing point at every corner, and the retunes that keep their band relock within 1.53 us.
-A retune across a band boundary takes up to 3.43 us, because a bank bit turns off through its drain pull-ups in
-0.4 to 0.6 us and on in 10 to 50 ns, so the band change passes through far codes (finding B2), and the relock
-row stays pending until the bank's drive is repaired with its layout. The controller's trims land at 1 to 6,
+On the model, the loop's bandwidth stays within 2.06 to 2.29 MHz and its phase margin at or above 51.4 degrees
+over every landing point at every corner, and every retune relocks within 2.41 us. The retunes that keep their
+band (up to 1%, from both ends of the lowest and the highest band) take 2.32 to 2.41 us, and those across a band
+boundary 2.15 to 2.32 us, because every bank bit now reaches 90% of its step within 4.1 ns of its code either way
+(model.bank_switch_ns 3.06 / 4.05 / 3.44 ns, model.bank_skew_ns 0.66 / 1.20 / 1.76 ns). Each bit's thick-oxide
+level shifter drives its switch gate low and its drains' pull-ups high to turn it off, and the gate high with a
+small device emptying the drains to turn it on (finding B2). With every bit off the bank's quality at 0.4 V a
+side is 77.3 / 85.5 / 70.0 at typical, slow and fast (22.5 / 12.9 / 35.7 with every bit on).
+The controller's trims land at 1 to 6,
 near the bottom of the 5-bit range, because the oscillator gain at the landing points is about 65 to 79 MHz/V at
 the divider input against the planned 52.5 and the trim aims at the gain in lock. The jitter and spur rows are
 met at every corner on the model (section Jitter and spur below).
 
-The settling run settles within 5.1 ps at every corner. In the transistor run the pump's mirror gates stay within
-0.28 mV of their settled values after the close at every corner, the first phase error at the PFD is +51.6 and
-+53.4 ps at typical and slow and -46.6 ps at fast, and the divider counts right. The tuning node holds within
-3.9 mV of its preset until the loop closes at typical and slow, but 6.24 mV at fast, where the oscillator starts
-before its kick and the varactor pushes the tuning node up as the swing grows (loop_start_hold, pending). The
-tuning node's step across the pump pulses does not follow the phase error in 9 and 10 of the ten cycles at
-typical and slow (0 at fast): after every pulse the tuning node dips about 1 mV for 3 to 4 ns as the pump's
-switched-source and cascode nodes give charge back, and the step is read inside that dip. The filter's net charge
-over each cycle goes the wrong way only in the first cycle after the hold (loop.wrong_cycles), where the pump's
-output drains leave their held levels, and the model, which has no hold, misses those first cycles: the
-transistor run's change from its first cycle agrees with the model's within 60.1, 65.4 and 41.8%, against 9.4 to
-17.1% for the settling run. Both rows stay pending with their attempts in doc/failures.rst (Tuning node read
-inside the pump's give-back, Model compared on another oscillator).
+The settling run settles within 4.8 ps at every corner. In the transistor run the pump's mirror gates stay within
+0.28 mV of their settled values after the close at every corner, the first phase error at the PFD is +53.9 and
++53.0 ps at typical and slow and -47.0 ps at fast, and the divider counts right. Each bank bit's level shifter
+starts at the state of its strapped band bit (a .nodeset, since with vdd at zero in the operating point a clear
+bit's latch has no pull on one side). The tuning node holds within 4.5 mV of its preset until the loop closes at
+typical and slow, but 6.28 mV at fast, where the oscillator starts before its kick and the varactor pushes the
+tuning node up as the swing grows (loop_start_hold, pending). The tuning node's step across the pump pulses does
+not follow the phase error in 10 of the ten cycles at typical and slow (0 at fast): after every pulse the tuning
+node dips about 1 mV for 3 to 4 ns as the pump's switched-source and cascode nodes give charge back, and the step
+is read inside that dip. The filter's net charge over each cycle goes the wrong way only in the first cycle after
+the hold (loop.wrong_cycles), where the pump's output drains leave their held levels, and the model, which has no
+hold, misses those first cycles: the transistor run's change from its first cycle agrees with the model's within
+55.5, 77.4 and 92.2%, against 11.4 to 17.0% for the settling run; the rise at fast from 41.8% in the run of
+bdc44a0 came with the bank's level shifters and is not analysed yet. At fast the run's own hold frequency is 227 ppm
+above the vco bench's read (118 at typical, -402 at slow), and the model is replayed on the former. Both rows
+stay pending with their attempts in doc/failures.rst (Tuning node read inside the pump's give-back, Model
+compared on another oscillator).
 
 doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
 from the typical loop bench's run folder of the whole CI run of commit 060e41b, whose loop bench is that of
@@ -227,8 +237,8 @@ running, and reads the largest line of the output's phase over 16384 cycles afte
 20 log10(pi A) with A the line's amplitude in output cycles.
 
 Figures from the whole CI run of commit 8c68764 (model bench), model fitted to the schematic's block benches,
-estimates. The whole CI run of bdc44a0, with the model bench's shorter decks, gave every typical source within
-0.001 ps of these and the same totals:
+estimates. The whole CI run of 7e440ec, with the bank's level-shifted drive, gave every source within 0.008 ps
+of these (the varactor ladder at slow 0.170 ps) and totals of 0.820, 1.357 and 0.580 ps:
 
 | Source, integrated 10 kHz to 50 MHz at 1.6 GHz | tt | slow | fast |
 |---|---|---|---|
@@ -259,8 +269,8 @@ varactor ladder the largest group at every corner: its taps have no decoupling. 
 phase noise by source at typical, drawn by the model bench of the whole CI run of 8c68764 into its run folder;
 `make phase-noise` runs the model bench at one corner and redraws it. The bench runs every block deck, the
 oscillator's kicked transient and bias points, the loop blocks' .noise and the DTC's edge count within its share
-of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 10.1 to
-11.1 minutes a corner with two workers in the whole CI run of bdc44a0.
+of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 11.0 to
+11.9 minutes a corner with two workers in the whole CI run of 7e440ec.
 
 ## The controller
 
@@ -334,8 +344,9 @@ DTC's delay of the controller's code, the pump's charge into the filter at each 
 held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
 (tests/test_plant.py checks 300 cycles against it). Its blocks are the model bench's fit, read from
 tests/cases/model_fit_tt.json, model_fit_slow.json and model_fit_fast.json, which `make -j3 logic-fit` writes
-(the model bench with --fit, at commit 517fad5). The fits hold the bands that cover the word range at their
-corner (4 to 10 at typical, 2 to 7 at slow, 8 to 15 at fast); the search's trials of the other bands use the
+(the model bench with --fit, on the tree of commit 8236712 with the bank's level-shifted drive). The fits hold
+the bands that cover the word range at their corner (5 to 10 at typical, 2 to 7 at slow, 8 to 15 at fast), and
+word_changes takes its band within a band among those whose neighbours the fit holds; the search's trials of the other bands use the
 nearest measured band moved by the bank bits' fitted steps, which keeps their order but not their spacing.
 
 Icarus 13 can't compile the register block that PeakRDL-regblock writes (its hardware interface is an unpacked
@@ -372,7 +383,7 @@ on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 
 The logic fault (tests/faults/lms_late_residue.patch) pairs each sign with the residue of the next feedback
 edge. Its [[fault]] runs the logic bench's 13.44 case alone and expects it to fail; by hand on the tree of
-commit 513f4f4 the gain went from 674 to 501 against 847.7.
+commit 74be8f0, with the new fits, the gain went from 674 to 502 against 847.7.
 
 ## How the loop is verified
 
@@ -460,36 +471,36 @@ SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at l
 whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
 there too.
 
-The whole CI run of commit bdc44a0 (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 36.9 minutes of wall time and 225 CPU minutes (224 user, 1.2 system) by bash's times in .ci/run, over the plan's 200 core-minutes. The benches below add up to 213 CPU minutes and the faults to 9; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. The loop bench is the longest path: at slow and fast it starts after the model benches, since signoff fills its four places in its own order.
+The whole CI run of commit 7e440ec (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 45.2 minutes of wall time and 255.5 CPU minutes (254.1 user, 1.4 system) by bash's times in .ci/run, over the plan's 200 core-minutes. The benches below add up to 242 CPU minutes and the faults to 10; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. The loop bench is the longest path: at slow and fast it starts after the model benches, since signoff fills its four places in its own order. Benches that did not change since the run of bdc44a0 (quad, pfd, mmd, pfdcp and the settling runs, which have no bank) took up to a third more CPU here than there, most of them 10 to 20% more, so the machine ran slower; against that run the logic bench took 3.5 CPU minutes against 7.9, and the bank's level shifters, its quality deck and the fast transistor run's extra devices added the rest (the failure notes, Whole CI run over 200 core-minutes).
 
 | Bench | Corner | Wall (min) | CPU (min) | CPU from | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | tt | 18.6 | 31.4 | printed cpu_min | 110 |
-| loop | slow | 19.2 | 28.5 | printed cpu_min | 110 |
-| loop | fast | 19.4 | 37.2 | printed cpu_min | 110 |
-| model | tt | 10.3 | 19.0 | printed cpu_min | 60 |
-| model | slow | 10.1 | 18.4 | printed cpu_min | 60 |
-| model | fast | 11.1 | 20.0 | printed cpu_min | 60 |
-| margin | fast | 2.0 | 3.9 | printed cpu_min | 30 |
-| vco | tt | 1.9 | 3.7 | printed cpu_min | 20 |
-| vco | slow | 2.2 | 4.3 | printed cpu_min | 20 |
-| vco | fast | 2.2 | 4.3 | printed cpu_min | 20 |
-| quad | tt | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | slow | 3.1 | 3.1 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | fast | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| pfd | tt | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
+| loop | tt | 19.7 | 33.4 | printed cpu_min | 110 |
+| loop | slow | 23.1 | 33.8 | printed cpu_min | 110 |
+| loop | fast | 24.1 | 46.0 | printed cpu_min | 110 |
+| model | tt | 11.0 | 20.2 | printed cpu_min | 60 |
+| model | slow | 11.6 | 20.2 | printed cpu_min | 60 |
+| model | fast | 11.9 | 21.5 | printed cpu_min | 60 |
+| margin | fast | 3.1 | 5.3 | printed cpu_min | 30 |
+| vco | tt | 2.8 | 5.5 | printed cpu_min | 20 |
+| vco | slow | 3.4 | 6.4 | printed cpu_min | 20 |
+| vco | fast | 3.5 | 6.7 | printed cpu_min | 20 |
+| quad | tt | 2.8 | 2.8 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | slow | 3.7 | 3.7 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | fast | 2.8 | 2.8 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| pfd | tt | 1.2 | 1.2 | one ngspice; CPU taken as wall | 10 |
 | pfd | slow | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
 | pfd | fast | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
-| mmd | tt | 3.4 | 3.4 | printed cpu_min | 20 |
-| mmd | slow | 3.6 | 3.6 | printed cpu_min | 20 |
-| mmd | fast | 4.2 | 4.2 | printed cpu_min | 20 |
-| pfdcp | tt | 2.3 | 4.4 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | slow | 1.9 | 3.6 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | fast | 2.3 | 4.2 | sum of its ngspice runs' wall times | 15 |
-| logic | tt | 4.0 | 7.9 | printed cpu_min | 20 |
-| fault cp_down_cascode (pfdcp at tt) | | 2.1 | 4.1 | as the bench | |
-| fault lms_late_residue (logic, case lms_13p44) | | 0.7 | 0.7 | as the bench | |
-| fault lpf_single_unit (margin at fast) | | 2.1 | 4.1 | as the bench | |
+| mmd | tt | 3.9 | 3.9 | printed cpu_min | 20 |
+| mmd | slow | 4.3 | 4.3 | printed cpu_min | 20 |
+| mmd | fast | 4.9 | 4.9 | printed cpu_min | 20 |
+| pfdcp | tt | 2.5 | 4.7 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | slow | 2.3 | 4.4 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | fast | 2.7 | 5.1 | sum of its ngspice runs' wall times | 15 |
+| logic | tt | 1.8 | 3.5 | printed cpu_min | 20 |
+| fault cp_down_cascode (pfdcp at tt) | | 2.2 | 4.4 | as the bench | |
+| fault lms_late_residue (logic, case lms_13p44) | | 0.5 | 0.7 | as the bench | |
+| fault lpf_single_unit (margin at fast) | | 2.8 | 4.9 | as the bench | |
 
 ## Tools
 
