@@ -139,8 +139,10 @@ node dips about 1 mV for 3 to 4 ns as the pump's switched-source and cascode nod
 is read inside that dip. The filter's net charge over each cycle goes the wrong way only in the first cycle after
 the hold (loop.wrong_cycles), where the pump's output drains leave their held levels, and the model, which has no
 hold, misses those first cycles: the transistor run's change from its first cycle agrees with the model's within
-55.5, 77.4 and 92.2%, against 11.4 to 17.0% for the settling run; the rise at fast from 41.8% in the run of
-bdc44a0 came with the bank's level shifters and is not analysed yet. At fast the run's own hold frequency is 227 ppm
+55.5, 77.4 and 92.2%, against 11.4 to 17.0% for the settling run. At fast the run's error moves only 9.3 ps
+over its 13 cycles (16.8 ps in the run of bdc44a0) while the model's replay first moves about 5 ps the other
+way, so the share rose from 41.8%; why the fast run corrects less with the bank's level shifters is not
+analysed yet. At fast the run's own hold frequency is 227 ppm
 above the vco bench's read (118 at typical, -402 at slow), and the model is replayed on the former. Both rows
 stay pending with their attempts in doc/failures.rst (Tuning node read inside the pump's give-back, Model
 compared on another oscillator).
