@@ -346,6 +346,19 @@ def transition(times, share):
     return share_time(times, share, 0.9) - share_time(times, share, 0.1)
 
 
+def tank_drive(name, swing, frequency):
+    """A tank node pair tank_p{name}, tank_n{name} driven by a differential sine about vdd25 through kit resistors
+    (the swing falls 7% with bit 3 on), and the control lines that make vd{name} and id{name}, the differential
+    voltage and current into it. Returns (netlist lines, control lines)."""
+    lines = [f"vdrive_p{name} drive_p{name} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 0)",
+             f"vdrive_n{name} drive_n{name} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 180)",
+             f"xfeed_p{name} drive_p{name} tank_p{name} 0 rppd w=30u l=1u",
+             f"xfeed_n{name} drive_n{name} tank_n{name} 0 rppd w=30u l=1u"]
+    control = [f"let vd{name} = v(tank_p{name}) - v(tank_n{name})",
+               f"let id{name} = (i(vdrive_n{name}) - i(vdrive_p{name})) / 2"]
+    return lines, control
+
+
 def bank_deck(header, netlist, data, swing=BANK_SWING, frequency=BANK_HZ):
     """One bank a bit, its tank nodes driven by a differential sine through kit resistors, each bit's code on at
     the start, off at OFF_AT and on again OFF_HOLD later through a kit buffer. The other bits of each bank are
@@ -358,23 +371,17 @@ def bank_deck(header, netlist, data, swing=BANK_SWING, frequency=BANK_HZ):
     lines = [f"bank switching steps at {frequency / 1e9:.2f} GHz", f".include {header}", f".include {netlist}",
              _cells(netlist), "vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}", "",
              f"vcode_source code_source 0 {code}"]
-    vectors = []
+    step = 1 / (BANK_SAMPLES * frequency)
+    control, vectors = [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}"], []
     for bit in range(BANK_BITS):
         wires = " ".join(f"code{bit}" if other == bit else "0" for other in range(BANK_BITS))
+        drive, lets = tank_drive(bit, swing, frequency)
         lines += ["", f"* bit {bit}",
                   f"xcode_driver{bit} code{bit} code_source vdd 0 sg13g2_buf_2",
-                  f"cw_code{bit} code{bit} 0 5f",
-                  f"vdrive_p{bit} drive_p{bit} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 0)",
-                  f"vdrive_n{bit} drive_n{bit} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 180)",
-                  f"xfeed_p{bit} drive_p{bit} tank_p{bit} 0 rppd w=30u l=1u $ the swing falls 7% with bit 3 on",
-                  f"xfeed_n{bit} drive_n{bit} tank_n{bit} 0 rppd w=30u l=1u",
+                  f"cw_code{bit} code{bit} 0 5f", *drive,
                   f"xbank{bit} {wires} tank_p{bit} tank_n{bit} vdd25 vdd 0 capbank"]
+        control += lets
         vectors += [f"vd{bit}", f"id{bit}", f"v(code{bit})"]
-    step = 1 / (BANK_SAMPLES * frequency)
-    control = [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}"]
-    for bit in range(BANK_BITS):
-        control += [f"let vd{bit} = v(tank_p{bit}) - v(tank_n{bit})",
-                    f"let id{bit} = (i(vdrive_n{bit}) - i(vdrive_p{bit})) / 2"]
     control.append(f"wrdata {data} " + " ".join(vectors))
     lines += ["", ".option interp klu", spice.control(control), ".end", ""]
     return "\n".join(lines)
@@ -484,14 +491,10 @@ def bank_quality_deck(header, netlist, data, swing=QUALITY_SWING, frequency=BANK
              "vsupply vdd 0 {vdd}", "vsupply25 vdd25 0 {vdd25}"]
     control, vectors = [f"tran {step:.6e} {QUALITY_CYCLES / frequency:.6e} 0 {step:.6e}"], []
     for state, code in (("off", "0"), ("on", "vdd")):
-        lines += ["", f"* every bit {state}",
-                  f"vdrive_p_{state} drive_p_{state} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 0)",
-                  f"vdrive_n_{state} drive_n_{state} 0 sin({{vdd25}} {swing} {frequency:.6e} 0 0 180)",
-                  f"xfeed_p_{state} drive_p_{state} tank_p_{state} 0 rppd w=30u l=1u",
-                  f"xfeed_n_{state} drive_n_{state} tank_n_{state} 0 rppd w=30u l=1u",
+        drive, lets = tank_drive(f"_{state}", swing, frequency)
+        lines += ["", f"* every bit {state}", *drive,
                   f"xbank_{state} {' '.join([code] * BANK_BITS)} tank_p_{state} tank_n_{state} vdd25 vdd 0 capbank"]
-        control += [f"let vd_{state} = v(tank_p_{state}) - v(tank_n_{state})",
-                    f"let id_{state} = (i(vdrive_n_{state}) - i(vdrive_p_{state})) / 2"]
+        control += lets
         vectors += [f"vd_{state}", f"id_{state}"]
     control.append(f"wrdata {data} " + " ".join(vectors))
     lines += ["", spice.control(control), ".end", ""]
