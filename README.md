@@ -116,7 +116,8 @@ are computed in Python from the waves that their decks write (suisen/quad.py and
 
 On the model, the loop's bandwidth stays within 2.06 to 2.29 MHz and its phase margin at or above 51.4 degrees
 over every landing point at every corner, and every retune relocks within 2.41 us. The retunes that keep their
-band (up to 1%, from both ends of the lowest and the highest band) take 2.32 to 2.41 us, and those across a band
+band (the named cases that do, and retunes of up to 1% from both ends of the lowest and the highest band) take
+2.32 to 2.41 us, and those across a band
 boundary 2.15 to 2.32 us, because every bank bit now reaches 90% of its step within 4.1 ns of its code either way
 (model.bank_switch_ns 3.06 / 4.05 / 3.44 ns, model.bank_skew_ns 0.66 / 1.20 / 1.76 ns). Each bit's thick-oxide
 level shifter drives its switch gate low and its drains' pull-ups high to turn it off, and the gate high with a
