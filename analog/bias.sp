@@ -1,4 +1,4 @@
-.subckt bias en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd vss
+.subckt bias en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd vss
 
 * beta multiplier, resistor of filter units
 xbm_p1 bm_p bm_p vdd25 vdd25 sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -46,6 +46,9 @@ xout_bufd ib_bufd mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=10 ad=5.44p as=5.44p
 xout_bufx ib_bufx mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=10 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xout_mmd ib_mmd mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=10 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
+* 40 uA to the varactor's ladder, whose taps are then a multiple of the filter unit's i x r
+xout_var ib_var mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u m=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+
 * 10 uA to the pump, moved down to the 1.2 V supply
 xcp_leg cp_n mix vdd25 vdd25 sg13_hv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xcp_n_diode cp_n cp_n vss vss sg13_hv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -62,4 +65,5 @@ cw_ib_bufq ib_bufq vss 20f
 cw_ib_bufd ib_bufd vss 20f
 cw_ib_bufx ib_bufx vss 20f
 cw_ib_mmd ib_mmd vss 20f
+cw_ib_var ib_var vss 10f
 .ends bias

@@ -6,7 +6,7 @@
 + vdd25 vdd vss
 
 * bias
-xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd vss bias
+xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd vss bias
 
 * phase detector, pump and filter
 xpfd ref_in clk_fb pfd_en pfdtrim0 pfdtrim1 pfdtrim2 pfdtrim3 pfdtrim4 pfdtrim5 pfdtrim6 up upb dn dnb sign win
@@ -15,7 +15,7 @@ xcp up upb dn dnb cptrim0 cptrim1 cptrim2 cptrim3 cptrim4 hold tap_lo tap_hi vtu
 xlpf vtune vss lpf
 
 * oscillator and quadrature outputs
-xvco vtune band0 band1 band2 band3 tank_p tank_n ib_vco vdd25 vdd vss vco
+xvco vtune band0 band1 band2 band3 tank_p tank_n ib_vco ib_var vdd25 vdd vss vco
 xdiv2 tank_p tank_n i_p i_n q_p q_n ib_div2 vdd25 vss div2
 xbuf_i i_p i_n out_i_p out_i_n ib_bufi vdd25 vss outbuf
 xbuf_q q_p q_n out_q_p out_q_n ib_bufq vdd25 vss outbuf

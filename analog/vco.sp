@@ -1,9 +1,9 @@
-.subckt vco vtune band0 band1 band2 band3 outp outn ib vdd25 vdd vss
+.subckt vco vtune band0 band1 band2 band3 outp outn ib ib_var vdd25 vdd vss
 * tank
 xcoil outp outn vdd25 vss coil
 xbank band0 band1 band2 band3 outp outn vdd25 vdd vss capbank
-xvar vtune outp outn vdd25 vss varactor
-xcfix outp outn cap_cmim w=24.7u l=24.7u $ sets band 0 at 3.6 ghz
+xvar vtune outp outn ib_var vdd25 vss varactor
+xcfix outp outn cap_cmim w=25.8u l=25.8u $ centres the bands between 3.36 ghz at slow and 3.2 ghz at fast
 
 * cross-coupled pair
 xq_p outp bp tail vss npn13G2 Nx=2 $ 4 ma peak within 3 ma a unit
@@ -31,4 +31,5 @@ cw_band3 band3 vss 2f
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_ib ib vss 5f
+cw_ib_var ib_var vss 5f
 .ends vco

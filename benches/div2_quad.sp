@@ -9,7 +9,7 @@ vmmd25 vdd25_mmd 0 {vdd25}
 vsupply vdd 0 {vdd}
 
 * bias, every output loaded as in the core
-xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25_bias vdd 0 bias
+xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25_bias vdd 0 bias
 xload_cp ib_cp ib_cp load_cp 0 npn13G2 Nx=1
 xload_vco ib_vco ib_vco load_vco 0 npn13G2 Nx=1
 xdegen_cp load_cp 0 0 rppd w=1u l=2u

@@ -35,7 +35,7 @@ xsync_win_fb sync_win_fb sync_win_fb_n clk_fb win vdd vdd 0 sg13g2_dfrbp_1
 xsync_win_ref sync_win_ref sync_win_ref_n clk_ref win vdd vdd 0 sg13g2_dfrbp_1
 
 * pump at trim 16, hold off, output held near 0.6 V
-xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
+xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias
 xcp up upb dn dnb code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo out ib_cp vdd 0 cp
 xlpf out 0 lpf
 xr_held out held 0 rppd w=1u l=27u

@@ -62,10 +62,11 @@ def varactor_deck(header, netlist, band, vtunes):
 vsupply vdd 0 {{vdd}}
 vsupply25 vdd25 0 {{vdd25}}
 vdrive vtune 0 dc {vtunes[0]:.6f} ac 1
+xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias
 xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
-xvar vtune tank_p tank_n vdd25 0 varactor
-xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
+xvar vtune tank_p tank_n ib_var vdd25 0 varactor
+xcfix tank_p tank_n cap_cmim w=25.8u l=25.8u
 {spice.control(lines)}
 .end
 """

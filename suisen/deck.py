@@ -146,7 +146,7 @@ def settling_deck(folder, settings, word, stop, step=SETTLE_STEP):
 {supplies()}
 {stimulus()}
 {settling_logic(folder, settings, word)}
-xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
+xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias
 {consumers()}
 xpfd ref_in clk_fb pfd_en {wires(settings, [f'pfdtrim{bit}' for bit in range(7)])} up upb dn dnb sign win vdd 0 pfd
 xcp up upb dn dnb {wires(settings, [f'cptrim{bit}' for bit in range(5)] + ['hold', 'tap_lo', 'tap_hi'])} vtune ib_cp vdd 0 cp

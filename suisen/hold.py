@@ -75,15 +75,15 @@ def hold_deck(folder, band, tap, trim=16):
 {supplies()}
 vbench vbench 0 {{vdd}}
 xbias_driver bias_en vbench vbench 0 sg13g2_buf_2
-xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
+xbias bias_en ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias
 {consumers()}
 xhold_driver hold vdd vdd 0 sg13g2_buf_2
 xcp 0 vdd 0 vdd {trim_wires} hold {tap_wires} vtune ib_cp vdd 0 cp
 xlpf vtune 0 lpf
 xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
-xvar vtune tank_p tank_n vdd25 0 varactor
-xcfix tank_p tank_n cap_cmim w=24.7u l=24.7u
+xvar vtune tank_p tank_n ib_var vdd25 0 varactor
+xcfix tank_p tank_n cap_cmim w=25.8u l=25.8u
 {spice.control(["op", "wrdata hold.txt " + " ".join(f"v({node})" for node in probes)])}
 .end
 """

@@ -312,7 +312,7 @@ def pump_deck(header, netlist, trim, vtune, vdd):
         lines += [f"v{pin}_level {pin}_level 0 dc {vdd if high else 0}",
                   f"xdrive_{pin} {pin} {pin}_level vdd 0 sg13g2_buf_2"]
     lines += ["", "* bias, its other outputs ending in the diodes of their blocks",
-              "xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias",
+              "xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias",
               spice.diode_loads(("vco", "div2", "bufi", "bufq", "bufd", "bufx", "mmd")), "", "* pump, hold off",
               f"xcp up upb dn dnb {cp_trim} 0 0 0 out ib_cp vdd 0 cp", "",
               "* output held through a kit resistor, its current read as a voltage",

@@ -60,7 +60,7 @@ xrsrcp srcp inp 0 rppd w=1u l=1.7u
 xrsrcn srcn inn 0 rppd w=1u l=1.7u
 
 * bias block on supplies of its own, its other outputs ending in the diodes of their blocks
-xbias vbias ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib vbias25 vbias 0 bias
+xbias vbias ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib ib_var vbias25 vbias 0 bias
 {loads}
 
 * modulus bits through kit buffers

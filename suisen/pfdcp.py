@@ -225,7 +225,7 @@ xdrive_fb fb fb_source vdd 0 sg13g2_buf_2
 xdrive_en en en_source vdd 0 sg13g2_buf_2
 
 * bias, its other outputs ending in the diodes of their blocks
-xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias
+xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias
 {loads}
 
 * codes strapped, pump hold off

@@ -62,7 +62,7 @@ def _pump_half(tag, up, dn, vout, trim):
     bits = [(trim >> bit) & 1 for bit in range(5)]
     lines = [
         f"xbias_{tag} vdd ib_{tag} ivco_{tag} idiv2_{tag} ibufi_{tag} ibufq_{tag} ibufd_{tag} ibufx_{tag} immd_{tag} "
-        f"vdd25 vdd 0 bias",
+        f"ivar_{tag} vdd25 vdd 0 bias",
         f"vup_{tag} up_src_{tag} 0 {level[up]}",
         f"vupb_{tag} upb_src_{tag} 0 {level[not up]}",
         f"vdn_{tag} dn_src_{tag} 0 {level[dn]}",

@@ -33,6 +33,10 @@ BENCH_START = 1.2e-9
 BENCH_STOP = 2.7e-9
 TANK = ("outp", "outn")
 
+# supply pushing, one band near the landing window's middle at the middle control voltage
+LANDING_MIDDLE = 3.28e9
+PUSH = 0.05
+
 
 def usable_range(vdd, points=POINTS):
     """Control voltages over the corner's own usable range, 0.3 V to vdd less 0.3 V."""
@@ -131,12 +135,13 @@ def _includes(netlist):
     return lines
 
 
-def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW, saved=None):
+def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW, saved=None, vdd25=None):
     c = spice.corner()
+    supply = c["vdd25"] if vdd25 is None else vdd25
     bits = [(band >> k) & 1 for k in range(4)]
     lines = [f"suisen vco tuning curve, band {band}",
              f".include {header}", f".include {netlist}", *_includes(netlist), "",
-             "vsup25 vdd25 0 {vdd25}", "vsup vdd 0 {vdd}", ""]
+             f"vsup25 vdd25 0 {'{vdd25}' if vdd25 is None else f'{vdd25:.6g}'}", "vsup vdd 0 {vdd}", ""]
 
     # band bits through kit buffers
     for k, bit in enumerate(bits):
@@ -149,10 +154,10 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
               "xcfilt vtune 0 cap_cmim w=40u l=40u", ""]
 
     # bias block, its pump and divider outputs ending in the diodes of their blocks
-    lines += ["xbias vdd ib_cp ib ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd vdd25 vdd 0 bias",
+    lines += ["xbias vdd ib_cp ib ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd25 vdd 0 bias",
               spice.diode_loads(("cp", "mmd")), ""]
 
-    lines += ["xvco vtune band0 band1 band2 band3 outp outn ib vdd25 vdd 0 vco", ""]
+    lines += ["xvco vtune band0 band1 band2 band3 outp outn ib ib_var vdd25 vdd 0 vco", ""]
 
     # div2 and its four buffers as the loop joins them, the outputs into 150 fF a phase
     lines += ["xdiv2 outp outn i_p i_n q_p q_n ib_div2 vdd25 0 div2",
@@ -166,7 +171,7 @@ def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW
 
     # start-up kick. The operating point holds 20 mV across each half of the coil (1.55 ohm), which
     # starts the tank near its final swing. A kick of 0.25 V ends in a timestep failure in the pair.
-    lines.append(f".ic v(outp)={c['vdd25'] + 0.02:.4f} v(outn)={c['vdd25'] - 0.02:.4f}")
+    lines.append(f".ic v(outp)={supply + 0.02:.4f} v(outn)={supply - 0.02:.4f}")
 
     body = [f"save {' '.join(saved)}"] if saved else []
     for index, vtune in enumerate(vtunes):
@@ -237,6 +242,55 @@ def bench_curve(header, netlist, folder, band, vtunes):
                             start=BENCH_START, stop=BENCH_STOP, saved=TANK))
 
 
+def landing_band(vtunes, table, target=None):
+    """The band whose frequency at the middle control voltage lies nearest the target (the landing window's
+    middle unless given), and that voltage."""
+    target = LANDING_MIDDLE if target is None else target
+    vtunes, table = _array("control voltages", vtunes), _array("table", table)
+    if vtunes.ndim != 1 or table.ndim != 2 or table.shape[1] != vtunes.size or vtunes.size < 1:
+        raise MeasurementError(f"a table of shape {table.shape} for {vtunes.size} control voltages")
+    middle = vtunes.size // 2
+    column = table[:, middle]
+    if not np.all(np.isfinite(column)):
+        raise MeasurementError("a band has no frequency at the middle control voltage")
+    return int(np.argmin(np.abs(column - target))), float(vtunes[middle])
+
+
+def pushing(supplies, frequencies):
+    """Frequency change over supply change (MHz/V) between two runs."""
+    supplies, frequencies = _array("supplies", supplies), _array("frequencies", frequencies)
+    if supplies.shape != (2,) or frequencies.shape != (2,):
+        raise MeasurementError(f"two supplies and two frequencies, not {supplies.size} and {frequencies.size}")
+    (low, high), (f_low, f_high) = supplies, frequencies
+    if not np.all(np.isfinite([low, high, f_low, f_high])) or min(f_low, f_high) <= 0:
+        raise MeasurementError(f"no pushing from {f_low!r} and {f_high!r} Hz")
+    if not high > low:
+        raise MeasurementError(f"supplies {low!r} and {high!r} V do not rise")
+    return (f_high - f_low) / (high - low) / 1e6
+
+
+def supply_pushing(header, netlist, folder, band, vtune):
+    """Pushing (MHz/V) of one band at one control voltage, with vdd25 PUSH below and above the corner's value."""
+    nominal = spice.corner()["vdd25"]
+    supplies = [round(nominal * (1 - PUSH), 6), round(nominal * (1 + PUSH), 6)]
+
+    def read(index):
+        stem = f"vco_push{index}"
+        for old in Path(folder).glob(f"{stem}_*.txt"):
+            old.unlink()
+        spice.run(deck(header, netlist, band, [vtune], stem, start=BENCH_START, stop=BENCH_STOP, saved=TANK,
+                       vdd25=supplies[index]), folder, stem)
+        path = Path(folder) / f"{stem}_0.txt"
+        if not path.exists():
+            raise spice.SimulationError(f"{path} was not written")
+        data = spice.read_wrdata(path)
+        return frequency(data[:, 0], data[:, 1] - data[:, 2])
+
+    with ThreadPoolExecutor(min(2, spice.cores())) as pool:
+        frequencies = list(pool.map(read, range(2)))
+    return pushing(supplies, frequencies)
+
+
 def band_table(header, netlist, folder, vtunes, bands=range(BANDS)):
     """Frequencies in Hz, one row a band, one column a control voltage, from the bench's reads."""
     with ThreadPoolExecutor(spice.cores()) as pool:
@@ -301,6 +355,14 @@ def main(argv=None):
 
     for name, value in figures(vtunes, table).items():
         print(f"{name} = {value:.4f}")
+    try:
+        band, vtune = landing_band(vtunes, table)
+        spice.log(f"pushing read on band {band} at {vtune:.3f} V")
+        print(f"pushing_mhz_per_v = "
+              f"{supply_pushing(spice.header(folder), spice.netlist(folder), folder, band, vtune):.4f}")
+    except (spice.SimulationError, MeasurementError) as error:
+        print(error, file=sys.stderr)
+        return 1
     if arguments.plot:
         plot(arguments.plot, vtunes, table)
     print(f"cpu_min = {spice.cpu_minutes():.2f}")

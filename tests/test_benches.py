@@ -813,11 +813,11 @@ def test_loop_power():
 # held start and the controller's trim
 
 VARACTOR = """\
-.subckt varactor vtune p n vdd25 vss
-xrtop vdd25 vb1 vss rppd w=1u l=126.2u $ ladder
+.subckt varactor vtune p n ib vdd25 vss
+xr_feed ib vb1 vss rppd w=1u l=2u $ ladder
 xcc_p1 p gp1 cap_cmim w=24.7u l=24.7u
 xrg_p1 vb1 gp1 vss rppd w=0.5u l=38u
-xvar_p1 vtune gp1 vtune vss sg13_hv_nmos w=5.7u l=0.45u ng=1 m=16 rfmode=1
+xvar_p1 vtune gp1 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=22
 + ad=1.94p as=1.94p
 cw_p p vss 5f
 .ends varactor

@@ -40,6 +40,8 @@ def test_varactor_deck_holds_the_band_and_every_voltage(monkeypatch):
     monkeypatch.setattr(spice, "corner", lambda: dict(name="tt", vdd=1.2))
     text = blocks.varactor_deck("header.spice", "cells.spice", 5, [0.5, 0.6, 0.7])
     assert "xbank vdd 0 vdd 0 tank_p tank_n vdd25 vdd 0 capbank" in text
+    assert "xvar vtune tank_p tank_n ib_var vdd25 0 varactor" in text
+    assert " ib_mmd ib_var vdd25 vdd 0 bias" in text
     assert text.count("ac lin 1 1e+07 1e+07") == 3
     assert "alter vdrive dc = 0.700000" in text
     assert "set num_threads=1" in text

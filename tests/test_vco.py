@@ -143,8 +143,10 @@ def table_run(decks):
         decks.append(text)
         band = int(re.search(r"band (\d+)", text).group(1))
         stop, start = (float(v) for v in re.search(r"tran \S+ (\S+) (\S+)", text).groups())
+        supply = re.search(r"(?m)^vsup25 vdd25 0 ([\d.]+)$", text)
+        pushed = PUSHING * (float(supply.group(1)) - 2.5) if supply else 0.0
         for index, vtune in enumerate(re.findall(r"alter vctl dc = (\S+)", text)):
-            time, wave = sine(settled_hz(band, float(vtune)), start, stop)
+            time, wave = sine(settled_hz(band, float(vtune)) + pushed, start, stop)
             np.savetxt(folder / f"{name}_{index}.txt", np.column_stack([time, 2.5 + wave / 2, time, 2.5 - wave / 2]))
         return ""
     return run
@@ -174,7 +176,83 @@ def test_bench_prints_its_cpu_last(cells, tmp_path, monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert vco.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_ratio", "cpu_min"]
+    assert names == ["f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_ratio", "pushing_mhz_per_v", "cpu_min"]
+
+
+# supply pushing, made-up runs 20 MHz/V
+
+PUSHING = 20e6
+
+
+def test_bench_prints_its_pushing(cells, tmp_path, monkeypatch, capsys):
+    decks = []
+    monkeypatch.setattr(spice, "run", table_run(decks))
+    monkeypatch.setattr(vco, "LANDING_MIDDLE", 3.29e9)
+    monkeypatch.setenv("SUISEN_DIR", str(tmp_path / "run"))
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert vco.main([]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["pushing_mhz_per_v"]) == pytest.approx(20.0, rel=0.01)
+    pushed = [text for text in decks if "\nvsup25 vdd25 0 {vdd25}\n" not in text]
+    assert sorted(re.search(r"(?m)^vsup25 vdd25 0 (\S+)$", text).group(1) for text in pushed) == ["2.375", "2.625"]
+    # 3.6 GHz less 40 MHz a band plus 100 MHz/V at 0.6 V is nearest 3.29 GHz in band 9
+    assert all("band 9" in text and re.findall(r"alter vctl dc = (\S+)", text) == ["0.6"] for text in pushed)
+
+
+def test_bench_fails_without_its_pushing_runs(cells, tmp_path, monkeypatch):
+    table = table_run([])
+
+    def run(text, folder, name):
+        return "" if name.startswith("vco_push") else table(text, folder, name)
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setenv("SUISEN_DIR", str(tmp_path / "run"))
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert vco.main([]) == 1
+
+
+def test_pushed_deck_moves_the_supply_and_the_start(cells):
+    text = vco.deck("header.spice", cells, 7, [0.6], "push", vdd25=2.375)
+    assert "\nvsup25 vdd25 0 2.375\n" in text
+    assert ".ic v(outp)=2.3950 v(outn)=2.3550" in text
+    assert "\nvsup25 vdd25 0 {vdd25}\n" in vco.deck("header.spice", cells, 7, [0.6], "push")
+
+
+@pytest.mark.parametrize("frequencies, expected", [((3.28e9, 3.285e9), 20.0), ((3.285e9, 3.28e9), -20.0)])
+def test_pushing_has_the_sign_of_the_change(frequencies, expected):
+    assert vco.pushing((2.375, 2.625), frequencies) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies, frequencies", [
+    (None, (3.28e9, 3.285e9)), ((2.375, 2.625), None), ((2.375, 2.625), (3.28e9, np.nan)),
+    ((2.375, 2.625), (3.28e9,)), ((2.625, 2.375), (3.28e9, 3.285e9)), ((2.5, 2.5), (3.28e9, 3.285e9)),
+    ((2.375, 2.625), (0.0, 3.285e9)), ((2.375, 2.625), ("slow", 3.285e9))])
+def test_pushing_of_garbled_readings_fails(supplies, frequencies):
+    with pytest.raises(MeasurementError):
+        vco.pushing(supplies, frequencies)
+
+
+@pytest.mark.parametrize("middle, expected", [([3.30e9, 3.27e9, 3.20e9], 1), ([3.20e9, 3.27e9, 3.30e9], 1),
+                                               ([3.29e9, 3.26e9], 0), ([3.26e9, 3.29e9], 1)])
+def test_landing_band_is_nearest_the_middle(middle, expected):
+    vtunes = np.array([0.3, 0.6, 0.9])
+    table = np.array([[f - 30e6, f, f + 30e6] for f in middle])
+    assert vco.landing_band(vtunes, table) == (expected, 0.6)
+
+
+@pytest.mark.parametrize("case", ["nan", "shape", "missing"])
+def test_landing_band_of_a_garbled_table_fails(case):
+    vtunes, table = np.array([0.3, 0.6, 0.9]), np.full((2, 3), 3.28e9)
+    if case == "nan":
+        table[1, 1] = np.nan
+    elif case == "shape":
+        table = table[:, :2]
+    else:
+        table = None
+    with pytest.raises(MeasurementError):
+        vco.landing_band(vtunes, table)
 
 
 # comparison on made-up runs: short reads 100 to 342 ppm high, or 50 ppm low
