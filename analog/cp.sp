@@ -1,9 +1,11 @@
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 hold tap_lo tap_hi out ib vdd vss
 
 * reference diode, 10 uA in, cascoded
-xref_cascode ib ib ref_drain vss sg13_lv_nmos w=2u l=0.5u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xref ref_drain ref_drain ref_src vss sg13_lv_nmos w=2u l=4u m=6 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 6 units, 1.67 uA each
-xref_dummy ref_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=6 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies the trim switch drop
+* Seven units set the outputs to about 126 uA DC at trim 16 and typical. The PFD's time gain near balance is
+* about 1.2, so the loop sees about 150 uA of charge slope in lock.
+xref_cascode ib ib ref_drain vss sg13_lv_nmos w=2u l=0.5u m=7 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xref ref_drain ref_drain ref_src vss sg13_lv_nmos w=2u l=4u m=7 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 7 units, 1.43 uA each
+xref_dummy ref_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=7 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies the trim switch drop
 
 * trim numerator, 41 + code units
 xnum_cascode pbias ib num_drain vss sg13_lv_nmos w=2u l=0.5u m=57 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as the reference cascode at code 16
@@ -49,18 +51,18 @@ xdn_ref dn_ref_drain nbias dn_ref_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=
 xdn_ref_dummy dn_ref_src vdd vss vss sg13_lv_nmos w=3.75u l=0.13u ad=1.275p as=1.275p pd=8.18u ps=8.18u $ a quarter of the down switch
 
 * cascode gates
-xncas_feed ncas pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6 $ 10 uA
+xncas_feed ncas pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=6 $ 8.6 uA
 xncas_diode ncas ncas vss vss sg13_lv_nmos w=0.3556u l=0.3u ad=0.1209p as=0.1209p pd=1.391u ps=1.391u $ six times the cascode current density, about 0.2 V across the source
-xpcas_feed pcas nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 9.4 uA
+xpcas_feed pcas nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 7.9 uA
 xpcas_diode pcas pcas vdd vdd sg13_lv_pmos w=0.9164u l=0.3u ad=0.3116p as=0.3116p pd=2.513u ps=2.513u $ six times the cascode current density, about 0.2 V across the source
 
 * off-state levels of the switched source nodes
 * Diodes at an eighth of the output current density sit about 0.1 V past the mirror gates. The raised level
 * cuts the backward leak of an off source out of its cascode node after each pulse, which was 0.5 fC at slow.
-xup_off_sink up_off nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=2 $ 19 uA
+xup_off_sink up_off nbias vss vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=2 $ 16 uA
 xup_off_diode up_off up_off up_off_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=88 $ takes the up source-node charge
 xup_off_dummy up_off_src vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xdn_off_feed dn_off pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=11 $ 19 uA
+xdn_off_feed dn_off pbias vdd vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=11 $ 16 uA
 xdn_off_diode dn_off dn_off dn_off_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16 $ gives the down source-node charge
 xdn_off_dummy dn_off_src vdd vss vss sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
 xc_up_off up_off vss cap_cmim w=30u l=30u
@@ -84,16 +86,16 @@ xc_ncas ncas vss cap_cmim w=30u l=30u
 * up output, switched at the source; off, the dummy holds the source node at up_off
 xsw_up up_src upb vdd vdd sg13_lv_pmos w=0.3u l=0.13u m=88 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same drop per unit as the trim switches
 xdummy_up up_src up up_off vdd sg13_lv_pmos w=20u l=0.13u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xsrc_up up_drain pbias up_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=88 $ 150 uA, 0.25 V overdrive at code 31 and slow
+xsrc_up up_drain pbias up_src vdd sg13_lv_pmos w=0.5u l=0.15u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=88 $ 126 uA DC
 xcas_up out pcas up_drain vdd sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=88
 
 * down output, the same with the dummy to dn_off
 xcas_dn out ncas dn_drain vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=16
-xsrc_dn dn_drain nbias dn_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16 $ 150 uA, 0.25 V overdrive at code 31 and slow
+xsrc_dn dn_drain nbias dn_src vss sg13_lv_nmos w=1u l=0.15u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=16 $ 126 uA DC
 xsw_dn dn_src dn vss vss sg13_lv_nmos w=3.75u l=0.13u m=4 ad=1.275p as=1.275p pd=8.18u ps=8.18u $ four reference switches
 xdummy_dn dn_src dnb dn_off vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
-* hold ladder, taps at 5, 6 and 7 filter units carrying 13/6 x 2/3 of the reference, about 0.5 / 0.6 / 0.7 V
+* hold ladder, taps at 5, 6 and 7 filter units carrying 13/7 x 7/9 of the reference, about 0.5 / 0.6 / 0.7 V
 * The copy stays on and the source gate sits behind a 1.2 us filter, so the tap is up within nanoseconds of
 * hold, and neither the reference's noise nor its settling after power-up reaches the held node.
 xinv_hold_p holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -103,10 +105,10 @@ xinv_hi_n tap_hi_b tap_hi vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd
 xladder_cascode ladder_gate ib ladder_copy_drain vss sg13_lv_nmos w=2u l=0.5u m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xladder_copy ladder_copy_drain ref_drain ladder_copy_src vss sg13_lv_nmos w=2u l=4u m=13 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 13 reference units
 xladder_copy_dummy ladder_copy_src vdd vss vss sg13_lv_nmos w=1u l=0.13u m=13 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xladder_diode ladder_gate ladder_gate vdd vdd sg13_lv_pmos w=8u l=2u m=3 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xladder_diode ladder_gate ladder_gate vdd vdd sg13_lv_pmos w=2.3u l=2u m=9 ad=0.782p as=0.782p pd=5.28u ps=5.28u $ 9 units against the source's 7, narrow so that both run near 0.9 uA/um
 xr_ladder_filter ladder_gate ladder_bias vss rhigh w=0.5u l=74u $ 240 kohm
 xc_ladder_bias ladder_bias vdd cap_cmim w=58u l=58u $ 5 pF
-xladder_src ladder_top ladder_bias vdd vdd sg13_lv_pmos w=8u l=2u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ about 14 uA
+xladder_src ladder_top ladder_bias vdd vdd sg13_lv_pmos w=2.3u l=2u m=7 ad=0.782p as=0.782p pd=5.28u ps=5.28u $ about 14 uA
 xsw_ladder tap holdb ladder_top vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ ladder off while hold is low
 xr_ladder1 tap ladder1 vss rppd w=1u l=27u $ filter unit
 xr_ladder2 ladder1 ladder2 vss rppd w=1u l=27u

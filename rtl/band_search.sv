@@ -26,43 +26,44 @@ module band_search (
   localparam logic [1:0] TapHigh   = 2'd2;
 
   // Trim t+1 is chosen while the count difference between the bracketing taps over 16384 cycles is
-  // at most threshold(t): the loop gain aimed at in lock over the pump current of trim t + 0.5,
-  // rounded down (suisen.model.trim_thresholds makes this table, and tests/test_logic.py compares).
+  // at most threshold(t): the loop gain aimed at in lock over the pump's slope near balance at trim
+  // t + 0.5, rounded down (suisen.model.trim_thresholds makes this table, and tests/test_plant.py
+  // compares).
   localparam int unsigned Trims = 31;
 
   function automatic logic [7:0] threshold(logic [4:0] index);
     unique case (index)
-      5'd0: threshold = 8'd76;
-      5'd1: threshold = 8'd73;
-      5'd2: threshold = 8'd70;
-      5'd3: threshold = 8'd68;
-      5'd4: threshold = 8'd65;
-      5'd5: threshold = 8'd63;
-      5'd6: threshold = 8'd61;
-      5'd7: threshold = 8'd59;
-      5'd8: threshold = 8'd56;
-      5'd9: threshold = 8'd54;
-      5'd10: threshold = 8'd52;
-      5'd11: threshold = 8'd51;
-      5'd12: threshold = 8'd49;
-      5'd13: threshold = 8'd47;
-      5'd14: threshold = 8'd45;
-      5'd15: threshold = 8'd44;
-      5'd16: threshold = 8'd42;
-      5'd17: threshold = 8'd41;
-      5'd18: threshold = 8'd39;
-      5'd19: threshold = 8'd38;
-      5'd20: threshold = 8'd37;
-      5'd21: threshold = 8'd35;
-      5'd22: threshold = 8'd34;
-      5'd23: threshold = 8'd33;
-      5'd24: threshold = 8'd32;
-      5'd25: threshold = 8'd31;
-      5'd26: threshold = 8'd29;
-      5'd27: threshold = 8'd28;
-      5'd28: threshold = 8'd27;
-      5'd29: threshold = 8'd26;
-      5'd30: threshold = 8'd25;
+      5'd0: threshold = 8'd97;
+      5'd1: threshold = 8'd93;
+      5'd2: threshold = 8'd90;
+      5'd3: threshold = 8'd86;
+      5'd4: threshold = 8'd83;
+      5'd5: threshold = 8'd80;
+      5'd6: threshold = 8'd77;
+      5'd7: threshold = 8'd74;
+      5'd8: threshold = 8'd72;
+      5'd9: threshold = 8'd69;
+      5'd10: threshold = 8'd67;
+      5'd11: threshold = 8'd64;
+      5'd12: threshold = 8'd62;
+      5'd13: threshold = 8'd60;
+      5'd14: threshold = 8'd58;
+      5'd15: threshold = 8'd56;
+      5'd16: threshold = 8'd54;
+      5'd17: threshold = 8'd52;
+      5'd18: threshold = 8'd50;
+      5'd19: threshold = 8'd48;
+      5'd20: threshold = 8'd47;
+      5'd21: threshold = 8'd45;
+      5'd22: threshold = 8'd43;
+      5'd23: threshold = 8'd42;
+      5'd24: threshold = 8'd40;
+      5'd25: threshold = 8'd39;
+      5'd26: threshold = 8'd37;
+      5'd27: threshold = 8'd36;
+      5'd28: threshold = 8'd35;
+      5'd29: threshold = 8'd33;
+      5'd30: threshold = 8'd32;
       default: threshold = 8'd0;
     endcase
   endfunction

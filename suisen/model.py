@@ -12,13 +12,12 @@ PERIOD = 1 / REFERENCE_HZ
 FRACTION_BITS = 24
 WORD_RANGE = (12.8, 13.44)
 
-# Controller constants. The trim aims at 1.03 of the nominal loop gain in lock. The PFD and pump's charge slope
-# within 15 ps of balance is 1.27 times its slope at 150 to 300 ps (model bench, typical), because the later
-# drive chain is still rising when the reset comes, so the aim at large errors is 1.03 / 1.27 of nominal.
+# Controller constants. The trim aims at 1.03 of the nominal loop gain in lock. ICP_NOMINAL is the PFD and
+# pump's charge slope within 15 ps of balance at trim 16, which is what the loop sees in lock, and not the
+# pump's DC current (about 126 uA at typical), because the PFD's time gain near balance is about 1.2.
 ICP_NOMINAL = 150e-6
 KVCO_NOMINAL = 105e6 / 2
-BALANCE_GAIN = 1.27
-LOOP_GAIN_TARGET = 1.03 * ICP_NOMINAL * KVCO_NOMINAL / 12.8 / BALANCE_GAIN
+LOOP_GAIN_TARGET = 1.03 * ICP_NOMINAL * KVCO_NOMINAL / 12.8
 GAIN_WINDOW = 16384
 TAP_SPACING = 0.1
 LOCK_WINDOW = 80e-12

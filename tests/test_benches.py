@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from suisen import deck, dtc, hold, loop, measure, mmd, model, preset, pump, spice, vco
+from suisen import deck, dtc, hold, loop, measure, mmd, preset, pump, spice, vco
 from suisen.measure import MeasurementError
 
 PS = 1e-12
@@ -880,9 +880,9 @@ def test_saved_vectors_split_differences():
 
 
 def test_controller_trim():
-    # the nominal gain at 12.8 asks for 1.03 of the nominal current over the detector's gain near balance, and
-    # 1.25 times the gain for 0.824 of that
-    aim = 1.03 / model.BALANCE_GAIN
+    # the nominal gain at 12.8 asks for 1.03 of the nominal slope near balance, and 1.25 times the gain for 0.8
+    # of that
+    aim = 1.03
     assert preset.controller_trim(loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(aim))
     assert preset.controller_trim(1.25 * loop.KVCO_NOMINAL, 12.8) == round(pump.trim_code(0.8 * aim))
     assert preset.controller_trim(loop.KVCO_NOMINAL, 13.4) == round(pump.trim_code(aim * 13.4 / 12.8))

@@ -62,8 +62,8 @@ def test_sampled_loop_matches_the_continuous_one_far_below_the_reference():
 
 
 def test_nominal_loop_is_near_the_plan():
-    # a pump whose gain in lock is the detector's gain near balance over the nominal current
-    parts = make_parts(gain=150e-6 * model.BALANCE_GAIN)
+    # a pump whose slope near balance is the nominal 150 uA
+    parts = make_parts(gain=150e-6)
     found = model.response(parts, model.choose(parts, 13.0))
     assert found["bandwidth"] == pytest.approx(2.0e6, rel=0.15)
     assert 50 < found["phase_margin"] < 60

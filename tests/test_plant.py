@@ -114,7 +114,7 @@ def test_trim_thresholds_in_the_rtl_equal_the_model():
     table = [int(value) for _, value in sorted((int(index), value) for index, value in
                                                 re.findall(r"5'd(\d+): threshold = 8'd(\d+);", text))]
     assert table == model.trim_thresholds()
-    for delta in range(20, 90):
+    for delta in range(20, 120):
         kv = delta * 13.0 * model.REFERENCE_HZ / (model.GAIN_WINDOW * model.TAP_SPACING)
         assert sum(delta <= value for value in table) == model.trim_for(kv, 13.0)
 
