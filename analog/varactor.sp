@@ -4,7 +4,7 @@
 
 * ladder of filter units from the bias block's 40 ua, taps 0.28 v apart
 xr_feed ib vb3 vss rppd w=1u l=2u $ keeps the top tap off the port
-xr_32 vb3 vb2 vss rppd w=1u l=27u $ filter unit, 0.28 v offset
+xr_32 vb3 vb2 vss rppd w=1u l=27u $ filter unit
 xr_21 vb2 vb1 vss rppd w=1u l=27u
 xr_10 vb1 lad1 vss rppd w=1u l=27u $ lowest tap near 1.24 v at typical
 xr_11 lad1 lad2 vss rppd w=1u l=27u
@@ -19,7 +19,7 @@ xdec_vb3 vss vb3 vss vss sg13_hv_nmos w=10u l=10u m=80 ad=3.4p as=3.4p pd=20.7u 
 
 * pair 1, lowest offset
 * fingers are given as m=, as on the first cut
-xcc_p1 p gp1 cap_cmim w=24.7u l=24.7u $ over four times the pair's largest capacitance
+xcc_p1 p gp1 cap_cmim w=24.7u l=24.7u $ over three times the device's largest capacitance
 xcc_n1 n gn1 cap_cmim w=24.7u l=24.7u
 xrg_p1 vb1 gp1 vss rppd w=0.5u l=38u $ 20 kohm, gate settles in about 25 ns
 xrg_n1 vb1 gn1 vss rppd w=0.5u l=38u

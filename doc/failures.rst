@@ -63,6 +63,20 @@ Landing gain of 130 MHz/V
    The lowest band must still tune 2.0%, which forces about 121 MHz/V or more at 3.2 GHz. The pump trim absorbs
    the higher gain, so the loop bench sets the trim from the corner's measured gain.
 
+Supply pushing through the varactor ladder
+   With the first cut's ladder on vdd25 the oscillator moved by -61.5 MHz/V with vdd25 (band 7 at 0.6 V,
+   typical, vdd25 at 2.375 and 2.625 V), because every tap, and with it every pair's gate bias, followed the
+   supply. The ladder now takes 40 uA from the bias block through filter units, so each tap is a multiple of
+   the filter unit's I x R, and the vco bench reads -4.1 MHz/V at typical.
+
+Band overlap of 31% with the first cut's bank
+   The accumulation-mode varactor, sized for about 105 MHz/V, leaves a band 1.6 to 2.2% of tuning at typical,
+   against about 2.7% with the first cut. The first cut's bank stepped 0.9 to 1.4%, with the bits weighted
+   1 : 2.1 : 4.3 : 8.8 because the switches' off-state capacitance is a larger share of the small bits, so
+   bands 7 and 8 overlapped by 31% of a step at typical in a short run of the vco deck, and less at slow.
+   The bank's capacitors were re-sized to binary weights and steps of 0.8 to 1.0%, and xcfix re-centres the
+   range between the slow and fast corners.
+
 Divide-by-2 and buffers
 -----------------------
 
