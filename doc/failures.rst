@@ -300,6 +300,21 @@ Slope near balance 19% high
    pfdcp_icp_r1 and pfdcp_mismatch rows stay pending with the present detector's figures. The loop takes the
    detector as it is: the controller aims its trim at the gain in lock (see Loop bandwidth 2.7 MHz below).
 
+Pump re-centred on its slope near balance
+   The charge slope within 15 ps of balance is about 1.2 times the pump's DC current, so with 150 uA DC at trim
+   16 the pfdcp_icp_r1 error was 18.6 to 19.6%. A first re-centring cut the up output from 88 to 74 units, with
+   its switch, dummy, off-state diode and kick capacitor, and fed the unchanged 16-unit down output from a
+   37-unit copy into an 8-unit reference. The error fell to 0.95, 0.95 and 0.75% at typical, slow and fast, but
+   the zero-charge offset rose from +3.0 to +6.3 ps at typical and to +11.9 ps at slow, because the down side's
+   switches and source nodes kept their size while their current fell, so the charge they leave behind grew
+   against it. One of its sweeps also lost its operating point (NaN in the bias block's HBTs through gmin and
+   source stepping) until the up dummy was changed by 0.2 um. The reference is now seven units instead of six,
+   so every current of the pump falls by 6/7 (126 uA DC at typical) while every switch, node and line load
+   keeps its size. The hold ladder's copy keeps its 13 units and its mirror is 9 to 7 in 2.3 um units, which
+   keeps the old current density. The taps are within 0.2% of their old voltages, where the same mirror in the
+   old 8 um units read 1% high. The pfdcp bench gives an error of 2.1, 2.0 and 2.8% and an offset of +3.1, +5.2
+   and -1.3 ps at typical, slow and fast, and the mismatch at fast rises from 3.79 to 4.18%.
+
 Hold ladder on vdd
    The hold ladder hung on vdd, so its taps were fractions of vdd and their spacing, and with it the oscillator
    gain that the controller measures across them, moved 4.3% with a 5% low supply. The ladder now carries 1.44
