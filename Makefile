@@ -12,7 +12,7 @@ export SUISEN_JOBS := $(JOBS)
 # numpy's OpenBLAS threads spin between calls, so every Python process keeps one
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl regs regs-build logic logic-fit plots phase-noise clean
+.PHONY: setup loop settle loop-full test pytest signoff vco vco-settled model quad pfdcp pfd mmd dtc pump rtl regs regs-build logic logic-fit plots phase-noise ladder-noise clean
 
 setup: $(PYTHON_ENV)/.done
 
@@ -95,6 +95,19 @@ plots: setup
 # the model bench at one corner, drawing doc/phase_noise.png
 phase-noise: setup
 	$(RUN) SUISEN_CORNER=$(CORNER) SUISEN_DIR=build/phase_noise/$(CORNER) python3 -m suisen.model_bench --plot doc/phase_noise.png
+
+# the oscillator's phase noise by source at typical, with the varactor's ladder taps decoupled as built and again
+# from a copy of the leaf cells without the tap capacitors (xdec_*), not in ci
+LADDER_BAND ?= 9
+LADDER_VTUNE ?= 0.6
+ladder-noise: setup
+	rm -rf build/ladder && mkdir -p build/ladder/decoupled build/ladder/bare
+	grep -q '^xdec_' analog/varactor.sp || { echo 'analog/varactor.sp has no tap capacitor xdec_*' >&2; exit 1; }
+	cat $(foreach leaf,bias pfd cp lpf coil capbank varactor div2 outbuf div23_cml div23_tspc dtc,analog/$(leaf).sp) \
+		| sed '/^xdec_/d' > build/ladder/bare/cells.spice
+	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/ladder/decoupled python3 -m suisen.oscnoise --band $(LADDER_BAND) --vtune $(LADDER_VTUNE)
+	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/ladder/bare SIGNOFF_NETLIST=$(CURDIR)/build/ladder/bare/cells.spice \
+		python3 -m suisen.oscnoise --band $(LADDER_BAND) --vtune $(LADDER_VTUNE)
 
 clean:
 	rm -rf build

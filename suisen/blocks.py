@@ -103,12 +103,13 @@ def charge_curve(header, netlist, folder, trim, vout=0.6, offsets=CURVE_OFFSETS,
     return dict(offsets=measured, charges=waveforms._series("charges", result["charges"], offsets.size))
 
 
-# The controller's trims land between 0 and 8 at every corner, so those two take the dense sweep; 31 gives the
-# top of the range for the model's figures at the trim ends. Every curve runs at trtol=1 alone, which read each
+# The controller's trims land between 16 and 24, so those two take the dense sweep; 0 and 31 give the ends of the
+# range for the model's figures at the trim ends. Every curve runs at trtol=1 alone, which read each
 # charge within 0.04 fC of reltol 1e-4 at typical and moved the model's bandwidth by 0.13%, at half the cost.
 END_OFFSETS = np.array([-1000, -300, -60, -15, -5, 0, 5, 15, 60, 300, 1000]) * 1e-12
 FINE_OFFSETS = np.array([-1000, -300, -150, -60, -25, -10, 0, 10, 25, 60, 150, 300, 1000]) * 1e-12
-CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.COARSE), 8: (FINE_OFFSETS, pfdcp.COARSE), 31: (END_OFFSETS, pfdcp.COARSE)}
+CURVE_PLAN = {0: (END_OFFSETS, pfdcp.COARSE), 16: (FINE_OFFSETS, pfdcp.COARSE), 24: (FINE_OFFSETS, pfdcp.COARSE),
+              31: (END_OFFSETS, pfdcp.COARSE)}
 
 
 # The pump's zero-charge offset across the landing window, at the trim the controller sets most. The charge
@@ -117,7 +118,7 @@ CURVE_PLAN = {0: (FINE_OFFSETS, pfdcp.COARSE), 8: (FINE_OFFSETS, pfdcp.COARSE), 
 
 ZERO_ENDS = (0.43, 0.77)
 ZERO_OFFSETS = np.array([-10, 0, 10]) * 1e-12
-ZERO_TRIM = 8
+ZERO_TRIM = 16
 
 
 def zero_offset(header, netlist, folder, vout, trim=ZERO_TRIM, offsets=ZERO_OFFSETS):
@@ -521,8 +522,8 @@ def bank_quality(header, netlist, folder, swing=QUALITY_SWING, frequency=BANK_HZ
 # everything the loop model needs, at the corner
 
 TRIMS = tuple(CURVE_PLAN)
-# the trims that the controller lands on, without the top of the range
-LOOP_TRIMS = (0, 8)
+# the trims that the controller lands on, without the ends of the range
+LOOP_TRIMS = (16, 24)
 
 
 def hold_taps(folder):

@@ -666,12 +666,13 @@ def frozen_noise(header, netlist, folder, band, vtune, points, sensitivities, fr
             near = [density_at(vectors["frequency"], power, n * frequency) for n in range(1, HARMONICS + 1)]
             white.setdefault(group, {}).setdefault(device, np.zeros((count, HARMONICS + 1)))[m] = [level, *near]
             flicker.setdefault(group, {}).setdefault(device, np.zeros(count))[m] = slope
+    # The ladder is fed from the bias block, so the bias devices' noise reaches the gates as the ladder's does.
     vectors = read_raw(folder / f"{stem}_fm.raw")
     fm = {}
     for device, density in device_totals(vectors).items():
-        if group_of(device) == "varactor":
+        if group_of(device) is not None:
             fm[device] = fm_noise(vectors["frequency"], density ** 2)
-    if not fm:
+    if not any(group_of(device) == "varactor" for device in fm):
         raise MeasurementError("the frequency-noise run holds no device of the varactor")
     return white, flicker, shares, fm
 
@@ -681,8 +682,8 @@ def measure(header, netlist, folder, band, vtune):
 
     Returns dict(frequency (Hz), phases (rad) and gamma of the ISF, q_max (C), groups mapping each group to
     dict(white (rad^2 Hz), flicker (rad^2 Hz^2), gamma_rms, gamma_dc)) with S_phi(f) = white/f^2 +
-    flicker/f^3, and the figures the estimate rests on. The varactor group adds its ladder's frequency
-    modulation (white_fm, flicker_fm, already in white and flicker).
+    flicker/f^3, and the figures the estimate rests on. Each group adds the frequency modulation that its devices
+    give through the varactor's ladder and gates (white_fm, flicker_fm, already in white and flicker).
 
     q_max is the tank capacitance times the differential amplitude of the last cycle before the first kick.
     The capacitance is computed from the frequency of the kick-free cycles and the coil's series inductance and
@@ -721,14 +722,21 @@ def measure(header, netlist, folder, band, vtune):
         sign = np.sign(shares) if group in THROUGH_TAIL else None
         result = phase_noise(phases, gamma, noise_phases, white[group], flicker[group], q_max, sign)
         groups[group] = dict(zip(("white", "flicker", "gamma_rms", "gamma_dc"), result))
-    white_fm = sum(a for a, _ in fm.values())
-    flicker_fm = sum(b for _, b in fm.values())
-    groups["varactor"].update(white_fm=white_fm, flicker_fm=flicker_fm)
-    groups["varactor"]["white"] += white_fm
-    groups["varactor"]["flicker"] += flicker_fm
+    add_ladder_fm(groups, fm)
     return dict(frequency=frequency, phases=phases, gamma=gamma, q_max=q_max, groups=groups,
                 swing=run["swing"], end_swing=run["end_swing"], capacitance=capacitance,
                 noise_phases=noise_phases, tail_share=shares, ladder_hz_per_volt=sensitivities, cpu_seconds=cpu)
+
+
+def add_ladder_fm(groups, fm):
+    """Add each device's frequency modulation through the varactor's ladder, fm mapping a device to its (white,
+    flicker) pair, to its group's white and flicker, and keep each group's share as white_fm and flicker_fm."""
+    for name, group in groups.items():
+        shares = [value for device, value in fm.items() if group_of(device) == name]
+        group.update(white_fm=sum(a for a, _ in shares), flicker_fm=sum(b for _, b in shares))
+        group["white"] += group["white_fm"]
+        group["flicker"] += group["flicker_fm"]
+    return groups
 
 
 def report(result, offset=1e6):
@@ -746,10 +754,11 @@ def report(result, offset=1e6):
         total_flicker += group["flicker"]
     rows.append(f"{'total':9s}  {'':9s}  {'':8s}  {total_white:13.4e}  {total_flicker:15.4e}  "
                 f"{ssb_dbc(total_white, total_flicker, offset):11.1f}")
-    varactor = result["groups"]["varactor"]
-    rows.append(f"varactor ladder frequency modulation alone: white {varactor['white_fm']:.4e}, flicker "
-                f"{varactor['flicker_fm']:.4e}, {ssb_dbc(varactor['white_fm'], varactor['flicker_fm'], offset):.1f} "
-                "dBc/Hz")
+    for name, group in result["groups"].items():
+        if group["white_fm"] or group["flicker_fm"]:
+            rows.append(f"{name} through the varactor's ladder alone: white {group['white_fm']:.4e}, flicker "
+                        f"{group['flicker_fm']:.4e}, {ssb_dbc(group['white_fm'], group['flicker_fm'], offset):.1f} "
+                        "dBc/Hz")
     rows.append("cpu_s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in result["cpu_seconds"].items()))
     return "\n".join(rows) + "\n"
 

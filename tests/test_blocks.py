@@ -524,8 +524,8 @@ def test_bank_quality_refuses_a_missing_vector(monkeypatch, tmp_path):
 @pytest.fixture
 def every_block(monkeypatch):
     monkeypatch.setattr(blocks, "charge_curve", lambda h, n, f, trim, **plan: dict(
-        offsets=np.array([-10e-12, 10e-12]) if trim == 8 else [trim],
-        charges=np.array([-13 * FC, 7 * FC]) if trim == 8 else [trim * FC]))
+        offsets=np.array([-10e-12, 10e-12]) if trim == 16 else [trim],
+        charges=np.array([-13 * FC, 7 * FC]) if trim == 16 else [trim * FC]))
     monkeypatch.setattr(blocks, "bank_steps", lambda h, n, f: {0: "bank"})
     monkeypatch.setattr(blocks, "bank_quality", lambda h, n, f: dict(off=80.0, on=20.0))
     monkeypatch.setattr(blocks, "covering_bands", lambda h, n, f, workers: (VTUNES, {6: "six", 7: "seven", 5: "five"}))
@@ -540,11 +540,11 @@ def every_block(monkeypatch):
 
 
 def test_measure_gathers_every_block(every_block, tmp_path):
-    result = blocks.measure("h", "n", tmp_path, trims=(31, 8))
+    result = blocks.measure("h", "n", tmp_path, trims=(31, 16))
     assert set(result) == {"filter", "taps", "varactor", "bands", "bank", "bank_quality", "charge", "dtc", "fine",
                            "arbiter", "zeros"}
     assert result["bank_quality"] == dict(off=80.0, on=20.0)
-    assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 8]
+    assert result["charge"][31]["charges"] == [31 * FC] and list(result["charge"]) == [31, 16]
     assert result["zeros"]["volts"] == [0.43, 0.6, 0.77] and result["zeros"]["offsets"][2] == pytest.approx(7.7e-12)
     assert result["zeros"]["offsets"][1] == pytest.approx(3e-12)
     assert result["fine"]["delays_ps"][1] == 0.7 and result["arbiter"]["step_ps"] == pytest.approx(0.7)
@@ -555,7 +555,7 @@ def test_measure_gathers_every_block(every_block, tmp_path):
 
 
 def test_measure_needs_the_curve_that_gives_the_middle_zero(every_block, tmp_path):
-    with pytest.raises(MeasurementError, match="trim 8"):
+    with pytest.raises(MeasurementError, match="trim 16"):
         blocks.measure("h", "n", tmp_path, trims=(31, 0))
 
 
@@ -585,16 +585,16 @@ def test_followers_start_once_their_blocks_are_in(every_block, tmp_path):
         seen.append(set(results))
         return results["taps"]["high"]
     figures, followed = blocks.measure_then("h", "n", tmp_path, [("after", ("taps", "filter"), follower)],
-                                            trims=(31, 8))
+                                            trims=(31, 16))
     assert followed == {"after": 0.7} and {"taps", "filter"} <= seen[0]
-    assert set(figures) == set(blocks.measure("h", "n", tmp_path, trims=(31, 8)))
+    assert set(figures) == set(blocks.measure("h", "n", tmp_path, trims=(31, 16)))
     with pytest.raises(MeasurementError):
-        blocks.measure_then("h", "n", tmp_path, [("never", ("nothing",), follower)], trims=(31, 8))
+        blocks.measure_then("h", "n", tmp_path, [("never", ("nothing",), follower)], trims=(31, 16))
 
     def failing(results):
         raise MeasurementError("follower failed")
     with pytest.raises(MeasurementError, match="follower failed"):
-        blocks.measure_then("h", "n", tmp_path, [("bad", ("taps",), failing)], trims=(31, 8))
+        blocks.measure_then("h", "n", tmp_path, [("bad", ("taps",), failing)], trims=(31, 16))
 
 
 def test_measure_loop_runs_the_linear_loop_alone(every_block, monkeypatch, tmp_path):
@@ -603,9 +603,9 @@ def test_measure_loop_runs_the_linear_loop_alone(every_block, monkeypatch, tmp_p
     for module, name in ((blocks.dtc, "characterise"), (blocks.arbiter, "trim_sweep"), (blocks, "bank_steps"),
                          (blocks, "bank_quality"), (blocks, "zero_offset")):
         monkeypatch.setattr(module, name, never)
-    result = blocks.measure_loop("h", "n", tmp_path, trims=(0, 8))
+    result = blocks.measure_loop("h", "n", tmp_path, trims=(16, 24))
     assert set(result) == {"filter", "taps", "varactor", "bands", "charge"}
-    assert sorted(result["charge"]) == [0, 8] and result["varactor"]["band"] == 6
+    assert sorted(result["charge"]) == [16, 24] and result["varactor"]["band"] == 6
 
 
 def test_tasks_keep_to_the_workers_and_followers_go_first():

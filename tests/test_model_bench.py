@@ -120,7 +120,7 @@ def test_spur_sweep_calibrates_then_reads_each_word():
 
 def loop_measured():
     figures = measured()
-    figures["charge"] = {0: linear_curve(80e-6), 8: linear_curve(150e-6), 31: linear_curve(240e-6)}
+    figures["charge"] = {0: linear_curve(80e-6), 16: linear_curve(150e-6), 24: linear_curve(200e-6), 31: linear_curve(240e-6)}
     return {key: figures[key] for key in ("filter", "varactor", "bands", "taps", "charge")}
 
 
@@ -170,18 +170,18 @@ def margin_run(monkeypatch, tmp_path):
 
 def test_margin_mode_prints_the_loop_rows(margin_run, monkeypatch, capsys):
     landing = model.landing
-    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=4))
+    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=20))
     assert model_bench.main(["--margin"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert set(printed) == {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg", "cpu_min"}
-    assert float(printed["phase_margin_deg"]) > 50 and margin_run == [[0, 8]]
+    assert float(printed["phase_margin_deg"]) > 50 and margin_run == [[16, 24]]
 
 
 def test_margin_mode_measures_the_top_trim_when_a_landing_needs_it(margin_run, monkeypatch):
     landing = model.landing
-    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=12))
+    monkeypatch.setattr(model, "landing", lambda *args: dict(landing(*args), trim=27))
     assert model_bench.main(["--margin"]) == 0
-    assert margin_run == [[0, 8], [31]]
+    assert margin_run == [[16, 24], [31]]
 
 
 def test_followers_wait_for_their_blocks():

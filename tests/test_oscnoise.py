@@ -432,8 +432,21 @@ def test_frozen_noise_reads_fake_tables(cells, tmp_path, monkeypatch):
     assert shares == pytest.approx([-0.5, 0.5])
     assert set(white) == {"pair", "bias"}
     assert white["pair"]["q.xvco.xq_p.qnpn13g2"][:, 0] == pytest.approx([4e-22, 4e-22], rel=1e-6)
-    assert list(fm) == ["q.xvco.xvar.xrg_p1.qnpn13g2"]
+    assert sorted(fm) == ["n.xbias.xr_bm_a.nr1", "q.xvco.xvar.xrg_p1.qnpn13g2"]
     assert fm["q.xvco.xvar.xrg_p1.qnpn13g2"] == pytest.approx((4e-22, 0), abs=1e-27)
+    assert fm["n.xbias.xr_bm_a.nr1"] == pytest.approx((9e-22, 0), abs=1e-27)
+
+
+def test_ladder_fm_goes_to_each_device_s_group():
+    groups = {name: dict(white=1.0, flicker=10.0) for name in ("bias", "varactor", "pair")}
+    fm = {"n.xbias.xout_var.nsg13_hv_pmos": (2.0, 30.0), "n.xvco.xvar.xr_21.nr1": (0.5, 4.0),
+          "n.xvco.xvar.xrg_p1.nr1": (0.25, 1.0)}
+    oscnoise.add_ladder_fm(groups, fm)
+    assert groups["bias"] == dict(white=3.0, flicker=40.0, white_fm=2.0, flicker_fm=30.0)
+    assert groups["varactor"] == dict(white=1.75, flicker=15.0, white_fm=0.75, flicker_fm=5.0)
+    assert groups["pair"] == dict(white=1.0, flicker=10.0, white_fm=0, flicker_fm=0)
+    with pytest.raises(MeasurementError, match="no group"):
+        oscnoise.add_ladder_fm(groups, {"q.xvco.xnew.qnpn13g2": (1.0, 1.0)})
 
 
 @pytest.mark.parametrize("case", ["no tables", "garbled table", "klu"])
