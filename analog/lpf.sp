@@ -11,7 +11,7 @@ xc1_c c1_top vss cap_cmim w=60.5u l=60.5u
 xc1_d c1_top vss cap_cmim w=60.5u l=60.5u
 
 * ripple pole
-xc2 vtune vss cap_cmim w=27u l=27u $ 1.1 pF, with the varactor's 1.3 pF about 2.4 pF on vtune
+xc2 vtune vss cap_cmim w=22.2u l=22.2u $ 0.75 pF, with the varactor and its well about 2.0 pF on vtune for 54 deg at fast
 
 cw_vtune vtune vss 10f
 .ends lpf

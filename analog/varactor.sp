@@ -23,29 +23,29 @@ xcc_p1 p gp1 cap_cmim w=24.7u l=24.7u $ over three times the device's largest ca
 xcc_n1 n gn1 cap_cmim w=24.7u l=24.7u
 xrg_p1 vb1 gp1 vss rppd w=0.5u l=38u $ 20 kohm, gate settles in about 25 ns
 xrg_n1 vb1 gn1 vss rppd w=0.5u l=38u
-xvar_p1 vtune gp1 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=22 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ outer pairs larger to hold the gain at the range ends
-xvar_n1 vtune gn1 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=22 ad=1.94p as=1.94p pd=12.1u ps=12.1u
+xvar_p1 vtune gp1 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=24 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ outer pairs larger to hold the gain at the range ends
+xvar_n1 vtune gn1 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=24 ad=1.94p as=1.94p pd=12.1u ps=12.1u
 
 * pair 2
 xcc_p2 p gp2 cap_cmim w=24.7u l=24.7u
 xcc_n2 n gn2 cap_cmim w=24.7u l=24.7u
 xrg_p2 vb2 gp2 vss rppd w=0.5u l=38u
 xrg_n2 vb2 gn2 vss rppd w=0.5u l=38u
-xvar_p2 vtune gp2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=19 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ sized for about 105 mhz/v at 3.28 ghz
-xvar_n2 vtune gn2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=19 ad=1.94p as=1.94p pd=12.1u ps=12.1u
+xvar_p2 vtune gp2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=21 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ sized for about 105 mhz/v at 3.28 ghz
+xvar_n2 vtune gn2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=21 ad=1.94p as=1.94p pd=12.1u ps=12.1u
 
 * pair 3, highest offset
 xcc_p3 p gp3 cap_cmim w=24.7u l=24.7u
 xcc_n3 n gn3 cap_cmim w=24.7u l=24.7u
 xrg_p3 vb3 gp3 vss rppd w=0.5u l=38u
 xrg_n3 vb3 gn3 vss rppd w=0.5u l=38u
-xvar_p3 vtune gp3 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=22 ad=1.94p as=1.94p pd=12.1u ps=12.1u
-xvar_n3 vtune gn3 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=22 ad=1.94p as=1.94p pd=12.1u ps=12.1u
+xvar_p3 vtune gp3 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=24 ad=1.94p as=1.94p pd=12.1u ps=12.1u
+xvar_n3 vtune gn3 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=24 ad=1.94p as=1.94p pd=12.1u ps=12.1u
 
-* shared n-well on vtune, 126 fingers at about 0.9 um pitch in one well 10 um by 110 um
-* The kit's ddnwpsub of that size gives 166 to 139 ff over 0.3 to 0.9 v at typical. It stands here as a fixed
+* shared n-well on vtune, 138 fingers at about 0.9 um pitch in one well 10 um by 124 um
+* The kit's ddnwpsub of that size gives 186 to 155 ff over 0.3 to 0.9 v at typical. It stands here as a fixed
 * capacitor, because signoff's schematic reader does not take ddnwpsub as a kit device.
-cwell vtune vss 150f
+cwell vtune vss 168f
 
 cw_vtune vtune vss 5f
 cw_p p vss 5f

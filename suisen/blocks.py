@@ -66,7 +66,7 @@ xbias vdd ib_cp ib_vco ib_div2 ib_bufi ib_bufq ib_bufd ib_bufx ib_mmd ib_var vdd
 xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
 xvar vtune tank_p tank_n ib_var vdd25 0 varactor
-xcfix tank_p tank_n cap_cmim w=25.8u l=25.8u
+{hold.fixed_capacitor()}
 {spice.control(lines)}
 .end
 """

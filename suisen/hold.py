@@ -32,6 +32,18 @@ def inner_nodes(block):
     return nodes
 
 
+def fixed_capacitor():
+    """The oscillator's fixed tank capacitor as analog/vco.sp has it, put across tank_p and tank_n."""
+    path = spice.ROOT / "analog" / "vco.sp"
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == "xcfix":
+            if [word.lower() for word in words[1:3]] != ["outp", "outn"]:
+                raise spice.SimulationError(f"{path}: xcfix is not across outp and outn")
+            return " ".join(["xcfix", "tank_p", "tank_n", *words[3:]])
+    raise spice.SimulationError(f"{path} holds no xcfix")
+
+
 def held_probes():
     """The nodes that the transistor run holds at their settled values by .ic (the tuning node, the filter and
     the varactor), each in the hold deck's name and the transistor run's."""
@@ -83,7 +95,7 @@ xlpf vtune 0 lpf
 xcoil tank_p tank_n vdd25 0 coil
 xbank {band_wires} tank_p tank_n vdd25 vdd 0 capbank
 xvar vtune tank_p tank_n ib_var vdd25 0 varactor
-xcfix tank_p tank_n cap_cmim w=25.8u l=25.8u
+{fixed_capacitor()}
 {spice.control(["op", "wrdata hold.txt " + " ".join(f"v({node})" for node in probes)])}
 .end
 """

@@ -844,6 +844,29 @@ def test_inner_nodes_without_the_subcircuit_fail(monkeypatch, tmp_path):
         hold.inner_nodes("capbank")
 
 
+@pytest.mark.parametrize("line, expected", [
+    ("xcfix outp outn cap_cmim w=25.5u l=25.5u $ centre", "xcfix tank_p tank_n cap_cmim w=25.5u l=25.5u"),
+    ("XCFIX OUTP OUTN cap_cmim w=30u l=30u", "xcfix tank_p tank_n cap_cmim w=30u l=30u")])
+def test_fixed_capacitor_follows_the_oscillator(monkeypatch, tmp_path, line, expected):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/vco.sp").write_text(f".subckt vco outp outn\nxcoil outp outn coil\n{line}\n.ends vco\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    assert hold.fixed_capacitor() == expected
+
+
+@pytest.mark.parametrize("line", ["* xcfix outp outn cap_cmim w=25u l=25u", "xcfix outn outp cap_cmim w=25u l=25u"])
+def test_fixed_capacitor_missing_or_turned_fails(monkeypatch, tmp_path, line):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog/vco.sp").write_text(f".subckt vco outp outn\n{line}\n.ends vco\n")
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError):
+        hold.fixed_capacitor()
+
+
+def test_fixed_capacitor_of_the_oscillator_as_built():
+    assert hold.fixed_capacitor().startswith("xcfix tank_p tank_n cap_cmim ")
+
+
 def test_held_nodes_of_the_transistor_run():
     probes = hold.held_probes()
     assert probes["vtune"] == "vtune"
