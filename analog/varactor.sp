@@ -31,7 +31,7 @@ xcc_p2 p gp2 cap_cmim w=24.7u l=24.7u
 xcc_n2 n gn2 cap_cmim w=24.7u l=24.7u
 xrg_p2 vb2 gp2 vss rppd w=0.5u l=38u
 xrg_n2 vb2 gn2 vss rppd w=0.5u l=38u
-xvar_p2 vtune gp2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=21 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ sized for about 105 mhz/v at 3.28 ghz
+xvar_p2 vtune gp2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=21 ad=1.94p as=1.94p pd=12.1u ps=12.1u $ about 112 mhz/v at 3.28 ghz, so that the trims land near the middle at every corner
 xvar_n2 vtune gn2 vtune vtune sg13_hv_pmos w=5.7u l=0.45u m=21 ad=1.94p as=1.94p pd=12.1u ps=12.1u
 
 * pair 3, highest offset
