@@ -300,8 +300,10 @@ its own blocks at typical.
        a shared well, and the bank's switches are off at 0 V of Vgs while the tank swings their drains down
        0.59 V.
      - serious
-     - sg13_hv_pmos in a shared n-well on the control voltage, and a bank drive with negative off-state Vgs.
-     - Not yet built (the varactor and bank rework comes with their layout).
+     - sg13_hv_pmos in a shared n-well on the control voltage, in accumulation with every gate biased above
+       it, and a bank drive with the switch gate low and the drains pulled high when off (B2).
+     - vco bench, the four vco rows at every corner with the new varactor, in the whole CI run named in the
+       README; the drawn array and bank are not built yet (layout_varactor and layout_capbank, pending).
    * - L11
      - One whole CI run takes about 100 of its 120 minutes, with the typical transistor and settling runs one
        after the other.
@@ -429,11 +431,11 @@ measured once more on an independent transfer bench at typical and slow.
      - The ladder carries a copy of the pump's reference through filter units, so its spacing tracks Icp*R1
        within 0.7% over the corners and a 5% low supply. A detector linear through balance was attempted and
        not taken (the failure notes, attempt 4). The controller aims its trim at the gain in lock instead, 1.03
-       of nominal over the detector's measured gain near balance of 1.27, and the model takes the PFD and
-       pump's measured charge against offset over +-1 ns.
+       of nominal with the pump's charge slope near balance as its nominal, which the re-centred pump now has
+       (D6), and the model takes the PFD and pump's measured charge against offset over +-1 ns.
      - model bench, rows bandwidth_low, bandwidth_high, phase_margin and relock_within_band at every corner,
        with the controller's trim at every landing point from 12.8 to 13.44; model.balance_gain_ratio and
-       model.tap_spacing_mv beside them. The pfdcp rows pfdcp_icp_r1 and pfdcp_mismatch stay pending. Logic
+       model.tap_spacing_mv beside them. pfdcp_icp_r1 is met since D6; pfdcp_mismatch stays pending at fast. Logic
        bench cases band_centre, band_midway, gain_low and gain_high: the RTL's gain count over 16384-cycle
        windows within 3% of the model's.
    * - B2
@@ -481,8 +483,9 @@ measured once more on an independent transfer bench at typical and slow.
      - The varactor's 1.18 to 1.42 pF on vtune was not counted, which moves the ripple pole from about 5.3 to
        3.6 MHz and costs about 6 degrees.
      - serious
-     - C2 resized to 1.1 pF so that with the varactor it stays near 2.4 pF, the model's C2 taken as that sum at
-       the landing point, and a fitted capacitor on vtune in the behavioural oscillator.
+     - C2 resized so that with the varactor's control capacitance it gives the planned pole, the model's C2
+       taken as that sum at the landing point, and a fitted capacitor on vtune in the behavioural oscillator.
+       C2 is now 0.75 pF beside the new varactor's 1.22 to 1.26 pF, its well included (D7).
      - model bench, row phase_margin at every corner, with model.c2_total_pf beside it; loop bench,
        loop.varactor_pf.
    * - B7
@@ -510,7 +513,7 @@ Review after the model and the controller
 
 Two whole CI runs on clean clones of the landed project were read, and four reviewers each took one part: the
 jitter estimate, the transistor run's start, the logic bench's time and the kit's Magic generators. The rows
-below are those that the sign-off and bank work answer. D3 to D7 belong to the jitter, varactor and pump work.
+below are those that the sign-off, bank, varactor and pump work answer. D3 and D4 belong to the jitter work.
 
 .. list-table::
    :header-rows: 1
@@ -545,6 +548,33 @@ below are those that the sign-off and bank work answer. D3 to D7 belong to the j
      - loop bench, loop.gate_drift_mv of 0.28, 0.25 and 0.23 mV at typical, slow and fast in the whole CI run of
        bdc44a0. loop_wrong_corrections stays pending, since its cause was not the pump's settling (failure
        notes, Tuning node read inside the pump's give-back), and loop_start_hold now misses at fast.
+   * - D5
+     - The varactor ladder's taps were undecoupled and hung on vdd25, 22 to 25 kOhm each with their feeds, so
+       the ladder set most of the oscillator's phase noise at 1 MHz and moved every offset with the supply.
+     - serious
+     - The ladder is filter units fed with 40 uA from the bias block (output ib_var), so every tap is a
+       multiple of the filter unit's I x R, and each tap is decoupled by 33.6 pF of thick-oxide gate
+       capacitance (a corner near 120 kHz). The vco bench prints the supply pushing.
+     - vco bench, vco.pushing_mhz_per_v of -4.5 MHz/V at typical against -61.5 with the first cut's ladder;
+       make ladder-noise, the oscillator's phase noise by source at 1 MHz with and without the tap
+       capacitors (README, section Jitter and spur); the jitter rows at every corner.
+   * - D6
+     - The pump's charge slope near balance was 178, 159 and 201 uA at typical, slow and fast against 150, and
+       with the oscillator gain above plan the controller's trims landed at 1 to 6 of 31.
+     - serious
+     - The pump's reference is seven units instead of six, so its slope near balance at trim 16 is the planned
+       150 uA over R1's spread; the controller's nominal is that slope, and its trim table follows. The
+       varactor is sized for about 112 MHz/V at the landing points, so the trims land near the middle.
+     - pfdcp bench, row pfdcp_icp_r1 at every corner; model bench, model.trim_min and trim_max (13 to 21 over
+       the corners in the whole CI run named in the README).
+   * - D7
+     - The phase margin had 1.4 degrees to spare at fast, and the new varactor's control capacitance, its well
+       included, was still to come.
+     - moderate
+     - C2 of 0.75 pF, sized from the new varactor's measured control capacitance (1.22 to 1.26 pF with an
+       estimate of the well's junction) for at least 53 degrees at every corner and landing point.
+     - model bench, row phase_margin at every corner (54.4 degrees at fast in the whole CI run named in the
+       README), with model.c2_total_pf beside it; margin bench at fast.
    * - D8
      - The model was replayed on the vco bench's landing frequency, which the transistor oscillator missed by
        -407 ppm at slow, and the agreement was a share of the peak error, so a model with no loop read about

@@ -77,6 +77,15 @@ Band overlap of 31% with the first cut's bank
    The bank's capacitors were re-sized to binary weights and steps of 0.8 to 1.0%, and xcfix re-centres the
    range between the slow and fast corners.
 
+Trims at the top of their middle half at slow
+   With pairs of 22, 19 and 22 fingers the oscillator gain at the landing points was 93 to 108 MHz/V at slow
+   (the model bench, commit 9812227), and the controller's trims landed at 20 to 24 there, one past the middle
+   half of the range, while typical took 17 to 20 and fast 15 to 19. The pairs are now 24, 21 and 24 fingers,
+   about 9% more gain, which moves every trim down by about two codes: 15 to 18, 18 to 21 and 13 to 17 at
+   typical, slow and fast. xcfix shrank from 25.8 to 25.5 um to keep the range centred between 3.36 GHz at
+   slow and 3.2 GHz at fast, and C2 fell from 1.1 to 0.75 pF, since the larger varactor and its well added
+   about 0.1 pF on vtune and the phase margin at fast was 53.2 degrees.
+
 Divide-by-2 and buffers
 -----------------------
 
@@ -634,6 +643,20 @@ Operating point at slow with the new divide-by-2
    1 GOhm in place of 10 GOhm. Nodesets on div2's outputs (balanced or latched), a lower gmin, and more gmin
    and source steps did not help (op-only decks by hand, commit e7d495a). At the tuning node the shunt passes
    about 0.6 nA, under 5 aC a reference cycle, which the loop does not see.
+
+Operating point at slow under KLU with the new varactor
+   With the varactor's ladder on the bias block's new output and the pump's seven-unit reference, the transistor
+   run's operating point at slow (vdd at zero, every other node as before) ended in NaN under KLU, while typical
+   and fast ran (loop bench on commit 960a0ed). The same deck's operating point passed under the sparse solver
+   at all three corners (by hand, 6 ps of transient each), and a .nodeset on the ladder's feed did not help
+   under KLU. The transistor run now uses the sparse solver, as the settling run does, for about a fifth more
+   CPU time.
+
+Logic case with a 1% change within one band
+   The word_changes case chose a 1% change centred in the widest middle band. With the varactor sized for about
+   112 MHz/V the bands are 0.8 to 1.0% apart at the landing points, so under the nearest-landing rule no 1%
+   change keeps its band, and the case's check that it does failed (bands 6 and 4) with the controller choosing
+   as the model does. The case now takes 80% of that band's own range, centred in it.
 
 Transistor run not started in lock
    The band bits were strapped to vdd, which is 0 V in the operating point, so the bank switched 25 to 40 ns

@@ -216,7 +216,6 @@ cload_in out_i_n 0 150f
 cload_qp out_q_p 0 150f
 cload_qn out_q_n 0 150f
 .option rshunt=1e9
-.option klu
 .ic {held_nodes(settings)}
 {bank_nodeset(settings)}
 {clamps(settings)}

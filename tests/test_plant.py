@@ -93,7 +93,7 @@ def test_fit_files_load_and_garbled_ones_fail(tmp_path):
     measured, corner, run = plant.load_fit(ROOT / "tests/cases/model_fit_tt.json")
     assert corner["name"] == "tt" and "model_bench" in run
     parts = model.fit(measured, corner["vdd"])
-    assert 8 in parts.tank.fits and 8 in parts.pump.trims
+    assert 8 in parts.tank.fits and 16 in parts.pump.trims
     for text in ("not json", json.dumps(dict(run="x", corner={}, measured={}))):
         path = tmp_path / "fit.json"
         path.write_text(text)

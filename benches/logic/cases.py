@@ -203,8 +203,9 @@ async def presets_fast(dut):
 # word changes with stored codes (S5, M1)
 
 def change_words(parts):
-    """A 1% change within a band, centred in the widest of the middle bands' ranges under the nearest-landing
-    rule, and 1% changes across the boundary between bands 8 and 9, upward and downward."""
+    """A change within a band of 80% of the widest of the middle bands' ranges under the nearest-landing rule,
+    centred in it, and 1% changes across the boundary between bands 8 and 9, upward and downward. The bands are
+    0.8 to 1.0% apart, so no 1% change keeps its band."""
     def centre(band):
         return 0.25 * (middle_word(parts, band - 1) + 2 * middle_word(parts, band) + middle_word(parts, band + 1))
 
@@ -213,9 +214,9 @@ def change_words(parts):
     # the fit holds only the bands that the landing points use, so both neighbours must be among them
     measured = parts.tank.fits
     band = max((band for band in range(5, 10) if band - 1 in measured and band + 1 in measured), key=width)
-    inside = centre(band)
+    inside, step = centre(band), 0.4 * width(band)
     boundary = 0.5 * (middle_word(parts, 8) + middle_word(parts, 9))
-    return [inside / 1.005, inside * 1.005, boundary * 0.995, boundary * 1.005]
+    return [inside * (1 - step), inside * (1 + step), boundary * 0.995, boundary * 1.005]
 
 
 @cocotb.test()
