@@ -52,8 +52,8 @@ def closed_run(build, folder, name, settings, word, cycles, vdd):
     text = spice.run(build(folder, settings, word, stop), folder, name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log(f"{name}: {stop * 1e9:.0f} ns in {cpu / 60:.1f} CPU minutes")
-    if transistors and "Using KLU" not in text:
-        raise spice.SimulationError(f"{name}: ngspice did not use KLU")
+    if transistors and "Using SPARSE" not in text:
+        raise spice.SimulationError(f"{name}: ngspice did not use its sparse solver")
     wave = columns(data, names)
     if "osc" in wave and len(measure.crossings(wave["time"], wave["osc"], 0.0, "rise", minimum=0)) < 100:
         raise spice.SimulationError(f"{name}: the oscillator and divide-by-2 did not start after the supplies came up")
