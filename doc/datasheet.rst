@@ -134,8 +134,9 @@ recalibrates at the calibration word between bursts and rescales every slot.
 Performance
 -----------
 
-Every figure below comes from the whole CI run on a clean clone of commit 7e440ec (`signoff run
-signoff/synth.toml`), by the bench named beside it: from the schematic with estimated wire loads, or from the
+Every figure below comes from the whole CI run on a clean clone of commit 830dc4f (`signoff run
+signoff/synth.toml`), by the bench named beside it, except the oscillator's phase noise, which `make
+ladder-noise` gave on commit 00196b3 with the same circuits: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
@@ -147,23 +148,32 @@ of the specification's rows that are not met, or not built, are listed in signof
      - Limit
      - Bench, source
    * - Lowest band at 0.3 V
-     - 2.996 / 2.888 / 3.120 GHz
+     - 3.027 / 2.911 / 3.160 GHz
      - at most 3.2 GHz
      - vco, schematic
    * - Highest band at vdd - 0.3 V
-     - 3.639 / 3.508 / 3.780 GHz
+     - 3.549 / 3.408 / 3.704 GHz
      - at least 3.36 GHz
      - vco, schematic
    * - Least band overlap
-     - 86.5 / 55.7 / 114.9 % of a band step
+     - 113.3 / 63.7 / 162.9 % of a band step
      - at least 30 %
      - vco, schematic
    * - Gain ratio within a band
-     - 1.203 / 1.234 / 1.375
+     - 1.122 / 1.142 / 1.200
      - at most 1.6
      - vco, schematic
+   * - Supply pushing, the band nearest 3.28 GHz at the middle control voltage, vdd25 5% either way
+     - -4.50 / -2.96 / -6.39 MHz/V
+     - none
+     - vco, schematic
+   * - Oscillator phase noise at 1 MHz from 3.2 GHz, free running, band 9 at 0.5 V (without the ladder's tap
+       capacitors)
+     - -114.0 dBc/Hz (-96.1) at typical
+     - none
+     - make ladder-noise, schematic, estimate
    * - Quadrature spacing error, worst of 10 mismatch samples
-     - 0.73 / 1.39 / 0.48 ps
+     - 0.81 / 1.29 / 0.55 ps
      - at most 1.5 ps
      - quad, schematic
    * - DTC range at full code
@@ -179,56 +189,60 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - model bench, schematic
    * - Closed-loop bandwidth over 12.8 to 13.44, the controller's band and trim at each word
-     - 2.10 to 2.22 / 2.14 to 2.29 / 2.06 to 2.21 MHz
+     - 2.26 to 2.40 / 2.28 to 2.49 / 2.23 to 2.35 MHz
      - 1.4 to 2.6 MHz
      - model bench, model
    * - Phase margin, worst over the output range
-     - 54.3 / 55.9 / 51.4 deg
+     - 57.1 / 58.6 / 54.4 deg
      - at least 50 deg
+     - model bench, model
+   * - Pump trim that the controller chooses over 12.8 to 13.44
+     - 15 to 18 / 18 to 21 / 13 to 17 of 0 to 31
+     - none (the middle half, 8 to 23, by design)
      - model bench, model
    * - Integrated jitter of the 1.6 GHz clock, 10 kHz to 50 MHz, an estimate from .noise and the oscillator's
        impulse sensitivity, DTC quantisation and an assumed reference profile included
-     - 0.82 / 1.36 / 0.58 ps, stretch not met at slow
+     - 0.80 / 1.34 / 0.57 ps, stretch not met at slow
      - at most 1.5 ps (stretch 1.2 ps)
      - model bench, model
    * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
-     - -59.3 / -56.9 / -59.5 dBc
+     - -59.6 / -57.1 / -61.2 dBc
      - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
-     - 2.41 / 2.34 / 2.32 us
+     - 2.04 / 2.08 / 2.26 us
      - at most 3 us (own row)
      - model bench, model
    * - Relock to 1 ppm after a retune across a band boundary, stored codes
-     - 2.32 / 2.15 / 2.16 us
+     - 1.95 / 1.93 / 1.96 us
      - at most 3 us (stretch 1.5 us)
      - model bench, model
    * - Bank switching, the slowest bit from its code to 90% of its step, on or off
-     - 3.06 / 4.05 / 3.44 ns
+     - 3.63 / 3.96 / 3.72 ns
      - at most 20 ns (own row)
      - model bench, schematic
    * - Bank skew, the largest difference between one bit's on time and any bit's off time
-     - 0.66 / 1.20 / 1.76 ns
+     - 1.35 / 0.94 / 2.09 ns
      - at most 10 ns (own row)
      - model bench, schematic
    * - Bank quality at 0.4 V a side and 3.3 GHz, every bit off (every bit on)
-     - 77.3 (22.5) / 85.5 (12.9) / 70.0 (35.7)
+     - 79.2 (26.5) / 87.5 (15.1) / 71.9 (42.1)
      - none
      - model bench, schematic
    * - Time from a word change to lock rising (64 cycles within 80 ps), worst retune
-     - 1.29 / 1.41 / 1.17 us
+     - 1.26 / 1.40 / 1.15 us
      - none
      - model bench, model
    * - PFD and pump static offset (feedback late at zero charge)
-     - +3.0 / +5.8 / -1.2 ps
+     - +3.1 / +5.2 / -1.3 ps
      - -10 to 10 ps
      - pfdcp, schematic
    * - PFD and pump slope at trim 16 times R1, error against 2.1 V
-     - 18.8 / 18.6 / 19.6 %, not met
+     - 2.1 / 2.0 / 2.8 %
      - at most 5 %
      - pfdcp, schematic
    * - Up against down current, 0.43 to 0.77 V
-     - 1.96 / 0.86 / 3.79 %, not met at fast
+     - 2.36 / 0.64 / 4.18 %, not met at fast
      - at most 3 %
      - pfdcp, schematic
    * - Reset overlap at the pump gates
@@ -244,19 +258,19 @@ of the specification's rows that are not met, or not built, are listed in signof
      - no count error
      - mmd, schematic
    * - Settled phase error, settling run
-     - 3.34 / 2.88 / 4.71 ps
+     - 2.93 / 3.07 / 3.32 ps
      - at most 15 ps
      - loop, schematic with behavioural oscillator and dividers
    * - Tuning node before the loop closes, distance from its preset
-     - 4.48 / 2.15 / 6.28 mV, not met at fast
+     - 3.77 / 1.91 / 6.04 mV, not met at fast
      - at most 5 mV
      - loop, transistor run, schematic
    * - First phase error at the PFD after the loop closes, the feedback started early at fast
-     - +53.9 / +53.0 / -47.0 ps
+     - +54.2 / +51.8 / -45.0 ps
      - 40 to 60 ps, fast -60 to -40 ps (own rows)
      - loop, transistor run, schematic
    * - Cycles whose tuning step across the pump pulse opposes the phase error
-     - 10 / 10 / 0 of 10, not met at tt and slow
+     - 1 / 8 / 0 of 10, not met at tt and slow
      - 0
      - loop, transistor run, schematic
    * - Divider count errors, transistor run
@@ -264,11 +278,11 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - loop, transistor run, schematic
    * - Model against transistors on the response to a phase step
-     - 55.5 / 77.4 / 92.2 %, not met
+     - 154.5 / 117.8 / 14.3 %, not met
      - at most 20 %
      - loop, model against schematic
-   * - Power from both supplies, in the loop after it closes, at 1.668 / 1.663 / 1.672 GHz
-     - 58.4 / 40.9 / 77.4 mW
+   * - Power from both supplies, in the loop after it closes, at 1.668 / 1.670 / 1.679 GHz
+     - 58.5 / 40.9 / 77.4 mW
      - at most 90 mW at typical
      - loop, transistor run, last four reference cycles, schematic
    * - Failed checks of the controller's self-checking bench, 17 cases
@@ -286,7 +300,7 @@ divide-by-2). Power is read at the landing word, not at 12.8 (1.6 GHz), where th
 little less. The transistor run's wrong corrections are read inside a 1 mV dip that the pump gives back after each pulse,
 and its disagreement with the model comes from the first cycles after the hold, which the model does not have
 (the README).
-The largest part of the jitter is the DTC's timing noise (0.76 of 0.82 ps at typical, 1.29 of 1.36 ps at slow),
+The largest part of the jitter is the DTC's timing noise (0.76 of 0.80 ps at typical, 1.29 of 1.34 ps at slow),
 an upper estimate that holds each of its stages at the switching threshold; the README gives every source.
 
 Not yet reported

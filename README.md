@@ -7,7 +7,9 @@ first-order delta-sigma modulator dithers a three-cell multi-modulus divider bet
 segmented DTC delays each divider edge by the modulator's residue, so the phase detector sees an almost constant
 phase and the loop can keep a wide 2 MHz bandwidth for fast relock. The oscillator's varactor is the
 tuning-curve-compensated array of the GNSS synthesizer paper (Section 3.2), which keeps the gain flat within
-each of sixteen bands. Circuits are hand-written SPICE on the kit's devices, the logic is SystemVerilog, and the
+each of sixteen bands: three pairs of thick-oxide MOS in accumulation on one shared n-well on the control
+voltage, each gate AC-coupled to the tank and biased from its own tap of a decoupled ladder that the bias block
+feeds. Circuits are hand-written SPICE on the kit's devices, the logic is SystemVerilog, and the
 benches and measurements are Python around ngspice.
 
 ## Block diagram
@@ -33,64 +35,66 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit 7e440ec (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
-cores, the first with the bank's level-shifted drive (section Cores and CPU time).
+clean clone of commit 830dc4f (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
+cores, the first with the accumulation-mode varactor on its decoupled ladder and the re-centred pump (section
+Cores and CPU time).
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
-| vco.f_low_ghz | 2.996 / 2.888 / 3.120 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
-| vco.f_high_ghz | 3.639 / 3.508 / 3.780 GHz | at least 3.36 | same run | schematic |
-| vco.overlap_min_pct | 86.5 / 55.7 / 114.9 % | at least 30 | same run | schematic |
-| vco.kvco_ratio | 1.203 / 1.234 / 1.375 | at most 1.6 | same run | schematic |
-| quad.spacing_error_ps | worst of 10 mismatch samples 0.73 / 1.39 / 0.48 ps | at most 1.5 | the whole CI run, quad bench | schematic |
+| vco.f_low_ghz | 3.027 / 2.911 / 3.160 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
+| vco.f_high_ghz | 3.549 / 3.408 / 3.704 GHz | at least 3.36 | same run | schematic |
+| vco.overlap_min_pct | 113.3 / 63.7 / 162.9 % | at least 30 | same run | schematic |
+| vco.kvco_ratio | 1.122 / 1.142 / 1.200 | at most 1.6 | same run | schematic |
+| vco.pushing_mhz_per_v (no row) | -4.50 / -2.96 / -6.39 MHz/V | | same run, the band nearest 3.28 GHz at the middle control voltage with vdd25 5% either way (-61.5 MHz/V with the first cut's ladder on vdd25, band 7 at 0.6 V, typical, one short run by hand) | schematic |
+| quad.spacing_error_ps | worst of 10 mismatch samples 0.81 / 1.29 / 0.55 ps | at most 1.5 | the whole CI run, quad bench | schematic |
 | model.dtc_range_ps | 1087 / 1522 / 787 ps | at least 625 | the whole CI run, model bench | schematic |
 | model.dtc_fine_span | 1.331 / 1.268 / 1.447 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
-| model.bandwidth_min_mhz | 2.104 / 2.135 / 2.060 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
-| model.bandwidth_max_mhz | 2.222 / 2.286 / 2.209 MHz | at most 2.6 | same run | model |
-| model.phase_margin_deg | 54.3 / 55.9 / 51.4 deg | at least 50 | same run | model |
-| margin.phase_margin_deg (own row margin_fast) | 51.4 deg at fast | at least 50 | the whole CI run, margin bench (the linear loop's blocks alone) | model |
-| model.jitter_ps (rows jitter and jitter_stretch) | 0.820 / 1.357 / 0.580 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
-| model.spur_dbc | -59.3 / -56.9 / -59.5 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
-| model.peaking_max_db (no row) | 2.42 / 2.06 / 2.90 dB | | same run | model |
-| model.trim_min, trim_max (no row) | 1 to 5 / 2 to 6 / 2 to 4 | | same run | model |
-| model.bandwidth_trim0_mhz, trim31 (no row) | 1.98 and 5.20 / 1.96 and 5.09 / 1.93 and 5.13 MHz | | same run, middle word with the trim at either end | model |
-| model.relock_us | 2.408 / 2.336 / 2.320 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
-| model.relock_within_band_us (own row relock_within_band) | 2.408 / 2.336 / 2.320 us | at most 3 | same run, the retunes that keep their band | model |
-| model.relock_across_band_us (no row) | 2.320 / 2.152 / 2.160 us | | same run, 0.4% either side of each band boundary, both ways | model |
-| model.lock_rise_us (no row) | 1.288 / 1.408 / 1.168 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
-| model.relock_ripple_ppm (no row) | 10.1 / 13.4 / 11.9 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
-| model.bank_switch_ns (own row bank_switch) | 3.06 / 4.05 / 3.44 ns | at most 20 | same run, the slowest bank bit's time from its code to 90% of its step, on or off | schematic |
-| model.bank_skew_ns (own row bank_skew) | 0.66 / 1.20 / 1.76 ns | at most 10 | same run, the largest difference between one bit's on time and any bit's off time | schematic |
-| model.bank_off_q, bank_on_q (no row) | 77.3 and 22.5 / 85.5 and 12.9 / 70.0 and 35.7 | | same run, the whole bank with every bit off and every bit on at 0.4 V a side, 3.3 GHz | schematic |
-| model.balance_gain_ratio (no row) | 1.264 / 1.281 / 1.219 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 8 | schematic |
-| model.c2_total_pf (no row) | 2.423 / 2.503 / 2.366 pF (varactor 1.312 / 1.282 / 1.365 pF) | | same run | schematic |
-| model.tap_spacing_mv (no row) | 96.3 / 92.6 / 101.3 mV (Icp*R1 tracking, see the failure notes) | | same run | schematic |
+| model.bandwidth_min_mhz | 2.257 / 2.279 / 2.226 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
+| model.bandwidth_max_mhz | 2.399 / 2.489 / 2.351 MHz | at most 2.6 | same run | model |
+| model.phase_margin_deg | 57.1 / 58.6 / 54.4 deg | at least 50 | same run | model |
+| margin.phase_margin_deg (own row margin_fast) | 54.4 deg at fast | at least 50 | the whole CI run, margin bench (the linear loop's blocks alone) | model |
+| model.jitter_ps (rows jitter and jitter_stretch) | 0.803 / 1.338 / 0.572 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
+| model.spur_dbc | -59.6 / -57.1 / -61.2 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
+| model.peaking_max_db (no row) | 2.17 / 1.84 / 2.59 dB | | same run | model |
+| model.trim_min, trim_max (no row) | 15 to 18 / 18 to 21 / 13 to 17 | | same run, the trims that the controller chooses over the landing points | model |
+| model.bandwidth_trim0_mhz, trim31 (no row) | 1.35 and 3.68 / 1.26 and 3.52 / 1.47 and 3.82 MHz | | same run, middle word with the trim at either end | model |
+| model.relock_us | 2.040 / 2.080 / 2.256 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
+| model.relock_within_band_us (own row relock_within_band) | 2.040 / 2.080 / 2.256 us | at most 3 | same run, the retunes that keep their band | model |
+| model.relock_across_band_us (no row) | 1.952 / 1.928 / 1.960 us | | same run, 0.4% either side of each band boundary, both ways | model |
+| model.lock_rise_us (no row) | 1.256 / 1.400 / 1.152 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
+| model.relock_ripple_ppm (no row) | 8.5 / 14.2 / 10.0 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.bank_switch_ns (own row bank_switch) | 3.63 / 3.96 / 3.72 ns | at most 20 | same run, the slowest bank bit's time from its code to 90% of its step, on or off | schematic |
+| model.bank_skew_ns (own row bank_skew) | 1.35 / 0.94 / 2.09 ns | at most 10 | same run, the largest difference between one bit's on time and any bit's off time | schematic |
+| model.bank_off_q, bank_on_q (no row) | 79.2 and 26.5 / 87.5 and 15.1 / 71.9 and 42.1 | | same run, the whole bank with every bit off and every bit on at 0.4 V a side, 3.3 GHz | schematic |
+| model.balance_gain_ratio (no row) | 1.274 / 1.292 / 1.220 | | same run, charge slope within 15 ps of balance over 150 to 300 ps, trim 24 | schematic |
+| model.c2_total_pf (no row) | 1.992 / 2.053 / 1.944 pF (varactor 1.236 / 1.223 / 1.262 pF) | | same run | schematic |
+| model.tap_spacing_mv (no row) | 96.5 / 92.8 / 101.5 mV (Icp*R1 tracking, see the failure notes) | | same run | schematic |
 | pfd.sign_errors (own row held_sign) | 0 / 0 / 0 | 0 | the whole CI run, pfd bench, the pump and the logic's flip-flops as loads | schematic |
 | pfd.win_errors (own row held_window) | 0 / 0 / 0 | 0 | same run | schematic |
-| pfdcp.offset_ps (own rows pfdcp_offset and, at tt, pfdcp_offset_tt) | +3.0 / +5.8 / -1.2 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
-| pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 18.8 / 18.6 / 19.6 %, not met (slope 178 / 159 / 201 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
-| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 1.96 / 0.86 / 3.79 %, not met at fast | at most 3 | same run | schematic |
+| pfdcp.offset_ps (own rows pfdcp_offset and, at tt, pfdcp_offset_tt) | +3.1 / +5.2 / -1.3 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
+| pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 2.1 / 2.0 / 2.8 % (slope 153 / 136 / 172 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
+| pfdcp.mismatch_pct (own row pfdcp_mismatch) | 2.36 / 0.64 / 4.18 %, not met at fast | at most 3 | same run | schematic |
 | pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
-| pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 100 and 305 / 89 and 271 / 113 and 342 uA | | same run | schematic |
+| pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 86 and 262 / 77 and 232 / 98 and 294 uA | | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
-| loop.phase_error_ps | 3.34 / 2.88 / 4.71 ps (first error +45.9 / +44.3 / -49.3 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.dtc_slope_pct (no row) | -0.19 / -0.37 / +0.28 % | | same run | schematic with behavioural oscillator and dividers |
-| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +53.9 / +53.0 / -47.0 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
-| loop.hold_error_mv (own row loop_start_hold) | 4.48 / 2.15 / 6.28 mV, not met at fast | at most 5 | same run | schematic |
-| loop.gate_drift_mv (no row) | 0.28 / 0.25 / 0.23 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
-| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 10 / 10 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
+| loop.phase_error_ps | 2.93 / 3.07 / 3.32 ps (first error +54.8 / +45.5 / -52.8 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.dtc_slope_pct (no row) | -0.17 / -0.36 / +0.28 % | | same run | schematic with behavioural oscillator and dividers |
+| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +54.2 / +51.8 / -45.0 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
+| loop.hold_error_mv (own row loop_start_hold) | 3.77 / 1.91 / 6.04 mV, not met at fast | at most 5 | same run | schematic |
+| loop.gate_drift_mv (no row) | 0.34 / 0.29 / 0.29 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
+| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 1 / 8 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
 | loop.wrong_cycles (no row) | 1 / 1 / 0 of 10 | | same run, the filter's net charge from one pulse to the next | schematic |
 | loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
-| loop.power_mw | 58.4 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.325 / 13.345 / 13.399 (1.668 / 1.663 / 1.672 GHz out) | schematic |
-| loop.f0_residual_ppm (no row) | +118.1 / -402.2 / +226.8 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
-| loop.agreement_pct | 55.5 / 77.4 / 92.2 %, not met (settling run 17.0 / 16.4 / 11.4, transistor run 55.5 / 77.4 / 92.2) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
+| loop.power_mw | 58.5 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.345 / 13.364 / 13.433 (1.668 / 1.670 / 1.679 GHz out) | schematic |
+| loop.f0_residual_ppm (no row) | -308.3 / -319.9 / -382.7 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
+| loop.agreement_pct | 154.5 / 117.8 / 14.3 %, not met (settling run 9.5 / 13.6 / 6.9, transistor run 154.5 / 117.8 / 14.3) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
 | logic.failures (row logic_bench) | 0 of the checks of 17 cases | 0 | the whole CI run, logic bench (section The controller) | RTL against the model fitted to schematic block benches |
 | logic.cases (row logic_cases) | 17 | at least 7 | same run | RTL against the model |
 | logic.unknown_outputs (row reset) | 0 | 0 | same run, case reset_outputs | RTL |
 
-Power is read in the transistor run after the loop has closed and while it pulls in (its phase error falls from
-+51.6 to +40.6 ps over the ten cycles at typical), at the landing word, not at 12.8. The divider and DTC are the
+Power is read in the transistor run over its last four reference cycles after the loop has closed, at the
+landing word, not at 12.8. The divider and DTC are the
 only parts whose current scales with frequency, so 1.6 GHz would read slightly lower. The steeper
 divide-by-2 that brought quadrature within its limit draws 7.8 mA against 2.6 mA at typical, which took the
 synthesizer from 46.9 to 58.5 mW.
@@ -105,8 +109,8 @@ reads 1.5% high at fast and 0.35% high at typical. The vco bench's 5 ps step als
 the trapezoidal rule's dispersion: band 9 at 0.5 V at typical gives 3.2004 GHz there and 3.2029 GHz at 200 steps a
 cycle in the oscillator noise bench's run, 780 ppm apart. All four vco rows keep their margins against these
 errors.
-doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on the development tree at
-commit c14effc, whose circuits and benches are those of f77a933; it gave the whole CI run's four typical vco figures.
+doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on commit 26ea105, whose
+circuits and vco bench are those of the whole CI run; it gave the whole CI run's four typical vco figures.
 
 Every bench loads its block with the next stage and takes its bias from the bias block as the core does. The
 oscillator drives div2 and its four buffers, the divide-by-2's divider buffer drives the divider's first cell,
@@ -114,50 +118,53 @@ the divider drives the DTC with the PFD behind it, the DTC's output drives the P
 logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
-On the model, the loop's bandwidth stays within 2.06 to 2.29 MHz and its phase margin at or above 51.4 degrees
-over every landing point at every corner, and every retune relocks within 2.41 us. The retunes that keep their
+On the model, the loop's bandwidth stays within 2.23 to 2.49 MHz and its phase margin at or above 54.4 degrees
+over every landing point at every corner, and every retune relocks within 2.26 us. The retunes that keep their
 band (the named cases that do, and retunes of up to 1% from both ends of the lowest and the highest band) take
-2.32 to 2.41 us, and those across a band
-boundary 2.15 to 2.32 us, because every bank bit now reaches 90% of its step within 4.1 ns of its code either way
-(model.bank_switch_ns 3.06 / 4.05 / 3.44 ns, model.bank_skew_ns 0.66 / 1.20 / 1.76 ns). Each bit's thick-oxide
+2.04 to 2.26 us, and those across a band
+boundary 1.93 to 1.96 us, because every bank bit reaches 90% of its step within 4.0 ns of its code either way
+(model.bank_switch_ns 3.63 / 3.96 / 3.72 ns, model.bank_skew_ns 1.35 / 0.95 / 2.09 ns). Each bit's thick-oxide
 level shifter drives its switch gate low and its drains' pull-ups high to turn it off, and the gate high with a
 small device emptying the drains to turn it on (finding B2). With every bit off the bank's quality at 0.4 V a
-side is 77.3 / 85.5 / 70.0 at typical, slow and fast (22.5 / 12.9 / 35.7 with every bit on).
-The controller's trims land at 1 to 6,
-near the bottom of the 5-bit range, because the oscillator gain at the landing points is about 65 to 79 MHz/V at
-the divider input against the planned 52.5 and the trim aims at the gain in lock. The jitter and spur rows are
-met at every corner on the model (section Jitter and spur below).
+side is 79.2 / 87.5 / 71.9 at typical, slow and fast (26.5 / 15.1 / 42.1 with every bit on).
+The controller's trims land at 15 to 18, 18 to 21 and 13 to 17 at typical, slow and fast, within the middle half
+of the 5-bit range (finding D6): the pump's charge slope near balance at trim 16 is the planned 150 uA within
+2.8% over R1's spread, the controller takes that slope as its nominal, and the varactor gives 104 to 124, 96 to
+113 and 104 to 124 MHz/V at the landing points (52 to 62, 48 to 57 and 52 to 62 at the divider input). C2 is
+0.75 pF beside the varactor's 1.22 to 1.26 pF on vtune, its well included, which holds the phase margin at
+54.4 degrees at fast (finding D7). The jitter and spur rows are met at every corner on the model (section
+Jitter and spur below).
 
-The settling run settles within 4.8 ps at every corner. In the transistor run the pump's mirror gates stay within
-0.28 mV of their settled values after the close at every corner, the first phase error at the PFD is +53.9 and
-+53.0 ps at typical and slow and -47.0 ps at fast, and the divider counts right. Each bank bit's level shifter
+The settling run settles within 3.4 ps at every corner. In the transistor run the pump's mirror gates stay within
+0.34 mV of their settled values after the close at every corner, the first phase error at the PFD is +54.2 and
++51.8 ps at typical and slow and -45.0 ps at fast, and the divider counts right. Each bank bit's level shifter
 starts at the state of its strapped band bit (a .nodeset, since with vdd at zero in the operating point a clear
-bit's latch has no pull on one side). The tuning node holds within 4.5 mV of its preset until the loop closes at
-typical and slow, but 6.28 mV at fast, where the oscillator starts before its kick and the varactor pushes the
-tuning node up as the swing grows (loop_start_hold, pending). The tuning node's step across the pump pulses does
-not follow the phase error in 10 of the ten cycles at typical and slow (0 at fast): after every pulse the tuning
-node dips about 1 mV for 3 to 4 ns as the pump's switched-source and cascode nodes give charge back, and the step
-is read inside that dip. The filter's net charge over each cycle goes the wrong way only in the first cycle after
-the hold (loop.wrong_cycles), where the pump's output drains leave their held levels, and the model, which has no
-hold, misses those first cycles: the transistor run's change from its first cycle agrees with the model's within
-55.5, 77.4 and 92.2%, against 11.4 to 17.0% for the settling run. At fast the run's error moves only 9.3 ps
-over its 13 cycles (16.8 ps in the run of bdc44a0) while the model's replay first moves about 5 ps the other
-way, so the share rose from 41.8%; why the fast run corrects less with the bank's level shifters is not
-analysed yet. At fast the run's own hold frequency is 227 ppm
-above the vco bench's read (118 at typical, -402 at slow), and the model is replayed on the former. Both rows
-stay pending with their attempts in doc/failures.rst (Tuning node read inside the pump's give-back, Model
-compared on another oscillator).
+bit's latch has no pull on one side). The varactor's ladder taps start at their settled values through the
+operating point, since the bias block is on from the bench supply. The tuning node holds within 3.8 mV of its
+preset until the loop closes at typical and slow, but 6.04 mV at fast, where the oscillator starts before its
+kick and the varactor pushes the tuning node up as the swing grows (loop_start_hold, pending). The tuning node's
+step across the pump pulses does not follow the phase error in 1 and 8 of the ten cycles at typical and slow
+(0 at fast, against 10, 10 and 0 in the whole CI run of 7e440ec): after every pulse the tuning node dips about
+1 mV for 3 to 4 ns as the pump's switched-source and cascode nodes give charge back, and the step is read inside
+that dip. The filter's net charge over each cycle goes the wrong way only in the first cycle after the hold at
+typical and slow (loop.wrong_cycles). The transistor run's change from its first cycle agrees with the model's
+within 14.3% at fast, which meets the row there, but not at typical and slow (154.5 and 117.8%), where the run's
+error first rises (at typical from +54.2 ps at the close to about +61 ps, and back to about +53 ps after 13
+cycles, doc/lock_transient.png) while the model replayed on the run's hold frequency falls to about +43 ps; the run's hold frequency is 308, 320 and 383 ppm below the vco
+bench's read at typical, slow and fast. Why the run at typical and slow does not pull in with the new varactor
+is not analysed yet. Both rows stay pending with their attempts in doc/failures.rst (Tuning node read inside
+the pump's give-back, Model compared on another oscillator).
 
 doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
-from the typical loop bench's run folder of the whole CI run of commit 060e41b, whose loop bench is that of
-bdc44a0; it shows both runs' phase errors with the model's
+from the typical loop bench's run folder of the whole CI run; it shows both runs' phase errors with the model's
 replay and the settling run's tuning voltage. `make loop` runs the bench at one corner and draws the same plot.
 
-The PFD and pump miss two of their own rows. Their charge slope within 15 ps of balance is about 19% above the
-pump's current (1.22 to 1.26 times their slope at large errors), because the later flip-flop's chain is still
-rising when the common reset comes and its switch opens up to 20 ps early, and the same effect takes the
-up/down mismatch to 3.79% at fast. Four attempts are in doc/failures.rst. The loop takes the detector as it is:
-the model uses the measured charge curve over +-1 ns, and the controller aims its trim at the gain in lock.
+The PFD and pump's charge slope within 15 ps of balance is 1.22 to 1.29 times their slope at large errors,
+because the later flip-flop's chain is still rising when the common reset comes and its switch opens up to
+20 ps early. The pump's reference is therefore seven units, not six, so the slope near balance at trim 16 is
+the planned 150 uA (126 uA of DC current at typical), and pfdcp_icp_r1 is met within 2.8% at every corner. The
+same early switch-off takes the up/down mismatch to 4.18% at fast (pending, four attempts in doc/failures.rst).
+The model uses the measured charge curve over +-1 ns.
 
 The CPU time of every bench in the whole CI run is in section Cores and CPU time.
 
@@ -179,14 +186,14 @@ capacitance at 10 MHz, each bank bit's switching step with the tank swinging (pr
 the slowest bit's time to 90% of its step either way, and model.bank_skew_ns, the largest difference between one
 bit's on time and any bit's off time), the bank's quality with every bit off and on at 0.4 V a side (model.bank_off_q
 and bank_on_q), the PFD and pump's net charge a
-cycle against offset over +-1 ns at trims 0, 8 and 31, the hold ladder's taps, R1, C1 and C2, and the DTC's tap
+cycle against offset over +-1 ns at trims 0, 16, 24 and 31, the hold ladder's taps, R1, C1 and C2, and the DTC's tap
 delays, fine step and extra edges. It then works out, at every landing point from 12.8 to 13.44 in steps of
 0.01, the band and the trim that the controller chooses (the band whose landing is nearest the middle tap, the
-gain counted over 16384 reference cycles at the two taps that bracket the landing point, the nominal 150 uA and
-the 5-bit trim), and the linearised loop's closed-loop -3 dB bandwidth and phase margin there. The trim aims at
-1.03 of the nominal loop gain in lock, which is 1.03 / 1.27 of nominal at large errors, because the PFD and
-pump's charge slope within 15 ps of balance is 1.27 times their slope at 150 to 300 ps (finding B1; the bench
-prints it as model.balance_gain_ratio). Relock is run in the time domain for the retunes 12.90 to 12.99, 13.10
+gain counted over 16384 reference cycles at the two taps that bracket the landing point, the nominal 150 uA of
+charge slope near balance and the 5-bit trim), and the linearised loop's closed-loop -3 dB bandwidth and phase
+margin there. The trim aims at 1.03 of the nominal loop gain in lock. The PFD and pump's charge slope within
+15 ps of balance is 1.22 to 1.29 times their slope at 150 to 300 ps (finding B1; the bench prints it as
+model.balance_gain_ratio), so the pump's DC current is below 150 uA by that ratio. Relock is run in the time domain for the retunes 12.90 to 12.99, 13.10
 to 13.01, 13.00 to 13.005, 12.8 up 1% and 13.44 down 1%, retunes of up to 1% that keep their band (up and down
 from both ends of the lowest and the highest band that span at least 0.5% at the corner), and 0.4% either side of
 every band boundary in both directions, each from the settled loop with the stored codes of the new word. It is judged on the 32-cycle mean
@@ -239,26 +246,26 @@ the typical presets at 13.237 and then retunes to each of 25 fractional words fr
 running, and reads the largest line of the output's phase over 16384 cycles after 4096 (flat-top window), as
 20 log10(pi A) with A the line's amplitude in output cycles.
 
-Figures from the whole CI run of commit 8c68764 (model bench), model fitted to the schematic's block benches,
-estimates. The whole CI run of 7e440ec, with the bank's level-shifted drive, gave every source within 0.008 ps
-of these (the varactor ladder at slow 0.170 ps) and totals of 0.820, 1.357 and 0.580 ps:
+Figures from the model bench of the whole CI run, model fitted to the schematic's block benches, estimates. The
+oscillator's bias group carries the beta multiplier's noise through the varactor's ladder as an upper bound
+(the phase noise by source below):
 
 | Source, integrated 10 kHz to 50 MHz at 1.6 GHz | tt | slow | fast |
 |---|---|---|---|
-| DTC (upper estimate) | 0.758 | 1.293 | 0.521 ps |
-| pump | 0.154 | 0.207 | 0.118 ps |
-| oscillator, varactor ladder | 0.148 | 0.178 | 0.106 ps |
-| R1 | 0.108 | 0.129 | 0.087 ps |
-| reference (assumed profile) | 0.103 | 0.101 | 0.105 ps |
-| oscillator, pair | 0.084 | 0.139 | 0.069 ps |
-| reference buffer (upper estimate) | 0.075 | 0.120 | 0.051 ps |
-| pump bias | 0.066 | 0.072 | 0.059 ps |
-| oscillator, bias | 0.065 | 0.083 | 0.067 ps |
-| oscillator, coil | 0.060 | 0.097 | 0.042 ps |
-| oscillator, tail | 0.049 | 0.063 | 0.040 ps |
-| DTC quantisation | 0.046 | 0.060 | 0.036 ps |
-| oscillator, bank and loads | 0.021 | 0.038 | 0.014 ps |
-| total (model.jitter_ps) | 0.819 | 1.356 | 0.579 ps |
+| DTC (upper estimate) | 0.757 | 1.294 | 0.521 ps |
+| pump | 0.133 | 0.170 | 0.103 ps |
+| reference (assumed profile) | 0.105 | 0.104 | 0.108 ps |
+| oscillator, bias (its ladder path included) | 0.100 | 0.108 | 0.114 ps |
+| oscillator, pair | 0.082 | 0.129 | 0.065 ps |
+| R1 | 0.081 | 0.088 | 0.067 ps |
+| reference buffer (upper estimate) | 0.075 | 0.121 | 0.051 ps |
+| pump bias | 0.059 | 0.062 | 0.054 ps |
+| oscillator, coil | 0.057 | 0.091 | 0.040 ps |
+| oscillator, varactor | 0.050 | 0.060 | 0.041 ps |
+| oscillator, tail | 0.047 | 0.059 | 0.037 ps |
+| DTC quantisation | 0.046 | 0.062 | 0.037 ps |
+| oscillator, bank and loads | 0.017 | 0.029 | 0.011 ps |
+| total (model.jitter_ps) | 0.803 | 1.338 | 0.572 ps |
 
 The limit is 1.5 ps and the stretch row's 1.2 ps, missed at slow. The DTC's upper estimate is most of the
 total, mainly its mux output and fine-stage nodes, which slew at 2.7 to 6 V/ns. In the whole CI run of commit
@@ -267,13 +274,36 @@ was -59.4, -56.8 and -58.9 dBc (at 12.999, 13.001 and 13.208), against -40. The 
 presets found gains of 862, 646 and 1099 at 13.237 against the DTC bench's 860.7, 643.3 and 1101.7 and tap
 weights of 95, 100 and 87 against 95, 100 and 87, and reached no rail. (In the run of 8c68764, with the signs
 two edges late, the spur was -59.4, -57.0 and -58.0 dBc.) The oscillator's free-running phase noise at 1 MHz from its 3.2 GHz
-tank was -113.1, -110.3 and -114.5 dBc/Hz in runs of the same method by hand (band 9 at 0.5 V), with the
-varactor ladder the largest group at every corner: its taps have no decoupling. doc/phase_noise.png is the
-phase noise by source at typical, drawn by the model bench of the whole CI run of 8c68764 into its run folder;
+tank, by source group, is below (schematic, estimates of the same method, band 9, typical). The first cut's
+column is `python3 -m suisen.oscnoise --band 9 --vtune 0.468` on commit 38a8c02, whose varactor was
+inversion-mode sg13_hv_nmos on an undecoupled ladder from vdd25. The other two are `make ladder-noise` (band 9
+at 0.5 V) on commit 00196b3, whose circuits are those of the whole CI run: the varactor as built, and a copy of
+the leaf cells without the three tap capacitors.
+
+| Group, L(1 MHz) in dBc/Hz | first cut | ladder without its capacitors | as built |
+|---|---|---|---|
+| tail | -125.3 | -125.1 | -125.1 |
+| pair | -120.6 | -120.4 | -120.4 |
+| bias | -122.2 | -96.2 | -117.3 |
+| coil | -123.7 | -123.5 | -123.5 |
+| varactor (its ladder, feeds and devices) | -115.7 | -116.8 | -124.5 |
+| bank | -133.4 | -134.4 | -134.4 |
+| loads | -143.6 | -143.4 | -143.4 |
+| total | -113.1 | -96.1 | -114.0 |
+
+Each group includes the frequency modulation that its devices give through the varactor's ladder and gates.
+The ladder now carries 40 uA from the bias block, so the beta multiplier's flicker reaches every tap: without
+the tap capacitors it would set the oscillator's noise (-96.2 dBc/Hz through the ladder), and with them it
+falls to -118.7 dBc/Hz. That figure is an upper bound, because the fit of the frequency noise as white plus
+flicker over 1 kHz to 1 MHz does not carry the taps' pole near 120 kHz; the simulated frequency noise at 1 MHz,
+1.2 Hz/rtHz, gives about -121 dBc/Hz. The ladder's own resistors and the gates' feeds fell from -115.7 to
+-124.5 dBc/Hz. Inside the loop's 2.2 to 2.5 MHz bandwidth the loop suppresses all of these, and
+model.jitter_ps carries each group through the loop at every corner. doc/phase_noise.png is the
+phase noise by source at typical, drawn by the model bench of the whole CI run into its run folder;
 `make phase-noise` runs the model bench at one corner and redraws it. The bench runs every block deck, the
 oscillator's kicked transient and bias points, the loop blocks' .noise and the DTC's edge count within its share
 of the cores (section Cores and CPU time), each started as soon as the blocks it needs are in. It took 11.0 to
-11.9 minutes a corner with two workers in the whole CI run of 7e440ec.
+11.0 minutes a corner with two workers in the whole CI run.
 
 ## The controller
 
@@ -457,7 +487,8 @@ reach the blocks through kit buffers (sg13g2_buf_2). The co-simulated logic is s
 rtl/dtc_coder.sv and rtl/reset_sync.sv in a wrapper that holds the presets; the sequencer, band search and
 LMS do not act in these runs, whose codes are preset. The logic's clock pin is a kit buffer on clk_fb. The preset
 band and trim codes, which are constant in these runs, are strapped to supplies to save the simulation time of
-their drivers. The transistor run uses KLU, which ran out of memory on the settling deck, and both runs save only
+their drivers. Both runs use ngspice's sparse solver, since KLU ran out of memory on the settling deck and lost
+the transistor run's operating point at slow with the varactor's ladder on the bias block, and both runs save only
 the vectors that the figures use. ngspice can reject a time step after the
 co-simulated logic has run to its end, and the logic then takes that step's input a few picoseconds late; the
 runner counts such steps back and fails a run with one over 50 ps.
@@ -474,36 +505,36 @@ SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at l
 whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
 there too.
 
-The whole CI run of commit 7e440ec (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 45.2 minutes of wall time and 255.5 CPU minutes (254.1 user, 1.4 system) by bash's times in .ci/run, over the plan's 200 core-minutes. The benches below add up to 242 CPU minutes and the faults to 10; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. The loop bench is the longest path: at slow and fast it starts after the model benches, since signoff fills its four places in its own order. Benches that did not change since the run of bdc44a0 (quad, pfd, mmd, pfdcp and the settling runs, which have no bank) took up to a third more CPU here than there, most of them 10 to 20% more, so the machine ran slower; against that run the logic bench took 3.5 CPU minutes against 7.9, and the bank's level shifters, its quality deck and the fast transistor run's extra devices added the rest (the failure notes, Whole CI run over 200 core-minutes).
+The whole CI run of commit 830dc4f (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 38.0 minutes of wall time and 209.2 CPU minutes (208.1 user, 1.1 system) by bash's times in .ci/run, still over the plan's 200 core-minutes. The benches below add up to 195 CPU minutes and the faults to 12; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. Benches that did not change since the run of 7e440ec (pfd, mmd, the settling runs) took 15 to 28% less CPU here than there, so the machine ran faster; against that run the transistor runs took 7.4 to 8.9 CPU minutes against 7.8 to 20.4 on the sparse solver, the vco bench 4.3 to 4.8 against 5.5 to 6.7 and the model bench 18.5 to 19.7 against 20.2 to 21.5. The settling run is still the floor (the failure notes, Whole CI run over 200 core-minutes).
 
 | Bench | Corner | Wall (min) | CPU (min) | CPU from | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | tt | 19.7 | 33.4 | printed cpu_min | 110 |
-| loop | slow | 23.1 | 33.8 | printed cpu_min | 110 |
-| loop | fast | 24.1 | 46.0 | printed cpu_min | 110 |
-| model | tt | 11.0 | 20.2 | printed cpu_min | 60 |
-| model | slow | 11.6 | 20.2 | printed cpu_min | 60 |
-| model | fast | 11.9 | 21.5 | printed cpu_min | 60 |
-| margin | fast | 3.1 | 5.3 | printed cpu_min | 30 |
-| vco | tt | 2.8 | 5.5 | printed cpu_min | 20 |
-| vco | slow | 3.4 | 6.4 | printed cpu_min | 20 |
-| vco | fast | 3.5 | 6.7 | printed cpu_min | 20 |
-| quad | tt | 2.8 | 2.8 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | slow | 3.7 | 3.7 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | fast | 2.8 | 2.8 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| pfd | tt | 1.2 | 1.2 | one ngspice; CPU taken as wall | 10 |
-| pfd | slow | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
-| pfd | fast | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
-| mmd | tt | 3.9 | 3.9 | printed cpu_min | 20 |
-| mmd | slow | 4.3 | 4.3 | printed cpu_min | 20 |
-| mmd | fast | 4.9 | 4.9 | printed cpu_min | 20 |
-| pfdcp | tt | 2.5 | 4.7 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | slow | 2.3 | 4.4 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | fast | 2.7 | 5.1 | sum of its ngspice runs' wall times | 15 |
-| logic | tt | 1.8 | 3.5 | printed cpu_min | 20 |
-| fault cp_down_cascode (pfdcp at tt) | | 2.2 | 4.4 | as the bench | |
-| fault lms_late_residue (logic, case lms_13p44) | | 0.5 | 0.7 | as the bench | |
-| fault lpf_single_unit (margin at fast) | | 2.8 | 4.9 | as the bench | |
+| loop | tt | 16.6 | 26.7 | printed cpu_min | 110 |
+| loop | slow | 17.7 | 27.6 | printed cpu_min | 110 |
+| loop | fast | 17.0 | 28.4 | printed cpu_min | 110 |
+| model | tt | 10.6 | 18.8 | printed cpu_min | 60 |
+| model | slow | 10.5 | 18.5 | printed cpu_min | 60 |
+| model | fast | 11.0 | 19.7 | printed cpu_min | 60 |
+| margin | fast | 4.6 | 7.2 | printed cpu_min | 30 |
+| vco | tt | 2.2 | 4.3 | printed cpu_min | 20 |
+| vco | slow | 2.4 | 4.8 | printed cpu_min | 20 |
+| vco | fast | 2.4 | 4.8 | printed cpu_min | 20 |
+| quad | tt | 2.4 | 2.4 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | slow | 2.7 | 2.7 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| quad | fast | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| pfd | tt | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
+| pfd | slow | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
+| pfd | fast | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
+| mmd | tt | 3.0 | 3.0 | printed cpu_min | 20 |
+| mmd | slow | 3.1 | 3.1 | printed cpu_min | 20 |
+| mmd | fast | 3.7 | 3.8 | printed cpu_min | 20 |
+| pfdcp | tt | 1.9 | 3.7 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | slow | 1.8 | 3.4 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | fast | 2.1 | 4.1 | sum of its ngspice runs' wall times | 15 |
+| logic | tt | 1.5 | 2.9 | printed cpu_min | 20 |
+| fault cp_down_cascode (pfdcp at tt) | | 2.0 | 3.7 | as the bench | |
+| fault lms_late_residue (logic, case lms_13p44) | | 0.4 | 0.6 | as the bench | |
+| fault lpf_single_unit (margin at fast) | | 4.7 | 7.5 | as the bench | |
 
 ## Tools
 
