@@ -522,7 +522,9 @@ Whole CI run over 200 core-minutes
    to 18 and its transistor run 7 to 17), the model bench 18 to 20, and these two are 60% of the run. The
    shorter decks of the model, vco, mmd, quad and pfd benches and the faults aimed at one corner took about 100
    CPU minutes off; the settling run's 100 cycles at a 10 ps step and the fast transistor run are the next to
-   cut.
+   cut. The whole CI run of 830dc4f took 38.0 minutes and 209.2 CPU minutes, on a machine that ran the unchanged
+   benches 15 to 28% faster than in the run of 7e440ec (255.5), with the transistor runs at 7.4 to 8.9 CPU
+   minutes on the sparse solver.
 
    Both were measured with ngspice's own counts (rusage all) on the decks of the bdc44a0 run. The settling run
    at typical put all 20,851 of its time points in 200 ns at the 10 ps limit, with 2.8 Newton iterations each,
