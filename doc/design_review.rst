@@ -444,8 +444,8 @@ measured once more on an independent transfer bench at typical and slow.
      - serious
      - Each bit has a thick-oxide level shifter from vdd to vdd25 that drives the switch gate and, in the
        other phase, the drains' rppd pull-ups: gate low and drains pulled up when off, gate high and drains
-       emptied by a small clearing device when on. Every bit now reaches 90% of its step within 2.2 to 4.0 ns
-       both ways. The model applies each bit's measured steps, and band search still waits
+       emptied by a small clearing device when on. Every bit now reaches 90% of its step within 4.0 ns both
+       ways (model.bank_switch_ns 3.63, 3.96 and 3.72 ns). The model applies each bit's measured steps, and band search still waits
        BAND_WINDOW.settle cycles after each band change.
      - model bench, rows bank_switch (at most 20 ns) and bank_skew (at most 10 ns) of the project's own, and
        row relock with the cases 0.4% either side of every band boundary in both directions
@@ -486,8 +486,9 @@ measured once more on an independent transfer bench at typical and slow.
      - C2 resized so that with the varactor's control capacitance it gives the planned pole, the model's C2
        taken as that sum at the landing point, and a fitted capacitor on vtune in the behavioural oscillator.
        C2 is now 0.75 pF beside the new varactor's 1.22 to 1.26 pF, its well included (D7).
-     - model bench, row phase_margin at every corner, with model.c2_total_pf beside it; loop bench,
-       loop.varactor_pf.
+     - model bench, row phase_margin at every corner (57.1, 58.6 and 54.4 degrees), with model.c2_total_pf
+       beside it (1.99, 2.05 and 1.94 pF); loop bench, loop.varactor_pf; both in the whole CI run named in the
+       README.
    * - B7
      - loop.wrong_corrections judged a 2 ns window mean that carried C2 relaxing into C1, and every first
        error was negative, so the up side was never shown.
