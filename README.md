@@ -560,10 +560,12 @@ Single benches run at one corner with `make vco`, `make model` (the loop model's
 `make pfdcp`, `make pfd` (through `signoff sim`), or `make mmd`, `make dtc`, `make pump` (by hand), each with `CORNER=tt|slow|fast`.
 `make logic` runs the logic bench and the reset test, `make regs` regenerates the register block, its C header and
 doc/registers.md from regs/synth.rdl, and `make -j3 logic-fit` rewrites the logic bench's block figures from the
-model bench at the three corners (about 8 minutes side by side). `make loop-full` runs the whole transistor loop
+model bench at the three corners (about 13 minutes side by side on one worker each). `make loop-full` runs the whole transistor loop
 for 0.8 us to measure its CPU time, `make vco-settled` compares
 the vco bench's short reads with 600 ns runs (about 50 minutes a corner, not in CI), `make plots` redraws
-the tuning curves, and `make phase-noise` runs the model bench and redraws the phase noise by source.
+the tuning curves, `make phase-noise` runs the model bench and redraws the phase noise by source, and
+`make ladder-noise` runs the oscillator's phase noise by source at typical with and without the varactor
+ladder's tap capacitors (about 7 CPU minutes, not in CI).
 
 ## Layout of the repository
 
