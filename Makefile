@@ -99,12 +99,12 @@ phase-noise: setup
 # the oscillator's phase noise by source at typical, with the varactor's ladder taps decoupled as built and again
 # from a copy of the leaf cells without the tap capacitors (xdec_*), not in ci
 LADDER_BAND ?= 9
-LADDER_VTUNE ?= 0.6
+LADDER_VTUNE ?= 0.5
 ladder-noise: setup
 	rm -rf build/ladder && mkdir -p build/ladder/decoupled build/ladder/bare
 	grep -q '^xdec_' analog/varactor.sp || { echo 'analog/varactor.sp has no tap capacitor xdec_*' >&2; exit 1; }
-	cat $(foreach leaf,bias pfd cp lpf coil capbank varactor div2 outbuf div23_cml div23_tspc dtc,analog/$(leaf).sp) \
-		| sed '/^xdec_/d' > build/ladder/bare/cells.spice
+	$(RUN) SUISEN_DIR=build/ladder/bare python3 -c "from suisen import spice; spice.netlist(spice.workdir())"
+	sed -i '/^xdec_/d' build/ladder/bare/cells.spice
 	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/ladder/decoupled python3 -m suisen.oscnoise --band $(LADDER_BAND) --vtune $(LADDER_VTUNE)
 	$(RUN) SUISEN_CORNER=tt SUISEN_DIR=build/ladder/bare SIGNOFF_NETLIST=$(CURDIR)/build/ladder/bare/cells.spice \
 		python3 -m suisen.oscnoise --band $(LADDER_BAND) --vtune $(LADDER_VTUNE)

@@ -275,16 +275,8 @@ def supply_pushing(header, netlist, folder, band, vtune):
     supplies = [round(nominal * (1 - PUSH), 6), round(nominal * (1 + PUSH), 6)]
 
     def read(index):
-        stem = f"vco_push{index}"
-        for old in Path(folder).glob(f"{stem}_*.txt"):
-            old.unlink()
-        spice.run(deck(header, netlist, band, [vtune], stem, start=BENCH_START, stop=BENCH_STOP, saved=TANK,
-                       vdd25=supplies[index]), folder, stem)
-        path = Path(folder) / f"{stem}_0.txt"
-        if not path.exists():
-            raise spice.SimulationError(f"{path} was not written")
-        data = spice.read_wrdata(path)
-        return frequency(data[:, 0], data[:, 1] - data[:, 2])
+        return _points(header, netlist, folder, band, [vtune], f"vco_push{index}", frequency, start=BENCH_START,
+                       stop=BENCH_STOP, saved=TANK, vdd25=supplies[index])[0]
 
     with ThreadPoolExecutor(min(2, spice.cores())) as pool:
         frequencies = list(pool.map(read, range(2)))
@@ -339,8 +331,9 @@ def main(argv=None):
     vtunes = usable_range(spice.corner()["vdd"])
     if arguments.settled:
         return settled_main(folder, vtunes[[0, -1]])
+    header, netlist = spice.header(folder), spice.netlist(folder)
     try:
-        table = band_table(spice.header(folder), spice.netlist(folder), folder, vtunes)
+        table = band_table(header, netlist, folder, vtunes)
     except spice.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
@@ -359,7 +352,7 @@ def main(argv=None):
         band, vtune = landing_band(vtunes, table)
         spice.log(f"pushing read on band {band} at {vtune:.3f} V")
         print(f"pushing_mhz_per_v = "
-              f"{supply_pushing(spice.header(folder), spice.netlist(folder), folder, band, vtune):.4f}")
+              f"{supply_pushing(header, netlist, folder, band, vtune):.4f}")
     except (spice.SimulationError, MeasurementError) as error:
         print(error, file=sys.stderr)
         return 1
