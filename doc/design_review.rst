@@ -115,7 +115,8 @@ Moderate findings
      - A 1% word change stays outside the 80 ps window for about 0.7 us, so loss of lock fires on every retune.
      - moderate
      - See S5, which replaces this fix.
-     - Logic bench case word_changes: no loss-of-lock or time-out interrupt after 1% changes.
+     - Logic bench case word_changes: no loss-of-lock or time-out interrupt after a 0.78% change within a
+       band and 1% changes across a band boundary.
    * - M2
      - clk_fb has no clock until the oscillator runs, so P0, P1 and the DTC code are unknown at start-up.
      - moderate

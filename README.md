@@ -377,8 +377,9 @@ DTC's delay of the controller's code, the pump's charge into the filter at each 
 held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
 (tests/test_plant.py checks 300 cycles against it). Its blocks are the model bench's fit, read from
 tests/cases/model_fit_tt.json, model_fit_slow.json and model_fit_fast.json, which `make -j3 logic-fit` writes
-(the model bench with --fit, on the tree of commit 8236712 with the bank's level-shifted drive). The fits hold
-the bands that cover the word range at their corner (5 to 10 at typical, 2 to 7 at slow, 8 to 15 at fast), and
+(the model bench with --fit, on the tree of commit 960a0ed, whose circuits are those of the whole CI run). The
+fits hold the bands that cover the word range at their corner (4 to 10 at typical, 0 to 6 at slow, 8 to 15 at
+fast), and
 word_changes takes its band within a band among those whose neighbours the fit holds; the search's trials of the other bands use the
 nearest measured band moved by the bank bits' fitted steps, which keeps their order but not their spacing.
 
@@ -402,7 +403,7 @@ on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 | band_centre, band_midway | R1, B1 | cold start with slot 0 at band 8's middle and midway between bands 8 and 9: the chosen band lands between 0.35 V and vdd less 0.35 V on the curve, and the measured gain is within 3% of the model's count of the same windows |
 | gain_low, gain_high | R1, B1 | the same with the oscillator's gain scaled by 0.8 and 1.28 (a 1.6:1 range) |
 | presets_slow, presets_fast | B3 | cold start on the slow and fast fits from the typical presets: no calibration failure, the gain within 1% of the DTC's period over its fine step, the tap weight off its clamps |
-| word_changes | S5, M1, B2 | a 1% change within a band and 1% changes across the boundary of bands 8 and 9 both ways, with stored codes: lock falls at the write, rises within 3 us, and neither the loss-of-lock nor the time-out interrupt is raised |
+| word_changes | S5, M1, B2 | a change within a band of 80% of that band's range (13.29417 to 13.39728, 0.78%, at typical in the whole CI run) and 1% changes across the boundary of bands 8 and 9 both ways, with stored codes: lock falls at the write, rises within 3 us, and neither the loss-of-lock nor the time-out interrupt is raised |
 | near_integer | M3, S2 | a slot at 13.001: the gain and tap weight do not move over 16384 cycles |
 | sign_timing | R6 | two cold starts with the sign changing 0.2 ns before and 1 ns after the clk_fb edge: the same coefficients at every edge |
 | gain_and_offset | S3, R5 | cold start with the preset gain 20% high and the arbiter 40 ps off balance, then 13.25: the gain within 1% and the offset within 2 ps of the pump's zero-charge point |
