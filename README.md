@@ -506,7 +506,7 @@ SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at l
 whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
 there too.
 
-The whole CI run of commit 830dc4f (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 38.0 minutes of wall time and 209.2 CPU minutes (208.1 user, 1.1 system) by bash's times in .ci/run, still over the plan's 200 core-minutes. The benches below add up to 195 CPU minutes and the faults to 12; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. Benches that did not change since the run of 7e440ec (pfd, mmd, the settling runs) took 15 to 28% less CPU here than there, so the machine ran faster; against that run the transistor runs took 7.4 to 8.9 CPU minutes against 7.8 to 20.4 on the sparse solver, the vco bench 4.3 to 4.8 against 5.5 to 6.7 and the model bench 18.5 to 19.7 against 20.2 to 21.5. The settling run is still the floor (the failure notes, Whole CI run over 200 core-minutes).
+The whole CI run of commit 830dc4f (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 38.0 minutes of wall time and 209.2 CPU minutes (208.1 user, 1.1 system) by bash's times in .ci/run, still over the plan's 200 core-minutes. The benches below add up to 195 CPU minutes and the faults to 12; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. Benches that did not change since the run of 7e440ec (pfd, mmd, the settling runs) took 15 to 28% less CPU here than there, so the machine ran faster; against that run the transistor runs took 7.4 to 8.9 CPU minutes against 7.8 to 20.4 on the sparse solver, the vco bench 4.3 to 4.8 against 5.5 to 6.7 and the model bench 18.5 to 19.7 against 20.2 to 21.5. The settling run is still the floor (the failure notes, Whole CI run over 200 core-minutes). A second whole CI run, of commit 102da2a (the vco bench's pushing reads through its common reader, with the same decks), gave every figure of this section's run unchanged, in 36.6 minutes and 201.7 CPU minutes (200.7 user, 1.0 system), still over 200.
 
 | Bench | Corner | Wall (min) | CPU (min) | CPU from | Time-out (min) |
 |---|---|---|---|---|---|
