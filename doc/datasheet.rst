@@ -122,14 +122,15 @@ and is released synchronously in its own clock's domain, so the outputs are know
      - output
      - lock, and the interrupt (INTR_STATE and INTR_ENABLE)
 
-A write of 1 to CTRL.start runs the cold start: bias, oscillator start, band search and gain measurement at the
+A write of CTRL with start and lms_en set (0x5) runs the cold start: bias, oscillator start, band search and gain measurement at the
 calibration word (13.237), loop close and calibration of the DTC gain, tap weight and arbiter trim, then a
 search of every slot whose WORD.valid is set, and lock on the slot that SELECT names. A write of SELECT is a word
 change: lock falls at once and rises after LOCK.count cycles in a row within the 80 ps window (64 by default),
 and the loss-of-lock interrupt is masked until then or until LOCK.timeout cycles have passed, which raises
 INTR_STATE.timeout. A failed search, a lock wait that times out, or a calibration coefficient held at a clamp
-for 4096 updates sets STATUS.cal_fail and INTR_STATE.cal_fail, and lock is then never claimed. CTRL.recal
-recalibrates at the calibration word between bursts and rescales every slot.
+for 4096 updates sets STATUS.cal_fail and INTR_STATE.cal_fail, and lock is then never claimed. A write of CTRL
+with recal and lms_en set (0x6) recalibrates at the calibration word between bursts and rescales every slot. Every
+write of CTRL also writes lms_en, so a write that clears it stops the adaptation of the DTC gain and tap weight.
 
 Performance
 -----------

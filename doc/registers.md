@@ -55,7 +55,7 @@ Don't override. Generated from: regs
 
 #### lms_en field
 
-<p>Enables adaptation of the DTC gain and tap weight.</p>
+<p>Enables adaptation of the DTC gain and tap weight. Every write of CTRL writes this bit, so keep it set when writing start or recal.</p>
 
 ### SELECT register
 
@@ -107,7 +107,7 @@ Don't override. Generated from: regs
 
 #### state field
 
-<p>Sequencer state.</p>
+<p>Low four bits of the sequencer's state. Fail reads as 1 and the recalibration's load as 0, so STATUS.cal_fail tells a failure.</p>
 
 ### INTR_STATE register
 
