@@ -5,6 +5,8 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 from suisen import model
 
 REFERENCE_PS = 8000
@@ -161,12 +163,46 @@ class Plant:
                 low = centre
         return 0.5 * (low + high)
 
+    def integrated_frequency(self, time):
+        """Divider-input frequency that the integrating capacitor's voltage (C1's, behind R1) gives: the loop's
+        frequency without the ripple that each cycle's charge leaves on the tuning node."""
+        return self.frequency(self.v1, time)
+
     def kv(self, band, vtune, step=1e-3):
         middle = self.parts.taps["middle"]
 
         def at(volts):
             return self.band_frequency(band, middle + (volts - middle) * self.gain_scale)
         return (at(vtune + step) - at(vtune - step)) / (2 * step)
+
+
+def relock_time(times, frequencies, word, start, window=model.RELOCK_WINDOW, ppm=model.RELOCK_PPM,
+                period=model.PERIOD):
+    """Time (s) from a word change at start until the mean over window reference periods of the divider-input
+    frequency stays within ppm of word times the reference. times are reference edges one period apart (s), and
+    frequencies the frequency at each (Hz). The record must end inside the limit."""
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if times.ndim != 1 or times.shape != frequencies.shape:
+        raise model.ModelError(f"{times.size} times against {frequencies.size} frequencies")
+    if times.size <= window:
+        raise model.ModelError(f"{times.size} periods hold no {window}-period window after the change")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
+        raise model.ModelError("a time or frequency is missing or not positive")
+    if not (math.isfinite(word) and word > 0 and math.isfinite(start)):
+        raise model.ModelError(f"word {word} or change time {start} can't be used")
+    steps = np.diff(times)
+    if np.any(np.abs(steps - period) > 1e-3 * period):
+        raise model.ModelError(f"the record skips: periods of {steps.min() * 1e9:.3f} to {steps.max() * 1e9:.3f} ns")
+    if not times[0] <= start < times[-window]:
+        raise model.ModelError(f"the change at {start * 1e6:.3f} us leaves no whole window in the record")
+    means = np.convolve(frequencies, np.ones(window) / window, mode="valid")
+    drift = np.abs(means / (word * model.REFERENCE_HZ) - 1) * 1e6
+    ends = times[window - 1:]
+    late = np.flatnonzero((drift > ppm) & (ends > start))
+    if late.size and late[-1] == drift.size - 1:
+        raise model.ModelError(f"still {drift[-1]:.2f} ppm off at the end of the record")
+    return float(ends[late[-1]] - start) if late.size else 0.0
 
 
 def word_of(int_part, frac):

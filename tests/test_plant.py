@@ -129,3 +129,72 @@ def test_results_count_failed_checks_and_missing_cases(tmp_path):
     assert list(cases) == ["one"]
     assert failures == 4
     assert any("one: b" in miss for miss in misses) and any("four" in miss for miss in misses)
+
+
+def settling_record(word=13.2, offsets_ppm=((0.0, 5.0),), span=1500):
+    """Reference edges from 0 and the frequency at each: offsets_ppm lists (from, ppm) steps, each holding from its
+    time (s) until the next."""
+    times = np.arange(span) * model.PERIOD
+    frequencies = np.full(span, word * model.REFERENCE_HZ)
+    for since, offset in offsets_ppm:
+        frequencies[times >= since] = word * model.REFERENCE_HZ * (1 + offset * 1e-6)
+    return times, frequencies
+
+
+def test_relock_ends_with_the_last_window_off_by_more_than_the_limit():
+    start = 100 * model.PERIOD
+    # 5 ppm off up to edge 286, then on the word: a window's mean passes 1 ppm while it holds 7 of the 5 ppm
+    # edges, so the last such window holds edges 280 to 286 and ends at edge 311
+    times, frequencies = settling_record(offsets_ppm=((0.0, 5.0), (287 * model.PERIOD, 0.0)))
+    relock = plant.relock_time(times, frequencies, 13.2, start)
+    assert relock == pytest.approx((311 - 100) * model.PERIOD, rel=1e-9)
+    # off up to edge 497 instead: the last late window ends at edge 522, so the relock is twice as long
+    times, frequencies = settling_record(offsets_ppm=((0.0, 5.0), (498 * model.PERIOD, 0.0)))
+    assert plant.relock_time(times, frequencies, 13.2, start) == pytest.approx(2 * relock, rel=1e-9)
+
+
+def test_relock_takes_either_sign_and_only_what_passes_the_limit():
+    start = 100 * model.PERIOD
+    above = settling_record(offsets_ppm=((0.0, 3.0), (400 * model.PERIOD, 0.0)))
+    below = settling_record(offsets_ppm=((0.0, -3.0), (400 * model.PERIOD, 0.0)))
+    assert plant.relock_time(*above, 13.2, start) == plant.relock_time(*below, 13.2, start) > 0
+    # 3 ppm up to edge 399: a window passes 1 ppm while it holds 11 of those edges, so it ends at edge 420;
+    # with 0.8 ppm after them, 3 of those edges suffice, so the last late window ends at edge 428
+    assert plant.relock_time(*above, 13.2, start) == pytest.approx((420 - 100) * model.PERIOD, rel=1e-9)
+    stepped = settling_record(offsets_ppm=((0.0, 3.0), (400 * model.PERIOD, 0.8)))
+    assert plant.relock_time(*stepped, 13.2, start) == pytest.approx((428 - 100) * model.PERIOD, rel=1e-9)
+    assert plant.relock_time(*settling_record(offsets_ppm=((0.0, 0.8),)), 13.2, start) == 0.0
+    # a window that ended before the change does not count
+    early = settling_record(offsets_ppm=((0.0, 5.0), (70 * model.PERIOD, 0.0)))
+    assert plant.relock_time(*early, 13.2, start) == 0.0
+
+
+def test_relock_fails_on_a_record_that_ends_off_or_is_garbled():
+    start = 100 * model.PERIOD
+    times, frequencies = settling_record(offsets_ppm=((0.0, 5.0),))
+    with pytest.raises(model.ModelError, match="end of the record"):
+        plant.relock_time(times, frequencies, 13.2, start)
+    times, frequencies = settling_record(offsets_ppm=((0.0, 0.0),))
+    gapped = np.concatenate([times[:500], times[501:]])
+    with pytest.raises(model.ModelError, match="skips"):
+        plant.relock_time(gapped, frequencies[1:], 13.2, start)
+    with pytest.raises(model.ModelError, match="against"):
+        plant.relock_time(times, frequencies[1:], 13.2, start)
+    broken = frequencies.copy()
+    broken[700] = np.nan
+    with pytest.raises(model.ModelError, match="missing"):
+        plant.relock_time(times, broken, 13.2, start)
+    with pytest.raises(model.ModelError, match="no whole window"):
+        plant.relock_time(times, frequencies, 13.2, times[-10])
+    with pytest.raises(model.ModelError, match="can't be used"):
+        plant.relock_time(times, frequencies, 0.0, start)
+    with pytest.raises(model.ModelError):
+        plant.relock_time(times[:20], frequencies[:20], 13.2, 0.0)
+
+
+def test_integrated_frequency_follows_the_integrating_capacitor():
+    parts = make_parts()
+    the_plant = plant.Plant(parts, ARBITER)
+    the_plant.set_codes(8, 16, -1.0)
+    the_plant.v2, the_plant.v1 = 0.9, 0.6
+    assert the_plant.integrated_frequency(0.0) == pytest.approx(parts.tank.frequency(8, 0.6), rel=1e-12)

@@ -4,6 +4,7 @@ import os
 
 import cocotb
 from cocotb.triggers import First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import bench
 from bench import Bench, result
@@ -21,6 +22,8 @@ LMS_TOLERANCE = 0.01
 OFFSET_TOLERANCE_PS = 2.0
 # cycles at a word for the gain and offset to settle
 SETTLE_CYCLES = 30000
+# cycles after a word change over which its relock is judged, 12 us
+RECORD_CYCLES = 1500
 
 
 def case_name():
@@ -219,14 +222,27 @@ def change_words(parts):
     return [inside * (1 - step), inside * (1 + step), boundary * 0.995, boundary * 1.005]
 
 
+def log_frequency(test):
+    """Each closed-loop feedback edge's reference edge (s) and the frequency that the integrating capacitor gives
+    there (Hz), appended to the list returned."""
+    record = []
+
+    def hook(bench_, out, pair):
+        if pair is not None and bench_.plant.closed:
+            record.append((pair[0], bench_.plant.integrated_frequency(pair[0])))
+    test.on_edge.append(hook)
+    return record
+
+
 @cocotb.test()
 async def word_changes(dut):
     parts, arbiter, run = corner_parts()
     the_plant = plant.Plant(parts, arbiter)
     words = [round(word, 5) for word in change_words(parts)]
     test = await start(dut, the_plant, slots=words, select=0)
+    periods = log_frequency(test)
     checks = []
-    figures = dict(words=words, fit=run, relocks_us={})
+    figures = dict(words=words, fit=run, lock_rise_us={}, relock_us={})
     if await ended_in_run(test, checks):
         check(checks, "first lock", await lock_within(test, 20) is not None, "slot 0")
         bands = [(await test.slot_codes(slot))[0] for slot in range(4)]
@@ -240,18 +256,40 @@ async def word_changes(dut):
                 await lock_within(test, 20)
                 await test.cycles_of(512)
             await test.write(bench.INTR_STATE, 0x7)
+            first = len(periods)
             await test.write(bench.SELECT, new)
+            written = test.seconds(get_sim_time("ps"))
             fell = await test.lock_falls(4)
             cycles = await lock_within(test, RELOCK_US)
             label = f"{words[old]:.5f} to {words[new]:.5f} (band {bands[old]} to {bands[new]})"
             check(checks, f"lock falls at the write, {label}", fell is not None, f"{fell} cycles")
             check(checks, f"lock within 3 us, {label}", cycles is not None,
                   f"{None if cycles is None else cycles * 8e-3:.3} us" if cycles is not None else "no lock")
-            figures["relocks_us"][label] = None if cycles is None else (cycles + 4) * 8e-3
-            await test.cycles_of(512)
+            figures["lock_rise_us"][label] = None if cycles is None else (cycles + 4) * 8e-3
+            await test.cycles_of(RECORD_CYCLES - (0 if cycles is None else cycles + 4))
             interrupts = await test.read(bench.INTR_STATE)
             check(checks, f"no loss-of-lock or time-out interrupt, {label}", interrupts & 0x5 == 0,
                   f"INTR_STATE {interrupts:#x}")
+            # what the one write loaded: the slot, its codes at the core and its word in the clk_fb domain
+            current = int(test.ctrl.u_sequencer.current_q.value)
+            check(checks, f"the sequencer's slot is the slot written, {label}", current == new,
+                  f"slot {current} after writing {new}")
+            codes = (int(dut.band_o.value), int(dut.cp_trim_o.value))
+            stored = await test.slot_codes(new)
+            check(checks, f"band and trim at the core are the slot's, {label}", codes == stored,
+                  f"band {codes[0]} trim {codes[1]}, slot {new} holds band {stored[0]} trim {stored[1]}")
+            fed = int(test.ctrl.int_word_q.value) << model.FRACTION_BITS | int(test.ctrl.frac_word_q.value)
+            check(checks, f"the word at clk_fb is the slot's, {label}", fed == plant.pack_word(words[new]),
+                  f"{plant.word_of(fed >> model.FRACTION_BITS, fed & 0xFFFFFF):.5f}, slot {new} holds {words[new]:.5f}")
+            times, frequencies = zip(*periods[first:])
+            try:
+                relock = plant.relock_time(times, frequencies, words[new], written)
+                detail = f"{relock * 1e6:.3f} us"
+            except model.ModelError as error:
+                relock, detail = None, str(error)
+            check(checks, f"frequency within 1 ppm of the new word within 3 us, {label}",
+                  relock is not None and relock <= RELOCK_US * 1e-6, detail)
+            figures["relock_us"][label] = None if relock is None else round(relock * 1e6, 3)
     result(case_name(), checks, figures)
 
 
