@@ -595,3 +595,9 @@ below are those that the sign-off, bank, varactor and pump work answer. D3 and D
        span at least 0.5%, up and down from both ends of each band, so that they keep their band at the corner
        it runs, beside the named cases and those across every band boundary.
      - model bench, row relock_within_band and row relock, in the whole CI run named in the README.
+   * - D10
+     - One write of SELECT loaded the slot selected before, since the sequencer read SELECT in the cycle its
+       storage loaded.
+     - serious
+     - The sequencer acts on the write one cycle later.
+     - Case word_changes: slot, codes, word and relock after one write.

@@ -660,6 +660,17 @@ Logic case with a 1% change within one band
    change keeps its band, and the case's check that it does failed (bands 6 and 4) with the controller choosing
    as the model does. The case now takes 80% of that band's own range, centred in it.
 
+A single write of SELECT kept the old word
+   The sequencer took the new slot from SELECT's value in the clk_ref cycle in which the register block raised
+   the field's write strobe, the cycle in which the field's storage loads, so it read the slot held before the
+   write. One write of SELECT relocked on the previous slot's band, trim and word, and lock still rose within 3 us
+   on that word, which was all that the logic bench's word_changes case checked. The case now checks the slot,
+   the codes at the core, the word in the clk_fb domain and the frequency after the write; on the old RTL every
+   change failed, the loop still 0.77 to 1.0% from the word asked for 12 us after the write. The sequencer now
+   acts on the write one cycle later, when SELECT's value holds the slot written; the other read of SELECT,
+   after the slot searches, comes long after any write. The case's three changes then relocked to within 1 ppm
+   in 1.85 to 1.94 us at typical (logic bench, by hand on the mended tree).
+
 Transistor run not started in lock
    The band bits were strapped to vdd, which is 0 V in the operating point, so the bank switched 25 to 40 ns
    into the run and the oscillator still chirped at the close, and the wrapper's lead never covered the

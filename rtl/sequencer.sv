@@ -109,6 +109,9 @@ module sequencer (
   logic [1:0]  current_d, current_q;
   logic        on_slot_d, on_slot_q;
   logic [1:0]  next_slot_d, next_slot_q;
+  // The register block raises select_i in the cycle in which it loads SELECT, so slot_i still holds the slot
+  // before the write; the write is acted on one cycle later, when slot_i holds the slot written.
+  logic        select_q;
   logic [3:0]  band_d, band_q, cal_band_d, cal_band_q;
   logic [4:0]  trim_d, trim_q, cal_trim_d, cal_trim_q;
   logic [25:0] cal_gain_d, cal_gain_q;
@@ -425,7 +428,7 @@ module sequencer (
         end
         if (lms_failed_i) begin
           state_d = Fail;
-        end else if (select_i) begin
+        end else if (select_q) begin
           issued_d    = 1'b0;
           timer_d     = 16'd0;
           next_slot_d = slot_i;
@@ -491,6 +494,7 @@ module sequencer (
 
   always_ff @(posedge clk_ref or negedge rst_ni) begin
     if (!rst_ni) begin
+      select_q     <= 1'b0;
       state_q      <= Idle;
       timer_q      <= 16'd0;
       issued_q     <= 1'b0;
@@ -512,6 +516,7 @@ module sequencer (
       remainder_q  <= 29'd0;
       step_q       <= 6'd0;
     end else begin
+      select_q     <= select_i;
       state_q      <= state_d;
       timer_q      <= timer_d;
       issued_q     <= issued_d;

@@ -168,6 +168,10 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {reset[RESET_CASE]['figures']['unknown_outputs']}")
+    # the slowest relock to within 1 ppm after one write of SELECT; a change without one fails its own check
+    relocks = cases.get("word_changes", {}).get("figures", {}).get("relock_us", {})
+    if relocks and None not in relocks.values():
+        print(f"word_change_relock_us = {max(relocks.values()):.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.2f}")
     return 1 if options.strict and failures else 0
 

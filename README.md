@@ -60,6 +60,7 @@ Cores and CPU time).
 | model.trim_min, trim_max (no row) | 15 to 18 / 18 to 21 / 13 to 17 | | same run, the trims that the controller chooses over the landing points | model |
 | model.bandwidth_trim0_mhz, trim31 (no row) | 1.35 and 3.68 / 1.26 and 3.52 / 1.47 and 3.82 MHz | | same run, middle word with the trim at either end | model |
 | model.relock_us | 2.040 / 2.080 / 2.256 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
+| logic.word_change_relock_us (no row) | 1.936 us at typical (the change within band 5; 1.848 and 1.872 us across the boundary of bands 8 and 9) | at most 3 | the whole CI run, logic bench, case word_changes: the RTL controller after one write of SELECT, until the 32-period mean of the frequency that the plant's integrating capacitor gives stays within 1 ppm of the new word | model, stepped by the RTL |
 | model.relock_within_band_us (own row relock_within_band) | 2.040 / 2.080 / 2.256 us | at most 3 | same run, the retunes that keep their band | model |
 | model.relock_across_band_us (no row) | 1.952 / 1.928 / 1.960 us | | same run, 0.4% either side of each band boundary, both ways | model |
 | model.lock_rise_us (no row) | 1.256 / 1.400 / 1.152 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
@@ -394,7 +395,11 @@ Verilator build of the wrapper, in which only the wrapper's ports and the probed
 (benches/logic/synth_ctrl_bench.vlt), and give the same checks and figures on Icarus (`python3 -m suisen.logic
 --icarus`). The reset test runs on synth_ctrl alone on Icarus, since Verilator has no unknown values.
 Every case is self-checking and writes its checks; the bench prints logic.failures (failed checks and cases that
-gave no result), logic.cases and logic.unknown_outputs. The cases run side by side in their own simulators, on
+gave no result), logic.cases, logic.unknown_outputs and logic.word_change_relock_us, the slowest relock of
+word_changes. That relock reads the frequency that the plant's integrating capacitor (C1, behind R1) gives,
+because the 32-period mean of the plant's own cycle count still ripples by up to 1.6 ppm once settled; the model
+bench takes that ripple out by comparing against a settled run, which the logic bench can't run beside the
+controller. The cases run side by side in their own simulators, on
 the bench's share of the cores, the longest first. A planted capture of the sign on the rising clk_fb edge instead of the falling one made sign_timing fail (by hand
 on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 
@@ -403,7 +408,7 @@ on the tree of commit 513f4f4, first difference at edge 46700 of 77103).
 | band_centre, band_midway | R1, B1 | cold start with slot 0 at band 8's middle and midway between bands 8 and 9: the chosen band lands between 0.35 V and vdd less 0.35 V on the curve, and the measured gain is within 3% of the model's count of the same windows |
 | gain_low, gain_high | R1, B1 | the same with the oscillator's gain scaled by 0.8 and 1.28 (a 1.6:1 range) |
 | presets_slow, presets_fast | B3 | cold start on the slow and fast fits from the typical presets: no calibration failure, the gain within 1% of the DTC's period over its fine step, the tap weight off its clamps |
-| word_changes | S5, M1, B2 | a change within a band of 80% of that band's range (13.29417 to 13.39728, 0.78%, at typical in the whole CI run) and 1% changes across the boundary of bands 8 and 9 both ways, with stored codes: lock falls at the write, rises within 3 us, and neither the loss-of-lock nor the time-out interrupt is raised |
+| word_changes | S5, M1, B2 | a change within a band of 80% of that band's range (13.29417 to 13.39728, 0.78%, at typical in the whole CI run) and 1% changes across the boundary of bands 8 and 9 both ways, with stored codes, each by one write of SELECT: lock falls at the write and rises within 3 us, neither the loss-of-lock nor the time-out interrupt is raised, the sequencer's slot, the band and trim at the core and the word in the clk_fb domain are the slot written, and the frequency stays within 1 ppm of the new word from at most 3 us after the write |
 | near_integer | M3, S2 | a slot at 13.001: the gain and tap weight do not move over 16384 cycles |
 | sign_timing | R6 | two cold starts with the sign changing 0.2 ns before and 1 ns after the clk_fb edge: the same coefficients at every edge |
 | gain_and_offset | S3, R5 | cold start with the preset gain 20% high and the arbiter 40 ps off balance, then 13.25: the gain within 1% and the offset within 2 ps of the pump's zero-charge point |
