@@ -162,7 +162,7 @@ def test_figures_of_a_file(tmp_path):
     found, errors = quad.figures(quad.load(tmp_path / quad.WAVES), 2.5)
     assert found["spacing_error_ps"] < 0.02
     assert found["period_ps"] == pytest.approx(625, abs=0.01)
-    assert found["delay_ps"] == pytest.approx(20, abs=0.1)
+    assert found["tank_swing_mv"] == pytest.approx(600, rel=1e-3)
     assert found["div2_ma"] == pytest.approx(2.6)
     assert found["outbuf_ma"] == pytest.approx(2.7)
     assert found["power_mw"] == pytest.approx(2.5 * 13.4)
@@ -209,36 +209,120 @@ def test_text_in_file_fails(tmp_path):
 def run_main(folder):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(SUISEN_DIR=str(folder), SUISEN_CORNER="tt", PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "suisen.quad"], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, "-m", "suisen.quad", "--read"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
-# the deck
+# the period, the landing and the deck
 
-def deck_lines():
-    return (ROOT / "benches/div2_quad.sp").read_text().splitlines()
+def test_a_period_off_1_6_ghz_fails(tmp_path):
+    time, columns = bench_columns()
+    # the outputs at 640 ps, 2.4% slow
+    stretched = {name: np.interp(time * 625 / 640, time, values) for name, values in columns.items()}
+    write_waves(tmp_path / quad.WAVES, time, stretched)
+    with pytest.raises(MeasurementError, match="period"):
+        quad.figures(quad.load(tmp_path / quad.WAVES), 2.5)
 
 
-def seconds(text):
-    scale = {"p": 1e-12, "n": 1e-9}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+def test_one_edge_out_of_place_keeps_the_period():
+    time, out_i, out_q = clock_pair({("i", first_index()): 3 * PS})
+    assert quad.measured_period(time, out_i, out_q, quad.START, quad.START + 3 * NS) == \
+        pytest.approx(PERIOD, abs=0.01 * PS)
+    time, out_i = sine(100 * PS, frequency=1.01 / PERIOD)
+    _, out_q = sine(100 * PS + QUARTER / 1.01, frequency=1.01 / PERIOD)
+    assert quad.measured_period(time, out_i, out_q, quad.START, quad.START + 3 * NS) == \
+        pytest.approx(PERIOD / 1.01, abs=0.01 * PS)
+    with pytest.raises(MeasurementError):
+        quad.measured_period(time, out_i, out_q, quad.START, quad.START + PERIOD / 2)
 
 
-def test_deck_runs_past_the_last_edge_read_at_200_steps_a_tank_cycle():
-    step, stop, start, limit = (seconds(value) for value in
-                                next(line.split()[1:] for line in deck_lines() if line.startswith("tran ")))
+def test_landing_takes_both_or_the_corner_s_own():
+    assert quad.landing("tt") == quad.LANDING["tt"]
+    assert quad.landing("slow", 3, 0.4) == (3, 0.4)
+    with pytest.raises(MeasurementError):
+        quad.landing("tt", band=3)
+    with pytest.raises(MeasurementError):
+        quad.landing("nokit_corner")
+
+
+def make_deck(tmp_path, aid=quad.AIDS[0]):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    return quad.deck(tmp_path / "header.spice", netlist, 9, 0.5, aid=aid).splitlines()
+
+
+def test_deck_joins_the_chain_as_synth_top(tmp_path):
+    lines = make_deck(tmp_path)
+    instances = {line.split()[0]: line.split() for line in lines if line[:1] == "x"}
+    assert instances["xvco"][6:8] == ["tank_p", "tank_n"] and instances["xvco"][-1] == "vco"
+    assert instances["xdiv2"][1:3] == ["tank_p", "tank_n"]
+    for buffer, source in (("xbuf_i", "i_p"), ("xbuf_q", "q_p"), ("xbuf_div", "i_p"), ("xbuf_dummy", "q_p")):
+        assert instances[buffer][1] == source and instances[buffer][-1] == "outbuf"
+    assert [line.split()[-1] for line in lines if line.startswith("cl_")] == ["150f"] * 4
+    # band 9 is 1001: bits 0 and 3 high
+    codes = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vcode")}
+    assert codes == {"vcode0": "{vdd}", "vcode1": "0", "vcode2": "0", "vcode3": "{vdd}"}
+    assert "vctl ctl 0 0.5" in lines
+
+
+def test_deck_runs_past_the_last_edge_read_at_200_steps_a_tank_cycle(tmp_path):
+    step, stop, start, limit = (float(value) for value in
+                                next(line.split()[1:] for line in make_deck(tmp_path) if line.startswith("tran ")))
     assert start == 0 and limit == step <= PERIOD / 2 / 200
-    assert stop >= quad.START + (quad.CYCLES + 1) * PERIOD + 50 * PS
+    assert stop >= quad.START + (quad.CYCLES + 1) * PERIOD * 1.01 + 50 * PS
 
 
-def test_deck_saves_what_it_writes():
-    lines = deck_lines()
+def test_deck_saves_what_it_writes(tmp_path):
+    lines = make_deck(tmp_path)
     saved = next(line.split()[1:] for line in lines if line.startswith("save "))
     written = next(line for line in lines if line.startswith("wrdata "))
     assert [f"v({node})" for node in saved[:8]] + [f"i({source.split('#')[0]})" for source in saved[8:]] == \
         written.split()[2:]
+    assert len(written.split()[2:]) == len(quad.COLUMNS)
     commands = [line.split()[0] if line.split() else "" for line in lines]
     assert commands.index("save") < commands.index("tran")
+
+
+def test_deck_aids_are_written_as_asked(tmp_path):
+    guessed = make_deck(tmp_path, aid=(1e10, True))
+    bare = make_deck(tmp_path, aid=(1e9, False))
+    assert ".option rshunt=1e+10" in guessed and any(line.startswith(".nodeset") for line in guessed)
+    assert ".option rshunt=1e+09" in bare and not any(line.startswith(".nodeset") for line in bare)
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run replaced: each call takes the next outcome, 'op' (a failed operating point), 'other' (another
+    error) or 'ok'."""
+    calls = []
+
+    def run(deck, folder, name):
+        outcome = outcomes[len(calls)]
+        calls.append(name)
+        text = {"op": "Error: The operating point could not be simulated successfully.",
+                "other": "Error: something else", "ok": ""}[outcome]
+        (folder / f"{name}.log").write_text(text)
+        if outcome != "ok":
+            raise quad.spice.SimulationError(f"{name}: ngspice failed")
+        return text
+    monkeypatch.setattr(quad.spice, "run", run)
+    monkeypatch.setattr(quad.spice, "header", lambda folder: folder / "header.spice")
+    monkeypatch.setattr(quad.spice, "netlist", lambda folder: folder / "cells.spice")
+    return calls
+
+
+def test_simulate_takes_the_next_aid_only_when_the_operating_point_fails(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("")
+    calls = fake_runs(monkeypatch, ["op", "op", "ok"])
+    quad.simulate(tmp_path, 9, 0.5)
+    assert calls == ["quad_0", "quad_1", "quad_2"]
+    calls = fake_runs(monkeypatch, ["other"])
+    with pytest.raises(quad.spice.SimulationError):
+        quad.simulate(tmp_path, 9, 0.5)
+    assert calls == ["quad_0"]
+    calls = fake_runs(monkeypatch, ["op"] * len(quad.AIDS))
+    with pytest.raises(quad.spice.SimulationError, match="every one"):
+        quad.simulate(tmp_path, 9, 0.5)
+    assert len(calls) == len(quad.AIDS)
 
 
 def test_main_prints_figures(tmp_path):
