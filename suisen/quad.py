@@ -16,16 +16,19 @@ from suisen.measure import MeasurementError, average_power, crossings
 
 TARGET_PERIOD = 625e-12
 PERIOD_TOLERANCE = 0.01
-START = 6e-9
+# div2's coupling networks settle over the first 10 ns: from 12 ns on, the spacing read over four cycles stayed
+# within 0.01 ps of its value from 21 ns (three slow samples run to 25 ns by hand)
+START = 12e-9
 CYCLES = 4
 WAVES = "quad_waves.txt"
 COLUMNS = ("out_i_p", "out_i_n", "out_q_p", "out_q_n", "tank_p", "tank_n", "i_p", "i_n",
            "i_div2", "i_out", "i_aux")
 # band and control voltage near 3.2 GHz at each corner, from the vco bench's curves
 LANDING = {"tt": (9, 0.5), "slow": (5, 0.6), "fast": (14, 0.47)}
-# 200 steps a tank cycle at 3.2 GHz
-STEP = 1.5625e-12
-STOP = 9.25e-9
+# 100 steps a tank cycle at 3.2 GHz: the spacing read within 0.01 ps and the period within 0.2 ps of 200 steps
+# (two slow samples by hand), at about half the time
+STEP = 3.125e-12
+STOP = 15.25e-9
 CELLS = ("vco", "bias", "div2", "outbuf", "div23_cml")
 
 

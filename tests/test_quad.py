@@ -14,7 +14,7 @@ NS = 1e-9
 PERIOD = 625 * PS
 QUARTER = PERIOD / 4
 STEP = 0.5 * PS
-STOP = 12 * NS
+STOP = 20 * NS
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -32,7 +32,7 @@ def ramps(edges, time, high=0.4, edge=30 * PS):
     return volts
 
 
-def clock_pair(shifts=None, cycles=18):
+def clock_pair(shifts=None, cycles=30):
     """I and Q ramp clocks, every crossing of each phase moved by shifts[(phase, number)] seconds."""
     shifts = shifts or {}
     time = np.arange(0, STOP, STEP)
@@ -143,7 +143,7 @@ def test_stopped_q_fails():
 def bench_columns(delay=20 * PS):
     time, out_i, out_q = clock_pair()
     _, tank = sine(100 * PS - delay, frequency=2 / PERIOD, amplitude=0.6)
-    div2_i = ramps([100 * PS + number * PERIOD / 2 for number in range(36)], time, high=0.15)
+    div2_i = ramps([100 * PS + number * PERIOD / 2 for number in range(60)], time, high=0.15)
     columns = dict(out_i_p=2.3 + out_i / 2, out_i_n=2.3 - out_i / 2, out_q_p=2.3 + out_q / 2,
                    out_q_n=2.3 - out_q / 2, tank_p=2.5 + tank / 2, tank_n=2.5 - tank / 2,
                    i_p=2.2 + div2_i / 2, i_n=2.2 - div2_i / 2, i_div2=np.full(time.size, -2.6e-3),
@@ -265,10 +265,10 @@ def test_deck_joins_the_chain_as_synth_top(tmp_path):
     assert "vctl ctl 0 0.5" in lines
 
 
-def test_deck_runs_past_the_last_edge_read_at_200_steps_a_tank_cycle(tmp_path):
+def test_deck_runs_past_the_last_edge_read_at_100_steps_a_tank_cycle(tmp_path):
     step, stop, start, limit = (float(value) for value in
                                 next(line.split()[1:] for line in make_deck(tmp_path) if line.startswith("tran ")))
-    assert start == 0 and limit == step <= PERIOD / 2 / 200
+    assert start == 0 and limit == step <= PERIOD / 2 / 100
     assert stop >= quad.START + (quad.CYCLES + 1) * PERIOD * 1.01 + 50 * PS
 
 
