@@ -5,15 +5,24 @@ xref ib ib eref vss npn13G2 Nx=1 $ 100 uA diode
 xr_ref eref vss vss rppd w=1u l=10u $ about 2.7 kohm, sets 2.7 mA in the tail
 
 * switching pair
-* Each side is four separate transistors, because the kit's area mismatch does not shrink with Nx.
-xpair_p1 outn inp tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_p2 outn inp tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_p3 outn inp tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_p4 outn inp tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_n1 outp inn tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_n2 outp inn tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_n3 outp inn tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
-xpair_n4 outp inn tail vss npn13G2 Nx=1 $ quarter of 2.7 mA
+* Each side is eight separate transistors, because the kit's area mismatch does not shrink with Nx, and the
+* pair's offset moves the output's crossings against div2's edge, about 0.1 ps a mV.
+xpair_p1 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p2 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p3 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p4 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p5 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p6 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p7 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_p8 outn inp tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n1 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n2 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n3 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n4 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n5 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n6 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n7 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
+xpair_n8 outp inn tail vss npn13G2 Nx=1 $ eighth of 2.7 mA
 xtail tail ib etail vss npn13G2 Nx=4 $ 2.7 mA, 27 times the reference
 xr_tail etail vss vss rppd w=4u l=0.9u $ about 76 ohm, 0.2 V degeneration
 

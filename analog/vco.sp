@@ -3,7 +3,7 @@
 xcoil outp outn vdd25 vss coil
 xbank band0 band1 band2 band3 outp outn vdd25 vdd vss capbank
 xvar vtune outp outn ib_var vdd25 vss varactor
-xcfix outp outn cap_cmim w=25.5u l=25.5u $ centres the bands between 3.36 ghz at slow and 3.2 ghz at fast
+xcfix outp outn cap_cmim w=25.25u l=25.25u $ centres the bands between 3.36 ghz at slow and 3.2 ghz at fast, with div2's clock amplifier on the tank
 
 * cross-coupled pair
 xq_p outp bp tail vss npn13G2 Nx=2 $ 4 ma peak within 3 ma a unit
