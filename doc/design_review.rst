@@ -601,3 +601,9 @@ below are those that the sign-off, bank, varactor and pump work answer. D3 and D
      - serious
      - The sequencer acts on the write one cycle later.
      - Case word_changes: slot, codes, word and relock after one write.
+   * - D11
+     - div2 saw 0.7 V a side in its bench against the oscillator's 0.2 to 0.34 V; with mismatch the spacing
+       reached 4.3 ps at slow.
+     - serious
+     - A clock amplifier in div2.
+     - Quad bench from the oscillator.

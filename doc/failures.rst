@@ -123,6 +123,43 @@ Quadrature with mismatch
    pass at fast then stopped on a time step too small in the divider buffer's pair during the supply ramp.
    The same deck ran without the neutralising capacitors, so they were taken out.
 
+Quadrature with the oscillator's own swing
+   The quad bench drove the tank nodes with 0.7 V a side through about 50 Ohm, but the oscillator swings 0.27,
+   0.20 and 0.34 V a side at typical, slow and fast, and behind the 50 fF and 20 fF divider div2's clock pairs
+   saw 0.23, 0.17 and 0.31 V differential. With div2 driven by the oscillator and its bias block, as synth_top
+   joins them, the worst of ten mismatch samples was 2.37 ps at typical, 4.25 ps at slow and 1.40 ps at fast
+   (signoff sim, the quad bench of commit a40d393). The kit gives each npn13G2 a 10% area mismatch whatever its
+   Nx, about 3.3 mV of Vbe at 125 C, and a nominal run with a deliberate offset gave the sensitivities at slow:
+   0.14 ps a mV at the input of a clock amplifier, 0.08 ps a mV at the clock pairs' bias and 0.1 ps a mV at an
+   output buffer's pair. div2 now takes the tank through 100 fF onto a clock amplifier of sixteen transistors a
+   side with 150 Ohm loads, whose outputs give the clock pairs 0.55 to 0.7 V through 200 fF; the clock pairs
+   are six transistors a side, div2's loads 110 Ohm, and the buffers' pairs eight a side. A changed device
+   count draws new mismatch for every device after it, so each try below is a new set of ten samples. At slow:
+   one transistor a side at 1 mA gave 0.41 to 1.82 ps, two a side at 2.5 mA 0.32 to 2.43 ps, eight a side 0.37
+   to 1.15 ps, twelve a side with eight in the buffers 0.32 to 1.56 ps, then 110 Ohm loads 0.37 to 1.54 ps, a
+   6 mA amplifier 0.36 to 1.52 ps, six-transistor clock pairs 0.34 to 1.77 ps, and sixteen in the amplifier
+   0.31 to 1.15 ps. That design gave 0.21 to 0.69, 0.21 to 1.19 and 0.08 to 0.46 ps at typical, slow and fast,
+   0.15 to 0.72 ps with slow transistors at -40 C and 0.17 to 0.72 ps with fast transistors at 125 C and low
+   supplies (signoff sim by hand on commit d8803c7 with the bench of commit a40d393 read from 12 ns). The
+   amplifier loads the tank, which moved every band down by about 0.75% (vco bench: f_high 3.380 GHz at slow,
+   f_low 3.138 GHz at fast), so xcfix is now 25.25 um a side. div2 draws 14.2 to 15.0 mA at typical against
+   7.8 mA.
+
+   The bench's reading from 6 ns, as in the old deck, was not settled: three slow samples run to 25 ns moved by
+   up to 0.17 ps between the read from 6 ns and the read from 21 ns, and stayed within 0.01 ps of the latter from
+   12 ns on, so the bench reads from 12 ns. With the kit's mismatch the operating point of some samples failed
+   in the first divider cell, whose latches sit balanced with no clock, and whether one converged moved with
+   the netlist in no pattern that was found, so the bench tries a first guess of each latch with 1 TOhm, 10
+   GOhm and 1 GOhm to ground in turn, and then 10 GOhm alone.
+
+Logic fits regenerated with the clock amplifier
+   make logic-fit on commit d8803c7, with div2's clock amplifier and the re-centred xcfix, gave fits on which the
+   logic bench's gain_and_offset case stopped with a bench error: the plant planned a feedback edge 59 ps before
+   the present, which the bench raises when the phase error steps by about a whole reference period from one
+   edge to the next, as in a cycle slip that its pairing of edges does not cover. Every other case passed, and
+   word_changes gave relocks of 1.85 to 1.93 us. Not analysed yet, so the logic bench still reads the fits of
+   commit 960a0ed.
+
 Start kick held div2's outputs off their level
    The quad bench started div2 with an .ic on its outputs at the first design's levels, about 0.1 V from the
    new design's operating point. That heated one side in the operating point, which gave a nominal spacing

@@ -116,7 +116,11 @@ circuits and vco bench are those of the whole CI run; it gave the whole CI run's
 Every bench loads its block with the next stage and takes its bias from the bias block as the core does. The
 oscillator drives div2 and its four buffers, the divide-by-2's divider buffer drives the divider's first cell,
 the divider drives the DTC with the PFD behind it, the DTC's output drives the PFD and a kit buffer for the
-logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad and PFD figures
+logic's clock pin, and the PFD's flags drive the controller's first kit flip-flops. The quad bench runs the
+oscillator chain as synth_top joins it (bias block, oscillator, div2, its four buffers, the first divider cell),
+with the tuning node held through the filter's resistor at a band and control voltage near 3.2 GHz at each
+corner (band 9 at 0.5 V, band 5 at 0.6 V, band 14 at 0.47 V), and fails unless the output period is within 1% of
+625 ps; it reads the spacing from 12 ns, once div2's coupling networks have settled. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
 On the model, the loop's bandwidth stays within 2.23 to 2.49 MHz and its phase margin at or above 54.4 degrees
@@ -378,7 +382,9 @@ DTC's delay of the controller's code, the pump's charge into the filter at each 
 held sign and window flag at the controller's trim. In closed loop each cycle is stepped as model.Loop steps it
 (tests/test_plant.py checks 300 cycles against it). Its blocks are the model bench's fit, read from
 tests/cases/model_fit_tt.json, model_fit_slow.json and model_fit_fast.json, which `make -j3 logic-fit` writes
-(the model bench with --fit, on the tree of commit 960a0ed, whose circuits are those of the whole CI run). The
+(the model bench with --fit, on the tree of commit 960a0ed, before div2's clock amplifier and the re-centred
+xcfix, so about 0.75% of band frequency and 0.6% of xcfix behind the circuits of the whole CI run; fits of
+the present circuits stopped one case, failure notes, Logic fits regenerated with the clock amplifier). The
 fits hold the bands that cover the word range at their corner (4 to 10 at typical, 0 to 6 at slow, 8 to 15 at
 fast), and
 word_changes takes its band within a band among those whose neighbours the fit holds; the search's trials of the other bands use the
