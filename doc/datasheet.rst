@@ -135,9 +135,9 @@ write of CTRL also writes lms_en, so a write that clears it stops the adaptation
 Performance
 -----------
 
-Every figure below comes from the whole CI run on a clean clone of commit 830dc4f (`signoff run
+Every figure below comes from the whole CI run on a clean clone of commit 51f9199 (`signoff run
 signoff/synth.toml`), by the bench named beside it, except the oscillator's phase noise, which `make
-ladder-noise` gave on commit 00196b3 with the same circuits: from the schematic with estimated wire loads, or from the
+ladder-noise` gave on commit 00196b3, before div2's clock amplifier and the re-centred xcfix: from the schematic with estimated wire loads, or from the
 loop model fitted at the same corner to the schematic's block benches, where the source says model. The figures
 of the specification's rows that are not met, or not built, are listed in signoff/pending.
 
@@ -149,23 +149,23 @@ of the specification's rows that are not met, or not built, are listed in signof
      - Limit
      - Bench, source
    * - Lowest band at 0.3 V
-     - 3.027 / 2.911 / 3.160 GHz
+     - 3.022 / 2.908 / 3.154 GHz
      - at most 3.2 GHz
      - vco, schematic
    * - Highest band at vdd - 0.3 V
-     - 3.549 / 3.408 / 3.704 GHz
+     - 3.543 / 3.405 / 3.698 GHz
      - at least 3.36 GHz
      - vco, schematic
    * - Least band overlap
-     - 113.3 / 63.7 / 162.9 % of a band step
+     - 114.4 / 63.9 / 164.2 % of a band step
      - at least 30 %
      - vco, schematic
    * - Gain ratio within a band
-     - 1.122 / 1.142 / 1.200
+     - 1.126 / 1.144 / 1.193
      - at most 1.6
      - vco, schematic
    * - Supply pushing, the band nearest 3.28 GHz at the middle control voltage, vdd25 5% either way
-     - -4.50 / -2.96 / -6.39 MHz/V
+     - -5.45 / -6.74 / -6.92 MHz/V
      - none
      - vco, schematic
    * - Oscillator phase noise at 1 MHz from 3.2 GHz, free running, band 9 at 0.5 V (without the ladder's tap
@@ -174,7 +174,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - none
      - make ladder-noise, schematic, estimate
    * - Quadrature spacing error, worst of 10 mismatch samples
-     - 0.81 / 1.29 / 0.55 ps
+     - 0.69 / 1.19 / 0.48 ps
      - at most 1.5 ps
      - quad, schematic
    * - DTC range at full code
@@ -190,11 +190,11 @@ of the specification's rows that are not met, or not built, are listed in signof
      - 0
      - model bench, schematic
    * - Closed-loop bandwidth over 12.8 to 13.44, the controller's band and trim at each word
-     - 2.26 to 2.40 / 2.28 to 2.49 / 2.23 to 2.35 MHz
+     - 2.27 to 2.38 / 2.27 to 2.49 / 2.22 to 2.34 MHz
      - 1.4 to 2.6 MHz
      - model bench, model
    * - Phase margin, worst over the output range
-     - 57.1 / 58.6 / 54.4 deg
+     - 57.2 / 58.6 / 54.4 deg
      - at least 50 deg
      - model bench, model
    * - Pump trim that the controller chooses over 12.8 to 13.44
@@ -203,19 +203,19 @@ of the specification's rows that are not met, or not built, are listed in signof
      - model bench, model
    * - Integrated jitter of the 1.6 GHz clock, 10 kHz to 50 MHz, an estimate from .noise and the oscillator's
        impulse sensitivity, DTC quantisation and an assumed reference profile included
-     - 0.80 / 1.34 / 0.57 ps, stretch not met at slow
+     - 0.81 / 1.34 / 0.57 ps, stretch not met at slow
      - at most 1.5 ps (stretch 1.2 ps)
      - model bench, model
    * - Worst fractional spur over 25 words from 12.8 to 13.44, after calibration from the typical presets
-     - -59.6 / -57.1 / -61.2 dBc
+     - -59.6 / -57.1 / -57.5 dBc
      - at most -40 dBc
      - model bench, model
    * - Relock to 1 ppm after a retune of up to 1% within a band, stored codes
-     - 2.04 / 2.08 / 2.26 us
+     - 2.04 / 2.10 / 2.23 us
      - at most 3 us (own row)
      - model bench, model
    * - Relock to 1 ppm after a retune across a band boundary, stored codes
-     - 1.95 / 1.93 / 1.96 us
+     - 1.75 / 1.82 / 2.14 us
      - at most 3 us (stretch 1.5 us)
      - model bench, model
    * - Bank switching, the slowest bit from its code to 90% of its step, on or off
@@ -231,7 +231,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - none
      - model bench, schematic
    * - Time from a word change to lock rising (64 cycles within 80 ps), worst retune
-     - 1.26 / 1.40 / 1.15 us
+     - 1.26 / 1.40 / 1.14 us
      - none
      - model bench, model
    * - PFD and pump static offset (feedback late at zero charge)
@@ -247,7 +247,7 @@ of the specification's rows that are not met, or not built, are listed in signof
      - at most 3 %
      - pfdcp, schematic
    * - Reset overlap at the pump gates
-     - 171 / 237 / 130 ps
+     - 171 / 236 / 130 ps
      - at most 250 ps
      - pfdcp, schematic
    * - Held sign and window errors, the pump and the logic's flip-flops as loads
@@ -259,31 +259,31 @@ of the specification's rows that are not met, or not built, are listed in signof
      - no count error
      - mmd, schematic
    * - Settled phase error, settling run
-     - 2.93 / 3.07 / 3.32 ps
+     - 2.68 / 3.30 / 3.32 ps
      - at most 15 ps
      - loop, schematic with behavioural oscillator and dividers
    * - Tuning node before the loop closes, distance from its preset
-     - 3.77 / 1.91 / 6.04 mV, not met at fast
+     - 3.72 / 1.89 / 6.16 mV, not met at fast
      - at most 5 mV
      - loop, transistor run, schematic
    * - First phase error at the PFD after the loop closes, the feedback started early at fast
-     - +54.2 / +51.8 / -45.0 ps
+     - +50.7 / +50.3 / -46.0 ps
      - 40 to 60 ps, fast -60 to -40 ps (own rows)
      - loop, transistor run, schematic
    * - Cycles whose tuning step across the pump pulse opposes the phase error
-     - 1 / 8 / 0 of 10, not met at tt and slow
+     - 5 / 10 / 0 of 10, not met at tt and slow
      - 0
      - loop, transistor run, schematic
    * - Divider count errors, transistor run
-     - 0 / 0 / 0 over 13 / 13 / 13 periods
+     - 0 / 0 / 0 over 14 / 13 / 14 periods
      - 0
      - loop, transistor run, schematic
    * - Model against transistors on the response to a phase step
-     - 154.5 / 117.8 / 14.3 %, not met
+     - 53.8 / 44.0 / 16.9 %, not met at tt and slow
      - at most 20 %
      - loop, model against schematic
-   * - Power from both supplies, in the loop after it closes, at 1.668 / 1.670 / 1.679 GHz
-     - 58.5 / 40.9 / 77.4 mW
+   * - Power from both supplies, in the loop after it closes, at 1.665 / 1.669 / 1.676 GHz
+     - 78.1 / 51.7 / 107.5 mW
      - at most 90 mW at typical
      - loop, transistor run, last four reference cycles, schematic
    * - Failed checks of the controller's self-checking bench, 17 cases

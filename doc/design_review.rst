@@ -538,8 +538,8 @@ below are those that the sign-off, bank, varactor and pump work answer. D3 and D
      - The whole CI runs of bdc44a0 and 7e440ec on clean clones, with each bench's wall and CPU time in the
        README (section Cores and CPU time). The logic bench's cases now run on Verilator with clk_ref made in
        the wrapper, in 3.5 CPU minutes against 7.9 and about 14 before this work, every result file equal to
-       Icarus's. Not closed: the runs took 225, 255.5 and 209.2 core-minutes (the last the whole CI run of
-       830dc4f), over the 200 of the plan, since the settling run costs 14 to 19 CPU minutes a corner at its
+       Icarus's. Not closed: the runs took 225, 255.5, 209.2 and 307.8 core-minutes (the last the whole CI run
+       of 51f9199, with div2's clock amplifier), over the 200 of the plan, since the settling run costs 14 to 19 CPU minutes a corner at its
        10 ps step (failure notes, Whole CI run over 200 core-minutes).
    * - D2
      - The transistor run's supply ramp pulled the pump's reference chain 14 to 159 mV off, and its mirror gates

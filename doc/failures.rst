@@ -583,6 +583,11 @@ Whole CI run over 200 core-minutes
    one run to the next on this machine; the fast transistor run, which now holds the shifters, took 20.4 CPU
    minutes against 15.7. The budget stays missed, and the settling run (16.3 to 19.4 CPU minutes a corner there)
    is still the largest single cost.
+   The whole CI run of 51f9199, the first with div2's clock amplifier, took 57.9 minutes of wall time and 307.8
+   CPU minutes: the clock amplifier and the wider pairs of div2 and the buffers sit in every deck that carries
+   the oscillator chain, and the loop bench rose to 35.5 to 40.7 CPU minutes a corner, the model bench to 25.8
+   to 28.9 and the vco bench to 7.9 to 9.6, while the quad bench, now driven by the oscillator, took 7.0 to 7.9.
+   Not cut yet.
 
 Block figures of 1.1 MB
    The model bench's block figures, written for the logic bench, held each bank bit's switching step at every

@@ -35,36 +35,36 @@ ref_in ----->| PFD |--------->| CP |------->| LPF |-------->| VCO             |-
 Every figure below names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so every transistor figure is from the schematic, and every model figure
 comes from the model fitted to schematic block benches at the same corner. "The whole CI run" is .ci/run on a
-clean clone of commit 830dc4f (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
-cores, the first with the accumulation-mode varactor on its decoupled ladder and the re-centred pump (section
-Cores and CPU time).
+clean clone of commit 51f9199 (`signoff run signoff/synth.toml`, then the faults), with an empty HOME, on 8
+cores, the first with div2's clock amplifier and the quad bench driven by the oscillator (section Cores and CPU
+time).
 
 | Figure | Value (tt / slow / fast) | Limit | Run | Source |
 |---|---|---|---|---|
-| vco.f_low_ghz | 3.027 / 2.911 / 3.160 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
-| vco.f_high_ghz | 3.549 / 3.408 / 3.704 GHz | at least 3.36 | same run | schematic |
-| vco.overlap_min_pct | 113.3 / 63.7 / 162.9 % | at least 30 | same run | schematic |
-| vco.kvco_ratio | 1.122 / 1.142 / 1.200 | at most 1.6 | same run | schematic |
-| vco.pushing_mhz_per_v (no row) | -4.50 / -2.96 / -6.39 MHz/V | | same run, the band nearest 3.28 GHz at the middle control voltage with vdd25 5% either way (-61.5 MHz/V with the first cut's ladder on vdd25, band 7 at 0.6 V, typical, one short run by hand) | schematic |
-| quad.spacing_error_ps | worst of 10 mismatch samples 0.81 / 1.29 / 0.55 ps | at most 1.5 | the whole CI run, quad bench | schematic |
+| vco.f_low_ghz | 3.022 / 2.908 / 3.154 GHz | at most 3.2 | the whole CI run, vco bench (div2, its buffers and the bias block as in the core) | schematic |
+| vco.f_high_ghz | 3.543 / 3.405 / 3.698 GHz | at least 3.36 | same run | schematic |
+| vco.overlap_min_pct | 114.4 / 63.9 / 164.2 % | at least 30 | same run | schematic |
+| vco.kvco_ratio | 1.126 / 1.144 / 1.193 | at most 1.6 | same run | schematic |
+| vco.pushing_mhz_per_v (no row) | -5.45 / -6.74 / -6.92 MHz/V | | same run, the band nearest 3.28 GHz at the middle control voltage with vdd25 5% either way (-61.5 MHz/V with the first cut's ladder on vdd25, band 7 at 0.6 V, typical, one short run by hand) | schematic |
+| quad.spacing_error_ps | worst of 10 mismatch samples 0.69 / 1.19 / 0.48 ps | at most 1.5 | the whole CI run, quad bench | schematic |
 | model.dtc_range_ps | 1087 / 1522 / 787 ps | at least 625 | the whole CI run, model bench | schematic |
 | model.dtc_fine_span | 1.331 / 1.268 / 1.447 | at least 1.1 | same run | schematic |
 | model.dtc_extra_edges | 0 / 0 / 0 | 0 | same run | schematic |
-| model.bandwidth_min_mhz | 2.257 / 2.279 / 2.226 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
-| model.bandwidth_max_mhz | 2.399 / 2.489 / 2.351 MHz | at most 2.6 | same run | model |
-| model.phase_margin_deg | 57.1 / 58.6 / 54.4 deg | at least 50 | same run | model |
+| model.bandwidth_min_mhz | 2.266 / 2.266 / 2.218 MHz | at least 1.4 | same run, every word from 12.8 to 13.44 in steps of 0.01 with the controller's band and trim | model |
+| model.bandwidth_max_mhz | 2.377 / 2.487 / 2.344 MHz | at most 2.6 | same run | model |
+| model.phase_margin_deg | 57.2 / 58.6 / 54.4 deg | at least 50 | same run | model |
 | margin.phase_margin_deg (own row margin_fast) | 54.4 deg at fast | at least 50 | the whole CI run, margin bench (the linear loop's blocks alone) | model |
-| model.jitter_ps (rows jitter and jitter_stretch) | 0.803 / 1.338 / 0.572 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
-| model.spur_dbc | -59.6 / -57.1 / -61.2 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
-| model.peaking_max_db (no row) | 2.17 / 1.84 / 2.59 dB | | same run | model |
+| model.jitter_ps (rows jitter and jitter_stretch) | 0.806 / 1.342 / 0.572 ps, stretch not met at slow | at most 1.5 (stretch 1.2) | the whole CI run, model bench, by source in section Jitter and spur | model, estimate from .noise and impulse sensitivity of the schematic |
+| model.spur_dbc | -59.6 / -57.1 / -57.5 dBc, worst of 25 words | at most -40 | same run | model, with the DTC, arbiter and pump from their schematic benches |
+| model.peaking_max_db (no row) | 2.16 / 1.85 / 2.60 dB | | same run | model |
 | model.trim_min, trim_max (no row) | 15 to 18 / 18 to 21 / 13 to 17 | | same run, the trims that the controller chooses over the landing points | model |
 | model.bandwidth_trim0_mhz, trim31 (no row) | 1.35 and 3.68 / 1.26 and 3.52 / 1.47 and 3.82 MHz | | same run, middle word with the trim at either end | model |
-| model.relock_us | 2.040 / 2.080 / 2.256 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
-| logic.word_change_relock_us (no row) | 1.936 us at typical (the change within band 5; 1.848 and 1.872 us across the boundary of bands 8 and 9) | at most 3 | the whole CI run, logic bench, case word_changes: the RTL controller after one write of SELECT, until the 32-period mean of the frequency that the plant's integrating capacitor gives stays within 1 ppm of the new word | model, stepped by the RTL |
-| model.relock_within_band_us (own row relock_within_band) | 2.040 / 2.080 / 2.256 us | at most 3 | same run, the retunes that keep their band | model |
-| model.relock_across_band_us (no row) | 1.952 / 1.928 / 1.960 us | | same run, 0.4% either side of each band boundary, both ways | model |
-| model.lock_rise_us (no row) | 1.256 / 1.400 / 1.152 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
-| model.relock_ripple_ppm (no row) | 8.5 / 14.2 / 10.0 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
+| model.relock_us | 2.040 / 2.104 / 2.232 us, stretch not met | at most 3 (stretch 1.5) | same run, the worst retune, which keeps its band | model |
+| logic.word_change_relock_us (no row) | 1.936 us at typical (the change within band 5; 1.848 and 1.872 us across the boundary of bands 8 and 9, with the fits of commit 960a0ed) | at most 3 | the whole CI run, logic bench, case word_changes: the RTL controller after one write of SELECT, until the 32-period mean of the frequency that the plant's integrating capacitor gives stays within 1 ppm of the new word | model, stepped by the RTL |
+| model.relock_within_band_us (own row relock_within_band) | 2.040 / 2.104 / 2.232 us | at most 3 | same run, the retunes that keep their band | model |
+| model.relock_across_band_us (no row) | 1.752 / 1.824 / 2.136 us | | same run, 0.4% either side of each band boundary, both ways | model |
+| model.lock_rise_us (no row) | 1.256 / 1.400 / 1.144 us | | same run, lock under the controller's rule (64 cycles in a row within 80 ps), worst retune | model |
+| model.relock_ripple_ppm (no row) | 8.9 / 14.3 / 10.0 ppm | | same run, 32-cycle mean frequency of the settled runs | model |
 | model.bank_switch_ns (own row bank_switch) | 3.63 / 3.96 / 3.72 ns | at most 20 | same run, the slowest bank bit's time from its code to 90% of its step, on or off | schematic |
 | model.bank_skew_ns (own row bank_skew) | 1.35 / 0.94 / 2.09 ns | at most 10 | same run, the largest difference between one bit's on time and any bit's off time | schematic |
 | model.bank_off_q, bank_on_q (no row) | 79.2 and 26.5 / 87.5 and 15.1 / 71.9 and 42.1 | | same run, the whole bank with every bit off and every bit on at 0.4 V a side, 3.3 GHz | schematic |
@@ -76,20 +76,20 @@ Cores and CPU time).
 | pfdcp.offset_ps (own rows pfdcp_offset and, at tt, pfdcp_offset_tt) | +3.1 / +5.2 / -1.3 ps | -10 to 10 | the whole CI run, pfdcp bench | schematic |
 | pfdcp.icp_r1_error_pct (own row pfdcp_icp_r1) | 2.1 / 2.0 / 2.8 % (slope 153 / 136 / 172 uA near balance, R1 14.01 / 15.70 / 12.51 kOhm) | at most 5 | same run | schematic |
 | pfdcp.mismatch_pct (own row pfdcp_mismatch) | 2.36 / 0.64 / 4.18 %, not met at fast | at most 3 | same run | schematic |
-| pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 237 / 130 ps | at most 250 | same run | schematic |
+| pfdcp.overlap_ps (own row pfdcp_overlap) | 171 / 236 / 130 ps | at most 250 | same run | schematic |
 | pfdcp.slope_lo_ua, slope_hi_ua (trim 0 and 31, no row) | 86 and 262 / 77 and 232 / 98 and 294 uA | | same run | schematic |
 | mmd.count_errors (own row modulus_window) | 0 / 0 / 0 | 0 | the whole CI run, mmd bench, the DTC with the PFD and clock pin behind it as load | schematic |
-| loop.phase_error_ps | 2.93 / 3.07 / 3.32 ps (first error +54.8 / +45.5 / -52.8 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
-| loop.dtc_slope_pct (no row) | -0.17 / -0.36 / +0.28 % | | same run | schematic with behavioural oscillator and dividers |
-| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +54.2 / +51.8 / -45.0 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
-| loop.hold_error_mv (own row loop_start_hold) | 3.77 / 1.91 / 6.04 mV, not met at fast | at most 5 | same run | schematic |
-| loop.gate_drift_mv (no row) | 0.34 / 0.29 / 0.29 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
-| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 1 / 8 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
+| loop.phase_error_ps | 2.68 / 3.30 / 3.32 ps (first error +52.8 / +51.1 / -50.4 ps) | at most 15 | the whole CI run, settling run of the loop bench | schematic with behavioural oscillator and dividers |
+| loop.dtc_slope_pct (no row) | -0.22 / -0.31 / +0.32 % | | same run | schematic with behavioural oscillator and dividers |
+| loop.first_error_ps (own rows loop_first_error at tt and slow, loop_first_error_down at fast) | +50.7 / +50.3 / -46.0 ps | 40 to 60 (fast -60 to -40) | the whole CI run, transistor run of the loop bench | schematic |
+| loop.hold_error_mv (own row loop_start_hold) | 3.72 / 1.89 / 6.16 mV, not met at fast | at most 5 | same run | schematic |
+| loop.gate_drift_mv (no row) | 0.34 / 0.29 / 0.28 mV | | same run, the pump's mirror gates' largest distance from their settled values after the close, in 1 ns means | schematic |
+| loop.wrong_corrections (own rows loop_wrong_corrections, and loop_wrong_corrections_down at fast) | 5 / 10 / 0 of 10, not met at tt and slow | 0 | same run | schematic |
 | loop.wrong_cycles (no row) | 1 / 1 / 0 of 10 | | same run, the filter's net charge from one pulse to the next | schematic |
-| loop.count_errors | 0 / 0 / 0 over 13 / 13 / 13 divider periods | 0 | same run | schematic |
-| loop.power_mw | 58.5 / 40.9 / 77.4 mW, the row at typical | at most 90 at typical | same run, last four reference cycles, at words 13.345 / 13.364 / 13.433 (1.668 / 1.670 / 1.679 GHz out) | schematic |
-| loop.f0_residual_ppm (no row) | -308.3 / -319.9 / -382.7 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
-| loop.agreement_pct | 154.5 / 117.8 / 14.3 %, not met (settling run 9.5 / 13.6 / 6.9, transistor run 154.5 / 117.8 / 14.3) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
+| loop.count_errors | 0 / 0 / 0 over 14 / 13 / 14 divider periods | 0 | same run | schematic |
+| loop.power_mw | 78.1 / 51.7 / 107.5 mW, the row at typical (58.5 / 40.9 / 77.4 before div2's clock amplifier) | at most 90 at typical | same run, last four reference cycles, at words 13.323 / 13.352 / 13.408 (1.665 / 1.669 / 1.676 GHz out) | schematic |
+| loop.f0_residual_ppm (no row) | -129.7 / -129.8 / -212.2 ppm | | same run, the transistor oscillator's frequency in the hold against the vco bench's read | schematic |
+| loop.agreement_pct | 53.8 / 44.0 / 16.9 %, not met at tt and slow (settling run 12.0 / 12.0 / 8.8, transistor run 53.8 / 44.0 / 16.9) | at most 20 | the whole CI run, loop bench, the model fitted to its own block figures and replayed from each run's start | model against schematic |
 | logic.failures (row logic_bench) | 0 of the checks of 17 cases | 0 | the whole CI run, logic bench (section The controller) | RTL against the model fitted to schematic block benches |
 | logic.cases (row logic_cases) | 17 | at least 7 | same run | RTL against the model |
 | logic.unknown_outputs (row reset) | 0 | 0 | same run, case reset_outputs | RTL |
@@ -97,8 +97,10 @@ Cores and CPU time).
 Power is read in the transistor run over its last four reference cycles after the loop has closed, at the
 landing word, not at 12.8. The divider and DTC are the
 only parts whose current scales with frequency, so 1.6 GHz would read slightly lower. The steeper
-divide-by-2 that brought quadrature within its limit draws 7.8 mA against 2.6 mA at typical, which took the
-synthesizer from 46.9 to 58.5 mW.
+divide-by-2 that brought quadrature within its limit drew 7.8 mA against 2.6 mA at typical, which took the
+synthesizer from 46.9 to 58.5 mW. Its clock amplifier, which gives the clock pairs 0.55 to 0.7 V from the
+oscillator's own swing (finding D11), and its wider pairs take div2 to 14.2 to 15.0 mA at typical (quad bench)
+and the synthesizer to 78.1 mW.
 
 The vco bench reads each point 1.2 to 2.7 ns after its run starts, and the loop and model benches' band curves
 1.5 to 3.5 ns after it, before the varactor bias and the tuning node settle; the two reads agreed within 85 ppm
@@ -110,8 +112,9 @@ reads 1.5% high at fast and 0.35% high at typical. The vco bench's 5 ps step als
 the trapezoidal rule's dispersion: band 9 at 0.5 V at typical gives 3.2004 GHz there and 3.2029 GHz at 200 steps a
 cycle in the oscillator noise bench's run, 780 ppm apart. All four vco rows keep their margins against these
 errors.
-doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on commit 26ea105, whose
-circuits and vco bench are those of the whole CI run; it gave the whole CI run's four typical vco figures.
+doc/tuning_curves.png is drawn by `make plots` (the vco bench at typical, schematic) on commit 26ea105, before
+div2's clock amplifier and the re-centred xcfix, which moved the typical vco figures by 0.2% or less (f_low
+3.027 against 3.022 GHz in the whole CI run).
 
 Every bench loads its block with the next stage and takes its bias from the bias block as the core does. The
 oscillator drives div2 and its four buffers, the divide-by-2's divider buffer drives the divider's first cell,
@@ -123,11 +126,11 @@ corner (band 9 at 0.5 V, band 5 at 0.6 V, band 14 at 0.47 V), and fails unless t
 625 ps; it reads the spacing from 12 ns, once div2's coupling networks have settled. The quad and PFD figures
 are computed in Python from the waves that their decks write (suisen/quad.py and suisen/pfd.py, with tests).
 
-On the model, the loop's bandwidth stays within 2.23 to 2.49 MHz and its phase margin at or above 54.4 degrees
-over every landing point at every corner, and every retune relocks within 2.26 us. The retunes that keep their
+On the model, the loop's bandwidth stays within 2.22 to 2.49 MHz and its phase margin at or above 54.4 degrees
+over every landing point at every corner, and every retune relocks within 2.24 us. The retunes that keep their
 band (the named cases that do, and retunes of up to 1% from both ends of the lowest and the highest band) take
-2.04 to 2.26 us, and those across a band
-boundary 1.93 to 1.96 us, because every bank bit reaches 90% of its step within 4.0 ns of its code either way
+2.04 to 2.24 us, and those across a band
+boundary 1.75 to 2.14 us, because every bank bit reaches 90% of its step within 4.0 ns of its code either way
 (model.bank_switch_ns 3.63 / 3.96 / 3.72 ns, model.bank_skew_ns 1.35 / 0.95 / 2.09 ns). Each bit's thick-oxide
 level shifter drives its switch gate low and its drains' pull-ups high to turn it off, and the gate high with a
 small device emptying the drains to turn it on (finding B2). With every bit off the bank's quality at 0.4 V a
@@ -141,23 +144,24 @@ of the 5-bit range (finding D6): the pump's charge slope near balance at trim 16
 Jitter and spur below).
 
 The settling run settles within 3.4 ps at every corner. In the transistor run the pump's mirror gates stay within
-0.34 mV of their settled values after the close at every corner, the first phase error at the PFD is +54.2 and
-+51.8 ps at typical and slow and -45.0 ps at fast, and the divider counts right. Each bank bit's level shifter
+0.34 mV of their settled values after the close at every corner, the first phase error at the PFD is +50.7 and
++50.3 ps at typical and slow and -46.0 ps at fast, and the divider counts right. Each bank bit's level shifter
 starts at the state of its strapped band bit (a .nodeset, since with vdd at zero in the operating point a clear
 bit's latch has no pull on one side). The varactor's ladder taps start at their settled values through the
 operating point, since the bias block is on from the bench supply. The tuning node holds within 3.8 mV of its
-preset until the loop closes at typical and slow, but 6.04 mV at fast, where the oscillator starts before its
+preset until the loop closes at typical and slow, but 6.16 mV at fast, where the oscillator starts before its
 kick and the varactor pushes the tuning node up as the swing grows (loop_start_hold, pending). The tuning node's
-step across the pump pulses does not follow the phase error in 1 and 8 of the ten cycles at typical and slow
-(0 at fast, against 10, 10 and 0 in the whole CI run of 7e440ec): after every pulse the tuning node dips about
+step across the pump pulses does not follow the phase error in 5 and 10 of the ten cycles at typical and slow
+(0 at fast; 1, 8 and 0 in the whole CI run of 830dc4f, before div2's clock amplifier): after every pulse the tuning node dips about
 1 mV for 3 to 4 ns as the pump's switched-source and cascode nodes give charge back, and the step is read inside
 that dip. The filter's net charge over each cycle goes the wrong way only in the first cycle after the hold at
 typical and slow (loop.wrong_cycles). The transistor run's change from its first cycle agrees with the model's
-within 14.3% at fast, which meets the row there, but not at typical and slow (154.5 and 117.8%), where the run's
-error first rises (at typical from +54.2 ps at the close to about +61 ps, and back to about +53 ps after 13
-cycles, doc/lock_transient.png) while the model replayed on the run's hold frequency falls to about +43 ps; the run's hold frequency is 308, 320 and 383 ppm below the vco
-bench's read at typical, slow and fast. Why the run at typical and slow does not pull in with the new varactor
-is not analysed yet. Both rows stay pending with their attempts in doc/failures.rst (Tuning node read inside
+within 16.9% at fast, which meets the row there, but not at typical and slow (53.8 and 44.0%, against 154.5 and
+117.8% in the whole CI run of 830dc4f, where the run's error first rose from +54.2 ps at the close to about +61 ps
+while the model's replay fell to about +43 ps; in this run the error at typical holds near +51 ps for three
+cycles and falls to about +36 ps after 13 while the replay falls to about +28 ps, doc/lock_transient.png); the run's hold
+frequency is 130, 130 and 212 ppm below the vco bench's read at typical, slow and fast. Why the run at typical and slow falls
+more slowly than the model's replay is not analysed yet. Both rows stay pending with their attempts in doc/failures.rst (Tuning node read inside
 the pump's give-back, Model compared on another oscillator).
 
 doc/lock_transient.png is drawn by `python3 -m suisen.loop plot --folder FOLDER --plot doc/lock_transient.png`
@@ -257,20 +261,20 @@ oscillator's bias group carries the beta multiplier's noise through the varactor
 
 | Source, integrated 10 kHz to 50 MHz at 1.6 GHz | tt | slow | fast |
 |---|---|---|---|
-| DTC (upper estimate) | 0.757 | 1.294 | 0.521 ps |
-| pump | 0.133 | 0.170 | 0.103 ps |
-| reference (assumed profile) | 0.105 | 0.104 | 0.108 ps |
-| oscillator, bias (its ladder path included) | 0.100 | 0.108 | 0.114 ps |
-| oscillator, pair | 0.082 | 0.129 | 0.065 ps |
-| R1 | 0.081 | 0.088 | 0.067 ps |
+| DTC (upper estimate) | 0.759 | 1.295 | 0.519 ps |
+| pump | 0.131 | 0.170 | 0.104 ps |
+| reference (assumed profile) | 0.106 | 0.105 | 0.107 ps |
+| oscillator, bias (its ladder path included) | 0.111 | 0.135 | 0.120 ps |
+| oscillator, pair | 0.081 | 0.132 | 0.067 ps |
+| R1 | 0.080 | 0.088 | 0.069 ps |
 | reference buffer (upper estimate) | 0.075 | 0.121 | 0.051 ps |
 | pump bias | 0.059 | 0.062 | 0.054 ps |
-| oscillator, coil | 0.057 | 0.091 | 0.040 ps |
-| oscillator, varactor | 0.050 | 0.060 | 0.041 ps |
-| oscillator, tail | 0.047 | 0.059 | 0.037 ps |
-| DTC quantisation | 0.046 | 0.062 | 0.037 ps |
+| oscillator, coil | 0.057 | 0.092 | 0.041 ps |
+| oscillator, varactor | 0.049 | 0.060 | 0.043 ps |
+| oscillator, tail | 0.047 | 0.060 | 0.038 ps |
+| DTC quantisation | 0.047 | 0.062 | 0.037 ps |
 | oscillator, bank and loads | 0.017 | 0.029 | 0.011 ps |
-| total (model.jitter_ps) | 0.803 | 1.338 | 0.572 ps |
+| total (model.jitter_ps) | 0.806 | 1.342 | 0.572 ps |
 
 The limit is 1.5 ps and the stretch row's 1.2 ps, missed at slow. The DTC's upper estimate is most of the
 total, mainly its mux output and fine-stage nodes, which slew at 2.7 to 6 V/ns. In the whole CI run of commit
@@ -282,8 +286,8 @@ two edges late, the spur was -59.4, -57.0 and -58.0 dBc.) The oscillator's free-
 tank, by source group, is below (schematic, estimates of the same method, band 9, typical). The first cut's
 column is `python3 -m suisen.oscnoise --band 9 --vtune 0.468` on commit 38a8c02, whose varactor was
 inversion-mode sg13_hv_nmos on an undecoupled ladder from vdd25. The other two are `make ladder-noise` (band 9
-at 0.5 V) on commit 00196b3, whose circuits are those of the whole CI run: the varactor as built, and a copy of
-the leaf cells without the three tap capacitors.
+at 0.5 V) on commit 00196b3, before div2's clock amplifier and the re-centred xcfix (not rerun since): the
+varactor as built, and a copy of the leaf cells without the three tap capacitors.
 
 | Group, L(1 MHz) in dBc/Hz | first cut | ladder without its capacitors | as built |
 |---|---|---|---|
@@ -517,36 +521,36 @@ SUISEN_JOBS has every core. Every bench's time-out in signoff/synth.toml is at l
 whole CI run below, and a bench gets the same two workers on a 2-core machine as on 8, so the time-outs hold
 there too.
 
-The whole CI run of commit 830dc4f (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 38.0 minutes of wall time and 209.2 CPU minutes (208.1 user, 1.1 system) by bash's times in .ci/run, still over the plan's 200 core-minutes. The benches below add up to 195 CPU minutes and the faults to 12; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. Benches that did not change since the run of 7e440ec (pfd, mmd, the settling runs) took 15 to 28% less CPU here than there, so the machine ran faster; against that run the transistor runs took 7.4 to 8.9 CPU minutes against 7.8 to 20.4 on the sparse solver, the vco bench 4.3 to 4.8 against 5.5 to 6.7 and the model bench 18.5 to 19.7 against 20.2 to 21.5. The settling run is still the floor (the failure notes, Whole CI run over 200 core-minutes). A second whole CI run, of commit 102da2a (the vco bench's pushing reads through its common reader, with the same decks), gave every figure of this section's run unchanged, in 36.6 minutes and 201.7 CPU minutes (200.7 user, 1.0 system), still over 200.
+The whole CI run of commit 51f9199 (.ci/run on a clean clone, with an empty HOME, on 8 cores, JOBS 4) took 57.9 minutes of wall time and 307.8 CPU minutes (306.4 user, 1.4 system) by bash's times in .ci/run, against 38.0 and 209.2 for the run of 830dc4f, and over the plan's 200 core-minutes by half. The benches below add up to 288 CPU minutes and the faults to 17; the rest is the set-up, the unit tests and signoff's own work. A bench's wall time runs from its command's start to the end of its log in the run folder. div2's clock amplifier and the wider pairs of div2 and the buffers (56 more transistors in div2 and 32 more in the four buffers) sit in every deck that carries the oscillator chain, so the loop bench took 35.5 to 40.7 CPU minutes a corner against 26.7 to 28.4, the model bench 25.8 to 28.9 against 18.5 to 19.7, and the vco bench 7.9 to 9.6 against 4.3 to 4.8. The margin bench and its fault took 12.0 and 12.4 against 7.2 and 7.5, which was not traced to a deck. The quad bench, now with the oscillator, took 7.0 to 7.9 against 2.4 to 2.7. The pfd and mmd benches, which did not change, took 0 to 20% more than there. The settling run is still the largest single cost (the failure notes, Whole CI run over 200 core-minutes).
 
 | Bench | Corner | Wall (min) | CPU (min) | CPU from | Time-out (min) |
 |---|---|---|---|---|---|
-| loop | tt | 16.6 | 26.7 | printed cpu_min | 110 |
-| loop | slow | 17.7 | 27.6 | printed cpu_min | 110 |
-| loop | fast | 17.0 | 28.4 | printed cpu_min | 110 |
-| model | tt | 10.6 | 18.8 | printed cpu_min | 60 |
-| model | slow | 10.5 | 18.5 | printed cpu_min | 60 |
-| model | fast | 11.0 | 19.7 | printed cpu_min | 60 |
-| margin | fast | 4.6 | 7.2 | printed cpu_min | 30 |
-| vco | tt | 2.2 | 4.3 | printed cpu_min | 20 |
-| vco | slow | 2.4 | 4.8 | printed cpu_min | 20 |
-| vco | fast | 2.4 | 4.8 | printed cpu_min | 20 |
-| quad | tt | 2.4 | 2.4 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | slow | 2.7 | 2.7 | 10 samples, one ngspice each; CPU taken as wall | 20 |
-| quad | fast | 2.5 | 2.5 | 10 samples, one ngspice each; CPU taken as wall | 20 |
+| loop | tt | 24.1 | 38.9 | printed cpu_min | 110 |
+| loop | slow | 21.8 | 35.5 | printed cpu_min | 110 |
+| loop | fast | 22.3 | 40.7 | printed cpu_min | 110 |
+| model | tt | 15.4 | 26.8 | printed cpu_min | 60 |
+| model | slow | 15.1 | 25.8 | printed cpu_min | 60 |
+| model | fast | 16.7 | 28.9 | printed cpu_min | 60 |
+| margin | fast | 8.9 | 12.0 | printed cpu_min | 30 |
+| vco | tt | 4.4 | 8.5 | printed cpu_min | 20 |
+| vco | slow | 4.0 | 7.9 | printed cpu_min | 20 |
+| vco | fast | 4.9 | 9.6 | printed cpu_min | 20 |
+| quad | tt | 5.8 | 7.9 | 10 samples, each its printed cpu_min; wall from the first sample's start to the last one's end | 20 a sample |
+| quad | slow | 2.2 | 7.0 | as at tt | 20 a sample |
+| quad | fast | 2.5 | 7.2 | as at tt | 20 a sample |
 | pfd | tt | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
-| pfd | slow | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
-| pfd | fast | 0.9 | 0.9 | one ngspice; CPU taken as wall | 10 |
-| mmd | tt | 3.0 | 3.0 | printed cpu_min | 20 |
-| mmd | slow | 3.1 | 3.1 | printed cpu_min | 20 |
-| mmd | fast | 3.7 | 3.8 | printed cpu_min | 20 |
-| pfdcp | tt | 1.9 | 3.7 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | slow | 1.8 | 3.4 | sum of its ngspice runs' wall times | 15 |
-| pfdcp | fast | 2.1 | 4.1 | sum of its ngspice runs' wall times | 15 |
-| logic | tt | 1.5 | 2.9 | printed cpu_min | 20 |
-| fault cp_down_cascode (pfdcp at tt) | | 2.0 | 3.7 | as the bench | |
+| pfd | slow | 1.0 | 1.0 | one ngspice; CPU taken as wall | 10 |
+| pfd | fast | 1.1 | 1.1 | one ngspice; CPU taken as wall | 10 |
+| mmd | tt | 4.0 | 4.0 | printed cpu_min | 20 |
+| mmd | slow | 4.0 | 4.0 | printed cpu_min | 20 |
+| mmd | fast | 4.3 | 4.3 | printed cpu_min | 20 |
+| pfdcp | tt | 2.3 | 4.2 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | slow | 2.0 | 3.7 | sum of its ngspice runs' wall times | 15 |
+| pfdcp | fast | 2.3 | 4.3 | sum of its ngspice runs' wall times | 15 |
+| logic | tt | 1.8 | 3.5 | printed cpu_min | 20 |
+| fault cp_down_cascode (pfdcp at tt) | | 2.2 | 4.1 | as the bench | |
 | fault lms_late_residue (logic, case lms_13p44) | | 0.4 | 0.6 | as the bench | |
-| fault lpf_single_unit (margin at fast) | | 4.7 | 7.5 | as the bench | |
+| fault lpf_single_unit (margin at fast) | | 9.3 | 12.4 | as the bench | |
 
 ## Tools
 
