@@ -33,7 +33,7 @@ CELLS = ("vco", "bias", "div2", "outbuf", "div23_cml")
 
 
 # Convergence aids for the operating point, tried in order until one converges: a resistance from every node to
-# ground (ohm; 250 pA at most at 10 Gohm) and whether each latch of the first divider cell is first guessed to
+# ground (ohm; at most 2.5 nA through the 1 Gohm) and whether each latch of the first divider cell is first guessed to
 # one side. With the kit's mismatch that cell's latches sit balanced with no clock, and the operating point of a
 # sample fails or passes with one aid or another in no pattern that was found.
 AIDS = ((1e12, True), (1e10, True), (1e9, True), (1e10, False))
