@@ -42,13 +42,8 @@ AIDS = ((1e12, True), (1e10, True), (1e9, True), (1e10, False))
 def deck(header, netlist, band, vtune, stop=STOP, step=STEP, aid=AIDS[0]):
     """The oscillator chain as synth_top joins it, each supply group on its own source for its current."""
     c = spice.corner()
-    text = Path(netlist).read_text().lower()
-    includes = [f".include {spice.ROOT / 'analog' / (cell + '.sp')}" for cell in CELLS
-                if f".subckt {cell} " not in text]
-    if ".subckt sg13g2_buf_2 " not in text:
-        includes.append(spice.stdcells())
     lines = [f"suisen quadrature, band {band} at {vtune} V", f".include {header}", f".include {netlist}",
-             *includes, "",
+             *spice.missing_cells(netlist, CELLS), "",
              "* supplies, one source a group for the currents",
              "vosc vdd25_osc 0 {vdd25}", "vdiv2 vdd25_div2 0 {vdd25}", "vbuf_out vdd25_out 0 {vdd25}",
              "vbuf_aux vdd25_aux 0 {vdd25}", "vbias25 vdd25_bias 0 {vdd25}", "vmmd25 vdd25_mmd 0 {vdd25}",

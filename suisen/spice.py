@@ -130,6 +130,16 @@ def includes(folder):
     return "\n".join([*lines, stdcells()])
 
 
+def missing_cells(netlist, cells, kit_cell="sg13g2_buf_2"):
+    """.include lines for the named cells under analog/ that the netlist does not define, and for the kit's
+    standard cells when it does not define kit_cell."""
+    text = Path(netlist).read_text().lower()
+    lines = [f".include {ROOT / 'analog' / (cell + '.sp')}" for cell in cells if f".subckt {cell} " not in text]
+    if f".subckt {kit_cell} " not in text:
+        lines.append(stdcells())
+    return lines
+
+
 def diode_loads(names):
     """Bias outputs that a bench does not use, each ending in the reference diode of its block."""
     return "\n".join(f"xload_{name} ib_{name} ib_{name} 0 0 npn13G2" for name in names)

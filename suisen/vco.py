@@ -127,12 +127,7 @@ def worst(points):
 def _includes(netlist):
     """The vco level, the blocks that load and bias it, and the kit's cells where the netlist does not carry
     them."""
-    text = Path(netlist).read_text().lower()
-    lines = [f".include {spice.ROOT / 'analog' / (cell + '.sp')}" for cell in ("vco", "bias", "div2", "outbuf")
-             if f".subckt {cell} " not in text]
-    if ".subckt sg13g2_buf_2 " not in text:
-        lines.append(spice.stdcells())
-    return lines
+    return spice.missing_cells(netlist, ("vco", "bias", "div2", "outbuf"))
 
 
 def deck(header, netlist, band, vtunes, stem, start=SETTLE, stop=SETTLE + WINDOW, saved=None, vdd25=None):
